@@ -1,0 +1,69 @@
+# egris: characterise the sky130_fd_sc_hd low-power cells with ngspice
+
+PYTHON ?= .venv/bin/python
+EGRIS = PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.cli
+CELLS ?= sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_isobufsrc_1
+CORNERS ?= tt_025C_1v80
+CI_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+SOURCES = $(wildcard egris/*.py templates/*.j2) cells.toml
+
+.PHONY: all setup test kit netlists tables liberty lib verify refine ci signoff clean
+
+all: lib
+
+# environment
+setup: .venv/stamp
+
+.venv/stamp: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --no-cache-dir --quiet 'liberty-parser==0.0.29' 'Jinja2==3.1.6' 'numpy==2.4.6' 'tomli_w==1.2.0' 'pytest==9.2.0'
+	touch $@
+
+test: setup
+	PYTHONPATH=$(CURDIR) .venv/bin/python -m pytest -q
+
+# kit facts and netlists
+kit: $(foreach corner,$(CORNERS),build/kit/$(corner).json)
+
+build/kit/%.json: cells.toml corners/kit.toml egris/kit.py
+	$(EGRIS) kit --corner $*
+
+corners/kit.toml:
+	$(EGRIS) kit-corners
+
+netlists: $(foreach cell,$(CELLS),build/netlists/$(cell).spice)
+
+build/netlists/%.spice: cells.toml egris/netlist.py
+	$(EGRIS) netlist --cell $*
+
+# simulation; sessions are cached by deck, so an unchanged deck is not run again
+tables: kit netlists
+	$(EGRIS) characterise --cells $(CELLS) --corners $(CORNERS)
+
+# liberty from the stored tables alone
+liberty:
+	for corner in $(CORNERS); do \
+	  for cell in $(CELLS); do $(EGRIS) liberty --cell $$cell --corner $$corner || exit 1; done; \
+	  $(EGRIS) merge --corner $$corner --cells $(CELLS) || exit 1; \
+	done
+
+lib: tables
+	$(MAKE) liberty CORNERS="$(CORNERS)" CELLS="$(CELLS)"
+
+verify: lib
+	$(EGRIS) verify --cells $(CELLS) --corners $(CORNERS) --report reports/verify.md
+
+# grid refinement, run by hand after a change of cell or corner; CI uses the committed grids
+refine: kit netlists
+	for corner in $(CORNERS); do for cell in $(CELLS); do \
+	  $(EGRIS) refine --cell $$cell --corner $$corner || exit 1; done; done
+
+ci:
+	$(MAKE) verify CORNERS="$(CI_CORNERS)"
+	cp build/lib/egris__tt_025C_1v80.lib build/sample.lib
+
+signoff:
+	signoff run signoff/egris.toml
+
+clean:
+	rm -rf build

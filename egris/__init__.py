@@ -1,0 +1,1 @@
+"""Characterisation of the sky130_fd_sc_hd low-power cells with ngspice."""

@@ -1,0 +1,215 @@
+import datetime
+import json
+import subprocess
+
+from . import config, decks, grids, jobs, kit as kit_stage, logic, measure, paths
+from .errors import EgrisError
+
+FLIP = {"rise": "fall", "fall": "rise"}
+
+
+def run_name(command, corner):
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=paths.ROOT,
+                                capture_output=True, text=True).stdout.strip() or "uncommitted"
+    except OSError:
+        commit = "uncommitted"
+    return f"egris {command} {corner} at {commit}, {stamp}"
+
+
+def netlist_path(cell):
+    path = paths.BUILD / "netlists" / f"{cell}.spice"
+    if not path.is_file():
+        raise EgrisError(f"{path}: no netlist; run egris netlist --cell {cell} first")
+    return path
+
+
+def function_of(kit, cell, output):
+    for name, info in kit["cells"][cell]["pins"]:
+        if name == output:
+            return info["function"]
+    raise EgrisError(f"{cell}: no pin {output}")
+
+
+def plan(kit, cell, drive_kohm, sets, still_load):
+    """Blocks of one session: every arc, state and edge for each (tag, slews, loads) set, then the
+    input-pin edges that leave the output still."""
+    blocks, meta = [], []
+    pins = decks.inputs(kit, cell)
+    for output, pin, states in decks.arcs(kit, cell):
+        for state, sense in states:
+            for in_edge in ("rise", "fall"):
+                out_edge = in_edge if sense > 0 else FLIP[in_edge]
+                for tag, slews, loads in sets:
+                    label = f"t{len(blocks)}"
+                    blocks.append(decks.block(kit, cell, label, output, pin, state, in_edge, out_edge,
+                                              slews, loads, drive_kohm))
+                    meta.append({"label": label, "output": output, "pin": pin, "state": state, "sense": sense,
+                                 "in_edge": in_edge, "out_edge": out_edge, "tag": tag,
+                                 "slews": slews, "loads": loads})
+    output = decks.outputs(kit, cell)[0]
+    function = function_of(kit, cell, output)
+    for pin in pins:
+        still = logic.still_states(function, pin, pins)
+        if not still:
+            continue
+        for in_edge in ("rise", "fall"):
+            for tag, slews, _ in sets:
+                label = f"t{len(blocks)}"
+                blocks.append(decks.block(kit, cell, label, output, pin, still[0], in_edge, None,
+                                          slews, [still_load], drive_kohm))
+                meta.append({"label": label, "output": output, "pin": pin, "state": still[0], "sense": 0,
+                             "in_edge": in_edge, "out_edge": None, "tag": tag,
+                             "slews": slews, "loads": [still_load]})
+    return blocks, meta
+
+
+def leakage_states(kit, cell):
+    pins = decks.inputs(kit, cell)
+    found = []
+    for number, state in enumerate(logic.states(pins)):
+        found.append({"label": f"s{number}", "when": logic.condition(state),
+                      "levels": {pin: decks.number(decks.rail(kit, cell, pin) * level) for pin, level in state.items()}})
+    return found
+
+
+def expected_points(meta, leakage):
+    keys = set()
+    for entry in meta:
+        for i in range(len(entry["slews"])):
+            for j in range(len(entry["loads"])):
+                keys.add(("timing", entry["label"], i, j))
+    for state in leakage:
+        keys.add(("leakage", state["label"]))
+    return keys
+
+
+def figures(kit, cell, entry, points):
+    """Delay, transition and energy tables of one block, rows by slew and columns by load."""
+    derate = float(kit["header"]["thresholds"]["slew_derate_from_library"])
+    out_volts = decks.rail(kit, cell, entry["output"])
+    tables = {"delay": [], "transition": [], "energy": [], "raw": []}
+    for i in range(len(entry["slews"])):
+        rows = {name: [] for name in tables}
+        for j, load in enumerate(entry["loads"]):
+            raw = points[("timing", entry["label"], i, j)]
+            rows["raw"].append(raw)
+            rows["energy"].append(measure.energy_pj(raw, load, out_volts, entry["out_edge"]))
+            if entry["out_edge"] is not None:
+                rows["delay"].append(measure.delay_ns(raw))
+                rows["transition"].append(measure.transition_ns(raw, derate))
+        for name in tables:
+            tables[name].append(rows[name])
+    return tables
+
+
+def _condition(state):
+    return logic.condition(state) if state else None
+
+
+def assemble(kit, cell, meta, points, tag):
+    """Liberty-shaped tables of one point set: arcs, input power, capacitance."""
+    arcs = {}
+    for entry in meta:
+        if entry["tag"] != tag or entry["out_edge"] is None:
+            continue
+        key = (entry["output"], entry["pin"], tuple(sorted(entry["state"].items())))
+        arcs.setdefault(key, {"entry": entry, "edges": {}})["edges"][entry["out_edge"]] = (entry, figures(kit, cell, entry, points))
+    grouped = {}
+    for (output, pin, state_key), arc in arcs.items():
+        grouped.setdefault((output, pin), []).append(arc)
+    written = []
+    for (output, pin), candidates in grouped.items():
+        senses = {arc["entry"]["sense"] for arc in candidates}
+        if len(senses) == 1:
+            # a unate arc is written for its slowest sensitising state
+            def total(arc):
+                return sum(sum(map(sum, tables["delay"])) for _, tables in arc["edges"].values())
+            chosen = [(max(candidates, key=total), None)]
+        else:
+            chosen = [(arc, _condition(arc["entry"]["state"])) for arc in candidates]
+        for arc, when in chosen:
+            rise_entry, rise = arc["edges"]["rise"]
+            fall_entry, fall = arc["edges"]["fall"]
+            written.append({
+                "pin": output, "related_pin": pin, "when": when,
+                "state": arc["entry"]["state"],
+                "cell_rise": rise["delay"], "cell_fall": fall["delay"],
+                "rise_transition": rise["transition"], "fall_transition": fall["transition"],
+                "rise_power": rise["energy"], "fall_power": fall["energy"],
+            })
+    input_power = []
+    for entry in meta:
+        if entry["tag"] != tag or entry["out_edge"] is not None:
+            continue
+        tables = figures(kit, cell, entry, points)
+        record = next((item for item in input_power if item["pin"] == entry["pin"]), None)
+        if record is None:
+            record = {"pin": entry["pin"], "when": logic.condition(entry["state"])}
+            input_power.append(record)
+        record[f"{entry['in_edge']}_power"] = [row[0] for row in tables["energy"]]
+    capacitance = {}
+    for entry in meta:
+        if entry["tag"] != tag or entry["out_edge"] is None:
+            continue
+        pin_caps = capacitance.setdefault(entry["pin"], {})
+        if entry["in_edge"] in pin_caps:
+            continue
+        middle = len(entry["slews"]) // 2
+        low = min(range(len(entry["loads"])), key=lambda j: entry["loads"][j])
+        swing = decks.rail(kit, cell, entry["pin"]) * (1 if entry["in_edge"] == "rise" else -1)
+        pin_caps[entry["in_edge"]] = measure.capacitance_pf(points[("timing", entry["label"], middle, low)], swing)
+    return written, input_power, capacitance
+
+
+def leakage_values(states, points, where):
+    values = []
+    for state in states:
+        watts = points[("leakage", state["label"])][0]
+        if watts <= 0:
+            raise EgrisError(f"{where}: leakage of state {state['when']} is {watts:.4g} W, not positive")
+        values.append({"when": state["when"], "value": watts * 1e9})
+    return values
+
+
+def session_task(cell, corner_name, sets, kind="characterise", leakage_method="transient", grid=None):
+    kit = kit_stage.load_kit(corner_name)
+    if cell not in kit["cells"]:
+        raise EgrisError(f"{cell}: not in build/kit/{corner_name}.json; rerun egris kit")
+    corner = config.corner(corner_name)
+    entry = config.cell(cell)
+    grid = grid or grids.load(cell, corner_name)
+    netlist = netlist_path(cell)
+    blocks, meta = plan(kit, cell, entry["drive_kohm"], sets, min(grid["load"]))
+    states = leakage_states(kit, cell)
+    deck = decks.render(kit, corner, cell, netlist, blocks, states, kind=kind, leakage_method=leakage_method)
+    where = f"{cell} {corner_name} {kind}"
+    return (deck, netlist.read_text(), where, expected_points(meta, states)), (kit, meta, states)
+
+
+def characterise(cells, corners):
+    tasks, context = [], []
+    for corner_name in corners:
+        for cell in cells:
+            grid = grids.load(cell, corner_name)
+            task, extra = session_task(cell, corner_name, [("grid", grid["slew"], grid["load"])], grid=grid)
+            tasks.append(task)
+            context.append((cell, corner_name, grid, extra))
+    results = jobs.run_sessions(tasks)
+    written = []
+    for (cell, corner_name, grid, (kit, meta, states)), points in zip(context, results):
+        where = f"{cell} {corner_name}"
+        arcs, input_power, capacitance = assemble(kit, cell, meta, points, "grid")
+        tables = {
+            "cell": cell, "corner": corner_name, "run": run_name("characterise", corner_name),
+            "index_1": grid["slew"], "index_2": grid["load"],
+            "arcs": [{key: value for key, value in arc.items() if key != "state"} for arc in arcs],
+            "input_power": input_power,
+            "capacitance": {pin: {"rise": caps["rise"], "fall": caps["fall"]} for pin, caps in capacitance.items()},
+            "leakage": leakage_values(states, points, where),
+        }
+        path = paths.BUILD / "tables" / corner_name / f"{cell}.json"
+        paths.write_atomic(path, json.dumps(tables, indent=1))
+        written.append(path)
+    return written

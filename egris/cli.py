@@ -1,0 +1,114 @@
+import argparse
+import sys
+
+from . import config
+from .errors import EgrisError
+
+
+def _cells(names):
+    known = config.cells()
+    for name in names or []:
+        config.cell(name)
+    return names or list(known)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="egris", description="characterise sky130_fd_sc_hd low-power cells with ngspice")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("kit", help="read the kit's CDL, Liberty and LEF of a corner into build/kit")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--cells", nargs="*")
+
+    commands.add_parser("kit-corners", help="write corners/kit.toml from the kit's Liberty files")
+
+    command = commands.add_parser("netlist", help="copy a cell's kit netlist and match it with Netgen")
+    command.add_argument("--cell", required=True)
+
+    command = commands.add_parser("grid-init", help="start grids/CELL/CORNER.toml from the kit's axes")
+    command.add_argument("--cell", required=True)
+    command.add_argument("--corner", required=True)
+
+    command = commands.add_parser("refine", help="add grid points where bilinear interpolation misses")
+    command.add_argument("--cell", required=True)
+    command.add_argument("--corner", required=True)
+
+    command = commands.add_parser("characterise", help="simulate every table of the cells at the corners")
+    command.add_argument("--cells", nargs="*")
+    command.add_argument("--corners", nargs="+", required=True)
+
+    command = commands.add_parser("liberty", help="write build/lib/CORNER/CELL.lib")
+    command.add_argument("--cell", required=True)
+    command.add_argument("--corner", required=True)
+
+    command = commands.add_parser("merge", help="merge the cells of a corner into build/lib/egris__CORNER.lib")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--cells", nargs="*")
+
+    command = commands.add_parser("verify", help="compare the written Liberty with direct runs off the grid")
+    command.add_argument("--cells", nargs="*")
+    command.add_argument("--corners", nargs="+", required=True)
+    command.add_argument("--report")
+
+    arguments = parser.parse_args(argv)
+    try:
+        return _run(arguments)
+    except EgrisError as error:
+        print(f"egris: error: {error}", file=sys.stderr)
+        return 2
+
+
+def _run(arguments):
+    if arguments.command == "kit":
+        from . import kit
+        for corner in [arguments.corner]:
+            config.corner(corner)
+            print(kit.build_kit(corner, _cells(arguments.cells)))
+    elif arguments.command == "kit-corners":
+        from . import kit
+        print(kit.kit_corners())
+    elif arguments.command == "netlist":
+        from . import netlist
+        config.cell(arguments.cell)
+        print(netlist.build_netlist(arguments.cell))
+    elif arguments.command == "grid-init":
+        from . import grids, kit
+        config.cell(arguments.cell)
+        grid = grids.from_kit(kit.load_kit(arguments.corner), arguments.cell)
+        print(grids.save(arguments.cell, arguments.corner, grid))
+    elif arguments.command == "refine":
+        from . import refine
+        config.cell(arguments.cell)
+        config.corner(arguments.corner)
+        refine.refine(arguments.cell, arguments.corner)
+    elif arguments.command == "characterise":
+        from . import characterise
+        for corner in arguments.corners:
+            config.corner(corner)
+        for path in characterise.characterise(_cells(arguments.cells), arguments.corners):
+            print(path)
+    elif arguments.command == "liberty":
+        from . import liberty
+        config.cell(arguments.cell)
+        config.corner(arguments.corner)
+        print(liberty.write_cell(arguments.corner, arguments.cell))
+    elif arguments.command == "merge":
+        from . import liberty
+        config.corner(arguments.corner)
+        print(liberty.merge(arguments.corner, _cells(arguments.cells)))
+    elif arguments.command == "verify":
+        from . import verify
+        for corner in arguments.corners:
+            config.corner(corner)
+        summary = verify.verify(_cells(arguments.cells), arguments.corners, arguments.report)
+        missed = verify.misses(summary)
+        for cell, corner, record in summary and missed:
+            print(f"egris verify: MISS {cell} {corner} {record['table']}: {record['ratio']:.2f} of the bound "
+                  f"at {record['at']}", file=sys.stderr)
+        print(f"egris verify: {sum(len(r['records']) for r in summary)} tables, {len(missed)} over the bound")
+        return 1 if missed else 0
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

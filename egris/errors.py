@@ -1,0 +1,2 @@
+class EgrisError(Exception):
+    """A stage stopped on bad input or a failed run; nothing was written."""

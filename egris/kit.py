@@ -1,0 +1,420 @@
+import json
+import re
+from pathlib import Path
+
+import tomli_w
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString, WithUnit
+
+from . import paths
+from .errors import EgrisError
+
+# library attributes that a written library leaves out. The wire_load groups
+# are not carried, so their defaults would name missing groups.
+HEADER_SKIP = ("revision", "simulation", "date", "comment", "default_wire_load", "default_wire_load_mode")
+
+THRESHOLDS = (
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+)
+
+# figures that egris measures itself or takes from the LEF
+CELL_SKIP = ("area", "cell_leakage_power")
+PIN_SKIP = ("capacitance", "rise_capacitance", "fall_capacitance")
+PIN_KEYS = ("direction", "function", "related_power_pin", "related_ground_pin")
+
+PININFO = {"I": "input", "O": "output", "B": "inout"}
+
+CORNER_NAME = re.compile(r"^(tt|ss|ff)_(n?)(\d+)C_(\d)v(\d\d)$")
+
+
+def kit_path(corner, out_dir=None):
+    return Path(out_dir or paths.BUILD / "kit") / f"{corner}.json"
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise EgrisError(f"{path}: kit file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise EgrisError(f"{path}: cannot read ({error})") from None
+
+
+def value(item, where):
+    if isinstance(item, EscapedString):
+        return item.value
+    if isinstance(item, (int, float)):
+        return float(item)
+    if isinstance(item, WithUnit):
+        return f"{item.value:g}{item.unit}"
+    if isinstance(item, list):
+        return [value(entry, where) for entry in item]
+    if isinstance(item, str):
+        # liberty-parser hands back a malformed number as a bare string
+        if re.match(r"[-+.\d]", item):
+            raise EgrisError(f"{where}: cannot read value {item!r}")
+        return item
+    raise EgrisError(f"{where}: cannot read value {item!r}")
+
+
+def number(item, where):
+    result = value(item, where)
+    if not isinstance(result, float):
+        raise EgrisError(f"{where}: expected a number, found {result!r}")
+    return result
+
+
+def single(group, name, where):
+    found = group.get_attributes(name)
+    if len(found) != 1:
+        raise EgrisError(f"{where}: expected one {name}, found {len(found)}")
+    return found[0]
+
+
+def numbers(item, where):
+    text = ",".join(str(value(entry, where)) for entry in item)
+    try:
+        return [float(field) for field in text.split(",")]
+    except ValueError:
+        raise EgrisError(f"{where}: cannot read index {text!r}") from None
+
+
+def parse_library(path):
+    text = read_text(path)
+    try:
+        return parse_liberty(text)
+    except Exception as error:
+        raise EgrisError(f"{path}: cannot parse Liberty ({error})") from None
+
+
+# header
+
+def read_header(library, corner, where):
+    name = library.args[0] if library.args else None
+    name = value(name, where) if name is not None else None
+    if library.group_name != "library" or name != f"{paths.KIT_NAME}__{corner}":
+        raise EgrisError(f"{where}: library {name!r} is not {paths.KIT_NAME}__{corner}")
+
+    attributes = []
+    for attribute in library.attributes:
+        if isinstance(attribute.value, list) or attribute.name in HEADER_SKIP:
+            continue
+        attributes.append([attribute.name, value(attribute.value, f"{where}: {attribute.name}")])
+    simple = dict(attributes)
+
+    thresholds = {}
+    for key in THRESHOLDS:
+        if not isinstance(simple.get(key), float):
+            raise EgrisError(f"{where}: header has no numeric {key}")
+        thresholds[key] = simple[key]
+
+    unit = value(single(library, "capacitive_load_unit", where), where)
+    if len(unit) != 2 or not isinstance(unit[0], float) or not isinstance(unit[1], str):
+        raise EgrisError(f"{where}: cannot read capacitive_load_unit {unit!r}")
+    technology = value(single(library, "technology", where), where)
+    if len(technology) != 1 or not isinstance(technology[0], str):
+        raise EgrisError(f"{where}: cannot read technology {technology!r}")
+
+    conditions_name = simple.get("default_operating_conditions")
+    if conditions_name != corner:
+        raise EgrisError(f"{where}: default_operating_conditions is {conditions_name!r}, not {corner}")
+    groups = library.get_groups("operating_conditions", conditions_name)
+    if len(groups) != 1:
+        raise EgrisError(f"{where}: expected one operating_conditions ({corner}), found {len(groups)}")
+    conditions = {"name": corner}
+    for key in ("voltage", "process", "temperature"):
+        conditions[key] = number(single(groups[0], key, where), f"{where}: operating_conditions {key}")
+    conditions["tree_type"] = value(single(groups[0], "tree_type", where), where)
+
+    waveforms = library.get_groups("normalized_driver_waveform")
+    if len(waveforms) != 1:
+        raise EgrisError(f"{where}: expected one normalized_driver_waveform, found {len(waveforms)}")
+    waveform = value(single(waveforms[0], "driver_waveform_name", where), where)
+
+    voltage_map = []
+    for entry in library.get_attributes("voltage_map"):
+        pair = value(entry, f"{where}: voltage_map")
+        if len(pair) != 2 or not isinstance(pair[0], str) or not isinstance(pair[1], float):
+            raise EgrisError(f"{where}: cannot read voltage_map {pair!r}")
+        voltage_map.append(pair)
+    if not voltage_map:
+        raise EgrisError(f"{where}: no voltage_map")
+
+    header = {
+        "attributes": attributes,
+        "capacitive_load_unit": unit,
+        "technology": technology[0],
+        "operating_conditions": conditions,
+        "thresholds": thresholds,
+        "driver_waveform": waveform,
+    }
+    return name, header, voltage_map
+
+
+# CDL and LEF
+
+def cdl_subckts(text, where):
+    blocks = {}
+    current = None
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped:
+            continue
+        if stripped.startswith("+"):
+            if not current:
+                continue
+            current[-1] += " " + stripped[1:].strip()
+            continue
+        word = stripped.split()[0].upper()
+        if word == ".SUBCKT":
+            fields = stripped.split()
+            if len(fields) < 2:
+                raise EgrisError(f"{where}: .SUBCKT without a name")
+            current = [stripped]
+            blocks[fields[1]] = current
+        elif word == ".ENDS":
+            current = None
+        elif current is not None:
+            current.append(stripped)
+    return blocks
+
+
+def cdl_ports(lines, cell, where):
+    ports = lines[0].split()[2:]
+    directions = {}
+    for line in lines[1:]:
+        if not line.upper().startswith("*.PININFO"):
+            continue
+        for field in line.split()[1:]:
+            pin, _, letter = field.rpartition(":")
+            if letter.upper() not in PININFO or not pin:
+                raise EgrisError(f"{where}: {cell} has an unreadable PININFO entry {field!r}")
+            directions[pin] = PININFO[letter.upper()]
+    if not ports or sorted(directions) != sorted(ports):
+        raise EgrisError(f"{where}: {cell} PININFO {sorted(directions)} does not cover ports {sorted(ports)}")
+    return [[port, directions[port]] for port in ports]
+
+
+def lef_area(text, cell, where):
+    block = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text, re.M | re.S)
+    if not block:
+        raise EgrisError(f"{where}: no MACRO {cell}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", block.group(1), re.M)
+    if not size:
+        raise EgrisError(f"{where}: MACRO {cell} has no SIZE")
+    try:
+        width, height = float(size.group(1)), float(size.group(2))
+    except ValueError:
+        raise EgrisError(f"{where}: MACRO {cell} has an unreadable SIZE {size.group(0).strip()!r}") from None
+    return round(width * height, 6)
+
+
+# cells
+
+def read_attributes(group, skip, where):
+    return [[attribute.name, value(attribute.value, f"{where}: {attribute.name}")]
+            for attribute in group.attributes if attribute.name not in skip]
+
+
+def read_pin(pin, where):
+    entry = {}
+    for key in PIN_KEYS:
+        found = pin.get_attributes(key)
+        if len(found) > 1:
+            raise EgrisError(f"{where}: more than one {key}")
+        if found:
+            entry[key] = value(found[0], f"{where}: {key}")
+        elif key != "function":
+            raise EgrisError(f"{where}: no {key}")
+    entry["attributes"] = read_attributes(pin, PIN_SKIP + PIN_KEYS, where)
+    return entry
+
+
+def read_axes(pin, where):
+    axes = {}
+    for timing in pin.get_groups("timing"):
+        related = value(single(timing, "related_pin", where), f"{where}: related_pin").split()
+        tables = timing.get_groups("cell_rise")
+        if len(tables) != 1 or not tables[0].args:
+            raise EgrisError(f"{where}: timing on {' '.join(related)} needs one cell_rise table with a template")
+        table = tables[0]
+        axis = {}
+        for key in ("index_1", "index_2"):
+            axis[key] = numbers(single(table, key, f"{where}: cell_rise"), f"{where}: cell_rise {key}")
+        axis["template"] = value(table.args[0], where)
+        for name in related:
+            if name in axes and axes[name] != axis:
+                raise EgrisError(f"{where}: timing groups on {name} have different cell_rise axes")
+            axes[name] = axis
+    return axes
+
+
+def read_cell(library, name, subckts, lef_text, sources):
+    liberty_path, cdl_path, lef_path = sources
+    where = f"{liberty_path}: cell {name}"
+    groups = library.get_groups("cell", name)
+    if not groups:
+        raise EgrisError(f"unknown cell {name}: not in {liberty_path}")
+    if len(groups) > 1:
+        raise EgrisError(f"{liberty_path}: {len(groups)} cell groups named {name}")
+    if name not in subckts:
+        raise EgrisError(f"unknown cell {name}: no .SUBCKT in {cdl_path}")
+    cell = groups[0]
+
+    ports = cdl_ports(subckts[name], name, cdl_path)
+    pg_pins = [[value(group.args[0], where), dict(read_attributes(group, (), f"{where}: pg_pin"))]
+               for group in cell.get_groups("pg_pin")]
+    pins = [[value(group.args[0], where), read_pin(group, f"{where}: pin {value(group.args[0], where)}")]
+            for group in cell.get_groups("pin")]
+
+    port_names = sorted(port for port, _ in ports)
+    liberty_names = sorted([pin for pin, _ in pins] + [pin for pin, _ in pg_pins])
+    if port_names != liberty_names:
+        raise EgrisError(f"cell {name}: CDL ports {port_names} ({cdl_path}) and Liberty pins {liberty_names} "
+                         f"({liberty_path}) disagree")
+    directions = dict(ports)
+    for pin, entry in pins:
+        if directions[pin] != entry["direction"]:
+            raise EgrisError(f"cell {name}: pin {pin} is {directions[pin]} in {cdl_path} "
+                             f"but {entry['direction']} in {liberty_path}")
+
+    axes = {}
+    for group in cell.get_groups("pin"):
+        pin = value(group.args[0], where)
+        found = read_axes(group, f"{where}: pin {pin}")
+        if found:
+            axes[pin] = found
+
+    leakage_when = []
+    for group in cell.get_groups("leakage_power"):
+        when = group.get_attributes("when")
+        if len(when) != 1:
+            raise EgrisError(f"{where}: a leakage_power group has no when")
+        leakage_when.append(value(when[0], f"{where}: leakage_power when"))
+
+    return {
+        "ports": ports,
+        "area": lef_area(lef_text, name, lef_path),
+        "attributes": read_attributes(cell, CELL_SKIP, where),
+        "pg_pins": pg_pins,
+        "pins": pins,
+        "axes": axes,
+        "leakage_when": leakage_when,
+    }
+
+
+def build_kit(corner, cell_names, liberty_path=None, cdl_path=None, lef_path=None, out_dir=None):
+    liberty_path = Path(liberty_path or paths.kit_liberty(corner))
+    cdl_path = Path(cdl_path or paths.kit_cdl())
+    lef_path = Path(lef_path or paths.kit_lef())
+    if not cell_names:
+        raise EgrisError(f"kit {corner}: no cells named")
+
+    cdl_text = read_text(cdl_path)
+    lef_text = read_text(lef_path)
+    library = parse_library(liberty_path)
+
+    name, header, voltage_map = read_header(library, corner, str(liberty_path))
+    subckts = cdl_subckts(cdl_text, cdl_path)
+    sources = (liberty_path, cdl_path, lef_path)
+    cells = {cell: read_cell(library, cell, subckts, lef_text, sources) for cell in cell_names}
+
+    data = {
+        "corner": corner,
+        "library": name,
+        "source": str(liberty_path),
+        "header": header,
+        "voltage_map": voltage_map,
+        "cells": cells,
+    }
+    out = kit_path(corner, out_dir)
+    paths.write_atomic(out, json.dumps(data, indent=1) + "\n")
+    return out
+
+
+def load_kit(corner, out_dir=None):
+    path = kit_path(corner, out_dir)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise EgrisError(f"{path}: kit facts for {corner} not built (run the kit stage)") from None
+    except (OSError, ValueError) as error:
+        raise EgrisError(f"{path}: cannot read kit facts ({error})") from None
+    keys = ("corner", "library", "source", "header", "voltage_map", "cells")
+    if not isinstance(data, dict) or any(key not in data for key in keys) or data["corner"] != corner:
+        raise EgrisError(f"{path}: not a kit facts file for {corner}")
+    return data
+
+
+# corners file
+
+def header_text(path):
+    lines = []
+    try:
+        with open(path) as handle:
+            for line in handle:
+                if re.match(r"\s*cell\s*\(", line):
+                    lines.append("}\n")
+                    break
+                lines.append(line)
+    except OSError as error:
+        raise EgrisError(f"{path}: cannot read ({error})") from None
+    return "".join(lines)
+
+
+def name_conditions(corner):
+    match = CORNER_NAME.match(corner)
+    if not match:
+        return None
+    process, negative, temp, volts, hundredths = match.groups()
+    temp = -float(temp) if negative else float(temp)
+    return process, float(f"{volts}.{hundredths}"), temp
+
+
+def kit_corners(lib_dir=None, out_path=None):
+    lib_dir = Path(lib_dir or paths.kit_dir() / "lib")
+    out_path = Path(out_path or paths.ROOT / "corners" / "kit.toml")
+    prefix = f"{paths.KIT_NAME}__"
+    files = sorted(lib_dir.glob(f"{prefix}*.lib"))
+    if not files:
+        raise EgrisError(f"{lib_dir}: no {prefix}*.lib files")
+
+    corners = []
+    names = {file.name[len(prefix):-len(".lib")] for file in files}
+    for file in files:
+        corner = file.name[len(prefix):-len(".lib")]
+        if corner.endswith("_ccsnoise"):
+            if corner[:-len("_ccsnoise")] not in names:
+                raise EgrisError(f"{file}: no plain Liberty file for this ccsnoise corner")
+            continue
+        expected = name_conditions(corner)
+        if expected is None:
+            raise EgrisError(f"{file}: cannot read a corner from the file name")
+        process, vdd, temp = expected
+
+        try:
+            library = parse_liberty(header_text(file))
+        except Exception as error:
+            raise EgrisError(f"{file}: cannot parse the Liberty header ({error})") from None
+        library_name = value(library.args[0], str(file)) if library.args else None
+        groups = library.get_groups("operating_conditions")
+        if library_name != f"{prefix}{corner}" or len(groups) != 1 or value(groups[0].args[0], str(file)) != corner:
+            raise EgrisError(f"{file}: library or operating_conditions name does not match {corner}")
+        voltage = number(single(groups[0], "voltage", str(file)), f"{file}: voltage")
+        temperature = number(single(groups[0], "temperature", str(file)), f"{file}: temperature")
+        if abs(voltage - vdd) > 1e-9 or abs(temperature - temp) > 1e-9:
+            raise EgrisError(f"{file}: operating_conditions give {voltage:g} V and {temperature:g} C, "
+                             f"the name {corner} gives {vdd:g} V and {temp:g} C")
+        corners.append({"name": corner, "process": process, "vdd": vdd, "temp": temp, "liberty": file.name})
+
+    text = "# generated by `egris kit-corners` from the kit's Liberty files\n\n" + tomli_w.dumps({"corner": corners})
+    paths.write_atomic(out_path, text)
+    return out_path

@@ -1,0 +1,574 @@
+import json
+import math
+import re
+from numbers import Real
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from . import paths
+from .errors import EgrisError
+from .kit import kit_path, load_kit
+from .logic import minterms as _minterms, parse_checked as _parse, sdf_condition, timing_sense
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+TEMPERATURE_RANGE = (-40.0, 125.0)
+TEMPLATE_KINDS = ("lu_table_template", "power_lut_template")
+
+# attributes that the writer derives itself, so the kit must not repeat them
+OWN_CELL_ATTRIBUTES = {"area", "cell_leakage_power"}
+OWN_PIN_ATTRIBUTES = {"direction", "function", "related_power_pin", "related_ground_pin",
+                      "capacitance", "rise_capacitance", "fall_capacitance"}
+
+FIRST_LINE = re.compile(r"/\* egris liberty: (\S+) at (\S+), run (.*) \*/")
+
+
+def library_name(corner):
+    return f"egris__{corner}"
+
+
+def cell_path(corner, cell, out_dir=None):
+    return Path(out_dir or paths.BUILD / "lib" / corner) / f"{cell}.lib"
+
+
+# values and groups
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+        raise EgrisError(f"{where}: {value!r} is not a finite number")
+    text = f"{float(value):.7g}"
+    return "0" if text == "-0" else text
+
+
+def _string(value, where):
+    if not isinstance(value, str) or not value or any(mark in value for mark in '"\\\n'):
+        raise EgrisError(f"{where}: {value!r} cannot be written as a Liberty string")
+    return f'"{value}"'
+
+
+def _value(value, where):
+    if isinstance(value, bool):
+        return '"true"' if value else '"false"'
+    if isinstance(value, str):
+        return _string(value, where)
+    return _number(value, where)
+
+
+def _attribute(name, value, depth, where):
+    pad = "  " * depth
+    if isinstance(value, list):
+        parts = ", ".join(_value(item, f"{where} {name}") for item in value)
+        return f"{pad}{name} ({parts});"
+    return f"{pad}{name} : {_value(value, f'{where} {name}')};"
+
+
+def _row_text(row):
+    return ", ".join(_number(value, "table") for value in row)
+
+
+def _table(kind, template, index_1, index_2, values, depth):
+    pad = "  " * depth
+    lines = [f'{pad}{kind} ("{template}") {{', f'{pad}  index_1 ("{_row_text(index_1)}");']
+    if index_2 is None:
+        lines.append(f'{pad}  values ("{_row_text(values)}");')
+    else:
+        lines.append(f'{pad}  index_2 ("{_row_text(index_2)}");')
+        rows = [f'"{_row_text(row)}"' for row in values]
+        lines.append(f"{pad}  values ({rows[0]}" + "".join(f", \\\n{pad}    {row}" for row in rows[1:]) + ");")
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def _templates(rows, columns, input_power):
+    placeholder_1 = ", ".join(str(number) for number in range(1, rows + 1))
+    placeholder_2 = ", ".join(str(number) for number in range(1, columns + 1))
+    groups = [
+        [f'  lu_table_template ("del_1_{rows}_{columns}") {{',
+         '    variable_1 : "input_net_transition";',
+         '    variable_2 : "total_output_net_capacitance";',
+         f'    index_1 ("{placeholder_1}");',
+         f'    index_2 ("{placeholder_2}");',
+         "  }"],
+        [f'  power_lut_template ("power_outputs_{rows}_{columns}") {{',
+         '    variable_1 : "input_transition_time";',
+         '    variable_2 : "total_output_net_capacitance";',
+         f'    index_1 ("{placeholder_1}");',
+         f'    index_2 ("{placeholder_2}");',
+         "  }"],
+    ]
+    if input_power:
+        groups.append([f'  power_lut_template ("power_inputs_{rows}") {{',
+                       '    variable_1 : "input_transition_time";',
+                       f'    index_1 ("{placeholder_1}");',
+                       "  }"])
+    return groups
+
+
+# inputs
+
+def _load(source, what):
+    if isinstance(source, dict):
+        return source, what
+    path = Path(source)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise EgrisError(f"{path}: {what} not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise EgrisError(f"{path}: cannot read {what} ({error})") from None
+    except json.JSONDecodeError as error:
+        raise EgrisError(f"{path}: {what} is not valid JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise EgrisError(f"{path}: {what} is not a JSON object")
+    return data, str(path)
+
+
+def _axis(values, where):
+    if not isinstance(values, list) or len(values) < 2:
+        raise EgrisError(f"{where}: needs a list of at least two points, found {values!r}")
+    for value in values:
+        _number(value, where)
+    if any(upper <= lower for lower, upper in zip(values, values[1:])):
+        raise EgrisError(f"{where}: {values} is not strictly increasing")
+    return [float(value) for value in values]
+
+
+def _vector(values, length, where):
+    if not isinstance(values, list) or len(values) != length:
+        raise EgrisError(f"{where}: needs {length} values, found {values!r}")
+    for value in values:
+        _number(value, where)
+    return [float(value) for value in values]
+
+
+def _matrix(values, rows, columns, where):
+    if not isinstance(values, list) or len(values) != rows:
+        count = len(values) if isinstance(values, list) else values
+        raise EgrisError(f"{where}: needs {rows} rows of {columns}, found {count!r} rows")
+    return [_vector(row, columns, f"{where} row {number}") for number, row in enumerate(values)]
+
+
+def _header(kit, corner, source):
+    header = kit["header"]
+    lines = []
+    temperature = header["operating_conditions"]["temperature"]
+    _number(temperature, f"{source} operating temperature")
+    extrapolated = not TEMPERATURE_RANGE[0] <= temperature <= TEMPERATURE_RANGE[1]
+    if extrapolated:
+        lines.append("  define (egris_extrapolated, library, boolean);")
+
+    lines.append(f"  technology ({_string(header['technology'], source + ' technology')});")
+    for name, value in header["attributes"]:
+        lines.append(_attribute(name, value, 1, source))
+    scale, unit = header["capacitive_load_unit"]
+    lines.append(f"  capacitive_load_unit ({_number(scale, source)}, {_string(unit, source)});")
+
+    conditions = header["operating_conditions"]
+    lines.append(f"  operating_conditions ({_string(conditions['name'], source)}) {{")
+    for name, value in conditions.items():
+        if name != "name":
+            lines.append(_attribute(name, value, 2, f"{source} operating_conditions"))
+    lines.append("  }")
+
+    for name, volts in kit["voltage_map"]:
+        lines.append(f"  voltage_map ({_string(name, source)}, {_number(volts, source)});")
+    if extrapolated:
+        lines.append("  egris_extrapolated : true;")
+    return lines
+
+
+def _kit_cell(kit, corner, cell, source):
+    if kit.get("corner") != corner:
+        raise EgrisError(f"{source}: kit facts are for corner {kit.get('corner')!r}, not {corner}")
+    cells = kit["cells"]
+    if cell not in cells:
+        raise EgrisError(f"{source}: no cell {cell} at corner {corner}")
+    facts = cells[cell]
+    where = f"{source} {cell}"
+
+    pg_pins = [(name, dict(info)) for name, info in facts["pg_pins"]]
+    pins = [(name, dict(info)) for name, info in facts["pins"]]
+    supplies = [name for name, _ in pg_pins]
+    signals = [name for name, _ in pins]
+    voltages = {name for name, _ in kit["voltage_map"]}
+    if set(supplies) & set(signals):
+        raise EgrisError(f"{where}: {', '.join(sorted(set(supplies) & set(signals)))} "
+                         "is both a supply and a signal pin")
+    ports = [name for name, _ in facts["ports"]]
+    if sorted(ports) != sorted(supplies + signals):
+        raise EgrisError(f"{where}: ports {ports} do not match the pg_pins {supplies} and pins {signals}")
+    for name, info in pg_pins:
+        if "pg_type" not in info or info.get("voltage_name") not in voltages:
+            raise EgrisError(f"{where}: pg_pin {name} needs pg_type and a voltage_name from the voltage_map")
+    for name, info in pins:
+        if info.get("direction") not in ("input", "output"):
+            raise EgrisError(f"{where}: pin {name} has direction {info.get('direction')!r}")
+        for role in ("related_power_pin", "related_ground_pin"):
+            if info.get(role) not in supplies:
+                raise EgrisError(f"{where}: pin {name} has {role} {info.get(role)!r}, not a pg_pin")
+        if info["direction"] == "output" and "function" not in info:
+            raise EgrisError(f"{where}: output {name} has no function")
+        clash = {attribute for attribute, _ in info.get("attributes", [])} & OWN_PIN_ATTRIBUTES
+        if clash:
+            raise EgrisError(f"{where}: pin {name} attributes repeat {', '.join(sorted(clash))}")
+    clash = {attribute for attribute, _ in facts["attributes"]} & OWN_CELL_ATTRIBUTES
+    if clash:
+        raise EgrisError(f"{where}: cell attributes repeat {', '.join(sorted(clash))}")
+
+    inputs = [name for name, info in pins if info["direction"] == "input"]
+    outputs = [name for name, info in pins if info["direction"] == "output"]
+    arcs = {(pin, related) for pin, related_pins in facts["axes"].items() for related in related_pins}
+    leakage = [_parse(when, inputs, f"{where} leakage_when") for when in facts["leakage_when"]]
+    return {"facts": facts, "pg_pins": pg_pins, "pins": pins, "inputs": inputs, "outputs": outputs,
+            "arcs": arcs, "leakage": {_minterms(tree, inputs) for tree in leakage}}
+
+
+def _tables(tables, corner, cell, kit_cell, source):
+    if tables.get("cell") != cell or tables.get("corner") != corner:
+        raise EgrisError(f"{source}: tables are for {tables.get('cell')!r} at {tables.get('corner')!r}, "
+                         f"not {cell} at {corner}")
+    run = tables["run"]
+    if not isinstance(run, str) or not run.strip() or "*/" in run or "\n" in run:
+        raise EgrisError(f"{source}: run {run!r} cannot name the run in a comment")
+    index_1 = _axis(tables["index_1"], f"{source} index_1")
+    index_2 = _axis(tables["index_2"], f"{source} index_2")
+    rows, columns = len(index_1), len(index_2)
+    inputs, outputs = kit_cell["inputs"], kit_cell["outputs"]
+
+    arcs = []
+    keys = set()
+    for arc in tables["arcs"]:
+        pin, related, when = arc["pin"], arc["related_pin"], arc.get("when")
+        where = f"{source} arc {related} to {pin}" + (f" when {when}" if when is not None else "")
+        if pin not in outputs or related not in inputs:
+            raise EgrisError(f"{where}: the kit has outputs {outputs} and inputs {inputs}")
+        if (pin, related) not in kit_cell["arcs"]:
+            raise EgrisError(f"{where}: the kit has no such arc")
+        if (pin, related, when) in keys:
+            raise EgrisError(f"{where}: written twice")
+        keys.add((pin, related, when))
+        entry = {"pin": pin, "related_pin": related, "when": when}
+        for kind in DELAY_TABLES + POWER_TABLES:
+            entry[kind] = _matrix(arc[kind], rows, columns, f"{where} {kind}")
+        arcs.append(entry)
+    missing = kit_cell["arcs"] - {(pin, related) for pin, related, _ in keys}
+    if missing:
+        names = ", ".join(f"{related} to {pin}" for pin, related in sorted(missing))
+        raise EgrisError(f"{source}: no tables for the kit arcs {names}")
+
+    input_power = []
+    keys = set()
+    for entry in tables["input_power"]:
+        pin, when = entry["pin"], entry.get("when")
+        where = f"{source} input power of {pin}"
+        if pin not in inputs:
+            raise EgrisError(f"{where}: {pin} is not an input ({', '.join(inputs)})")
+        if (pin, when) in keys:
+            raise EgrisError(f"{where}: written twice for when {when!r}")
+        keys.add((pin, when))
+        if when is not None:
+            _parse(when, inputs, where)
+        input_power.append({"pin": pin, "when": when,
+                            **{kind: _vector(entry[kind], rows, f"{where} {kind}") for kind in POWER_TABLES}})
+
+    capacitance = tables["capacitance"]
+    if not isinstance(capacitance, dict) or sorted(capacitance) != sorted(inputs):
+        raise EgrisError(f"{source}: capacitance needs exactly the inputs {inputs}")
+    for pin, edges in capacitance.items():
+        for edge in ("rise", "fall"):
+            _number(edges[edge], f"{source} capacitance {pin} {edge}")
+            if edges[edge] <= 0:
+                raise EgrisError(f"{source}: capacitance {pin} {edge} is {edges[edge]}, not positive")
+
+    leakage = tables["leakage"]
+    if not isinstance(leakage, list) or not leakage:
+        raise EgrisError(f"{source}: no leakage states")
+    states = [_minterms(_parse(entry["when"], inputs, f"{source} leakage"), inputs) for entry in leakage]
+    if len(set(states)) != len(states) or set(states) != kit_cell["leakage"]:
+        raise EgrisError(f"{source}: leakage states {[entry['when'] for entry in leakage]} differ from "
+                         f"the kit's {kit_cell['facts']['leakage_when']}")
+    for entry in leakage:
+        _number(entry["value"], f"{source} leakage when {entry['when']}")
+
+    return {"run": run, "index_1": index_1, "index_2": index_2, "arcs": arcs,
+            "input_power": input_power, "capacitance": capacitance, "leakage": leakage}
+
+
+def _input_lines(name, tables, where):
+    edges = tables["capacitance"][name]
+    lines = [f"      capacitance : {_number(max(edges['rise'], edges['fall']), where)};",
+             f"      rise_capacitance : {_number(edges['rise'], where)};",
+             f"      fall_capacitance : {_number(edges['fall'], where)};"]
+    template = f"power_inputs_{len(tables['index_1'])}"
+    for entry in tables["input_power"]:
+        if entry["pin"] != name:
+            continue
+        lines.append("      internal_power () {")
+        if entry["when"] is not None:
+            lines.append(f"        when : {_string(entry['when'], where)};")
+        for kind in POWER_TABLES:
+            lines += _table(kind, template, tables["index_1"], None, entry[kind], 4)
+        lines.append("      }")
+    return lines
+
+
+def _output_lines(name, function, inputs, tables, where):
+    index_1, index_2 = tables["index_1"], tables["index_2"]
+    grid = f"{len(index_1)}_{len(index_2)}"
+    arcs = [arc for arc in tables["arcs"] if arc["pin"] == name]
+    lines = []
+    for arc in arcs:
+        arc_where = f"{where} arc from {arc['related_pin']}"
+        sense = timing_sense(function, arc["related_pin"], inputs, arc["when"], arc_where)
+        lines += ["      timing () {",
+                  f"        related_pin : {_string(arc['related_pin'], arc_where)};",
+                  '        timing_type : "combinational";',
+                  f'        timing_sense : "{sense}";']
+        if arc["when"] is not None:
+            condition = sdf_condition(arc["when"], inputs, arc_where)
+            lines += [f"        when : {_string(arc['when'], arc_where)};",
+                      f"        sdf_cond : {_string(condition, arc_where)};"]
+        for kind in DELAY_TABLES:
+            lines += _table(kind, f"del_1_{grid}", index_1, index_2, arc[kind], 4)
+        lines.append("      }")
+
+    for arc in arcs:
+        lines += ["      internal_power () {",
+                  f"        related_pin : {_string(arc['related_pin'], where)};"]
+        if arc["when"] is not None:
+            lines.append(f"        when : {_string(arc['when'], where)};")
+        for kind in POWER_TABLES:
+            lines += _table(kind, f"power_outputs_{grid}", index_1, index_2, arc[kind], 4)
+        lines.append("      }")
+    return lines
+
+
+def _cell_group(cell, kit_cell, tables, source):
+    facts = kit_cell["facts"]
+    where = f"{source} {cell}"
+
+    lines = [f'  cell ("{cell}") {{', f"    area : {_number(facts['area'], where + ' area')};"]
+    for name, value in facts["attributes"]:
+        lines.append(_attribute(name, value, 2, where))
+    leakage = tables["leakage"]
+    mean = sum(entry["value"] for entry in leakage) / len(leakage)
+    lines.append(f"    cell_leakage_power : {_number(mean, where)};")
+    for entry in leakage:
+        lines += ["    leakage_power () {",
+                  f"      when : {_string(entry['when'], where)};",
+                  f"      value : {_number(entry['value'], where)};",
+                  "    }"]
+
+    for name, info in kit_cell["pg_pins"]:
+        lines.append(f"    pg_pin ({_string(name, where)}) {{")
+        lines += [_attribute(key, value, 3, f"{where} pg_pin {name}") for key, value in info.items()]
+        lines.append("    }")
+
+    for name, info in kit_cell["pins"]:
+        pin_where = f"{where} pin {name}"
+        lines += [f"    pin ({_string(name, where)}) {{",
+                  f'      direction : "{info["direction"]}";']
+        if info["direction"] == "output":
+            lines.append(f"      function : {_string(info['function'], pin_where)};")
+        lines += [f"      related_power_pin : {_string(info['related_power_pin'], pin_where)};",
+                  f"      related_ground_pin : {_string(info['related_ground_pin'], pin_where)};"]
+        lines += [_attribute(key, value, 3, pin_where) for key, value in info.get("attributes", [])]
+        if info["direction"] == "input":
+            lines += _input_lines(name, tables, pin_where)
+        else:
+            lines += _output_lines(name, info["function"], kit_cell["inputs"], tables, pin_where)
+        lines.append("    }")
+
+    lines.append("  }")
+    return lines
+
+
+# writer, merge and reader
+
+def write_cell(corner, cell, kit=None, tables=None, out_dir=None):
+    if kit is None:
+        kit, kit_source = load_kit(corner), str(kit_path(corner))
+    else:
+        kit, kit_source = _load(kit, f"kit facts of {corner}")
+    if tables is None:
+        tables = paths.BUILD / "tables" / corner / f"{cell}.json"
+    tables, tables_source = _load(tables, f"tables of {cell} at {corner}")
+    malformed = (KeyError, TypeError, ValueError, AttributeError)
+    try:
+        kit_cell = _kit_cell(kit, corner, cell, kit_source)
+        header = _header(kit, corner, kit_source)
+    except malformed as error:
+        raise EgrisError(f"{kit_source}: missing or malformed entry for {cell} "
+                         f"({type(error).__name__}: {error})") from None
+    try:
+        checked = _tables(tables, corner, cell, kit_cell, tables_source)
+        body = _cell_group(cell, kit_cell, checked, tables_source)
+    except malformed as error:
+        raise EgrisError(f"{tables_source}: missing or malformed entry "
+                         f"({type(error).__name__}: {error})") from None
+
+    lines = [f"/* egris liberty: {cell} at {corner}, run {checked['run']} */",
+             f'library ("{library_name(corner)}") {{',
+             *header]
+    for template in _templates(len(checked["index_1"]), len(checked["index_2"]), checked["input_power"]):
+        lines += template
+    lines += body
+    lines.append("}")
+
+    path = cell_path(corner, cell, out_dir)
+    paths.write_atomic(path, "\n".join(lines) + "\n")
+    return path
+
+
+def _split(path, corner, cell):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise EgrisError(f"{path}: Liberty file of {cell} at {corner} not found; run egris liberty first") from None
+    match = FIRST_LINE.fullmatch(lines[0]) if lines else None
+    if not match or match.group(1) != cell or match.group(2) != corner:
+        raise EgrisError(f"{path}: not an egris liberty file of {cell} at {corner}")
+    if len(lines) < 3 or lines[1] != f'library ("{library_name(corner)}") {{' or lines[-1] != "}":
+        raise EgrisError(f"{path}: does not hold the library {library_name(corner)}")
+
+    header, templates, cells = [], [], []
+    item, depth = [], 0
+    for line in lines[2:-1]:
+        item.append(line)
+        depth += line.count("{") - line.count("}")
+        if depth < 0:
+            raise EgrisError(f"{path}: unbalanced braces")
+        if depth:
+            continue
+        head = item[0].strip()
+        if head.startswith(TEMPLATE_KINDS):
+            templates.append((head, item))
+        elif head.startswith("cell ("):
+            if head != f'cell ("{cell}") {{':
+                raise EgrisError(f"{path}: holds {head}, expected the cell {cell}")
+            cells.append(item)
+        else:
+            header += item
+        item = []
+    if item or len(cells) != 1:
+        raise EgrisError(f"{path}: expected one complete cell group of {cell}")
+    return {"run": match.group(3), "header": header, "templates": templates, "cell": cells[0]}
+
+
+def merge(corner, cells, lib_dir=None, out=None):
+    cells = list(cells)
+    if not cells:
+        raise EgrisError(f"merge of {corner}: no cells given")
+    if len(set(cells)) != len(cells):
+        raise EgrisError(f"merge of {corner}: a cell is named twice in {cells}")
+    parts = [_split(cell_path(corner, cell, lib_dir), corner, cell) for cell in cells]
+
+    first = parts[0]["header"]
+    for cell, part in zip(cells, parts):
+        if part["header"] != first:
+            raise EgrisError(f"merge of {corner}: the header of {cell} differs from that of {cells[0]}")
+
+    templates = {}
+    for cell, part in zip(cells, parts):
+        for head, group in part["templates"]:
+            if templates.setdefault(head, group) != group:
+                raise EgrisError(f"merge of {corner}: template {head} of {cell} differs from an earlier one")
+
+    lines = [f"/* egris liberty merge at {corner} of {len(cells)} cells */"]
+    lines += [f"/* {cell}: run {part['run']} */" for cell, part in zip(cells, parts)]
+    lines.append(f'library ("{library_name(corner)}") {{')
+    lines += first
+    for group in templates.values():
+        lines += group
+    for part in parts:
+        lines += part["cell"]
+    lines.append("}")
+
+    path = Path(out or paths.BUILD / "lib" / f"{library_name(corner)}.lib")
+    paths.write_atomic(path, "\n".join(lines) + "\n")
+    return path
+
+
+def _text(value):
+    return value.value if hasattr(value, "value") else str(value)
+
+
+def _read_table(group, two_axes):
+    read_1 = [float(value) for value in group.get_array("index_1")[0]]
+    read_2 = [float(value) for value in group.get_array("index_2")[0]] if two_axes else None
+    values = [[float(value) for value in row] for row in group.get_array("values")]
+    shape = (len(read_1), len(read_2)) if two_axes else (1, len(read_1))
+    if len(values) != shape[0] or any(len(row) != shape[1] for row in values):
+        raise ValueError(f"{group.group_name} values do not match its index")
+    return read_1, read_2, values if two_axes else values[0]
+
+
+def read_tables(lib_path, cell):
+    path = Path(lib_path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise EgrisError(f"{path}: Liberty file not found") from None
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise EgrisError(f"{path}: liberty-parser cannot read it ({error})") from None
+    found = [group for group in library.get_groups("cell") if group.args and _text(group.args[0]) == cell]
+    if len(found) != 1:
+        raise EgrisError(f"{path}: {len(found)} cell groups named {cell}")
+
+    indices = set()
+    result = {"cell": cell, "index_1": None, "index_2": None, "arcs": [], "input_power": [],
+              "capacitance": {}, "leakage": []}
+    try:
+        group = found[0]
+        for leakage in group.get_groups("leakage_power"):
+            result["leakage"].append({"when": _text(leakage["when"]), "value": float(leakage["value"])})
+
+        for pin in group.get_groups("pin"):
+            name = _text(pin.args[0])
+            direction = _text(pin["direction"])
+            if direction == "input":
+                result["capacitance"][name] = {"rise": float(pin["rise_capacitance"]),
+                                               "fall": float(pin["fall_capacitance"])}
+                for power in pin.get_groups("internal_power"):
+                    entry = {"pin": name, "when": _text(power["when"]) if "when" in power else None}
+                    for kind in POWER_TABLES:
+                        read_1, _, values = _read_table(power.get_group(kind), False)
+                        indices.add((tuple(read_1), None))
+                        entry[kind] = values
+                    result["input_power"].append(entry)
+                continue
+
+            powers = {}
+            for power in pin.get_groups("internal_power"):
+                key = (_text(power["related_pin"]), _text(power["when"]) if "when" in power else None)
+                if key in powers:
+                    raise EgrisError(f"{path}: {cell} pin {name} has two internal_power groups for {key}")
+                powers[key] = power
+            for timing in pin.get_groups("timing"):
+                key = (_text(timing["related_pin"]), _text(timing["when"]) if "when" in timing else None)
+                if key not in powers:
+                    raise EgrisError(f"{path}: {cell} pin {name} has no internal_power for the arc {key}")
+                entry = {"pin": name, "related_pin": key[0], "when": key[1]}
+                power = powers.pop(key)
+                for kind in DELAY_TABLES + POWER_TABLES:
+                    owner = timing if kind in DELAY_TABLES else power
+                    read_1, read_2, values = _read_table(owner.get_group(kind), True)
+                    indices.add((tuple(read_1), tuple(read_2)))
+                    entry[kind] = values
+                result["arcs"].append(entry)
+            if powers:
+                raise EgrisError(f"{path}: {cell} pin {name} has internal_power without a timing arc: {sorted(powers)}")
+    except (KeyError, TypeError, ValueError, AttributeError, AssertionError, IndexError) as error:
+        raise EgrisError(f"{path}: cell {cell} is incomplete ({type(error).__name__}: {error})") from None
+
+    grids = {index for index in indices if index[1] is not None}
+    if len(grids) != 1:
+        raise EgrisError(f"{path}: {cell} tables do not share one grid ({len(grids)} found)")
+    index_1, index_2 = grids.pop()
+    if any(index[0] != index_1 for index in indices):
+        raise EgrisError(f"{path}: {cell} input power index differs from the delay index_1")
+    result["index_1"], result["index_2"] = list(index_1), list(index_2)
+    return result

@@ -1,0 +1,41 @@
+import os
+from pathlib import Path
+
+ROOT = Path(os.environ.get("EGRIS_ROOT", Path(__file__).resolve().parent.parent))
+BUILD = ROOT / "build"
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = os.environ.get("PDK", "sky130A")
+KIT_NAME = "sky130_fd_sc_hd"
+
+
+def kit_dir():
+    return PDK_ROOT / PDK / "libs.ref" / KIT_NAME
+
+
+def kit_liberty(corner):
+    return kit_dir() / "lib" / f"{KIT_NAME}__{corner}.lib"
+
+
+def kit_cdl():
+    return kit_dir() / "cdl" / f"{KIT_NAME}.cdl"
+
+
+def kit_spice():
+    return kit_dir() / "spice" / f"{KIT_NAME}.spice"
+
+
+def kit_lef():
+    return kit_dir() / "lef" / f"{KIT_NAME}.lef"
+
+
+def model_library():
+    return PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def write_atomic(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f"{path.name}.{os.getpid()}.tmp")
+    tmp.write_text(text)
+    tmp.replace(path)

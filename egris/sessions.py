@@ -1,0 +1,120 @@
+import functools
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+
+from . import paths
+from .errors import EgrisError
+
+_ERROR = re.compile(r"error|failed!|warning from checkvalid|no such vector|singular matrix|timestep too small", re.I)
+_FIELDS = {"timing": 11, "leakage": 1}
+
+
+@functools.lru_cache(maxsize=None)
+def ngspice_version():
+    if shutil.which("ngspice") is None:
+        raise EgrisError("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "--version"], capture_output=True, text=True)
+    for line in result.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip(" *")
+    raise EgrisError("ngspice --version printed no version line")
+
+
+@functools.lru_cache(maxsize=None)
+def model_hash():
+    top = paths.model_library()
+    if not top.is_file():
+        raise EgrisError(f"{top}: model library not found")
+    digest = hashlib.sha256()
+    for path in sorted(top.parent.rglob("*")):
+        if path.is_file():
+            digest.update(str(path.relative_to(top.parent)).encode())
+            digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def cache_key(deck, netlist_text):
+    digest = hashlib.sha256()
+    for part in (deck, netlist_text, model_hash(), ngspice_version()):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+def parse_log(text, where, log_path):
+    """Points of a session log: {("timing", label, i, j): [values], ("leakage", label): value}."""
+    points = {}
+    pending_error = None
+    ended = False
+    for line in text.splitlines():
+        if _ERROR.search(line) and not line.startswith("EGRIS"):
+            pending_error = pending_error or line.strip()
+            continue
+        if not line.startswith("EGRIS "):
+            continue
+        fields = line.split()
+        kind = fields[1]
+        if kind == "end":
+            ended = True
+            continue
+        if kind == "fail":
+            raise EgrisError(f"{where}: point {' '.join(fields[2:5])} did not settle ({' '.join(fields[5:])}); log {log_path}")
+        if kind not in _FIELDS:
+            raise EgrisError(f"{where}: unparsed line {line!r}; log {log_path}")
+        key_length = 4 if kind == "timing" else 2
+        key = (kind, fields[2], *(int(value) for value in fields[3:key_length + 1]))
+        if pending_error:
+            raise EgrisError(f"{where}: point {' '.join(map(str, key[1:]))}: {pending_error}; log {log_path}")
+        values = fields[key_length + 1:]
+        if len(values) != _FIELDS[kind]:
+            raise EgrisError(f"{where}: point {' '.join(map(str, key[1:]))} printed {len(values)} values, not {_FIELDS[kind]}; log {log_path}")
+        try:
+            numbers = [float(value) for value in values]
+        except ValueError:
+            raise EgrisError(f"{where}: point {' '.join(map(str, key[1:]))} printed {values}; log {log_path}") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise EgrisError(f"{where}: point {' '.join(map(str, key[1:]))} printed {values}; log {log_path}")
+        points[key] = numbers
+    if pending_error:
+        raise EgrisError(f"{where}: {pending_error} after the last point; log {log_path}")
+    if not ended:
+        raise EgrisError(f"{where}: the session stopped before its end; log {log_path}")
+    return points
+
+
+def run(deck, netlist_text, where, workdir, expected=None):
+    """Run one ngspice session in workdir, or return its cached result."""
+    key = cache_key(deck, netlist_text)
+    cache = paths.BUILD / "cache" / f"{key}.json"
+    if cache.is_file():
+        try:
+            stored = json.loads(cache.read_text())
+            return {tuple(item[0]): item[1] for item in stored["points"]}, True
+        except (ValueError, KeyError, TypeError):
+            cache.unlink()
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck_path = workdir / "session.sp"
+    log_path = workdir / "session.log"
+    deck_path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if shutil.which("ngspice") is None:
+        raise EgrisError("ngspice is not on PATH")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
+                                stderr=subprocess.STDOUT, env=environment)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise EgrisError(f"{where}: ngspice exited with {result.returncode}; log {log_path}")
+    points = parse_log(text, where, log_path)
+    if expected is not None:
+        missing = sorted(set(expected) - set(points), key=str)
+        if missing:
+            raise EgrisError(f"{where}: point {' '.join(map(str, missing[0][1:]))} was not printed; log {log_path}")
+    stored = {"where": where, "ngspice": ngspice_version(), "points": [[list(k), v] for k, v in points.items()]}
+    paths.write_atomic(cache, json.dumps(stored))
+    return points, False

@@ -1,0 +1,148 @@
+import json
+
+from . import characterise, grids, interp, jobs, liberty, paths
+from .errors import EgrisError
+
+# bounds of the verification: a share of the simulated value or a floor, whichever is larger
+BOUNDS = {
+    "delay": (0.05, 0.002),        # ns
+    "transition": (0.05, 0.002),   # ns
+    "energy": (0.05, 0.002),       # pJ
+    "leakage": (0.05, 1e-4),       # nW; a floor of 0.1 pW, below the smallest state's leakage
+}
+KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition",
+        "fall_transition": "transition", "rise_power": "energy", "fall_power": "energy"}
+
+
+def allowed(kind, simulated, share=1.0):
+    relative, floor = BOUNDS[kind]
+    return share * max(relative * abs(simulated), floor)
+
+
+def compare(kind, table_value, simulated):
+    """Error and its ratio to the bound (a miss above 1)."""
+    error = table_value - simulated
+    return error, abs(error) / allowed(kind, simulated)
+
+
+class Worst:
+    """Worst point of one table, by its ratio to the bound."""
+
+    def __init__(self, name, kind):
+        self.name, self.kind = name, kind
+        self.ratio, self.error, self.simulated, self.at, self.points = -1.0, 0.0, 0.0, None, 0
+
+    def add(self, table_value, simulated, at):
+        error, ratio = compare(self.kind, table_value, simulated)
+        self.points += 1
+        if ratio > self.ratio:
+            self.ratio, self.error, self.simulated, self.at = ratio, error, simulated, at
+
+    def record(self):
+        if self.points == 0:
+            raise EgrisError(f"{self.name}: no point was compared")
+        return {"table": self.name, "kind": self.kind, "points": self.points, "ratio": self.ratio,
+                "error": self.error, "simulated": self.simulated, "at": self.at, "pass": self.ratio <= 1.0}
+
+
+def _find_arc(arcs, pin, related_pin, when, where):
+    for arc in arcs:
+        if arc["pin"] == pin and arc["related_pin"] == related_pin and arc.get("when") == when:
+            return arc
+    raise EgrisError(f"{where}: the written library has no arc {related_pin} to {pin} when {when}")
+
+
+def judge(library, simulated_arcs, simulated_power, leakage, slews, loads, where):
+    """Worst error of every table of the written library against direct runs at (slews x loads)."""
+    records = []
+    for arc in simulated_arcs:
+        written = _find_arc(library["arcs"], arc["pin"], arc["related_pin"], arc["when"], where)
+        for name, kind in KIND.items():
+            worst = Worst(f"{arc['related_pin']}->{arc['pin']}{' when ' + arc['when'] if arc['when'] else ''} {name}", kind)
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(loads):
+                    value = interp.interpolate_2d(library["index_1"], library["index_2"], written[name], slew, load, label=name)
+                    worst.add(value, arc[name][i][j], [slew, load])
+            records.append(worst.record())
+    for power in simulated_power:
+        written = next((item for item in library["input_power"] if item["pin"] == power["pin"] and item.get("when") == power["when"]), None)
+        if written is None:
+            raise EgrisError(f"{where}: the written library has no internal_power of pin {power['pin']} when {power['when']}")
+        for edge in ("rise_power", "fall_power"):
+            worst = Worst(f"{power['pin']} when {power['when']} {edge}", "energy")
+            for i, slew in enumerate(slews):
+                value = interp.interpolate_1d(library["index_1"], written[edge], slew, label=edge)
+                worst.add(value, power[edge][i], [slew])
+            records.append(worst.record())
+    written_leakage = {item["when"]: item["value"] for item in library["leakage"]}
+    for state in leakage:
+        if state["when"] not in written_leakage:
+            raise EgrisError(f"{where}: the written library has no leakage_power when {state['when']}")
+        worst = Worst(f"leakage when {state['when']}", "leakage")
+        worst.add(written_leakage[state["when"]], state["value"], [])
+        records.append(worst.record())
+    return records
+
+
+def verify(cells, corners, report=None):
+    tasks, context = [], []
+    for corner in corners:
+        for cell in cells:
+            grid = grids.load(cell, corner)
+            slews = grids.verification_points(grid["slew"])
+            loads = grids.verification_points(grid["load"])
+            task, extra = characterise.session_task(cell, corner, [("verify", slews, loads)], kind="verify",
+                                                    leakage_method="op", grid=grid)
+            tasks.append(task)
+            context.append((cell, corner, slews, loads, extra))
+    results = jobs.run_sessions(tasks)
+    summary = []
+    for (cell, corner, slews, loads, (kit, meta, states)), points in zip(context, results):
+        where = f"{cell} {corner}"
+        path = paths.BUILD / "lib" / corner / f"{cell}.lib"
+        if not path.is_file():
+            raise EgrisError(f"{where}: {path} is missing; write the library before verifying it")
+        library = liberty.read_tables(path, cell)
+        arcs, power, _ = characterise.assemble(kit, cell, meta, points, "verify")
+        leakage = characterise.leakage_values(states, points, where)
+        records = judge(library, arcs, power, leakage, slews, loads, where)
+        result = {"cell": cell, "corner": corner, "run": characterise.run_name("verify", corner),
+                  "library": str(path.relative_to(paths.ROOT)), "records": records}
+        paths.write_atomic(paths.BUILD / "verify" / corner / f"{cell}.json", json.dumps(result, indent=1))
+        summary.append(result)
+    if report:
+        paths.write_atomic(report, markdown(summary))
+    return summary
+
+
+def _unit(kind):
+    return {"delay": "ps", "transition": "ps", "energy": "fJ", "leakage": "pW"}[kind]
+
+
+def _scaled(kind, value):
+    return value * 1000.0
+
+
+def markdown(summary):
+    lines = ["# Verification against direct ngspice runs", "",
+             "Each table of the written Liberty file, read back and interpolated as OpenSTA does, against a direct "
+             "run at one point inside every rectangle of its grid (0.3 of each interval in log space) with a time "
+             "step four times finer than characterisation. Leakage is compared with an operating-point deck of its "
+             "own. The ratio is the worst error over the bound, which is 5% or 2 ps for delay and slew, 5% or 2 fJ "
+             "for energy and 5% or 0.1 pW for leakage.", ""]
+    for result in summary:
+        lines += [f"## {result['cell']} at {result['corner']}", "", f"Run: {result['run']}.", "",
+                  "| table | points | worst error | simulated there | ratio | result |",
+                  "| --- | --- | --- | --- | --- | --- |"]
+        for record in result["records"]:
+            unit = _unit(record["kind"])
+            lines.append(f"| {record['table']} | {record['points']} | {_scaled(record['kind'], record['error']):+.3f} {unit} "
+                         f"| {_scaled(record['kind'], record['simulated']):.3f} {unit} | {record['ratio']:.2f} "
+                         f"| {'pass' if record['pass'] else 'MISS'} |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def misses(summary):
+    return [(result["cell"], result["corner"], record) for result in summary for record in result["records"]
+            if not record["pass"]]

@@ -1,0 +1,166 @@
+* egris {{ kind }} session: {{ cell }} at {{ corner }}
+.lib "{{ model_library }}" {{ process }}
+.include "{{ netlist }}"
+.temp {{ temp }}
+* gear, because trapezoidal steps ring in the supply currents of a settled cell
+.option gmin={{ gmin }} method=gear
+
+* supplies
+{% for supply in supplies %}
+v_{{ supply.name }} {{ supply.name }} 0 {{ supply.volts }}
+{% endfor %}
+
+* inputs, each a pwl source that the control block alters
+{% for pin in inputs %}
+v_{{ pin }} {{ pin }} 0 pwl(0 0 1 0)
+{% endfor %}
+
+xdut {{ ports | join(" ") }} {{ cell }}
+c_load {{ output }} 0 1f
+
+* charge meters: each integrates a source's current on 1 pF with the simulator's own method,
+* so the charge balances to the step, where integrating the current afterwards does not
+{% for meter in meters %}
+b_q_{{ meter }} 0 q_{{ meter }} i=-i(v_{{ meter }})
+c_q_{{ meter }} q_{{ meter }} 0 1p
+r_q_{{ meter }} q_{{ meter }} 0 1e12
+{% endfor %}
+
+.control
+set num_threads=1
+set noaskquit
+set wr_singlescale
+
+{% for block in timing %}
+* {{ block.label }}
+{% for pin, level in block.side.items() %}
+let side = vector(4)
+let side[0] = 0
+let side[1] = {{ level }}
+let side[2] = 1
+let side[3] = {{ level }}
+alter @v_{{ pin }}[pwl] = side
+{% endfor %}
+* a one-element vector is a scalar that cannot be indexed, so every list has two elements at least
+let slews = vector({{ [block.slews | length, 2] | max }})
+{% for value in block.slews %}
+let slews[{{ loop.index0 }}] = {{ value }}
+{% endfor %}
+let loads = vector({{ [block.loads | length, 2] | max }})
+{% for value in block.loads %}
+let loads[{{ loop.index0 }}] = {{ value }}
+{% endfor %}
+let nslew = {{ block.slews | length }}
+let nload = {{ block.loads | length }}
+let i = 0
+while i < nslew
+  let j = 0
+  while j < nload
+    let ramp = slews[i] * {{ block.ramp_per_slew }}
+    let t0 = {{ t0 }}
+    let t1 = t0 + ramp
+    let edge = vector(6)
+    let edge[0] = 0
+    let edge[1] = {{ block.v_from }}
+    let edge[2] = t0
+    let edge[3] = {{ block.v_from }}
+    let edge[4] = t1
+    let edge[5] = {{ block.v_to }}
+    alter @v_{{ block.pin }}[pwl] = edge
+    alter @c_load[capacitance] = loads[j]
+    let tstop = t1 + {{ window_margin }} + {{ block.settle_ohm }} * (loads[j] + {{ intrinsic_cap }}) + {{ block.slow_tail }} * ramp
+    let tries = 0
+    let done = 0
+    while done = 0
+      let tmax = tstop / {{ steps_per_window }}
+      tran $&tmax $&tstop 0 $&tmax
+      let vout = v({{ output }})
+      let vend = vout[length(vout) - 1]
+      let vbegin = vout[0]
+      let isupply = {% for supply in block.drawing %}{% if not loop.first %} + {% endif %}i(v_{{ supply.name }}){% endfor %}
+
+      let ipeak = vecmax(abs(isupply))
+      let iend = abs(isupply[length(isupply) - 1])
+      let settled = 0
+{% if block.still %}
+      if 1
+{% else %}
+      if abs(vend - {{ block.out_rail }}) < {{ settle_volts }}
+{% endif %}
+        if iend < {{ settle_current_share }} * ipeak + {{ settle_current_floor }}
+          let settled = 1
+        end
+      end
+      if settled = 1
+        let done = 1
+      else
+        if tries >= {{ max_extensions }}
+          let done = 2
+        else
+          let tstop = tstop * 2
+          let tries = tries + 1
+          destroy all
+        end
+      end
+    end
+    if done = 2
+      echo "EGRIS fail {{ block.label }} $&i $&j unsettled vend=$&vend iend=$&iend tstop=$&tstop"
+    else
+      meas tran t_in when v({{ block.pin }})={{ block.v_mid_in }} {{ block.in_edge }}=1
+{% if block.still %}
+      let t_out = 0
+      let t_slew_a = 0
+      let t_slew_b = 0
+{% else %}
+      meas tran t_out when v({{ output }})={{ block.v_mid_out }} {{ block.out_edge }}=1
+      meas tran t_slew_a when v({{ output }})={{ block.v_slew_first }} {{ block.out_edge }}=1
+      meas tran t_slew_b when v({{ output }})={{ block.v_slew_second }} {{ block.out_edge }}=1
+{% endif %}
+{% for supply in block.drawing %}
+      let q_{{ supply.name }} = (v(q_{{ supply.name }})[length(vout) - 1] - v(q_{{ supply.name }})[0]) * 1e-12
+{% endfor %}
+      let q_in = (v(q_{{ block.pin }})[length(vout) - 1] - v(q_{{ block.pin }})[0]) * -1e-12
+      let p_begin = {% for supply in block.drawing %}{% if not loop.first %} + {% endif %}{{ supply.volts }} * i(v_{{ supply.name }})[0]{% endfor %}
+
+      let e_supply = 0 {% for supply in block.drawing %} + {{ supply.volts }} * q_{{ supply.name }}{% endfor %}
+
+      echo "EGRIS timing {{ block.label }} $&i $&j $&t_in $&t_out $&t_slew_a $&t_slew_b $&e_supply $&p_begin $&q_in $&vbegin $&vend $&tstop $&tries"
+    end
+    destroy all
+    let j = j + 1
+  end
+  let i = i + 1
+end
+{% endfor %}
+
+{% if leakage %}
+* leakage, with a current tolerance that resolves femtoamperes
+option abstol={{ leakage_abstol }}
+{% for state in leakage %}
+{% for pin, level in state.levels.items() %}
+let side = vector(4)
+let side[0] = 0
+let side[1] = {{ level }}
+let side[2] = 1
+let side[3] = {{ level }}
+alter @v_{{ pin }}[pwl] = side
+{% endfor %}
+alter @c_load[capacitance] = {{ leakage_load }}
+{% if leakage_method == "op" %}
+op
+let p_leak = 0 {% for supply in supplies %} - {{ supply.volts }} * i(v_{{ supply.name }}){% endfor %}
+
+echo "EGRIS leakage {{ state.label }} $&p_leak"
+{% else %}
+tran {{ leakage_step }} {{ leakage_stop }} 0 {{ leakage_step }}
+let p_all = 0 {% for supply in supplies %} - {{ supply.volts }} * i(v_{{ supply.name }}){% endfor %}
+
+meas tran p_leak avg p_all from={{ leakage_from }} to={{ leakage_stop }}
+echo "EGRIS leakage {{ state.label }} $&p_leak"
+{% endif %}
+destroy all
+{% endfor %}
+{% endif %}
+echo "EGRIS end"
+.endc
+.end

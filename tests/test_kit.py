@@ -1,0 +1,300 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from egris import config, kit
+from egris.errors import EgrisError
+
+FIXTURES = Path(__file__).parent / "fixtures" / "kit"
+LIBERTY = FIXTURES / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+CDL = FIXTURES / "sky130_fd_sc_hd.cdl"
+LEF = FIXTURES / "sky130_fd_sc_hd.lef"
+INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+ISOLATION = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
+CELLS = [INVERTER, ISOLATION]
+
+
+def build(tmp_path, cells=CELLS, **sources):
+    files = {"liberty_path": LIBERTY, "cdl_path": CDL, "lef_path": LEF} | sources
+    return kit.build_kit("tt_025C_1v80", cells, out_dir=tmp_path / "kit", **files)
+
+
+def copy_with(tmp_path, source, old, new):
+    text = source.read_text()
+    assert old in text
+    path = tmp_path / source.name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def fails(tmp_path, match, **arguments):
+    with pytest.raises(EgrisError, match=match):
+        build(tmp_path, **arguments)
+    assert not (tmp_path / "kit").exists()
+
+
+@pytest.fixture(scope="module")
+def facts(tmp_path_factory):
+    path = build(tmp_path_factory.mktemp("facts"))
+    return json.loads(path.read_text())
+
+
+# header
+
+def test_header(facts):
+    header = facts["header"]
+    assert facts["corner"] == "tt_025C_1v80"
+    assert facts["library"] == "sky130_fd_sc_hd__tt_025C_1v80"
+    assert facts["source"] == str(LIBERTY)
+    names = [name for name, _ in header["attributes"]]
+    assert names[:3] == ["delay_model", "bus_naming_style", "time_unit"]
+    assert ["driver_model", "ramp"] in header["attributes"]
+    assert ["nom_voltage", 1.8] in header["attributes"]
+    assert ["default_max_transition", 1.5] in header["attributes"]
+    for skipped in kit.HEADER_SKIP + ("voltage_map", "technology", "capacitive_load_unit"):
+        assert skipped not in names
+    assert header["capacitive_load_unit"] == [1.0, "pf"]
+    assert header["technology"] == "cmos"
+    assert header["operating_conditions"] == {
+        "name": "tt_025C_1v80", "voltage": 1.8, "process": 1.0, "temperature": 25.0, "tree_type": "balanced_tree"}
+    assert header["thresholds"] == {
+        "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+        "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+        "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
+        "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
+        "slew_derate_from_library": 1.0}
+    assert header["driver_waveform"] == "ramp"
+    assert facts["voltage_map"][:2] == [["VSS", 0.0], ["KAPWR", 1.8]]
+    assert [name for name, _ in facts["voltage_map"]] == [
+        "VSS", "KAPWR", "LOWLVPWR", "VGND", "VNB", "VPB", "VPWR", "VPWRIN"]
+
+
+# cells
+
+def test_inverter(facts):
+    cell = facts["cells"][INVERTER]
+    assert cell["ports"] == [["A", "input"], ["KAPWR", "input"], ["VGND", "input"], ["VNB", "input"],
+                             ["VPB", "input"], ["VPWR", "input"], ["Y", "output"]]
+    assert cell["area"] == 5.0048
+    assert cell["attributes"] == [["always_on", "true"], ["cell_footprint", "sky130_fd_sc_hd__clkinvkapwr"],
+                                  ["driver_waveform_fall", "ramp"], ["driver_waveform_rise", "ramp"]]
+    assert cell["pg_pins"][0] == ["KAPWR", {"pg_type": "backup_power", "voltage_name": "KAPWR"}]
+    assert cell["pg_pins"][1] == ["VGND", {"pg_type": "primary_ground", "voltage_name": "VGND",
+                                           "related_bias_pin": "VNB"}]
+    assert [name for name, _ in cell["pg_pins"]] == ["KAPWR", "VGND", "VNB", "VPB", "VPWR"]
+    assert cell["pins"] == [
+        ["A", {"direction": "input", "related_power_pin": "KAPWR", "related_ground_pin": "VGND",
+               "attributes": [["clock", "false"], ["max_transition", 1.5]]}],
+        ["Y", {"direction": "output", "function": "(!A)", "related_power_pin": "KAPWR",
+               "related_ground_pin": "VGND",
+               "attributes": [["max_capacitance", 0.395518], ["max_transition", 1.498576],
+                              ["power_down_function", "(!KAPWR+VGND)"]]}]]
+    assert cell["axes"] == {"Y": {"A": {
+        "index_1": [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5],
+        "index_2": [0.0005, 0.00152056, 0.00462419, 0.0140627, 0.0427662, 0.130057, 0.395518],
+        "template": "del_1_7_7"}}}
+    assert cell["leakage_when"] == ["A", "!A"]
+
+
+def test_isolation_cell(facts):
+    cell = facts["cells"][ISOLATION]
+    assert [port for port, _ in cell["ports"]] == ["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"]
+    assert cell["area"] == 6.256
+    assert ["is_isolation_cell", "true"] in cell["attributes"]
+    pins = dict(cell["pins"])
+    assert ["isolation_cell_data_pin", "true"] in pins["A"]["attributes"]
+    assert ["isolation_cell_enable_pin", "true"] in pins["SLEEP"]["attributes"]
+    assert pins["X"]["function"] == "(A&!SLEEP)"
+    for pin in pins.values():
+        assert not {"capacitance", "rise_capacitance", "fall_capacitance"} & {name for name, _ in pin["attributes"]}
+    assert sorted(cell["axes"]["X"]) == ["A", "SLEEP"]
+    assert cell["axes"]["X"]["SLEEP"]["index_2"][-1] == 0.0824074
+    assert cell["leakage_when"] == ["!A&SLEEP", "!A&!SLEEP", "A&SLEEP", "A&!SLEEP"]
+    names = {name for name, _ in cell["attributes"]}
+    assert not names & {"area", "cell_leakage_power"}
+
+
+def test_load_kit(tmp_path):
+    build(tmp_path)
+    data = kit.load_kit("tt_025C_1v80", tmp_path / "kit")
+    assert sorted(data["cells"]) == sorted(CELLS)
+
+
+def test_load_kit_missing_or_garbled(tmp_path):
+    with pytest.raises(EgrisError, match="not built"):
+        kit.load_kit("tt_025C_1v80", tmp_path)
+    (tmp_path / "tt_025C_1v80.json").write_text('{"corner": "tt_025C_1v80", ')
+    with pytest.raises(EgrisError, match="cannot read"):
+        kit.load_kit("tt_025C_1v80", tmp_path)
+    (tmp_path / "tt_025C_1v80.json").write_text('{"corner": "tt_025C_1v80"}')
+    with pytest.raises(EgrisError, match="not a kit facts file"):
+        kit.load_kit("tt_025C_1v80", tmp_path)
+
+
+# bad input
+
+def test_unknown_cell(tmp_path):
+    fails(tmp_path, "sky130_fd_sc_hd__nokit_1", cells=[INVERTER, "sky130_fd_sc_hd__nokit_1"])
+
+
+def test_cell_missing_from_cdl(tmp_path):
+    cdl = copy_with(tmp_path, CDL, f".SUBCKT {ISOLATION} ", ".SUBCKT sky130_fd_sc_hd__nokit_1 ")
+    fails(tmp_path, f"unknown cell {ISOLATION}: no .SUBCKT", cdl_path=cdl)
+
+
+@pytest.mark.parametrize("source", ["liberty_path", "cdl_path", "lef_path"])
+def test_missing_file(tmp_path, source):
+    missing = tmp_path / "nokit" / "sky130_fd_sc_hd.missing"
+    fails(tmp_path, "nokit.*not found", **{source: missing})
+
+
+def test_liberty_pin_renamed(tmp_path):
+    liberty = copy_with(tmp_path, LIBERTY, 'pin ("SLEEP")', 'pin ("SLEEP_B")')
+    with pytest.raises(EgrisError) as error:
+        build(tmp_path, liberty_path=liberty)
+    message = str(error.value)
+    assert ISOLATION in message
+    assert "['A', 'SLEEP', 'VGND', 'VNB', 'VPB', 'VPWR', 'X']" in message
+    assert "['A', 'SLEEP_B', 'VGND', 'VNB', 'VPB', 'VPWR', 'X']" in message
+    assert not (tmp_path / "kit").exists()
+
+
+def test_cdl_extra_port(tmp_path):
+    old = f".SUBCKT {INVERTER} A KAPWR VGND VNB VPB VPWR Y\n*.PININFO A:I KAPWR:I VGND:I VNB:I VPB:I VPWR:I Y:O"
+    new = f".SUBCKT {INVERTER} A KAPWR LOWLVPWR VGND VNB VPB VPWR Y\n" \
+          "*.PININFO A:I KAPWR:I LOWLVPWR:I VGND:I VNB:I VPB:I VPWR:I Y:O"
+    cdl = copy_with(tmp_path, CDL, old, new)
+    fails(tmp_path, r"CDL ports \['A', 'KAPWR', 'LOWLVPWR'", cdl_path=cdl)
+
+
+def test_direction_disagrees(tmp_path):
+    cdl = copy_with(tmp_path, CDL, "VPWR:I X:O", "VPWR:I X:B")
+    fails(tmp_path, "pin X is inout", cdl_path=cdl)
+
+
+def test_pininfo_unreadable(tmp_path):
+    cdl = copy_with(tmp_path, CDL, "VPWR:I X:O", "VPWR:I X:Q")
+    fails(tmp_path, "unreadable PININFO", cdl_path=cdl)
+
+
+def test_pininfo_missing_port(tmp_path):
+    cdl = copy_with(tmp_path, CDL, "VPWR:I X:O", "VPWR:I")
+    fails(tmp_path, "does not cover ports", cdl_path=cdl)
+
+
+def test_liberty_truncated(tmp_path):
+    text = LIBERTY.read_text()
+    liberty = tmp_path / LIBERTY.name
+    liberty.write_text(text[: len(text) // 2])
+    fails(tmp_path, "cannot parse Liberty", liberty_path=liberty)
+
+
+def test_liberty_bad_number(tmp_path):
+    liberty = copy_with(tmp_path, LIBERTY, "max_transition : 1.5000000000;", "max_transition : 1.5.0;")
+    fails(tmp_path, "cannot read value '1.5.0'", liberty_path=liberty)
+
+
+def test_liberty_threshold_missing(tmp_path):
+    liberty = copy_with(tmp_path, LIBERTY, "input_threshold_pct_rise : 50.000000000;\n", "")
+    fails(tmp_path, "no numeric input_threshold_pct_rise", liberty_path=liberty)
+
+
+def test_liberty_wrong_corner(tmp_path):
+    liberty = copy_with(tmp_path, LIBERTY, 'library ("sky130_fd_sc_hd__tt_025C_1v80")',
+                        'library ("sky130_fd_sc_hd__tt_100C_1v80")')
+    fails(tmp_path, "is not sky130_fd_sc_hd__tt_025C_1v80", liberty_path=liberty)
+
+
+def test_liberty_index_unreadable(tmp_path):
+    table = 'cell_rise ("del_1_7_7") {\n                    index_1("0.0100000000, 0.0230506000,'
+    liberty = copy_with(tmp_path, LIBERTY, table, table.replace("0.0230506000", "0.02305x"))
+    fails(tmp_path, "cannot read index", liberty_path=liberty)
+
+
+def test_lef_size_missing(tmp_path):
+    lef = copy_with(tmp_path, LEF, "  SIZE 2.300 BY 2.720 ;\n", "")
+    fails(tmp_path, f"MACRO {ISOLATION} has no SIZE", lef_path=lef)
+
+
+def test_lef_macro_missing(tmp_path):
+    lef = copy_with(tmp_path, LEF, f"MACRO {INVERTER}\n", "MACRO sky130_fd_sc_hd__nokit_1\n")
+    fails(tmp_path, f"no MACRO {INVERTER}", lef_path=lef)
+
+
+# corners file
+
+HEADERS = FIXTURES / "headers"
+
+
+def corner_dir(tmp_path):
+    folder = tmp_path / "lib"
+    shutil.copytree(HEADERS, folder)
+    return folder
+
+
+def test_kit_corners(tmp_path):
+    folder = corner_dir(tmp_path)
+    shutil.copy(folder / "sky130_fd_sc_hd__ff_n40C_1v95.lib", folder / "sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib")
+    out = kit.kit_corners(folder, tmp_path / "kit.toml")
+    assert out.read_text().startswith("# generated by `egris kit-corners`")
+    corners = config.corners(out)
+    assert sorted(corners) == ["ff_n40C_1v95", "ss_100C_1v60", "tt_025C_1v80"]
+    assert corners["ss_100C_1v60"] == {"name": "ss_100C_1v60", "process": "ss", "vdd": 1.6, "temp": 100.0,
+                                       "liberty": "sky130_fd_sc_hd__ss_100C_1v60.lib"}
+    assert corners["ff_n40C_1v95"]["vdd"] == 1.95
+    assert corners["ff_n40C_1v95"]["temp"] == -40.0
+    assert corners["tt_025C_1v80"]["process"] == "tt"
+    assert corners["tt_025C_1v80"]["temp"] == 25.0
+
+
+def corners_fail(tmp_path, folder, match):
+    out = tmp_path / "kit.toml"
+    with pytest.raises(EgrisError, match=match):
+        kit.kit_corners(folder, out)
+    assert not out.exists()
+
+
+def test_kit_corners_renamed_file(tmp_path):
+    folder = corner_dir(tmp_path)
+    (folder / "sky130_fd_sc_hd__ss_100C_1v60.lib").rename(folder / "sky130_fd_sc_hd__ss_100C_1v40.lib")
+    corners_fail(tmp_path, folder, "does not match ss_100C_1v40")
+
+
+def test_kit_corners_voltage_disagrees(tmp_path):
+    folder = corner_dir(tmp_path)
+    path = folder / "sky130_fd_sc_hd__ss_100C_1v60.lib"
+    path.write_text(path.read_text().replace("voltage : 1.6000000000;", "voltage : 1.6000001;", 1))
+    corners_fail(tmp_path, folder, "give 1.6 V and 100 C, the name ss_100C_1v60 gives 1.6 V")
+
+
+def test_kit_corners_temperature_disagrees(tmp_path):
+    folder = corner_dir(tmp_path)
+    path = folder / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    path.write_text(path.read_text().replace("temperature : 25.000000000;", "temperature : 25.001;", 1))
+    corners_fail(tmp_path, folder, "25.001 C")
+
+
+def test_kit_corners_library_name_disagrees(tmp_path):
+    folder = corner_dir(tmp_path)
+    shutil.copy(folder / "sky130_fd_sc_hd__tt_025C_1v80.lib", folder / "sky130_fd_sc_hd__tt_100C_1v80.lib")
+    corners_fail(tmp_path, folder, "does not match tt_100C_1v80")
+
+
+def test_kit_corners_lone_ccsnoise(tmp_path):
+    folder = corner_dir(tmp_path)
+    (folder / "sky130_fd_sc_hd__ff_n40C_1v95.lib").rename(folder / "sky130_fd_sc_hd__ff_n40C_1v95_ccsnoise.lib")
+    corners_fail(tmp_path, folder, "no plain Liberty file")
+
+
+def test_kit_corners_garbled(tmp_path):
+    folder = corner_dir(tmp_path)
+    path = folder / "sky130_fd_sc_hd__ss_100C_1v60.lib"
+    path.write_text(path.read_text().replace("voltage : 1.6000000000;", "voltage : 1.6.0;", 1))
+    corners_fail(tmp_path, folder, "cannot read value")
+
+
+def test_kit_corners_empty(tmp_path):
+    (tmp_path / "nokit").mkdir()
+    corners_fail(tmp_path, tmp_path / "nokit", "no sky130_fd_sc_hd__")

@@ -1,0 +1,30 @@
+import pytest
+
+from egris import paths, pending
+from egris.errors import EgrisError
+
+
+def test_the_pending_list_names_no_accuracy_check():
+    entries = pending.rows((paths.ROOT / "signoff" / "pending").read_text())
+    assert entries
+    assert pending.problems(entries) == []
+
+
+@pytest.mark.parametrize("key", [
+    "egris:reference", "egris:reference:tt_025C_1v80", "egris:arcs:sky130_fd_sc_hd__inv_2/tt_025C_1v80",
+    "plan:verify", "plan:kit-median", "plan:unseen-points", "plan:timed-path", "plan:ring-solve", "plan:check-ring",
+])
+def test_rows_naming_an_accuracy_check_fail(key):
+    assert pending.problems([(key, "not built yet")])
+
+
+def test_a_plan_row_must_name_a_missing_part():
+    assert pending.problems([("plan:datasheet", "12% over")])
+    assert not pending.problems([("plan:datasheet", "the datasheet is not built yet")])
+    assert not pending.problems([("egris:liberty:sky130_fd_sc_hd__inv_2/*/present", "not characterised yet")])
+
+
+@pytest.mark.parametrize("text", ["egris:liberty", "no key here at all", "egris reason"])
+def test_garbled_rows_fail(text):
+    with pytest.raises(EgrisError):
+        pending.rows(text)

@@ -1,0 +1,79 @@
+import pytest
+
+from egris import verify
+from egris.errors import EgrisError
+
+
+def test_bound_is_the_larger_of_share_and_floor():
+    # 5% of 100 ps is 5 ps; 5% of 10 ps is below the 2 ps floor
+    assert verify.compare("delay", 0.1049, 0.1)[1] < 1.0
+    assert verify.compare("delay", 0.1051, 0.1)[1] > 1.0
+    assert verify.compare("delay", 0.0119, 0.010)[1] < 1.0
+    assert verify.compare("delay", 0.0121, 0.010)[1] > 1.0
+    assert verify.compare("delay", 0.0079, 0.010)[1] > 1.0
+    assert verify.compare("energy", 0.0121, 0.010)[1] > 1.0
+    assert verify.compare("energy", -0.0121, -0.010)[1] > 1.0
+    assert verify.compare("leakage", 0.00211, 0.002)[1] > 1.0   # 5.5% of 2 pW
+    assert verify.compare("leakage", 0.00209, 0.002)[1] < 1.0
+    assert verify.compare("leakage", 0.00031, 0.0002)[1] > 1.0  # 0.11 pW over, past the 0.1 pW floor
+    assert verify.compare("leakage", 0.00029, 0.0002)[1] < 1.0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_keeps_the_largest_ratio_in_either_order(order):
+    points = [(0.1030, 0.1, "a"), (0.0130, 0.010, "b")]   # 0.6 and 1.5 of the bound
+    worst = verify.Worst("t", "delay")
+    for index in order:
+        worst.add(*points[index])
+    record = worst.record()
+    assert record["at"] == "b" and record["ratio"] == pytest.approx(1.5) and not record["pass"]
+
+
+def test_a_table_with_no_point_fails():
+    with pytest.raises(EgrisError):
+        verify.Worst("t", "delay").record()
+
+
+def library(shift=0.0):
+    table = [[0.01, 0.02], [0.03, 0.05]]
+    arc = {"pin": "Y", "related_pin": "A", "when": None}
+    for name in verify.KIND:
+        arc[name] = [[value + shift for value in row] for row in table]
+    return {"index_1": [0.01, 1.0], "index_2": [0.001, 0.1], "arcs": [arc],
+            "input_power": [{"pin": "A", "when": "B", "rise_power": [0.001, 0.002], "fall_power": [0.001, 0.003]}],
+            "leakage": [{"when": "A", "value": 0.005}]}
+
+
+def simulated(library_tables, slews, loads):
+    from egris import interp
+    arc = dict(library_tables["arcs"][0])
+    for name in verify.KIND:
+        arc[name] = [[interp.interpolate_2d(library_tables["index_1"], library_tables["index_2"],
+                                            library_tables["arcs"][0][name], s, l) for l in loads] for s in slews]
+    return [arc]
+
+
+def test_judge_passes_a_library_equal_to_the_runs_and_catches_a_shift():
+    slews, loads = [0.05], [0.01]
+    clean = library()
+    arcs = simulated(clean, slews, loads)
+    power = [{"pin": "A", "when": "B", "rise_power": [0.0011], "fall_power": [0.0011]}]
+    leakage = [{"when": "A", "value": 0.005}]
+    records = verify.judge(clean, arcs, power, leakage, slews, loads, "here")
+    assert all(record["pass"] for record in records)
+    shifted = verify.judge(library(0.003), arcs, power, leakage, slews, loads, "here")
+    assert not any(record["pass"] for record in shifted if record["table"].startswith("A->Y"))
+
+
+def test_judge_fails_on_an_arc_missing_from_the_library():
+    clean = library()
+    arcs = simulated(clean, [0.05], [0.01])
+    arcs[0]["related_pin"] = "B"
+    with pytest.raises(EgrisError, match="no arc"):
+        verify.judge(clean, arcs, [], [], [0.05], [0.01], "here")
+
+
+def test_judge_fails_on_a_missing_leakage_state():
+    clean = library()
+    with pytest.raises(EgrisError, match="leakage"):
+        verify.judge(clean, [], [], [{"when": "!A", "value": 0.001}], [0.05], [0.01], "here")
