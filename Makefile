@@ -7,7 +7,7 @@ CORNERS ?= tt_025C_1v80
 CI_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 SOURCES = $(wildcard egris/*.py templates/*.j2) cells.toml
 
-.PHONY: all setup test kit netlists tables liberty lib verify refine ci signoff clean
+.PHONY: all setup test kit netlists tables liberty lib verify refine ci sample signoff clean
 
 all: lib
 
@@ -19,7 +19,7 @@ setup: .venv/stamp
 	.venv/bin/pip install --no-cache-dir --quiet 'liberty-parser==0.0.29' 'Jinja2==3.1.6' 'numpy==2.4.6' 'tomli_w==1.2.0' 'pytest==9.2.0'
 	touch $@
 
-test: setup
+test: setup lib
 	PYTHONPATH=$(CURDIR) .venv/bin/python -m pytest -q
 
 # kit facts and netlists
@@ -60,7 +60,10 @@ refine: kit netlists
 
 ci:
 	$(MAKE) verify CORNERS="$(CI_CORNERS)"
-	cp build/lib/egris__tt_025C_1v80.lib build/sample.lib
+
+# the committed typical sample, which signoff's rebuilt check holds equal to the one just built
+sample:
+	cp build/lib/egris__tt_025C_1v80.lib lib/egris__tt_025C_1v80.lib
 
 signoff:
 	signoff run signoff/egris.toml

@@ -1,0 +1,84 @@
+Egris reference manual
+======================
+
+Egris characterises sky130_fd_sc_hd cells with ngspice and writes one Liberty file per cell and corner, merged per corner. Every table value comes from the project's own transient runs on the kit's SPICE subcircuit and the combined sky130 model library (libs.tech/combined/sky130.lib.spice, with the corner's process section). The kit's Liberty is read for its header, its voltage_map, the cells' pg_pin groups, pin roles and attributes, and the axes of each cell's delay tables. The kit's LEF gives the area.
+
+Flow
+----
+
+=============  =====================================================  ===========================================
+Stage          Reads                                                  Writes
+=============  =====================================================  ===========================================
+kit-corners    the kit's Liberty headers                               corners/kit.toml (generated)
+kit            kit CDL, Liberty of the corner, LEF                     build/kit/CORNER.json
+netlist        kit SPICE and CDL                                       build/netlists/CELL.spice
+grid-init      build/kit/CORNER.json                                   grids/CELL/CORNER.toml (generated)
+refine         grid, kit facts, netlist                                grids/CELL/CORNER.toml, with the points added
+characterise   grid, kit facts, netlist, templates/session.sp.j2       build/tables/CORNER/CELL.json
+liberty        tables, kit facts                                       build/lib/CORNER/CELL.lib
+merge          the per-cell files of a corner                          build/lib/egris__CORNER.lib
+verify         the written per-cell file, a verification session       build/verify, reports/verify.md
+=============  =====================================================  ===========================================
+
+A cell whose CDL ports and Liberty pins disagree stops the kit stage with both lists. The netlist stage copies the kit's subcircuit unchanged and matches it against the CDL with Netgen, device by device (type, W, L, multiplier, connections). Parallel devices of equal W and L are merged, so three W = 1 um devices equal one m=3 device. Any property error stops the stage.
+
+Sessions
+--------
+
+One ngspice session holds every deck kind of one cell and corner. It loads the models once and loops with ``alter`` over the timing points of each arc, state and edge, then the input-pin edges that leave the output still, then the leakage states. Every input is a PWL source changed through ``alter @v_PIN[pwl]`` with a vector, because ``alterparam`` and ``reset`` keep the parsed breakpoints. A list of one value is written as a two-element vector, because a one-element vector is a scalar that cannot be indexed.
+
+The input is a straight ramp of full-swing time S times slew_derate_from_library divided by the share of the swing between the slew thresholds (S / 0.6 for 20 to 80%), all read from the kit header. The first window of a point is the ramp plus 100 ps plus 6.9 times a drive resistance from cells.toml times the load and 5 fF. It is doubled, at most four times, until the output is within 0.1% of its rail and the supply current is below 0.1% of its peak plus 1 nA. A point that has not settled after the last extension stops the stage.
+
+The maximum time step is a four-hundredth of the window at every point, and a sixteen-hundredth in verification. Integration uses Gear's method, because trapezoidal steps ring in the supply currents of a settled cell: at 0.3955 pF the kit-power current of clkinvkapwr_2 alternated by 2.2 uA from step to step 8 ns after its edge, with the output already at 1e-6 V.
+
+Each supply and input source drives a charge meter, a B-source that copies its current into 1 pF. The meter is integrated by the simulator in the same steps as the circuit, so the charge balances to the step. Summing the sampled currents after the run does not: at 0.4 pF the internal energy of clkinvkapwr_2 came out 11.08 fJ against 13.02 fJ from a 1 ps hand-run deck (tests/test_energy_hand.py).
+
+Sessions run one a worker in a local process pool, each in its own folder build/runs/PID-worker-N with ``set num_threads=1`` and OMP_NUM_THREADS=1. A result is cached as build/cache/HASH.json under the SHA-256 of the rendered deck, the netlist text, the content of every file of the combined model library and the ngspice version line. An ngspice error, a failed ``meas``, a missing or unparsed value, or an unsettled point stops the stage with the cell, corner, point and log path, and caches nothing.
+
+Measurements
+------------
+
+=====================================  ============================================================================
+Figure                                 Definition
+=====================================  ============================================================================
+cell_rise, cell_fall                   input crossing at input_threshold_pct to output crossing at output_threshold_pct
+rise_transition, fall_transition       time between the slew thresholds of the output, divided by the slew derate
+rise_power, fall_power (output)        supply energy in the window, less the leakage power before the edge times the
+                                       window, less C_load times V_supply times the output's measured rise (rising
+                                       output only)
+internal_power of an input pin         the same energy for an input edge in a state that leaves the output still,
+                                       written with that state as its ``when``
+rise_capacitance, fall_capacitance     input charge over the swing at the smallest load and the middle slew
+leakage_power                          mean supply power of each input state over 100 to 200 ns of a transient from
+                                       the operating point, with gmin = 1e-15 and abstol = 1e-16 A
+cell_leakage_power                     mean of the state values
+=====================================  ============================================================================
+
+A unate arc is written for its slowest sensitising state, by the sum of its delays over the grid. A pin whose states give opposite senses is written as one timing group per state, with ``when`` and ``sdf_cond``. The input-pin energy has a ``when`` because OpenSTA weights each input-pin group by the probability of its condition and adds the output table on every edge: without it, A's group of isobufsrc_1 raised OpenSTA's total by 1.53 uW (21%) in the power check of reports/power_check.md.
+
+Grids and verification
+----------------------
+
+A grid starts from the kit's delay axes of the cell at that corner. ``egris refine`` probes the logarithmic midpoint of every interval of both axes at every value of the other axis, and adds a midpoint whose bilinear error in any delay, transition or energy table exceeds half the bound, up to 14 points an axis. The grid file records the points added and the run that added them. CI characterises on the committed grids.
+
+Verification runs a session of its own at one point inside every rectangle of the grid, at 0.3 of each interval in log space in both axes, and compares the written per-cell file, read back and interpolated as OpenSTA does (egris/interp.py, compared with OpenSTA's own look-up in tests/test_interp.py). Leakage is compared with an operating-point deck.
+
+===================  ==================================================
+Figure               Bound at every verification point
+===================  ==================================================
+delay, slew          5% or 2 ps, whichever is larger
+internal energy      5% or 2 fJ, whichever is larger
+leakage per state    5% or 0.1 pW, whichever is larger
+===================  ==================================================
+
+The leakage floor is 0.1 pW because the states of these cells leak 0.15 to 8 pW at tt_025C_1v80, so a floor of 0.1 nW would pass a table of zeros. A miss fails ``egris verify`` and CI.
+
+Power check
+-----------
+
+``python -m egris.powercheck`` compares OpenSTA's total power of one switching isobufsrc_1 (A toggling, SLEEP held at 0) from the written library with the mean supply power of an ngspice run, against a 5% bound. OpenSTA's power analysis ignores set_case_analysis, so the held pin also gets an activity of zero.
+
+Sign-off
+--------
+
+``signoff run signoff/egris.toml`` simulates the written libraries again at the three CI corners and compares them with the kit's tables. signoff/pending lists what the specification holds and this release does not. tests/test_pending.py fails when a row names an accuracy check.
