@@ -53,7 +53,7 @@ lib: tables
 verify: lib
 	$(EGRIS) verify --cells $(CELLS) --corners $(CORNERS) --report reports/verify.md
 
-# grid refinement, run by hand after a change of cell or corner; CI uses the committed grids
+# grid refinement, run after a change of cell, corner or deck; CI uses the committed grids
 refine: kit netlists
 	for corner in $(CORNERS); do for cell in $(CELLS); do \
 	  $(EGRIS) refine --cell $$cell --corner $$corner || exit 1; done; done

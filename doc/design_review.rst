@@ -40,7 +40,7 @@ Each finding against the design is kept here with its failing case, its severity
    * - 6
      - medium
      - The kit's axes change with the corner, so one grid per cell leaves kit entries outside the written table at ss_100C_1v60 and drives isobufsrc_1 far past its max_capacitance at other corners.
-     - One grid per cell and corner, started from that corner's kit axes and refined and verified there.
+     - One grid per cell and corner, started from that corner's kit axes, refined at that corner and compared with direct runs there.
      - grids/CELL/CORNER.toml for each CI corner, written by egris grid-init and egris refine; tests/test_grids.py; reports/verify.md at the three CI corners.
    * - 7
      - medium

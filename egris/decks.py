@@ -18,7 +18,7 @@ MAX_EXTENSIONS = 4
 # verification steps four times finer than characterisation, so a step error is not shared
 STEPS_PER_WINDOW = {"characterise": 400, "verify": 1600}
 
-_environment = jinja2.Environment(
+TEMPLATES = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(paths.ROOT / "templates")),
     undefined=jinja2.StrictUndefined,
     trim_blocks=True,
@@ -178,7 +178,7 @@ def render(kit, corner, cell, netlist, timing, leakage, kind="characterise", lea
         "leakage_from": number(100e-9),
     }
     # settle_volts is per block, since rails differ between pins
-    text = _environment.get_template("session.sp.j2").render(**context, settle_volts=_settle_volts(kit, cell, outs[0]))
+    text = TEMPLATES.get_template("session.sp.j2").render(**context, settle_volts=_settle_volts(kit, cell, outs[0]))
     return text
 
 

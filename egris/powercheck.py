@@ -8,9 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-import jinja2
-
-from . import config, decks, kit as kit_stage, paths
+from . import config, decks, kit as kit_stage, paths, sessions
 from .errors import EgrisError
 
 BOUND = 0.05
@@ -37,17 +35,8 @@ CHECKS = {
 COLUMNS = ["Internal", "Switching", "Leakage", "Total"]
 PARTS = ["internal", "switching", "leakage", "total"]
 
-_SPICE_ERROR = re.compile(r"error|failed!|warning from checkvalid|no such vector|singular matrix|timestep too small",
-                          re.I)
 _STA_ERROR = re.compile(r"\b(error|warning)\b", re.I)
 
-_environment = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(str(paths.ROOT / "templates")),
-    undefined=jinja2.StrictUndefined,
-    trim_blocks=True,
-    lstrip_blocks=True,
-    keep_trailing_newline=True,
-)
 
 
 def setup(cell):
@@ -182,7 +171,7 @@ def render(kit, corner, cell, load_pf, slew_ns, period_ns):
         "start": decks.number(start),
         "stop": decks.number(stop),
     }
-    return _environment.get_template("power.sp.j2").render(**context), netlist
+    return decks.TEMPLATES.get_template("power.sp.j2").render(**context), netlist
 
 
 def parse_spice(text, rail, where, log_path):
@@ -203,7 +192,7 @@ def parse_spice(text, rail, where, log_path):
                     raise EgrisError(f"{where}: unparsed line {line!r}; log {log_path}")
             else:
                 raise EgrisError(f"{where}: unparsed line {line!r}; log {log_path}")
-        elif _SPICE_ERROR.search(line):
+        elif sessions.ERROR.search(line):
             raise EgrisError(f"{where}: ngspice printed {line.strip()!r}; log {log_path}")
     if values is None or not ended:
         raise EgrisError(f"{where}: ngspice printed no power figure; log {log_path}")

@@ -10,7 +10,7 @@ import subprocess
 from . import paths
 from .errors import EgrisError
 
-_ERROR = re.compile(r"error|failed!|warning from checkvalid|no such vector|singular matrix|timestep too small", re.I)
+ERROR = re.compile(r"error|failed!|warning from checkvalid|no such vector|singular matrix|timestep too small", re.I)
 _FIELDS = {"timing": 11, "leakage": 1}
 
 
@@ -52,7 +52,7 @@ def parse_log(text, where, log_path):
     pending_error = None
     ended = False
     for line in text.splitlines():
-        if _ERROR.search(line) and not line.startswith("EGRIS"):
+        if ERROR.search(line) and not line.startswith("EGRIS"):
             pending_error = pending_error or line.strip()
             continue
         if not line.startswith("EGRIS "):

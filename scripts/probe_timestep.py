@@ -2,7 +2,7 @@
 import re
 import sys
 
-from egris import characterise, decks, jobs, paths
+from egris import characterise, jobs, paths
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 CORNER = "tt_025C_1v80"

@@ -4,7 +4,7 @@ import subprocess
 import numpy
 import pytest
 
-from egris import characterise, decks, jobs, paths
+from egris import characterise, jobs, paths
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 SLEW = 0.1       # ns
@@ -91,4 +91,3 @@ def test_rise_capacitance_against_a_hand_sum(egris_point):
     _, capacitance, _, _, small = egris_point
     _, _, charge = small
     assert capacitance["rise"] == pytest.approx(charge / 1.8 * 1e12, rel=0.02)
-    assert decks.rail is not None

@@ -1,5 +1,3 @@
-import shutil
-
 import pytest
 from liberty.parser import parse_liberty
 
