@@ -73,6 +73,11 @@ leakage per state    5% or 0.1 pW, whichever is larger
 
 The leakage floor is 0.1 pW because the states of these cells leak 0.15 to 8 pW at tt_025C_1v80, so a floor of 0.1 nW would pass a table of zeros. A miss fails ``egris verify`` and CI.
 
+Cost
+----
+
+In the run of reports/session_cost.md (scripts/bench_sessions.py), a session spent 10 to 11 s of CPU on the model load and a few points, and 26 to 49 ms on each further transient point of the refined grids. The three CI corners of both cells take six characterisation and six verification sessions, about 5 CPU-minutes together.
+
 Power check
 -----------
 

@@ -24,7 +24,7 @@ def cpu_seconds(deck):
 def main():
     lines = ["# Session cost", "", f"Run: {characterise.run_name('bench-sessions', 'all')}, scripts/bench_sessions.py, "
              "one ngspice process at a time on an otherwise idle machine.", "",
-             "| cell | corner | points | CPU s, one point | CPU s, whole grid | per point, ms |",
+             "| cell | corner | points in the grid session | CPU s, session of one slew and two loads | CPU s, grid session | ms a further point |",
              "| --- | --- | --- | --- | --- | --- |"]
     for corner in ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"):
         for cell in ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_isobufsrc_1"):
