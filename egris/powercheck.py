@@ -38,7 +38,6 @@ PARTS = ["internal", "switching", "leakage", "total"]
 _STA_ERROR = re.compile(r"\b(error|warning)\b", re.I)
 
 
-
 def setup(cell):
     if cell not in CHECKS:
         raise EgrisError(f"{cell}: no power check is set up for this cell (known: {', '.join(CHECKS)})")
