@@ -46,7 +46,7 @@ Each finding against the design is kept here with its failing case, its severity
      - medium
      - lsbuf at tt, 0.549 pF: supply energy less C V squared is -3.9 fJ in a 3 ns window and 51.0 fJ in 8 ns.
      - The load's share is C times V_supply times the measured rise, each window ends on settling (output within 0.1% of its rail, supply current back to leakage, at most four extensions), and one large-load point is compared with a hand sum.
-     - egris/measure.py with tests/test_measure.py; tests/test_energy_hand.py compares clkinvkapwr_2 at 0.4 pF with a hand-run deck summed in numpy. The level shifter is not built yet.
+     - egris/measure.py with tests/test_measure.py; tests/test_energy_hand.py compares clkinvkapwr_2 at 0.4 pF and isobufsrc_1 at 0.08 pF with hand-run decks summed in numpy. The level shifter is not built yet.
    * - 8
      - medium
      - mux2_4 at ss_100C_1v60 with a maximum step of a tenth of the ramp took 107,522 steps for one table.

@@ -7,67 +7,115 @@ import pytest
 from egris import characterise, jobs, paths
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+ISOLATION = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
 SLEW = 0.1       # ns
 SMALL = 0.0005   # pF
-LARGE = 0.4      # pF
+LARGE = 0.4      # pF, near the largest load of clkinvkapwr_2
+ISOLATION_LARGE = 0.08   # pF, near the largest load of isobufsrc_1
+
+# supplies and side inputs of each cell; A is the driven input
+BENCH = {
+    CELL: {"supplies": ["KAPWR", "VPWR", "VPB"], "grounds": ["VNB", "VGND"], "side": {},
+           "ports": "A KAPWR VGND VNB VPB VPWR Y", "output": "Y"},
+    ISOLATION: {"supplies": ["VPWR", "VPB"], "grounds": ["VNB", "VGND"], "side": {"SLEEP": 0},
+                "ports": "A SLEEP VGND VNB VPB VPWR X", "output": "X"},
+}
 
 HAND = """* hand deck: {name}
 .lib "{models}" tt
 .include "{netlist}"
 .temp 25
 .option gmin=1e-15 method=gear
-vkapwr KAPWR 0 1.8
-vvpwr VPWR 0 1.8
-vvpb VPB 0 1.8
-vvnb VNB 0 0
-vvgnd VGND 0 0
+{sources}
 vin A 0 pwl(0 {start} 50p {start} {end_time} {end})
-xdut A KAPWR VGND VNB VPB VPWR Y {cell}
-cload Y 0 {load}p
+xdut {ports} {cell}
+cload {output} 0 {load}p
 .control
 set num_threads=1
 tran 1p {stop}n 0 1p
-wrdata {name}.txt v(y) i(vkapwr) i(vvpwr) i(vvpb) i(vin)
+wrdata {name}.txt v({output}) {currents} i(vin)
 .endc
 .end
 """
 
 
-def hand_run(folder, name, rising_input, load, stop_ns):
+def hand_run(folder, cell, name, rising_input, load, stop_ns):
+    bench = BENCH[cell]
     ramp = SLEW / 0.6e9
     start, end = (0, 1.8) if rising_input else (1.8, 0)
-    deck = HAND.format(name=name, models=paths.model_library(), netlist=paths.BUILD / "netlists" / f"{CELL}.spice",
-                       start=start, end=end, end_time=50e-12 + ramp, cell=CELL, load=load, stop=stop_ns)
+    sources = [f"v{pin} {pin} 0 1.8" for pin in bench["supplies"]]
+    sources += [f"v{pin} {pin} 0 0" for pin in bench["grounds"]]
+    sources += [f"v{pin} {pin} 0 {1.8 * level}" for pin, level in bench["side"].items()]
+    deck = HAND.format(name=name, models=paths.model_library(), netlist=paths.BUILD / "netlists" / f"{cell}.spice",
+                       sources="\n".join(sources), start=start, end=end, end_time=50e-12 + ramp,
+                       ports=bench["ports"], cell=cell, output=bench["output"], load=load, stop=stop_ns,
+                       currents=" ".join(f"i(v{pin})" for pin in bench["supplies"]))
     (folder / f"{name}.sp").write_text(deck)
     subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, check=True, capture_output=True)
     data = numpy.loadtxt(folder / f"{name}.txt")
     time = data[:, 0]
     v_out = data[:, 1]
-    currents = data[:, 3:10:2]   # kapwr, vpwr, vpb, input
-    supplies = currents[:, :3]
+    # wrdata writes a time column before every vector
+    currents = data[:, 3::2]
+    supplies = currents[:, :len(bench["supplies"])]
     power = -(supplies * 1.8).sum(axis=1)
     energy = numpy.trapezoid(power, time) - power[0] * time[-1]
-    input_charge = -numpy.trapezoid(currents[:, 3], time)
+    input_charge = -numpy.trapezoid(currents[:, -1], time)
     return energy, v_out[-1] - v_out[0], input_charge
+
+
+def egris_tables(build, cell, large):
+    original = paths.BUILD
+    paths.BUILD = build
+    try:
+        grid = {"slew": [SLEW, 1.0], "load": [SMALL, large]}
+        task, (kit, meta, _) = characterise.session_task(cell, "tt_025C_1v80", [("hand", [SLEW], [SMALL, large])],
+                                                         grid=grid)
+        points = jobs.run_sessions([task], jobs=1)[0]
+        return characterise.assemble(kit, cell, meta, points, "hand")
+    finally:
+        paths.BUILD = original
 
 
 @pytest.fixture(scope="module")
 def egris_point(typical_build, tmp_path_factory):
+    arcs, _, capacitance = egris_tables(typical_build, CELL, LARGE)
     original = paths.BUILD
     paths.BUILD = typical_build
     try:
-        grid = {"slew": [SLEW, 1.0], "load": [SMALL, LARGE]}
-        task, (kit, meta, _) = characterise.session_task(CELL, "tt_025C_1v80", [("hand", [SLEW], [SMALL, LARGE])],
-                                                         grid=grid)
-        points = jobs.run_sessions([task], jobs=1)[0]
-        arcs, _, capacitance = characterise.assemble(kit, CELL, meta, points, "hand")
         folder = tmp_path_factory.mktemp("hand")
-        rise = hand_run(folder, "rise", False, LARGE, 40)
-        fall = hand_run(folder, "fall", True, LARGE, 40)
-        small = hand_run(folder, "small", True, SMALL, 2)
+        rise = hand_run(folder, CELL, "rise", False, LARGE, 40)
+        fall = hand_run(folder, CELL, "fall", True, LARGE, 40)
+        small = hand_run(folder, CELL, "small", True, SMALL, 2)
     finally:
         paths.BUILD = original
     return arcs[0], capacitance["A"], rise, fall, small
+
+
+@pytest.fixture(scope="module")
+def isolation_point(typical_build, tmp_path_factory):
+    arcs, _, _ = egris_tables(typical_build, ISOLATION, ISOLATION_LARGE)
+    original = paths.BUILD
+    paths.BUILD = typical_build
+    try:
+        folder = tmp_path_factory.mktemp("hand_isolation")
+        rise = hand_run(folder, ISOLATION, "rise", True, ISOLATION_LARGE, 20)
+        fall = hand_run(folder, ISOLATION, "fall", False, ISOLATION_LARGE, 20)
+    finally:
+        paths.BUILD = original
+    arc = next(arc for arc in arcs if arc["related_pin"] == "A")
+    return arc, rise, fall
+
+
+def test_isolation_cell_energy_against_a_hand_sum(isolation_point):
+    arc, rise, fall = isolation_point
+    energy, output_rise, _ = rise
+    assert output_rise > 1.7
+    hand_rise = (energy - ISOLATION_LARGE * 1e-12 * 1.8 * output_rise) * 1e12
+    assert arc["rise_power"][0][1] == pytest.approx(hand_rise, rel=0.02, abs=0.0005)
+    assert arc["fall_power"][0][1] == pytest.approx(fall[0] * 1e12, rel=0.02, abs=0.0005)
+    # the two edges differ by far more than the tolerance, so a swap cannot pass
+    assert abs(arc["rise_power"][0][1] - arc["fall_power"][0][1]) > 0.001
 
 
 def test_rising_output_energy_against_a_hand_sum(egris_point):
