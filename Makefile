@@ -5,7 +5,6 @@ EGRIS = PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.cli
 CELLS ?= sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_isobufsrc_1
 CORNERS ?= tt_025C_1v80
 CI_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
-SOURCES = $(wildcard egris/*.py templates/*.j2) cells.toml
 
 .PHONY: all setup test kit netlists tables liberty lib verify refine ci sample signoff clean
 

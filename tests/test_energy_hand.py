@@ -1,4 +1,5 @@
 """Internal energy and pin capacitance at one point against a hand-written deck and a numpy sum."""
+import contextlib
 import subprocess
 
 import numpy
@@ -64,45 +65,39 @@ def hand_run(folder, cell, name, rising_input, load, stop_ns):
     return energy, v_out[-1] - v_out[0], input_charge
 
 
-def egris_tables(build, cell, large):
-    original = paths.BUILD
-    paths.BUILD = build
-    try:
-        grid = {"slew": [SLEW, 1.0], "load": [SMALL, large]}
-        task, (kit, meta, _) = characterise.session_task(cell, "tt_025C_1v80", [("hand", [SLEW], [SMALL, large])],
-                                                         grid=grid)
-        points = jobs.run_sessions([task], jobs=1)[0]
-        return characterise.assemble(kit, cell, meta, points, "hand")
-    finally:
-        paths.BUILD = original
+@contextlib.contextmanager
+def built(build):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(paths, "BUILD", build)
+        yield
+
+
+def egris_tables(cell, large):
+    grid = {"slew": [SLEW, 1.0], "load": [SMALL, large]}
+    task, (kit, meta, _) = characterise.session_task(cell, "tt_025C_1v80", [("hand", [SLEW], [SMALL, large])],
+                                                     grid=grid)
+    points = jobs.run_sessions([task], jobs=1)[0]
+    return characterise.assemble(kit, cell, meta, points, "hand")
 
 
 @pytest.fixture(scope="module")
 def egris_point(typical_build, tmp_path_factory):
-    arcs, _, capacitance = egris_tables(typical_build, CELL, LARGE)
-    original = paths.BUILD
-    paths.BUILD = typical_build
-    try:
-        folder = tmp_path_factory.mktemp("hand")
+    folder = tmp_path_factory.mktemp("hand")
+    with built(typical_build):
+        arcs, _, capacitance = egris_tables(CELL, LARGE)
         rise = hand_run(folder, CELL, "rise", False, LARGE, 40)
         fall = hand_run(folder, CELL, "fall", True, LARGE, 40)
         small = hand_run(folder, CELL, "small", True, SMALL, 2)
-    finally:
-        paths.BUILD = original
     return arcs[0], capacitance["A"], rise, fall, small
 
 
 @pytest.fixture(scope="module")
 def isolation_point(typical_build, tmp_path_factory):
-    arcs, _, _ = egris_tables(typical_build, ISOLATION, ISOLATION_LARGE)
-    original = paths.BUILD
-    paths.BUILD = typical_build
-    try:
-        folder = tmp_path_factory.mktemp("hand_isolation")
+    folder = tmp_path_factory.mktemp("hand_isolation")
+    with built(typical_build):
+        arcs, _, _ = egris_tables(ISOLATION, ISOLATION_LARGE)
         rise = hand_run(folder, ISOLATION, "rise", True, ISOLATION_LARGE, 20)
         fall = hand_run(folder, ISOLATION, "fall", False, ISOLATION_LARGE, 20)
-    finally:
-        paths.BUILD = original
     arc = next(arc for arc in arcs if arc["related_pin"] == "A")
     return arc, rise, fall
 
