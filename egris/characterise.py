@@ -51,17 +51,15 @@ def plan(kit, cell, drive_kohm, sets, still_load):
     output = decks.outputs(kit, cell)[0]
     function = function_of(kit, cell, output)
     for pin in pins:
-        still = logic.still_states(function, pin, pins)
-        if not still:
-            continue
-        for in_edge in ("rise", "fall"):
-            for tag, slews, _ in sets:
-                label = f"t{len(blocks)}"
-                blocks.append(decks.block(kit, cell, label, output, pin, still[0], in_edge, None,
-                                          slews, [still_load], drive_kohm))
-                meta.append({"label": label, "output": output, "pin": pin, "state": still[0], "sense": 0,
-                             "in_edge": in_edge, "out_edge": None, "tag": tag,
-                             "slews": slews, "loads": [still_load]})
+        for state in logic.still_states(function, pin, pins):
+            for in_edge in ("rise", "fall"):
+                for tag, slews, _ in sets:
+                    label = f"t{len(blocks)}"
+                    blocks.append(decks.block(kit, cell, label, output, pin, state, in_edge, None,
+                                              slews, [still_load], drive_kohm))
+                    meta.append({"label": label, "output": output, "pin": pin, "state": state, "sense": 0,
+                                 "in_edge": in_edge, "out_edge": None, "tag": tag,
+                                 "slews": slews, "loads": [still_load]})
     return blocks, meta
 
 
@@ -94,6 +92,9 @@ def figures(kit, cell, entry, points):
         rows = {name: [] for name in tables}
         for j, load in enumerate(entry["loads"]):
             raw = points[("timing", entry["label"], i, j)]
+            if entry["out_edge"] is None:
+                measure.still(raw, out_volts, f"{cell} {entry['pin']} {entry['in_edge']} when "
+                              f"{logic.condition(entry['state'])} at {entry['slews'][i]} ns")
             rows["raw"].append(raw)
             rows["energy"].append(measure.energy_pj(raw, load, out_volts, entry["out_edge"]))
             if entry["out_edge"] is not None:
@@ -102,6 +103,20 @@ def figures(kit, cell, entry, points):
         for name in tables:
             tables[name].append(rows[name])
     return tables
+
+
+# written table, output edge, measured figure
+TABLES = (("cell_rise", "rise", "delay"), ("cell_fall", "fall", "delay"),
+          ("rise_transition", "rise", "transition"), ("fall_transition", "fall", "transition"),
+          ("rise_power", "rise", "energy"), ("fall_power", "fall", "energy"))
+
+
+def envelope(tables):
+    """Largest value of several equal-shaped tables at every point."""
+    shapes = {(len(table), tuple(len(row) for row in table)) for table in tables}
+    if len(shapes) != 1:
+        raise EgrisError(f"tables of {len(shapes)} different shapes cannot share one envelope")
+    return [[max(values) for values in zip(*rows)] for rows in zip(*tables)]
 
 
 def _condition(state):
@@ -123,30 +138,25 @@ def assemble(kit, cell, meta, points, tag):
     for (output, pin), candidates in grouped.items():
         senses = {arc["entry"]["sense"] for arc in candidates}
         if len(senses) == 1:
-            # a unate arc is written for its slowest sensitising state
-            def total(arc):
-                return sum(sum(map(sum, tables["delay"])) for _, tables in arc["edges"].values())
-            chosen = [(max(candidates, key=total), None)]
+            # a unate arc holds, at every point of every table, the slowest of its sensitising states
+            chosen = [(candidates, None)]
         else:
-            chosen = [(arc, _condition(arc["entry"]["state"])) for arc in candidates]
-        for arc, when in chosen:
-            rise_entry, rise = arc["edges"]["rise"]
-            fall_entry, fall = arc["edges"]["fall"]
-            written.append({
-                "pin": output, "related_pin": pin, "when": when,
-                "state": arc["entry"]["state"],
-                "cell_rise": rise["delay"], "cell_fall": fall["delay"],
-                "rise_transition": rise["transition"], "fall_transition": fall["transition"],
-                "rise_power": rise["energy"], "fall_power": fall["energy"],
-            })
+            chosen = [([arc], _condition(arc["entry"]["state"])) for arc in candidates]
+        for arcs_of_group, when in chosen:
+            record = {"pin": output, "related_pin": pin, "when": when,
+                      "states": [arc["entry"]["state"] for arc in arcs_of_group]}
+            for name, edge, figure in TABLES:
+                record[name] = envelope([arc["edges"][edge][1][figure] for arc in arcs_of_group])
+            written.append(record)
     input_power = []
     for entry in meta:
         if entry["tag"] != tag or entry["out_edge"] is not None:
             continue
         tables = figures(kit, cell, entry, points)
-        record = next((item for item in input_power if item["pin"] == entry["pin"]), None)
+        when = logic.condition(entry["state"])
+        record = next((item for item in input_power if item["pin"] == entry["pin"] and item["when"] == when), None)
         if record is None:
-            record = {"pin": entry["pin"], "when": logic.condition(entry["state"])}
+            record = {"pin": entry["pin"], "when": when}
             input_power.append(record)
         record[f"{entry['in_edge']}_power"] = [row[0] for row in tables["energy"]]
     capacitance = {}
@@ -204,7 +214,7 @@ def characterise(cells, corners):
         tables = {
             "cell": cell, "corner": corner_name, "run": run_name("characterise", corner_name),
             "index_1": grid["slew"], "index_2": grid["load"],
-            "arcs": [{key: value for key, value in arc.items() if key != "state"} for arc in arcs],
+            "arcs": [{key: value for key, value in arc.items() if key != "states"} for arc in arcs],
             "input_power": input_power,
             "capacitance": {pin: {"rise": caps["rise"], "fall": caps["fall"]} for pin, caps in capacitance.items()},
             "leakage": leakage_values(states, points, where),

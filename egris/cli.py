@@ -102,7 +102,7 @@ def _run(arguments):
             config.corner(corner)
         summary = verify.verify(_cells(arguments.cells), arguments.corners, arguments.report)
         missed = verify.misses(summary)
-        for cell, corner, record in summary and missed:
+        for cell, corner, record in missed:
             print(f"egris verify: MISS {cell} {corner} {record['table']}: {record['ratio']:.2f} of the bound "
                   f"at {record['at']}", file=sys.stderr)
         print(f"egris verify: {sum(len(r['records']) for r in summary)} tables, {len(missed)} over the bound")

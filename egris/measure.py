@@ -1,7 +1,11 @@
 from .errors import EgrisError
 
 # fields of an "EGRIS timing" line
-T_IN, T_OUT, T_SLEW_A, T_SLEW_B, E_SUPPLY, P_BEGIN, Q_IN, V_BEGIN, V_END, T_STOP, TRIES = range(11)
+T_IN, T_OUT, T_SLEW_A, T_SLEW_B, E_SUPPLY, P_BEGIN, Q_IN, V_BEGIN, V_END, T_STOP, TRIES, V_DEVIATION = range(12)
+FIELDS = 12
+
+# an input edge that should leave the output still fails when the output moves by more than this share of its swing
+STILL_SHARE = 0.1
 
 
 def delay_ns(raw):
@@ -13,24 +17,34 @@ def transition_ns(raw, derate):
 
 
 def leakage_watts(raw):
-    """Supply power before the edge, with the state still settled from the operating point."""
+    """Supply power before the edge, in the state settled from the operating point."""
     return -raw[P_BEGIN]
 
 
 def energy_pj(raw, load_pf, out_volts, out_edge):
-    """Supply energy in the window less leakage less the charge put on the load.
+    """Supply energy in the window less the charge put on the load.
 
-    The load's share is C times V_supply times the output's measured rise, not C V^2, so
-    an output short of its rail does not move the internal energy.
+    The charge meters already leave out the pre-edge supply current, so leakage is not
+    subtracted again here. The load's share is C times V_supply times the output's measured
+    rise, not C V^2, so an output short of its rail does not move the internal energy.
     """
-    energy = raw[E_SUPPLY] - leakage_watts(raw) * raw[T_STOP]
+    energy = raw[E_SUPPLY]
     if out_edge == "rise":
         energy -= load_pf * 1e-12 * out_volts * (raw[V_END] - raw[V_BEGIN])
     return energy * 1e12
 
 
+def still(raw, swing, where):
+    """Fail a point whose output moved although its input edge should leave it still."""
+    if swing <= 0:
+        raise EgrisError(f"{where}: output swing of {swing} V")
+    if raw[V_DEVIATION] > STILL_SHARE * swing:
+        raise EgrisError(f"{where}: the output moved by {raw[V_DEVIATION]:.3g} V, more than a tenth of its "
+                         f"{swing:.3g} V swing, on an input edge that should leave it still")
+
+
 def capacitance_pf(raw, swing):
-    """Charge drawn from the input source over the swing, divided by the swing."""
+    """Charge drawn from the input source during its own edge, divided by the swing."""
     if swing == 0:
         raise EgrisError("input swing of zero")
     value = -raw[Q_IN] / swing * 1e12

@@ -1,13 +1,13 @@
 import json
 
-from . import characterise, grids, interp, jobs, liberty, paths
+from . import characterise, decks, grids, interp, jobs, liberty, logic, paths
 from .errors import EgrisError
 
 # bounds of the verification: a share of the simulated value or a floor, whichever is larger
 BOUNDS = {
     "delay": (0.05, 0.002),        # ns
     "transition": (0.05, 0.002),   # ns
-    "energy": (0.05, 0.002),       # pJ
+    "energy": (0.05, 0.0005),      # pJ; a floor of 0.5 fJ, below the smallest resolved table
     "leakage": (0.05, 1e-4),       # nW; a floor of 0.1 pW, below the smallest state's leakage
 }
 KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition",
@@ -31,18 +31,65 @@ class Worst:
     def __init__(self, name, kind):
         self.name, self.kind = name, kind
         self.ratio, self.error, self.simulated, self.at, self.points = -1.0, 0.0, 0.0, None, 0
+        self.largest = 0.0
 
     def add(self, table_value, simulated, at):
         error, ratio = compare(self.kind, table_value, simulated)
         self.points += 1
+        self.largest = max(self.largest, abs(simulated))
         if ratio > self.ratio:
             self.ratio, self.error, self.simulated, self.at = ratio, error, simulated, at
 
     def record(self):
         if self.points == 0:
             raise EgrisError(f"{self.name}: no point was compared")
+        # a table that lies wholly below the floor passes a table of zeros, and is named so
+        below = self.largest <= BOUNDS[self.kind][1]
         return {"table": self.name, "kind": self.kind, "points": self.points, "ratio": self.ratio,
-                "error": self.error, "simulated": self.simulated, "at": self.at, "pass": self.ratio <= 1.0}
+                "error": self.error, "simulated": self.simulated, "at": self.at, "pass": self.ratio <= 1.0,
+                "largest": self.largest, "below_floor": below}
+
+
+def expected_tables(kit, cell, slews, loads):
+    """Every table that verification must compare, with its count of points, from the kit's function."""
+    expected = {}
+    for output, pin, states in decks.arcs(kit, cell):
+        if len({sense for _, sense in states}) == 1:
+            conditions = [None]
+        else:
+            conditions = [logic.condition(state) for state, _ in states]
+        for when in conditions:
+            for name in KIND:
+                expected[f"{pin}->{output}{' when ' + when if when else ''} {name}"] = len(slews) * len(loads)
+    output = decks.outputs(kit, cell)[0]
+    function = characterise.function_of(kit, cell, output)
+    pins = decks.inputs(kit, cell)
+    for pin in pins:
+        for state in logic.still_states(function, pin, pins):
+            for edge in ("rise_power", "fall_power"):
+                expected[f"{pin} when {logic.condition(state)} {edge}"] = len(slews)
+    for state in characterise.leakage_states(kit, cell):
+        expected[f"leakage when {state['when']}"] = 1
+    return expected
+
+
+def check_counts(records, expected, where):
+    found = {record["table"]: record["points"] for record in records}
+    if len(found) != len(records):
+        raise EgrisError(f"{where}: a table was compared twice")
+    missing = sorted(set(expected) - set(found))
+    extra = sorted(set(found) - set(expected))
+    short = sorted(name for name in set(found) & set(expected) if found[name] != expected[name])
+    if missing or extra or short:
+        details = []
+        if missing:
+            details.append(f"not compared: {', '.join(missing)}")
+        if extra:
+            details.append(f"not expected: {', '.join(extra)}")
+        if short:
+            details.append("wrong count of points: " + ", ".join(f"{name} ({found[name]} of {expected[name]})"
+                                                               for name in short))
+        raise EgrisError(f"{where}: compared {len(found)} tables, expected {len(expected)}; {'; '.join(details)}")
 
 
 def _find_arc(arcs, pin, related_pin, when, where):
@@ -106,10 +153,14 @@ def verify(cells, corners, report=None):
         arcs, power, _ = characterise.assemble(kit, cell, meta, points, "verify")
         leakage = characterise.leakage_values(states, points, where)
         records = judge(library, arcs, power, leakage, slews, loads, where)
+        check_counts(records, expected_tables(kit, cell, slews, loads), where)
         result = {"cell": cell, "corner": corner, "run": characterise.run_name("verify", corner),
-                  "library": str(path.relative_to(paths.ROOT)), "records": records}
+                  "library": str(path.relative_to(paths.ROOT) if path.is_relative_to(paths.ROOT) else path), "records": records}
         paths.write_atomic(paths.BUILD / "verify" / corner / f"{cell}.json", json.dumps(result, indent=1))
         summary.append(result)
+    if len(summary) != len(cells) * len(corners) or not summary:
+        raise EgrisError(f"verification compared {len(summary)} cell and corner pairs, "
+                         f"not {len(cells) * len(corners)}")
     if report:
         paths.write_atomic(report, markdown(summary))
     return summary
@@ -123,13 +174,20 @@ def _scaled(kind, value):
     return value * 1000.0
 
 
+def _result(record):
+    verdict = "pass" if record["pass"] else "MISS"
+    return f"{verdict}, below the floor" if record["below_floor"] else verdict
+
+
 def markdown(summary):
     lines = ["# Verification against direct ngspice runs", "",
              "Each table of the written Liberty file, read back and interpolated as OpenSTA does, against a direct "
              "run at one point inside every rectangle of its grid (0.3 of each interval in log space) with a time "
              "step four times finer than characterisation. Leakage is compared with an operating-point deck of its "
-             "own. The ratio is the worst error over the bound, which is 5% or 2 ps for delay and slew, 5% or 2 fJ "
-             "for energy and 5% or 0.1 pW for leakage.", ""]
+             "own. The ratio is the worst error over the bound, which is 5% or 2 ps for delay and slew, "
+             f"5% or {BOUNDS['energy'][1] * 1000:g} fJ for energy and 5% or {BOUNDS['leakage'][1] * 1000:g} pW "
+             "for leakage. A table whose simulated values all lie within the floor would pass a table of zeros, "
+             "so it is marked as below the floor.", ""]
     for result in summary:
         lines += [f"## {result['cell']} at {result['corner']}", "", f"Run: {result['run']}.", "",
                   "| table | points | worst error | simulated there | ratio | result |",
@@ -138,7 +196,7 @@ def markdown(summary):
             unit = _unit(record["kind"])
             lines.append(f"| {record['table']} | {record['points']} | {_scaled(record['kind'], record['error']):+.3f} {unit} "
                          f"| {_scaled(record['kind'], record['simulated']):.3f} {unit} | {record['ratio']:.2f} "
-                         f"| {'pass' if record['pass'] else 'MISS'} |")
+                         f"| {_result(record)} |")
         lines.append("")
     return "\n".join(lines)
 

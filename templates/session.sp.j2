@@ -19,7 +19,9 @@ xdut {{ ports | join(" ") }} {{ cell }}
 c_load {{ output }} 0 1f
 
 * charge meters: each integrates a source's current on 1 pF with the simulator's own method,
-* so the charge balances to the step, where integrating the current afterwards does not
+* so the charge balances to the step, where integrating the current afterwards does not.
+* the 1e12 ohm bleed carries the source's operating-point current through the window, so a
+* meter reads the charge drawn above the pre-edge draw and leakage is taken out here alone
 {% for meter in meters %}
 b_q_{{ meter }} 0 q_{{ meter }} i=-i(v_{{ meter }})
 c_q_{{ meter }} q_{{ meter }} 0 1p
@@ -79,8 +81,10 @@ while i < nslew
       let vbegin = vout[0]
       let isupply = {% for supply in block.drawing %}{% if not loop.first %} + {% endif %}i(v_{{ supply.name }}){% endfor %}
 
-      let ipeak = vecmax(abs(isupply))
-      let iend = abs(isupply[length(isupply) - 1])
+      let idrawn = isupply - isupply[0]
+      let ipeak = vecmax(abs(idrawn))
+      let iend = abs(idrawn[length(idrawn) - 1])
+      let vdev = vecmax(abs(vout - vbegin))
       let settled = 0
 {% if block.still %}
       if 1
@@ -119,12 +123,15 @@ while i < nslew
 {% for supply in block.drawing %}
       let q_{{ supply.name }} = (v(q_{{ supply.name }})[length(vout) - 1] - v(q_{{ supply.name }})[0]) * 1e-12
 {% endfor %}
-      let q_in = (v(q_{{ block.pin }})[length(vout) - 1] - v(q_{{ block.pin }})[0]) * -1e-12
+* input charge over the input's own edge only, so the Miller charge that returns later is not counted
+      meas tran q_in_begin find v(q_{{ block.pin }}) at=$&t0
+      meas tran q_in_end find v(q_{{ block.pin }}) at=$&t1
+      let q_in = (q_in_end - q_in_begin) * -1e-12
       let p_begin = {% for supply in block.drawing %}{% if not loop.first %} + {% endif %}{{ supply.volts }} * i(v_{{ supply.name }})[0]{% endfor %}
 
       let e_supply = 0 {% for supply in block.drawing %} + {{ supply.volts }} * q_{{ supply.name }}{% endfor %}
 
-      echo "EGRIS timing {{ block.label }} $&i $&j $&t_in $&t_out $&t_slew_a $&t_slew_b $&e_supply $&p_begin $&q_in $&vbegin $&vend $&tstop $&tries"
+      echo "EGRIS timing {{ block.label }} $&i $&j $&t_in $&t_out $&t_slew_a $&t_slew_b $&e_supply $&p_begin $&q_in $&vbegin $&vend $&tstop $&tries $&vdev"
     end
     destroy all
     let j = j + 1

@@ -1,54 +1,149 @@
+import json
+
 import pytest
 
-from egris import characterise, kit
+from egris import characterise, kit, logic, measure, paths
+from egris.errors import EgrisError
 
 CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
+MUX = "sky130_fd_sc_hd__mux2_4"
+FLIP = {"rise": "fall", "fall": "rise"}
 
 
-def raw(delay, edge):
-    # t_in, t_out, slew a, slew b, energy, power before, input charge, v begin, v end, t stop, tries
-    charge = -2e-15 if edge == "rise" else 2e-15
-    return [1e-10, 1e-10 + delay, 1e-10, 1.3e-10, 1e-14, -1e-12, charge, 0.0, 1.8, 1e-9, 0]
+def raw(delay, edge, transition=30e-12, energy=1e-14):
+    point = [0.0] * measure.FIELDS
+    point[measure.T_IN] = 1e-10
+    point[measure.T_OUT] = 1e-10 + delay
+    point[measure.T_SLEW_A] = 1e-10
+    point[measure.T_SLEW_B] = 1e-10 + transition
+    point[measure.E_SUPPLY] = energy
+    point[measure.P_BEGIN] = -1e-12
+    point[measure.Q_IN] = -2e-15 if edge == "rise" else 2.2e-15
+    point[measure.V_END] = 1.8
+    point[measure.T_STOP] = 1e-9
+    return point
 
 
-def block(label, state, in_edge):
-    return {"label": label, "output": "X", "pin": "A", "state": state, "sense": 1, "in_edge": in_edge,
-            "out_edge": in_edge, "tag": "grid", "slews": [0.01, 0.1], "loads": [0.001, 0.01]}
+def block(label, pin, state, in_edge, sense=1):
+    return {"label": label, "output": "X", "pin": pin, "state": state, "sense": sense, "in_edge": in_edge,
+            "out_edge": in_edge if sense > 0 else FLIP[in_edge], "tag": "grid",
+            "slews": [0.01, 0.1], "loads": [0.001, 0.01]}
 
 
-@pytest.mark.parametrize("slow_first", [True, False])
-def test_a_unate_arc_takes_its_slowest_state_in_either_order(in_build, slow_first):
-    facts = kit.load_kit("tt_025C_1v80")
-    states = [({"SLEEP": 0}, 20e-12), ({"SLEEP": 1}, 10e-12)]
-    if not slow_first:
-        states.reverse()
+def session(states, pin="A"):
+    """Meta and points of one arc; each state gives its delay as a function of (output edge, i, j)."""
     meta, points = [], {}
     for state, delay in states:
         for edge in ("rise", "fall"):
             label = f"t{len(meta)}"
-            meta.append(block(label, state, edge))
+            entry = block(label, pin, state, edge)
+            meta.append(entry)
             for i in range(2):
                 for j in range(2):
-                    points[("timing", label, i, j)] = raw(delay, edge)
-    arcs, _, capacitance = characterise.assemble(facts, CELL, meta, points, "grid")
+                    points[("timing", label, i, j)] = raw(delay(entry["out_edge"], i, j), edge)
+    return meta, points
+
+
+@pytest.fixture
+def typical(in_build):
+    return kit.load_kit("tt_025C_1v80")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_crossing_edges_take_the_slower_state_of_each_edge(typical, order):
+    # one state rises in 20 ps and falls in 5, the other rises in 10 and falls in 12
+    states = [({"SLEEP": 0}, lambda edge, i, j: 20e-12 if edge == "rise" else 5e-12),
+              ({"SLEEP": 1}, lambda edge, i, j: 10e-12 if edge == "rise" else 12e-12)]
+    meta, points = session([states[index] for index in order])
+    arcs, _, _ = characterise.assemble(typical, CELL, meta, points, "grid")
     assert len(arcs) == 1 and arcs[0]["when"] is None
-    assert arcs[0]["state"] == {"SLEEP": 0}
-    assert arcs[0]["cell_rise"][1][1] == pytest.approx(0.020)
-    assert capacitance["A"]["rise"] == pytest.approx(2e-15 / 1.8 * 1e12)
+    assert arcs[0]["cell_rise"] == [[pytest.approx(0.020)] * 2] * 2
+    assert arcs[0]["cell_fall"] == [[pytest.approx(0.012)] * 2] * 2
 
 
-def test_a_pin_with_opposite_senses_gets_a_group_per_state(in_build):
-    facts = kit.load_kit("tt_025C_1v80")
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_slower_state_is_taken_at_each_point(typical, order):
+    # the first state is slower at the small load, the second at the large one
+    states = [({"SLEEP": 0}, lambda edge, i, j: (30e-12 if j == 0 else 40e-12) + i * 1e-12),
+              ({"SLEEP": 1}, lambda edge, i, j: (20e-12 if j == 0 else 50e-12) + i * 2e-12)]
+    meta, points = session([states[index] for index in order])
+    arcs, _, _ = characterise.assemble(typical, CELL, meta, points, "grid")
+    expected = [[0.030, 0.050], [0.031, 0.052]]
+    for name in ("cell_rise", "cell_fall"):
+        assert arcs[0][name] == [[pytest.approx(value) for value in row] for row in expected]
+
+
+def test_a_pin_with_opposite_senses_gets_a_group_per_state(typical):
     meta, points = [], {}
     for state, sense in (({"SLEEP": 0}, 1), ({"SLEEP": 1}, -1)):
         for edge in ("rise", "fall"):
             label = f"t{len(meta)}"
-            entry = block(label, state, edge)
-            entry["sense"] = sense
-            entry["out_edge"] = edge if sense > 0 else {"rise": "fall", "fall": "rise"}[edge]
-            meta.append(entry)
+            meta.append(block(label, "A", state, edge, sense))
             for i in range(2):
                 for j in range(2):
                     points[("timing", label, i, j)] = raw(15e-12, edge)
-    arcs, _, _ = characterise.assemble(facts, CELL, meta, points, "grid")
+    arcs, _, _ = characterise.assemble(typical, CELL, meta, points, "grid")
     assert sorted(arc["when"] for arc in arcs) == ["!SLEEP", "SLEEP"]
+
+
+def test_rise_and_fall_capacitance_each_come_from_their_own_edge(typical):
+    meta, points = session([({"SLEEP": 0}, lambda edge, i, j: 20e-12)])
+    _, _, capacitance = characterise.assemble(typical, CELL, meta, points, "grid")
+    assert capacitance["A"]["rise"] == pytest.approx(2e-15 / 1.8 * 1e12)
+    assert capacitance["A"]["fall"] == pytest.approx(2.2e-15 / 1.8 * 1e12)
+
+
+def still_session(states, deviation=0.0):
+    meta, points = [], {}
+    for state, energy in states:
+        for edge in ("rise", "fall"):
+            label = f"t{len(meta)}"
+            meta.append({"label": label, "output": "X", "pin": "A", "state": state, "sense": 0, "in_edge": edge,
+                         "out_edge": None, "tag": "grid", "slews": [0.01, 0.1], "loads": [0.0005]})
+            for i in range(2):
+                point = raw(0.0, edge, energy=energy * (1 if edge == "rise" else 2))
+                point[measure.V_DEVIATION] = deviation
+                points[("timing", label, i, 0)] = point
+    return meta, points
+
+
+def test_every_still_state_gets_its_own_input_power(typical):
+    meta, points = still_session([({"SLEEP": 1}, 1e-15), ({"SLEEP": 0}, 3e-15)])
+    _, power, _ = characterise.assemble(typical, CELL, meta, points, "grid")
+    found = {entry["when"]: (entry["rise_power"], entry["fall_power"]) for entry in power}
+    assert found == {"SLEEP": ([pytest.approx(0.001)] * 2, [pytest.approx(0.002)] * 2),
+                     "!SLEEP": ([pytest.approx(0.003)] * 2, [pytest.approx(0.006)] * 2)}
+
+
+def test_a_still_edge_that_moves_the_output_fails(typical):
+    meta, points = still_session([({"SLEEP": 1}, 1e-15)], deviation=0.5)
+    with pytest.raises(EgrisError, match="A rise when SLEEP at 0.01 ns: the output moved by 0.5 V"):
+        characterise.assemble(typical, CELL, meta, points, "grid")
+
+
+def test_every_still_state_is_planned(typical):
+    # X = A&!SLEEP: A edges leave X still only with SLEEP high, SLEEP edges only with A low
+    blocks, meta = characterise.plan(typical, CELL, 10, [("grid", [0.1], [0.01])], 0.0005)
+    still = sorted((entry["pin"], tuple(entry["state"].items()), entry["in_edge"]) for entry in meta
+                   if entry["out_edge"] is None)
+    assert still == [("A", (("SLEEP", 1),), "fall"), ("A", (("SLEEP", 1),), "rise"),
+                     ("SLEEP", (("A", 0),), "fall"), ("SLEEP", (("A", 0),), "rise")]
+
+
+def test_envelope_needs_equal_shapes():
+    assert characterise.envelope([[[1, 5]], [[3, 2]]]) == [[3, 5]]
+    assert characterise.envelope([[[3, 2]], [[1, 5]]]) == [[3, 5]]
+    with pytest.raises(EgrisError, match="shapes"):
+        characterise.envelope([[[1, 2]], [[1, 2, 3]]])
+
+
+def test_every_still_state_of_a_mux_input_is_planned():
+    facts = json.loads((paths.ROOT / "tests" / "cases" / "kit_tt_mux2.json").read_text())
+    _, meta = characterise.plan(facts, MUX, 10, [("grid", [0.1], [0.01])], 0.0005)
+    still = {(entry["pin"], logic.condition(entry["state"])) for entry in meta if entry["out_edge"] is None}
+    # A0 toggling with S high leaves X still whichever level A1 holds, and S toggling with A0 equal to A1
+    assert still == {("A0", "!A1&S"), ("A0", "A1&S"), ("A1", "!A0&!S"), ("A1", "A0&!S"),
+                     ("S", "!A0&!A1"), ("S", "A0&A1")}
+    timing = {(entry["pin"], logic.condition(entry["state"])) for entry in meta if entry["out_edge"] is not None}
+    assert timing == {("A0", "!A1&!S"), ("A0", "A1&!S"), ("A1", "!A0&S"), ("A1", "A0&S"),
+                      ("S", "!A0&A1"), ("S", "A0&!A1")}

@@ -1,6 +1,8 @@
+import copy
+
 import pytest
 
-from egris import cli, config, paths
+from egris import cli, config, grids, paths, verify
 from egris.errors import EgrisError
 
 
@@ -59,3 +61,38 @@ def test_garbled_cell_file(tmp_path, text, words):
 def test_missing_corner_file(tmp_path):
     with pytest.raises(EgrisError, match="not found"):
         config.corners(tmp_path / "nokit.toml")
+
+
+ISO = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
+# a narrow grid, so that a session is short and bilinear interpolation between its points is close
+NARROW = {"slew": [0.05, 0.06], "load": [0.002, 0.0025], "added_slew": [], "added_load": [], "runs": []}
+
+
+@pytest.fixture
+def narrow(in_build, monkeypatch):
+    monkeypatch.setattr(grids, "load", lambda cell, corner, path=None: copy.deepcopy(NARROW))
+    for argv in (["characterise", "--cells", ISO, "--corners", "tt_025C_1v80"],
+                 ["liberty", "--cell", ISO, "--corner", "tt_025C_1v80"]):
+        assert cli.main(argv) == 0
+    return in_build
+
+
+def test_verify_through_the_cli_compares_every_table(narrow, tmp_path, capsys):
+    report = tmp_path / "verify.md"
+    code = cli.main(["verify", "--cells", ISO, "--corners", "tt_025C_1v80", "--report", str(report)])
+    out = capsys.readouterr().out
+    assert code == 0
+    # two arcs of six tables, two input pins with one still state each, four leakage states
+    assert "egris verify: 20 tables, 0 over the bound" in out
+    text = report.read_text()
+    assert f"## {ISO} at tt_025C_1v80" in text
+    assert "| A->X cell_rise | 1 |" in text and "| SLEEP when !A fall_power | 1 |" in text
+    assert "| leakage when A&SLEEP | 1 |" in text
+
+
+def test_verify_that_compares_nothing_fails(narrow, tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(verify, "judge", lambda *arguments: [])
+    report = tmp_path / "verify.md"
+    code = cli.main(["verify", "--cells", ISO, "--corners", "tt_025C_1v80", "--report", str(report)])
+    assert code == 2 and "compared 0 tables, expected 20" in capsys.readouterr().err
+    assert not report.exists()

@@ -1,6 +1,6 @@
 import pytest
 
-from egris import characterise, decks, kit, paths
+from egris import characterise, decks, kit, measure, paths
 
 CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
 
@@ -57,3 +57,62 @@ def test_every_supply_and_input_has_a_charge_meter(typical):
     for source in ("VPWR", "VPB", "A", "SLEEP"):
         assert f"b_q_{source} 0 q_{source} i=-i(v_{source})" in deck
     assert paths.model_library().name in deck
+
+
+# a made-up header whose every threshold differs by edge, so a swapped edge or a typed-in level moves a number
+ODD_THRESHOLDS = {
+    "input_threshold_pct_rise": 45.0, "input_threshold_pct_fall": 55.0,
+    "output_threshold_pct_rise": 40.0, "output_threshold_pct_fall": 60.0,
+    "slew_lower_threshold_pct_rise": 30.0, "slew_upper_threshold_pct_rise": 70.0,
+    "slew_lower_threshold_pct_fall": 10.0, "slew_upper_threshold_pct_fall": 90.0,
+    "slew_derate_from_library": 0.5,
+}
+
+
+def odd_kit(typical):
+    return dict(typical, header=dict(typical["header"], thresholds=dict(ODD_THRESHOLDS)))
+
+
+def odd_deck(typical):
+    facts = odd_kit(typical)
+    corner = {"name": "tt_025C_1v80", "process": "tt", "temp": 25.0}
+    blocks, meta = characterise.plan(facts, CELL, 10, [("grid", [0.1], [0.01])], 0.0005)
+    text = decks.render(facts, corner, CELL, paths.BUILD / "netlists" / f"{CELL}.spice", blocks, [])
+    return text, blocks, meta
+
+
+def section(text, label):
+    return text.split(f"* {label}\n", 1)[1].split("\n* t", 1)[0]
+
+
+@pytest.mark.parametrize("pin, in_edge, ramp, v_in, v_out, first, second", [
+    # A rising drives X up: input at 45%, output at 40%, slew from 30% to 70%, ramp 0.5 / 0.4 of the slew
+    ("A", "rise", 1.25, 0.81, 0.72, 0.54, 1.26),
+    # A falling drives X down: input at 55%, output at 60%, slew from 90% down to 10%, ramp 0.5 / 0.8
+    ("A", "fall", 0.625, 0.99, 1.08, 1.62, 0.18),
+    # SLEEP rising drives X down
+    ("SLEEP", "rise", 1.25, 0.81, 1.08, 1.62, 0.18),
+    ("SLEEP", "fall", 0.625, 0.99, 0.72, 0.54, 1.26),
+])
+def test_crossings_and_ramp_follow_the_header_by_edge(typical, pin, in_edge, ramp, v_in, v_out, first, second):
+    text, blocks, meta = odd_deck(typical)
+    entry = next(entry for entry in meta if entry["pin"] == pin and entry["in_edge"] == in_edge
+                 and entry["out_edge"] is not None)
+    out_edge = entry["out_edge"]
+    body = section(text, entry["label"])
+    assert f"let ramp = slews[i] * {ramp:g}\n" in body
+    assert f"meas tran t_in when v({pin})={v_in:g} {in_edge}=1" in body
+    assert f"meas tran t_out when v(X)={v_out:g} {out_edge}=1" in body
+    assert f"meas tran t_slew_a when v(X)={first:g} {out_edge}=1" in body
+    assert f"meas tran t_slew_b when v(X)={second:g} {out_edge}=1" in body
+
+
+def test_transition_is_divided_by_the_header_derate(typical):
+    facts = odd_kit(typical)
+    point = [0.0] * measure.FIELDS
+    point[measure.T_SLEW_A], point[measure.T_SLEW_B] = 100e-12, 130e-12
+    point[measure.T_OUT], point[measure.V_END] = 80e-12, 1.8
+    entry = {"label": "t0", "output": "X", "pin": "A", "state": {"SLEEP": 0}, "out_edge": "rise",
+             "slews": [0.1], "loads": [0.01]}
+    tables = characterise.figures(facts, CELL, entry, {("timing", "t0", 0, 0): point})
+    assert tables["transition"][0][0] == pytest.approx(0.060)

@@ -61,7 +61,9 @@ def hand_run(folder, cell, name, rising_input, load, stop_ns):
     supplies = currents[:, :len(bench["supplies"])]
     power = -(supplies * 1.8).sum(axis=1)
     energy = numpy.trapezoid(power, time) - power[0] * time[-1]
-    input_charge = -numpy.trapezoid(currents[:, -1], time)
+    # the input's charge over its own edge; the ramp's corners are breakpoints, so both are time points
+    edge = (time >= 50e-12 - 1e-15) & (time <= 50e-12 + ramp + 1e-15)
+    input_charge = -numpy.trapezoid(currents[edge, -1], time[edge])
     return energy, v_out[-1] - v_out[0], input_charge
 
 
@@ -87,23 +89,26 @@ def egris_point(typical_build, tmp_path_factory):
         arcs, _, capacitance = egris_tables(CELL, LARGE)
         rise = hand_run(folder, CELL, "rise", False, LARGE, 40)
         fall = hand_run(folder, CELL, "fall", True, LARGE, 40)
-        small = hand_run(folder, CELL, "small", True, SMALL, 2)
-    return arcs[0], capacitance["A"], rise, fall, small
+        small_rise = hand_run(folder, CELL, "small_rise", True, SMALL, 2)
+        small_fall = hand_run(folder, CELL, "small_fall", False, SMALL, 2)
+    return arcs[0], capacitance["A"], rise, fall, (small_rise, small_fall)
 
 
 @pytest.fixture(scope="module")
 def isolation_point(typical_build, tmp_path_factory):
     folder = tmp_path_factory.mktemp("hand_isolation")
     with built(typical_build):
-        arcs, _, _ = egris_tables(ISOLATION, ISOLATION_LARGE)
+        arcs, _, capacitance = egris_tables(ISOLATION, ISOLATION_LARGE)
         rise = hand_run(folder, ISOLATION, "rise", True, ISOLATION_LARGE, 20)
         fall = hand_run(folder, ISOLATION, "fall", False, ISOLATION_LARGE, 20)
+        small_rise = hand_run(folder, ISOLATION, "small_rise", True, SMALL, 2)
+        small_fall = hand_run(folder, ISOLATION, "small_fall", False, SMALL, 2)
     arc = next(arc for arc in arcs if arc["related_pin"] == "A")
-    return arc, rise, fall
+    return arc, rise, fall, capacitance["A"], (small_rise, small_fall)
 
 
 def test_isolation_cell_energy_against_a_hand_sum(isolation_point):
-    arc, rise, fall = isolation_point
+    arc, rise, fall, _, _ = isolation_point
     energy, output_rise, _ = rise
     assert output_rise > 1.7
     hand_rise = (energy - ISOLATION_LARGE * 1e-12 * 1.8 * output_rise) * 1e12
@@ -130,7 +135,22 @@ def test_falling_output_energy_against_a_hand_sum(egris_point):
     assert arc["fall_power"][0][1] == pytest.approx(energy * 1e12, rel=0.02, abs=0.0005)
 
 
-def test_rise_capacitance_against_a_hand_sum(egris_point):
+def hand_capacitance(small):
+    small_rise, small_fall = small
+    return small_rise[2] / 1.8 * 1e12, -small_fall[2] / 1.8 * 1e12
+
+
+def test_rise_and_fall_capacitance_against_a_hand_sum(egris_point):
     _, capacitance, _, _, small = egris_point
-    _, _, charge = small
-    assert capacitance["rise"] == pytest.approx(charge / 1.8 * 1e12, rel=0.02)
+    hand_rise, hand_fall = hand_capacitance(small)
+    assert capacitance["rise"] == pytest.approx(hand_rise, rel=0.02)
+    assert capacitance["fall"] == pytest.approx(hand_fall, rel=0.02)
+
+
+def test_isolation_cell_capacitance_of_each_edge_against_a_hand_sum(isolation_point):
+    _, _, _, capacitance, small = isolation_point
+    hand_rise, hand_fall = hand_capacitance(small)
+    assert capacitance["rise"] == pytest.approx(hand_rise, rel=0.02)
+    assert capacitance["fall"] == pytest.approx(hand_fall, rel=0.02)
+    # A's edges differ by more than twice the tolerance, so a swapped edge fails
+    assert abs(hand_rise - hand_fall) > 0.04 * hand_rise

@@ -5,7 +5,7 @@ from egris.errors import EgrisError
 
 
 def raw(**values):
-    fields = [0.0] * 11
+    fields = [0.0] * measure.FIELDS
     for name, value in values.items():
         fields[getattr(measure, name.upper())] = value
     return fields
@@ -19,12 +19,34 @@ def test_delay_and_transition():
 
 
 def test_energy_takes_the_load_charge_on_a_rising_output_only():
-    # 50 fJ from the supplies, 1 pW of leakage over 10 ns, 10 fF charged by 1.8 V at 1.8 V
-    point = raw(e_supply=50e-15, p_begin=-1e-12, t_stop=10e-9, v_begin=0.0, v_end=1.8)
-    leak = 1e-12 * 10e-9
-    assert measure.energy_pj(point, 0.010, 1.8, "rise") == pytest.approx((50e-15 - leak - 0.010e-12 * 1.8 * 1.8) * 1e12)
-    assert measure.energy_pj(point, 0.010, 1.8, "fall") == pytest.approx((50e-15 - leak) * 1e12)
-    assert measure.energy_pj(point, 0.010, 1.8, None) == pytest.approx((50e-15 - leak) * 1e12)
+    # 50 fJ from the meters, 10 fF charged by 1.8 V at 1.8 V
+    point = raw(e_supply=50e-15, p_begin=-1e-6, t_stop=10e-9, v_begin=0.0, v_end=1.8)
+    assert measure.energy_pj(point, 0.010, 1.8, "rise") == pytest.approx((50e-15 - 0.010e-12 * 1.8 * 1.8) * 1e12)
+    assert measure.energy_pj(point, 0.010, 1.8, "fall") == pytest.approx(50e-15 * 1e12)
+    assert measure.energy_pj(point, 0.010, 1.8, None) == pytest.approx(50e-15 * 1e12)
+
+
+def test_leakage_before_the_edge_is_not_subtracted_again():
+    # the meters already leave out the pre-edge draw; 1 uA over 10 ns would take 18 fJ off
+    quiet = raw(e_supply=16.2e-15, p_begin=0.0, t_stop=10e-9)
+    leaking = raw(e_supply=16.2e-15, p_begin=-1.8e-6, t_stop=10e-9)
+    assert measure.energy_pj(leaking, 0.0, 1.8, "fall") == measure.energy_pj(quiet, 0.0, 1.8, "fall")
+    assert measure.leakage_watts(leaking) == pytest.approx(1.8e-6)
+
+
+@pytest.mark.parametrize("deviation, fails", [(0.179, False), (0.181, True)])
+def test_an_output_that_moves_on_a_still_edge_fails(deviation, fails):
+    point = raw(v_deviation=deviation)
+    if fails:
+        with pytest.raises(EgrisError, match="moved by 0.181 V"):
+            measure.still(point, 1.8, "cell A rise")
+    else:
+        measure.still(point, 1.8, "cell A rise")
+
+
+def test_still_check_needs_a_swing():
+    with pytest.raises(EgrisError, match="swing"):
+        measure.still(raw(), 0.0, "cell A rise")
 
 
 def test_energy_uses_the_measured_rise():

@@ -1,6 +1,6 @@
 import pytest
 
-from egris import verify
+from egris import liberty, paths, verify
 from egris.errors import EgrisError
 
 
@@ -11,8 +11,9 @@ def test_bound_is_the_larger_of_share_and_floor():
     assert verify.compare("delay", 0.0119, 0.010)[1] < 1.0
     assert verify.compare("delay", 0.0121, 0.010)[1] > 1.0
     assert verify.compare("delay", 0.0079, 0.010)[1] > 1.0
-    assert verify.compare("energy", 0.0121, 0.010)[1] > 1.0
-    assert verify.compare("energy", -0.0121, -0.010)[1] > 1.0
+    assert verify.compare("energy", 0.0104, 0.010)[1] < 1.0
+    assert verify.compare("energy", 0.0106, 0.010)[1] > 1.0
+    assert verify.compare("energy", -0.0106, -0.010)[1] > 1.0
     assert verify.compare("leakage", 0.00211, 0.002)[1] > 1.0   # 5.5% of 2 pW
     assert verify.compare("leakage", 0.00209, 0.002)[1] < 1.0
     assert verify.compare("leakage", 0.00031, 0.0002)[1] > 1.0  # 0.11 pW over, past the 0.1 pW floor
@@ -77,3 +78,55 @@ def test_judge_fails_on_a_missing_leakage_state():
     clean = library()
     with pytest.raises(EgrisError, match="leakage"):
         verify.judge(clean, [], [], [{"when": "!A", "value": 0.001}], [0.05], [0.01], "here")
+
+
+FLOOR = verify.BOUNDS["energy"][1]
+
+
+@pytest.mark.parametrize("simulated", [0.0001, -0.0001, 0.0])
+def test_energy_just_inside_and_just_outside_the_floor(simulated):
+    # 5% of 0.1 fJ is far below the floor, so the floor alone decides
+    assert verify.compare("energy", simulated + 0.999 * FLOOR, simulated)[1] < 1.0
+    assert verify.compare("energy", simulated - 0.999 * FLOOR, simulated)[1] < 1.0
+    assert verify.compare("energy", simulated + 1.001 * FLOOR, simulated)[1] > 1.0
+    assert verify.compare("energy", simulated - 1.001 * FLOOR, simulated)[1] > 1.0
+
+
+def energy_tables(library):
+    for arc in library["arcs"]:
+        for name in ("rise_power", "fall_power"):
+            yield f"{arc['related_pin']}->{arc['pin']} {name}", arc[name]
+    for power in library["input_power"]:
+        for name in ("rise_power", "fall_power"):
+            yield f"{power['pin']} when {power['when']} {name}", [power[name]]
+
+
+def largest(table):
+    return max(abs(value) for row in table for value in row)
+
+
+@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_isobufsrc_1"])
+def test_zeros_and_halves_fail_on_the_smallest_resolved_table(cell):
+    # a table is resolved when a halved copy can miss the floor somewhere, so above twice the floor
+    library = liberty.read_tables(paths.ROOT / "lib" / "egris__tt_025C_1v80.lib", cell)
+    resolved = [(largest(table), name, table) for name, table in energy_tables(library)
+                if largest(table) > 2 * FLOOR]
+    assert resolved, f"{cell}: no energy table above twice the floor"
+    _, name, table = min(resolved, key=lambda item: item[0])
+    for scale in (0.0, 0.5):
+        worst = verify.Worst(name, "energy")
+        for row in table:
+            for value in row:
+                worst.add(scale * value, value, [])
+        assert not worst.record()["pass"], f"{cell} {name} scaled by {scale} passes"
+
+
+@pytest.mark.parametrize("values, below", [([0.0003, -0.0005], True), ([0.0003, -0.000501], False)])
+def test_a_table_wholly_below_the_floor_is_named(values, below):
+    worst = verify.Worst("A when B rise_power", "energy")
+    for value in values:
+        worst.add(value, value, [])
+    record = worst.record()
+    assert record["pass"] and record["below_floor"] == below
+    summary = [{"cell": "cell", "corner": "tt_025C_1v80", "run": "run", "records": [record]}]
+    assert ("pass, below the floor" in verify.markdown(summary)) == below

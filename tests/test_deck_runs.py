@@ -1,0 +1,56 @@
+"""Small sessions of the project's own template on a stand-in subcircuit and on the kit cell."""
+import pytest
+
+from egris import characterise, config, decks, kit, measure, sessions
+from egris.errors import EgrisError
+
+CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
+CORNER = "tt_025C_1v80"
+
+# same name and ports as the kit cell: 1 uA of static draw, a 9 fC triangle from VPWR between
+# 40 and 100 ps, and an ideal inverter that takes nothing from VPWR
+STAND_IN = f""".subckt {CELL} A SLEEP VGND VNB VPB VPWR X
+r_static VPWR VGND 1.8meg
+i_pulse VPWR VGND pwl(0 0 40p 0 70p 300u 100p 0)
+e_out X VGND VPWR A 1
+.ends
+"""
+
+
+def run_block(folder, facts, netlist, block):
+    corner = config.corner(CORNER)
+    deck = decks.render(facts, corner, CELL, netlist, [block], [])
+    expected = {("timing", block["label"], 0, 0)}
+    points, _ = sessions.run(deck, netlist.read_text(), f"{CELL} {CORNER} test", folder, expected)
+    return points[("timing", block["label"], 0, 0)]
+
+
+def test_static_draw_beside_a_known_charge_is_taken_out_once(in_build, tmp_path):
+    facts = kit.load_kit(CORNER)
+    netlist = tmp_path / "stand_in.spice"
+    netlist.write_text(STAND_IN)
+    block = decks.block(facts, CELL, "t0", "X", "A", {"SLEEP": 0}, "rise", "fall", [0.01], [0.001], 10)
+    raw = run_block(tmp_path / "run", facts, netlist, block)
+    pulse = 1.8 * 9e-15 * 1e12
+    assert measure.energy_pj(raw, 0.001, 1.8, "fall") == pytest.approx(pulse, rel=0.01)
+    # leakage taken out a second time would cost 1.8 uW over the window, far more than 1%
+    assert measure.leakage_watts(raw) == pytest.approx(1.8e-6, rel=0.01)
+    assert measure.leakage_watts(raw) * raw[measure.T_STOP] * 1e12 > 0.05 * pulse
+
+
+def test_a_side_input_at_the_wrong_level_fails_the_still_point(in_build, tmp_path):
+    facts = kit.load_kit(CORNER)
+    netlist = characterise.netlist_path(CELL)
+    # SLEEP leaves X still only with A low; with A high it moves X
+    block = decks.block(facts, CELL, "t0", "X", "SLEEP", {"A": 1}, "rise", None, [0.1], [0.0005], 10)
+    raw = run_block(tmp_path / "run", facts, netlist, block)
+    entry = {"label": "t0", "output": "X", "pin": "SLEEP", "state": {"A": 1}, "in_edge": "rise",
+             "out_edge": None, "slews": [0.1], "loads": [0.0005]}
+    with pytest.raises(EgrisError, match="SLEEP rise when A at 0.1 ns: the output moved by 1.[78]"):
+        characterise.figures(facts, CELL, entry, {("timing", "t0", 0, 0): raw})
+
+    right = decks.block(facts, CELL, "t0", "X", "SLEEP", {"A": 0}, "rise", None, [0.1], [0.0005], 10)
+    raw = run_block(tmp_path / "run", facts, netlist, right)
+    entry["state"] = {"A": 0}
+    assert raw[measure.V_DEVIATION] < 0.01
+    characterise.figures(facts, CELL, entry, {("timing", "t0", 0, 0): raw})
