@@ -1,7 +1,7 @@
 Egris reference manual
 ======================
 
-Egris characterises sky130_fd_sc_hd cells with ngspice and writes one Liberty file per cell and corner, merged per corner. Every table value comes from the project's own transient runs on the kit's SPICE subcircuit and the combined sky130 model library (libs.tech/combined/sky130.lib.spice, with the corner's process section). The kit's Liberty is read for its header, its voltage_map, the cells' pg_pin groups, pin roles and attributes, and the axes of each cell's delay tables. The kit's LEF gives the area.
+Egris characterises sky130_fd_sc_hd cells with ngspice and writes one Liberty file per cell and corner, merged per corner. Every table value comes from the project's own transient runs on the kit's SPICE subcircuit and the combined sky130 model library (libs.tech/combined/sky130.lib.spice, with the corner's process section). The kit's Liberty is read for its header, its voltage_map, the cells' pg_pin groups, pin roles and attributes, its define() statements, and the axes of each cell's delay tables and of the library's driver waveform. The kit's LEF gives the area.
 
 Flow
 ----
@@ -55,6 +55,11 @@ cell_leakage_power                     mean of the state values
 =====================================  ============================================================================
 
 A unate arc is written for its slowest sensitising state, by the sum of its delays over the grid. A pin whose states give opposite senses is written as one timing group per state, with ``when`` and ``sdf_cond``. The input-pin energy has a ``when`` because OpenSTA weights each input-pin group by the probability of its condition and adds the output table on every edge: without it, A's group of isobufsrc_1 raised OpenSTA's total by 1.53 uW (21%) in the power check of reports/power_check.md.
+
+Liberty
+-------
+
+Each per-cell file carries the kit's library header for its corner. The kit's define() statements are written for the attributes that the file carries (at library, cell or pin level) and for no others, and the merged file holds the union of those of its cells. The driver waveform that the cells name in driver_waveform_rise and driver_waveform_fall is written as a normalized_driver_waveform on the kit's waveform axes, holding the ramp that the decks drive, so the time at normalized voltage v is v times the full-swing time of the slew. Kit thresholds that give different rise and fall ramps stop the liberty stage, because one named waveform cannot describe both. The kit's wire_load groups, default_wire_load and default_wire_load_mode are not carried.
 
 Grids and verification
 ----------------------

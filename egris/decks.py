@@ -101,7 +101,11 @@ def ramp_per_slew(kit, edge):
     limits = _thresholds(kit)
     lower = limits[f"slew_lower_threshold_pct_{edge}"]
     upper = limits[f"slew_upper_threshold_pct_{edge}"]
-    return limits["slew_derate_from_library"] * 100.0 / (upper - lower)
+    derate = limits["slew_derate_from_library"]
+    if not 0 <= lower < upper <= 100 or derate <= 0:
+        raise EgrisError(f"{kit['corner']}: slew thresholds {lower:g} to {upper:g}% with derate {derate:g} "
+                         f"give no {edge} ramp")
+    return derate * 100.0 / (upper - lower)
 
 
 def block(kit, cell, label, output, pin, side, in_edge, out_edge, slews_ns, loads_pf, drive_kohm):

@@ -34,6 +34,10 @@ PININFO = {"I": "input", "O": "output", "B": "inout"}
 
 CORNER_NAME = re.compile(r"^(tt|ss|ff)_(n?)(\d+)C_(\d)v(\d\d)$")
 
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+DEFINE_TYPES = ("boolean", "string", "integer", "float")
+WAVEFORM_VARIABLES = ("input_net_transition", "normalized_voltage")
+
 
 def kit_path(corner, out_dir=None):
     return Path(out_dir or paths.BUILD / "kit") / f"{corner}.json"
@@ -97,6 +101,60 @@ def parse_library(path):
 
 # header
 
+def check_define(entry, where):
+    if (not isinstance(entry, list) or len(entry) != 3 or not all(isinstance(field, str) for field in entry)
+            or not IDENTIFIER.fullmatch(entry[0]) or not IDENTIFIER.fullmatch(entry[1])):
+        raise EgrisError(f"{where}: garbled define {entry!r}")
+    if entry[2] not in DEFINE_TYPES:
+        raise EgrisError(f"{where}: define of {entry[0]} in {entry[1]} has type {entry[2]!r}, "
+                         f"not one of {', '.join(DEFINE_TYPES)}")
+    return entry
+
+
+def read_defines(library, where):
+    defines = []
+    for define in library.defines:
+        entry = check_define([define.attribute_name, define.group_name, define.attribute_type], where)
+        if any(entry[:2] == other[:2] for other in defines):
+            raise EgrisError(f"{where}: {entry[0]} is defined twice for {entry[1]}")
+        defines.append(entry)
+    return defines
+
+
+def increasing(values, where):
+    if len(values) < 2 or any(upper <= lower for lower, upper in zip(values, values[1:])):
+        raise EgrisError(f"{where}: {values} is not a strictly increasing index")
+    return values
+
+
+def read_waveform(library, where):
+    waveforms = library.get_groups("normalized_driver_waveform")
+    if len(waveforms) != 1:
+        raise EgrisError(f"{where}: expected one normalized_driver_waveform, found {len(waveforms)}")
+    waveform = waveforms[0]
+    where = f"{where}: normalized_driver_waveform"
+    if len(waveform.args) != 1:
+        raise EgrisError(f"{where}: expected one template name, found {len(waveform.args)}")
+    template = value(waveform.args[0], where)
+
+    # the written waveform takes slew by normalized voltage, so the kit's must too
+    templates = library.get_groups("lu_table_template", template)
+    if len(templates) != 1:
+        raise EgrisError(f"{where}: expected one lu_table_template {template}, found {len(templates)}")
+    variables = tuple(value(found, where) for key in ("variable_1", "variable_2", "variable_3")
+                      for found in templates[0].get_attributes(key))
+    if variables != WAVEFORM_VARIABLES:
+        raise EgrisError(f"{where}: template {template} has variables {variables}, not {WAVEFORM_VARIABLES}")
+
+    index_1 = increasing(numbers(single(waveform, "index_1", where), f"{where} index_1"), f"{where} index_1")
+    index_2 = increasing(numbers(single(waveform, "index_2", where), f"{where} index_2"), f"{where} index_2")
+    if index_1[0] <= 0 or index_2[0] < 0 or index_2[-1] > 1:
+        raise EgrisError(f"{where}: index_1 {index_1} needs positive slews and index_2 {index_2} "
+                         "voltages from 0 to 1")
+    name = value(single(waveform, "driver_waveform_name", where), where)
+    return {"name": name, "template": template, "index_1": index_1, "index_2": index_2}
+
+
 def read_header(library, corner, where):
     name = library.args[0] if library.args else None
     name = value(name, where) if name is not None else None
@@ -105,6 +163,9 @@ def read_header(library, corner, where):
 
     attributes = []
     for attribute in library.attributes:
+        # liberty-parser reads a define without exactly three fields as a plain attribute
+        if attribute.name == "define":
+            raise EgrisError(f"{where}: garbled define with {len(attribute.value)} fields, not 3")
         if isinstance(attribute.value, list) or attribute.name in HEADER_SKIP:
             continue
         attributes.append([attribute.name, value(attribute.value, f"{where}: {attribute.name}")])
@@ -134,11 +195,6 @@ def read_header(library, corner, where):
         conditions[key] = number(single(groups[0], key, where), f"{where}: operating_conditions {key}")
     conditions["tree_type"] = value(single(groups[0], "tree_type", where), where)
 
-    waveforms = library.get_groups("normalized_driver_waveform")
-    if len(waveforms) != 1:
-        raise EgrisError(f"{where}: expected one normalized_driver_waveform, found {len(waveforms)}")
-    waveform = value(single(waveforms[0], "driver_waveform_name", where), where)
-
     voltage_map = []
     for entry in library.get_attributes("voltage_map"):
         pair = value(entry, f"{where}: voltage_map")
@@ -154,7 +210,8 @@ def read_header(library, corner, where):
         "technology": technology[0],
         "operating_conditions": conditions,
         "thresholds": thresholds,
-        "driver_waveform": waveform,
+        "defines": read_defines(library, where),
+        "driver_waveform": read_waveform(library, where),
     }
     return name, header, voltage_map
 
@@ -220,6 +277,8 @@ def lef_area(text, cell, where):
 # cells
 
 def read_attributes(group, skip, where):
+    if group.defines or group.get_attributes("define"):
+        raise EgrisError(f"{where}: a define outside the library group")
     return [[attribute.name, value(attribute.value, f"{where}: {attribute.name}")]
             for attribute in group.attributes if attribute.name not in skip]
 

@@ -7,14 +7,20 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import paths
+from .decks import ramp_per_slew
 from .errors import EgrisError
-from .kit import kit_path, load_kit
+from .kit import WAVEFORM_VARIABLES, check_define, kit_path, load_kit
 from .logic import minterms as _minterms, parse_checked as _parse, sdf_condition, timing_sense
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 TEMPERATURE_RANGE = (-40.0, 125.0)
-TEMPLATE_KINDS = ("lu_table_template", "power_lut_template")
+SHARED_KINDS = ("lu_table_template", "power_lut_template", "normalized_driver_waveform")
+WAVEFORM_ATTRIBUTES = ("driver_waveform", "driver_waveform_rise", "driver_waveform_fall")
+OWN_DEFINES = [["egris_extrapolated", "library", "boolean"]]
+
+# rise and fall ramps may differ by rounding only, since one waveform stands for both
+RAMP_MATCH = 1e-9
 
 # attributes that the writer derives itself, so the kit must not repeat them
 OWN_CELL_ATTRIBUTES = {"area", "cell_leakage_power"}
@@ -22,6 +28,9 @@ OWN_PIN_ATTRIBUTES = {"direction", "function", "related_power_pin", "related_gro
                       "capacitance", "rise_capacitance", "fall_capacitance"}
 
 FIRST_LINE = re.compile(r"/\* egris liberty: (\S+) at (\S+), run (.*) \*/")
+DEFINE_LINE = re.compile(r"  define \((\w+), (\w+), (\w+)\);")
+WRITTEN_ATTRIBUTE = re.compile(r"(\w+)\s*(?::\s*(.*);|\()")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 def library_name(corner):
@@ -155,8 +164,6 @@ def _header(kit, corner, source):
     temperature = header["operating_conditions"]["temperature"]
     _number(temperature, f"{source} operating temperature")
     extrapolated = not TEMPERATURE_RANGE[0] <= temperature <= TEMPERATURE_RANGE[1]
-    if extrapolated:
-        lines.append("  define (egris_extrapolated, library, boolean);")
 
     lines.append(f"  technology ({_string(header['technology'], source + ' technology')});")
     for name, value in header["attributes"]:
@@ -176,6 +183,89 @@ def _header(kit, corner, source):
     if extrapolated:
         lines.append("  egris_extrapolated : true;")
     return lines
+
+
+def _waveform(kit, source):
+    facts = kit["header"]["driver_waveform"]
+    where = f"{source} driver_waveform"
+    index_1 = _axis(facts["index_1"], f"{where} index_1")
+    index_2 = _axis(facts["index_2"], f"{where} index_2")
+    if index_1[0] <= 0 or index_2[0] < 0 or index_2[-1] > 1:
+        raise EgrisError(f"{where}: index_1 {index_1} needs positive slews and index_2 {index_2} "
+                         "voltages from 0 to 1")
+    name = _string(facts["name"], f"{where} name")
+    template = _string(facts["template"], f"{where} template")
+
+    rise, fall = ramp_per_slew(kit, "rise"), ramp_per_slew(kit, "fall")
+    if not math.isclose(rise, fall, rel_tol=RAMP_MATCH):
+        raise EgrisError(f"{source}: the slew thresholds give a full-swing ramp of {rise:.7g} times the slew "
+                         f"for a rising input and {fall:.7g} for a falling one, so the one driver waveform "
+                         f"{name} cannot describe both")
+    values = [[voltage * slew * rise for voltage in index_2] for slew in index_1]
+
+    lines = [f"  lu_table_template ({template}) {{",
+             f'    variable_1 : "{WAVEFORM_VARIABLES[0]}";',
+             f'    variable_2 : "{WAVEFORM_VARIABLES[1]}";',
+             f'    index_1 ("{", ".join(str(number) for number in range(1, len(index_1) + 1))}");',
+             f'    index_2 ("{", ".join(str(number) for number in range(1, len(index_2) + 1))}");',
+             "  }"]
+    table = _table("normalized_driver_waveform", facts["template"], index_1, index_2, values, 1)
+    return lines + table[:3] + [f"    driver_waveform_name : {name};"] + table[3:]
+
+
+def _written(lines):
+    """(group, attribute, value text) of every attribute in written library lines, with None as
+    the value of a complex attribute."""
+    groups = ["library"]
+    for line in lines:
+        stripped = line.strip()
+        if stripped.endswith("{"):
+            groups.append(stripped.split("(")[0].strip())
+        elif stripped == "}":
+            groups.pop()
+        else:
+            match = WRITTEN_ATTRIBUTE.match(stripped)
+            if match and match.group(1) != "define":
+                yield groups[-1], match.group(1), match.group(2)
+
+
+def _fits(text, kind):
+    if text is None:
+        return False
+    if kind == "string":
+        return len(text) > 1 and text[0] == text[-1] == '"'
+    if kind == "boolean":
+        return text.strip('"') in ("true", "false")
+    if not NUMBER.fullmatch(text):
+        return False
+    return kind == "float" or float(text).is_integer()
+
+
+def _defines(kit, lines, source):
+    defined = {}
+    for entry in OWN_DEFINES + kit["header"]["defines"]:
+        name, group, kind = check_define(entry, f"{source} define")
+        if group in defined.setdefault(name, {}):
+            raise EgrisError(f"{source}: {name} is defined twice for {group}")
+        defined[name][group] = kind
+    waveform = kit["header"]["driver_waveform"]["name"]
+
+    needed = []
+    for group, name, text in _written(lines):
+        if name in WAVEFORM_ATTRIBUTES and group in ("cell", "pin") and text != f'"{waveform}"':
+            raise EgrisError(f"{source}: {group} attribute {name} names the driver waveform {text}, "
+                             f"but the kit's normalized_driver_waveform is {waveform}")
+        if name not in defined:
+            continue
+        if group not in defined[name]:
+            raise EgrisError(f"{source}: the kit defines {name} for {', '.join(defined[name])}, "
+                             f"but the file carries it in {group}")
+        kind = defined[name][group]
+        if not _fits(text, kind):
+            raise EgrisError(f"{source}: {name} in {group} is {text}, which its define as {kind} does not allow")
+        if (name, group) not in needed:
+            needed.append((name, group))
+    return [f"  define ({name}, {group}, {defined[name][group]});" for name, group in needed]
 
 
 def _kit_cell(kit, corner, cell, source):
@@ -398,6 +488,7 @@ def write_cell(corner, cell, kit=None, tables=None, out_dir=None):
     try:
         kit_cell = _kit_cell(kit, corner, cell, kit_source)
         header = _header(kit, corner, kit_source)
+        waveform = _waveform(kit, kit_source)
     except malformed as error:
         raise EgrisError(f"{kit_source}: missing or malformed entry for {cell} "
                          f"({type(error).__name__}: {error})") from None
@@ -408,13 +499,19 @@ def write_cell(corner, cell, kit=None, tables=None, out_dir=None):
         raise EgrisError(f"{tables_source}: missing or malformed entry "
                          f"({type(error).__name__}: {error})") from None
 
+    shared = []
+    for template in _templates(len(checked["index_1"]), len(checked["index_2"]), checked["input_power"]):
+        shared += template
+    shared += waveform
+    try:
+        defines = _defines(kit, header + shared + body, kit_source)
+    except malformed as error:
+        raise EgrisError(f"{kit_source}: missing or malformed define or driver waveform "
+                         f"({type(error).__name__}: {error})") from None
+
     lines = [f"/* egris liberty: {cell} at {corner}, run {checked['run']} */",
              f'library ("{library_name(corner)}") {{',
-             *header]
-    for template in _templates(len(checked["index_1"]), len(checked["index_2"]), checked["input_power"]):
-        lines += template
-    lines += body
-    lines.append("}")
+             *defines, *header, *shared, *body, "}"]
 
     path = cell_path(corner, cell, out_dir)
     paths.write_atomic(path, "\n".join(lines) + "\n")
@@ -442,7 +539,7 @@ def _split(path, corner, cell):
         if depth:
             continue
         head = item[0].strip()
-        if head.startswith(TEMPLATE_KINDS):
+        if head.startswith(SHARED_KINDS):
             templates.append((head, item))
         elif head.startswith("cell ("):
             if head != f'cell ("{cell}") {{':
@@ -464,10 +561,17 @@ def merge(corner, cells, lib_dir=None, out=None):
         raise EgrisError(f"merge of {corner}: a cell is named twice in {cells}")
     parts = [_split(cell_path(corner, cell, lib_dir), corner, cell) for cell in cells]
 
-    first = parts[0]["header"]
+    # each file defines what it carries, so the merged file takes the union of the defines
+    defines = {}
+    first = [line for line in parts[0]["header"] if not DEFINE_LINE.fullmatch(line)]
     for cell, part in zip(cells, parts):
-        if part["header"] != first:
+        if [line for line in part["header"] if not DEFINE_LINE.fullmatch(line)] != first:
             raise EgrisError(f"merge of {corner}: the header of {cell} differs from that of {cells[0]}")
+        for line in part["header"]:
+            match = DEFINE_LINE.fullmatch(line)
+            if match and defines.setdefault(match.group(1, 2), line) != line:
+                raise EgrisError(f"merge of {corner}: {cell} defines {match.group(1)} for {match.group(2)} "
+                                 "unlike an earlier cell")
 
     templates = {}
     for cell, part in zip(cells, parts):
@@ -478,7 +582,7 @@ def merge(corner, cells, lib_dir=None, out=None):
     lines = [f"/* egris liberty merge at {corner} of {len(cells)} cells */"]
     lines += [f"/* {cell}: run {part['run']} */" for cell, part in zip(cells, parts)]
     lines.append(f'library ("{library_name(corner)}") {{')
-    lines += first
+    lines += list(defines.values()) + first
     for group in templates.values():
         lines += group
     for part in parts:

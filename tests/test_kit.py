@@ -65,7 +65,17 @@ def test_header(facts):
         "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
         "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
         "slew_derate_from_library": 1.0}
-    assert header["driver_waveform"] == "ramp"
+    assert header["defines"] == [
+        ["def_sim_opt", "library", "string"], ["default_arc_mode", "library", "string"],
+        ["default_constraint_arc_mode", "library", "string"], ["driver_model", "library", "string"],
+        ["leakage_sim_opt", "library", "string"], ["min_pulse_width_mode", "library", "string"],
+        ["simulator", "library", "string"], ["switching_power_split_model", "library", "string"],
+        ["sim_opt", "timing", "string"], ["violation_delay_degrade_pct", "timing", "string"]]
+    assert header["driver_waveform"] == {
+        "name": "ramp", "template": "driver_waveform_template",
+        "index_1": [0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1.5],
+        "index_2": [0.0, 0.5, 1.0]}
+    assert "values" not in header["driver_waveform"]
     assert facts["voltage_map"][:2] == [["VSS", 0.0], ["KAPWR", 1.8]]
     assert [name for name, _ in facts["voltage_map"]] == [
         "VSS", "KAPWR", "LOWLVPWR", "VGND", "VNB", "VPB", "VPWR", "VPWRIN"]
@@ -205,6 +215,59 @@ def test_liberty_wrong_corner(tmp_path):
     liberty = copy_with(tmp_path, LIBERTY, 'library ("sky130_fd_sc_hd__tt_025C_1v80")',
                         'library ("sky130_fd_sc_hd__tt_100C_1v80")')
     fails(tmp_path, "is not sky130_fd_sc_hd__tt_025C_1v80", liberty_path=liberty)
+
+
+DEFINE = "define(driver_model,library,string);"
+
+
+@pytest.mark.parametrize("new, match", [
+    ("define(driver_model,library);", "garbled define with 2 fields, not 3"),
+    ("define(driver_model,library,string,string);", "garbled define with 4 fields, not 3"),
+    ("define(driver_model,library,strng);", "define of driver_model in library has type 'strng'"),
+    ("define(driver_model,1.5,string);", "garbled define \\['driver_model', '1.5', 'string'\\]"),
+    ("define(driver_model,library,string);\n    define(driver_model,library,float);",
+     "driver_model is defined twice for library"),
+])
+def test_liberty_define_garbled(tmp_path, new, match):
+    liberty = copy_with(tmp_path, LIBERTY, DEFINE, new)
+    fails(tmp_path, match, liberty_path=liberty)
+
+
+def test_liberty_define_inside_a_cell(tmp_path):
+    old = 'cell ("sky130_fd_sc_hd__lpflow_isobufsrc_1") {\n'
+    liberty = copy_with(tmp_path, LIBERTY, old, old + "        define(cell_note,cell,string);\n")
+    fails(tmp_path, "define outside the library group", liberty_path=liberty)
+
+
+WAVEFORM_INDEX_2 = 'index_2("0.0000000000, 0.5000000000, 1.0000000000");'
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ('variable_2 : "normalized_voltage";', 'variable_2 : "total_output_net_capacitance";', "has variables"),
+    ('lu_table_template ("driver_waveform_template")', 'lu_table_template ("nokit_template")',
+     "expected one lu_table_template driver_waveform_template, found 0"),
+    ('driver_waveform_name : "ramp";\n', "", "expected one driver_waveform_name, found 0"),
+    (WAVEFORM_INDEX_2, WAVEFORM_INDEX_2.replace("1.0000000000", "1.0000001"), "voltages from 0 to 1"),
+    (WAVEFORM_INDEX_2, WAVEFORM_INDEX_2.replace("0.5000000000", "1.5000000000"), "not a strictly increasing"),
+    (WAVEFORM_INDEX_2, WAVEFORM_INDEX_2.replace("0.5000000000", "0.5x"), "cannot read index"),
+    ('index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224745000, 0.2823108000, 0.5000000000',
+     'index_1("0.0000000000, 0.0230506000, 0.0531329000, 0.1224745000, 0.2823108000, 0.5000000000',
+     "needs positive slews"),
+    ('normalized_driver_waveform ("driver_waveform_template") {', 'normalized_driver_waveform () {',
+     "expected one template name, found 0"),
+])
+def test_liberty_waveform_unreadable(tmp_path, old, new, match):
+    liberty = copy_with(tmp_path, LIBERTY, old, new)
+    fails(tmp_path, match, liberty_path=liberty)
+
+
+def test_liberty_waveform_missing(tmp_path):
+    text = LIBERTY.read_text()
+    start = text.index("    normalized_driver_waveform (")
+    end = text.index("    }\n", start) + len("    }\n")
+    liberty = tmp_path / LIBERTY.name
+    liberty.write_text(text[:start] + text[end:])
+    fails(tmp_path, "expected one normalized_driver_waveform, found 0", liberty_path=liberty)
 
 
 def test_liberty_index_unreadable(tmp_path):

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from egris import kit as kit_stage
 from egris import liberty
 from egris.errors import EgrisError
 
@@ -261,10 +262,241 @@ def test_corner_outside_the_temperature_range_is_marked(tmp_path, temperature, e
     library, _ = parsed_cell(path, INV)
     content = path.read_text()
     assert ("egris_extrapolated : true;" in content) == extrapolated
-    assert [define.attribute_name for define in library.defines] == (["egris_extrapolated"] if extrapolated else [])
+    own = [(define.group_name, define.attribute_type) for define in library.defines
+           if define.attribute_name == "egris_extrapolated"]
+    assert own == ([("library", "boolean")] if extrapolated else [])
     if extrapolated:
-        assert [(define.group_name, define.attribute_type) for define in library.defines] == [("library", "boolean")]
         opensta_reads(path)
+
+
+# defines and driver waveform
+
+KIT_DEFINED = ["default_arc_mode", "default_constraint_arc_mode", "driver_model", "min_pulse_width_mode",
+               "switching_power_split_model"]
+
+
+def carried(group):
+    found = {(group.group_name, attribute.name) for attribute in group.attributes}
+    for child in group.groups:
+        found |= carried(child)
+    return found
+
+
+def defines_of(path):
+    return [(define.attribute_name, define.group_name, define.attribute_type)
+            for define in parse_liberty(path.read_text()).defines]
+
+
+def needed(path, kit):
+    written = carried(parse_liberty(path.read_text()))
+    return {tuple(entry) for entry in kit["header"]["defines"] if (entry[1], entry[0]) in written}
+
+
+@pytest.mark.parametrize("cell", [INV, ISO, MUX])
+def test_defines_are_exactly_those_of_the_written_attributes(tmp_path, cell):
+    kit = load(KIT_FILES[cell])
+    path = write(cell, tmp_path)
+    written = defines_of(path)
+    assert len(written) == len(set(written))
+    assert set(written) == needed(path, kit)
+    assert sorted(name for name, _, _ in written) == KIT_DEFINED
+    kit_names = {name for name, _, _ in kit["header"]["defines"]}
+    assert {"def_sim_opt", "simulator", "sim_opt", "violation_delay_degrade_pct"} <= kit_names
+
+
+def test_cell_and_pin_defines_follow_the_cell_into_the_merge(tmp_path):
+    kit = load(KIT_FILES[ISO])
+    kit["header"]["defines"] += [["cell_note", "cell", "string"], ["pin_note", "pin", "string"]]
+    kit["cells"][ISO]["attributes"].append(["cell_note", "isolation"])
+    dict(kit["cells"][ISO]["pins"])["A"]["attributes"].append(["pin_note", "data"])
+    write(ISO, tmp_path, kit=kit)
+    write(INV, tmp_path, kit=kit)
+
+    iso = defines_of(tmp_path / f"{ISO}.lib")
+    assert ("cell_note", "cell", "string") in iso and ("pin_note", "pin", "string") in iso
+    assert set(iso) == needed(tmp_path / f"{ISO}.lib", kit)
+    assert set(defines_of(tmp_path / f"{INV}.lib")) == needed(tmp_path / f"{INV}.lib", kit)
+    assert not {name for name, _, _ in defines_of(tmp_path / f"{INV}.lib")} & {"cell_note", "pin_note"}
+
+    for order in ([INV, ISO], [ISO, INV]):
+        merged = liberty.merge(CORNER, order, lib_dir=tmp_path, out=tmp_path / "merged.lib")
+        written = defines_of(merged)
+        assert len(written) == len(set(written))
+        assert set(written) == needed(merged, kit) == set(iso)
+        opensta_reads(merged)
+        yosys_reads(merged)
+
+
+def test_merge_rejects_defines_that_disagree(tmp_path):
+    kit = load(KIT_FILES[ISO])
+    kit["header"]["defines"].append(["cell_note", "cell", "string"])
+    kit["cells"][ISO]["attributes"].append(["cell_note", "isolation"])
+    write(ISO, tmp_path, kit=kit)
+    kit = load(KIT_FILES[INV])
+    kit["header"]["defines"].append(["cell_note", "cell", "float"])
+    kit["cells"][INV]["attributes"].append(["cell_note", 2.0])
+    write(INV, tmp_path, kit=kit)
+    with pytest.raises(EgrisError, match="cell_note for cell"):
+        liberty.merge(CORNER, [ISO, INV], lib_dir=tmp_path, out=tmp_path / "merged" / "out.lib")
+    assert not (tmp_path / "merged").exists()
+
+
+def redefined(entries):
+    kit = load(KIT_FILES[ISO])
+    kit["header"]["defines"] = [entry for entry in kit["header"]["defines"] if entry[0] != "driver_model"] + entries
+    return kit
+
+
+BAD_DEFINES = {
+    "wrong group": ([["driver_model", "cell", "string"]], "defines driver_model for cell, but the file carries "
+                                                          "it in library"),
+    "wrong type": ([["driver_model", "library", "float"]],
+                   "driver_model in library is \"ramp\", which its define as float"),
+    "not boolean": ([["driver_model", "library", "boolean"]], "define as boolean does not allow"),
+    "unknown type": ([["driver_model", "library", "strng"]], "type 'strng'"),
+    "two fields": ([["driver_model", "library"]], "garbled define"),
+    "four fields": ([["driver_model", "library", "string", "string"]], "garbled define"),
+    "name with a space": ([["driver model", "library", "string"]], "garbled define"),
+    "not a list": (["driver_model"], "garbled define"),
+    "number as group": ([["driver_model", 1.0, "string"]], "garbled define"),
+    "defined twice": ([["driver_model", "library", "string"], ["driver_model", "library", "string"]],
+                      "defined twice"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(BAD_DEFINES))
+def test_bad_define_in_the_kit_facts_fails(tmp_path, name):
+    entries, message = BAD_DEFINES[name]
+    with pytest.raises(EgrisError, match=message):
+        write(ISO, tmp_path, kit=redefined(entries))
+    assert nothing_written(tmp_path)
+
+
+def test_define_types_just_inside_and_past_their_limits(tmp_path):
+    kit = redefined([["driver_model", "library", "string"], ["nom_voltage", "library", "integer"]])
+    kit["header"]["attributes"] = [[name, 2.0 if name == "nom_voltage" else value]
+                                   for name, value in kit["header"]["attributes"]]
+    assert ("nom_voltage", "library", "integer") in defines_of(write(ISO, tmp_path / "two", kit=kit))
+    kit["header"]["attributes"] = [[name, 2.5 if name == "nom_voltage" else value]
+                                   for name, value in kit["header"]["attributes"]]
+    with pytest.raises(EgrisError, match="nom_voltage in library is 2.5, which its define as integer"):
+        write(ISO, tmp_path / "half", kit=kit)
+    assert nothing_written(tmp_path / "half")
+
+
+def test_cell_naming_another_waveform_fails(tmp_path):
+    kit = load(KIT_FILES[ISO])
+    kit["cells"][ISO]["attributes"] = [[name, "ramp_fast" if name == "driver_waveform_rise" else value]
+                                       for name, value in kit["cells"][ISO]["attributes"]]
+    with pytest.raises(EgrisError, match="driver_waveform_rise names the driver waveform \"ramp_fast\""):
+        write(ISO, tmp_path, kit=kit)
+    assert nothing_written(tmp_path)
+
+
+def with_thresholds(kit, **changes):
+    kit["header"]["thresholds"].update(changes)
+    kit["header"]["attributes"] = [[name, changes.get(name, value)] for name, value in kit["header"]["attributes"]]
+    return kit
+
+
+def written_waveform(path):
+    library = parse_liberty(path.read_text())
+    waveforms = library.get_groups("normalized_driver_waveform")
+    assert len(waveforms) == 1
+    waveform = waveforms[0]
+    template = library.get_group("lu_table_template", text(waveform.args[0]))
+    assert (text(template["variable_1"]), text(template["variable_2"])) == ("input_net_transition",
+                                                                           "normalized_voltage")
+    index_1 = [float(value) for value in waveform.get_array("index_1")[0]]
+    index_2 = [float(value) for value in waveform.get_array("index_2")[0]]
+    values = [[float(value) for value in row] for row in waveform.get_array("values")]
+    return text(waveform["driver_waveform_name"]), text(waveform.args[0]), index_1, index_2, values
+
+
+@pytest.mark.parametrize("lower, upper, derate", [(20.0, 80.0, 1.0), (10.0, 90.0, 1.0), (30.0, 70.0, 0.5)])
+def test_waveform_is_the_ramp_of_the_decks(tmp_path, lower, upper, derate):
+    kit = with_thresholds(load(KIT_FILES[ISO]), slew_derate_from_library=derate,
+                          slew_lower_threshold_pct_rise=lower, slew_lower_threshold_pct_fall=lower,
+                          slew_upper_threshold_pct_rise=upper, slew_upper_threshold_pct_fall=upper)
+    name, template, index_1, index_2, values = written_waveform(write(ISO, tmp_path, kit=kit))
+    facts = kit["header"]["driver_waveform"]
+    assert (name, template) == (facts["name"], facts["template"]) == ("ramp", "driver_waveform_template")
+    assert index_1 == facts["index_1"] and index_2 == facts["index_2"]
+    full_swing = derate * 100.0 / (upper - lower)
+    assert close(values, [[voltage * slew * full_swing for voltage in index_2] for slew in index_1])
+    assert values[-1][-1] == pytest.approx(1.5 * full_swing, rel=5e-7)
+
+
+def test_waveform_moves_with_the_thresholds_and_derate(tmp_path):
+    plain = written_waveform(write(ISO, tmp_path / "plain"))[4]
+    wider = written_waveform(write(ISO, tmp_path / "wider", kit=with_thresholds(
+        load(KIT_FILES[ISO]), slew_upper_threshold_pct_rise=90.0, slew_upper_threshold_pct_fall=90.0)))[4]
+    derated = written_waveform(write(ISO, tmp_path / "derated", kit=with_thresholds(
+        load(KIT_FILES[ISO]), slew_derate_from_library=0.8)))[4]
+    assert wider[-1][-1] == pytest.approx(plain[-1][-1] * 60 / 70, rel=5e-7)
+    assert derated[-1][-1] == pytest.approx(plain[-1][-1] * 0.8, rel=5e-7)
+
+
+@pytest.mark.parametrize("lower_fall, upper_fall, fails", [
+    (20.0, 80.0, False),
+    (30.0, 90.0, False),
+    (20.1, 80.1, False),
+    (20.0, 80.00001, True),
+    (20.0, 90.0, True),
+])
+def test_rise_and_fall_ramps_must_agree(tmp_path, lower_fall, upper_fall, fails):
+    kit = with_thresholds(load(KIT_FILES[ISO]), slew_lower_threshold_pct_fall=lower_fall,
+                          slew_upper_threshold_pct_fall=upper_fall)
+    if not fails:
+        assert written_waveform(write(ISO, tmp_path, kit=kit))[0] == "ramp"
+        return
+    with pytest.raises(EgrisError, match="rising input .* falling one, so the one driver waveform "
+                                         "\"ramp\" cannot describe both"):
+        write(ISO, tmp_path, kit=kit)
+    assert nothing_written(tmp_path)
+
+
+def waveform_facts(key, value):
+    return lambda kit: kit["header"]["driver_waveform"].__setitem__(key, value)
+
+
+WAVEFORM_BREAKS = {
+    "missing": (lambda kit: kit["header"].pop("driver_waveform"), "malformed entry"),
+    "index_1 not increasing": (waveform_facts("index_1", [0.01, 0.4, 0.07]), "not strictly increasing"),
+    "index_1 one point": (waveform_facts("index_1", [0.01]), "at least two points"),
+    "index_1 from zero": (waveform_facts("index_1", [0.0, 0.4]), "positive slews"),
+    "index_2 past one": (waveform_facts("index_2", [0.0, 0.5, 1.01]), "voltages from 0 to 1"),
+    "index_2 below zero": (waveform_facts("index_2", [-0.01, 0.5, 1.0]), "voltages from 0 to 1"),
+    "index_2 text": (waveform_facts("index_2", [0.0, "0.5", 1.0]), "not a finite number"),
+    "no name": (lambda kit: kit["header"]["driver_waveform"].pop("name"), "malformed entry"),
+    "quoted name": (waveform_facts("name", 'ramp"'), "cannot be written as a Liberty string"),
+    "slew thresholds equal": (lambda kit: with_thresholds(kit, slew_lower_threshold_pct_rise=80.0),
+                              "give no rise ramp"),
+    "derate zero": (lambda kit: with_thresholds(kit, slew_derate_from_library=0.0), "give no rise ramp"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(WAVEFORM_BREAKS))
+def test_bad_waveform_facts_fail(tmp_path, name):
+    kit = load(KIT_FILES[ISO])
+    change, message = WAVEFORM_BREAKS[name]
+    change(kit)
+    with pytest.raises(EgrisError, match=message):
+        write(ISO, tmp_path, kit=kit)
+    assert nothing_written(tmp_path)
+
+
+def test_kit_stage_facts_give_a_file_that_the_tools_read(tmp_path):
+    fixtures = ROOT / "tests" / "fixtures" / "kit"
+    facts = kit_stage.build_kit(CORNER, [ISO], liberty_path=fixtures / f"sky130_fd_sc_hd__{CORNER}.lib",
+                                cdl_path=fixtures / "sky130_fd_sc_hd.cdl", lef_path=fixtures / "sky130_fd_sc_hd.lef",
+                                out_dir=tmp_path / "kit")
+    path = write(ISO, tmp_path, kit=facts)
+    assert sorted(name for name, _, _ in defines_of(path)) == KIT_DEFINED
+    assert set(defines_of(path)) == needed(path, json.loads(facts.read_text()))
+    assert written_waveform(path)[2] == json.loads(facts.read_text())["header"]["driver_waveform"]["index_1"]
+    opensta_reads(path)
+    yosys_reads(path)
 
 
 # tools
@@ -285,7 +517,7 @@ def yosys_reads(path):
     run = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
     report = run.stdout + run.stderr
     assert run.returncode == 0, report
-    assert "ERROR" not in report, report
+    assert "ERROR" not in report and "warning" not in report.lower(), report
 
 
 def write_all(folder):
@@ -424,6 +656,7 @@ BREAKS = {
     "kit arc missing": lambda tables: tables["arcs"].pop(1),
     "arc twice": lambda tables: tables["arcs"].append(copy.deepcopy(tables["arcs"][0])),
     "input power of an output": lambda tables: tables["input_power"][0].__setitem__("pin", "X"),
+    "input power twice": lambda tables: tables["input_power"].append(copy.deepcopy(tables["input_power"][0])),
     "leakage state missing": lambda tables: tables["leakage"].pop(),
     "leakage empty": lambda tables: tables.__setitem__("leakage", []),
     "leakage state unknown": lambda tables: tables["leakage"][0].__setitem__("when", "!A&SLEEP_B"),
@@ -438,6 +671,22 @@ def test_bad_tables_fail_and_write_nothing(tmp_path, name):
     with pytest.raises(EgrisError):
         write(ISO, tmp_path, tables=broken(BREAKS[name]))
     assert nothing_written(tmp_path)
+
+
+def test_input_power_written_twice_for_one_when_names_the_pin_and_when(tmp_path):
+    tables = load(TABLE_FILES[ISO])
+    second = copy.deepcopy(tables["input_power"][1])
+    assert (second["pin"], second["when"]) == ("SLEEP", "!A")
+    second["rise_power"] = [value * 2 for value in second["rise_power"]]
+    tables["input_power"].append(second)
+    with pytest.raises(EgrisError, match="input power of SLEEP: written twice for when '!A'"):
+        write(ISO, tmp_path, tables=tables)
+    assert nothing_written(tmp_path)
+
+    tables["input_power"][-1]["when"] = "A"
+    path = write(ISO, tmp_path, tables=tables)
+    assert [(entry["pin"], entry["when"]) for entry in liberty.read_tables(path, ISO)["input_power"]] == [
+        ("A", "SLEEP"), ("SLEEP", "!A"), ("SLEEP", "A")]
 
 
 def test_leakage_states_match_the_kit_in_any_spelling(tmp_path):

@@ -14,10 +14,36 @@ def test_liberty_syntax():
     assert logic.names(logic.parse("(A0&!S)|(A1&S)")) == {"A0", "A1", "S"}
 
 
-@pytest.mark.parametrize("text", ["A&", "(A", "A)", "&B", ""])
-def test_garbled_function(text):
-    with pytest.raises(EgrisError):
-        logic.parse(text)
+@pytest.mark.parametrize("text, why", [
+    ("A)", "unexpected ')'"),
+    ("A B C)", "unexpected ')'"),
+    ("(A&B))", "unexpected ')'"),
+    ("A$B", "unexpected '$'"),
+    ("A & #", "unexpected '#'"),
+    ("A&", "operand missing"),
+    ("&B", "operand missing"),
+    ("A+)", "operand missing"),
+    ("(A", "unbalanced parentheses"),
+    ("(A B", "unbalanced parentheses"),
+    ("", "empty"),
+])
+def test_garbled_function(text, why):
+    with pytest.raises(EgrisError) as error:
+        logic.parse(text, "X function")
+    assert str(error.value) == f"X function: cannot read the expression {text!r} ({why})"
+
+
+@pytest.mark.parametrize("function, inputs, expected", [
+    ("(A&!SLEEP)", ["A", "SLEEP"], {(1, 0)}),
+    ("(!A)", ["A"], {(0,)}),
+    ("A0 S' + A1 S", ["A0", "A1", "S"], {(1, 0, 0), (1, 1, 0), (0, 1, 1), (1, 1, 1)}),
+    ("A^B", ["A", "B"], {(0, 1), (1, 0)}),
+    ("0", ["A"], set()),
+    ("1", ["A", "B"], {(0, 0), (0, 1), (1, 0), (1, 1)}),
+])
+def test_minterms_are_the_states_that_make_the_function_true(function, inputs, expected):
+    found = logic.minterms(logic.parse(function), inputs)
+    assert {tuple(int(level) for level in state) for state in found} == expected
 
 
 def test_sensitising_states():
