@@ -33,7 +33,7 @@ The maximum time step is a four-hundredth of the window at every point, and a si
 
 Each supply and input source drives a charge meter, a B-source that copies its current into 1 pF. The meter is integrated by the simulator in the same steps as the circuit, so the charge balances to the step. Summing the sampled currents after the run does not: at 0.4 pF the internal energy of clkinvkapwr_2 came out 11.08 fJ against 13.02 fJ from a 1 ps hand-run deck (tests/test_energy_hand.py).
 
-Sessions run one a worker in a local process pool, each in its own folder build/runs/PID-worker-N with ``set num_threads=1`` and OMP_NUM_THREADS=1. A result is cached as build/cache/HASH.json under the SHA-256 of the rendered deck, the netlist text, the content of every file of the combined model library and the ngspice version line. An ngspice error, a failed ``meas``, a missing or unparsed value, or an unsettled point stops the stage with the cell, corner, point and log path, and caches nothing.
+Sessions run one a worker in a local process pool, each in its own folder build/runs/PID-worker-N with ``set num_threads=1`` and OMP_NUM_THREADS=1. A result is cached as build/cache/HASH.json under the SHA-256 of the rendered deck, the netlist text, the content of every file of the combined model library and the ngspice version line. An ngspice error, a failed ``meas``, a missing or unparsed value, or an unsettled point stops the stage with the cell, corner, point and log path, and caches nothing. The deck and log of a failed session are copied to build/runs/failed/KEY (the first 16 hex digits of the cache key), and that is the log named, because the next session reuses the worker folder. The first failure stops the pool from starting further sessions.
 
 Measurements
 ------------
@@ -59,7 +59,7 @@ A unate arc is written for its slowest sensitising state, by the sum of its dela
 Grids and verification
 ----------------------
 
-A grid starts from the kit's delay axes of the cell at that corner. ``egris refine`` probes the logarithmic midpoint of every interval of both axes at every value of the other axis, and adds a midpoint whose bilinear error in any delay, transition or energy table exceeds half the bound, up to 14 points an axis. The grid file records the points added and the run that added them. CI characterises on the committed grids.
+A grid starts from the kit's delay axes of the cell at that corner. ``egris refine`` probes the logarithmic midpoint of every interval of both axes at every value of the other axis, and adds a midpoint whose bilinear error in any delay, transition or energy table exceeds half the bound, up to 14 points an axis. Every round probes the grid as it stands, so the last round is a probe of the grid that is saved. The grid file records the points added, the run that added them and the worst midpoint of the last round on each axis, as a ratio to half the bound (worst_slew_midpoint, worst_load_midpoint). The grid is saved in either case, and the command fails while either ratio is above 1, which happens when the axis holds 14 points or the 8 rounds have run out. CI characterises on the committed grids.
 
 Verification runs a session of its own at one point inside every rectangle of the grid, at 0.3 of each interval in log space in both axes, and compares the written per-cell file, read back and interpolated as OpenSTA does (egris/interp.py, compared with OpenSTA's own look-up in tests/test_interp.py). Leakage is compared with an operating-point deck.
 

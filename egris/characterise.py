@@ -1,6 +1,5 @@
 import datetime
 import json
-import subprocess
 
 from . import config, decks, grids, jobs, kit as kit_stage, logic, measure, paths
 from .errors import EgrisError
@@ -10,12 +9,7 @@ FLIP = {"rise": "fall", "fall": "rise"}
 
 def run_name(command, corner):
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=paths.ROOT,
-                                capture_output=True, text=True).stdout.strip() or "uncommitted"
-    except OSError:
-        commit = "uncommitted"
-    return f"egris {command} {corner} at {commit}, {stamp}"
+    return f"egris {command} {corner} at {paths.revision()}, {stamp}"
 
 
 def netlist_path(cell):

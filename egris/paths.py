@@ -1,5 +1,8 @@
 import os
+import subprocess
 from pathlib import Path
+
+from .errors import EgrisError
 
 ROOT = Path(os.environ.get("EGRIS_ROOT", Path(__file__).resolve().parent.parent))
 BUILD = ROOT / "build"
@@ -39,3 +42,19 @@ def write_atomic(path, text):
     tmp = path.with_name(f"{path.name}.{os.getpid()}.tmp")
     tmp.write_text(text)
     tmp.replace(path)
+
+
+def revision():
+    """The commit of the project tree, and whether the tree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--verify", "--quiet", "--short", "HEAD"], cwd=ROOT,
+                              capture_output=True, text=True)
+        if head.returncode != 0 or not head.stdout.strip():
+            return "no commit"
+        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
+    except OSError:
+        return "no commit"
+    commit = head.stdout.strip()
+    if status.returncode != 0:
+        raise EgrisError(f"{ROOT}: git status failed at {commit}: {status.stderr.strip()}")
+    return f"{commit} plus local changes" if status.stdout.strip() else commit

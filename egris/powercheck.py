@@ -260,15 +260,6 @@ def check(corner, cell, lib_path, load_pf, slew_ns, period_ns):
 
 # report
 
-def commit():
-    try:
-        found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=paths.ROOT,
-                               capture_output=True, text=True).stdout.strip()
-    except OSError:
-        found = ""
-    return found or "uncommitted"
-
-
 def relative(path):
     path = Path(path).resolve()
     return str(path.relative_to(paths.ROOT)) if path.is_relative_to(paths.ROOT) else str(path)
@@ -311,7 +302,7 @@ def markdown(result, command):
         "",
         f"The error of OpenSTA against ngspice is {result['error'] * 100:+.2f}%, against a bound of "
         f"{result['bound'] * 100:g}%, so the check {'passes' if result['pass'] else 'misses'}.", "",
-        f"Run: `{command}` at {commit()}, {stamp}. The ngspice log was {relative(result['log'])}.", "",
+        f"Run: `{command}` at {paths.revision()}, {stamp}. The ngspice log was {relative(result['log'])}.", "",
     ]
     return "\n".join(lines)
 

@@ -58,7 +58,7 @@ def parse_log(text, where, log_path):
         if not line.startswith("EGRIS "):
             continue
         fields = line.split()
-        kind = fields[1]
+        kind = fields[1] if len(fields) > 1 else None
         if kind == "end":
             ended = True
             continue
@@ -67,7 +67,12 @@ def parse_log(text, where, log_path):
         if kind not in _FIELDS:
             raise EgrisError(f"{where}: unparsed line {line!r}; log {log_path}")
         key_length = 4 if kind == "timing" else 2
-        key = (kind, fields[2], *(int(value) for value in fields[3:key_length + 1]))
+        try:
+            key = (kind, fields[2], *(int(value) for value in fields[3:key_length + 1]))
+        except (IndexError, ValueError):
+            raise EgrisError(f"{where}: unparsed line {line!r}; log {log_path}") from None
+        if len(key) != key_length:
+            raise EgrisError(f"{where}: unparsed line {line!r}; log {log_path}")
         if pending_error:
             raise EgrisError(f"{where}: point {' '.join(map(str, key[1:]))}: {pending_error}; log {log_path}")
         values = fields[key_length + 1:]
@@ -85,6 +90,16 @@ def parse_log(text, where, log_path):
     if not ended:
         raise EgrisError(f"{where}: the session stopped before its end; log {log_path}")
     return points
+
+
+def _keep(folder, *files):
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        for path in files:
+            shutil.copyfile(path, folder / path.name)
+    except OSError as error:
+        raise EgrisError(f"{folder}: could not keep the failed session's files ({error}); "
+                         f"they were in {files[0].parent}") from None
 
 
 def run(deck, netlist_text, where, workdir, expected=None):
@@ -108,13 +123,22 @@ def run(deck, netlist_text, where, workdir, expected=None):
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
                                 stderr=subprocess.STDOUT, env=environment)
     text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise EgrisError(f"{where}: ngspice exited with {result.returncode}; log {log_path}")
-    points = parse_log(text, where, log_path)
-    if expected is not None:
-        missing = sorted(set(expected) - set(points), key=str)
-        if missing:
-            raise EgrisError(f"{where}: point {' '.join(map(str, missing[0][1:]))} was not printed; log {log_path}")
+
+    # a failed session's deck and log are copied aside, because the next session reuses the worker folder
+    kept = paths.BUILD / "runs" / "failed" / key[:16]
+    try:
+        if result.returncode != 0:
+            raise EgrisError(f"{where}: ngspice exited with {result.returncode}; log {kept / log_path.name}")
+        points = parse_log(text, where, kept / log_path.name)
+        if expected is not None:
+            missing = sorted(set(expected) - set(points), key=str)
+            if missing:
+                raise EgrisError(f"{where}: point {' '.join(map(str, missing[0][1:]))} was not printed; "
+                                 f"log {kept / log_path.name}")
+    except EgrisError:
+        _keep(kept, deck_path, log_path)
+        raise
+
     stored = {"where": where, "ngspice": ngspice_version(), "points": [[list(k), v] for k, v in points.items()]}
     paths.write_atomic(cache, json.dumps(stored))
     return points, False
