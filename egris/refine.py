@@ -109,6 +109,7 @@ def refine(cell, corner, rounds=8):
 
     for axis in grids.AXES:
         grid[f"worst_{axis}_midpoint"] = max(worst[axis])
+    grid["last_round"] = run
     path = grids.save(cell, corner, grid)
 
     misses = []

@@ -69,6 +69,8 @@ def test_committed_grids_had_a_clean_last_round():
                 misses.append(f"{path.relative_to(paths.ROOT)}: no worst_{axis}_midpoint recorded")
             elif ratio > 1.0:
                 misses.append(f"{path.relative_to(paths.ROOT)}: worst_{axis}_midpoint = {ratio}")
+        if not grid["last_round"] or "plus local changes" in grid["last_round"] or "no commit" in grid["last_round"]:
+            misses.append(f"{path.relative_to(paths.ROOT)}: last round {grid['last_round']!r} names no commit")
     assert not misses, "\n".join(misses)
 
 
@@ -123,3 +125,12 @@ def test_kit_axes_must_agree():
         grids.from_kit(kit, CELL)
     kit["cells"][CELL]["axes"]["X"]["SLEEP"]["index_2"] = [0.001, 0.08]
     assert grids.from_kit(kit, CELL)["load"] == [0.001, 0.08]
+
+
+@pytest.mark.parametrize("value", ['3', '""', '"a \\" b"'])
+def test_garbled_last_round(tmp_path, value):
+    path = tmp_path / "grid.toml"
+    path.write_text(f'cell = "{CELL}"\ncorner = "tt_025C_1v80"\nslew = [0.01, 0.1]\nload = [0.0005, 0.01]\n'
+                    f"[refine]\nlast_round = {value}\n")
+    with pytest.raises(EgrisError, match="does not name a run"):
+        grids.load(CELL, "tt_025C_1v80", path)

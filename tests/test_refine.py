@@ -1,6 +1,6 @@
 import pytest
 
-from egris import characterise, grids, jobs, paths, refine
+from egris import characterise, grids, jobs, paths, refine, verify
 from egris.errors import EgrisError
 from egris.verify import KIND
 
@@ -134,6 +134,8 @@ def test_a_clean_first_round_adds_nothing(grid_file, monkeypatch):
     probe, saved = run(monkeypatch, [{}])
     assert len(probe.grids) == 1 and saved["added_slew"] == [] and saved["runs"] == []
     assert saved["worst_slew_midpoint"] == 0.5 and saved["worst_load_midpoint"] == 0.5
+    # a round that adds nothing is still named as the one that probed the saved grid
+    assert saved["last_round"].startswith(f"egris refine {CORNER} at ")
 
 
 def test_a_garbled_grid_file_stops_refine(grid_file, monkeypatch):
@@ -189,7 +191,8 @@ def probe_with(monkeypatch, change):
 
 
 def half_bound(kind, value):
-    return 0.5 * max(0.05 * abs(value), 0.002)
+    relative, floor = verify.BOUNDS[kind]
+    return 0.5 * max(relative * abs(value), floor)
 
 
 @pytest.mark.parametrize("name", list(KIND))
