@@ -27,11 +27,11 @@ Sessions
 
 One ngspice session holds every deck kind of one cell and corner. It loads the models once and loops with ``alter`` over the timing points of each arc, state and edge, then the input-pin edges that leave the output still, then the leakage states. Every input is a PWL source changed through ``alter @v_PIN[pwl]`` with a vector, because ``alterparam`` and ``reset`` keep the parsed breakpoints. A list of one value is written as a two-element vector, because a one-element vector is a scalar that cannot be indexed.
 
-The input is a straight ramp of full-swing time S times slew_derate_from_library divided by the share of the swing between the slew thresholds (S / 0.6 for 20 to 80%), all read from the kit header. The first window of a point is the ramp plus 100 ps plus 6.9 times a drive resistance from cells.toml times the load and 5 fF. It is doubled, at most four times, until the output is within 0.1% of its rail and the supply current is below 0.1% of its peak plus 1 nA. A point that has not settled after the last extension stops the stage.
+The input is a straight ramp of full-swing time S times slew_derate_from_library divided by the share of the swing between the slew thresholds (S / 0.6 for 20 to 80%), all read from the kit header. The first window of a point is the ramp plus 100 ps plus 6.9 times a drive resistance from cells.toml times the load and 5 fF. It is doubled, at most four times, until the output is within 0.1% of its rail and the supply current has come back to its value before the edge, within 0.1% of its largest departure from it plus 1 nA. A point that has not settled after the last extension stops the stage.
 
 The maximum time step is a four-hundredth of the window at every point, and a sixteen-hundredth in verification. Integration uses Gear's method, because trapezoidal steps ring in the supply currents of a settled cell: at 0.3955 pF the kit-power current of clkinvkapwr_2 alternated by 2.2 uA from step to step 8 ns after its edge, with the output already at 1e-6 V.
 
-Each supply and input source drives a charge meter, a B-source that copies its current into 1 pF. The meter is integrated by the simulator in the same steps as the circuit, so the charge balances to the step. Summing the sampled currents after the run does not: at 0.4 pF the internal energy of clkinvkapwr_2 came out 11.08 fJ against 13.02 fJ from a 1 ps hand-run deck (tests/test_energy_hand.py).
+Each supply and input source drives a charge meter, a B-source that copies its current into 1 pF with a 1e12 ohm bleed. The meter is integrated by the simulator in the same steps as the circuit, so the charge balances to the step. At the operating point the bleed carries the source's whole current, and its time constant of 1 s holds that current through a window of nanoseconds, so the meter reads the charge drawn above the draw before the edge. Leakage is taken out there and nowhere else: a stand-in cell drawing a steady 1 uA beside a 9 fC pulse gives the pulse's 16.2 fJ within 1% (tests/test_deck_runs.py), where subtracting the leakage again would have cost about 1.8 fJ a nanosecond. Summing the sampled currents after the run does not: at 0.4 pF the internal energy of clkinvkapwr_2 came out 11.08 fJ against 13.02 fJ from a 1 ps hand-run deck (tests/test_energy_hand.py).
 
 Sessions run one a worker in a local process pool, each in its own folder build/runs/PID-worker-N with ``set num_threads=1`` and OMP_NUM_THREADS=1. A result is cached as build/cache/HASH.json under the SHA-256 of the rendered deck, the netlist text, the content of every file of the combined model library and the ngspice version line. An ngspice error, a failed ``meas``, a missing or unparsed value, or an unsettled point stops the stage with the cell, corner, point and log path, and caches nothing. The deck and log of a failed session are copied to build/runs/failed/KEY (the first 16 hex digits of the cache key), and that is the log named, because the next session reuses the worker folder. The first failure stops the pool from starting further sessions.
 
@@ -43,18 +43,20 @@ Figure                                 Definition
 =====================================  ============================================================================
 cell_rise, cell_fall                   input crossing at input_threshold_pct to output crossing at output_threshold_pct
 rise_transition, fall_transition       time between the slew thresholds of the output, divided by the slew derate
-rise_power, fall_power (output)        supply energy in the window, less the leakage power before the edge times the
-                                       window, less C_load times V_supply times the output's measured rise (rising
-                                       output only)
-internal_power of an input pin         the same energy for an input edge in a state that leaves the output still,
-                                       written with that state as its ``when``
-rise_capacitance, fall_capacitance     input charge over the swing at the smallest load and the middle slew
+rise_power, fall_power (output)        supply energy in the window above the draw before the edge, less C_load times
+                                       V_supply times the output's measured rise (rising output only)
+internal_power of an input pin         the same energy for an input edge in each state that leaves the output still,
+                                       one group for each state with that state as its ``when``; a point fails when
+                                       the output moves by more than a tenth of its swing
+rise_capacitance, fall_capacitance     charge drawn from the input source from the start to the end of its own
+                                       ramp, over the swing, at the smallest load and the middle slew; capacitance
+                                       is the larger of the two
 leakage_power                          mean supply power of each input state over 100 to 200 ns of a transient from
                                        the operating point, with gmin = 1e-15 and abstol = 1e-16 A
 cell_leakage_power                     mean of the state values
 =====================================  ============================================================================
 
-A unate arc is written for its slowest sensitising state, by the sum of its delays over the grid. A pin whose states give opposite senses is written as one timing group per state, with ``when`` and ``sdf_cond``. The input-pin energy has a ``when`` because OpenSTA weights each input-pin group by the probability of its condition and adds the output table on every edge: without it, A's group of isobufsrc_1 raised OpenSTA's total by 1.53 uW (21%) in the power check of reports/power_check.md.
+A unate arc with several sensitising states holds, at every point of every table, the largest value of its states, so each delay and slew is that of the slowest state at that point and each energy that of the costliest. A pin whose states give opposite senses is written as one timing group per state, with ``when`` and ``sdf_cond``. Charge integrated until the input node settles would return the Miller charge and make rise and fall capacitance equal (they agreed to 1e-5 when measured so), which a delay calculator, which uses each as the load during its own edge, cannot use. Over the ramp alone the two differ by up to 9% (A of isobufsrc_1). The input-pin energy has a ``when`` because OpenSTA weights each input-pin group by the probability of its condition and adds the output table on every edge: without it, A's group of isobufsrc_1 raised OpenSTA's total by 1.53 uW (21%) in the power check of reports/power_check.md.
 
 Liberty
 -------
@@ -72,11 +74,11 @@ Verification runs a session of its own at one point inside every rectangle of th
 Figure               Bound at every verification point
 ===================  ==================================================
 delay, slew          5% or 2 ps, whichever is larger
-internal energy      5% or 2 fJ, whichever is larger
+internal energy      5% or 0.5 fJ, whichever is larger
 leakage per state    5% or 0.1 pW, whichever is larger
 ===================  ==================================================
 
-The leakage floor is 0.1 pW because the states of these cells leak 0.15 to 8 pW at tt_025C_1v80, so a floor of 0.1 nW would pass a table of zeros. A miss fails ``egris verify`` and CI.
+The leakage floor is 0.1 pW because the states of these cells leak 0.15 to 8 pW at tt_025C_1v80, so a floor of 0.1 nW would pass a table of zeros. The energy floor is 0.5 fJ where the specification allows 2 fJ, because the input-pin tables of isobufsrc_1 lie at 0.9 to 1.9 fJ and would pass as zeros under 2 fJ. It is not smaller because refinement holds each midpoint to half the bound, and the largest bilinear error of an energy table at a midpoint of a full 14-point axis is 0.24 fJ (fall_power of clkinvkapwr_2 at ff_n40C_1v95, 1.5 ns, 0.0226 pF, where the table crosses zero). Under 0.5 fJ a table of zeros fails wherever its values pass 0.5 fJ and a halved table wherever they pass 1 fJ. reports/verify.md marks a table whose values all lie within the floor. A miss fails ``egris verify`` and CI, and so does a run that compares fewer or more tables or points than the kit's function and the grid call for.
 
 Cost
 ----
