@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built.
+Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,58 @@ Each finding against the design is kept here with its failing case, its severity
      - Supply charge summed from the sampled currents after the run gave 11.08 fJ of internal energy at 0.4 pF on clkinvkapwr_2, against 13.02 fJ from a 1 ps hand-run deck, because Gear's currents do not sum back to the charge by the trapezoid rule.
      - A charge meter on each source: a B-source copies its current into 1 pF, which the simulator integrates in the circuit's own steps.
      - tests/test_energy_hand.py (within 2% or 0.5 fJ).
+   * - C1
+     - high
+     - The rise_power of isobufsrc_1's input A (when SLEEP) runs from 0.92 to 1.87 fJ at tt_025C_1v80, so a table of zeros passes the 5%-or-2-fJ bound at every point, and refinement never acts on energy.
+     - The project's energy floor is 0.5 fJ. It comes from the refinement of clkinvkapwr_2 at ff_n40C_1v95 (egris refine at 9865e2d), whose largest energy error at a midpoint of its full 14-point load axis is 0.24 fJ (fall_power at 1.5 ns and 0.0226 pF, where the table crosses zero), which refinement's half-bound of 0.25 fJ just holds. A table of zeros fails wherever its values pass 0.5 fJ and a halved table wherever they pass 1 fJ. reports/verify.md marks a table that lies wholly within the floor.
+     - tests/test_verify.py: zeros and halves fail on the smallest energy table above twice the floor of each cell in the committed sample (A when SLEEP rise_power of isobufsrc_1), values just inside and just outside the floor, and the below-floor mark. tests/test_refine.py holds refinement to the same bound. reports/verify.md.
+   * - C2
+     - medium
+     - Each charge meter's 1e12 ohm bleed already carries the pre-edge supply current, and the energy was then reduced by leakage times the window again. With a steady 1 uA draw and a 9 fC pulse the meter reads 9 fC and the energy came out -1 fJ. The settling test also compared the final supply current with zero, so a cell with a static draw never settled.
+     - The meters alone take out the draw before the edge, and the energy is not reduced again. A point settles when the supply current is back to its value before the edge.
+     - tests/test_deck_runs.py: a stand-in subcircuit with 1.8 Mohm across the supply and a 9 fC pulse, run through the session template, gives 16.2 fJ within 1%. tests/test_measure.py. The energy hand sums of tests/test_energy_hand.py.
+   * - C3
+     - medium
+     - A unate arc was written for the state with the largest sum of delays over the grid, so a state with rise 20 ps and fall 5 ps hid one with fall 12 ps.
+     - Every table entry of a unate arc is the largest value of its sensitising states at that point.
+     - tests/test_characterise.py: two states whose edges cross, and two whose order changes with the load, each in both orders.
+   * - C4
+     - medium
+     - Only the first still state of an input pin was simulated (for mux2_4, A0 toggling with A1 = 1 and S = 1 had no group), and the output's stillness was never checked.
+     - Every still state is simulated and written with its own ``when``, and a point whose output moves by more than a tenth of its swing stops the stage.
+     - tests/test_characterise.py (every still state of mux2_4 planned, one group per state, a moving output fails) and tests/test_deck_runs.py (isobufsrc_1's SLEEP edge with A high, run in ngspice, fails; with A low it passes).
+   * - C5
+     - medium
+     - Hard-coding 50/20/80% and a derate of 1.0 left every test of the decks, measurements and verification passing.
+     - None was needed in the code; the decks already read the header. The test was missing.
+     - tests/test_decks.py: a made-up header with input 45/55%, output 40/60%, slew 30 to 70% rising and 10 to 90% falling and a derate of 0.5 moves every crossing level and the ramp of both edges of both arcs, and the transition is divided by the derate.
+   * - C6
+     - medium
+     - ``egris refine`` saved the grid and exited 0 when an axis was full or the rounds ran out with midpoints still over half the bound, and the grid file could not say whether its last round was clean.
+     - Every round probes the grid as it stands. The file records the worst midpoint of the last round on each axis and the run of that round (worst_slew_midpoint, worst_load_midpoint, last_round), and the command fails while either is above 1.
+     - tests/test_refine.py (a full axis at 3.0 fails, at 1.0 passes, the rounds running out fails, the recorded worst is the last round's, and the pairing of every midpoint with its slot on both axes and for input power). tests/test_grids.py holds every committed grid to a clean last round at a commit.
+   * - C7
+     - medium
+     - With a fake ngspice, the error for a failed session named a session.log that by then held the next session's log, because the pool went on in the same worker folder.
+     - The deck and log of a failed session are copied to build/runs/failed/KEY and that path is named; the first failure stops the pool from starting further sessions.
+     - tests/test_sessions.py: a fake ngspice that fails one of three sessions (an error line, an exit code, a missing point), with one and with two workers.
+   * - C8
+     - low
+     - Rise and fall capacitance agreed to 1e-5 for every pin, because the input charge was integrated until the Miller charge had returned.
+     - Each is the charge drawn from the input source over its own ramp, divided by the swing.
+     - tests/test_energy_hand.py compares both edges of clkinvkapwr_2 and of isobufsrc_1's A with a numpy sum of the input current of a hand-run deck over the same ramp (2%); A's edges differ by more than twice that, so a swap fails. tests/test_characterise.py.
+   * - C9
+     - low
+     - Five non-standard library attributes were written without their define(), and the cells named a driver waveform "ramp" that no normalized_driver_waveform defined.
+     - The kit's define() statements are carried for the attributes written, and a normalized_driver_waveform on the kit's axes holds the ramp that the decks drive. The wire_load groups stay out.
+     - tests/test_kit.py and tests/test_liberty.py (defines written for exactly the attributes carried, garbled defines fail, the waveform equals v times the ramp of each slew for three threshold sets, rise and fall ramps that differ stop the writer, OpenSTA and Yosys read the result).
+   * - C10
+     - low
+     - Grid files and reports/power_check.md named their runs "at uncommitted".
+     - A run name gives the short commit and says "plus local changes" when the tree differs from it, or "no commit". The grids were refined again from the kit's axes at 9865e2d, and the verification and power reports were run at a commit.
+     - tests/test_paths.py; tests/test_grids.py.
+   * - C11
+     - medium
+     - Four mutants survived: the CLI's verify branch negated (make verify exited 0, simulated nothing and left the old report), the Liberty writer's error for an input-power group written twice replaced by ``pass``, a parse error naming the token kind instead of the token, and the minterm filter negated.
+     - Verification fails unless it compares exactly the tables and points that the kit's function and the grid call for, on every cell and corner asked for.
+     - tests/test_cli.py runs characterise, liberty and verify through the command line on a narrow grid and sees the report; a verification made to compare nothing exits 2. tests/test_liberty.py (an input-power group written twice), tests/test_logic.py (each parse message names the offending text; the minterms of six functions). Each mutant, applied to a copy, fails these tests.

@@ -1,7 +1,12 @@
 /* egris liberty merge at tt_025C_1v80 of 2 cells */
-/* sky130_fd_sc_hd__lpflow_clkinvkapwr_2: run egris characterise tt_025C_1v80 at be7d793, 2026-12-19 21:05 UTC */
-/* sky130_fd_sc_hd__lpflow_isobufsrc_1: run egris characterise tt_025C_1v80 at be7d793, 2026-12-19 21:05 UTC */
+/* sky130_fd_sc_hd__lpflow_clkinvkapwr_2: run egris characterise tt_025C_1v80 at 3faa0d1, 2026-12-19 23:18 UTC */
+/* sky130_fd_sc_hd__lpflow_isobufsrc_1: run egris characterise tt_025C_1v80 at 3faa0d1, 2026-12-19 23:18 UTC */
 library ("egris__tt_025C_1v80") {
+  define (default_arc_mode, library, string);
+  define (default_constraint_arc_mode, library, string);
+  define (driver_model, library, string);
+  define (min_pulse_width_mode, library, string);
+  define (switching_power_split_model, library, string);
   technology ("cmos");
   delay_model : "table_lookup";
   bus_naming_style : "%s[%d]";
@@ -62,6 +67,25 @@ library ("egris__tt_025C_1v80") {
     variable_2 : "total_output_net_capacitance";
     index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12");
+  }
+  lu_table_template ("driver_waveform_template") {
+    variable_1 : "input_net_transition";
+    variable_2 : "normalized_voltage";
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
+    index_2 ("1, 2, 3");
+  }
+  normalized_driver_waveform ("driver_waveform_template") {
+    index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1.5");
+    index_2 ("0, 0.5, 1");
+    driver_waveform_name : "ramp";
+    values ("0, 0.008333333, 0.01666667", \
+      "0, 0.01920883, 0.03841767", \
+      "0, 0.04427742, 0.08855483", \
+      "0, 0.1020621, 0.2041242", \
+      "0, 0.235259, 0.470518", \
+      "0, 0.4166667, 0.8333333", \
+      "0, 0.5422857, 1.084571", \
+      "0, 1.25, 2.5");
   }
   lu_table_template ("del_1_11_12") {
     variable_1 : "input_net_transition";
@@ -124,9 +148,9 @@ library ("egris__tt_025C_1v80") {
       related_ground_pin : "VGND";
       clock : "false";
       max_transition : 1.5;
-      capacitance : 0.004495183;
-      rise_capacitance : 0.004495183;
-      fall_capacitance : 0.004495172;
+      capacitance : 0.004493178;
+      rise_capacitance : 0.004493178;
+      fall_capacitance : 0.004479428;
     }
     pin ("Y") {
       direction : "output";
@@ -202,30 +226,30 @@ library ("egris__tt_025C_1v80") {
         rise_power ("power_outputs_10_12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
           index_2 ("0.0005, 0.00152056, 0.002651671, 0.00462419, 0.008064031, 0.0140627, 0.02452363, 0.0427662, 0.07457911, 0.130057, 0.2268036, 0.395518");
-          values ("0.0117819, 0.01212308, 0.01235838, 0.01258872, 0.01277543, 0.01290824, 0.01299103, 0.0130365, 0.01306466, 0.01308327, 0.01309326, 0.01310155", \
-            "0.0115963, 0.01181508, 0.01200128, 0.01223222, 0.01247403, 0.01268534, 0.01284433, 0.01295249, 0.01302166, 0.01305227, 0.01307726, 0.01309155", \
-            "0.0115299, 0.01164118, 0.01174978, 0.01190852, 0.01211853, 0.01235894, 0.01258843, 0.01277349, 0.01290466, 0.01299227, 0.01304126, 0.01307155", \
-            "0.0116355, 0.01165998, 0.01169608, 0.01176382, 0.01187693, 0.01204494, 0.01226163, 0.01249349, 0.01269765, 0.01285227, 0.01295826, 0.01303155", \
-            "0.01180019, 0.01178238, 0.01178238, 0.01180222, 0.01185743, 0.01196334, 0.01212873, 0.01234149, 0.01256165, 0.01275027, 0.01288926, 0.01298154", \
-            "0.01210209, 0.01203438, 0.01199368, 0.01196002, 0.01194893, 0.01197954, 0.01206922, 0.01222549, 0.01242765, 0.01263227, 0.01280225, 0.01292154", \
-            "0.01262969, 0.01249548, 0.01240308, 0.01230371, 0.01221203, 0.01214904, 0.01213842, 0.01219949, 0.01233665, 0.01252127, 0.01270525, 0.01285154", \
-            "0.01352159, 0.01329607, 0.01313267, 0.01294551, 0.01274943, 0.01256514, 0.01242072, 0.01234549, 0.01236265, 0.01246827, 0.01262425, 0.01278154", \
-            "0.01499018, 0.01464337, 0.01438117, 0.01407081, 0.01373082, 0.01338313, 0.01305671, 0.01278848, 0.01261764, 0.01256626, 0.01262325, 0.01274153", \
-            "0.01735668, 0.01685866, 0.01646416, 0.0159809, 0.01543571, 0.01485872, 0.01427971, 0.01373847, 0.01328764, 0.01297625, 0.01282524, 0.01281153");
+          values ("0.0117819, 0.01212309, 0.01235839, 0.01258872, 0.01277544, 0.01290825, 0.01299104, 0.01303651, 0.01306468, 0.01308332, 0.01309334, 0.01310168", \
+            "0.0115963, 0.01181509, 0.01200129, 0.01223222, 0.01247404, 0.01268535, 0.01284434, 0.01295251, 0.01302168, 0.01305232, 0.01307734, 0.01309168", \
+            "0.0115299, 0.01164119, 0.01174979, 0.01190852, 0.01211854, 0.01235895, 0.01258844, 0.01277351, 0.01290468, 0.01299232, 0.01304134, 0.01307168", \
+            "0.0116355, 0.01165999, 0.01169609, 0.01176382, 0.01187694, 0.01204495, 0.01226164, 0.01249351, 0.01269768, 0.01285232, 0.01295834, 0.01303168", \
+            "0.0118002, 0.01178239, 0.01178239, 0.01180222, 0.01185744, 0.01196335, 0.01212874, 0.01234151, 0.01256168, 0.01275032, 0.01288934, 0.01298168", \
+            "0.0121021, 0.01203439, 0.01199369, 0.01196002, 0.01194894, 0.01197955, 0.01206924, 0.01222551, 0.01242768, 0.01263232, 0.01280234, 0.01292168", \
+            "0.0126297, 0.01249549, 0.01240309, 0.01230372, 0.01221204, 0.01214905, 0.01213844, 0.01219951, 0.01233668, 0.01252132, 0.01270534, 0.01285168", \
+            "0.0135216, 0.01329609, 0.01313269, 0.01294552, 0.01274944, 0.01256515, 0.01242074, 0.01234551, 0.01236268, 0.01246832, 0.01262434, 0.01278168", \
+            "0.0149902, 0.01464339, 0.01438119, 0.01407082, 0.01373084, 0.01338315, 0.01305674, 0.01278851, 0.01261768, 0.01256632, 0.01262334, 0.01274168", \
+            "0.0173567, 0.01685869, 0.01646419, 0.01598092, 0.01543574, 0.01485875, 0.01427974, 0.01373851, 0.01328768, 0.01297632, 0.01282534, 0.01281168");
         }
         fall_power ("power_outputs_10_12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
           index_2 ("0.0005, 0.00152056, 0.002651671, 0.00462419, 0.008064031, 0.0140627, 0.02452363, 0.0427662, 0.07457911, 0.130057, 0.2268036, 0.395518");
-          values ("-0.00573789, -0.0053099, -0.00498678, -0.00464764, -0.00436243, -0.00416338, -0.00404209, -0.00397927, -0.003941731, -0.003917581, -0.003904441, -0.003896953", \
-            "-0.00629038, -0.00595263, -0.00564827, -0.00525988, -0.00485287, -0.00450762, -0.00425993, -0.00410039, -0.004009321, -0.003970131, -0.003928091, -0.003910553", \
-            "-0.00662544, -0.00642584, -0.0062225, -0.00591522, -0.00550819, -0.00506313, -0.0046677, -0.00437081, -0.004170691, -0.004047131, -0.003981261, -0.003945483", \
-            "-0.00668022, -0.00659921, -0.00650527, -0.00634361, -0.00608362, -0.0057113, -0.00526706, -0.00483887, -0.004495791, -0.004254011, -0.004096192, -0.004005353", \
-            "-0.00657776, -0.00654954, -0.00650385, -0.00641108, -0.00624154, -0.00596449, -0.0055761, -0.00513447, -0.004729891, -0.004417401, -0.004201392, -0.004062133", \
-            "-0.0063392, -0.00636829, -0.00637218, -0.00634816, -0.00626963, -0.00610288, -0.00581835, -0.00542571, -0.004998531, -0.004623751, -0.004342792, -0.004151483", \
-            "-0.00587817, -0.00597983, -0.00604303, -0.00609721, -0.00611798, -0.00607248, -0.00592306, -0.00564369, -0.005260491, -0.004859031, -0.004519422, -0.004270443", \
-            "-0.00504943, -0.00524951, -0.00539237, -0.00554811, -0.00569212, -0.00579112, -0.00580506, -0.00569299, -0.005435861, -0.005078341, -0.004714252, -0.004414503", \
-            "-0.0036318, -0.00396097, -0.0042126, -0.00450885, -0.00482124, -0.00511162, -0.00533577, -0.005445961, -0.005399041, -0.005187341, -0.004875142, -0.004560693", \
-            "-0.00130075, -0.00178711, -0.00217936, -0.00266622, -0.00321479, -0.003775261, -0.004291811, -0.004707141, -0.004965021, -0.005022181, -0.004887242, -0.004644133");
+          values ("-0.00573789, -0.0053099, -0.00498678, -0.00464764, -0.00436243, -0.00416338, -0.00404209, -0.00397927, -0.00394173, -0.00391758, -0.00390444, -0.00389695", \
+            "-0.00629038, -0.00595263, -0.00564827, -0.00525988, -0.00485287, -0.00450762, -0.00425993, -0.00410039, -0.00400932, -0.00397013, -0.00392809, -0.00391055", \
+            "-0.00662544, -0.00642584, -0.0062225, -0.00591522, -0.00550819, -0.00506313, -0.0046677, -0.00437081, -0.00417069, -0.00404713, -0.00398126, -0.00394548", \
+            "-0.00668022, -0.00659921, -0.00650527, -0.00634361, -0.00608362, -0.0057113, -0.00526706, -0.00483887, -0.00449579, -0.00425401, -0.00409619, -0.00400535", \
+            "-0.00657776, -0.00654954, -0.00650385, -0.00641108, -0.00624154, -0.00596449, -0.0055761, -0.00513447, -0.00472989, -0.0044174, -0.00420139, -0.00406213", \
+            "-0.0063392, -0.00636829, -0.00637218, -0.00634816, -0.00626963, -0.00610288, -0.00581835, -0.00542571, -0.00499853, -0.00462375, -0.00434279, -0.00415148", \
+            "-0.00587817, -0.00597983, -0.00604303, -0.00609721, -0.00611798, -0.00607248, -0.00592306, -0.00564369, -0.00526049, -0.00485903, -0.00451942, -0.00427044", \
+            "-0.00504943, -0.00524951, -0.00539237, -0.00554811, -0.00569212, -0.00579112, -0.00580506, -0.00569299, -0.00543586, -0.00507834, -0.00471425, -0.0044145", \
+            "-0.0036318, -0.00396097, -0.0042126, -0.00450885, -0.00482124, -0.00511162, -0.00533577, -0.00544596, -0.00539904, -0.00518734, -0.00487514, -0.00456069", \
+            "-0.00130075, -0.00178711, -0.00217936, -0.00266622, -0.00321479, -0.00377526, -0.00429181, -0.00470714, -0.00496502, -0.00502218, -0.00488724, -0.00464413");
         }
       }
     }
@@ -280,18 +304,18 @@ library ("egris__tt_025C_1v80") {
       clock : "false";
       isolation_cell_data_pin : "true";
       max_transition : 1.5;
-      capacitance : 0.001090167;
-      rise_capacitance : 0.001090167;
-      fall_capacitance : 0.001090167;
+      capacitance : 0.0010874;
+      rise_capacitance : 0.0010874;
+      fall_capacitance : 0.0009945167;
       internal_power () {
         when : "SLEEP";
         rise_power ("power_inputs_11") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
-          values ("0.001154929, 0.001089578, 0.001026447, 0.0009765634, 0.0009358351, 0.0009157835, 0.0009298606, 0.0009955882, 0.001140391, 0.001409308, 0.001873983");
+          values ("0.00115493, 0.00108958, 0.00102645, 0.000976567, 0.000935839, 0.000915788, 0.000929866, 0.000995595, 0.0011404, 0.00140932, 0.001874");
         }
         fall_power ("power_inputs_11") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
-          values ("0.005401618, 0.005272718, 0.005189187, 0.005167017, 0.005160237, 0.005172727, 0.005212016, 0.005292165, 0.005437373, 0.005687291, 0.006106857");
+          values ("0.00540162, 0.00527272, 0.00518919, 0.00516702, 0.00516024, 0.00517273, 0.00521202, 0.00529217, 0.00543738, 0.0056873, 0.00610687");
         }
       }
     }
@@ -302,18 +326,18 @@ library ("egris__tt_025C_1v80") {
       clock : "false";
       isolation_cell_enable_pin : "true";
       max_transition : 1.5;
-      capacitance : 0.002040517;
-      rise_capacitance : 0.002024744;
-      fall_capacitance : 0.002040517;
+      capacitance : 0.002015911;
+      rise_capacitance : 0.002015911;
+      fall_capacitance : 0.001982844;
       internal_power () {
         when : "!A";
         rise_power ("power_inputs_11") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
-          values ("-0.003063451, -0.003120422, -0.003167992, -0.003181492, -0.003190522, -0.003196972, -0.003201973, -0.003206133, -0.003209754, -0.003212996, -0.003215938");
+          values ("-0.00306345, -0.00312042, -0.00316799, -0.00318149, -0.00319052, -0.00319697, -0.00320197, -0.00320613, -0.00320975, -0.00321299, -0.00321593");
         }
         fall_power ("power_inputs_11") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
-          values ("0.003250959, 0.003251008, 0.003251088, 0.003251098, 0.003251108, 0.003251108, 0.003251107, 0.003251107, 0.003251106, 0.003251114, 0.003251112");
+          values ("0.00325096, 0.00325101, 0.00325109, 0.0032511, 0.00325111, 0.00325111, 0.00325111, 0.00325111, 0.00325111, 0.00325112, 0.00325112");
         }
       }
     }
@@ -460,32 +484,32 @@ library ("egris__tt_025C_1v80") {
         rise_power ("power_outputs_11_12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
           index_2 ("0.0005, 0.00117076, 0.001791507, 0.00274138, 0.004194871, 0.00641901, 0.009822405, 0.0150303, 0.02299945, 0.0351939, 0.05385386, 0.0824074");
-          values ("0.005014839, 0.005157936, 0.005256216, 0.005364727, 0.005470891, 0.005561567, 0.00562918, 0.005672022, 0.00565357, 0.005686748, 0.00571247, 0.00572799", \
-            "0.004931048, 0.005056966, 0.005143516, 0.005242027, 0.005345491, 0.005441667, 0.005521203, 0.005579152, 0.00560587, 0.005654748, 0.00567047, 0.00567999", \
-            "0.004753108, 0.004855076, 0.004928315, 0.005016627, 0.005117191, 0.005223051, 0.005324249, 0.005410669, 0.00549327, 0.005536747, 0.00557647, 0.005585989", \
-            "0.004661608, 0.004751946, 0.004818115, 0.004899427, 0.004994591, 0.005098951, 0.005204095, 0.005300058, 0.00538877, 0.005457747, 0.00552347, 0.005571989", \
-            "0.004583418, 0.004662166, 0.004721015, 0.004794626, 0.004882815, 0.004982936, 0.005088642, 0.005190975, 0.005280447, 0.005361747, 0.005436469, 0.005464989", \
-            "0.004531038, 0.004598165, 0.004649515, 0.004715026, 0.004795215, 0.00488902, 0.004992088, 0.005096952, 0.005194521, 0.005291746, 0.005351469, 0.005420988", \
-            "0.004519127, 0.004574595, 0.004618214, 0.004675226, 0.004746515, 0.004832204, 0.004929957, 0.005034128, 0.005136467, 0.005236745, 0.005326468, 0.005379987", \
-            "0.004566887, 0.004610504, 0.004646114, 0.004694025, 0.004755714, 0.004831903, 0.004921979, 0.005021904, 0.005125498, 0.005224727, 0.005323466, 0.005408986", \
-            "0.004704016, 0.004735373, 0.004762613, 0.004800624, 0.004851713, 0.004917302, 0.004997502, 0.005090391, 0.005191571, 0.005293323, 0.005387886, 0.005487984", \
-            "0.004977774, 0.004996791, 0.005015211, 0.005042822, 0.005082211, 0.0051356, 0.0052041, 0.005287119, 0.0053821, 0.005482453, 0.00558162, 0.005689981", \
-            "0.005463052, 0.005469789, 0.005479209, 0.00549562, 0.005522309, 0.005561998, 0.005616698, 0.005687217, 0.005772069, 0.005867016, 0.005967138, 0.00606295");
+          values ("0.00501484, 0.005157938, 0.005256217, 0.005364729, 0.005470893, 0.00556157, 0.005629183, 0.005672027, 0.005653582, 0.005686764, 0.005712494, 0.005728024", \
+            "0.00493105, 0.005056968, 0.005143517, 0.005242029, 0.005345493, 0.00544167, 0.005521206, 0.005579156, 0.005605882, 0.005654764, 0.005670494, 0.005680024", \
+            "0.00475311, 0.004855078, 0.004928317, 0.005016629, 0.005117193, 0.005223054, 0.005324253, 0.005410674, 0.005493282, 0.005536764, 0.005576494, 0.005586024", \
+            "0.00466161, 0.004751948, 0.004818117, 0.004899429, 0.004994593, 0.005098954, 0.005204099, 0.005300062, 0.005388782, 0.005457764, 0.005523494, 0.005572024", \
+            "0.00458342, 0.004662168, 0.004721017, 0.004794629, 0.004882818, 0.004982939, 0.005088645, 0.00519098, 0.005280454, 0.005361764, 0.005436494, 0.005465024", \
+            "0.00453104, 0.004598168, 0.004649517, 0.004715029, 0.004795218, 0.004889023, 0.004992092, 0.005096957, 0.005194528, 0.005291764, 0.005351494, 0.005421024", \
+            "0.00451913, 0.004574598, 0.004618217, 0.004675229, 0.004746518, 0.004832208, 0.004929961, 0.005034134, 0.005136474, 0.005236764, 0.005326494, 0.005380024", \
+            "0.00456689, 0.004610508, 0.004646117, 0.004694029, 0.004755718, 0.004831908, 0.004921985, 0.00502191, 0.005125506, 0.005224737, 0.005323494, 0.005409024", \
+            "0.00470402, 0.004735378, 0.004762617, 0.004800629, 0.004851718, 0.004917308, 0.004997508, 0.005090399, 0.00519158, 0.005293334, 0.005387901, 0.005488024", \
+            "0.00497778, 0.004996798, 0.005015217, 0.005042829, 0.005082218, 0.005135608, 0.005204108, 0.005287128, 0.00538211, 0.005482466, 0.005581636, 0.005690024", \
+            "0.00546306, 0.005469798, 0.005479217, 0.005495629, 0.005522318, 0.005562008, 0.005616708, 0.005687228, 0.005772082, 0.005867031, 0.005967157, 0.006062974");
         }
         fall_power ("power_outputs_11_12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
           index_2 ("0.0005, 0.00117076, 0.001791507, 0.00274138, 0.004194871, 0.00641901, 0.009822405, 0.0150303, 0.02299945, 0.0351939, 0.05385386, 0.0824074");
-          values ("0.007324868, 0.007501617, 0.007625247, 0.007760347, 0.007890307, 0.008001436, 0.008088555, 0.008152103, 0.008194651, 0.008252917, 0.008227631, 0.008262162", \
-            "0.007191108, 0.007364247, 0.007486227, 0.007620277, 0.007749736, 0.007859906, 0.007945045, 0.008008753, 0.008057321, 0.008095977, 0.008130361, 0.008129832", \
-            "0.007072747, 0.007235177, 0.007351797, 0.007482717, 0.007612376, 0.007725435, 0.007814594, 0.007881463, 0.00792987, 0.007964716, 0.007991991, 0.008025852", \
-            "0.007006567, 0.007159127, 0.007271097, 0.007400116, 0.007532176, 0.007651445, 0.007748204, 0.007822543, 0.0078768, 0.007915286, 0.00794278, 0.007965012", \
-            "0.006926987, 0.007064857, 0.007170496, 0.007297356, 0.007433956, 0.007564355, 0.007675434, 0.007762712, 0.00782808, 0.007873526, 0.00790231, 0.007916521", \
-            "0.006872876, 0.006990706, 0.007085606, 0.007205486, 0.007342285, 0.007481304, 0.007607203, 0.007710452, 0.007790369, 0.007848805, 0.00788942, 0.007914651", \
-            "0.006859886, 0.006955105, 0.007036415, 0.007144705, 0.007275814, 0.007417954, 0.007555203, 0.007674151, 0.007769139, 0.007841255, 0.007893309, 0.00793008", \
-            "0.006905445, 0.006976124, 0.007041974, 0.007134694, 0.007254463, 0.007393253, 0.007536392, 0.00766829, 0.007778557, 0.007864774, 0.007928998, 0.007975269", \
-            "0.007036853, 0.007080973, 0.007129522, 0.007204022, 0.007307332, 0.007436151, 0.00757858, 0.007718558, 0.007842126, 0.007942372, 0.008019276, 0.008075977", \
-            "0.00729607, 0.00731074, 0.00734007, 0.00739359, 0.007476719, 0.007589338, 0.007723917, 0.007865656, 0.007998563, 0.008111589, 0.008201094, 0.008268545", \
-            "0.007748346, 0.007729786, 0.007737306, 0.007766906, 0.007825955, 0.007917275, 0.008036924, 0.008173312, 0.008310129, 0.008433026, 0.00853437, 0.008613051");
+          values ("0.00732487, 0.00750162, 0.00762525, 0.00776035, 0.00789031, 0.00800144, 0.00808856, 0.00815211, 0.00819466, 0.00825293, 0.00822765, 0.00826219", \
+            "0.00719111, 0.00736425, 0.00748623, 0.00762028, 0.00774974, 0.00785991, 0.00794505, 0.00800876, 0.00805733, 0.00809599, 0.00813038, 0.00812986", \
+            "0.00707275, 0.00723518, 0.0073518, 0.00748272, 0.00761238, 0.00772544, 0.0078146, 0.00788147, 0.00792988, 0.00796473, 0.00799201, 0.00802588", \
+            "0.00700657, 0.00715913, 0.0072711, 0.00740012, 0.00753218, 0.00765145, 0.00774821, 0.00782255, 0.00787681, 0.0079153, 0.0079428, 0.00796504", \
+            "0.00692699, 0.00706486, 0.0071705, 0.00729736, 0.00743396, 0.00756436, 0.00767544, 0.00776272, 0.00782809, 0.00787354, 0.00790233, 0.00791655", \
+            "0.00687288, 0.00699071, 0.00708561, 0.00720549, 0.00734229, 0.00748131, 0.00760721, 0.00771046, 0.00779038, 0.00784882, 0.00788944, 0.00791468", \
+            "0.00685989, 0.00695511, 0.00703642, 0.00714471, 0.00727582, 0.00741796, 0.00755521, 0.00767416, 0.00776915, 0.00784127, 0.00789333, 0.00793011", \
+            "0.00690545, 0.00697613, 0.00704198, 0.0071347, 0.00725447, 0.00739326, 0.0075364, 0.0076683, 0.00777857, 0.00786479, 0.00792902, 0.0079753", \
+            "0.00703686, 0.00708098, 0.00712953, 0.00720403, 0.00730734, 0.00743616, 0.00757859, 0.00771857, 0.00784214, 0.00794239, 0.0080193, 0.00807601", \
+            "0.00729608, 0.00731075, 0.00734008, 0.0073936, 0.00747673, 0.00758935, 0.00772393, 0.00786567, 0.00799858, 0.00811161, 0.00820112, 0.00826858", \
+            "0.00774836, 0.0077298, 0.00773732, 0.00776692, 0.00782597, 0.00791729, 0.00803694, 0.00817333, 0.00831015, 0.00843305, 0.0085344, 0.00861309");
         }
       }
       internal_power () {
@@ -493,32 +517,32 @@ library ("egris__tt_025C_1v80") {
         rise_power ("power_outputs_11_12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
           index_2 ("0.0005, 0.00117076, 0.001791507, 0.00274138, 0.004194871, 0.00641901, 0.009822405, 0.0150303, 0.02299945, 0.0351939, 0.05385386, 0.0824074");
-          values ("0.007897428, 0.008001635, 0.008070315, 0.008143626, 0.00821409, 0.008275566, 0.008324601, 0.008359579, 0.008379155, 0.008398734, 0.008409458, 0.008416972", \
-            "0.007754258, 0.007829135, 0.007886015, 0.007956826, 0.00803829, 0.008122666, 0.008200824, 0.008266508, 0.00831834, 0.008350739, 0.008376458, 0.008394971", \
-            "0.007661047, 0.007710235, 0.007747614, 0.007796726, 0.00785969, 0.00793715, 0.008025347, 0.008114597, 0.008195884, 0.008273739, 0.008324457, 0.008352971", \
-            "0.007625807, 0.007666935, 0.007697514, 0.007737225, 0.00778829, 0.00785325, 0.007932694, 0.008022255, 0.008112842, 0.008202738, 0.008274457, 0.008323971", \
-            "0.007594217, 0.007630134, 0.007656014, 0.007688725, 0.007730314, 0.007782934, 0.007849316, 0.007930043, 0.008020572, 0.008116738, 0.008202456, 0.00827297", \
-            "0.007564327, 0.007596934, 0.007619713, 0.007647825, 0.007682513, 0.007725518, 0.007779462, 0.007846861, 0.007928074, 0.008022737, 0.008117455, 0.008202969", \
-            "0.007538256, 0.007567533, 0.007587913, 0.007612624, 0.007642413, 0.007678517, 0.007722808, 0.007777507, 0.007845261, 0.007929735, 0.008023454, 0.008117968", \
-            "0.007532945, 0.007554132, 0.007570112, 0.007590123, 0.007614512, 0.007644101, 0.007680054, 0.007724053, 0.007778434, 0.007847733, 0.007931452, 0.008024966", \
-            "0.007597903, 0.007598331, 0.00760241, 0.007610521, 0.00762321, 0.007641099, 0.007665075, 0.007695899, 0.007735893, 0.007787087, 0.007855449, 0.007937962", \
-            "0.007845751, 0.007800228, 0.007775908, 0.007754119, 0.007737208, 0.007726597, 0.007723596, 0.007729085, 0.007744778, 0.007771582, 0.007816444, 0.007875958", \
-            "0.008466087, 0.008341225, 0.008263604, 0.008181815, 0.008101704, 0.008027893, 0.007963992, 0.007912411, 0.007875191, 0.007855343, 0.007852454, 0.00787595");
+          values ("0.00789743, 0.008001638, 0.008070317, 0.008143629, 0.008214093, 0.00827557, 0.008324606, 0.008359585, 0.008379163, 0.008398747, 0.008409494, 0.008417024", \
+            "0.00775426, 0.007829138, 0.007886017, 0.007956829, 0.008038293, 0.00812267, 0.008200829, 0.008266515, 0.008318349, 0.008350764, 0.008376494, 0.008395024", \
+            "0.00766105, 0.007710238, 0.007747617, 0.007796729, 0.007859693, 0.007937154, 0.008025353, 0.008114603, 0.008195893, 0.008273764, 0.008324494, 0.008353024", \
+            "0.00762581, 0.007666938, 0.007697517, 0.007737229, 0.007788293, 0.007853254, 0.007932699, 0.008022262, 0.008112851, 0.008202764, 0.008274494, 0.008324024", \
+            "0.00759422, 0.007630138, 0.007656017, 0.007688729, 0.007730318, 0.007782939, 0.007849322, 0.007930051, 0.008020582, 0.008116764, 0.008202494, 0.008273024", \
+            "0.00756433, 0.007596938, 0.007619717, 0.007647829, 0.007682518, 0.007725523, 0.007779469, 0.007846868, 0.007928084, 0.008022764, 0.008117494, 0.008203024", \
+            "0.00753826, 0.007567538, 0.007587917, 0.007612629, 0.007642418, 0.007678523, 0.007722815, 0.007777516, 0.007845272, 0.007929764, 0.008023494, 0.008118024", \
+            "0.00753295, 0.007554138, 0.007570117, 0.007590129, 0.007614518, 0.007644108, 0.007680061, 0.007724063, 0.007778446, 0.007847764, 0.007931494, 0.008025024", \
+            "0.00759791, 0.007598338, 0.007602417, 0.007610529, 0.007623218, 0.007641108, 0.007665085, 0.00769591, 0.007735906, 0.007787104, 0.007855494, 0.007938024", \
+            "0.00784576, 0.007800238, 0.007775917, 0.007754129, 0.007737218, 0.007726608, 0.007723608, 0.007729099, 0.007744794, 0.007771601, 0.007816494, 0.007876024", \
+            "0.0084661, 0.008341238, 0.008263617, 0.008181829, 0.008101718, 0.008027908, 0.007964008, 0.007912428, 0.00787521, 0.007855366, 0.007852483, 0.007876024");
         }
         fall_power ("power_outputs_11_12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
           index_2 ("0.0005, 0.00117076, 0.001791507, 0.00274138, 0.004194871, 0.00641901, 0.009822405, 0.0150303, 0.02299945, 0.0351939, 0.05385386, 0.0824074");
-          values ("-0.0003427183, -0.0003246275, -0.0003133417, -0.000301042, -0.0002880225, -0.0002741992, -0.0002596822, -0.0002465889, -0.0002429724, -0.0002196412, -0.000244262, -0.0002216229", \
-            "-0.0004916124, -0.0004565176, -0.0004338838, -0.0004095011, -0.0003851976, -0.0003621513, -0.0003409123, -0.000321665, -0.0003046745, -0.0002929713, -0.0002921071, -0.000285924", \
-            "-0.0006419633, -0.0005926287, -0.0005575281, -0.0005168997, -0.0004738526, -0.0004613095, -0.0004222386, -0.0003883792, -0.0003598347, -0.0003362885, -0.0003176123, -0.0003098733", \
-            "-0.0007336077, -0.0006828402, -0.0006448945, -0.0005985391, -0.000546611, -0.0004935314, -0.0004439256, -0.0004278424, -0.0003902339, -0.0003594537, -0.0003348405, -0.0003162395", \
-            "-0.0008066224, -0.0007618308, -0.0007254582, -0.0006788608, -0.0006229457, -0.0005617981, -0.0005011642, -0.0004460254, -0.0004256762, -0.000385985, -0.0003541949, -0.0003293078", \
-            "-0.0008422263, -0.0008106757, -0.0007824011, -0.0007424927, -0.0006904506, -0.000628429, -0.0005617002, -0.0004968124, -0.0004389984, -0.0004167105, -0.0003766473, -0.0003450743", \
-            "-0.0008188848, -0.0008047802, -0.0007895586, -0.0007647102, -0.0007270161, -0.0006753715, -0.0006127206, -0.0005451339, -0.0004801648, -0.0004229955, -0.0004014131, -0.000362758", \
-            "-0.00070544, -0.0007120564, -0.0007134018, -0.0006771418, -0.0006647566, -0.0006701267, -0.0006273068, -0.0005714841, -0.000509664, -0.0004496527, -0.0003969983, -0.0003792561", \
-            "-0.0004520063, -0.0004831708, -0.0005046601, -0.0005280557, -0.0005491696, -0.000561583, -0.0005585012, -0.0005363144, -0.0004976164, -0.000449874, -0.0004014947, -0.0003850918", \
-            "2.235228e-05, -3.843054e-05, -8.468753e-05, -0.0001418658, -0.0002070127, -0.0002735521, -0.0003317962, -0.0003714825, -0.0003866645, -0.0003792071, -0.0003569738, -0.0003290156", \
-            "0.0008427879, 0.0007470244, 0.0006709001, 0.0005720065, 0.0004507566, 0.0003125022, 0.000168365, 3.348028e-05, -7.69014e-05, -0.0001536118, -0.0001974235, -0.0002167083");
+          values ("-0.000342716, -0.000324625, -0.000313339, -0.000301039, -0.000288019, -0.000274195, -0.000259677, -0.000246582, -0.000242963, -0.000219628, -0.000244243, -0.000221595", \
+            "-0.00049161, -0.000456515, -0.000433881, -0.000409498, -0.000385194, -0.000362147, -0.000340907, -0.000321658, -0.000304665, -0.000292958, -0.000292088, -0.000285896", \
+            "-0.000641958, -0.000592623, -0.000557522, -0.000516893, -0.000473845, -0.000461305, -0.000422233, -0.000388372, -0.000359825, -0.000336275, -0.000317593, -0.000309845", \
+            "-0.000733602, -0.000682834, -0.000644888, -0.000598532, -0.000546603, -0.000493522, -0.000443914, -0.000427835, -0.000390224, -0.00035944, -0.000334821, -0.000316211", \
+            "-0.000806616, -0.000761824, -0.000725451, -0.000678853, -0.000622937, -0.000561788, -0.000501152, -0.00044601, -0.000425666, -0.000385971, -0.000354175, -0.000329279", \
+            "-0.000842219, -0.000810668, -0.000782393, -0.000742484, -0.000690441, -0.000628418, -0.000561687, -0.000496796, -0.000438977, -0.000416696, -0.000376627, -0.000345045", \
+            "-0.000818876, -0.000804771, -0.000789549, -0.0007647, -0.000727005, -0.000675359, -0.000612706, -0.000545116, -0.000480142, -0.000422965, -0.000401392, -0.000362728", \
+            "-0.000705429, -0.000712045, -0.00071339, -0.000677117, -0.00066473, -0.000670112, -0.00062729, -0.000571464, -0.000509639, -0.00044962, -0.000396954, -0.000379225", \
+            "-0.000451992, -0.000483156, -0.000504645, -0.00052804, -0.000549153, -0.000561565, -0.000558481, -0.000536291, -0.000497588, -0.000449838, -0.000401447, -0.000385059", \
+            "2.23717e-05, -3.84107e-05, -8.46673e-05, -0.000141845, -0.000206991, -0.000273529, -0.000331771, -0.000371454, -0.000386631, -0.000379166, -0.000356921, -0.000328945", \
+            "0.000842815, 0.000747052, 0.000670928, 0.000572035, 0.000450786, 0.000312533, 0.000168398, 3.35165e-05, -7.68602e-05, -0.000153563, -0.000197363, -0.00021663");
         }
       }
     }
