@@ -56,7 +56,7 @@ leakage_power                          mean supply power of each input state ove
 cell_leakage_power                     mean of the state values
 =====================================  ============================================================================
 
-A unate arc with several sensitising states holds, at every point of every table, the largest value of its states, so each delay and slew is that of the slowest state at that point and each energy that of the costliest. A pin whose states give opposite senses is written as one timing group per state, with ``when`` and ``sdf_cond``. Charge integrated until the input node settles would return the Miller charge and make rise and fall capacitance equal (they agreed to 1e-5 when measured so), which a delay calculator, which uses each as the load during its own edge, cannot use. Over the ramp alone the two differ by up to 9% (A of isobufsrc_1). The input-pin energy has a ``when`` because OpenSTA weights each input-pin group by the probability of its condition and adds the output table on every edge: without it, A's group of isobufsrc_1 raised OpenSTA's total by 1.53 uW (21%) in the power check of reports/power_check.md.
+A unate arc with several sensitising states holds, at every point of every table, the largest value of its states, so each delay and slew is that of the slowest state at that point and each energy that of the costliest. A pin whose states give opposite senses is written as one timing group per state, with ``when`` and ``sdf_cond``. Charge integrated until the input node settles would return the Miller charge and make rise and fall capacitance equal (they agreed to 1e-5 when measured so), which a delay calculator, which uses each as the load during its own edge, cannot use. Over the ramp alone they differ where the output has not finished its swing when the ramp ends. In the characterisation of ``make ci`` at 3faa0d1, A of isobufsrc_1 takes 1.087 fF rising and 0.995 fF falling at tt_025C_1v80 (9%), while A of clkinvkapwr_2, whose output has settled well inside the 0.28 ns ramp, differs by 0.3% at every CI corner, because the charge of a gate that has completed its change of state does not depend on the direction. The kit's tables give that pin 5.53 and 4.85 fF. The input-pin energy has a ``when`` because OpenSTA weights each input-pin group by the probability of its condition and adds the output table on every edge: without it, A's group of isobufsrc_1 raised OpenSTA's total by 1.53 uW (21%) in the power check of reports/power_check.md.
 
 Liberty
 -------

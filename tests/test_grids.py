@@ -31,15 +31,19 @@ def test_last_round_ratios_are_kept_exactly(tmp_path, slew_ratio, load_ratio):
     assert f"worst_slew_midpoint = {float(slew_ratio)!r}" in path.read_text()
 
 
+def fails_to_load(folder, body, words):
+    path = folder / "grid.toml"
+    path.write_text(f'cell = "{CELL}"\ncorner = "tt_025C_1v80"\n{body}\n')
+    with pytest.raises(EgrisError, match=words):
+        grids.load(CELL, "tt_025C_1v80", path)
+
+
 @pytest.mark.parametrize("value", ['"x"', "-0.1", "nan", "inf", "true", "[1.0]"])
 @pytest.mark.parametrize("axis", ["slew", "load"])
 def test_garbled_last_round_ratio(tmp_path, axis, value):
-    path = tmp_path / "grid.toml"
-    path.write_text(f'cell = "{CELL}"\ncorner = "tt_025C_1v80"\nslew = [0.1, 0.2]\nload = [0.1, 0.2]\n'
-                    f"[refine]\nworst_slew_midpoint = 0.5\nworst_load_midpoint = 0.5\n"
-                    .replace(f"worst_{axis}_midpoint = 0.5", f"worst_{axis}_midpoint = {value}"))
-    with pytest.raises(EgrisError, match=f"worst_{axis}_midpoint .* not a ratio"):
-        grids.load(CELL, "tt_025C_1v80", path)
+    body = ("slew = [0.1, 0.2]\nload = [0.1, 0.2]\n[refine]\nworst_slew_midpoint = 0.5\nworst_load_midpoint = 0.5"
+            .replace(f"worst_{axis}_midpoint = 0.5", f"worst_{axis}_midpoint = {value}"))
+    fails_to_load(tmp_path, body, f"worst_{axis}_midpoint .* not a ratio")
 
 
 def test_refine_must_be_a_table(tmp_path):
@@ -85,10 +89,7 @@ def test_committed_grids_had_a_clean_last_round():
     ('slew = [' + ", ".join(str(0.01 * (n + 1)) for n in range(15)) + ']\nload = [0.1, 0.2]', "more than 14"),
 ])
 def test_garbled_grid(tmp_path, body, words):
-    path = tmp_path / "grid.toml"
-    path.write_text(f'cell = "{CELL}"\ncorner = "tt_025C_1v80"\n{body}\n')
-    with pytest.raises(EgrisError, match=words):
-        grids.load(CELL, "tt_025C_1v80", path)
+    fails_to_load(tmp_path, body, words)
 
 
 def test_grid_of_another_cell(tmp_path):
@@ -129,8 +130,5 @@ def test_kit_axes_must_agree():
 
 @pytest.mark.parametrize("value", ['3', '""', '"a \\" b"'])
 def test_garbled_last_round(tmp_path, value):
-    path = tmp_path / "grid.toml"
-    path.write_text(f'cell = "{CELL}"\ncorner = "tt_025C_1v80"\nslew = [0.01, 0.1]\nload = [0.0005, 0.01]\n'
-                    f"[refine]\nlast_round = {value}\n")
-    with pytest.raises(EgrisError, match="does not name a run"):
-        grids.load(CELL, "tt_025C_1v80", path)
+    fails_to_load(tmp_path, f"slew = [0.01, 0.1]\nload = [0.0005, 0.01]\n[refine]\nlast_round = {value}",
+                  "does not name a run")

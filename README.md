@@ -21,7 +21,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Netgen,
 | grid-init, refine | grids/X/C.toml, from the kit's axes, with points added where bilinear interpolation misses |
 | characterise | build/tables/C/X.json, through cached ngspice sessions |
 | liberty, merge | build/lib/C/X.lib and build/lib/egris__C.lib |
-| verify | reports/verify.md, and exit 1 on any table over its bound |
+| verify | reports/verify.md, and exit 1 on any table over its bound, or 2 when it compares other tables or points than the kit's function and the grid call for |
 
 Sessions run in a local pool of one worker per core (EGRIS_JOBS sets the count), each in its own folder under build/runs, and results are cached under build/cache by the SHA-256 of the deck, the netlist, the model library and the ngspice version.
 
