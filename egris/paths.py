@@ -44,6 +44,12 @@ def write_atomic(path, text):
     tmp.replace(path)
 
 
+def relative(path):
+    """A path inside the project as written from its root, any other in full."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def revision():
     """The commit of the project tree, and whether the tree differs from it."""
     try:

@@ -260,11 +260,6 @@ def check(corner, cell, lib_path, load_pf, slew_ns, period_ns):
 
 # report
 
-def relative(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(paths.ROOT)) if path.is_relative_to(paths.ROOT) else str(path)
-
-
 def markdown(result, command):
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     check_setup = CHECKS[result["cell"]]
@@ -302,7 +297,7 @@ def markdown(result, command):
         "",
         f"The error of OpenSTA against ngspice is {result['error'] * 100:+.2f}%, against a bound of "
         f"{result['bound'] * 100:g}%, so the check {'passes' if result['pass'] else 'misses'}.", "",
-        f"Run: `{command}` at {paths.revision()}, {stamp}. The ngspice log was {relative(result['log'])}.", "",
+        f"Run: `{command}` at {paths.revision()}, {stamp}. The ngspice log was {paths.relative(result['log'])}.", "",
     ]
     return "\n".join(lines)
 

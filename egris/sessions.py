@@ -7,11 +7,11 @@ import re
 import shutil
 import subprocess
 
-from . import paths
+from . import measure, paths
 from .errors import EgrisError
 
 ERROR = re.compile(r"error|failed!|warning from checkvalid|no such vector|singular matrix|timestep too small", re.I)
-_FIELDS = {"timing": 12, "leakage": 1}
+_FIELDS = {"timing": measure.FIELDS, "leakage": 1}
 
 
 @functools.lru_cache(maxsize=None)

@@ -155,7 +155,7 @@ def verify(cells, corners, report=None):
         records = judge(library, arcs, power, leakage, slews, loads, where)
         check_counts(records, expected_tables(kit, cell, slews, loads), where)
         result = {"cell": cell, "corner": corner, "run": characterise.run_name("verify", corner),
-                  "library": str(path.relative_to(paths.ROOT) if path.is_relative_to(paths.ROOT) else path), "records": records}
+                  "library": paths.relative(path), "records": records}
         paths.write_atomic(paths.BUILD / "verify" / corner / f"{cell}.json", json.dumps(result, indent=1))
         summary.append(result)
     if len(summary) != len(cells) * len(corners) or not summary:

@@ -82,33 +82,30 @@ def egris_tables(cell, large):
     return characterise.assemble(kit, cell, meta, points, "hand")
 
 
+def hand_point(build, folder, cell, large, stop_ns, inverting):
+    """A's arc and capacitance from egris, the hand runs of both output edges at the large load, and of
+    both input edges at the small one."""
+    with built(build):
+        arcs, _, capacitance = egris_tables(cell, large)
+        rise = hand_run(folder, cell, "rise", not inverting, large, stop_ns)
+        fall = hand_run(folder, cell, "fall", inverting, large, stop_ns)
+        small = tuple(hand_run(folder, cell, f"small_{edge}", edge == "rise", SMALL, 2) for edge in ("rise", "fall"))
+    arc = next(arc for arc in arcs if arc["related_pin"] == "A")
+    return arc, capacitance["A"], rise, fall, small
+
+
 @pytest.fixture(scope="module")
 def egris_point(typical_build, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("hand")
-    with built(typical_build):
-        arcs, _, capacitance = egris_tables(CELL, LARGE)
-        rise = hand_run(folder, CELL, "rise", False, LARGE, 40)
-        fall = hand_run(folder, CELL, "fall", True, LARGE, 40)
-        small_rise = hand_run(folder, CELL, "small_rise", True, SMALL, 2)
-        small_fall = hand_run(folder, CELL, "small_fall", False, SMALL, 2)
-    return arcs[0], capacitance["A"], rise, fall, (small_rise, small_fall)
+    return hand_point(typical_build, tmp_path_factory.mktemp("hand"), CELL, LARGE, 40, True)
 
 
 @pytest.fixture(scope="module")
 def isolation_point(typical_build, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("hand_isolation")
-    with built(typical_build):
-        arcs, _, capacitance = egris_tables(ISOLATION, ISOLATION_LARGE)
-        rise = hand_run(folder, ISOLATION, "rise", True, ISOLATION_LARGE, 20)
-        fall = hand_run(folder, ISOLATION, "fall", False, ISOLATION_LARGE, 20)
-        small_rise = hand_run(folder, ISOLATION, "small_rise", True, SMALL, 2)
-        small_fall = hand_run(folder, ISOLATION, "small_fall", False, SMALL, 2)
-    arc = next(arc for arc in arcs if arc["related_pin"] == "A")
-    return arc, rise, fall, capacitance["A"], (small_rise, small_fall)
+    return hand_point(typical_build, tmp_path_factory.mktemp("hand_isolation"), ISOLATION, ISOLATION_LARGE, 20, False)
 
 
 def test_isolation_cell_energy_against_a_hand_sum(isolation_point):
-    arc, rise, fall, _, _ = isolation_point
+    arc, _, rise, fall, _ = isolation_point
     energy, output_rise, _ = rise
     assert output_rise > 1.7
     hand_rise = (energy - ISOLATION_LARGE * 1e-12 * 1.8 * output_rise) * 1e12
@@ -148,7 +145,7 @@ def test_rise_and_fall_capacitance_against_a_hand_sum(egris_point):
 
 
 def test_isolation_cell_capacitance_of_each_edge_against_a_hand_sum(isolation_point):
-    _, _, _, capacitance, small = isolation_point
+    _, capacitance, _, _, small = isolation_point
     hand_rise, hand_fall = hand_capacitance(small)
     assert capacitance["rise"] == pytest.approx(hand_rise, rel=0.02)
     assert capacitance["fall"] == pytest.approx(hand_fall, rel=0.02)

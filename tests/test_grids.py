@@ -47,10 +47,7 @@ def test_garbled_last_round_ratio(tmp_path, axis, value):
 
 
 def test_refine_must_be_a_table(tmp_path):
-    path = tmp_path / "grid.toml"
-    path.write_text(f'cell = "{CELL}"\ncorner = "tt_025C_1v80"\nslew = [0.1, 0.2]\nload = [0.1, 0.2]\nrefine = 1\n')
-    with pytest.raises(EgrisError, match="not a table"):
-        grids.load(CELL, "tt_025C_1v80", path)
+    fails_to_load(tmp_path, "slew = [0.1, 0.2]\nload = [0.1, 0.2]\nrefine = 1", "not a table")
 
 
 def test_a_garbled_ratio_is_not_saved(tmp_path):
