@@ -8,7 +8,7 @@ CELLS ?= sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_isobufsrc
 CORNERS ?= tt_025C_1v80
 CI_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 
-.PHONY: all setup test kit netlists tables liberty lib verify refine ci sample signoff clean
+.PHONY: all setup test kit netlists tables liberty lib verify refine ci sample signoff coverage clean
 
 all: lib
 
@@ -17,7 +17,7 @@ setup: .venv/stamp
 
 .venv/stamp: pyproject.toml
 	python3 -m venv .venv
-	.venv/bin/pip install --no-cache-dir --quiet 'liberty-parser==0.0.29' 'Jinja2==3.1.6' 'numpy==2.4.6' 'tomli_w==1.2.0' 'pytest==9.2.0'
+	.venv/bin/pip install --no-cache-dir --quiet 'liberty-parser==0.0.29' 'Jinja2==3.1.6' 'numpy==2.4.6' 'tomli_w==1.2.0' 'matplotlib==3.10.8' 'pytest==9.2.0'
 	touch $@
 
 test: setup lib
@@ -68,6 +68,10 @@ sample:
 
 signoff:
 	signoff run signoff/egris.toml
+
+# reads the outputs of make ci and make signoff, and runs neither
+coverage:
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.coverage --corners $(CI_CORNERS)
 
 clean:
 	rm -rf build

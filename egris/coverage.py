@@ -1,0 +1,326 @@
+import argparse
+import bisect
+import csv
+import datetime
+import hashlib
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+from . import config, paths
+from .errors import EgrisError
+
+CORNERS = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
+HEADER = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
+SIGNOFF = Path("signoff") / "egris"
+
+# bins hold their lower edge, so a value on an edge counts in the bin above it
+EDGES = [float(edge) for edge in range(-50, 51, 5)]
+
+_MERGE = re.compile(r"/\* egris liberty merge at (\S+) of (\d+) cells \*/$")
+_CELL_RUN = re.compile(r"/\* (\S+): run (.+) \*/$")
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _load_json(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise EgrisError(f"{paths.relative(path)}: file not found") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise EgrisError(f"{paths.relative(path)}: not valid JSON ({error})") from None
+
+
+# signoff report
+
+def read_signoff(build, corners):
+    path = Path(build) / SIGNOFF / "report.json"
+    where = paths.relative(path)
+    report = _load_json(path)
+    if not isinstance(report, dict):
+        raise EgrisError(f"{where}: not a signoff report")
+    for key in ("version", "verdict"):
+        if not isinstance(report.get(key), str) or not report[key]:
+            raise EgrisError(f"{where}: no {key}")
+    figures, inputs = report.get("figures"), report.get("inputs")
+    if not isinstance(figures, dict):
+        raise EgrisError(f"{where}: no figures")
+    if not isinstance(inputs, dict):
+        raise EgrisError(f"{where}: no inputs")
+
+    medians = {}
+    for corner in corners:
+        key = f"kit_median_error_{corner}_plain_pct"
+        if key not in figures:
+            raise EgrisError(f"{where}: no figure {key}")
+        if not _number(figures[key]):
+            raise EgrisError(f"{where}: figure {key} is {figures[key]!r}, not a finite number")
+        medians[corner] = float(figures[key])
+    return {"version": report["version"], "verdict": report["verdict"], "medians": medians, "inputs": inputs,
+            "path": where}
+
+
+# merged liberty
+
+def read_merge(build, corner, signoff):
+    path = Path(build) / "lib" / f"egris__{corner}.lib"
+    where = paths.relative(path)
+    try:
+        data = path.read_bytes()
+    except FileNotFoundError:
+        raise EgrisError(f"{where}: file not found") from None
+
+    # check the file against signoff's hash, because the report itself names no commit
+    key = f"build/lib/egris__{corner}.lib"
+    if key not in signoff["inputs"]:
+        raise EgrisError(f"{signoff['path']}: {key} is not among the inputs of the signoff run")
+    if hashlib.sha256(data).hexdigest() != signoff["inputs"][key]:
+        raise EgrisError(f"{where}: differs from the file that signoff read; run signoff again")
+
+    lines = data.decode(errors="replace").splitlines()
+    head = _MERGE.match(lines[0]) if lines else None
+    if head is None or head.group(1) != corner:
+        raise EgrisError(f"{where}: the first line is not an egris merge comment of {corner}")
+    count = int(head.group(2))
+    runs = {}
+    for line in lines[1:1 + count]:
+        match = _CELL_RUN.match(line)
+        if match is None:
+            raise EgrisError(f"{where}: {count} run comments expected after the first line, "
+                             f"found {line.strip()!r}")
+        runs.setdefault(match.group(2), []).append(match.group(1))
+    if sum(len(cells) for cells in runs.values()) != count or count == 0:
+        raise EgrisError(f"{where}: {count} run comments expected after the first line")
+    return {"path": where, "cells": count, "runs": runs}
+
+
+# reference tables
+
+def relative_error(own, kit):
+    # multiply before dividing to avoid rounding an error that lies on an edge off it
+    return 100.0 * (own - kit) / kit
+
+
+def _finite(text, name, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise EgrisError(f"{where}: {name} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise EgrisError(f"{where}: {name} {text!r} is not finite")
+    return value
+
+
+def read_reference(build, corner):
+    path = Path(build) / SIGNOFF / "models" / f"reference.{corner}.csv"
+    where = paths.relative(path)
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except FileNotFoundError:
+        raise EgrisError(f"{where}: file not found") from None
+    except (csv.Error, UnicodeDecodeError) as error:
+        raise EgrisError(f"{where}: not a readable CSV ({error})") from None
+    if not rows:
+        raise EgrisError(f"{where}: empty")
+    if rows[0] != HEADER:
+        raise EgrisError(f"{where}: header {','.join(rows[0])!r}, expected {','.join(HEADER)!r}")
+    if len(rows) == 1:
+        raise EgrisError(f"{where}: no rows below the header")
+
+    errors = []
+    for number, row in enumerate(rows[1:], start=2):
+        line = f"{where} line {number}"
+        if len(row) != len(HEADER):
+            raise EgrisError(f"{line}: {len(row)} fields, expected {len(HEADER)}")
+        own = _finite(row[5], "own_ps", line)
+        kit = _finite(row[6], "kit_ps", line)
+        if kit == 0:
+            raise EgrisError(f"{line}: kit_ps is zero, so there is no relative error")
+        errors.append(relative_error(own, kit))
+    return {"path": where, "errors": errors}
+
+
+def bin_counts(errors, edges=EDGES):
+    """Counts below the first edge, in each bin, and from the last edge up."""
+    counts = [0] * (len(edges) + 1)
+    for error in errors:
+        counts[bisect.bisect_right(edges, error)] += 1
+    return counts
+
+
+def bin_labels(edges=EDGES):
+    return ([f"below {edges[0]:g}"] + [f"{low:g} to {high:g}" for low, high in zip(edges, edges[1:])]
+            + [f"{edges[-1]:g} and above"])
+
+
+# verification results
+
+def worst_record(records, where):
+    if not isinstance(records, list) or not records:
+        raise EgrisError(f"{where}: no records")
+    worst = None
+    for record in records:
+        if not isinstance(record, dict) or not isinstance(record.get("table"), str):
+            raise EgrisError(f"{where}: a record without a table name")
+        if not _number(record.get("ratio")):
+            raise EgrisError(f"{where}: {record['table']} has ratio {record.get('ratio')!r}, not a finite number")
+        if worst is None or record["ratio"] > worst["ratio"]:
+            worst = record
+    return worst
+
+
+def read_verify(build, corner, cell):
+    path = Path(build) / "verify" / corner / f"{cell}.json"
+    where = paths.relative(path)
+    result = _load_json(path)
+    if not isinstance(result, dict):
+        raise EgrisError(f"{where}: not a verification result")
+    if result.get("cell") != cell or result.get("corner") != corner:
+        raise EgrisError(f"{where}: holds {result.get('cell')!r} at {result.get('corner')!r}, not {cell} at {corner}")
+    if not isinstance(result.get("run"), str) or not result["run"]:
+        raise EgrisError(f"{where}: no run")
+    worst = worst_record(result.get("records"), where)
+    return {"cell": cell, "corner": corner, "run": result["run"], "ratio": float(worst["ratio"]),
+            "table": worst["table"], "path": where}
+
+
+# histogram plots
+
+def plot_path(build, corner):
+    return Path(build) / "coverage" / f"kit_error.{corner}.png"
+
+
+def draw(corner, counts, rows, path, edges=EDGES):
+    figure = Figure(figsize=(7, 3.5))
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    width = edges[1] - edges[0]
+    axes.bar(edges[:-1], counts[1:-1], width=width, align="edge", color="tab:blue", edgecolor="white")
+    axes.bar([edges[0] - width, edges[-1]], [counts[0], counts[-1]], width=width, align="edge",
+             color="tab:gray", edgecolor="white", hatch="//")
+    ticks = [edges[0] - width / 2] + edges[2:-1:2] + [edges[-1] + width / 2]
+    axes.set_xticks(ticks, [f"< {edges[0]:g}"] + [f"{tick:g}" for tick in ticks[1:-1]] + [f">= {edges[-1]:g}"])
+    axes.set_xlabel("(own_ps - kit_ps) / kit_ps (%)")
+    axes.set_ylabel("table points")
+    axes.set_title(f"{corner}: {rows} table points against the kit")
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, format="png", dpi=100)
+    return path
+
+
+# report
+
+def _runs(merge):
+    if len(merge["runs"]) == 1:
+        return next(iter(merge["runs"]))
+    return "<br>".join(f"{run}, for {', '.join(cells)}" for run, cells in merge["runs"].items())
+
+
+def markdown(signoff, merges, verifications, histograms, build, command):
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    signoff_folder = paths.relative(Path(build) / SIGNOFF)
+    corners = list(histograms)
+    lines = [
+        "# Coverage against the kit and direct runs", "",
+        f"The written Liberty files are compared with the kit's Liberty in two ways, both taken from signoff's "
+        f"output in {signoff_folder}, and with direct ngspice runs as `egris verify` records them in "
+        f"{paths.relative(Path(build) / 'verify')}. The figures are quoted from those files and not computed "
+        "again, except for the error histogram, which signoff does not give.", "",
+        f"Run: `{command}` (`make coverage`, after `make ci` and `make signoff`) at {paths.revision()}, {stamp}.", "",
+        "## Median error against the kit", "",
+        f"Signoff {signoff['version']} gave the verdict {signoff['verdict']}. Its median error against the kit at "
+        f"each corner is quoted from {signoff['path']}. The report names no commit, so each row names the "
+        "characterise runs recorded in the merged Liberty file, which must have the SHA-256 that signoff recorded "
+        "for it.", "",
+        "| corner | median error (%) | signoff | Liberty file | characterise run |",
+        "| --- | --- | --- | --- | --- |",
+    ]
+    for corner in corners:
+        merge = merges[corner]
+        lines.append(f"| {corner} | {signoff['medians'][corner]:.2f} | signoff {signoff['version']} "
+                     f"| {merge['path']} ({merge['cells']} cells) | {_runs(merge)} |")
+
+    lines += [
+        "", "## Worst verification ratio", "",
+        "Each row gives the largest ratio over the tables of one cell at one corner, with the table where it "
+        "occurs. The ratio is the error over its bound at the worst point compared, and a ratio above 1 is a miss. "
+        "The bounds are given in reports/verify.md.", "",
+        "| cell | corner | worst ratio | table | verify run |",
+        "| --- | --- | --- | --- | --- |",
+    ]
+    for item in verifications:
+        lines.append(f"| {item['cell']} | {item['corner']} | {item['ratio']:.2f} | {item['table']} | {item['run']} |")
+
+    lines += [
+        "", "## Error against the kit per table point", "",
+        f"Each row of signoff's reference table ({signoff_folder}/models/reference.CORNER.csv) holds one point "
+        "of a timing table in both libraries. Its signed error, (own_ps - kit_ps) / kit_ps in percent, is counted "
+        f"in bins {EDGES[1] - EDGES[0]:g}% wide from {EDGES[0]:g}% to {EDGES[-1]:+g}%, with one bin below and one "
+        "above that range. A bin holds its lower edge but not its upper one, so an error exactly on an edge counts "
+        f"in the bin above it, and an error of exactly {EDGES[-1]:+g}% counts in the top bin.", "",
+        "| error (%) | " + " | ".join(corners) + " |",
+        "| --- | " + " | ".join("---" for _ in corners) + " |",
+    ]
+    labels = bin_labels()
+    for index, label in enumerate(labels):
+        lines.append(f"| {label} | " + " | ".join(str(histograms[c]["counts"][index]) for c in corners) + " |")
+    lines.append("| rows | " + " | ".join(str(histograms[c]["rows"]) for c in corners) + " |")
+    lines += [
+        "",
+        f"The histograms are drawn to {paths.relative(plot_path(build, 'CORNER'))}, one file per corner. They are "
+        "build outputs and are not committed.", "",
+    ]
+    return "\n".join(lines)
+
+
+def write(corners=CORNERS, cells=None, build=None, report=None, command="python -m egris.coverage"):
+    build = Path(build or paths.BUILD)
+    report = Path(report or paths.ROOT / "reports" / "coverage.md")
+    cells = list(cells or config.cells())
+
+    # every input is read before anything is written
+    signoff = read_signoff(build, corners)
+    merges = {corner: read_merge(build, corner, signoff) for corner in corners}
+    verifications = [read_verify(build, corner, cell) for corner in corners for cell in cells]
+    histograms = {}
+    for corner in corners:
+        reference = read_reference(build, corner)
+        histograms[corner] = {"counts": bin_counts(reference["errors"]), "rows": len(reference["errors"])}
+
+    for corner, histogram in histograms.items():
+        draw(corner, histogram["counts"], histogram["rows"], plot_path(build, corner))
+    paths.write_atomic(report, markdown(signoff, merges, verifications, histograms, build, command))
+    return report
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m egris.coverage",
+                                     description="write reports/coverage.md from signoff's and verify's results")
+    parser.add_argument("--corners", nargs="+", default=CORNERS)
+    parser.add_argument("--build", help="the build folder (default build)")
+    parser.add_argument("--report", help="the report to write (default reports/coverage.md)")
+    arguments = parser.parse_args(argv)
+    command = " ".join(["python -m egris.coverage", *(argv if argv is not None else sys.argv[1:])])
+    try:
+        for corner in arguments.corners:
+            config.corner(corner)
+        path = write(arguments.corners, build=arguments.build, report=arguments.report, command=command)
+    except EgrisError as error:
+        print(f"egris coverage: error: {error}", file=sys.stderr)
+        return 2
+    print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

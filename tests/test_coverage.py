@@ -1,0 +1,185 @@
+import hashlib
+import json
+import math
+import shutil
+
+import pytest
+
+from egris import coverage, paths
+from egris.errors import EgrisError
+
+CASES = paths.ROOT / "tests" / "cases" / "coverage"
+CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
+CELLS = ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand2_1"]
+REPORT = "signoff/egris/report.json"
+TYPICAL_CSV = "signoff/egris/models/reference.tt_025C_1v80.csv"
+TYPICAL_LIB = "lib/egris__tt_025C_1v80.lib"
+INV_VERIFY = "verify/tt_025C_1v80/sky130_fd_sc_hd__inv_2.json"
+
+# the ten rows of the typical CSV, worked by hand
+HAND_COUNTS = {
+    "below -50": 1,       # 4 against 10
+    "-50 to -45": 1,      # 5 against 10, on the lower edge
+    "-5 to 0": 2,         # 9.5 (on an edge) and 9.9 against 10
+    "0 to 5": 2,          # 10 (on an edge) and 10.2 against 10
+    "5 to 10": 1,         # 10.5 against 10, on an edge
+    "20 to 25": 1,        # 12 against 10, on an edge
+    "50 and above": 2,    # 15 (on the top edge) and 30 against 10
+}
+
+
+@pytest.fixture
+def build(tmp_path):
+    folder = tmp_path / "build"
+    shutil.copytree(CASES, folder)
+    return folder
+
+
+# bins
+
+def test_bin_counts_of_the_hand_csv_equal_a_hand_count_end_to_end(build):
+    errors = coverage.read_reference(build, "tt_025C_1v80")["errors"]
+    counts = dict(zip(coverage.bin_labels(), coverage.bin_counts(errors)))
+    assert counts == {label: HAND_COUNTS.get(label, 0) for label in coverage.bin_labels()}
+    assert sum(counts.values()) == 10
+
+
+@pytest.mark.parametrize("error, label", [
+    (-50.0, "-50 to -45"),
+    (-50.000001, "below -50"),
+    (-5.0, "-5 to 0"),
+    (0.0, "0 to 5"),
+    (4.999999, "0 to 5"),
+    (45.0, "45 to 50"),
+    (50.0, "50 and above"),
+])
+def test_an_edge_counts_in_the_bin_above_it(error, label):
+    counts = coverage.bin_counts([error])
+    assert coverage.bin_labels()[counts.index(1)] == label
+
+
+def test_error_on_an_edge_is_exact():
+    assert coverage.relative_error(10.5, 10) == 5.0
+    assert coverage.relative_error(10.7, 10) == pytest.approx(7.0)
+    assert coverage.relative_error(9.5, 10) == -5.0
+
+
+# verification
+
+@pytest.mark.parametrize("ratios", [[0.9, 0.2, 0.4], [0.2, 0.4, 0.9]], ids=["largest first", "largest last"])
+def test_worst_ratio_is_the_largest(ratios):
+    records = [{"table": f"table {index}", "ratio": ratio} for index, ratio in enumerate(ratios)]
+    worst = coverage.worst_record(records, "hand")
+    assert worst["ratio"] == 0.9
+    assert worst["table"] == f"table {ratios.index(0.9)}"
+
+
+# garbled and missing inputs
+
+def delete(path):
+    path.unlink()
+
+
+def empty(path):
+    path.write_text("")
+
+
+def replace(old, new):
+    def edit(path):
+        text = path.read_text()
+        assert old in text
+        path.write_text(text.replace(old, new, 1))
+    return edit
+
+
+def rewrite(change):
+    def edit(path):
+        data = json.loads(path.read_text())
+        change(data)
+        path.write_text(json.dumps(data))
+    return edit
+
+
+def resigned(old, new):
+    """Edit a merged Liberty file and give signoff's report its new hash, as a later signoff run would."""
+    def edit(path):
+        replace(old, new)(path)
+        report = path.parent.parent / REPORT
+        data = json.loads(report.read_text())
+        data["inputs"][f"build/lib/{path.name}"] = hashlib.sha256(path.read_bytes()).hexdigest()
+        report.write_text(json.dumps(data))
+    return edit
+
+
+@pytest.mark.parametrize("name, edit, words", [
+    (REPORT, delete, "file not found"),
+    (REPORT, replace('"version": "1.6c",', ""), "no version"),
+    (REPORT, rewrite(lambda data: data["figures"].pop("kit_median_error_ss_100C_1v60_plain_pct")),
+     "no figure kit_median_error_ss_100C_1v60_plain_pct"),
+    (REPORT, replace("8.91350956081033", "NaN"), "not a finite number"),
+    (REPORT, rewrite(lambda data: data["inputs"].pop("build/lib/egris__tt_025C_1v80.lib")), "not among the inputs"),
+    (TYPICAL_LIB, delete, "file not found"),
+    (TYPICAL_LIB, resigned("of 2 cells", "of 3 cells"), "3 run comments"),
+    (TYPICAL_LIB, resigned("merge at", "merged at"), "merge comment"),
+    (TYPICAL_CSV, delete, "file not found"),
+    (TYPICAL_CSV, empty, "empty"),
+    (TYPICAL_CSV, lambda path: path.write_text(",".join(coverage.HEADER) + "\n"), "no rows"),
+    (TYPICAL_CSV, replace("own_ps,kit_ps", "own,kit"), "header"),
+    (TYPICAL_CSV, replace(",10.5,10", ",10.5"), "6 fields"),
+    (TYPICAL_CSV, replace(",10.5,10", ",ten,10"), "own_ps 'ten' is not a number"),
+    (TYPICAL_CSV, replace(",10.5,10", ",nan,10"), "own_ps 'nan' is not finite"),
+    (TYPICAL_CSV, replace(",10.5,10", ",10.5,inf"), "kit_ps 'inf' is not finite"),
+    (TYPICAL_CSV, replace(",10.5,10", ",10.5,0"), "kit_ps is zero"),
+    (INV_VERIFY, delete, "file not found"),
+    (INV_VERIFY, rewrite(lambda data: data.update(records=[])), "no records"),
+    (INV_VERIFY, rewrite(lambda data: data["records"][1].update(ratio=math.nan)), "not a finite number"),
+    (INV_VERIFY, rewrite(lambda data: data.update(corner="ss_100C_1v60")), "not sky130_fd_sc_hd__inv_2 at"),
+])
+def test_garbled_or_missing_input_fails(build, tmp_path, name, edit, words):
+    edit(build / name)
+    report = tmp_path / "coverage.md"
+    with pytest.raises(EgrisError, match=words) as caught:
+        coverage.write(CORNERS, CELLS, build, report)
+    assert name.split("/")[-1] in str(caught.value)
+    assert not report.exists() and not (build / "coverage").exists()
+
+
+def test_a_liberty_file_changed_after_signoff_fails(build, tmp_path):
+    with open(build / TYPICAL_LIB, "a") as handle:
+        handle.write("\n")
+    with pytest.raises(EgrisError, match="egris__tt_025C_1v80.lib: differs from the file that signoff read"):
+        coverage.write(CORNERS, CELLS, build, tmp_path / "coverage.md")
+
+
+def test_main_returns_2_on_a_missing_report(build, tmp_path, capsys):
+    (build / REPORT).unlink()
+    assert coverage.main(["--corners", *CORNERS, "--build", str(build),
+                          "--report", str(tmp_path / "coverage.md")]) == 2
+    assert "report.json: file not found" in capsys.readouterr().err
+
+
+# written report
+
+def test_report_holds_the_hand_figures_and_the_plots_exist(build, tmp_path):
+    report = coverage.write(CORNERS, CELLS, build, tmp_path / "coverage.md")
+    text = report.read_text()
+    assert "`python -m egris.coverage`" in text and "`make coverage`" in text
+    assert "| tt_025C_1v80 | 8.91 | signoff 1.6c |" in text
+    assert "| ss_100C_1v60 | 15.57 | signoff 1.6c |" in text
+    assert "| egris characterise tt_025C_1v80 at 1a2b3c4, 2026-12-19 23:48 UTC |" in text
+    assert "egris characterise ss_100C_1v60 at 1a2b3c4, 2026-12-19 23:49 UTC, for sky130_fd_sc_hd__nand2_1" in text
+    assert ("| sky130_fd_sc_hd__inv_2 | tt_025C_1v80 | 0.82 | A->Y cell_rise "
+            "| egris verify tt_025C_1v80 at 1a2b3c4, 2026-12-19 23:50 UTC |") in text
+    assert "| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 0.93 | B->Y fall_power |" in text
+    assert "| sky130_fd_sc_hd__nand2_1 | ss_100C_1v60 | 1.25 | A->Y rise_power |" in text
+
+    # ss rows: -20, +10 and +1%
+    for label in coverage.bin_labels():
+        ss = {"-20 to -15": 1, "10 to 15": 1, "0 to 5": 1}.get(label, 0)
+        assert f"| {label} | {HAND_COUNTS.get(label, 0)} | {ss} |" in text
+    assert "| rows | 10 | 3 |" in text
+
+    for corner in CORNERS:
+        plot = build / "coverage" / f"kit_error.{corner}.png"
+        assert plot.stat().st_size > 0
+        assert plot.read_bytes().startswith(b"\x89PNG")

@@ -29,6 +29,8 @@ Sessions run in a local pool of one worker per core (EGRIS_JOBS sets the count),
 
 The project needs the `signoff` command of this machine. `signoff run signoff/egris.toml` judges the three-corner libraries, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. signoff/egris.limits.toml is a locked copy of the specification's limits and is never edited.
 
+`make coverage` runs `python -m egris.coverage` after sign-off. It quotes signoff's median error against the kit, the worst verification ratio of each cell and corner, and a histogram of the error against the kit per table point, in reports/coverage.md. The histogram plots go to build/coverage and are not committed.
+
 ## Layout
 
 | Path | Contents |
