@@ -70,8 +70,9 @@ signoff:
 	signoff run signoff/egris.toml
 
 # reads the outputs of make ci and make signoff, and runs neither
+COVERAGE_REPORT ?= reports/coverage.md
 coverage:
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.coverage --corners $(CI_CORNERS)
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.coverage --corners $(CI_CORNERS) --report $(COVERAGE_REPORT)
 
 clean:
 	rm -rf build
