@@ -4,7 +4,8 @@ from .errors import EgrisError
 T_IN, T_OUT, T_SLEW_A, T_SLEW_B, E_SUPPLY, P_BEGIN, Q_IN, V_BEGIN, V_END, T_STOP, TRIES, V_DEVIATION = range(12)
 FIELDS = 12
 
-# an input edge that should leave the output still fails when the output moves by more than this share of its swing
+# an input edge that should leave the output still fails when the output ends more than this share of its
+# swing away from where it began; a bump that returns (coupling, or a static hazard in a mux) is real and kept
 STILL_SHARE = 0.1
 
 
@@ -35,11 +36,12 @@ def energy_pj(raw, load_pf, out_volts, out_edge):
 
 
 def still(raw, swing, where):
-    """Fail a point whose output moved although its input edge should leave it still."""
+    """Fail a point whose output did not come back although its input edge should leave it still."""
     if swing <= 0:
         raise EgrisError(f"{where}: output swing of {swing} V")
-    if raw[V_DEVIATION] > STILL_SHARE * swing:
-        raise EgrisError(f"{where}: the output moved by {raw[V_DEVIATION]:.3g} V, more than a tenth of its "
+    moved = abs(raw[V_END] - raw[V_BEGIN])
+    if moved > STILL_SHARE * swing:
+        raise EgrisError(f"{where}: the output ended {moved:.3g} V from where it began, more than a tenth of its "
                          f"{swing:.3g} V swing, on an input edge that should leave it still")
 
 

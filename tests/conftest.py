@@ -3,17 +3,17 @@ import pytest
 from egris import kit, netlist, paths
 
 FIXTURES = paths.ROOT / "tests" / "fixtures" / "kit"
-TWO_CELLS = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_isobufsrc_1"]
+CELLS = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_isobufsrc_1", "sky130_fd_sc_hd__nand2_1"]
 
 
 @pytest.fixture(scope="session")
 def typical_build(tmp_path_factory):
-    """A build folder with the tt kit facts of both cells (from the fixture Liberty) and their netlists."""
+    """A build folder with the tt kit facts of the fixture cells (from the fixture Liberty) and their netlists."""
     build = tmp_path_factory.mktemp("build")
-    kit.build_kit("tt_025C_1v80", TWO_CELLS, liberty_path=FIXTURES / "sky130_fd_sc_hd__tt_025C_1v80.lib",
+    kit.build_kit("tt_025C_1v80", CELLS, liberty_path=FIXTURES / "sky130_fd_sc_hd__tt_025C_1v80.lib",
                   cdl_path=FIXTURES / "sky130_fd_sc_hd.cdl", lef_path=FIXTURES / "sky130_fd_sc_hd.lef",
                   out_dir=build / "kit")
-    for cell in TWO_CELLS:
+    for cell in CELLS:
         netlist.build_netlist(cell, build_dir=build)
     return build
 

@@ -93,7 +93,7 @@ def test_rise_and_fall_capacitance_each_come_from_their_own_edge(typical):
     assert capacitance["A"]["fall"] == pytest.approx(2.2e-15 / 1.8 * 1e12)
 
 
-def still_session(states, deviation=0.0):
+def still_session(states, end=0.0):
     meta, points = [], {}
     for state, energy in states:
         for edge in ("rise", "fall"):
@@ -102,7 +102,8 @@ def still_session(states, deviation=0.0):
                          "out_edge": None, "tag": "grid", "slews": [0.01, 0.1], "loads": [0.0005]})
             for i in range(2):
                 point = raw(0.0, edge, energy=energy * (1 if edge == "rise" else 2))
-                point[measure.V_DEVIATION] = deviation
+                point[measure.V_END] = end
+                point[measure.V_DEVIATION] = abs(end)
                 points[("timing", label, i, 0)] = point
     return meta, points
 
@@ -116,8 +117,8 @@ def test_every_still_state_gets_its_own_input_power(typical):
 
 
 def test_a_still_edge_that_moves_the_output_fails(typical):
-    meta, points = still_session([({"SLEEP": 1}, 1e-15)], deviation=0.5)
-    with pytest.raises(EgrisError, match="A rise when SLEEP at 0.01 ns: the output moved by 0.5 V"):
+    meta, points = still_session([({"SLEEP": 1}, 1e-15)], end=0.5)
+    with pytest.raises(EgrisError, match="A rise when SLEEP at 0.01 ns: the output ended 0.5 V from where it began"):
         characterise.assemble(typical, CELL, meta, points, "grid")
 
 

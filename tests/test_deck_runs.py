@@ -17,11 +17,11 @@ e_out X VGND VPWR A 1
 """
 
 
-def run_block(folder, facts, netlist, block):
+def run_block(folder, facts, netlist, block, cell=CELL):
     corner = config.corner(CORNER)
-    deck = decks.render(facts, corner, CELL, netlist, [block], [])
+    deck = decks.render(facts, corner, cell, netlist, [block], [])
     expected = {("timing", block["label"], 0, 0)}
-    points, _ = sessions.run(deck, netlist.read_text(), f"{CELL} {CORNER} test", folder, expected)
+    points, _ = sessions.run(deck, netlist.read_text(), f"{cell} {CORNER} test", folder, expected)
     return points[("timing", block["label"], 0, 0)]
 
 
@@ -46,7 +46,7 @@ def test_a_side_input_at_the_wrong_level_fails_the_still_point(in_build, tmp_pat
     raw = run_block(tmp_path / "run", facts, netlist, block)
     entry = {"label": "t0", "output": "X", "pin": "SLEEP", "state": {"A": 1}, "in_edge": "rise",
              "out_edge": None, "slews": [0.1], "loads": [0.0005]}
-    with pytest.raises(EgrisError, match="SLEEP rise when A at 0.1 ns: the output moved by 1.[78]"):
+    with pytest.raises(EgrisError, match="SLEEP rise when A at 0.1 ns: the output ended 1.[78]"):
         characterise.figures(facts, CELL, entry, {("timing", "t0", 0, 0): raw})
 
     right = decks.block(facts, CELL, "t0", "X", "SLEEP", {"A": 0}, "rise", None, [0.1], [0.0005], 10)
@@ -54,3 +54,17 @@ def test_a_side_input_at_the_wrong_level_fails_the_still_point(in_build, tmp_pat
     entry["state"] = {"A": 0}
     assert raw[measure.V_DEVIATION] < 0.01
     characterise.figures(facts, CELL, entry, {("timing", "t0", 0, 0): raw})
+
+
+def test_a_coupled_bump_that_comes_back_leaves_the_output_still(in_build, tmp_path):
+    nand = "sky130_fd_sc_hd__nand2_1"
+    facts = kit.load_kit(CORNER)
+    netlist = characterise.netlist_path(nand)
+    # Y is held high through B's pull-up while A rises in 10 ps, and A's gate-drain capacitance lifts it
+    block = decks.block(facts, nand, "t0", "Y", "A", {"B": 0}, "rise", None, [0.01], [0.0005], 10)
+    raw = run_block(tmp_path / "run", facts, netlist, block, cell=nand)
+    assert raw[measure.V_DEVIATION] > measure.STILL_SHARE * 1.8
+    assert abs(raw[measure.V_END] - raw[measure.V_BEGIN]) < 0.01
+    entry = {"label": "t0", "output": "Y", "pin": "A", "state": {"B": 0}, "in_edge": "rise",
+             "out_edge": None, "slews": [0.01], "loads": [0.0005]}
+    characterise.figures(facts, nand, entry, {("timing", "t0", 0, 0): raw})

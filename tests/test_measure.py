@@ -34,14 +34,20 @@ def test_leakage_before_the_edge_is_not_subtracted_again():
     assert measure.leakage_watts(leaking) == pytest.approx(1.8e-6)
 
 
-@pytest.mark.parametrize("deviation, fails", [(0.179, False), (0.181, True)])
-def test_an_output_that_moves_on_a_still_edge_fails(deviation, fails):
-    point = raw(v_deviation=deviation)
+@pytest.mark.parametrize("begin, end, fails", [(1.8, 1.621, False), (1.8, 1.619, True),
+                                               (0.0, 0.179, False), (0.0, 0.181, True)])
+def test_an_output_that_does_not_come_back_on_a_still_edge_fails(begin, end, fails):
+    point = raw(v_begin=begin, v_end=end, v_deviation=abs(end - begin))
     if fails:
-        with pytest.raises(EgrisError, match="moved by 0.181 V"):
+        with pytest.raises(EgrisError, match=f"ended {abs(end - begin):.3g} V from where it began"):
             measure.still(point, 1.8, "cell A rise")
     else:
         measure.still(point, 1.8, "cell A rise")
+
+
+def test_a_bump_that_comes_back_is_still():
+    # nand2_1 A rising at 0.01 ns with B low lifts Y by 0.22 V through the gate-drain capacitance
+    measure.still(raw(v_begin=1.8, v_end=1.8, v_deviation=0.9), 1.8, "cell A rise")
 
 
 def test_still_check_needs_a_swing():
