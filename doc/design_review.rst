@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5.
+Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 onwards were found while the seven further cells were added.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,13 @@ Each finding against the design is kept here with its failing case, its severity
      - Four mutants survived: the CLI's verify branch negated (make verify exited 0, simulated nothing and left the old report), the Liberty writer's error for an input-power group written twice replaced by ``pass``, a parse error naming the token kind instead of the token, and the minterm filter negated.
      - Verification fails unless it compares exactly the tables and points that the kit's function and the grid call for, on every cell and corner asked for.
      - tests/test_cli.py runs characterise, liberty and verify through the command line on a narrow grid and sees the report; a verification made to compare nothing exits 2. tests/test_liberty.py (an input-power group written twice), tests/test_logic.py (each parse message names the offending text; the minterms of six functions). Each mutant, applied to a copy, fails these tests.
+   * - G1
+     - medium
+     - The still check of C4 judged the largest excursion of the output. On nand2_1 at tt_025C_1v80, A rising in 10 ps with B low lifts Y by 0.218 V (12% of the swing) through A's gate-drain capacitance, and Y comes back to the rail, so the refinement of nand2_1 stopped at all three CI corners on a point that is right.
+     - A still point fails when the output ends more than a tenth of its swing from where it began. The excursion is still measured and printed with every point. A bump that returns is kept in the input-pin energy, since it is drawn from the supply.
+     - tests/test_measure.py (ends 0.179 V and 0.181 V away, rising and falling, and a 0.9 V bump that returns) and tests/test_deck_runs.py (the nand2_1 point run in ngspice from the kit fixtures passes with its bump over a tenth; isobufsrc_1's SLEEP edge with A high still fails).
+   * - G2
+     - low
+     - Icarus 13 reads a COND entry of an SDF file and does not apply it (its parser drops the entry), while a condition in Liberty syntax (A0&!A1) is a syntax error that discards the whole file, so every delay of the file falls back to its specify value.
+     - sdf_cond is written as a Verilog expression, so the file is still read. The ring holds its mux selects steady, so no delay that the ring's period depends on comes from a conditional entry.
+     - tests/test_sdf_cond.py writes the mux2_4 select groups, annotates an SDF with their conditions in Icarus and sees the unconditional A0 to X delay applied. With the Liberty conditions the same run reports an SDF error and keeps the specify value.

@@ -47,7 +47,7 @@ rise_power, fall_power (output)        supply energy in the window above the dra
                                        V_supply times the output's measured rise (rising output only)
 internal_power of an input pin         the same energy for an input edge in each state that leaves the output still,
                                        one group for each state with that state as its ``when``; a point fails when
-                                       the output moves by more than a tenth of its swing
+                                       the output ends more than a tenth of its swing from where it began
 rise_capacitance, fall_capacitance     charge drawn from the input source from the start to the end of its own
                                        ramp, over the swing, at the smallest load and the middle slew; capacitance
                                        is the larger of the two
