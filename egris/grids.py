@@ -121,3 +121,32 @@ def midpoints(axis):
 def verification_points(axis):
     """One point in every interval at 0.3 of it in log space, which no dyadic probe reaches."""
     return [log_point(a, b, 0.3) for a, b in zip(axis, axis[1:])]
+
+
+# a grid whose last round left a midpoint over half the bound stands in signoff/pending under this key
+PENDING_KEY = "grid:midpoint:{cell}/{corner}"
+
+
+def unmet(found, rows):
+    """Committed grids that are not clean and not listed, listed grids that are clean, and last rounds
+    that name no commit. found holds (cell, corner, grid) and rows the pending list's (key, reason)."""
+    listed = {key: reason for key, reason in rows if key.startswith("grid:midpoint:")}
+    problems = []
+    for cell, corner, grid in found:
+        key = PENDING_KEY.format(cell=cell, corner=corner)
+        ratios = {axis: grid[f"worst_{axis}_midpoint"] for axis in AXES}
+        over = [f"{axis} {ratio:.2f}" for axis, ratio in ratios.items() if ratio is not None and ratio > 1.0]
+        if None in ratios.values():
+            problems.append(f"{cell} {corner}: the last round recorded no worst midpoint")
+        elif over and key not in listed:
+            problems.append(f"{cell} {corner}: worst midpoint {', '.join(over)} of half the bound, and no row {key}")
+        elif over and not all(part.split()[1] in listed[key] for part in over):
+            problems.append(f"{key}: the row does not give the recorded {', '.join(over)}")
+        elif not over and key in listed:
+            problems.append(f"{key}: the grid is clean, so the row must go")
+        listed.pop(key, None)
+        last = grid["last_round"]
+        if not last or "plus local changes" in last or "no commit" in last:
+            problems.append(f"{cell} {corner}: last round {last!r} names no commit")
+    problems += [f"{key}: no committed grid of that name" for key in listed]
+    return problems

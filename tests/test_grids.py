@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from egris import grids, paths
+from egris import grids, paths, pending
 from egris.errors import EgrisError
 
 CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
@@ -58,21 +58,48 @@ def test_a_garbled_ratio_is_not_saved(tmp_path):
     assert not path.exists()
 
 
-def test_committed_grids_had_a_clean_last_round():
-    found = sorted((paths.ROOT / "grids").glob("*/*.toml"))
+def test_committed_grids_had_a_clean_last_round_or_are_listed():
+    found = [(path.parent.name, path.stem, grids.load(path.parent.name, path.stem, path))
+             for path in sorted((paths.ROOT / "grids").glob("*/*.toml"))]
     assert found, "no committed grids"
-    misses = []
-    for path in found:
-        grid = grids.load(path.parent.name, path.stem, path)
-        for axis in grids.AXES:
-            ratio = grid[f"worst_{axis}_midpoint"]
-            if ratio is None:
-                misses.append(f"{path.relative_to(paths.ROOT)}: no worst_{axis}_midpoint recorded")
-            elif ratio > 1.0:
-                misses.append(f"{path.relative_to(paths.ROOT)}: worst_{axis}_midpoint = {ratio}")
-        if not grid["last_round"] or "plus local changes" in grid["last_round"] or "no commit" in grid["last_round"]:
-            misses.append(f"{path.relative_to(paths.ROOT)}: last round {grid['last_round']!r} names no commit")
-    assert not misses, "\n".join(misses)
+    assert grids.unmet(found, pending.rows((paths.ROOT / "signoff" / "pending").read_text())) == []
+
+
+def audited(slew, load, last="egris refine ss_100C_1v60 at abc1234, 2026-12-20 00:00 UTC"):
+    return {"worst_slew_midpoint": slew, "worst_load_midpoint": load, "last_round": last}
+
+
+KEY = f"grid:midpoint:{CELL}/ss_100C_1v60"
+
+
+@pytest.mark.parametrize("slew, load, rows, words", [
+    (1.0, 1.0, [], None),
+    (1.0, 1.01, [], "load 1.01 of half the bound, and no row"),
+    (1.01, 1.0, [], "slew 1.01 of half the bound, and no row"),
+    (1.01, 1.0, [(KEY, "slew midpoint at 1.01 with 14 points")], None),
+    (2.07, 1.31, [(KEY, "load 2.07, slew 1.31")], None),
+    (2.07, 1.31, [(KEY, "load 2.07")], "does not give the recorded slew 2.07, load 1.31"),
+    (1.0, 0.5, [(KEY, "slew 1.00")], "clean, so the row must go"),
+    (None, 0.5, [], "no worst midpoint"),
+])
+def test_a_grid_over_half_the_bound_must_be_listed(slew, load, rows, words):
+    problems = grids.unmet([(CELL, "ss_100C_1v60", audited(slew, load))], rows)
+    if words is None:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and words in problems[0]
+
+
+def test_a_row_for_a_grid_that_is_not_there_fails():
+    problems = grids.unmet([], [(KEY, "load 2.07")])
+    assert problems == [f"{KEY}: no committed grid of that name"]
+
+
+@pytest.mark.parametrize("last", [None, "egris refine ss_100C_1v60 at abc1234 plus local changes, 2026",
+                                  "egris refine ss_100C_1v60 at no commit, 2026"])
+def test_a_last_round_must_name_a_commit(last):
+    problems = grids.unmet([(CELL, "ss_100C_1v60", audited(0.5, 0.5, last))], [])
+    assert len(problems) == 1 and "names no commit" in problems[0]
 
 
 @pytest.mark.parametrize("body, words", [
