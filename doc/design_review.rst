@@ -157,3 +157,8 @@ Each finding against the design is kept here with its failing case, its severity
      - Icarus 13 reads a COND entry of an SDF file and does not apply it (its parser drops the entry), while a condition in Liberty syntax (A0&!A1) is a syntax error that discards the whole file, so every delay of the file falls back to its specify value.
      - sdf_cond is written as a Verilog expression, so the file is still read. The ring holds its mux selects steady, so no delay that the ring's period depends on comes from a conditional entry.
      - tests/test_sdf_cond.py writes the mux2_4 select groups, annotates an SDF with their conditions in Icarus and sees the unconditional A0 to X delay applied. With the Liberty conditions the same run reports an SDF error and keeps the specify value.
+   * - G3
+     - medium
+     - With 14 points an axis, four grids cannot bring every midpoint within half the bound. inv_2 at ss_100C_1v60 ends at 2.07 on the load axis (A to Y cell_fall at 5 ns and 2.3 fF, -40.7 ps simulated against -42.8 ps interpolated, where the delay crosses zero and the 2 ps floor is the bound), inv_2 at ff_n40C_1v95 at 1.09, and isobufsrc_8 at 1.67 (ff_n40C_1v95, SLEEP to X cell_fall and fall_power at 40 fF) and 1.62 (ss_100C_1v60, A to X fall_transition at 3.4 ns). Spreading the same 14 points evenly over the measured error would not bring inv_2's load axis under 1 either, since its other intervals already lie at 0.8 to 1.
+     - Such a grid is committed as refined and stands in signoff/pending as grid:midpoint:CELL/CORNER with its ratios. Verification holds its tables to the full bound at unseen points like every other grid.
+     - tests/test_grids.py (a ratio of 1.01 on either axis without its row fails, a row with other ratios fails, a row for a clean or missing grid fails, a last round that names no commit fails, and every committed grid is checked against signoff/pending). reports/verify.md of the run named there.

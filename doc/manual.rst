@@ -66,7 +66,7 @@ Each per-cell file carries the kit's library header for its corner. The kit's de
 Grids and verification
 ----------------------
 
-A grid starts from the kit's delay axes of the cell at that corner. ``egris refine`` probes the logarithmic midpoint of every interval of both axes at every value of the other axis, and adds a midpoint whose bilinear error in any delay, transition or energy table exceeds half the bound, up to 14 points an axis. Every round probes the grid as it stands, so the last round is a probe of the grid that is saved. The grid file records the points added, the run that added them and the worst midpoint of the last round on each axis, as a ratio to half the bound (worst_slew_midpoint, worst_load_midpoint). The grid is saved in either case, and the command fails while either ratio is above 1, which happens when the axis holds 14 points or the 8 rounds have run out. CI characterises on the committed grids.
+A grid starts from the kit's delay axes of the cell at that corner. ``egris refine`` probes the logarithmic midpoint of every interval of both axes at every value of the other axis, and adds a midpoint whose bilinear error in any delay, transition or energy table exceeds half the bound, up to 14 points an axis. Every round probes the grid as it stands, so the last round is a probe of the grid that is saved. The grid file records the points added, the run that added them and the worst midpoint of the last round on each axis, as a ratio to half the bound (worst_slew_midpoint, worst_load_midpoint). The grid is saved in either case, and the command fails while either ratio is above 1, which happens when the axis holds 14 points or the 8 rounds have run out. CI characterises on the committed grids. A grid whose axis fills before every midpoint is within half the bound is committed as it stands and listed in signoff/pending under grid:midpoint:CELL/CORNER with the ratios of its last round. tests/test_grids.py fails for such a grid without its row, for a row whose ratios differ from the file, and for a row of a clean grid. Verification holds its tables to the full bound like any other. Four grids are listed: inv_2 at ss_100C_1v60 and ff_n40C_1v95 and isobufsrc_8 at the same two corners. Their worst midpoints lie where a delay or an energy crosses zero at slow slews, so the 2 ps or 0.5 fJ floor is the whole bound.
 
 Verification runs a session of its own at one point inside every rectangle of the grid, at 0.3 of each interval in log space in both axes, and compares the written per-cell file, read back and interpolated as OpenSTA does (egris/interp.py, compared with OpenSTA's own look-up in tests/test_interp.py). Leakage is compared with an operating-point deck.
 

@@ -55,7 +55,10 @@ def load(cell, corner, path=None):
         "added_slew": list(refined.get("added_slew", [])),
         "added_load": list(refined.get("added_load", [])),
         "runs": list(refined.get("runs", [])),
+        "spread": list(refined.get("spread", [])),
     }
+    if not set(grid["spread"]) <= set(AXES):
+        raise EgrisError(f"{where}: spread = {grid['spread']!r} names an axis other than {' and '.join(AXES)}")
     for axis in AXES:
         name = f"worst_{axis}_midpoint"
         grid[name] = check_ratio(refined.get(name), name, where)
@@ -80,6 +83,9 @@ def save(cell, corner, grid, path=None):
         if ratio is not None:
             # written in full, so a ratio just over 1 is never rounded down to a pass
             worst += f"{name} = {ratio!r}  # of half the bound\n"
+    spread = grid.get("spread", [])
+    if spread:
+        worst += "spread = [" + ", ".join(f'"{axis}"' for axis in spread) + "]  # interior points spread over the measured error\n"
     last = check_run(grid.get("last_round"), where)
     if last is not None:
         worst += f'last_round = "{last}"\n'

@@ -75,6 +75,33 @@ def _add(axis, worst, room):
     return [middles[index] for _, index in candidates]
 
 
+# an interval measured at zero still gets a little of the spread, so no interval grows without bound
+SPREAD_FLOOR = 0.01
+
+
+def spread(axis, worst):
+    """Interior points of a full axis placed so that every interval holds an equal share of the measured
+    error, with the ratio that placement predicts. An interval's error is taken to grow with the square of
+    its width in log space, so n equal pieces of an interval at ratio r come to r / n**2 each."""
+    if len(worst) != len(axis) - 1 or not all(isinstance(r, (int, float)) and not isinstance(r, bool) and math.isfinite(r) and r >= 0
+                                             for r in worst):
+        raise EgrisError(f"spread of {len(axis)} points needs {len(axis) - 1} finite ratios, found {worst!r}")
+    logs = [math.log(value) for value in axis]
+    weights = [math.sqrt(max(ratio, SPREAD_FLOOR)) for ratio in worst]
+    share = sum(weights) / len(weights)
+
+    placed, reached, interval = [axis[0]], 0.0, 0
+    for number in range(1, len(axis) - 1):
+        target = number * share
+        while reached + weights[interval] < target:
+            reached += weights[interval]
+            interval += 1
+        fraction = (target - reached) / weights[interval]
+        placed.append(float(f"{math.exp(logs[interval] + fraction * (logs[interval + 1] - logs[interval])):.7g}"))
+    placed.append(axis[-1])
+    return placed, share ** 2
+
+
 def refine(cell, corner, rounds=8):
     """Add log midpoints where bilinear interpolation misses half the bound, up to MAX_POINTS an axis, and
     fail while a midpoint of the saved grid still misses."""
@@ -94,16 +121,27 @@ def refine(cell, corner, rounds=8):
         points = jobs.run_sessions([task], jobs=1)[0]
         worst = dict(zip(grids.AXES, probe_errors(kit, cell, meta, points, grid)))
         added = {axis: [] for axis in grids.AXES}
+        spread_out = {}
         if number < rounds - 1:
             added = {axis: _add(grid[axis], worst[axis], grids.MAX_POINTS - len(grid[axis])) for axis in grids.AXES}
+            for axis in grids.AXES:
+                # a full axis that still misses is spread again over its measured error, when that promises to do
+                if not added[axis] and len(grid[axis]) >= grids.MAX_POINTS and max(worst[axis]) > 1.0:
+                    placed, predicted = spread(grid[axis], worst[axis])
+                    if predicted <= 1.0:
+                        spread_out[axis] = placed
         print(f"egris refine: {cell} {corner} round {number + 1}: worst slew midpoint {max(worst['slew']):.2f}, "
               f"load midpoint {max(worst['load']):.2f} of half the bound; adding {len(added['slew'])} slews, "
-              f"{len(added['load'])} loads", file=sys.stderr, flush=True)
-        if not any(added.values()):
+              f"{len(added['load'])} loads; spreading {', '.join(spread_out) or 'no axis'}", file=sys.stderr, flush=True)
+        if not any(added.values()) and not spread_out:
             break
         for axis in grids.AXES:
             grid[axis] = sorted(grid[axis] + added[axis])
             grid[f"added_{axis}"] = sorted(grid[f"added_{axis}"] + added[axis])
+        for axis, placed in spread_out.items():
+            grid[axis] = placed
+            grid[f"added_{axis}"] = placed[1:-1]
+            grid["spread"] = sorted(set(grid.get("spread", [])) | {axis})
         if run not in grid["runs"]:
             grid["runs"].append(run)
 

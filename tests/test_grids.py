@@ -156,3 +156,15 @@ def test_kit_axes_must_agree():
 def test_garbled_last_round(tmp_path, value):
     fails_to_load(tmp_path, f"slew = [0.01, 0.1]\nload = [0.0005, 0.01]\n[refine]\nlast_round = {value}",
                   "does not name a run")
+
+
+def test_a_spread_axis_is_kept(tmp_path):
+    path = tmp_path / "grid.toml"
+    grid = {"slew": [0.01, 0.1, 1.5], "load": [0.0005, 0.01, 0.08], "added_slew": [], "added_load": [0.01],
+            "runs": [], "spread": ["load"]}
+    grids.save(CELL, "tt_025C_1v80", grid, path)
+    assert grids.load(CELL, "tt_025C_1v80", path)["spread"] == ["load"]
+
+
+def test_a_spread_of_an_unknown_axis_fails(tmp_path):
+    fails_to_load(tmp_path, 'slew = [0.1, 0.2]\nload = [0.1, 0.2]\n[refine]\nspread = ["temperature"]', "spread")

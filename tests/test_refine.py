@@ -73,19 +73,54 @@ def run(monkeypatch, rounds):
     return probe, grids.load(CELL, CORNER)
 
 
-@pytest.mark.parametrize("slots", [{5: 3.0, 9: 2.0}, {5: 2.0, 9: 3.0}])
-def test_a_full_axis_with_a_miss_fails(grid_file, monkeypatch, slots):
+@pytest.mark.parametrize("slots", [{5: 300.0, 9: 200.0}, {5: 200.0, 9: 300.0}])
+def test_a_full_axis_with_a_miss_that_no_spread_mends_fails(grid_file, monkeypatch, slots):
     grid_file(grids.MAX_POINTS, 3)
     probe = Probe([{"slew": slots}])
     monkeypatch.setattr(refine, "probe_errors", probe)
     worse = max(slots, key=slots.get)
     middle = grids.midpoints(axis_of(0.01, grids.MAX_POINTS))[worse]
-    with pytest.raises(EgrisError, match=f"{CELL} {CORNER}: slew midpoint {middle:.6g} ns is at 3 of half the "
+    with pytest.raises(EgrisError, match=f"{CELL} {CORNER}: slew midpoint {middle:.6g} ns is at 300 of half the "
                                          f"bound \\(the axis holds 14 points\\)"):
         refine.refine(CELL, CORNER)
     saved = grids.load(CELL, CORNER)
     assert len(probe.grids) == 1 and len(saved["slew"]) == grids.MAX_POINTS
-    assert saved["worst_slew_midpoint"] == 3.0 and saved["worst_load_midpoint"] == 0.5
+    assert saved["worst_slew_midpoint"] == 300.0 and saved["worst_load_midpoint"] == 0.5 and saved["spread"] == []
+
+
+def test_a_full_axis_that_a_spread_mends_is_spread_and_probed_again(grid_file, monkeypatch):
+    grid_file(grids.MAX_POINTS, 3)
+    probe, saved = run(monkeypatch, [{"slew": {5: 3.0}}, {}])
+    first, second = probe.grids[0]["slew"], probe.grids[1]["slew"]
+    assert len(probe.grids) == 2 and len(second) == grids.MAX_POINTS
+    assert second[0] == first[0] and second[-1] == first[-1] and second != first
+    # the interval that missed is split, so points crowd around it
+    assert sum(first[5] <= point <= first[6] for point in second) >= 2
+    assert saved["slew"] == second and saved["added_slew"] == second[1:-1] and saved["spread"] == ["slew"]
+    assert saved["worst_slew_midpoint"] == 0.5
+
+
+# spreading a full axis over its measured error
+
+@pytest.mark.parametrize("worst, placed", [
+    ([1.0, 1.0, 1.0], [1.0, 10.0, 100.0, 1000.0]),
+    ([4.0, 1.0, 1.0], [1.0, 10 ** (2 / 3), 10 ** (5 / 3), 1000.0]),
+    ([1.0, 1.0, 4.0], [1.0, 10 ** (4 / 3), 10 ** (7 / 3), 1000.0]),
+    ([0.0, 0.0, 4.0], [1.0, 10 ** (2 + 0.8 / 3), 10 ** (2 + 1.9 / 3), 1000.0]),
+])
+def test_spread_by_hand(worst, placed):
+    # weights are the square roots of the ratios (0.1 for a zero), and each interval gets an equal share of their sum
+    axis = [1.0, 10.0, 100.0, 1000.0]
+    points, predicted = refine.spread(axis, worst)
+    assert points == pytest.approx(placed, rel=1e-6)
+    shares = [max(ratio, refine.SPREAD_FLOOR) ** 0.5 for ratio in worst]
+    assert predicted == pytest.approx((sum(shares) / 3) ** 2)
+
+
+@pytest.mark.parametrize("worst", [[1.0, float("nan"), 1.0], [1.0, -0.5, 1.0], [1.0, 1.0], [1.0, True, 1.0]])
+def test_spread_of_garbled_ratios_fails(worst):
+    with pytest.raises(EgrisError, match="finite ratios"):
+        refine.spread([1.0, 10.0, 100.0, 1000.0], worst)
 
 
 @pytest.mark.parametrize("ratio, passes", [(1.0, True), (1.0000001, False)])
