@@ -177,7 +177,25 @@ def leakage_values(states, points, where):
     return values
 
 
-def session_task(cell, corner_name, sets, kind="characterise", leakage_method="transient", grid=None):
+# transient points that one session holds at most, so a large cell runs on several cores
+SESSION_POINTS = 400
+
+
+def parts(meta, limit):
+    """Consecutive blocks in groups of at most limit points; a larger block stands alone."""
+    found, count = [], 0
+    for index, entry in enumerate(meta):
+        size = len(entry["slews"]) * len(entry["loads"])
+        if not found or (limit is not None and count + size > limit):
+            found.append([])
+            count = 0
+        found[-1].append(index)
+        count += size
+    return found
+
+
+def session_tasks(cell, corner_name, sets, kind="characterise", leakage_method="transient", grid=None,
+                  limit=SESSION_POINTS):
     kit = kit_stage.load_kit(corner_name)
     if cell not in kit["cells"]:
         raise EgrisError(f"{cell}: not in build/kit/{corner_name}.json; rerun egris kit")
@@ -187,9 +205,37 @@ def session_task(cell, corner_name, sets, kind="characterise", leakage_method="t
     netlist = netlist_path(cell)
     blocks, meta = plan(kit, cell, entry["drive_kohm"], sets, min(grid["load"]))
     states = leakage_states(kit, cell)
-    deck = decks.render(kit, corner, cell, netlist, blocks, states, kind=kind, leakage_method=leakage_method)
-    where = f"{cell} {corner_name} {kind}"
-    return (deck, netlist.read_text(), where, expected_points(meta, states)), (kit, meta, states)
+
+    groups = parts(meta, limit)
+    tasks = []
+    for number, indices in enumerate(groups):
+        part_states = states if number == 0 else []
+        deck = decks.render(kit, corner, cell, netlist, [blocks[index] for index in indices], part_states,
+                            kind=kind, leakage_method=leakage_method)
+        where = f"{cell} {corner_name} {kind}" + (f" part {number + 1} of {len(groups)}" if len(groups) > 1 else "")
+        tasks.append((deck, netlist.read_text(), where,
+                      expected_points([meta[index] for index in indices], part_states)))
+    return tasks, (kit, meta, states)
+
+
+def session_task(cell, corner_name, sets, kind="characterise", leakage_method="transient", grid=None):
+    """The whole plan in one session."""
+    tasks, extra = session_tasks(cell, corner_name, sets, kind, leakage_method, grid, limit=None)
+    return tasks[0], extra
+
+
+def run_groups(groups):
+    """Every session of every group, the largest first, with each group's points merged."""
+    flat = [(number, task) for number, tasks in enumerate(groups) for task in tasks]
+    order = sorted(range(len(flat)), key=lambda index: -len(flat[index][1][3]))
+    results = jobs.run_sessions([flat[index][1] for index in order])
+    merged = [{} for _ in groups]
+    for index, points in zip(order, results):
+        owner = merged[flat[index][0]]
+        if owner.keys() & points.keys():
+            raise EgrisError(f"{flat[index][1][2]}: returns points that another part of its session returned")
+        owner.update(points)
+    return merged
 
 
 def characterise(cells, corners):
@@ -197,10 +243,10 @@ def characterise(cells, corners):
     for corner_name in corners:
         for cell in cells:
             grid = grids.load(cell, corner_name)
-            task, extra = session_task(cell, corner_name, [("grid", grid["slew"], grid["load"])], grid=grid)
-            tasks.append(task)
+            group, extra = session_tasks(cell, corner_name, [("grid", grid["slew"], grid["load"])], grid=grid)
+            tasks.append(group)
             context.append((cell, corner_name, grid, extra))
-    results = jobs.run_sessions(tasks)
+    results = run_groups(tasks)
     written = []
     for (cell, corner_name, grid, (kit, meta, states)), points in zip(context, results):
         where = f"{cell} {corner_name}"

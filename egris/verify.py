@@ -1,6 +1,6 @@
 import json
 
-from . import characterise, decks, grids, interp, jobs, liberty, logic, paths
+from . import characterise, decks, grids, interp, liberty, logic, paths
 from .errors import EgrisError
 
 # bounds of the verification: a share of the simulated value or a floor, whichever is larger
@@ -138,11 +138,11 @@ def verify(cells, corners, report=None):
             grid = grids.load(cell, corner)
             slews = grids.verification_points(grid["slew"])
             loads = grids.verification_points(grid["load"])
-            task, extra = characterise.session_task(cell, corner, [("verify", slews, loads)], kind="verify",
-                                                    leakage_method="op", grid=grid)
-            tasks.append(task)
+            group, extra = characterise.session_tasks(cell, corner, [("verify", slews, loads)], kind="verify",
+                                                      leakage_method="op", grid=grid)
+            tasks.append(group)
             context.append((cell, corner, slews, loads, extra))
-    results = jobs.run_sessions(tasks)
+    results = characterise.run_groups(tasks)
     summary = []
     for (cell, corner, slews, loads, (kit, meta, states)), points in zip(context, results):
         where = f"{cell} {corner}"

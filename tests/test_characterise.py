@@ -148,3 +148,52 @@ def test_every_still_state_of_a_mux_input_is_planned():
     timing = {(entry["pin"], logic.condition(entry["state"])) for entry in meta if entry["out_edge"] is not None}
     assert timing == {("A0", "!A1&!S"), ("A0", "A1&!S"), ("A1", "!A0&S"), ("A1", "A0&S"),
                       ("S", "!A0&A1"), ("S", "A0&!A1")}
+
+
+# sessions split by point count
+
+def blocks_of(*sizes):
+    return [{"slews": [0.1] * rows, "loads": [0.01] * columns} for rows, columns in sizes]
+
+
+@pytest.mark.parametrize("limit, found", [(300, [[0, 1, 2]]), (299, [[0, 1], [2]]), (99, [[0], [1], [2]]),
+                                          (None, [[0, 1, 2]])])
+def test_blocks_are_grouped_by_point_count(limit, found):
+    assert characterise.parts(blocks_of((10, 10), (10, 10), (10, 10)), limit) == found
+
+
+def test_a_split_session_holds_every_point_once_and_the_leakage_first(in_build):
+    whole, _ = characterise.session_tasks(CELL, "tt_025C_1v80", [("grid", [0.01, 0.1, 1.0], [0.001, 0.01])])
+    split, (_, meta, states) = characterise.session_tasks(CELL, "tt_025C_1v80",
+                                                          [("grid", [0.01, 0.1, 1.0], [0.001, 0.01])], limit=6)
+    assert len(whole) == 1 and len(split) == len(characterise.parts(meta, 6)) > 2
+    expected = [task[3] for task in split]
+    assert set().union(*expected) == whole[0][3]
+    assert sum(len(points) for points in expected) == len(whole[0][3])
+    leakage = [{key for key in points if key[0] == "leakage"} for points in expected]
+    assert len(leakage[0]) == len(states) and not any(leakage[1:])
+    assert [task[2] for task in split][-1].endswith(f"part {len(split)} of {len(split)}")
+
+
+@pytest.mark.parametrize("sizes", [(1, 3), (3, 1)])
+def test_groups_run_the_largest_session_first_and_merge(monkeypatch, sizes):
+    order = []
+
+    def fake(tasks, jobs=None):
+        order.extend(task[2] for task in tasks)
+        return [{key: task[2] for key in task[3]} for task in tasks]
+
+    monkeypatch.setattr(characterise.jobs, "run_sessions", fake)
+    groups = [[("deck", "", f"a{number}", {("timing", f"a{number}", i, 0) for i in range(size)})
+               for number, size in enumerate(sizes)], [("deck", "", "b", {("timing", "b", 0, 0), ("timing", "b", 1, 0)})]]
+    merged = characterise.run_groups(groups)
+    largest = f"a{sizes.index(3)}"
+    assert order[0] == largest and order[1] == "b"
+    assert len(merged[0]) == 4 and set(merged[1].values()) == {"b"}
+
+
+def test_a_point_returned_by_two_parts_fails(monkeypatch):
+    monkeypatch.setattr(characterise.jobs, "run_sessions",
+                        lambda tasks, jobs=None: [{("timing", "t0", 0, 0): 1.0} for _ in tasks])
+    with pytest.raises(EgrisError, match="another part"):
+        characterise.run_groups([[("deck", "", "p1", set()), ("deck", "", "p2", set())]])
