@@ -17,6 +17,8 @@ MAX_EXTENSIONS = 4
 
 # verification steps four times finer than characterisation, so a step error is not shared
 STEPS_PER_WINDOW = {"characterise": 400, "verify": 1600}
+# least steps across the output's own edge (between the slew thresholds), with the same ratio
+STEPS_PER_EDGE = {"characterise": 20, "verify": 80}
 
 TEMPLATES = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(paths.ROOT / "templates")),
@@ -170,6 +172,7 @@ def render(kit, corner, cell, netlist, timing, leakage, kind="characterise", lea
         "window_margin": number(WINDOW_MARGIN),
         "intrinsic_cap": number(INTRINSIC_CAP),
         "steps_per_window": STEPS_PER_WINDOW[kind],
+        "steps_per_edge": STEPS_PER_EDGE[kind],
         "settle_current_share": number(SETTLE_CURRENT_SHARE),
         "settle_current_floor": number(SETTLE_CURRENT_FLOOR),
         "max_extensions": MAX_EXTENSIONS,

@@ -1,7 +1,7 @@
 import math
 import sys
 
-from . import characterise, grids, interp, jobs, kit as kit_stage
+from . import characterise, grids, interp, kit as kit_stage
 from .errors import EgrisError
 from .verify import KIND, allowed
 
@@ -117,8 +117,8 @@ def refine(cell, corner, rounds=8):
         sets = [("grid", grid["slew"], grid["load"]),
                 ("mid_slew", grids.midpoints(grid["slew"]), grid["load"]),
                 ("mid_load", grid["slew"], grids.midpoints(grid["load"]))]
-        task, (kit, meta, _) = characterise.session_task(cell, corner, sets, grid=grid)
-        points = jobs.run_sessions([task], jobs=1)[0]
+        tasks, (kit, meta, _) = characterise.session_tasks(cell, corner, sets, grid=grid)
+        points = characterise.run_groups([tasks])[0]
         worst = dict(zip(grids.AXES, probe_errors(kit, cell, meta, points, grid)))
         added = {axis: [] for axis in grids.AXES}
         spread_out = {}

@@ -73,8 +73,13 @@ while i < nslew
     let tstop = t1 + {{ window_margin }} + {{ block.settle_ohm }} * (loads[j] + {{ intrinsic_cap }}) + {{ block.slow_tail }} * ramp
     let tries = 0
     let done = 0
+    let tedge = 1
+    let edged = 0
     while done = 0
       let tmax = tstop / {{ steps_per_window }}
+      if tmax > tedge
+        let tmax = tedge
+      end
       tran $&tmax $&tstop 0 $&tmax
       let vout = v({{ output }})
       let vend = vout[length(vout) - 1]
@@ -97,6 +102,21 @@ while i < nslew
       end
       if settled = 1
         let done = 1
+{% if not block.still %}
+* a slow input can give a fast output edge that a step of the window's share crosses in a few steps,
+* so a point whose output edge holds fewer steps than its share is run again with the step cut to fit
+        if edged = 0
+          meas tran t_edge_a when v({{ output }})={{ block.v_slew_first }} {{ block.out_edge }}=1
+          meas tran t_edge_b when v({{ output }})={{ block.v_slew_second }} {{ block.out_edge }}=1
+          let tfit = abs(t_edge_b - t_edge_a) / {{ steps_per_edge }}
+          if tfit < tmax
+            let tedge = tfit
+            let edged = 1
+            let done = 0
+            destroy all
+          end
+        end
+{% endif %}
       else
         if tries >= {{ max_extensions }}
           let done = 2

@@ -68,3 +68,27 @@ def test_a_coupled_bump_that_comes_back_leaves_the_output_still(in_build, tmp_pa
     entry = {"label": "t0", "output": "Y", "pin": "A", "state": {"B": 0}, "in_edge": "rise",
              "out_edge": None, "slews": [0.01], "loads": [0.0005]}
     characterise.figures(facts, nand, entry, {("timing", "t0", 0, 0): raw})
+
+
+def test_a_fast_output_edge_after_a_slow_input_gets_enough_steps(in_build, tmp_path):
+    facts = kit.load_kit(CORNER)
+    netlist = characterise.netlist_path(CELL)
+    derate = float(facts["header"]["thresholds"]["slew_derate_from_library"])
+    block = decks.block(facts, CELL, "t0", "X", "A", {"SLEEP": 0}, "rise", "rise", [1.5], [0.0005], 10)
+    deck = decks.render(facts, config.corner(CORNER), CELL, netlist, [block], [])
+    expected = {("timing", "t0", 0, 0)}
+
+    def transition(text, folder):
+        points, _ = sessions.run(text, netlist.read_text(), f"{CELL} {CORNER} test", folder, expected)
+        return measure.transition_ns(points[("timing", "t0", 0, 0)], derate)
+
+    found = transition(deck, tmp_path / "rule")
+    # the same point with the step held to a hundred-and-sixtieth of the edge from the start
+    fine = deck.replace("let tedge = 1\n", f"let tedge = {found * 1e-9 / 160:.6g}\n").replace("let edged = 0\n", "let edged = 1\n")
+    assert fine != deck
+    fine_value = transition(fine, tmp_path / "fine")
+    assert found == pytest.approx(fine_value, rel=0.005)
+    # without the rule the window's share alone is too coarse for this edge
+    coarse = deck.replace("let edged = 0\n", "let edged = 1\n")
+    coarse_value = transition(coarse, tmp_path / "coarse")
+    assert abs(coarse_value - fine_value) > 0.015 * fine_value

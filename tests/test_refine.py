@@ -55,8 +55,8 @@ def axis_of(first, count):
 @pytest.fixture
 def grid_file(tmp_path, monkeypatch):
     monkeypatch.setattr(paths, "ROOT", tmp_path)
-    monkeypatch.setattr(characterise, "session_task",
-                        lambda cell, corner, sets, grid=None: (("deck", "", cell, set()), ({}, [], [])))
+    monkeypatch.setattr(characterise, "session_tasks",
+                        lambda cell, corner, sets, grid=None: ([("deck", "", cell, set())], ({}, [], [])))
     monkeypatch.setattr(jobs, "run_sessions", lambda tasks, jobs=None: [{}])
 
     def write(slews, loads):
