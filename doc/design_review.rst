@@ -162,3 +162,13 @@ Each finding against the design is kept here with its failing case, its severity
      - With 14 points an axis, four grids cannot bring every midpoint within half the bound. inv_2 at ss_100C_1v60 ends at 2.07 on the load axis (A to Y cell_fall at 5 ns and 2.3 fF, -40.7 ps simulated against -42.8 ps interpolated, where the delay crosses zero and the 2 ps floor is the bound), inv_2 at ff_n40C_1v95 at 1.09, and isobufsrc_8 at 1.67 (ff_n40C_1v95, SLEEP to X cell_fall and fall_power at 40 fF) and 1.62 (ss_100C_1v60, A to X fall_transition at 3.4 ns). Spreading the same 14 points evenly over the measured error would not bring inv_2's load axis under 1 either, since its other intervals already lie at 0.8 to 1.
      - Such a grid is committed as refined and stands in signoff/pending as grid:midpoint:CELL/CORNER with its ratios. Verification holds its tables to the full bound at unseen points like every other grid.
      - tests/test_grids.py (a ratio of 1.01 on either axis without its row fails, a row with other ratios fails, a row for a clean or missing grid fails, a last round that names no commit fails, and every committed grid is checked against signoff/pending). reports/verify.md of the run named there.
+   * - G4
+     - high
+     - The step of a four-hundredth of the window crossed the 32 ps output edge of mux2_4 (S falling with A0 high and A1 low, 3.48 ns, 0.74 fF, ss_100C_1v60) in a few steps. The table held 36.66 ps where the verification run simulated 32.45 ps, and S to X rise_transition failed verification at 1.86 of the bound in ``make ci`` at 7e354ef, although refinement had found that grid clean.
+     - A point whose output edge holds fewer than 20 steps (80 in verification) is run once more with the step cut to fit the edge.
+     - tests/test_deck_runs.py (isobufsrc_1 at 1.5 ns and 0.5 fF: the rule within 0.5% of a run at a hundred-and-sixtieth of the edge, the window's share alone more than 1.5% off). reports/verify.md of the run named there.
+   * - G5
+     - high
+     - ``make ci`` at 7e354ef took 25 minutes for characterisation and verification alone on 8 cores, because the one session of mux2_4 or isobufsrc_8 at a corner ran on one core long after the others had finished.
+     - The plan of a cell and corner is cut between blocks into sessions of at most 400 transient points, the largest sessions start first, and the parts are merged before assembly.
+     - tests/test_characterise.py (blocks grouped at a limit and one point under it, every point once with the leakage in the first part, the largest session first in both orders, a point returned twice fails). The CI time of the run named in the closing note.

@@ -6,7 +6,7 @@ This release carries nine cells at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95: 
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine of this kind (ngspice, Netgen, OpenSTA, Yosys and the sky130A kit under $PDK_ROOT are part of it):
+Two commands do all the set-up on a fresh machine of this kind (ngspice, Netgen, OpenSTA, Yosys, Icarus Verilog and the sky130A kit under $PDK_ROOT are part of it):
 
     make setup all      # Python environment, then the default library: every cell at tt_025C_1v80
     make test           # the unit and integration tests
