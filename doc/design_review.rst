@@ -159,9 +159,9 @@ Each finding against the design is kept here with its failing case, its severity
      - tests/test_sdf_cond.py writes the mux2_4 select groups, annotates an SDF with their conditions in Icarus and sees the unconditional A0 to X delay applied. With the Liberty conditions the same run reports an SDF error and keeps the specify value.
    * - G3
      - medium
-     - With 14 points an axis, four grids cannot bring every midpoint within half the bound. inv_2 at ss_100C_1v60 ends at 2.07 on the load axis (A to Y cell_fall at 5 ns and 2.3 fF, -40.7 ps simulated against -42.8 ps interpolated, where the delay crosses zero and the 2 ps floor is the bound), inv_2 at ff_n40C_1v95 at 1.09, and isobufsrc_8 at 1.67 (ff_n40C_1v95, SLEEP to X cell_fall and fall_power at 40 fF) and 1.62 (ss_100C_1v60, A to X fall_transition at 3.4 ns). Spreading the same 14 points evenly over the measured error would not bring inv_2's load axis under 1 either, since its other intervals already lie at 0.8 to 1.
-     - Such a grid is committed as refined and stands in signoff/pending as grid:midpoint:CELL/CORNER with its ratios. Verification holds its tables to the full bound at unseen points like every other grid.
-     - tests/test_grids.py (a ratio of 1.01 on either axis without its row fails, a row with other ratios fails, a row for a clean or missing grid fails, a last round that names no commit fails, and every committed grid is checked against signoff/pending). reports/verify.md of the run named there.
+     - Four grids filled an axis at 14 points with midpoints still over half the bound: inv_2 at ss_100C_1v60 at 2.07 on the load axis (A to Y cell_fall at 5 ns and 2.3 fF, -40.7 ps simulated against -42.8 ps interpolated, where the delay crosses zero and the 2 ps floor is the bound), inv_2 at ff_n40C_1v95 at 1.09, and isobufsrc_8 at 1.67 (ff_n40C_1v95, SLEEP to X cell_fall and fall_power at 40 fF) and 1.62 (ss_100C_1v60, A to X fall_transition at 3.4 ns). The thirteen intervals of inv_2's load axis at ss_100C_1v60 lay at 0.42 to 2.07, which the square-law model of the fix spreads evenly to 0.76.
+     - A full axis that still misses has its interior points spread again so that every interval holds an equal share of the measured error, taken to grow with the square of the interval's log width, when that model predicts every interval within half the bound. The next round probes the spread axis. The kit's end points are kept, and its interior points may move. A grid that still misses is committed as refined and stands in signoff/pending as grid:midpoint:CELL/CORNER with its ratios.
+     - tests/test_refine.py (spreads worked by hand in both orders, garbled ratios, a full axis that a spread mends is probed again, one that no spread mends fails) and tests/test_grids.py (a ratio of 1.01 on either axis without its row fails, a row with other ratios fails, a row for a clean or missing grid fails, a last round that names no commit fails, every committed grid against signoff/pending). The refine runs named in the grid files.
    * - G4
      - high
      - The step of a four-hundredth of the window crossed the 32 ps output edge of mux2_4 (S falling with A0 high and A1 low, 3.48 ns, 0.74 fF, ss_100C_1v60) in a few steps. The table held 36.66 ps where the verification run simulated 32.45 ps, and S to X rise_transition failed verification at 1.86 of the bound in ``make ci`` at 7e354ef, although refinement had found that grid clean.

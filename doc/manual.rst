@@ -66,7 +66,7 @@ Each per-cell file carries the kit's library header for its corner. The kit's de
 Grids and verification
 ----------------------
 
-A grid starts from the kit's delay axes of the cell at that corner. ``egris refine`` probes the logarithmic midpoint of every interval of both axes at every value of the other axis, and adds a midpoint whose bilinear error in any delay, transition or energy table exceeds half the bound, up to 14 points an axis. Every round probes the grid as it stands, so the last round is a probe of the grid that is saved. The grid file records the points added, the run that added them and the worst midpoint of the last round on each axis, as a ratio to half the bound (worst_slew_midpoint, worst_load_midpoint). The grid is saved in either case, and the command fails while either ratio is above 1, which happens when the axis holds 14 points or the 8 rounds have run out. CI characterises on the committed grids. A grid whose axis fills before every midpoint is within half the bound is committed as it stands and listed in signoff/pending under grid:midpoint:CELL/CORNER with the ratios of its last round. tests/test_grids.py fails for such a grid without its row, for a row whose ratios differ from the file, and for a row of a clean grid. Verification holds its tables to the full bound like any other. Four grids are listed: inv_2 at ss_100C_1v60 and ff_n40C_1v95 and isobufsrc_8 at the same two corners. Their worst midpoints lie where a delay or an energy crosses zero at slow slews, so the 2 ps or 0.5 fJ floor is the whole bound.
+A grid starts from the kit's delay axes of the cell at that corner. ``egris refine`` probes the logarithmic midpoint of every interval of both axes at every value of the other axis, and adds a midpoint whose bilinear error in any delay, transition or energy table exceeds half the bound, up to 14 points an axis. Every round probes the grid as it stands, so the last round is a probe of the grid that is saved. The grid file records the points added, the run that added them and the worst midpoint of the last round on each axis, as a ratio to half the bound (worst_slew_midpoint, worst_load_midpoint). The grid is saved in either case, and the command fails while either ratio is above 1, which happens when the axis holds 14 points or the 8 rounds have run out. CI characterises on the committed grids. When an axis is full and a midpoint still misses, its interior points are spread again so that every interval holds an equal share of the measured error. The error of an interval is taken to grow with the square of its width in log space, so an interval at ratio r split into n equal pieces comes to r / n squared, and the spread is made only when this model puts every interval within half the bound. The next round probes the spread axis. The kit's end points stay, and its interior points may move, which the file records as spread. A grid that still misses is committed as it stands and listed in signoff/pending under grid:midpoint:CELL/CORNER with the ratios of its last round. tests/test_grids.py fails for such a grid without its row, for a row whose ratios differ from the file, and for a row of a clean grid. Verification holds its tables to the full bound like any other.
 
 Verification runs a session of its own at one point inside every rectangle of the grid, at 0.3 of each interval in log space in both axes, and compares the written per-cell file, read back and interpolated as OpenSTA does (egris/interp.py, compared with OpenSTA's own look-up in tests/test_interp.py). Leakage is compared with an operating-point deck.
 
@@ -78,7 +78,7 @@ internal energy      5% or 0.5 fJ, whichever is larger
 leakage per state    5% or 0.1 pW, whichever is larger
 ===================  ==================================================
 
-The leakage floor is 0.1 pW because the states of these cells leak 0.15 to 8 pW at tt_025C_1v80, so a floor of 0.1 nW would pass a table of zeros. The energy floor is 0.5 fJ where the specification allows 2 fJ, because the input-pin tables of isobufsrc_1 lie at 0.9 to 1.9 fJ and would pass as zeros under 2 fJ. It is not smaller because refinement holds each midpoint to half the bound, and the largest bilinear error of an energy table at a midpoint of a full 14-point axis is 0.24 fJ (fall_power of clkinvkapwr_2 at ff_n40C_1v95, 1.5 ns, 0.0226 pF, where the table crosses zero). Under 0.5 fJ a table of zeros fails wherever its values pass 0.5 fJ and a halved table wherever they pass 1 fJ. reports/verify.md marks a table whose values all lie within the floor. A miss fails ``egris verify`` and CI, and so does a run that compares fewer or more tables or points than the kit's function and the grid call for.
+The leakage floor is 0.1 pW because the states of these cells leak 0.15 to 8 pW at tt_025C_1v80, so a floor of 0.1 nW would pass a table of zeros. The energy floor is 0.5 fJ where the specification allows 2 fJ, because the input-pin tables of isobufsrc_1 lie at 0.9 to 1.9 fJ and would pass as zeros under 2 fJ. It is not smaller because refinement holds each midpoint to half the bound, and the bilinear error of an energy table at a midpoint of a full 14-point axis reached 0.24 fJ on clkinvkapwr_2 (fall_power at ff_n40C_1v95, 1.5 ns, 0.0226 pF, where the table crosses zero) and 0.40 fJ on isobufsrc_8 before its axes were spread (SLEEP to X fall_power at ff_n40C_1v95, 1.22 ns, 40 fF). Under 0.5 fJ a table of zeros fails wherever its values pass 0.5 fJ and a halved table wherever they pass 1 fJ. reports/verify.md marks a table whose values all lie within the floor. A miss fails ``egris verify`` and CI, and so does a run that compares fewer or more tables or points than the kit's function and the grid call for.
 
 Cost
 ----
