@@ -165,7 +165,7 @@ Each finding against the design is kept here with its failing case, its severity
    * - G4
      - high
      - The step of a four-hundredth of the window crossed the 32 ps output edge of mux2_4 (S falling with A0 high and A1 low, 3.48 ns, 0.74 fF, ss_100C_1v60) in a few steps. The table held 36.66 ps where the verification run simulated 32.45 ps, and S to X rise_transition failed verification at 1.86 of the bound in ``make ci`` at 7e354ef, although refinement had found that grid clean.
-     - A point whose output edge holds fewer than 20 steps (80 in verification) is run once more with the step cut to fit the edge.
+     - A point whose output edge holds fewer than 20 steps (40 in verification) is run once more with the step cut to fit the edge. Verification at 80 moved the same mux2_4 edges by 0.05 ps at most against 40, for half as much CPU again.
      - tests/test_deck_runs.py (isobufsrc_1 at 1.5 ns and 0.5 fF: the rule within 0.5% of a run at a hundred-and-sixtieth of the edge, the window's share alone more than 1.5% off). reports/verify.md of the run named there.
    * - G5
      - high

@@ -29,7 +29,7 @@ An ngspice session loads the models once and loops with ``alter`` over the timin
 
 The input is a straight ramp of full-swing time S times slew_derate_from_library divided by the share of the swing between the slew thresholds (S / 0.6 for 20 to 80%), all read from the kit header. The first window of a point is the ramp plus 100 ps plus 6.9 times a drive resistance from cells.toml times the load and 5 fF. It is doubled, at most four times, until the output is within 0.1% of its rail and the supply current has come back to its value before the edge, within 0.1% of its largest departure from it plus 1 nA. A point that has not settled after the last extension stops the stage.
 
-The maximum time step is a four-hundredth of the window at every point, and a sixteen-hundredth in verification. A point whose output edge, between the slew thresholds, is shorter than 20 such steps (80 in verification) is run once more with the step cut to a twentieth (an eightieth) of that edge. A slow input can drive a fast output edge through a buffered stage, so the window's share alone crossed the 32 ps rising edge of mux2_4 (S falling with A0 high and A1 low, 3.48 ns, 0.74 fF, ss_100C_1v60) in a few steps and gave 36.66 ps, where the verification run of ``make ci`` at 7e354ef simulated 32.45 ps and failed the table at 1.86 of the bound. With the rule the same point gives 32.47 ps, and 32.23 ps at the verification step, and on isobufsrc_1 at 1.5 ns and 0.5 fF the rule is within 0.5% of a run at a hundred-and-sixtieth of the edge, where the window's share alone is 2% off (tests/test_deck_runs.py). Integration uses Gear's method, because trapezoidal steps ring in the supply currents of a settled cell: at 0.3955 pF the kit-power current of clkinvkapwr_2 alternated by 2.2 uA from step to step 8 ns after its edge, with the output already at 1e-6 V.
+The maximum time step is a four-hundredth of the window at every point, and a sixteen-hundredth in verification. A point whose output edge, between the slew thresholds, is shorter than 20 such steps (40 in verification) is run once more with the step cut to a twentieth (a fortieth) of that edge. A slow input can drive a fast output edge through a buffered stage, so the window's share alone crossed the 32 ps rising edge of mux2_4 (S falling with A0 high and A1 low, 3.48 ns, 0.74 fF, ss_100C_1v60) in a few steps and gave 36.66 ps, where the verification run of ``make ci`` at 7e354ef simulated 32.45 ps and failed the table at 1.86 of the bound. With the rule the same point gives 32.30 ps, and 32.23 ps at the verification step, and on isobufsrc_1 at 1.5 ns and 0.5 fF the rule is within 0.5% of a run at a hundred-and-sixtieth of the edge, where the window's share alone is 2% off (tests/test_deck_runs.py). Integration uses Gear's method, because trapezoidal steps ring in the supply currents of a settled cell: at 0.3955 pF the kit-power current of clkinvkapwr_2 alternated by 2.2 uA from step to step 8 ns after its edge, with the output already at 1e-6 V.
 
 Each supply and input source drives a charge meter, a B-source that copies its current into 1 pF with a 1e12 ohm bleed. The meter is integrated by the simulator in the same steps as the circuit, so the charge balances to the step. At the operating point the bleed carries the source's whole current, and its time constant of 1 s holds that current through a window of nanoseconds, so the meter reads the charge drawn above the draw before the edge. Leakage is taken out there and nowhere else: a stand-in cell drawing a steady 1 uA beside a 9 fC pulse gives the pulse's 16.2 fJ within 1% (tests/test_deck_runs.py), where subtracting the leakage again would have cost about 1.8 fJ a nanosecond. Summing the sampled currents after the run does not: at 0.4 pF the internal energy of clkinvkapwr_2 came out 11.08 fJ against 13.02 fJ from a 1 ps hand-run deck (tests/test_energy_hand.py).
 

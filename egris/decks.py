@@ -17,8 +17,9 @@ MAX_EXTENSIONS = 4
 
 # verification steps four times finer than characterisation, so a step error is not shared
 STEPS_PER_WINDOW = {"characterise": 400, "verify": 1600}
-# least steps across the output's own edge (between the slew thresholds), with the same ratio
-STEPS_PER_EDGE = {"characterise": 20, "verify": 80}
+# least steps across the output's own edge (between the slew thresholds); twice as many in verification,
+# where 80 moved a slow select edge of mux2_4 by 0.05 ps against 40 and cost half as much again
+STEPS_PER_EDGE = {"characterise": 20, "verify": 40}
 
 TEMPLATES = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(paths.ROOT / "templates")),
