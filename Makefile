@@ -44,7 +44,7 @@ tables: kit netlists
 # liberty from the stored tables alone
 liberty:
 	for corner in $(CORNERS); do \
-	  for cell in $(CELLS); do $(EGRIS) liberty --cell $$cell --corner $$corner || exit 1; done; \
+	  $(EGRIS) liberty --corner $$corner --cells $(CELLS) || exit 1; \
 	  $(EGRIS) merge --corner $$corner --cells $(CELLS) || exit 1; \
 	done
 

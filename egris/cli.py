@@ -38,7 +38,7 @@ def main(argv=None):
     command.add_argument("--corners", nargs="+", required=True)
 
     command = commands.add_parser("liberty", help="write build/lib/CORNER/CELL.lib")
-    command.add_argument("--cell", required=True)
+    command.add_argument("--cells", nargs="+", required=True)
     command.add_argument("--corner", required=True)
 
     command = commands.add_parser("merge", help="merge the cells of a corner into build/lib/egris__CORNER.lib")
@@ -89,9 +89,11 @@ def _run(arguments):
             print(path)
     elif arguments.command == "liberty":
         from . import liberty
-        config.cell(arguments.cell)
         config.corner(arguments.corner)
-        print(liberty.write_cell(arguments.corner, arguments.cell))
+        for cell in arguments.cells:
+            config.cell(cell)
+        for cell in arguments.cells:
+            print(liberty.write_cell(arguments.corner, cell))
     elif arguments.command == "merge":
         from . import liberty
         config.corner(arguments.corner)

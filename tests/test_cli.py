@@ -18,6 +18,14 @@ def test_unknown_cell(capsys, tmp_path, monkeypatch):
     assert not (tmp_path / "build").exists()
 
 
+def test_an_unknown_cell_among_several_writes_nothing(capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "BUILD", tmp_path / "build")
+    code, err = run(["liberty", "--corner", "tt_025C_1v80", "--cells", "sky130_fd_sc_hd__lpflow_isobufsrc_1",
+                     "sky130_fd_sc_hd__nokit_1"], capsys)
+    assert code == 2 and "unknown cell sky130_fd_sc_hd__nokit_1" in err
+    assert not (tmp_path / "build").exists()
+
+
 def test_unknown_corner(capsys, tmp_path, monkeypatch):
     monkeypatch.setattr(paths, "BUILD", tmp_path / "build")
     code, err = run(["characterise", "--corners", "nokit_025C_1v80"], capsys)
@@ -72,7 +80,7 @@ NARROW = {"slew": [0.05, 0.06], "load": [0.002, 0.0025], "added_slew": [], "adde
 def narrow(in_build, monkeypatch):
     monkeypatch.setattr(grids, "load", lambda cell, corner, path=None: copy.deepcopy(NARROW))
     for argv in (["characterise", "--cells", ISO, "--corners", "tt_025C_1v80"],
-                 ["liberty", "--cell", ISO, "--corner", "tt_025C_1v80"]):
+                 ["liberty", "--cells", ISO, "--corner", "tt_025C_1v80"]):
         assert cli.main(argv) == 0
     return in_build
 
