@@ -170,5 +170,5 @@ Each finding against the design is kept here with its failing case, its severity
    * - G5
      - high
      - ``make ci`` at 7e354ef took 25 minutes for characterisation and verification alone on 8 cores, because the one session of mux2_4 or isobufsrc_8 at a corner ran on one core long after the others had finished.
-     - The plan of a cell and corner is cut between blocks into sessions of at most 400 transient points, the largest sessions start first, and the parts are merged before assembly.
-     - tests/test_characterise.py (blocks grouped at a limit and one point under it, every point once with the leakage in the first part, the largest session first in both orders, a point returned twice fails). The CI time of the run named in the closing note.
+     - The plan of a cell and corner is cut between blocks into sessions of at most 400 transient points, the sessions with the most points times devices start first, and the parts are merged before assembly.
+     - tests/test_characterise.py (blocks grouped at a limit and one point under it, every point once with the leakage in the first part, the session with more points or more devices first in both orders, a point returned twice fails). The CI time of the run named in the closing note.

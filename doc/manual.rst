@@ -25,7 +25,7 @@ A cell whose CDL ports and Liberty pins disagree stops the kit stage with both l
 Sessions
 --------
 
-An ngspice session loads the models once and loops with ``alter`` over the timing points of each arc, state and edge, then the input-pin edges that leave the output still, then the leakage states. The plan of one cell and corner is cut between blocks (one arc, state, edge and point set each) into sessions of at most 400 transient points, and the first holds the leakage states. The pool starts the largest sessions first. A block is never cut, and the points of the parts are merged before any table is assembled, so a point that two parts return stops the stage. Every input is a PWL source changed through ``alter @v_PIN[pwl]`` with a vector, because ``alterparam`` and ``reset`` keep the parsed breakpoints. A list of one value is written as a two-element vector, because a one-element vector is a scalar that cannot be indexed.
+An ngspice session loads the models once and loops with ``alter`` over the timing points of each arc, state and edge, then the input-pin edges that leave the output still, then the leakage states. The plan of one cell and corner is cut between blocks (one arc, state, edge and point set each) into sessions of at most 400 transient points, and the first holds the leakage states. The pool starts the sessions with the most work first, counted as points times the devices of the netlist. A block is never cut, and the points of the parts are merged before any table is assembled, so a point that two parts return stops the stage. Every input is a PWL source changed through ``alter @v_PIN[pwl]`` with a vector, because ``alterparam`` and ``reset`` keep the parsed breakpoints. A list of one value is written as a two-element vector, because a one-element vector is a scalar that cannot be indexed.
 
 The input is a straight ramp of full-swing time S times slew_derate_from_library divided by the share of the swing between the slew thresholds (S / 0.6 for 20 to 80%), all read from the kit header. The first window of a point is the ramp plus 100 ps plus 6.9 times a drive resistance from cells.toml times the load and 5 fF. It is doubled, at most four times, until the output is within 0.1% of its rail and the supply current has come back to its value before the edge, within 0.1% of its largest departure from it plus 1 nA. A point that has not settled after the last extension stops the stage.
 

@@ -224,10 +224,16 @@ def session_task(cell, corner_name, sets, kind="characterise", leakage_method="t
     return tasks[0], extra
 
 
+def work(task):
+    """Points of a session times the devices of its netlist, since a point's cost grows with both."""
+    devices = sum(1 for line in task[1].splitlines() if line[:1].upper() in ("M", "X"))
+    return len(task[3]) * max(devices, 1)
+
+
 def run_groups(groups):
-    """Every session of every group, the largest first, with each group's points merged."""
+    """Every session of every group, the most work first, with each group's points merged."""
     flat = [(number, task) for number, tasks in enumerate(groups) for task in tasks]
-    order = sorted(range(len(flat)), key=lambda index: -len(flat[index][1][3]))
+    order = sorted(range(len(flat)), key=lambda index: -work(flat[index][1]))
     results = jobs.run_sessions([flat[index][1] for index in order])
     merged = [{} for _ in groups]
     for index, points in zip(order, results):

@@ -197,3 +197,15 @@ def test_a_point_returned_by_two_parts_fails(monkeypatch):
                         lambda tasks, jobs=None: [{("timing", "t0", 0, 0): 1.0} for _ in tasks])
     with pytest.raises(EgrisError, match="another part"):
         characterise.run_groups([[("deck", "", "p1", set()), ("deck", "", "p2", set())]])
+
+
+@pytest.mark.parametrize("devices", [(1, 4), (4, 1)])
+def test_groups_run_the_most_devices_first_at_equal_points(monkeypatch, devices):
+    order = []
+    monkeypatch.setattr(characterise.jobs, "run_sessions",
+                        lambda tasks, jobs=None: order.extend(task[2] for task in tasks) or [{} for _ in tasks])
+    netlists = ["\n".join([".subckt cell A Y"] + [f"M{n} Y A 0 0 nfet" for n in range(count)] + [".ends"])
+                for count in devices]
+    characterise.run_groups([[("deck", netlists[0], "first", {("timing", "a", 0, 0)})],
+                             [("deck", netlists[1], "second", {("timing", "b", 0, 0)})]])
+    assert order[0] == ("first" if devices[0] > devices[1] else "second")
