@@ -183,7 +183,8 @@ def markdown(summary):
     lines = ["# Verification against direct ngspice runs", "",
              "Each table of the written Liberty file, read back and interpolated as OpenSTA does, against a direct "
              "run at one point inside every rectangle of its grid (0.3 of each interval in log space) with a time "
-             "step four times finer than characterisation. Leakage is compared with an operating-point deck of its "
+             "step four times finer than characterisation over the window, and twice as fine across an output edge "
+             "short enough to set the step. Leakage is compared with an operating-point deck of its "
              "own. The ratio is the worst error over the bound, which is 5% or 2 ps for delay and slew, "
              f"5% or {BOUNDS['energy'][1] * 1000:g} fJ for energy and 5% or {BOUNDS['leakage'][1] * 1000:g} pW "
              "for leakage. A table whose simulated values all lie within the floor would pass a table of zeros, "

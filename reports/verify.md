@@ -1,10 +1,10 @@
 # Verification against direct ngspice runs
 
-Each table of the written Liberty file, read back and interpolated as OpenSTA does, against a direct run at one point inside every rectangle of its grid (0.3 of each interval in log space) with a time step four times finer than characterisation. Leakage is compared with an operating-point deck of its own. The ratio is the worst error over the bound, which is 5% or 2 ps for delay and slew, 5% or 0.5 fJ for energy and 5% or 0.1 pW for leakage. A table whose simulated values all lie within the floor would pass a table of zeros, so it is marked as below the floor.
+Each table of the written Liberty file, read back and interpolated as OpenSTA does, against a direct run at one point inside every rectangle of its grid (0.3 of each interval in log space) with a time step four times finer than characterisation over the window, and twice as fine across an output edge short enough to set the step. Leakage is compared with an operating-point deck of its own. The ratio is the worst error over the bound, which is 5% or 2 ps for delay and slew, 5% or 0.5 fJ for energy and 5% or 0.1 pW for leakage. A table whose simulated values all lie within the floor would pass a table of zeros, so it is marked as below the floor.
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC.
+Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -19,7 +19,7 @@ Run: egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC.
+Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -46,7 +46,7 @@ Run: egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC.
+Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -73,7 +73,7 @@ Run: egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC.
+Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -100,7 +100,7 @@ Run: egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC.
+Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -127,7 +127,7 @@ Run: egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC.
 
 ## sky130_fd_sc_hd__mux2_4 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC.
+Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -178,7 +178,7 @@ Run: egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC.
 
 ## sky130_fd_sc_hd__inv_2 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC.
+Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -193,7 +193,7 @@ Run: egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC.
 
 ## sky130_fd_sc_hd__nand2_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -220,7 +220,7 @@ Run: egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:01 UTC.
 
 ## sky130_fd_sc_hd__and2_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -247,7 +247,7 @@ Run: egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -262,7 +262,7 @@ Run: egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -289,7 +289,7 @@ Run: egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -316,7 +316,7 @@ Run: egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -343,7 +343,7 @@ Run: egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -370,7 +370,7 @@ Run: egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC.
 
 ## sky130_fd_sc_hd__mux2_4 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -421,7 +421,7 @@ Run: egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC.
 
 ## sky130_fd_sc_hd__inv_2 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -436,7 +436,7 @@ Run: egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC.
 
 ## sky130_fd_sc_hd__nand2_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -463,7 +463,7 @@ Run: egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC.
 
 ## sky130_fd_sc_hd__and2_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -490,7 +490,7 @@ Run: egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -505,7 +505,7 @@ Run: egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -532,7 +532,7 @@ Run: egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -559,7 +559,7 @@ Run: egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -586,7 +586,7 @@ Run: egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -613,7 +613,7 @@ Run: egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC.
 
 ## sky130_fd_sc_hd__mux2_4 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -664,7 +664,7 @@ Run: egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC.
 
 ## sky130_fd_sc_hd__inv_2 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -679,7 +679,7 @@ Run: egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC.
 
 ## sky130_fd_sc_hd__nand2_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -706,7 +706,7 @@ Run: egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC.
 
 ## sky130_fd_sc_hd__and2_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC.
+Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
