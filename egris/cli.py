@@ -61,9 +61,12 @@ def main(argv=None):
 def _run(arguments):
     if arguments.command == "kit":
         from . import kit
-        for corner in [arguments.corner]:
-            config.corner(corner)
-            print(kit.build_kit(corner, _cells(arguments.cells)))
+        corner = config.corner(arguments.corner)
+        if "base" in corner:
+            cells = arguments.cells or corner["cells"]
+            print(kit.build_kit(arguments.corner, _cells(cells), pair=corner))
+        else:
+            print(kit.build_kit(arguments.corner, _cells(arguments.cells)))
     elif arguments.command == "kit-corners":
         from . import kit
         print(kit.kit_corners())

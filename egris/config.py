@@ -35,7 +35,54 @@ def cell(name, path=None):
     return table[name]
 
 
-def corners(path=None):
+PAIR_SUFFIX = {"LOWLVPWR": "lowlv"}
+
+
+def pair_suffix(supplies):
+    """The kit's naming for a supply pair: _lowlv1v20 for LOWLVPWR at 1.2 V."""
+    parts = []
+    for supply, volts in sorted(supplies.items()):
+        if supply not in PAIR_SUFFIX:
+            raise EgrisError(f"supply pair names {supply}; only {', '.join(PAIR_SUFFIX)} can be set")
+        hundredths = round(volts * 100)
+        if not 0 < hundredths < 1000 or abs(hundredths - volts * 100) > 1e-6:
+            raise EgrisError(f"supply pair gives {supply} {volts!r} V, which the naming cannot carry")
+        parts.append(f"_{PAIR_SUFFIX[supply]}{hundredths // 100}v{hundredths % 100:02d}")
+    return "".join(parts)
+
+
+def pairs(path=None, kit_corners=None):
+    """Supply-pair corners: a kit corner with some supplies set apart from its voltage_map."""
+    path = path or paths.ROOT / "corners" / "pairs.toml"
+    data = load_toml(path)
+    table = {}
+    for entry in data.get("pair", []):
+        try:
+            name, base, cells = entry["name"], entry["corner"], entry["cells"]
+            supplies = {str(key): float(value) for key, value in entry["supplies"].items()}
+        except (KeyError, TypeError, ValueError, AttributeError):
+            raise EgrisError(f"{path}: pair entry {entry!r} needs name, corner, supplies and cells") from None
+        if set(entry) != {"name", "corner", "supplies", "cells"}:
+            raise EgrisError(f"{path}: pair {name} has unknown keys {sorted(set(entry) - {'name', 'corner', 'supplies', 'cells'})}")
+        if kit_corners is not None and base not in kit_corners:
+            raise EgrisError(f"{path}: pair {name} names corner {base}, which the kit does not have")
+        if not supplies or not isinstance(cells, list) or not cells or not all(isinstance(c, str) for c in cells):
+            raise EgrisError(f"{path}: pair {name} needs at least one supply and one cell")
+        if name != base + pair_suffix(supplies):
+            raise EgrisError(f"{path}: pair {name} should be named {base + pair_suffix(supplies)} for its supplies")
+        table[name] = dict(kit_corners[base]) if kit_corners is not None else {}
+        table[name].update(name=name, base=base, supplies=supplies, cells=cells)
+    return table
+
+
+def corners(path=None, pairs_path=None):
+    """Kit corners and supply pairs, by name."""
+    table = kit_corners(path)
+    table.update(pairs(pairs_path, table))
+    return table
+
+
+def kit_corners(path=None):
     path = path or paths.ROOT / "corners" / "kit.toml"
     data = load_toml(path)
     table = {}

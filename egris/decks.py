@@ -182,6 +182,7 @@ def render(kit, corner, cell, netlist, timing, leakage, kind="characterise", lea
         "leakage_abstol": number(LEAKAGE_ABSTOL),
         "leakage_load": number(1e-15),
         "leakage_step": number(1e-9),
+        "leakage_drive": number(10e-9),
         "leakage_stop": number(200e-9),
         "leakage_from": number(100e-9),
     }

@@ -370,8 +370,40 @@ def read_cell(library, name, subckts, lef_text, sources):
     }
 
 
-def build_kit(corner, cell_names, liberty_path=None, cdl_path=None, lef_path=None, out_dir=None):
-    liberty_path = Path(liberty_path or paths.kit_liberty(corner))
+def pair_voltages(voltage_map, cells, pair, where):
+    """The base corner's voltage_map with the pair's supplies set to the pair's values; each
+    level shifter must take the pair's input rail within its input_voltage_range and its
+    output rail within its output_voltage_range."""
+    names = [name for name, _ in voltage_map]
+    for supply in pair["supplies"]:
+        if supply not in names:
+            raise EgrisError(f"{where}: pair names {supply}, which the voltage_map does not have")
+    mapped = [[name, pair["supplies"].get(name, volts)] for name, volts in voltage_map]
+    volts = dict(mapped)
+    for cell, facts in cells.items():
+        attributes = dict(facts["attributes"])
+        pins = dict(facts["pins"])
+        for pin, info in pins.items():
+            if info["direction"] == "input":
+                key, rail = "input_voltage_range", info["related_power_pin"]
+            else:
+                key, rail = "output_voltage_range", info["related_power_pin"]
+            if key not in attributes:
+                continue
+            low, high = attributes[key]
+            if not low <= volts[rail] <= high:
+                raise EgrisError(f"{where}: {cell} pin {pin} would take {rail} at {volts[rail]:g} V, "
+                                 f"outside its {key} {low:g} to {high:g} V")
+    return mapped
+
+
+def build_kit(corner, cell_names, liberty_path=None, cdl_path=None, lef_path=None, out_dir=None, pair=None):
+    """Kit facts of a corner; for a supply pair, those of its base corner with the pair's supplies."""
+    base = pair["base"] if pair else corner
+    if pair and sorted(set(cell_names) - set(pair["cells"])):
+        raise EgrisError(f"kit {corner}: the pair holds only {', '.join(pair['cells'])}, "
+                         f"not {', '.join(sorted(set(cell_names) - set(pair['cells'])))}")
+    liberty_path = Path(liberty_path or paths.kit_liberty(base))
     cdl_path = Path(cdl_path or paths.kit_cdl())
     lef_path = Path(lef_path or paths.kit_lef())
     if not cell_names:
@@ -381,19 +413,22 @@ def build_kit(corner, cell_names, liberty_path=None, cdl_path=None, lef_path=Non
     lef_text = read_text(lef_path)
     library = parse_library(liberty_path)
 
-    name, header, voltage_map = read_header(library, corner, str(liberty_path))
+    name, header, voltage_map = read_header(library, base, str(liberty_path))
     subckts = cdl_subckts(cdl_text, cdl_path)
     sources = (liberty_path, cdl_path, lef_path)
     cells = {cell: read_cell(library, cell, subckts, lef_text, sources) for cell in cell_names}
 
-    data = {
-        "corner": corner,
+    data = {"corner": corner}
+    if pair:
+        voltage_map = pair_voltages(voltage_map, cells, pair, f"kit {corner}")
+        data["pair"] = {"base": base, "supplies": dict(pair["supplies"])}
+    data.update({
         "library": name,
         "source": str(liberty_path),
         "header": header,
         "voltage_map": voltage_map,
         "cells": cells,
-    }
+    })
     out = kit_path(corner, out_dir)
     paths.write_atomic(out, json.dumps(data, indent=1) + "\n")
     return out

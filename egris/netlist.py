@@ -31,6 +31,25 @@ foreach circuit {-circuit1 -circuit2} {
 }
 """
 
+# a cell taken from the CDL is matched against the CDL's own M lines, read by Netgen as
+# transistors, so the netlist is read back as M lines of the same device classes; the
+# layout-only parameters are dropped on both sides, and w, l and m must agree exactly
+SETUP_CDL = f"""\
+permute default
+property default
+property parallel none
+foreach circuit {{-circuit1 -circuit2}} {{
+    foreach device [cells list -all $circuit] {{
+        if {{[string match *fet_* $device]}} {{
+            property "$circuit $device" delete {' '.join(CDL_DROPPED + ('mult',))}
+            property "$circuit $device" tolerance {{w 0}} {{l 0}} {{m 0}}
+            property "$circuit $device" parallel enable
+            property "$circuit $device" parallel {{l critical}} {{w critical}}
+        }}
+    }}
+}}
+"""
+
 PASS_LINE = re.compile(r"Final result: Circuits match (uniquely|with \d+ symmetr\w+)\.$")
 FAIL_TEXT = ("property errors", "port errors", "do not match", "failed")
 
@@ -79,6 +98,26 @@ def cdl_as_calls(lines, cell, where):
     return "\n".join(out) + "\n"
 
 
+def cdl_text(lines, cell):
+    """The kit's CDL block as it stands, with its continuation lines joined."""
+    return "\n".join(lines) + f"\n.ENDS {cell}\n"
+
+
+def calls_as_devices(text, cell, where):
+    """Netgen's reading of a converted netlist: each subcircuit call back as an M line of the
+    CDL's device class, so that both sides are transistors of the same classes."""
+    out = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*") or fields[0].lower() in (".subckt", ".ends"):
+            out.append(line)
+            continue
+        if not fields[0].upper().startswith("X") or len(fields) < 6 or not fields[5].startswith(MODEL_PREFIX):
+            raise EgrisError(f"{where}: {cell} has a line that is not a transistor call: {line!r}")
+        out.append(" ".join(["M" + fields[0][1:], *fields[1:5], fields[5][len(MODEL_PREFIX):], *fields[6:]]))
+    return "\n".join(out) + "\n"
+
+
 def ports(header):
     return header.split()[2:]
 
@@ -100,36 +139,19 @@ def check_match(run_dir, cell, result, log, report):
         raise EgrisError(f"netlist {cell} does not match the kit CDL; see {log}")
 
 
-def build_netlist(cell, spice_path=None, cdl_path=None, build_dir=None):
-    entry = config.cell(cell)
-    if entry.get("netlist") == "cdl":
-        raise EgrisError(f"cell {cell}: cells.toml takes its netlist from the CDL, and the CDL conversion is not built yet")
-
-    spice_path = Path(spice_path or paths.kit_spice())
-    cdl_path = Path(cdl_path or paths.kit_cdl())
-    build_dir = Path(build_dir or paths.BUILD)
+def run_netgen(cell, build_dir, ours, reference, setup):
     netgen = shutil.which("netgen")
     if netgen is None:
         raise EgrisError(f"netlist {cell}: netgen is not on PATH, so the netlist cannot be matched")
-
-    subckt = spice_subckt(read_text(spice_path), cell, spice_path)
-    cdl = cdl_subckts(read_text(cdl_path), cdl_path)
-    if cell not in cdl:
-        raise EgrisError(f"{cdl_path}: no .SUBCKT {cell}")
-    reference = cdl_as_calls(cdl[cell], cell, cdl_path)
-    if ports(subckt.splitlines()[0]) != ports(cdl[cell][0]):
-        raise EgrisError(f"netlist {cell}: port order {ports(subckt.splitlines()[0])} in {spice_path} "
-                         f"differs from {ports(cdl[cell][0])} in {cdl_path}")
-
     # stale results must not pass for this run
     run_dir = build_dir / "netgen" / cell
     run_dir.mkdir(parents=True, exist_ok=True)
     log, report = run_dir / "lvs.log", run_dir / "lvs.json"
     for stale in (log, report):
         stale.unlink(missing_ok=True)
-    (run_dir / "netlist.spice").write_text(subckt)
+    (run_dir / "netlist.spice").write_text(ours)
     (run_dir / "kit_cdl.spice").write_text(reference)
-    (run_dir / "setup.tcl").write_text(SETUP)
+    (run_dir / "setup.tcl").write_text(setup)
 
     command = [netgen, "-batch", "lvs", f"netlist.spice {cell}", f"kit_cdl.spice {cell}",
                "setup.tcl", log.name, "-json"]
@@ -139,6 +161,33 @@ def build_netlist(cell, spice_path=None, cdl_path=None, build_dir=None):
         raise EgrisError(f"netgen could not start for {cell} ({error})") from None
     (run_dir / "netgen.out").write_text(result.stdout + result.stderr)
     check_match(run_dir, cell, result, log, report)
+
+
+def build_netlist(cell, spice_path=None, cdl_path=None, build_dir=None):
+    entry = config.cell(cell)
+    source = entry.get("netlist", "spice")
+    if source not in ("spice", "cdl"):
+        raise EgrisError(f"cell {cell}: cells.toml names netlist {source!r}, not spice or cdl")
+
+    spice_path = Path(spice_path or paths.kit_spice())
+    cdl_path = Path(cdl_path or paths.kit_cdl())
+    build_dir = Path(build_dir or paths.BUILD)
+    cdl = cdl_subckts(read_text(cdl_path), cdl_path)
+    if cell not in cdl:
+        raise EgrisError(f"{cdl_path}: no .SUBCKT {cell}")
+
+    if source == "cdl":
+        # the kit SPICE of this cell cannot be simulated, so the CDL is converted and
+        # matched against the CDL's own transistors
+        subckt = cdl_as_calls(cdl[cell], cell, cdl_path)
+        run_netgen(cell, build_dir, calls_as_devices(subckt, cell, "converted netlist"),
+                   cdl_text(cdl[cell], cell), SETUP_CDL)
+    else:
+        subckt = spice_subckt(read_text(spice_path), cell, spice_path)
+        if ports(subckt.splitlines()[0]) != ports(cdl[cell][0]):
+            raise EgrisError(f"netlist {cell}: port order {ports(subckt.splitlines()[0])} in {spice_path} "
+                             f"differs from {ports(cdl[cell][0])} in {cdl_path}")
+        run_netgen(cell, build_dir, subckt, cdl_as_calls(cdl[cell], cell, cdl_path), SETUP)
 
     out = build_dir / "netlists" / f"{cell}.spice"
     paths.write_atomic(out, subckt)

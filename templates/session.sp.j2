@@ -164,6 +164,7 @@ end
 * leakage, with a current tolerance that resolves femtoamperes
 option abstol={{ leakage_abstol }}
 {% for state in leakage %}
+{% if leakage_method == "op" %}
 {% for pin, level in state.levels.items() %}
 let side = vector(4)
 let side[0] = 0
@@ -173,12 +174,31 @@ let side[3] = {{ level }}
 alter @v_{{ pin }}[pwl] = side
 {% endfor %}
 alter @c_load[capacitance] = {{ leakage_load }}
-{% if leakage_method == "op" %}
 op
 let p_leak = 0 {% for supply in supplies %} - {{ supply.volts }} * i(v_{{ supply.name }}){% endfor %}
 
 echo "EGRIS leakage {{ state.label }} $&p_leak"
 {% else %}
+{% for pin, level in state.levels.items() %}
+{% if state["from"][pin] == level %}
+let side = vector(4)
+let side[0] = 0
+let side[1] = {{ level }}
+let side[2] = 1
+let side[3] = {{ level }}
+{% else %}
+* the input holds the other level first and is driven into the state, which is held from then on
+let side = vector(6)
+let side[0] = 0
+let side[1] = {{ state["from"][pin] }}
+let side[2] = {{ leakage_drive }}
+let side[3] = {{ state["from"][pin] }}
+let side[4] = {{ leakage_drive }} + {{ leakage_step }}
+let side[5] = {{ level }}
+{% endif %}
+alter @v_{{ pin }}[pwl] = side
+{% endfor %}
+alter @c_load[capacitance] = {{ leakage_load }}
 tran {{ leakage_step }} {{ leakage_stop }} 0 {{ leakage_step }}
 let p_all = 0 {% for supply in supplies %} - {{ supply.volts }} * i(v_{{ supply.name }}){% endfor %}
 

@@ -88,8 +88,9 @@ def narrow(in_build, monkeypatch):
 def test_verify_through_the_cli_compares_every_table(narrow, tmp_path, capsys):
     report = tmp_path / "verify.md"
     code = cli.main(["verify", "--cells", ISO, "--corners", "tt_025C_1v80", "--report", str(report)])
-    out = capsys.readouterr().out
-    assert code == 0
+    captured = capsys.readouterr()
+    out = captured.out
+    assert code == 0, captured.err
     # two arcs of six tables, two input pins with one still state each, four leakage states
     assert "egris verify: 20 tables, 0 over the bound" in out
     text = report.read_text()

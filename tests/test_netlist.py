@@ -148,6 +148,6 @@ def test_netgen_fails(tmp_path, monkeypatch):
     fails(tmp_path, INVERTER, r"exit 3")
 
 
-def test_cdl_netlist_not_built(tmp_path, monkeypatch):
-    monkeypatch.setattr(netlist.config, "cell", lambda name: {"name": name, "drive_kohm": 8, "netlist": "cdl"})
-    fails(tmp_path, "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4", "CDL conversion is not built yet")
+def test_cdl_netlist_unknown_source(tmp_path, monkeypatch):
+    monkeypatch.setattr(netlist.config, "cell", lambda name: {"name": name, "drive_kohm": 8, "netlist": "gds"})
+    fails(tmp_path, INVERTER, "names netlist 'gds', not spice or cdl")
