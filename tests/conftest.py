@@ -3,7 +3,8 @@ import pytest
 from egris import kit, netlist, paths
 
 FIXTURES = paths.ROOT / "tests" / "fixtures" / "kit"
-CELLS = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_isobufsrc_1", "sky130_fd_sc_hd__nand2_1"]
+CELLS = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_isobufsrc_1", "sky130_fd_sc_hd__nand2_1",
+         "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"]
 
 
 @pytest.fixture(scope="session")
