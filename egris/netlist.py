@@ -10,8 +10,11 @@ from .kit import cdl_subckts, read_text
 
 MODEL_PREFIX = "sky130_fd_pr__"
 
-# layout and stress parameters that the kit SPICE does not carry
-CDL_DROPPED = ("sa", "sb", "sd", "topography", "area", "perim")
+# layout-only parameters, which a converted netlist drops, and the stress parameters,
+# which it keeps but the kit SPICE does not carry
+LAYOUT_ONLY = ("topography", "area", "perim")
+STRESS = ("sa", "sb", "sd")
+CDL_DROPPED = STRESS + LAYOUT_ONLY
 
 # netgen reads the X lines of both sides as calls of the same placeholder
 # cells, so it has to be told that they are transistors with swappable
@@ -68,7 +71,9 @@ def spice_subckt(text, cell, where):
     raise EgrisError(f"{where}: .subckt {cell} has no .ends")
 
 
-def cdl_as_calls(lines, cell, where):
+def cdl_as_calls(lines, cell, where, keep=()):
+    """The CDL's M lines as calls of the model subcircuits, with the parameters of `keep`
+    kept beside m, w and l in the CDL's order."""
     out = [lines[0]]
     for line in lines[1:]:
         if line.startswith("*"):
@@ -83,16 +88,17 @@ def cdl_as_calls(lines, cell, where):
             if not equals:
                 raise EgrisError(f"{where}: {cell} {name} has an unreadable parameter {field!r}")
             parameters[key.lower()] = number
-        for key in CDL_DROPPED:
-            parameters.pop(key, None)
-        if parameters.pop("mult", "1") != "1":
+        if parameters.get("mult", "1") != "1":
             raise EgrisError(f"{where}: {cell} {name} has mult other than 1")
-        unknown = sorted(set(parameters) - {"m", "w", "l"})
+        for key in CDL_DROPPED + ("mult",):
+            if key not in keep:
+                parameters.pop(key, None)
+        unknown = sorted(set(parameters) - {"m", "w", "l"} - set(keep))
         if unknown or "w" not in parameters or "l" not in parameters:
             raise EgrisError(f"{where}: {cell} {name} needs w and l and no other parameter than m ({' '.join(unknown)})")
         if not model.startswith(MODEL_PREFIX):
             model = MODEL_PREFIX + model
-        values = " ".join(f"{key}={parameters[key]}" for key in ("m", "w", "l") if key in parameters)
+        values = " ".join(f"{key}={number}" for key, number in parameters.items())
         out.append(f"X{name} {' '.join(nets)} {model} {values}")
     out.append(f".ends {cell}")
     return "\n".join(out) + "\n"
@@ -179,7 +185,7 @@ def build_netlist(cell, spice_path=None, cdl_path=None, build_dir=None):
     if source == "cdl":
         # the kit SPICE of this cell cannot be simulated, so the CDL is converted and
         # matched against the CDL's own transistors
-        subckt = cdl_as_calls(cdl[cell], cell, cdl_path)
+        subckt = cdl_as_calls(cdl[cell], cell, cdl_path, keep=STRESS + ("mult",))
         run_netgen(cell, build_dir, calls_as_devices(subckt, cell, "converted netlist"),
                    cdl_text(cdl[cell], cell), SETUP_CDL)
     else:
