@@ -4,11 +4,15 @@ PYTHON ?= .venv/bin/python
 EGRIS = PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.cli
 CELLS ?= sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_isobufsrc_1 \
   sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputiso0n_1 \
-  sky130_fd_sc_hd__mux2_4 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__and2_1
+  sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 sky130_fd_sc_hd__mux2_4 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__and2_1
 CORNERS ?= tt_025C_1v80
 CI_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+# supply pairs of the level shifter (corners/pairs.toml), each with its own cells
+PAIRS = tt_025C_1v80_lowlv1v20
+PAIR_CELLS = sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4
+VERIFY_REPORT ?= reports/verify.md
 
-.PHONY: all setup test kit netlists tables liberty lib verify refine ci sample signoff coverage clean
+.PHONY: all setup test kit netlists tables liberty lib verify refine ci pairs sample signoff coverage clean
 
 all: lib
 
@@ -52,7 +56,7 @@ lib: tables
 	$(MAKE) liberty CORNERS="$(CORNERS)" CELLS="$(CELLS)"
 
 verify: lib
-	$(EGRIS) verify --cells $(CELLS) --corners $(CORNERS) --report reports/verify.md
+	$(EGRIS) verify --cells $(CELLS) --corners $(CORNERS) --report $(VERIFY_REPORT)
 
 # grid refinement, run after a change of cell, corner or deck; CI uses the committed grids
 refine: kit netlists
@@ -61,13 +65,19 @@ refine: kit netlists
 
 ci:
 	$(MAKE) verify CORNERS="$(CI_CORNERS)"
+	$(MAKE) pairs
 
-# the committed typical sample, which signoff's rebuilt check holds equal to the one just built
+pairs:
+	$(MAKE) verify CORNERS="$(PAIRS)" CELLS="$(PAIR_CELLS)" VERIFY_REPORT=reports/verify_pairs.md
+
+# the committed samples, which signoff's rebuilt checks hold equal to the ones just built
 sample:
 	cp build/lib/egris__tt_025C_1v80.lib lib/egris__tt_025C_1v80.lib
+	cp build/lib/egris__tt_025C_1v80_lowlv1v20.lib lib/egris__tt_025C_1v80_lowlv1v20.lib
 
 signoff:
 	signoff run signoff/egris.toml
+	signoff run signoff/egris_lsbuf.toml
 
 # reads the outputs of make ci and make signoff, and runs neither
 COVERAGE_REPORT ?= reports/coverage.md

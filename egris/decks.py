@@ -2,7 +2,7 @@ import math
 
 import jinja2
 
-from . import logic, paths
+from . import config, logic, paths
 from .errors import EgrisError
 
 GMIN = 1e-15
@@ -172,7 +172,7 @@ def render(kit, corner, cell, netlist, timing, leakage, kind="characterise", lea
         "t0": number(T0),
         "window_margin": number(WINDOW_MARGIN),
         "intrinsic_cap": number(INTRINSIC_CAP),
-        "steps_per_window": STEPS_PER_WINDOW[kind],
+        "steps_per_window": window_steps(cell, kind),
         "steps_per_edge": STEPS_PER_EDGE[kind],
         "settle_current_share": number(SETTLE_CURRENT_SHARE),
         "settle_current_floor": number(SETTLE_CURRENT_FLOOR),
@@ -189,6 +189,16 @@ def render(kit, corner, cell, netlist, timing, leakage, kind="characterise", lea
     # settle_volts is per block, since rails differ between pins
     text = TEMPLATES.get_template("session.sp.j2").render(**context, settle_volts=_settle_volts(kit, cell, outs[0]))
     return text
+
+
+def window_steps(cell, kind):
+    """Least steps across a point's window; cells.toml can raise the characterisation's count for a
+    cell, and verification keeps the same ratio to it."""
+    steps = config.cell(cell).get("steps_per_window", STEPS_PER_WINDOW["characterise"])
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < STEPS_PER_WINDOW["characterise"]:
+        raise EgrisError(f"cells.toml: {cell} steps_per_window = {steps!r} is not a whole number of at least "
+                         f"{STEPS_PER_WINDOW['characterise']}")
+    return steps * STEPS_PER_WINDOW[kind] // STEPS_PER_WINDOW["characterise"]
 
 
 def _settle_volts(kit, cell, output):
