@@ -1,7 +1,7 @@
 Egris reference manual
 ======================
 
-Egris characterises sky130_fd_sc_hd cells with ngspice and writes one Liberty file per cell and corner, merged per corner. Every table value comes from the project's own transient runs on the kit's SPICE subcircuit and the combined sky130 model library (libs.tech/combined/sky130.lib.spice, with the corner's process section). The kit's Liberty is read for its header, its voltage_map, the cells' pg_pin groups, pin roles and attributes, its define() statements, and the axes of each cell's delay tables and of the library's driver waveform. The kit's LEF gives the area.
+Egris characterises sky130_fd_sc_hd cells with ngspice and writes one Liberty file per cell and corner, merged per corner. Every table value comes from the project's own transient runs on the kit's SPICE subcircuit (for the level shifter, on its CDL, converted) and the combined sky130 model library (libs.tech/combined/sky130.lib.spice, with the corner's process section). The kit's Liberty is read for its header, its voltage_map, the cells' pg_pin groups, pin roles and attributes, its define() statements, and the axes of each cell's delay tables and of the library's driver waveform. The kit's LEF gives the area.
 
 Flow
 ----
@@ -11,7 +11,7 @@ Stage          Reads                                                  Writes
 =============  =====================================================  ===========================================
 kit-corners    the kit's Liberty headers                               corners/kit.toml (generated)
 kit            kit CDL, Liberty of the corner, LEF                     build/kit/CORNER.json
-netlist        kit SPICE and CDL                                       build/netlists/CELL.spice
+netlist        kit SPICE and CDL                                       build/netlists/CELL.spice, build/netgen/CELL
 grid-init      build/kit/CORNER.json                                   grids/CELL/CORNER.toml (generated)
 refine         grid, kit facts, netlist                                grids/CELL/CORNER.toml, with the points added
 characterise   grid, kit facts, netlist, templates/session.sp.j2       build/tables/CORNER/CELL.json
@@ -20,7 +20,9 @@ merge          the per-cell files of a corner                          build/lib
 verify         the written per-cell file, a verification session       build/verify, reports/verify.md
 =============  =====================================================  ===========================================
 
-A cell whose CDL ports and Liberty pins disagree stops the kit stage with both lists. The netlist stage copies the kit's subcircuit unchanged and matches it against the CDL with Netgen, device by device (type, W, L, multiplier, connections). Parallel devices of equal W and L are merged, so three W = 1 um devices equal one m=3 device. Any property error stops the stage.
+A cell whose CDL ports and Liberty pins disagree stops the kit stage with both lists. The netlist stage copies the kit's subcircuit unchanged and matches it against the CDL with Netgen, device by device (type, W, L, multiplier, connections). Parallel devices of equal W and L are merged, so three W = 1 um devices equal one m=3 device. Any property error stops the stage, and ``make check-netlist`` runs the match for every cell.
+
+The level shifter (``netlist = "cdl"`` in cells.toml) is the exception described under Level shifter and supply pairs.
 
 Sessions
 --------
@@ -34,6 +36,15 @@ The maximum time step is a four-hundredth of the window at every point, and a si
 Each supply and input source drives a charge meter, a B-source that copies its current into 1 pF with a 1e12 ohm bleed. The meter is integrated by the simulator in the same steps as the circuit, so the charge balances to the step. At the operating point the bleed carries the source's whole current, and its time constant of 1 s holds that current through a window of nanoseconds, so the meter reads the charge drawn above the draw before the edge. Leakage is taken out there and nowhere else: a stand-in cell drawing a steady 1 uA beside a 9 fC pulse gives the pulse's 16.2 fJ within 1% (tests/test_deck_runs.py), where subtracting the leakage again would have cost about 1.8 fJ a nanosecond. Summing the sampled currents after the run does not: at 0.4 pF the internal energy of clkinvkapwr_2 came out 11.08 fJ against 13.02 fJ from a 1 ps hand-run deck (tests/test_energy_hand.py).
 
 Sessions run one a worker in a local process pool, each in its own folder build/runs/PID-worker-N with ``set num_threads=1`` and OMP_NUM_THREADS=1. A result is cached as build/cache/HASH.json under the SHA-256 of the rendered deck, the netlist text, the content of every file of the combined model library and the ngspice version line. An ngspice error, a failed ``meas``, a missing or unparsed value, or an unsettled point stops the stage with the cell, corner, point and log path, and caches nothing. The deck and log of a failed session are copied to build/runs/failed/KEY (the first 16 hex digits of the cache key), and that is the log named, because the next session reuses the worker folder. The first failure stops the pool from starting further sessions.
+
+Level shifter and supply pairs
+------------------------------
+
+The kit's SPICE subcircuit of lpflow_lsbuf_lh_isowell_4 ties the sources of its output and input-pair pull-downs to the internal net a_424_82#, which no port reaches, so X never falls in ngspice. The netlist stage converts the cell from the kit's CDL instead. Each M line becomes a call of the model subcircuit with the sky130_fd_pr__ prefix, the layout-only parameters topography, area and perim are dropped, and m, w, l, mult, sa, sb and sd are kept. signoff converts the same CDL for the cell's ``schematic``, and with these rules the two netlists are the same text. While sa, sb and sd were dropped, signoff's arcs check at the supply pair found two grid points 5.9% and 11.5% away from its own runs (fall transition at 0.549 pF and rise transition at 16.6 fF) with the conversion of 86342bf. The converted netlist is read back for Netgen as M lines of the CDL's device classes and matched against the CDL's own M lines, with the layout and stress parameters deleted on both sides and zero tolerance on W, L and m, so a length changed by the conversion ends in "property errors" and stops the stage.
+
+The cross-coupled stage holds its state, so cells.toml marks the cell ``leakage = "driven"``: in each leakage state every input holds the other level for 10 ns and is then driven into the state, and the supply power is averaged from 100 to 200 ns. The other cells hold the state from the operating point on, because driven into it, a stacked node that only leakage reaches is still far from its level in the window, which put the A&SLEEP leakage of isobufsrc_1 645 times the bound away from its operating-point value. The internal energy of an edge sums the charge of every supply with a positive voltage (LOWLVPWR, VPWR and VPB), each times its own voltage. The cell also sets ``steps_per_window = 1600``: at a four-hundredth of the window its energy at large loads jumped by up to 6 fJ from one load to the next (fall_power at ss_100C_1v60, 0.21 ns, 0.92 to 1.18 pF), where 1600 and 6400 steps agree within 0.3 fJ. Verification keeps four times the cell's count.
+
+A supply pair is a corner of its own, defined in corners/pairs.toml by a kit corner, the supplies that it sets apart from the kit's voltage_map and the cells that it holds. Its name is the kit corner's with the kit's suffix for a low input rail, and the kit stage fails when the suffix does not give the value. The pair's kit facts are those of its base corner with the pair's values in the voltage_map, so the deck drives A to LOWLVPWR, takes A's thresholds from that rail, and the written library declares LOWLVPWR at the voltage that drove the deck (tests/test_pairs.py). The kit stage fails when a pair puts an input rail outside the cell's input_voltage_range or an output rail outside its output_voltage_range. The library is named egris__CORNER and keeps the base corner's operating_conditions. ``make pairs`` characterises and verifies the pairs (tt_025C_1v80_lowlv1v20 here) into reports/verify_pairs.md, and signoff/egris_lsbuf.toml signs them off with ``unlike_kit``, LOWLVPWR from a corner parameter through ``bias`` and A's level through ``levels``.
 
 Measurements
 ------------
@@ -52,7 +63,8 @@ rise_capacitance, fall_capacitance     charge drawn from the input source from t
                                        ramp, over the swing, at the smallest load and the middle slew; capacitance
                                        is the larger of the two
 leakage_power                          mean supply power of each input state over 100 to 200 ns of a transient from
-                                       the operating point, with gmin = 1e-15 and abstol = 1e-16 A
+                                       the operating point (for the level shifter, from the other state, driven
+                                       into this one at 10 ns), with gmin = 1e-15 and abstol = 1e-16 A
 cell_leakage_power                     mean of the state values
 =====================================  ============================================================================
 
@@ -93,4 +105,4 @@ Power check
 Sign-off
 --------
 
-``signoff run signoff/egris.toml`` simulates the written libraries again at the three CI corners and compares them with the kit's tables. signoff/pending lists what the specification holds and this release does not. tests/test_pending.py fails when a row names an accuracy check.
+``signoff run signoff/egris.toml`` simulates the written libraries again at the three CI corners and compares them with the kit's tables, and ``signoff run signoff/egris_lsbuf.toml`` does so for the supply pair, which the kit has no table for. signoff/pending lists what the specification holds and this release does not. tests/test_pending.py fails when a row names an accuracy check.

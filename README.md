@@ -1,8 +1,8 @@
 # Egris
 
-Egris characterises the low-power cells of sky130_fd_sc_hd with ngspice and writes Liberty that OpenSTA and Yosys read. Each cell is simulated from the kit's own SPICE subcircuit, matched device by device against the kit's CDL with Netgen, on the combined sky130 model library. An ngspice session loads the models once and loops over slews, loads, edges and side-input states, and a cell's plan is cut into sessions of at most 400 transient points so that a large cell runs on several cores. The tables are written per cell and corner with the kit's header, supplies and power-intent attributes, merged per corner, and then compared with direct ngspice runs at points that no table holds. The kit's Liberty is read for its header, supply names, pin roles and table axes, and never for its table values.
+Egris characterises the low-power cells of sky130_fd_sc_hd with ngspice and writes Liberty that OpenSTA and Yosys read. Each cell is simulated from the kit's own SPICE subcircuit, matched device by device against the kit's CDL with Netgen, on the combined sky130 model library. The level shifter is the exception: its kit SPICE never pulls X down, so it is converted from the kit's CDL and matched against the CDL's own transistors. An ngspice session loads the models once and loops over slews, loads, edges and side-input states, and a cell's plan is cut into sessions of at most 400 transient points so that a large cell runs on several cores. The tables are written per cell and corner with the kit's header, supplies and power-intent attributes, merged per corner, and then compared with direct ngspice runs at points that no table holds. The kit's Liberty is read for its header, supply names, pin roles and table axes, and never for its table values.
 
-This release carries nine cells at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95: the isolation cells lpflow_isobufsrc_1, lpflow_isobufsrc_8, lpflow_inputiso1p_1 and lpflow_inputiso0n_1, the keep-alive clock inverter lpflow_clkinvkapwr_2, and the ring's cells mux2_4, inv_2, nand2_1 and and2_1 (each name takes the prefix sky130_fd_sc_hd__). What the specification holds and this release does not is listed in signoff/pending.
+This release carries ten cells at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95: the isolation cells lpflow_isobufsrc_1, lpflow_isobufsrc_8, lpflow_inputiso1p_1 and lpflow_inputiso0n_1, the level shifter lpflow_lsbuf_lh_isowell_4, the keep-alive clock inverter lpflow_clkinvkapwr_2, and the ring's cells mux2_4, inv_2, nand2_1 and and2_1 (each name takes the prefix sky130_fd_sc_hd__). The level shifter is also characterised at one supply pair, tt_025C_1v80_lowlv1v20 (LOWLVPWR at 1.2 V, VPWR at 1.8 V), a corner of its own in corners/pairs.toml. What the specification holds and this release does not is listed in signoff/pending.
 
 ## Set-up and use
 
@@ -11,12 +11,12 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Netgen,
     make setup all      # Python environment, then the default library: every cell at tt_025C_1v80
     make test           # the unit and integration tests
 
-`make all` leaves build/lib/egris__tt_025C_1v80.lib. Other corners and cells are chosen with `make lib CORNERS="ss_100C_1v60" CELLS="..."`. `make verify` compares the written files with direct runs and writes reports/verify.md, and `make ci` does that at the three CI corners. Each stage is also a command, `python -m egris.cli STAGE`:
+`make all` leaves build/lib/egris__tt_025C_1v80.lib. Other corners and cells are chosen with `make lib CORNERS="ss_100C_1v60" CELLS="..."`. `make verify` compares the written files with direct runs and writes reports/verify.md, `make pairs` does that for the supply pairs into reports/verify_pairs.md, and `make ci` does both at the three CI corners and the pair. `make check-netlist` runs the Netgen match of every cell. Each stage is also a command, `python -m egris.cli STAGE`:
 
 | Stage | Writes |
 | --- | --- |
 | kit-corners | corners/kit.toml, the kit's sixteen corners |
-| kit --corner C | build/kit/C.json: header, voltage_map, pg_pins, pin roles, attributes, LEF area, table axes |
+| kit --corner C | build/kit/C.json: header, voltage_map, pg_pins, pin roles, attributes, LEF area, table axes; for a supply pair, its base corner's with the pair's supplies |
 | netlist --cell X | build/netlists/X.spice, after the Netgen match |
 | grid-init, refine | grids/X/C.toml, from the kit's axes, with points added where bilinear interpolation misses |
 | characterise | build/tables/C/X.json, through cached ngspice sessions |
@@ -27,7 +27,7 @@ Sessions run in a local pool of one worker per core (EGRIS_JOBS sets the count),
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine. `signoff run signoff/egris.toml` judges the three-corner libraries, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. signoff/egris.limits.toml is a locked copy of the specification's limits and is never edited.
+The project needs the `signoff` command of this machine. `signoff run signoff/egris.toml` judges the three-corner libraries and `signoff run signoff/egris_lsbuf.toml` the supply pair, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. signoff/egris.limits.toml is a locked copy of the specification's limits and is never edited.
 
 `make coverage` runs `python -m egris.coverage` after sign-off. It quotes signoff's median error against the kit, the worst verification ratio of each cell and corner, and a histogram of the error against the kit per table point, in reports/coverage.md. The histogram plots go to build/coverage and are not committed.
 
@@ -38,8 +38,8 @@ The project needs the `signoff` command of this machine. `signoff run signoff/eg
 | egris/ | the package |
 | templates/ | the ngspice session template |
 | tcl/ | OpenSTA scripts |
-| cells.toml, corners/kit.toml, grids/ | inputs; corners/kit.toml and the grids are generated, and say by what |
-| lib/ | the committed typical-corner sample, generated by `make ci` |
+| cells.toml, corners/kit.toml, corners/pairs.toml, grids/ | inputs; corners/kit.toml and the grids are generated, and say by what |
+| lib/ | the committed samples of the typical corner and the supply pair, generated by `make ci` |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | tests/ | tests, with tests/cases for inputs written here, tests/fixtures for cuts of the kit, tests/faults for planted faults |
 | doc/ | reference manual and the design review table |
