@@ -8,7 +8,7 @@ CELLS ?= sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_isobufsrc
 CORNERS ?= tt_025C_1v80
 CI_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 
-.PHONY: all setup test kit netlists tables liberty lib verify refine ci sample signoff coverage clean
+.PHONY: all setup test kit netlists check-netlist tables liberty lib verify refine ci sample signoff coverage clean
 
 all: lib
 
@@ -36,6 +36,13 @@ netlists: $(foreach cell,$(CELLS),build/netlists/$(cell).spice)
 
 build/netlists/%.spice: cells.toml egris/netlist.py
 	$(EGRIS) netlist --cell $*
+
+# netgen match of every cell, run whether or not its netlist is up to date
+check-netlist:
+	@for cell in $(CELLS); do \
+	  $(EGRIS) netlist --cell $$cell >/dev/null || exit 1; \
+	  echo "check-netlist: $$cell matches the kit CDL"; \
+	done
 
 # simulation; sessions are cached by deck, so an unchanged deck is not run again
 tables: kit netlists

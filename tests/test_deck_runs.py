@@ -1,7 +1,9 @@
 """Small sessions of the project's own template on a stand-in subcircuit and on the kit cell."""
+import re
+
 import pytest
 
-from egris import characterise, config, decks, kit, measure, sessions
+from egris import characterise, config, decks, kit, measure, netlist, paths, sessions
 from egris.errors import EgrisError
 
 CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
@@ -92,3 +94,38 @@ def test_a_fast_output_edge_after_a_slow_input_gets_enough_steps(in_build, tmp_p
     coarse = deck.replace("let edged = 0\n", "let edged = 1\n")
     coarse_value = transition(coarse, tmp_path / "coarse")
     assert abs(coarse_value - fine_value) > 0.015 * fine_value
+
+
+LEVEL_SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
+
+
+def level_shifter_fall(facts, out_edge):
+    axes = facts["cells"][LEVEL_SHIFTER]["axes"]["X"]["A"]
+    return decks.block(facts, LEVEL_SHIFTER, "t0", "X", "A", {}, "fall", out_edge, [axes["index_1"][3]],
+                       [axes["index_2"][3]], config.cell(LEVEL_SHIFTER)["drive_kohm"])
+
+
+def test_the_kit_spice_level_shifter_never_pulls_x_down(in_build, tmp_path):
+    facts = kit.load_kit(CORNER)
+    rail = decks.rail(facts, LEVEL_SHIFTER, "X")
+    spice = tmp_path / "kit_spice.spice"
+    spice.write_text(netlist.spice_subckt(kit.read_text(paths.kit_spice()), LEVEL_SHIFTER, paths.kit_spice()))
+
+    # run as a still point, so that X's largest move is printed whether or not X falls. X began
+    # at 1.54 V and moved 0.024 V at most; with gmin at 1e-12 it began at 1.38 V, so only the
+    # half rail is held here
+    raw = run_block(tmp_path / "kit_still", facts, spice, level_shifter_fall(facts, None), cell=LEVEL_SHIFTER)
+    lowest = raw[measure.V_BEGIN] - raw[measure.V_DEVIATION]
+    assert lowest > rail / 2
+
+    # as a timing point the window grows to its limit and X ends at 1.51 V
+    with pytest.raises(EgrisError, match="did not settle") as error:
+        run_block(tmp_path / "kit_fall", facts, spice, level_shifter_fall(facts, "fall"), cell=LEVEL_SHIFTER)
+    assert float(re.search(r"vend=(\S+)", str(error.value)).group(1)) > rail / 2
+
+    converted = characterise.netlist_path(LEVEL_SHIFTER)
+    assert "XMI4 " in converted.read_text()
+    raw = run_block(tmp_path / "cdl_fall", facts, converted, level_shifter_fall(facts, "fall"), cell=LEVEL_SHIFTER)
+    assert raw[measure.V_BEGIN] > 0.99 * rail
+    assert raw[measure.V_END] < 0.01 * rail
+    assert measure.delay_ns(raw) > 0

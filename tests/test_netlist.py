@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from egris import netlist, paths
@@ -151,3 +153,112 @@ def test_netgen_fails(tmp_path, monkeypatch):
 def test_cdl_netlist_unknown_source(tmp_path, monkeypatch):
     monkeypatch.setattr(netlist.config, "cell", lambda name: {"name": name, "drive_kohm": 8, "netlist": "gds"})
     fails(tmp_path, INVERTER, "names netlist 'gds', not spice or cdl")
+
+
+LEVEL_SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
+
+CONVERTED = [
+    f".SUBCKT {LEVEL_SHIFTER} A LOWLVPWR VGND VNB VPB VPWR X",
+    "XMI2 net72 cross1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=0.79 l=0.15",
+    "XMI3 cross1 net72 VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=0.79 l=0.15",
+    "XMI20 Ab A LOWLVPWR LOWLVPWR sky130_fd_pr__pfet_01v8_hvt m=1 w=1.0 l=0.15",
+    "XMI24 X net60 VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=4 w=1.0 l=0.15",
+    "XMI28 net60 cross1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt m=1 w=0.79 l=0.15",
+    "XMI5 cross1 Ab VGND VNB sky130_fd_pr__nfet_01v8 m=4 w=0.65 l=0.15",
+    "XMI4 net72 A VGND VNB sky130_fd_pr__nfet_01v8 m=4 w=0.65 l=0.15",
+    "XMI23 Ab A VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15",
+    "XMI25 X net60 VGND VNB sky130_fd_pr__nfet_01v8 m=4 w=0.65 l=0.15",
+    "XMI29 net60 cross1 VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.65 l=0.15",
+    f".ends {LEVEL_SHIFTER}"]
+
+DROPPED = ("mult=", "sa=", "sb=", "sd=", "topography=", "area=", "perim=")
+
+
+def converted_with(monkeypatch, change):
+    # the kit CDL is the reference as well, so a fault goes into its conversion alone
+    convert = netlist.cdl_as_calls
+
+    def faulty(lines, cell, where):
+        text = convert(lines, cell, where)
+        return change(text) if cell == LEVEL_SHIFTER else text
+
+    monkeypatch.setattr(netlist, "cdl_as_calls", faulty)
+
+
+def device_changed(text, name, old, new):
+    line = next(line for line in text.splitlines() if line.startswith(f"{name} "))
+    return changed(text, line, changed(line, old, new))
+
+
+def matched_netlist(tmp_path):
+    return (tmp_path / "build" / "netgen" / LEVEL_SHIFTER / "netlist.spice").read_text()
+
+
+def test_level_shifter_from_cdl(tmp_path):
+    out = netlist.build_netlist(LEVEL_SHIFTER, build_dir=tmp_path)
+    assert out == tmp_path / "netlists" / f"{LEVEL_SHIFTER}.spice"
+    text = out.read_text()
+    assert text.splitlines() == CONVERTED and text.endswith("\n")
+    assert all(key in kit_cdl(LEVEL_SHIFTER) for key in DROPPED)
+    assert not any(key in text for key in DROPPED)
+    log = (tmp_path / "netgen" / LEVEL_SHIFTER / "lvs.log").read_text()
+    assert "Final result: Circuits match uniquely." in log
+    assert "property errors" not in log.lower()
+
+
+def test_level_shifter_input_pair_length_doubled(tmp_path, monkeypatch):
+    def doubled(text):
+        for name in ("XMI4", "XMI5"):
+            text = device_changed(text, name, " l=0.15", " l=0.3")
+        return text
+
+    converted_with(monkeypatch, doubled)
+    message = fails(tmp_path, LEVEL_SHIFTER, "does not match the kit CDL")
+    log = tmp_path / "build" / "netgen" / LEVEL_SHIFTER / "lvs.log"
+    assert str(log) in message
+    assert "property errors" in log.read_text()
+    assert "MMI4 net72 A VGND VNB nfet_01v8 m=4 w=0.65 l=0.3" in matched_netlist(tmp_path)
+    assert "MMI5 cross1 Ab VGND VNB nfet_01v8 m=4 w=0.65 l=0.3" in matched_netlist(tmp_path)
+
+
+def test_level_shifter_width_just_off(tmp_path, monkeypatch):
+    converted_with(monkeypatch, lambda text: device_changed(text, "XMI25", " w=0.65 ", " w=0.651 "))
+    fails(tmp_path, LEVEL_SHIFTER, "does not match the kit CDL")
+    assert "property errors" in (tmp_path / "build" / "netgen" / LEVEL_SHIFTER / "lvs.log").read_text()
+
+
+def test_level_shifter_nets_swapped(tmp_path, monkeypatch):
+    converted_with(monkeypatch, lambda text: changed(text, "XMI29 net60 cross1 VGND", "XMI29 cross1 net60 VGND"))
+    fails(tmp_path, LEVEL_SHIFTER, "does not match the kit CDL")
+
+
+def test_level_shifter_device_missing(tmp_path, monkeypatch):
+    def dropped(text):
+        line = next(line for line in text.splitlines() if line.startswith("XMI29 "))
+        return changed(text, line + "\n", "")
+
+    converted_with(monkeypatch, dropped)
+    fails(tmp_path, LEVEL_SHIFTER, "does not match the kit CDL")
+    assert "XMI29" not in matched_netlist(tmp_path) and "MMI29" not in matched_netlist(tmp_path)
+
+
+GARBLED = ["XMI4 net72 A VGND",
+           "XMI4 net72 A VGND VNB nfet_01v8 m=4 w=0.65 l=0.15",
+           "XMI4 net72 A VGND sky130_fd_pr__nfet_01v8 m=4 w=0.65 l=0.15",
+           "MMI4 net72 A VGND VNB sky130_fd_pr__nfet_01v8 m=4 w=0.65 l=0.15",
+           "+ l=0.15"]
+
+
+@pytest.mark.parametrize("line", GARBLED)
+def test_garbled_call(line):
+    text = "\n".join(CONVERTED[:7] + [line] + CONVERTED[8:]) + "\n"
+    with pytest.raises(EgrisError, match=re.escape(f"converted: {LEVEL_SHIFTER} has a line that is not a "
+                                                   f"transistor call: {line!r}")):
+        netlist.calls_as_devices(text, LEVEL_SHIFTER, "converted")
+
+
+def test_garbled_call_stops_the_build(tmp_path, monkeypatch):
+    converted_with(monkeypatch,
+                   lambda text: changed(text, "XMI4 net72 A VGND VNB sky130_fd_pr__nfet_01v8", "XMI4 net72 A VGND"))
+    fails(tmp_path, LEVEL_SHIFTER, "not a transistor call: 'XMI4 net72 A VGND m=4 w=0.65 l=0.15'")
+    assert not (tmp_path / "build" / "netgen").exists()
