@@ -12,7 +12,7 @@ PAIRS = tt_025C_1v80_lowlv1v20
 PAIR_CELLS = sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4
 VERIFY_REPORT ?= reports/verify.md
 
-.PHONY: all setup test kit netlists tables liberty lib verify refine ci pairs sample signoff coverage clean
+.PHONY: all setup test kit netlists check-netlist tables liberty lib verify refine ci pairs sample signoff coverage clean
 
 all: lib
 
@@ -40,6 +40,13 @@ netlists: $(foreach cell,$(CELLS),build/netlists/$(cell).spice)
 
 build/netlists/%.spice: cells.toml egris/netlist.py
 	$(EGRIS) netlist --cell $*
+
+# netgen match of every cell, run whether or not its netlist is up to date
+check-netlist:
+	@for cell in $(CELLS); do \
+	  $(EGRIS) netlist --cell $$cell >/dev/null || exit 1; \
+	  echo "check-netlist: $$cell matches the kit CDL"; \
+	done
 
 # simulation; sessions are cached by deck, so an unchanged deck is not run again
 tables: kit netlists
