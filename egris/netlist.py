@@ -36,7 +36,8 @@ foreach circuit {-circuit1 -circuit2} {
 
 # a cell taken from the CDL is matched against the CDL's own M lines, read by Netgen as
 # transistors, so the netlist is read back as M lines of the same device classes; the
-# layout-only parameters are dropped on both sides, and w, l and m must agree exactly
+# layout-only parameters are dropped on both sides, and w, l, m, mult and the stress
+# parameters, which the models read, must agree exactly
 SETUP_CDL = f"""\
 permute default
 property default
@@ -44,8 +45,8 @@ property parallel none
 foreach circuit {{-circuit1 -circuit2}} {{
     foreach device [cells list -all $circuit] {{
         if {{[string match *fet_* $device]}} {{
-            property "$circuit $device" delete {' '.join(CDL_DROPPED + ('mult',))}
-            property "$circuit $device" tolerance {{w 0}} {{l 0}} {{m 0}}
+            property "$circuit $device" delete {' '.join(LAYOUT_ONLY)}
+            property "$circuit $device" tolerance {' '.join(f'{{{key} 0}}' for key in ('w', 'l', 'm', 'mult') + STRESS)}
             property "$circuit $device" parallel enable
             property "$circuit $device" parallel {{l critical}} {{w critical}}
         }}
@@ -132,9 +133,12 @@ def check_match(run_dir, cell, result, log, report):
     text = log.read_text() if log.exists() else ""
     if result.returncode != 0 or not text:
         raise EgrisError(f"netgen stopped on {cell} (exit {result.returncode}); see {run_dir / 'netgen.out'}")
-    final = [line.strip() for line in text.splitlines() if line.startswith("Final result")]
-    if not final or not PASS_LINE.match(final[-1]) or any(word in text.lower() for word in FAIL_TEXT):
-        summary = final[-1] if final else "no final result"
+    lines = text.splitlines()
+    final = [index for index, line in enumerate(lines) if line.startswith("Final result")]
+    verdict = lines[final[-1]].strip() if final else ""
+    if not final or not PASS_LINE.match(verdict) or any(word in text.lower() for word in FAIL_TEXT):
+        # netgen puts "Property errors were found." on the line after the final result
+        summary = " ".join(line.strip() for line in lines[final[-1]:final[-1] + 2]) if final else "no final result"
         raise EgrisError(f"netlist {cell} does not match the kit CDL ({summary}); see {log}")
     try:
         top = json.loads(report.read_text())[-1]

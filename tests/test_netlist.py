@@ -227,6 +227,14 @@ def test_level_shifter_width_just_off(tmp_path, monkeypatch):
     assert "property errors" in (tmp_path / "build" / "netgen" / LEVEL_SHIFTER / "lvs.log").read_text()
 
 
+@pytest.mark.parametrize("old, new", [(" sa=0.265 ", " sa=5.0 "), (" sd=0.28", " sd=0.29"), (" mult=1 ", " mult=2 ")])
+def test_level_shifter_stress_parameter_changed(tmp_path, monkeypatch, old, new):
+    # the models read sa, sb, sd and mult, so the match holds them to the CDL as well
+    converted_with(monkeypatch, lambda text: device_changed(text, "XMI4", old, new))
+    message = fails(tmp_path, LEVEL_SHIFTER, "does not match the kit CDL")
+    assert "Property errors were found" in message
+
+
 def test_level_shifter_nets_swapped(tmp_path, monkeypatch):
     converted_with(monkeypatch, lambda text: changed(text, "XMI29 net60 cross1 VGND", "XMI29 cross1 net60 VGND"))
     fails(tmp_path, LEVEL_SHIFTER, "does not match the kit CDL")
