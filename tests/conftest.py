@@ -1,10 +1,11 @@
 import pytest
 
-from egris import kit, netlist, paths
+from egris import config, kit, netlist, paths
 
 FIXTURES = paths.ROOT / "tests" / "fixtures" / "kit"
 CELLS = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_isobufsrc_1", "sky130_fd_sc_hd__nand2_1",
          "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"]
+PAIR = "tt_025C_1v80_lowlv1v20"
 
 
 @pytest.fixture(scope="session")
@@ -17,6 +18,16 @@ def typical_build(tmp_path_factory):
     for cell in CELLS:
         netlist.build_netlist(cell, build_dir=build)
     return build
+
+
+@pytest.fixture(scope="session")
+def pair_build(typical_build):
+    """The typical build with the kit facts of the level shifter's supply pair beside the tt ones."""
+    kit.build_kit(PAIR, ["sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"],
+                  liberty_path=FIXTURES / "sky130_fd_sc_hd__tt_025C_1v80.lib",
+                  cdl_path=FIXTURES / "sky130_fd_sc_hd.cdl", lef_path=FIXTURES / "sky130_fd_sc_hd.lef",
+                  out_dir=typical_build / "kit", pair=config.corner(PAIR))
+    return typical_build
 
 
 @pytest.fixture

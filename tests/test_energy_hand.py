@@ -5,21 +5,27 @@ import subprocess
 import numpy
 import pytest
 
-from egris import characterise, jobs, paths
+from egris import characterise, decks, jobs, measure, paths
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 ISOLATION = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
+SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
+PAIR = "tt_025C_1v80_lowlv1v20"
 SLEW = 0.1       # ns
 SMALL = 0.0005   # pF
 LARGE = 0.4      # pF, near the largest load of clkinvkapwr_2
 ISOLATION_LARGE = 0.08   # pF, near the largest load of isobufsrc_1
+SHIFTER_LARGE = 0.549326   # pF, the largest load of the level shifter's grid
+FINE_STEPS = 8000   # steps per window
 
-# supplies and side inputs of each cell; A is the driven input
+# supplies, side inputs and A's rail of each cell; A is the driven input, and the level shifter is at its pair
 BENCH = {
-    CELL: {"supplies": ["KAPWR", "VPWR", "VPB"], "grounds": ["VNB", "VGND"], "side": {},
+    CELL: {"supplies": {"KAPWR": 1.8, "VPWR": 1.8, "VPB": 1.8}, "grounds": ["VNB", "VGND"], "side": {}, "rail": 1.8,
            "ports": "A KAPWR VGND VNB VPB VPWR Y", "output": "Y"},
-    ISOLATION: {"supplies": ["VPWR", "VPB"], "grounds": ["VNB", "VGND"], "side": {"SLEEP": 0},
+    ISOLATION: {"supplies": {"VPWR": 1.8, "VPB": 1.8}, "grounds": ["VNB", "VGND"], "side": {"SLEEP": 0}, "rail": 1.8,
                 "ports": "A SLEEP VGND VNB VPB VPWR X", "output": "X"},
+    SHIFTER: {"supplies": {"LOWLVPWR": 1.2, "VPWR": 1.8, "VPB": 1.8}, "grounds": ["VNB", "VGND"], "side": {},
+              "rail": 1.2, "ports": "A LOWLVPWR VGND VNB VPB VPWR X", "output": "X"},
 }
 
 HAND = """* hand deck: {name}
@@ -40,31 +46,49 @@ wrdata {name}.txt v({output}) {currents} i(vin)
 """
 
 
+def read_columns(path, vectors, stop):
+    """wrdata's columns of a hand run, which must hold every vector up to the stop time."""
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2 * vectors:
+        raise ValueError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, not {2 * vectors}")
+    if not numpy.isfinite(data).all():
+        raise ValueError(f"{path}: a value that is not finite")
+    if not numpy.isclose(data[-1, 0], stop, rtol=1e-6, atol=0):
+        raise ValueError(f"{path}: ends at {data[-1, 0]:.6g} s, not {stop:.6g} s")
+    return data
+
+
 def hand_run(folder, cell, name, rising_input, load, stop_ns):
+    """Energy above the pre-edge draw, output swing and input charge of one hand run, and each supply's energy."""
     bench = BENCH[cell]
     ramp = SLEW / 0.6e9
-    start, end = (0, 1.8) if rising_input else (1.8, 0)
-    sources = [f"v{pin} {pin} 0 1.8" for pin in bench["supplies"]]
+    rail = bench["rail"]
+    start, end = (0, rail) if rising_input else (rail, 0)
+    sources = [f"v{pin} {pin} 0 {volts}" for pin, volts in bench["supplies"].items()]
     sources += [f"v{pin} {pin} 0 0" for pin in bench["grounds"]]
-    sources += [f"v{pin} {pin} 0 {1.8 * level}" for pin, level in bench["side"].items()]
+    sources += [f"v{pin} {pin} 0 {rail * level}" for pin, level in bench["side"].items()]
     deck = HAND.format(name=name, models=paths.model_library(), netlist=paths.BUILD / "netlists" / f"{cell}.spice",
                        sources="\n".join(sources), start=start, end=end, end_time=50e-12 + ramp,
                        ports=bench["ports"], cell=cell, output=bench["output"], load=load, stop=stop_ns,
                        currents=" ".join(f"i(v{pin})" for pin in bench["supplies"]))
     (folder / f"{name}.sp").write_text(deck)
     subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, check=True, capture_output=True)
-    data = numpy.loadtxt(folder / f"{name}.txt")
+    data = read_columns(folder / f"{name}.txt", len(bench["supplies"]) + 2, stop_ns * 1e-9)
     time = data[:, 0]
     v_out = data[:, 1]
     # wrdata writes a time column before every vector
     currents = data[:, 3::2]
-    supplies = currents[:, :len(bench["supplies"])]
-    power = -(supplies * 1.8).sum(axis=1)
-    energy = numpy.trapezoid(power, time) - power[0] * time[-1]
+
+    # each supply's charge above its pre-edge draw, at its own voltage
+    energies = {}
+    for column, (pin, volts) in enumerate(bench["supplies"].items()):
+        current = currents[:, column]
+        energies[pin] = -volts * (numpy.trapezoid(current, time) - current[0] * time[-1])
+
     # the input's charge over its own edge; the ramp's corners are breakpoints, so both are time points
     edge = (time >= 50e-12 - 1e-15) & (time <= 50e-12 + ramp + 1e-15)
     input_charge = -numpy.trapezoid(currents[edge, -1], time[edge])
-    return energy, v_out[-1] - v_out[0], input_charge
+    return sum(energies.values()), v_out[-1] - v_out[0], input_charge, energies
 
 
 @contextlib.contextmanager
@@ -74,19 +98,21 @@ def built(build):
         yield
 
 
-def egris_tables(cell, large):
+def egris_tables(cell, large, corner="tt_025C_1v80"):
+    """A's tables from one session, and the window of each of A's output edges at the large load."""
     grid = {"slew": [SLEW, 1.0], "load": [SMALL, large]}
-    task, (kit, meta, _) = characterise.session_task(cell, "tt_025C_1v80", [("hand", [SLEW], [SMALL, large])],
-                                                     grid=grid)
+    task, (kit, meta, _) = characterise.session_task(cell, corner, [("hand", [SLEW], [SMALL, large])], grid=grid)
     points = jobs.run_sessions([task], jobs=1)[0]
-    return characterise.assemble(kit, cell, meta, points, "hand")
+    windows = {entry["out_edge"]: points[("timing", entry["label"], 0, 1)][measure.T_STOP]
+               for entry in meta if entry["pin"] == "A" and entry["out_edge"]}
+    return characterise.assemble(kit, cell, meta, points, "hand"), windows
 
 
 def hand_point(build, folder, cell, large, stop_ns, inverting):
     """A's arc and capacitance from egris, the hand runs of both output edges at the large load, and of
     both input edges at the small one."""
     with built(build):
-        arcs, _, capacitance = egris_tables(cell, large)
+        (arcs, _, capacitance), _ = egris_tables(cell, large)
         rise = hand_run(folder, cell, "rise", not inverting, large, stop_ns)
         fall = hand_run(folder, cell, "fall", inverting, large, stop_ns)
         small = tuple(hand_run(folder, cell, f"small_{edge}", edge == "rise", SMALL, 2) for edge in ("rise", "fall"))
@@ -106,7 +132,7 @@ def isolation_point(typical_build, tmp_path_factory):
 
 def test_isolation_cell_energy_against_a_hand_sum(isolation_point):
     arc, _, rise, fall, _ = isolation_point
-    energy, output_rise, _ = rise
+    energy, output_rise, _, _ = rise
     assert output_rise > 1.7
     hand_rise = (energy - ISOLATION_LARGE * 1e-12 * 1.8 * output_rise) * 1e12
     assert arc["rise_power"][0][1] == pytest.approx(hand_rise, rel=0.02, abs=0.0005)
@@ -117,7 +143,7 @@ def test_isolation_cell_energy_against_a_hand_sum(isolation_point):
 
 def test_rising_output_energy_against_a_hand_sum(egris_point):
     arc, _, rise, _, _ = egris_point
-    energy, output_rise, _ = rise
+    energy, output_rise, _, _ = rise
     hand = (energy - LARGE * 1e-12 * 1.8 * output_rise) * 1e12
     assert arc["rise_power"][0][1] == pytest.approx(hand, rel=0.02, abs=0.0005)
     # a swapped edge or a factor of 2 is far outside that
@@ -127,7 +153,7 @@ def test_rising_output_energy_against_a_hand_sum(egris_point):
 
 def test_falling_output_energy_against_a_hand_sum(egris_point):
     arc, _, _, fall, _ = egris_point
-    energy, output_rise, _ = fall
+    energy, output_rise, _, _ = fall
     assert output_rise < -1.7
     assert arc["fall_power"][0][1] == pytest.approx(energy * 1e12, rel=0.02, abs=0.0005)
 
@@ -151,3 +177,70 @@ def test_isolation_cell_capacitance_of_each_edge_against_a_hand_sum(isolation_po
     assert capacitance["fall"] == pytest.approx(hand_fall, rel=0.02)
     # A's edges differ by more than twice the tolerance, so a swapped edge fails
     assert abs(hand_rise - hand_fall) > 0.04 * hand_rise
+
+
+@pytest.fixture(scope="module")
+def shifter_point(pair_build, tmp_path_factory):
+    """A's arc from the project at the characterisation step and at a fine one, and the hand runs of both edges."""
+    folder = tmp_path_factory.mktemp("hand_shifter")
+    with built(pair_build):
+        (arcs, _, _), windows = egris_tables(SHIFTER, SHIFTER_LARGE, PAIR)
+        with pytest.MonkeyPatch.context() as patch:
+            patch.setitem(decks.STEPS_PER_WINDOW, "characterise", FINE_STEPS)
+            (fine_arcs, _, _), fine_windows = egris_tables(SHIFTER, SHIFTER_LARGE, PAIR)
+        assert fine_windows == windows
+        # each hand run ends where the project's window ends, since the draw after the edge differs from the
+        # draw before it (7 against 15 pW) and the hand sum takes out the draw before it
+        runs = {edge: hand_run(folder, SHIFTER, edge, edge == "rise", SHIFTER_LARGE, windows[edge] * 1e9)
+                for edge in ("rise", "fall")}
+    return arcs[0], fine_arcs[0], runs
+
+
+def shifter_hand_sum(run, edge):
+    """Internal energy of one edge in pJ, with LOWLVPWR's share and the shift if its charge were taken at VPWR."""
+    energy, swing, _, energies = run
+    volts = BENCH[SHIFTER]["supplies"]
+    assert abs(swing) > 1.7 and (swing > 0) == (edge == "rise")
+    # the load's charge comes from VPWR on the rising output only
+    hand = (energy - SHIFTER_LARGE * 1e-12 * volts["VPWR"] * max(swing, 0)) * 1e12
+    share = energies["LOWLVPWR"] * 1e12
+    return hand, share, share * (volts["VPWR"] / volts["LOWLVPWR"] - 1)
+
+
+def shifter_tolerance(hand, share, misweighted):
+    tolerance = 0.001 * abs(hand)
+    # LOWLVPWR left out moves the sum by its share, and counted at VPWR's voltage by half of it
+    assert abs(misweighted) > 4 * tolerance
+    assert abs(share) > 8 * tolerance
+    return tolerance
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_level_shifter_energy_of_both_supplies_against_a_hand_sum(shifter_point, edge):
+    arc, _, runs = shifter_point
+    hand, share, misweighted = shifter_hand_sum(runs[edge], edge)
+    tolerance = shifter_tolerance(hand, share, misweighted)
+    assert arc[f"{edge}_power"][0][1] == pytest.approx(hand, rel=0, abs=tolerance)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_level_shifter_energy_at_a_fine_step_against_a_hand_sum(shifter_point, edge):
+    _, fine_arc, runs = shifter_point
+    hand, share, misweighted = shifter_hand_sum(runs[edge], edge)
+    tolerance = shifter_tolerance(hand, share, misweighted)
+    assert fine_arc[f"{edge}_power"][0][1] == pytest.approx(hand, rel=0, abs=tolerance)
+
+
+def test_a_missing_garbled_or_short_hand_output_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_columns(tmp_path / "missing.txt", 2, 1e-9)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0 0 1e-3\n1e-9 1.8 1e-9 nonsense\n")
+    with pytest.raises(ValueError):
+        read_columns(garbled, 2, 1e-9)
+    short = tmp_path / "short.txt"
+    short.write_text("0 0 0 1e-3\n5e-10 1.8 5e-10 2e-3\n")
+    with pytest.raises(ValueError, match="ends at 5e-10 s"):
+        read_columns(short, 2, 1e-9)
+    with pytest.raises(ValueError, match="not 6"):
+        read_columns(short, 3, 5e-10)
