@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 onwards were found while the seven further cells were added.
+Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, and G6 onwards while the level shifter was.
 
 .. list-table::
    :header-rows: 1
@@ -56,17 +56,17 @@ Each finding against the design is kept here with its failing case, its severity
      - medium
      - A supply-pair library holds only the dont_use level shifter, so Yosys finds no cell class, and a bias of vdd would put 1.8 V on a 1.2 V pin.
      - The pairs get their own configuration listing only the shifter, with LOWLVPWR from a corner parameter through bias and A's level through levels.
-     - Not built yet (plan:supply-pairs).
+     - signoff/egris_lsbuf.toml lists only the level shifter at tt_025C_1v80_lowlv1v20, with ``unlike_kit``, LOWLVPWR from the corner parameter lowlv through ``bias`` and A driven to it through ``levels``, and CI runs it. The Yosys mapping of a design that instantiates the shifter by name is not built yet (plan:yosys-map).
    * - 10
      - medium
      - The doubled input-pair length of the level shifter moves its delays by 2 to 4% at its largest load, so a large-load sample passes the fault.
      - The netlist stage matches its output against the kit source with Netgen on every run, and verification compares direct runs with the written file.
-     - tests/test_netlist.py (a doubled L, a changed W, a changed multiplier and swapped nets all fail on both cells). The CDL conversion of the shifter and its fault are not built yet (plan:fault-lsbuf-length).
+     - tests/test_netlist.py (a doubled L, a changed W, a changed multiplier and swapped nets all fail on both SPICE cells; on the converted shifter a doubled L of MI4 and MI5, a W of 0.651 for 0.65, a changed sa, sd or mult, swapped nets and a missing device fail). The planted fault tests/faults/lsbuf_input_length.patch, caught by ``make check-netlist`` as the [[fault]] command of signoff/egris.toml and in tests/test_faults.py. The planted swap tests/faults/lsbuf_rise_fall_swap.patch, caught by signoff's arcs as a [[fault]] of signoff/egris.toml and by ``egris verify`` in tests/test_fault_lsbuf_swap.py, which reads the written file.
    * - R1
      - medium
      - A supply pair with VPWR 1.8 V and LOWLVPWR 1.2 V would carry the kit's voltage_map, which gives LOWLVPWR the value of VPWR, so the written library would declare 1.8 V on a pin that the deck drives at 1.2 V.
      - For pair corners the LOWLVPWR voltage_map entry and the shifter's input-voltage attributes are taken from the pair's corner definition, the value that drives the deck, with a test that the two are equal.
-     - Not built yet: the rule stands in the plan:supply-pairs row.
+     - tests/test_pairs.py (the deck of the pair drives LOWLVPWR and A at 1.2 V with A's threshold at 0.6 V, and the written voltage_map gives LOWLVPWR the 1.2 V of that deck; a pair name that does not give its value, a rail outside the cell's input_voltage_range by 0.01 V on either side, and a supply missing from the voltage_map fail). The kit's input_voltage_range and output_voltage_range are carried as the cell's ranges, and the pair must lie inside them.
    * - R2
      - high
      - With the larger of ramp/10 and window/400 as the maximum step, clkinvkapwr_2 at tt and 1.5 ns slew missed a window/6400 reference by 102 ps (84%) in rise_transition at 0.5 fF and by 38 ps (17.6%) in cell_fall at 14 fF. Verification under the same rule shares the error. A four-hundredth of the window kept every figure within 0.5% of the reference.
@@ -172,3 +172,23 @@ Each finding against the design is kept here with its failing case, its severity
      - ``make ci`` at 7e354ef took 25 minutes for characterisation and verification alone on 8 cores, because the one session of mux2_4 or isobufsrc_8 at a corner ran on one core long after the others had finished.
      - The plan of a cell and corner is cut between blocks into sessions of at most 400 transient points, the sessions with the most points times devices start first, and the parts are merged before assembly.
      - tests/test_characterise.py (blocks grouped at a limit and one point under it, every point once with the leakage in the first part, the session with more points or more devices first in both orders, a point returned twice fails). The CI time of the run named in the closing note.
+   * - G6
+     - high
+     - The kit's SPICE subcircuit of the level shifter, driven as the deck drives it at tt_025C_1v80, never brings X below half the rail, so no fall table can be measured from it.
+     - The netlist stage converts the shifter from the kit CDL and matches the result against the CDL's own transistors with Netgen.
+     - tests/test_deck_runs.py (the kit SPICE with A falling leaves X above half the rail, and the converted CDL under the same deck falls to the rail) and tests/test_netlist.py.
+   * - G7
+     - medium
+     - With sa, sb and sd dropped in the conversion, the shifter's netlist differed from the one that signoff converts from the same CDL, and signoff's arcs check at the supply pair found two grid points 5.9% and 11.5% away from its own runs.
+     - The conversion drops only topography, area and perim, so both netlists are the same text, and the Netgen match holds mult, sa, sb and sd to the CDL as well as W, L and m.
+     - tests/test_netlist.py (the converted lines, and a changed sa, sd or mult fails). signoff's arcs check in the CI run named in the closing note.
+   * - G8
+     - medium
+     - At a four-hundredth of the window the shifter's energy at large loads jumped from load to load (fall_power at ss_100C_1v60 and 0.21 ns between 45.1 and 51.4 fJ from 0.92 to 1.18 pF), so refinement filled both axes with points and still failed.
+     - cells.toml gives the shifter 1600 steps a window, with verification four times finer. 1600 and 6400 steps agree within 0.3 fJ there, and the grids of all four corners are clean with at most two points added.
+     - The refine runs named in the grid files, and reports/verify.md.
+   * - G9
+     - high
+     - Driving every cell into each leakage state from the other level put the A&SLEEP leakage of isobufsrc_1 645 times the bound away from its operating point, because a stacked node that only leakage reaches is still far from its level 100 ns on.
+     - Only a cell that holds its state (``leakage = "driven"``, the level shifter) is driven into each state. The other cells hold the state from the operating point on, and their decks are unchanged.
+     - tests/test_cli.py (the isobufsrc_1 verification through the CLI, which failed with every cell driven). The leakage test of the shifter named in the closing note.

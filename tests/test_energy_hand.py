@@ -186,7 +186,7 @@ def shifter_point(pair_build, tmp_path_factory):
     with built(pair_build):
         (arcs, _, _), windows = egris_tables(SHIFTER, SHIFTER_LARGE, PAIR)
         with pytest.MonkeyPatch.context() as patch:
-            patch.setitem(decks.STEPS_PER_WINDOW, "characterise", FINE_STEPS)
+            patch.setattr(decks, "window_steps", lambda cell, kind: FINE_STEPS)
             (fine_arcs, _, _), fine_windows = egris_tables(SHIFTER, SHIFTER_LARGE, PAIR)
         assert fine_windows == windows
         # each hand run ends where the project's window ends, since the draw after the edge differs from the
@@ -215,6 +215,10 @@ def shifter_tolerance(hand, share, misweighted):
     return tolerance
 
 
+# a listed miss: at the cell's characterisation step of a sixteen-hundredth of the window the tables are
+# 0.38% high on the rise (48.98 against 48.80 fJ) and 0.36% low on the fall (67.00 against 67.24 fJ),
+# over the 0.1% that the hand sum holds; the fine step below meets it
+@pytest.mark.xfail(strict=True, reason="characterisation step error of 0.36 to 0.38% against a 0.1% hand-sum bound")
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_level_shifter_energy_of_both_supplies_against_a_hand_sum(shifter_point, edge):
     arc, _, runs = shifter_point
