@@ -12,14 +12,17 @@ ROOT = paths.ROOT
 CASES = ROOT / "tests" / "cases"
 CORNER = "tt_025C_1v80"
 WRITTEN = ROOT / "lib" / f"egris__{CORNER}.lib"
-INVERTERS = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__inv_2"}
+SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
+# cells of one input, whose every edge moves the output, so they have no input power
+ONE_INPUT = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__inv_2", SHIFTER}
 MUX = "sky130_fd_sc_hd__mux2_4"
 ISO = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
+RANGES = ("input_voltage_range", "output_voltage_range")
 
 # changes are facts only in the kit (-) or only in the written cell (+)
 KNOWN = {
     "input power per still state": (
-        set(config.cells()) - INVERTERS, r"\+pin \w+/internal_power/when=.*",
+        set(config.cells()) - ONE_INPUT, r"\+pin \w+/internal_power/when=.*",
         "OpenSTA weights each input-pin group by its when and adds the output table on every edge"),
     "select arc per state": (
         {MUX}, r"\+pin X/(timing|internal_power) S/(when|sdf_cond)=.*",
@@ -42,6 +45,8 @@ def shown(name, value, inputs):
         return "=" + " | ".join(sorted(logic.condition(dict(zip(inputs, state))) for state in states))
     if name == "area":
         return f"={float(value):g}"
+    if name in RANGES:
+        return "=" + ",".join(f"{float(text(item)):g}" for item in value)
     if isinstance(value, (Number, list)):
         return ""
     return "=" + text(value)
@@ -90,6 +95,26 @@ def written_cell(path, cell):
 @pytest.mark.parametrize("cell", list(config.cells()))
 def test_written_cell_carries_the_kit_attributes(cell):
     assert differences(cell, kit_cell(cell), written_cell(WRITTEN, cell)) == []
+
+
+@pytest.mark.parametrize("cell", list(config.cells()))
+def test_supplies_are_pg_pins_and_nothing_else(cell):
+    group = written_cell(WRITTEN, cell)
+    supplies = {text(pin.args[0]) for pin in group.get_groups("pg_pin")}
+    signals = {text(pin.args[0]) for pin in group.get_groups("pin")}
+    assert supplies == {text(pin.args[0]) for pin in kit_cell(cell).get_groups("pg_pin")}
+    assert not supplies & signals
+
+
+def test_level_shifter_carries_its_attributes():
+    group = written_cell(WRITTEN, SHIFTER)
+    facts = cell_facts(group)
+    for fact in ("is_level_shifter=true", "level_shifter_type=LH", "input_voltage_range=1.2,2.1",
+                 "output_voltage_range=1.2,2.1", "pin A/level_shifter_data_pin=true",
+                 "pin A/input_signal_level=LOWLVPWR", "pin A/related_power_pin=LOWLVPWR",
+                 "pin X/related_power_pin=VPWR", "pin X/power_down_function=(!LOWLVPWR+!VPWR+VGND)"):
+        assert fact in facts
+    assert {f"pg_pin {name}" for name in ("LOWLVPWR", "VPWR", "VGND", "VPB", "VNB")} <= facts
 
 
 # planted drops
