@@ -57,7 +57,9 @@ def revision():
                               capture_output=True, text=True)
         if head.returncode != 0 or not head.stdout.strip():
             return "no commit"
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
+        # reports/ holds what the runs write, so a report just rewritten leaves the tree clean
+        status = subprocess.run(["git", "status", "--porcelain", "--", ".", ":(exclude)reports"], cwd=ROOT,
+                                capture_output=True, text=True)
     except OSError:
         return "no commit"
     commit = head.stdout.strip()

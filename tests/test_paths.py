@@ -47,6 +47,23 @@ def test_local_changes_are_named_beside_the_commit(repository, change):
     assert f" at {commit} plus local changes, " in characterise.run_name("refine", "tt_025C_1v80")
 
 
+@pytest.mark.parametrize("change", ["tracked", "untracked"])
+def test_a_rewritten_report_leaves_the_tree_clean(repository, change):
+    folder, commit = repository
+    (folder / "reports").mkdir()
+    (folder / "reports" / "verify.md").write_text("first\n")
+    git(folder, "add", "reports/verify.md")
+    git(folder, "commit", "-q", "-m", "report")
+    commit = git(folder, "rev-parse", "--short", "HEAD")
+    if change == "tracked":
+        (folder / "reports" / "verify.md").write_text("rewritten\n")
+    else:
+        (folder / "reports" / "verify_pairs.md").write_text("new\n")
+    assert paths.revision() == commit
+    (folder / "reportsx.md").write_text("outside reports\n")
+    assert paths.revision() == f"{commit} plus local changes"
+
+
 def test_power_report_names_the_same_revision(repository):
     folder, commit = repository
     (folder / "notes.txt").write_text("new\n")
