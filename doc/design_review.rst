@@ -140,7 +140,7 @@ Each finding against the design is kept here with its failing case, its severity
    * - C10
      - low
      - Grid files and reports/power_check.md named their runs "at uncommitted".
-     - A run name gives the short commit and says "plus local changes" when the tree differs from it, or "no commit". The grids were refined again from the kit's axes at 9865e2d, and the verification and power reports were run at a commit.
+     - A run name gives the short commit and says "plus local changes" when the tree outside reports/ differs from it, or "no commit". The grids were refined again from the kit's axes at 9865e2d, and the verification and power reports were run at a commit.
      - tests/test_paths.py; tests/test_grids.py.
    * - C11
      - medium
@@ -186,9 +186,9 @@ Each finding against the design is kept here with its failing case, its severity
      - medium
      - At a four-hundredth of the window the shifter's energy at large loads jumped from load to load (fall_power at ss_100C_1v60 and 0.21 ns between 45.1 and 51.4 fJ from 0.92 to 1.18 pF), so refinement filled both axes with points and still failed.
      - cells.toml gives the shifter 1600 steps a window, with verification four times finer. 1600 and 6400 steps agree within 0.3 fJ there, and the grids of all four corners are clean with at most two points added.
-     - The refine runs named in the grid files, and reports/verify.md.
+     - The refine runs named in the grid files, and reports/verify.md. tests/test_energy_hand.py holds both supplies of the shifter at the pair, 0.1 ns and 0.549 pF, to a hand sum within 0.1% at 8000 steps a window. At the cell's own 1600 steps the tables are 0.38% high on the rise and 0.36% low on the fall there, which the same test lists as a miss.
    * - G9
      - high
      - Driving every cell into each leakage state from the other level put the A&SLEEP leakage of isobufsrc_1 645 times the bound away from its operating point, because a stacked node that only leakage reaches is still far from its level 100 ns on.
      - Only a cell that holds its state (``leakage = "driven"``, the level shifter) is driven into each state. The other cells hold the state from the operating point on, and their decks are unchanged.
-     - tests/test_cli.py (the isobufsrc_1 verification through the CLI, which failed with every cell driven). The leakage test of the shifter named in the closing note.
+     - tests/test_cli.py (the isobufsrc_1 verification through the CLI, which failed with every cell driven). tests/test_leakage_states.py (the shifter's two states at tt_025C_1v80 and at the pair differ by more than four times the bound, and each is within the bound of an operating point with the latch set by a nodeset).

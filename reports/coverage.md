@@ -2,17 +2,17 @@
 
 The written Liberty files are compared with the kit's Liberty in two ways, both taken from signoff's output in build/signoff/egris, and with direct ngspice runs as `egris verify` records them in build/verify. The figures are quoted from those files and not computed again, except for the error histogram, which signoff does not give.
 
-Run: `python -m egris.coverage --corners tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 --report reports/coverage.md` (`make coverage`, after `make ci` and `make signoff`) at 68121d0, 2026-12-20 03:09 UTC.
+Run: `python -m egris.coverage --corners tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 --report reports/coverage.md` (`make coverage`, after `make ci` and `make signoff`) at e5ef7cc, 2026-12-20 06:23 UTC.
 
 ## Median error against the kit
 
-Signoff 1.6c gave the verdict OPEN. Its median error against the kit at each corner is quoted from build/signoff/egris/report.json. The report names no commit, so each row names the characterise runs recorded in the merged Liberty file, which must have the SHA-256 that signoff recorded for it.
+Signoff 1.6c gave the verdict PASS. Its median error against the kit at each corner is quoted from build/signoff/egris/report.json. The report names no commit, so each row names the characterise runs recorded in the merged Liberty file, which must have the SHA-256 that signoff recorded for it.
 
 | corner | median error (%) | signoff | Liberty file | characterise run |
 | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | 11.49 | signoff 1.6c | build/lib/egris__tt_025C_1v80.lib (9 cells) | egris characterise tt_025C_1v80 at 9b6ef43, 2026-12-20 02:42 UTC |
-| ss_100C_1v60 | 22.05 | signoff 1.6c | build/lib/egris__ss_100C_1v60.lib (9 cells) | egris characterise ss_100C_1v60 at 9b6ef43, 2026-12-20 02:42 UTC |
-| ff_n40C_1v95 | 12.49 | signoff 1.6c | build/lib/egris__ff_n40C_1v95.lib (9 cells) | egris characterise ff_n40C_1v95 at 9b6ef43, 2026-12-20 02:42 UTC |
+| tt_025C_1v80 | 11.65 | signoff 1.6c | build/lib/egris__tt_025C_1v80.lib (10 cells) | egris characterise tt_025C_1v80 at e5ef7cc, 2026-12-20 06:11 UTC |
+| ss_100C_1v60 | 22.30 | signoff 1.6c | build/lib/egris__ss_100C_1v60.lib (10 cells) | egris characterise ss_100C_1v60 at e5ef7cc, 2026-12-20 06:11 UTC |
+| ff_n40C_1v95 | 12.39 | signoff 1.6c | build/lib/egris__ff_n40C_1v95.lib (10 cells) | egris characterise ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:11 UTC |
 
 ## Worst verification ratio
 
@@ -20,33 +20,36 @@ Each row gives the largest ratio over the tables of one cell at one corner, with
 
 | cell | corner | worst ratio | table | verify run |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_025C_1v80 | 0.53 | A->Y rise_transition | egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | tt_025C_1v80 | 0.39 | SLEEP->X cell_fall | egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | tt_025C_1v80 | 0.49 | SLEEP->X cell_fall | egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | tt_025C_1v80 | 0.40 | A->X cell_rise | egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | tt_025C_1v80 | 0.35 | A->X cell_rise | egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC |
-| sky130_fd_sc_hd__mux2_4 | tt_025C_1v80 | 0.30 | A1->X rise_transition | egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC |
-| sky130_fd_sc_hd__inv_2 | tt_025C_1v80 | 0.64 | A->Y cell_fall | egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:00 UTC |
-| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 0.60 | A->Y cell_fall | egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:01 UTC |
-| sky130_fd_sc_hd__and2_1 | tt_025C_1v80 | 0.35 | A->X cell_rise | egris verify tt_025C_1v80 at 9b6ef43, 2026-12-20 03:01 UTC |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_100C_1v60 | 0.42 | A->Y cell_fall | egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ss_100C_1v60 | 0.45 | SLEEP->X cell_fall | egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ss_100C_1v60 | 0.63 | SLEEP->X cell_fall | egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ss_100C_1v60 | 0.49 | A->X rise_transition | egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ss_100C_1v60 | 0.41 | A->X rise_transition | egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC |
-| sky130_fd_sc_hd__mux2_4 | ss_100C_1v60 | 0.39 | A0->X rise_transition | egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC |
-| sky130_fd_sc_hd__inv_2 | ss_100C_1v60 | 0.59 | A->Y cell_fall | egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC |
-| sky130_fd_sc_hd__nand2_1 | ss_100C_1v60 | 0.58 | A->Y cell_fall | egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC |
-| sky130_fd_sc_hd__and2_1 | ss_100C_1v60 | 0.41 | A->X rise_transition | egris verify ss_100C_1v60 at 9b6ef43, 2026-12-20 03:01 UTC |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_n40C_1v95 | 0.49 | A->Y cell_fall | egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ff_n40C_1v95 | 0.55 | SLEEP->X cell_fall | egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ff_n40C_1v95 | 0.47 | SLEEP->X fall_power | egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ff_n40C_1v95 | 0.48 | A->X cell_rise | egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ff_n40C_1v95 | 0.34 | A->X fall_transition | egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC |
-| sky130_fd_sc_hd__mux2_4 | ff_n40C_1v95 | 0.42 | A0->X cell_rise | egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC |
-| sky130_fd_sc_hd__inv_2 | ff_n40C_1v95 | 0.46 | A->Y cell_fall | egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC |
-| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v95 | 0.50 | B->Y cell_fall | egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC |
-| sky130_fd_sc_hd__and2_1 | ff_n40C_1v95 | 0.34 | A->X fall_transition | egris verify ff_n40C_1v95 at 9b6ef43, 2026-12-20 03:01 UTC |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_025C_1v80 | 0.53 | A->Y rise_transition | egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | tt_025C_1v80 | 0.39 | SLEEP->X cell_fall | egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | tt_025C_1v80 | 0.49 | SLEEP->X cell_fall | egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | tt_025C_1v80 | 0.40 | A->X cell_rise | egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | tt_025C_1v80 | 0.35 | A->X cell_rise | egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | 0.29 | A->X cell_fall | egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__mux2_4 | tt_025C_1v80 | 0.30 | A1->X rise_transition | egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__inv_2 | tt_025C_1v80 | 0.64 | A->Y cell_fall | egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 0.60 | A->Y cell_fall | egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__and2_1 | tt_025C_1v80 | 0.35 | A->X cell_rise | egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_100C_1v60 | 0.42 | A->Y cell_fall | egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ss_100C_1v60 | 0.45 | SLEEP->X cell_fall | egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ss_100C_1v60 | 0.63 | SLEEP->X cell_fall | egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ss_100C_1v60 | 0.49 | A->X rise_transition | egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ss_100C_1v60 | 0.41 | A->X rise_transition | egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | 0.36 | A->X cell_fall | egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__mux2_4 | ss_100C_1v60 | 0.39 | A0->X rise_transition | egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__inv_2 | ss_100C_1v60 | 0.59 | A->Y cell_fall | egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__nand2_1 | ss_100C_1v60 | 0.58 | A->Y cell_fall | egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__and2_1 | ss_100C_1v60 | 0.41 | A->X rise_transition | egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_n40C_1v95 | 0.49 | A->Y cell_fall | egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ff_n40C_1v95 | 0.55 | SLEEP->X cell_fall | egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ff_n40C_1v95 | 0.47 | SLEEP->X fall_power | egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ff_n40C_1v95 | 0.48 | A->X cell_rise | egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ff_n40C_1v95 | 0.34 | A->X fall_transition | egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | 0.26 | A->X cell_fall | egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__mux2_4 | ff_n40C_1v95 | 0.42 | A0->X cell_rise | egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__inv_2 | ff_n40C_1v95 | 0.46 | A->Y cell_fall | egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v95 | 0.50 | B->Y cell_fall | egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC |
+| sky130_fd_sc_hd__and2_1 | ff_n40C_1v95 | 0.34 | A->X fall_transition | egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC |
 
 ## Error against the kit per table point
 
@@ -55,17 +58,17 @@ Each row of signoff's reference table (build/signoff/egris/models/reference.CORN
 | error (%) | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 | --- | --- | --- | --- |
 | below -50 | 34 | 233 | 94 |
-| -50 to -45 | 33 | 153 | 8 |
-| -45 to -40 | 53 | 311 | 66 |
-| -40 to -35 | 131 | 624 | 66 |
-| -35 to -30 | 280 | 1060 | 105 |
-| -30 to -25 | 520 | 1197 | 190 |
-| -25 to -20 | 626 | 1571 | 376 |
-| -20 to -15 | 788 | 1204 | 685 |
-| -15 to -10 | 1026 | 798 | 831 |
-| -10 to -5 | 1320 | 816 | 948 |
-| -5 to 0 | 827 | 616 | 1244 |
-| 0 to 5 | 703 | 547 | 931 |
+| -50 to -45 | 33 | 169 | 8 |
+| -45 to -40 | 53 | 335 | 66 |
+| -40 to -35 | 142 | 657 | 66 |
+| -35 to -30 | 298 | 1119 | 105 |
+| -30 to -25 | 550 | 1264 | 205 |
+| -25 to -20 | 663 | 1588 | 400 |
+| -20 to -15 | 844 | 1222 | 700 |
+| -15 to -10 | 1042 | 816 | 860 |
+| -10 to -5 | 1334 | 816 | 1006 |
+| -5 to 0 | 834 | 616 | 1271 |
+| 0 to 5 | 710 | 547 | 959 |
 | 5 to 10 | 393 | 79 | 584 |
 | 10 to 15 | 395 | 52 | 588 |
 | 15 to 20 | 326 | 40 | 467 |
@@ -76,6 +79,6 @@ Each row of signoff's reference table (build/signoff/egris/models/reference.CORN
 | 40 to 45 | 2 | 7 | 204 |
 | 45 to 50 | 0 | 4 | 91 |
 | 50 and above | 4 | 11 | 118 |
-| rows | 7468 | 9392 | 8784 |
+| rows | 7664 | 9644 | 8980 |
 
 The histograms are drawn to build/coverage/kit_error.CORNER.png, one file per corner. They are build outputs and are not committed.

@@ -4,7 +4,7 @@ Each table of the written Liberty file, read back and interpolated as OpenSTA do
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -19,7 +19,7 @@ Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -46,7 +46,7 @@ Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -73,7 +73,7 @@ Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -100,7 +100,7 @@ Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -125,9 +125,24 @@ Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
 | leakage when A&!SLEEP_B | 1 | +0.000 pW | 2.830 pW | 0.00 | pass |
 | leakage when A&SLEEP_B | 1 | +0.000 pW | 8.371 pW | 0.00 | pass |
 
+## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at tt_025C_1v80
+
+Run: egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC.
+
+| table | points | worst error | simulated there | ratio | result |
+| --- | --- | --- | --- | --- | --- |
+| A->X cell_rise | 36 | -2.684 ps | 239.361 ps | 0.22 | pass |
+| A->X cell_fall | 36 | -5.657 ps | 388.191 ps | 0.29 | pass |
+| A->X rise_transition | 36 | +0.381 ps | 62.741 ps | 0.12 | pass |
+| A->X fall_transition | 36 | -0.317 ps | 29.763 ps | 0.16 | pass |
+| A->X rise_power | 36 | -0.786 fJ | 66.473 fJ | 0.24 | pass |
+| A->X fall_power | 36 | +0.203 fJ | 58.347 fJ | 0.07 | pass |
+| leakage when !A | 1 | +0.000 pW | 14.577 pW | 0.00 | pass |
+| leakage when A | 1 | -0.000 pW | 9.122 pW | 0.00 | pass |
+
 ## sky130_fd_sc_hd__mux2_4 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -178,7 +193,7 @@ Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__inv_2 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -193,7 +208,7 @@ Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__nand2_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -220,7 +235,7 @@ Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__and2_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify tt_025C_1v80 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -247,7 +262,7 @@ Run: egris verify tt_025C_1v80 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -262,7 +277,7 @@ Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -289,7 +304,7 @@ Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -316,7 +331,7 @@ Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -343,7 +358,7 @@ Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -368,9 +383,24 @@ Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
 | leakage when A&!SLEEP_B | 1 | -0.000 pW | 1.308 pW | 0.00 | pass |
 | leakage when A&SLEEP_B | 1 | -0.000 pW | 6.680 pW | 0.00 | pass |
 
+## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at ss_100C_1v60
+
+Run: egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC.
+
+| table | points | worst error | simulated there | ratio | result |
+| --- | --- | --- | --- | --- | --- |
+| A->X cell_rise | 48 | -5.130 ps | 355.789 ps | 0.29 | pass |
+| A->X cell_fall | 48 | -6.928 ps | 380.449 ps | 0.36 | pass |
+| A->X rise_transition | 48 | +0.751 ps | 123.380 ps | 0.12 | pass |
+| A->X fall_transition | 48 | -0.504 ps | 46.837 ps | 0.22 | pass |
+| A->X rise_power | 48 | -0.765 fJ | 48.287 fJ | 0.32 | pass |
+| A->X fall_power | 48 | +0.232 fJ | 46.393 fJ | 0.10 | pass |
+| leakage when !A | 1 | +0.000 pW | 38.278 pW | 0.00 | pass |
+| leakage when A | 1 | +0.000 pW | 32.591 pW | 0.00 | pass |
+
 ## sky130_fd_sc_hd__mux2_4 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -421,7 +451,7 @@ Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__inv_2 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -436,7 +466,7 @@ Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__nand2_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -463,7 +493,7 @@ Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__and2_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify ss_100C_1v60 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -490,7 +520,7 @@ Run: egris verify ss_100C_1v60 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -505,7 +535,7 @@ Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -532,7 +562,7 @@ Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -559,7 +589,7 @@ Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -586,7 +616,7 @@ Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -611,9 +641,24 @@ Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
 | leakage when A&!SLEEP_B | 1 | +0.000 pW | 9.970 pW | 0.00 | pass |
 | leakage when A&SLEEP_B | 1 | -0.000 pW | 18.643 pW | 0.00 | pass |
 
+## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at ff_n40C_1v95
+
+Run: egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC.
+
+| table | points | worst error | simulated there | ratio | result |
+| --- | --- | --- | --- | --- | --- |
+| A->X cell_rise | 36 | -1.696 ps | 155.491 ps | 0.22 | pass |
+| A->X cell_fall | 36 | -2.692 ps | 203.715 ps | 0.26 | pass |
+| A->X rise_transition | 36 | +0.233 ps | 25.243 ps | 0.12 | pass |
+| A->X fall_transition | 36 | -0.400 ps | 24.920 ps | 0.20 | pass |
+| A->X rise_power | 36 | -0.663 fJ | 70.079 fJ | 0.19 | pass |
+| A->X fall_power | 36 | +0.616 fJ | 75.522 fJ | 0.16 | pass |
+| leakage when !A | 1 | +0.000 pW | 48.186 pW | 0.00 | pass |
+| leakage when A | 1 | -0.000 pW | 26.961 pW | 0.00 | pass |
+
 ## sky130_fd_sc_hd__mux2_4 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -664,7 +709,7 @@ Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__inv_2 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -679,7 +724,7 @@ Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__nand2_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -706,7 +751,7 @@ Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
 
 ## sky130_fd_sc_hd__and2_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 4ab4087, 2026-12-20 03:44 UTC.
+Run: egris verify ff_n40C_1v95 at e5ef7cc, 2026-12-20 06:19 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
