@@ -95,7 +95,7 @@ The leakage floor is 0.1 pW because the states of these cells leak 0.15 to 8 pW 
 Cost
 ----
 
-In the run of reports/session_cost.md (scripts/bench_sessions.py at 9b6ef43), a characterisation session of one cell and corner spent 46 to 438 ms of CPU on each transient point, model load included, and a deck of one point in a process of its own 7.4 to 10.4 s, nearly all of it the model load. The nine cells at the three CI corners hold 14,966 points, which took 40.6 CPU minutes in sessions and would take about 2,300 CPU minutes one process a point. isobufsrc_8 and mux2_4 cost the most a point. Note that the edge rule cuts the step over the whole window, not over the edge alone. The level shifter and its supply pair were added after that run and are not in it. In ``make ci`` at e5ef7cc, on 8 cores with the other cells' characterisation cached, the ten cells at the three CI corners and the pair took 10 minutes 17 seconds of wall time, most of it verification.
+In the run of reports/session_cost.md (scripts/bench_sessions.py at 9b6ef43), a characterisation session of one cell and corner spent 46 to 438 ms of CPU on each transient point, model load included, and a deck of one point in a process of its own 7.4 to 10.4 s, nearly all of it the model load. The nine cells at the three CI corners hold 14,966 points, which took 40.6 CPU minutes in sessions and would take about 2,300 CPU minutes one process a point. isobufsrc_8 and mux2_4 cost the most a point. Note that the edge rule cuts the step over the whole window, not over the edge alone. The level shifter and its supply pair were added after that run and are not in it.
 
 Power check
 -----------
