@@ -217,22 +217,19 @@ def shifter_tolerance(hand, share, misweighted):
 
 # a listed miss: at the cell's characterisation step of a sixteen-hundredth of the window the tables are
 # 0.38% high on the rise (48.98 against 48.80 fJ) and 0.36% low on the fall (67.00 against 67.24 fJ),
-# over the 0.1% that the hand sum holds; the fine step below meets it
-@pytest.mark.xfail(strict=True, reason="characterisation step error of 0.36 to 0.38% against a 0.1% hand-sum bound")
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_level_shifter_energy_of_both_supplies_against_a_hand_sum(shifter_point, edge):
-    arc, _, runs = shifter_point
-    hand, share, misweighted = shifter_hand_sum(runs[edge], edge)
-    tolerance = shifter_tolerance(hand, share, misweighted)
-    assert arc[f"{edge}_power"][0][1] == pytest.approx(hand, rel=0, abs=tolerance)
+# over the 0.1% that the hand sum holds; the fine step meets it
+STEP_MISS = pytest.mark.xfail(strict=True, reason="characterisation step error of 0.36 to 0.38% against a 0.1% "
+                                                  "hand-sum bound")
 
 
+@pytest.mark.parametrize("step", [pytest.param("characterise", marks=STEP_MISS), "fine"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_level_shifter_energy_at_a_fine_step_against_a_hand_sum(shifter_point, edge):
-    _, fine_arc, runs = shifter_point
+def test_level_shifter_energy_of_both_supplies_against_a_hand_sum(shifter_point, edge, step):
+    arc, fine_arc, runs = shifter_point
     hand, share, misweighted = shifter_hand_sum(runs[edge], edge)
     tolerance = shifter_tolerance(hand, share, misweighted)
-    assert fine_arc[f"{edge}_power"][0][1] == pytest.approx(hand, rel=0, abs=tolerance)
+    measured = (arc if step == "characterise" else fine_arc)[f"{edge}_power"][0][1]
+    assert measured == pytest.approx(hand, rel=0, abs=tolerance)
 
 
 def test_a_missing_garbled_or_short_hand_output_fails(tmp_path):
