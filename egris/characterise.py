@@ -59,7 +59,10 @@ def plan(kit, cell, drive_kohm, sets, still_load):
 
 def leakage_states(kit, cell):
     pins = decks.inputs(kit, cell)
-    driven = config.cell(cell).get("leakage") == "driven"
+    method = config.cell(cell).get("leakage", "held")
+    if method not in ("held", "driven"):
+        raise EgrisError(f"cells.toml: {cell} leakage = {method!r}, not held or driven")
+    driven = method == "driven"
     found = []
     for number, state in enumerate(logic.states(pins)):
         # a cell that holds its state (the level shifter's cross-coupled stage) has each input

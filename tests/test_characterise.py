@@ -209,3 +209,19 @@ def test_groups_run_the_most_devices_first_at_equal_points(monkeypatch, devices)
     characterise.run_groups([[("deck", netlists[0], "first", {("timing", "a", 0, 0)})],
                              [("deck", netlists[1], "second", {("timing", "b", 0, 0)})]])
     assert order[0] == ("first" if devices[0] > devices[1] else "second")
+
+
+@pytest.mark.parametrize("method, first", [(None, {"A": "1.8", "SLEEP": "0"}), ("held", {"A": "1.8", "SLEEP": "0"}),
+                                            ("driven", {"A": "0", "SLEEP": "1.8"})])
+def test_leakage_states_start_where_the_cell_asks(in_build, monkeypatch, method, first):
+    entry = {"name": CELL, "drive_kohm": 10} | ({"leakage": method} if method else {})
+    monkeypatch.setattr(characterise.config, "cell", lambda name: entry)
+    states = {state["when"]: state for state in characterise.leakage_states(kit.load_kit("tt_025C_1v80"), CELL)}
+    assert states["A&!SLEEP"]["levels"] == {"A": "1.8", "SLEEP": "0"}
+    assert states["A&!SLEEP"]["from"] == first
+
+
+def test_an_unknown_leakage_method_fails(in_build, monkeypatch):
+    monkeypatch.setattr(characterise.config, "cell", lambda name: {"name": CELL, "drive_kohm": 10, "leakage": "drivn"})
+    with pytest.raises(EgrisError, match="leakage = 'drivn', not held or driven"):
+        characterise.leakage_states(kit.load_kit("tt_025C_1v80"), CELL)

@@ -1,6 +1,7 @@
 import pytest
 
 from egris import characterise, decks, kit, measure, paths
+from egris.errors import EgrisError
 
 CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
 
@@ -116,3 +117,20 @@ def test_transition_is_divided_by_the_header_derate(typical):
              "slews": [0.1], "loads": [0.01]}
     tables = characterise.figures(facts, CELL, entry, {("timing", "t0", 0, 0): point})
     assert tables["transition"][0][0] == pytest.approx(0.060)
+
+
+@pytest.mark.parametrize("steps, characterise, verify", [(None, 400, 1600), (400, 400, 1600), (1600, 1600, 6400),
+                                                         (401, 401, 1604)])
+def test_window_steps_of_a_cell(monkeypatch, steps, characterise, verify):
+    entry = {"name": "sky130_fd_sc_hd__nokit_1", "drive_kohm": 1} | ({"steps_per_window": steps} if steps else {})
+    monkeypatch.setattr(decks.config, "cell", lambda name: entry)
+    assert decks.window_steps(entry["name"], "characterise") == characterise
+    assert decks.window_steps(entry["name"], "verify") == verify
+
+
+@pytest.mark.parametrize("steps", [399, 1600.0, True, "1600"])
+def test_window_steps_below_or_not_a_count_fail(monkeypatch, steps):
+    entry = {"name": "sky130_fd_sc_hd__nokit_1", "drive_kohm": 1, "steps_per_window": steps}
+    monkeypatch.setattr(decks.config, "cell", lambda name: entry)
+    with pytest.raises(EgrisError, match="steps_per_window"):
+        decks.window_steps(entry["name"], "characterise")
