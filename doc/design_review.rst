@@ -185,7 +185,7 @@ Each finding against the design is kept here with its failing case, its severity
    * - G8
      - medium
      - At a four-hundredth of the window the shifter's energy at large loads jumped from load to load (fall_power at ss_100C_1v60 and 0.21 ns between 45.1 and 51.4 fJ from 0.92 to 1.18 pF), so refinement filled both axes with points and still failed.
-     - cells.toml gives the shifter 1600 steps a window, with verification four times finer. 1600 and 6400 steps agree within 0.3 fJ there, and the grids of all four corners are clean with at most two points added.
+     - cells.toml gives the shifter 1600 steps a window, with verification four times finer. 1600 and 6400 steps agree within 0.33 fJ there, and the grids of all four corners are clean with at most two points added.
      - The refine runs named in the grid files, and reports/verify.md. tests/test_energy_hand.py holds both supplies of the shifter at the pair, 0.1 ns and 0.549 pF, to a hand sum within 0.1% at 8000 steps a window. At the cell's own 1600 steps the tables are 0.38% high on the rise and 0.36% low on the fall there, which the same test lists as a miss.
    * - G9
      - high

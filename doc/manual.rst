@@ -42,7 +42,7 @@ Level shifter and supply pairs
 
 The kit's SPICE subcircuit of lpflow_lsbuf_lh_isowell_4 ties the sources of its output and input-pair pull-downs to the internal net a_424_82#, which no port reaches, so X never falls in ngspice. The netlist stage converts the cell from the kit's CDL instead. Each M line becomes a call of the model subcircuit with the sky130_fd_pr__ prefix, the layout-only parameters topography, area and perim are dropped, and m, w, l, mult, sa, sb and sd are kept. signoff converts the same CDL for the cell's ``schematic``, and with these rules the two netlists are the same text. While sa, sb and sd were dropped, signoff's arcs check at the supply pair found two grid points 5.9% and 11.5% away from its own runs (fall transition at 0.549 pF and rise transition at 16.6 fF) with the conversion of 86342bf. The converted netlist is read back for Netgen as M lines of the CDL's device classes and matched against the CDL's own M lines, with the layout and stress parameters deleted on both sides and zero tolerance on W, L and m, so a length changed by the conversion ends in "property errors" and stops the stage.
 
-The cross-coupled stage holds its state, so cells.toml marks the cell ``leakage = "driven"``: in each leakage state every input holds the other level for 10 ns and is then driven into the state, and the supply power is averaged from 100 to 200 ns. The other cells hold the state from the operating point on, because driven into it, a stacked node that only leakage reaches is still far from its level in the window, which put the A&SLEEP leakage of isobufsrc_1 645 times the bound away from its operating-point value. The internal energy of an edge sums the charge of every supply with a positive voltage (LOWLVPWR, VPWR and VPB), each times its own voltage. The cell also sets ``steps_per_window = 1600``: at a four-hundredth of the window its energy at large loads jumped by up to 6 fJ from one load to the next (fall_power at ss_100C_1v60, 0.21 ns, 0.92 to 1.18 pF), where 1600 and 6400 steps agree within 0.3 fJ. Verification keeps four times the cell's count.
+The cross-coupled stage holds its state, so cells.toml marks the cell ``leakage = "driven"``: in each leakage state every input holds the other level for 10 ns and is then driven into the state, and the supply power is averaged from 100 to 200 ns. The other cells hold the state from the operating point on, because driven into it, a stacked node that only leakage reaches is still far from its level in the window, which put the A&SLEEP leakage of isobufsrc_1 645 times the bound away from its operating-point value. The internal energy of an edge sums the charge of every supply with a positive voltage (LOWLVPWR, VPWR and VPB), each times its own voltage. The cell also sets ``steps_per_window = 1600``: at a four-hundredth of the window its energy at large loads jumped by up to 6.3 fJ from one load to the next (fall_power at ss_100C_1v60, 0.21 ns, 0.92 to 1.18 pF), where 1600 and 6400 steps agree within 0.33 fJ. Verification keeps four times the cell's count.
 
 A supply pair is a corner of its own, defined in corners/pairs.toml by a kit corner, the supplies that it sets apart from the kit's voltage_map and the cells that it holds. Its name is the kit corner's with the kit's suffix for a low input rail, and the kit stage fails when the suffix does not give the value. The pair's kit facts are those of its base corner with the pair's values in the voltage_map, so the deck drives A to LOWLVPWR, takes A's thresholds from that rail, and the written library declares LOWLVPWR at the voltage that drove the deck (tests/test_pairs.py). The kit stage fails when a pair puts an input rail outside the cell's input_voltage_range or an output rail outside its output_voltage_range. The library is named egris__CORNER and keeps the base corner's operating_conditions. ``make pairs`` characterises and verifies the pairs (tt_025C_1v80_lowlv1v20 here) into reports/verify_pairs.md, and signoff/egris_lsbuf.toml signs them off with ``unlike_kit``, LOWLVPWR from a corner parameter through ``bias`` and A's level through ``levels``.
 
