@@ -62,15 +62,17 @@ def leakage_states(kit, cell):
     method = config.cell(cell).get("leakage", "held")
     if method not in ("held", "driven"):
         raise EgrisError(f"cells.toml: {cell} leakage = {method!r}, not held or driven")
-    driven = method == "driven"
+
+    # a cell that holds its state (the level shifter's cross-coupled stage) has each input hold
+    # the other level first and then driven into this state, rather than left where the operating
+    # point lands. Other cells hold the state from the start: driven into it, a stacked node that
+    # only leakage reaches is still far from its level at the window (isobufsrc_1 A&SLEEP, several
+    # hundred times the leakage bound)
+    def first(level):
+        return 1 - level if method == "driven" else level
+
     found = []
     for number, state in enumerate(logic.states(pins)):
-        # a cell that holds its state (the level shifter's cross-coupled stage) has each input
-        # hold the other level first and then driven into this state, rather than left where
-        # the operating point lands. Other cells hold the state from the start: driven into it,
-        # a stacked node that only leakage reaches is still far from its level at the window
-        # (isobufsrc_1 A&SLEEP, several hundred times the leakage bound)
-        first = (lambda level: 1 - level) if driven else (lambda level: level)
         found.append({"label": f"s{number}", "when": logic.condition(state),
                       "levels": {pin: decks.number(decks.rail(kit, cell, pin) * level) for pin, level in state.items()},
                       "from": {pin: decks.number(decks.rail(kit, cell, pin) * first(level))

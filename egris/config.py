@@ -51,7 +51,7 @@ def pair_suffix(supplies):
     return "".join(parts)
 
 
-def pairs(path=None, kit_corners=None):
+def pairs(kit_corners, path=None):
     """Supply-pair corners: a kit corner with some supplies set apart from its voltage_map."""
     path = path or paths.ROOT / "corners" / "pairs.toml"
     data = load_toml(path)
@@ -64,21 +64,20 @@ def pairs(path=None, kit_corners=None):
             raise EgrisError(f"{path}: pair entry {entry!r} needs name, corner, supplies and cells") from None
         if set(entry) != {"name", "corner", "supplies", "cells"}:
             raise EgrisError(f"{path}: pair {name} has unknown keys {sorted(set(entry) - {'name', 'corner', 'supplies', 'cells'})}")
-        if kit_corners is not None and base not in kit_corners:
+        if base not in kit_corners:
             raise EgrisError(f"{path}: pair {name} names corner {base}, which the kit does not have")
         if not supplies or not isinstance(cells, list) or not cells or not all(isinstance(c, str) for c in cells):
             raise EgrisError(f"{path}: pair {name} needs at least one supply and one cell")
         if name != base + pair_suffix(supplies):
             raise EgrisError(f"{path}: pair {name} should be named {base + pair_suffix(supplies)} for its supplies")
-        table[name] = dict(kit_corners[base]) if kit_corners is not None else {}
-        table[name].update(name=name, base=base, supplies=supplies, cells=cells)
+        table[name] = dict(kit_corners[base], name=name, base=base, supplies=supplies, cells=cells)
     return table
 
 
 def corners(path=None, pairs_path=None):
     """Kit corners and supply pairs, by name."""
     table = kit_corners(path)
-    table.update(pairs(pairs_path, table))
+    table.update(pairs(table, pairs_path))
     return table
 
 

@@ -384,10 +384,8 @@ def pair_voltages(voltage_map, cells, pair, where):
         attributes = dict(facts["attributes"])
         pins = dict(facts["pins"])
         for pin, info in pins.items():
-            if info["direction"] == "input":
-                key, rail = "input_voltage_range", info["related_power_pin"]
-            else:
-                key, rail = "output_voltage_range", info["related_power_pin"]
+            key = f"{info['direction']}_voltage_range"
+            rail = info["related_power_pin"]
             if key not in attributes:
                 continue
             low, high = attributes[key]

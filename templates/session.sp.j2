@@ -164,23 +164,8 @@ end
 * leakage, with a current tolerance that resolves femtoamperes
 option abstol={{ leakage_abstol }}
 {% for state in leakage %}
-{% if leakage_method == "op" %}
 {% for pin, level in state.levels.items() %}
-let side = vector(4)
-let side[0] = 0
-let side[1] = {{ level }}
-let side[2] = 1
-let side[3] = {{ level }}
-alter @v_{{ pin }}[pwl] = side
-{% endfor %}
-alter @c_load[capacitance] = {{ leakage_load }}
-op
-let p_leak = 0 {% for supply in supplies %} - {{ supply.volts }} * i(v_{{ supply.name }}){% endfor %}
-
-echo "EGRIS leakage {{ state.label }} $&p_leak"
-{% else %}
-{% for pin, level in state.levels.items() %}
-{% if state["from"][pin] == level %}
+{% if leakage_method == "op" or state["from"][pin] == level %}
 let side = vector(4)
 let side[0] = 0
 let side[1] = {{ level }}
@@ -199,6 +184,12 @@ let side[5] = {{ level }}
 alter @v_{{ pin }}[pwl] = side
 {% endfor %}
 alter @c_load[capacitance] = {{ leakage_load }}
+{% if leakage_method == "op" %}
+op
+let p_leak = 0 {% for supply in supplies %} - {{ supply.volts }} * i(v_{{ supply.name }}){% endfor %}
+
+echo "EGRIS leakage {{ state.label }} $&p_leak"
+{% else %}
 tran {{ leakage_step }} {{ leakage_stop }} 0 {{ leakage_step }}
 let p_all = 0 {% for supply in supplies %} - {{ supply.volts }} * i(v_{{ supply.name }}){% endfor %}
 

@@ -24,7 +24,7 @@ cells = ["{SHIFTER}"]
 def pairs(tmp_path, text):
     path = tmp_path / "pairs.toml"
     path.write_text(text)
-    return config.pairs(path, config.kit_corners())
+    return config.pairs(config.kit_corners(), path)
 
 
 def build_pair_kit(out_dir, pair):
