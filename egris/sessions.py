@@ -4,6 +4,7 @@ import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 
@@ -119,9 +120,13 @@ def run(deck, netlist_text, where, workdir, expected=None):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     if shutil.which("ngspice") is None:
         raise EgrisError("ngspice is not on PATH")
+    # a worker runs one ngspice at a time, so the children's count grows by this session's CPU alone
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
                                 stderr=subprocess.STDOUT, env=environment)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     text = log_path.read_text(errors="replace")
 
     # a failed session's deck and log are copied aside, because the next session reuses the worker folder
@@ -139,6 +144,7 @@ def run(deck, netlist_text, where, workdir, expected=None):
         _keep(kept, deck_path, log_path)
         raise
 
-    stored = {"where": where, "ngspice": ngspice_version(), "points": [[list(k), v] for k, v in points.items()]}
+    stored = {"where": where, "ngspice": ngspice_version(), "cpu_s": round(cpu, 3),
+              "points": [[list(k), v] for k, v in points.items()]}
     paths.write_atomic(cache, json.dumps(stored))
     return points, False

@@ -1,0 +1,165 @@
+"""CPU of each stage of the CI run, from an empty build folder. Not a test.
+
+    scripts/bench_stages.py run [--out build/bench/stages.json]
+    scripts/bench_stages.py report BEFORE.json AFTER.json [--report reports/session_cost.md]
+"""
+import argparse
+import json
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from egris import characterise, config, paths  # noqa: E402
+
+CI_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+PAIRS = ("tt_025C_1v80_lowlv1v20",)
+PAIR_CELLS = ("sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4",)
+SECTION = "## CPU of each stage of the CI run"
+
+
+def stages():
+    """(name, command) in the order of .ci/run, with make ci cut at its stage boundaries."""
+    egris = [str(ROOT / ".venv" / "bin" / "python"), "-m", "egris.cli"]
+    cells = list(config.cells())
+    corners = " ".join(CI_CORNERS)
+    return [
+        ("typical library", ["make", "lib"]),
+        ("characterisation, CI corners", ["make", "tables", f"CORNERS={corners}"]),
+        ("liberty, CI corners", ["make", "liberty", f"CORNERS={corners}"]),
+        ("verification, CI corners", egris + ["verify", "--cells", *cells, "--corners", *CI_CORNERS,
+                                              "--report", str(paths.BUILD / "bench" / "verify.md")]),
+        ("characterisation, supply pair", ["make", "tables", f"CORNERS={' '.join(PAIRS)}",
+                                           f"CELLS={' '.join(PAIR_CELLS)}"]),
+        ("liberty, supply pair", ["make", "liberty", f"CORNERS={' '.join(PAIRS)}", f"CELLS={' '.join(PAIR_CELLS)}"]),
+        ("verification, supply pair", egris + ["verify", "--cells", *PAIR_CELLS, "--corners", *PAIRS,
+                                               "--report", str(paths.BUILD / "bench" / "verify_pairs.md")]),
+        ("tests", ["make", "test"]),
+        ("signoff", ["signoff", "run", "signoff/egris.toml"]),
+        ("signoff, supply pair", ["signoff", "run", "signoff/egris_lsbuf.toml"]),
+    ]
+
+
+def cache_entries():
+    folder = paths.BUILD / "cache"
+    return {path.name for path in folder.glob("*.json")} if folder.is_dir() else set()
+
+
+def sessions_of(names):
+    """CPU of the sessions that a stage ran, by cell, corner and kind."""
+    found = {}
+    for name in sorted(names):
+        stored = json.loads((paths.BUILD / "cache" / name).read_text())
+        cell, corner, kind = stored["where"].split()[:3]
+        entry = found.setdefault(f"{cell} {corner} {kind}", {"cell": cell, "corner": corner, "kind": kind,
+                                                             "sessions": 0, "cpu_s": 0.0, "points": 0})
+        entry["sessions"] += 1
+        entry["cpu_s"] += stored["cpu_s"]
+        entry["points"] += sum(1 for key, _ in stored["points"] if key[0] == "timing")
+    return list(found.values())
+
+
+def run(out):
+    if cache_entries() or (paths.BUILD / "lib").exists():
+        raise SystemExit(f"bench_stages: {paths.BUILD} already holds sessions or libraries; start from an empty build")
+    environment = dict(os.environ, TMPDIR="/tmp")
+    results = []
+    for name, command in stages():
+        known = cache_entries()
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        start = time.monotonic()
+        log = paths.BUILD / "bench" / f"{name.replace(', ', '-').replace(' ', '_')}.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        with open(log, "w") as stream:
+            status = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, env=environment)
+        wall = time.monotonic() - start
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        tail = log.read_text(errors="replace").strip().splitlines()[-1:] or [""]
+        results.append({"stage": name, "command": " ".join(command), "status": status.returncode,
+                        "cpu_s": round(cpu, 1), "wall_s": round(wall, 1), "last_line": tail[0],
+                        "sessions": sessions_of(cache_entries() - known)})
+        print(f"bench_stages: {name}: exit {status.returncode}, {cpu / 60:.1f} CPU-minutes, {wall / 60:.1f} minutes",
+              flush=True)
+        if status.returncode != 0 and not name.startswith("signoff"):
+            raise SystemExit(f"bench_stages: {name} failed; log {log}")
+    data = {"run": characterise.run_name("bench-stages", "ci"), "workers": os.cpu_count(),
+            "jobs": os.environ.get("EGRIS_JOBS", str(os.cpu_count())), "stages": results}
+    paths.write_atomic(out, json.dumps(data, indent=1))
+    return data
+
+
+def _by_cell(data, kind):
+    return {(entry["cell"], entry["corner"]): entry for stage in data["stages"] for entry in stage["sessions"]
+            if entry["kind"] == kind}
+
+
+def markdown(before, after):
+    lines = [SECTION, "",
+             f"Before: {before['run']}. After: {after['run']}. Each run started from an empty build folder with "
+             "scripts/bench_stages.py, which runs the stages of .ci/run one after another on "
+             f"{after['jobs']} workers and counts the CPU of every process that each stage started.", "",
+             "| stage | CPU min before | CPU min after | wall min before | wall min after |",
+             "| --- | --- | --- | --- | --- |"]
+    times = {stage["stage"]: stage for stage in before["stages"]}
+    for stage in after["stages"]:
+        old = times.get(stage["stage"])
+        lines.append(f"| {stage['stage']} | {old['cpu_s'] / 60:.1f} | {stage['cpu_s'] / 60:.1f} | "
+                     f"{old['wall_s'] / 60:.1f} | {stage['wall_s'] / 60:.1f} |" if old else
+                     f"| {stage['stage']} | | {stage['cpu_s'] / 60:.1f} | | {stage['wall_s'] / 60:.1f} |")
+    lines.append(f"| all | {sum(s['cpu_s'] for s in before['stages']) / 60:.1f} | "
+                 f"{sum(s['cpu_s'] for s in after['stages']) / 60:.1f} | "
+                 f"{sum(s['wall_s'] for s in before['stages']) / 60:.1f} | "
+                 f"{sum(s['wall_s'] for s in after['stages']) / 60:.1f} |")
+    lines += ["", "CPU seconds of the ngspice sessions of each cell and corner, from the count that each session "
+              "stores with its cached result.", "",
+              "| cell | corner | characterisation | verification before | verification after | points, verification |",
+              "| --- | --- | --- | --- | --- | --- |"]
+    characterised = _by_cell(after, "characterise")
+    old_verify, new_verify = _by_cell(before, "verify"), _by_cell(after, "verify")
+    for key in sorted(new_verify, key=lambda key: (key[1], key[0])):
+        cell, corner = key
+        own = characterised.get(key)
+        old = old_verify.get(key)
+        lines.append(f"| {cell} | {corner} | {own['cpu_s']:.1f} | {old['cpu_s'] if old else float('nan'):.1f} | "
+                     f"{new_verify[key]['cpu_s']:.1f} | {new_verify[key]['points']} |" if own else
+                     f"| {cell} | {corner} | | | {new_verify[key]['cpu_s']:.1f} | {new_verify[key]['points']} |")
+    total = {name: sum(entry["cpu_s"] for entry in table.values())
+             for name, table in (("characterise", characterised), ("before", old_verify), ("after", new_verify))}
+    lines += [f"| all | | {total['characterise']:.1f} | {total['before']:.1f} | {total['after']:.1f} | |", ""]
+    return "\n".join(lines)
+
+
+def report(before_path, after_path, target):
+    before = json.loads(Path(before_path).read_text())
+    after = json.loads(Path(after_path).read_text())
+    text = Path(target).read_text() if Path(target).is_file() else "# Session cost\n"
+    if SECTION in text:
+        text = text[:text.index(SECTION)].rstrip() + "\n"
+    paths.write_atomic(target, text.rstrip() + "\n\n" + markdown(before, after))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="bench_stages")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("run")
+    command.add_argument("--out", default=str(paths.BUILD / "bench" / "stages.json"))
+    command = commands.add_parser("report")
+    command.add_argument("before")
+    command.add_argument("after")
+    command.add_argument("--report", default=str(paths.ROOT / "reports" / "session_cost.md"))
+    arguments = parser.parse_args(argv)
+    if arguments.command == "run":
+        run(Path(arguments.out))
+    else:
+        report(arguments.before, arguments.after, arguments.report)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
