@@ -144,6 +144,14 @@ def test_garbled_or_missing_input_fails(build, tmp_path, name, edit, words):
     assert not report.exists() and not (build / "coverage").exists()
 
 
+@pytest.mark.parametrize("old, new, line", [(",0 0,10,10", ",0 0,ten,10", 2), (",0 1,10.5,10", ",0 1,ten,10", 3)],
+                         ids=["line 2", "line 3"])
+def test_a_garbled_row_names_its_line(build, old, new, line):
+    replace(old, new)(build / TYPICAL_CSV)
+    with pytest.raises(EgrisError, match=rf"reference\.tt_025C_1v80\.csv line {line}: own_ps 'ten' is not a number$"):
+        coverage.read_reference(build, "tt_025C_1v80")
+
+
 def test_a_liberty_file_changed_after_signoff_fails(build, tmp_path):
     with open(build / TYPICAL_LIB, "a") as handle:
         handle.write("\n")

@@ -149,6 +149,10 @@ def test_unknown_cell(tmp_path):
     fails(tmp_path, "sky130_fd_sc_hd__nokit_1", cells=[INVERTER, "sky130_fd_sc_hd__nokit_1"])
 
 
+def test_no_cells(tmp_path):
+    fails(tmp_path, "kit tt_025C_1v80: no cells named", cells=[])
+
+
 def test_cell_missing_from_cdl(tmp_path):
     cdl = copy_with(tmp_path, CDL, f".SUBCKT {ISOLATION} ", ".SUBCKT sky130_fd_sc_hd__nokit_1 ")
     fails(tmp_path, f"unknown cell {ISOLATION}: no .SUBCKT", cdl_path=cdl)

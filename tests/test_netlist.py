@@ -1,4 +1,6 @@
+import json
 import re
+import subprocess
 
 import pytest
 
@@ -8,6 +10,7 @@ from egris.kit import cdl_subckts
 
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 ISOLATION = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
+CASES = paths.ROOT / "tests" / "cases"
 
 
 def kit_spice(cell):
@@ -80,6 +83,22 @@ def test_inverter_nets_swapped(tmp_path):
     text = changed(kit_spice(INVERTER), "X3 VGND A Y VNB", "X3 VGND Y A VNB")
     spice = write(tmp_path, "cell.spice", text)
     fails(tmp_path, INVERTER, "does not match the kit CDL", spice_path=spice)
+
+
+def test_report_with_a_bad_net_under_a_passing_log(tmp_path):
+    # the log and report of a matching run, given net A from the report of the X3 swap in test_nets_swapped
+    log = CASES / "netgen_log_isobufsrc_1_match.txt"
+    report = CASES / "netgen_report_isobufsrc_1_one_bad_net.json"
+    finished = subprocess.CompletedProcess(["netgen"], 0)
+    assert log.read_text().splitlines()[-2] == "Final result: Circuits match uniquely."
+    with pytest.raises(EgrisError, match=re.escape(f"netlist {ISOLATION} does not match the kit CDL; see {log}") + "$"):
+        netlist.check_match(tmp_path, ISOLATION, finished, log, report)
+
+    data = json.loads(report.read_text())
+    assert [len(side) for group in data[-1]["badnets"] for side in group] == [1, 1]
+    data[-1]["badnets"] = []
+    clean = write(tmp_path, "lvs.json", json.dumps(data))
+    netlist.check_match(tmp_path, ISOLATION, finished, log, clean)
 
 
 def test_port_order(tmp_path):
