@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, and G6 onwards while the level shifter was.
+Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, and G6 onwards while the level shifter was. M1 came from a later draw of single-site mutants with the seed 5220.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,8 @@ Each finding against the design is kept here with its failing case, its severity
      - Driving every cell into each leakage state from the other level put the A&SLEEP leakage of isobufsrc_1 645 times the bound away from its operating point, because a stacked node that only leakage reaches is still far from its level 100 ns on.
      - Only a cell that holds its state (``leakage = "driven"``, the level shifter) is driven into each state. The other cells hold the state from the operating point on, and their decks are unchanged.
      - tests/test_cli.py (the isobufsrc_1 verification through the CLI, which failed with every cell driven). tests/test_leakage_states.py (the shifter's two states at tt_025C_1v80 and at the pair differ by more than four times the bound, and each is within the bound of an operating point with the latch set by a nodeset).
+   * - M1
+     - low
+     - Three mutants survived: the kit stage's error for an empty cell list replaced by ``pass`` (a kit file with no cells was written), the netlist stage's check of Netgen's JSON report made to pass a bad net (no test reached that check alone, because every seeded netlist fault failed first on the log's final result), and the line count of the reference CSV's rows in the coverage report started at 4 instead of 2.
+     - None in the code, which was right on all three paths. Each path now has a test.
+     - tests/test_kit.py (an empty cell list fails and writes no kit file), tests/test_netlist.py (the log of a matching Netgen run with one bad net in its report fails, and passes with the net taken out), tests/test_coverage.py (a garbled own_ps on line 2 or line 3 names that line). Each mutant, applied to the code, fails these tests. The Netgen mutant was applied both as the report's error replaced by ``pass`` and as the bad nets dropped from the check.
