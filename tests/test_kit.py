@@ -3,6 +3,7 @@ import shutil
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from egris import config, kit
 from egris.errors import EgrisError
@@ -13,6 +14,8 @@ CDL = FIXTURES / "sky130_fd_sc_hd.cdl"
 LEF = FIXTURES / "sky130_fd_sc_hd.lef"
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 ISOLATION = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
+NAND = "sky130_fd_sc_hd__nand2_1"
+SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
 CELLS = [INVERTER, ISOLATION]
 
 
@@ -284,6 +287,58 @@ def test_lef_size_missing(tmp_path):
 def test_lef_macro_missing(tmp_path):
     lef = copy_with(tmp_path, LEF, f"MACRO {INVERTER}\n", "MACRO sky130_fd_sc_hd__nokit_1\n")
     fails(tmp_path, f"no MACRO {INVERTER}", lef_path=lef)
+
+
+# cells left out of the parse
+
+def library_groups(library):
+    return [str(group) for group in library.groups if group.group_name != "cell"]
+
+
+def test_cut_keeps_the_header_and_the_cells_named():
+    text = LIBERTY.read_text()
+    whole = parse_liberty(text)
+    cut = parse_liberty(kit.without_cells(text, {INVERTER, SHIFTER}, "fixture"))
+    assert [group.args for group in cut.get_groups("cell")] == [[INVERTER], [SHIFTER]]
+    assert str(cut.get_group("cell", SHIFTER)) == str(whole.get_group("cell", SHIFTER))
+    assert library_groups(cut) == library_groups(whole)
+    assert [str(item) for item in cut.attributes + cut.defines] == \
+           [str(item) for item in whole.attributes + whole.defines]
+
+
+def test_cut_gives_the_facts_of_a_whole_parse(tmp_path):
+    facts = json.loads(build(tmp_path, cells=[INVERTER, SHIFTER]).read_text())
+    whole = parse_liberty(LIBERTY.read_text())
+    name, header, voltage_map = kit.read_header(whole, "tt_025C_1v80", str(LIBERTY))
+    assert (facts["library"], facts["header"], facts["voltage_map"]) == (name, header, voltage_map)
+    cell = kit.read_cell(whole, SHIFTER, kit.cdl_subckts(CDL.read_text(), CDL), LEF.read_text(), (LIBERTY, CDL, LEF))
+    assert facts["cells"][SHIFTER] == json.loads(json.dumps(cell))
+
+
+def test_cut_skips_braces_and_cells_in_strings_and_comments(tmp_path):
+    old = f'cell ("{NAND}") {{\n'
+    new = old + '        comment : "a } brace and cell (\\"x\\") {";\n        /* } cell (nokit) { */\n'
+    liberty = copy_with(tmp_path, LIBERTY, old, new)
+    cut = parse_liberty(kit.without_cells(liberty.read_text(), {INVERTER}, "fixture"))
+    assert [group.args for group in cut.get_groups("cell")] == [[INVERTER]]
+    assert library_groups(cut) == library_groups(parse_liberty(LIBERTY.read_text()))
+
+
+def test_cut_keeps_a_library_group_after_the_cells(tmp_path):
+    text = LIBERTY.read_text()
+    tail = '    lu_table_template ("nokit_after") {\n        variable_1 : "input_net_transition";\n    }\n}\n'
+    liberty = tmp_path / LIBERTY.name
+    liberty.write_text(text[:text.rindex("}")] + tail)
+    cut = parse_liberty(kit.without_cells(liberty.read_text(), {INVERTER}, "fixture"))
+    assert len(cut.get_groups("lu_table_template", "nokit_after")) == 1
+
+
+def test_cut_fails_on_a_cell_left_open(tmp_path):
+    text = LIBERTY.read_text()
+    start = text.index(f'cell ("{NAND}")')
+    liberty = tmp_path / LIBERTY.name
+    liberty.write_text(text[:start] + text[start:].replace("        }\n", "", 1))
+    fails(tmp_path, "cannot parse Liberty \\(unbalanced braces\\)", liberty_path=liberty)
 
 
 # corners file
