@@ -43,10 +43,10 @@ def cell_path(corner, cell, out_dir=None):
 
 # values and groups
 
-def _number(value, where):
+def _number(value, where, digits=7):
     if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
         raise EgrisError(f"{where}: {value!r} is not a finite number")
-    text = f"{float(value):.7g}"
+    text = f"{float(value):.{digits}g}"
     return "0" if text == "-0" else text
 
 
@@ -76,13 +76,23 @@ def _row_text(row):
     return ", ".join(_number(value, "table") for value in row)
 
 
+def _index_text(index):
+    """Seven significant digits, or as many more as keep every point above the one before, because
+    two points of the kit's waveform index at ss_n40C_1v60 differ only in the eighth digit."""
+    for digits in range(7, 18):
+        texts = [_number(value, "index", digits) for value in index]
+        if all(float(upper) > float(lower) for lower, upper in zip(texts, texts[1:])):
+            return ", ".join(texts)
+    raise EgrisError(f"index {index} is not strictly increasing")
+
+
 def _table(kind, template, index_1, index_2, values, depth):
     pad = "  " * depth
-    lines = [f'{pad}{kind} ("{template}") {{', f'{pad}  index_1 ("{_row_text(index_1)}");']
+    lines = [f'{pad}{kind} ("{template}") {{', f'{pad}  index_1 ("{_index_text(index_1)}");']
     if index_2 is None:
         lines.append(f'{pad}  values ("{_row_text(values)}");')
     else:
-        lines.append(f'{pad}  index_2 ("{_row_text(index_2)}");')
+        lines.append(f'{pad}  index_2 ("{_index_text(index_2)}");')
         rows = [f'"{_row_text(row)}"' for row in values]
         lines.append(f"{pad}  values ({rows[0]}" + "".join(f", \\\n{pad}    {row}" for row in rows[1:]) + ");")
     lines.append(f"{pad}}}")

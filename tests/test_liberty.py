@@ -456,6 +456,17 @@ def test_rise_and_fall_ramps_must_agree(tmp_path, lower_fall, upper_fall, fails)
     assert nothing_written(tmp_path)
 
 
+def test_index_points_that_seven_digits_would_merge(tmp_path):
+    kit = load(KIT_FILES[ISO])
+    index_1 = [0.01, 0.0230506, 1.774768, 1.7747683, 5.0]
+    kit["header"]["driver_waveform"]["index_1"] = index_1
+    path = write(ISO, tmp_path, kit=kit)
+    assert written_waveform(path)[2] == index_1
+    assert 'index_1 ("0.01, 0.0230506, 1.774768, 1.7747683, 5");' in path.read_text()
+    assert 'index_1 ("0.01, 0.13, 1.5");' in path.read_text()
+    opensta_reads(path)
+
+
 def waveform_facts(key, value):
     return lambda kit: kit["header"]["driver_waveform"].__setitem__(key, value)
 
