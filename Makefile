@@ -12,7 +12,7 @@ PAIRS = tt_025C_1v80_lowlv1v20
 PAIR_CELLS = sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4
 VERIFY_REPORT ?= reports/verify.md
 
-.PHONY: all setup test kit netlists check-netlist tables liberty lib verify refine ci pairs sample signoff coverage clean
+.PHONY: all setup test kit netlists check-netlist tables liberty lib verify refine ci pairs check-header sample signoff coverage clean
 
 all: lib
 
@@ -76,6 +76,10 @@ ci:
 
 pairs:
 	$(MAKE) verify CORNERS="$(PAIRS)" CELLS="$(PAIR_CELLS)" VERIFY_REPORT=reports/verify_pairs.md
+
+# names in the merged libraries of make ci against their headers; builds nothing
+check-header:
+	$(EGRIS) check-header --corners $(CI_CORNERS) $(PAIRS)
 
 # the committed samples, which signoff's rebuilt checks hold equal to the ones just built
 sample:

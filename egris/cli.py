@@ -45,6 +45,9 @@ def main(argv=None):
     command.add_argument("--corner", required=True)
     command.add_argument("--cells", nargs="*")
 
+    command = commands.add_parser("check-header", help="check that each merged library defines what it names")
+    command.add_argument("--corners", nargs="+", required=True)
+
     command = commands.add_parser("verify", help="compare the written Liberty with direct runs off the grid")
     command.add_argument("--cells", nargs="*")
     command.add_argument("--corners", nargs="+", required=True)
@@ -101,6 +104,15 @@ def _run(arguments):
         from . import liberty
         config.corner(arguments.corner)
         print(liberty.merge(arguments.corner, _cells(arguments.cells)))
+    elif arguments.command == "check-header":
+        from . import liberty, paths
+        for corner in arguments.corners:
+            config.corner(corner)
+        for corner in arguments.corners:
+            path = liberty.merged_path(corner)
+            counts = liberty.check_header(path, corner)
+            names = ", ".join(f"{count} {kind}" for kind, count in sorted(counts.items()))
+            print(f"egris check-header: {paths.relative(path)}: {sum(counts.values())} names resolve ({names})")
     elif arguments.command == "verify":
         from . import verify
         for corner in arguments.corners:

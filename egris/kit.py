@@ -38,6 +38,9 @@ IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 DEFINE_TYPES = ("boolean", "string", "integer", "float")
 WAVEFORM_VARIABLES = ("input_net_transition", "normalized_voltage")
 
+# library groups that pins name by their input_voltage and output_voltage attributes
+LEVEL_KINDS = ("input_voltage", "output_voltage")
+
 # strings and comments are matched whole, so a brace or a cell inside them is not counted
 LIBERTY_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|[{}]|\bcell\s*\(\s*("?)([^"\s()]+)\1\s*\)', re.S)
 
@@ -186,6 +189,22 @@ def read_waveform(library, where):
     return {"name": name, "template": template, "index_1": index_1, "index_2": index_2}
 
 
+def read_levels(library, where):
+    levels = []
+    for kind in LEVEL_KINDS:
+        for group in library.get_groups(kind):
+            if len(group.args) != 1:
+                raise EgrisError(f"{where}: {kind} needs one name, found {len(group.args)}")
+            name = value(group.args[0], f"{where}: {kind}")
+            if not isinstance(name, str) or any(entry[:2] == [kind, name] for entry in levels):
+                raise EgrisError(f"{where}: {kind} {name!r} is unnamed or given twice")
+            attributes = read_attributes(group, (), f"{where}: {kind} {name}")
+            if not attributes or any(not isinstance(number, float) for _, number in attributes):
+                raise EgrisError(f"{where}: {kind} {name} needs numeric levels, found {attributes}")
+            levels.append([kind, name, attributes])
+    return levels
+
+
 def read_header(library, corner, where):
     name = library.args[0] if library.args else None
     name = value(name, where) if name is not None else None
@@ -243,6 +262,7 @@ def read_header(library, corner, where):
         "thresholds": thresholds,
         "defines": read_defines(library, where),
         "driver_waveform": read_waveform(library, where),
+        "voltage_levels": read_levels(library, where),
     }
     return name, header, voltage_map
 

@@ -9,14 +9,30 @@ from liberty.parser import parse_liberty
 from . import paths
 from .decks import ramp_per_slew
 from .errors import EgrisError
-from .kit import WAVEFORM_VARIABLES, check_define, kit_path, load_kit
+from .kit import LEVEL_KINDS, WAVEFORM_VARIABLES, check_define, kit_path, load_kit, value as kit_value
 from .logic import minterms as _minterms, parse_checked as _parse, sdf_condition, timing_sense
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 TEMPERATURE_RANGE = (-40.0, 125.0)
-SHARED_KINDS = ("lu_table_template", "power_lut_template", "normalized_driver_waveform")
+SHARED_KINDS = ("lu_table_template", "power_lut_template", "normalized_driver_waveform") + LEVEL_KINDS
 WAVEFORM_ATTRIBUTES = ("driver_waveform", "driver_waveform_rise", "driver_waveform_fall")
+
+# library groups and voltage_map entries that an attribute names, and the template kind of each table
+NAMED_BY = {
+    "input_voltage": "input_voltage",
+    "output_voltage": "output_voltage",
+    "driver_waveform": "normalized_driver_waveform",
+    "driver_waveform_rise": "normalized_driver_waveform",
+    "driver_waveform_fall": "normalized_driver_waveform",
+    "default_operating_conditions": "operating_conditions",
+    "default_wire_load": "wire_load",
+    "voltage_name": "voltage_map",
+    "input_signal_level": "voltage_map",
+    "output_signal_level": "voltage_map",
+}
+TEMPLATE_OF = {kind: "lu_table_template" for kind in DELAY_TABLES + ("normalized_driver_waveform",)}
+TEMPLATE_OF.update({kind: "power_lut_template" for kind in POWER_TABLES})
 OWN_DEFINES = [["egris_extrapolated", "library", "boolean"]]
 
 # rise and fall ramps may differ by rounding only, since one waveform stands for both
@@ -278,6 +294,29 @@ def _defines(kit, lines, source):
     return [f"  define ({name}, {group}, {defined[name][group]});" for name, group in needed]
 
 
+def _levels(kit, lines, source):
+    """The kit's input_voltage and output_voltage groups that the written pins name."""
+    groups = {}
+    for kind, name, attributes in kit["header"]["voltage_levels"]:
+        groups[(kind, name)] = attributes
+    named = []
+    for group, attribute, text in _written(lines):
+        if attribute not in LEVEL_KINDS:
+            continue
+        if not _fits(text, "string") or (attribute, text[1:-1]) not in groups:
+            raise EgrisError(f"{source}: {group} attribute {attribute} names {text}, but the kit's header "
+                             f"has no {attribute} group of that name")
+        if (attribute, text[1:-1]) not in named:
+            named.append((attribute, text[1:-1]))
+
+    written = []
+    for kind, name in named:
+        written.append(f"  {kind} ({_string(name, source)}) {{")
+        written += [_attribute(key, level, 2, f"{source} {kind} {name}") for key, level in groups[(kind, name)]]
+        written.append("  }")
+    return written
+
+
 def _kit_cell(kit, corner, cell, source):
     if kit.get("corner") != corner:
         raise EgrisError(f"{source}: kit facts are for corner {kit.get('corner')!r}, not {corner}")
@@ -514,9 +553,10 @@ def write_cell(corner, cell, kit=None, tables=None, out_dir=None):
         shared += template
     shared += waveform
     try:
+        shared += _levels(kit, header + shared + body, kit_source)
         defines = _defines(kit, header + shared + body, kit_source)
     except malformed as error:
-        raise EgrisError(f"{kit_source}: missing or malformed define or driver waveform "
+        raise EgrisError(f"{kit_source}: missing or malformed define, driver waveform or voltage level "
                          f"({type(error).__name__}: {error})") from None
 
     lines = [f"/* egris liberty: {cell} at {corner}, run {checked['run']} */",
@@ -587,7 +627,8 @@ def merge(corner, cells, lib_dir=None, out=None):
     for cell, part in zip(cells, parts):
         for head, group in part["templates"]:
             if templates.setdefault(head, group) != group:
-                raise EgrisError(f"merge of {corner}: template {head} of {cell} differs from an earlier one")
+                raise EgrisError(f"merge of {corner}: library group {head.rstrip('{ ')} of {cell} "
+                                 "differs from an earlier one")
 
     lines = [f"/* egris liberty merge at {corner} of {len(cells)} cells */"]
     lines += [f"/* {cell}: run {part['run']} */" for cell, part in zip(cells, parts)]
@@ -599,9 +640,97 @@ def merge(corner, cells, lib_dir=None, out=None):
         lines += part["cell"]
     lines.append("}")
 
-    path = Path(out or paths.BUILD / "lib" / f"{library_name(corner)}.lib")
+    path = Path(out or merged_path(corner))
     paths.write_atomic(path, "\n".join(lines) + "\n")
     return path
+
+
+def merged_path(corner):
+    return paths.BUILD / "lib" / f"{library_name(corner)}.lib"
+
+
+# header check
+
+def _defined(library, where):
+    defined = set()
+    for group in library.groups:
+        if group.group_name == "normalized_driver_waveform":
+            names = group.get_attributes("driver_waveform_name")
+            name = kit_value(names[0], where) if names else None
+        elif len(group.args) == 1:
+            name = kit_value(group.args[0], where)
+        else:
+            continue
+        if (group.group_name, name) in defined:
+            raise EgrisError(f"{where}: {group.group_name} {name} is defined twice")
+        defined.add((group.group_name, name))
+    for entry in library.get_attributes("voltage_map"):
+        pair = kit_value(entry, where)
+        if not isinstance(pair, list) or len(pair) != 2 or not isinstance(pair[0], str):
+            raise EgrisError(f"{where}: cannot read voltage_map {pair!r}")
+        defined.add(("voltage_map", pair[0]))
+    return defined
+
+
+def _named(group, place, where):
+    """(kind, name, place) of every library-level name that the group and its children give."""
+    for attribute in group.attributes:
+        if attribute.name in NAMED_BY:
+            name = kit_value(attribute.value, where)
+            if not isinstance(name, str):
+                raise EgrisError(f"{where}: {place} gives {attribute.name} {name!r}, which is not a name")
+            yield NAMED_BY[attribute.name], name, place
+    for child in group.groups:
+        argument = kit_value(child.args[0], where) if child.args else None
+        child_place = f"{place} / {child.group_name} {argument}" if argument is not None else \
+            f"{place} / {child.group_name}"
+        if child.get_attributes("values"):
+            if child.group_name not in TEMPLATE_OF or argument is None:
+                raise EgrisError(f"{where}: {child_place} is a table without a known template kind")
+            if argument != "scalar":
+                yield TEMPLATE_OF[child.group_name], argument, child_place
+        yield from _named(child, child_place, where)
+
+
+def check_header(path, corner):
+    """Every library group and voltage_map entry that a written library names must be in its
+    header, and its default operating_conditions must carry the corner's name. Returns the count
+    of names resolved by kind."""
+    where = str(path)
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise EgrisError(f"{where}: Liberty file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise EgrisError(f"{where}: cannot read ({error})") from None
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise EgrisError(f"{where}: liberty-parser cannot read it ({error})") from None
+    name = kit_value(library.args[0], where) if library.args else None
+    if library.group_name != "library" or name != library_name(corner):
+        raise EgrisError(f"{where}: library {name!r} is not {library_name(corner)}")
+    conditions = [kit_value(entry, where) for entry in library.get_attributes("default_operating_conditions")]
+    if conditions != [corner]:
+        raise EgrisError(f"{where}: default_operating_conditions is {conditions}, not the corner {corner}")
+    cells = library.get_groups("cell")
+    if not cells:
+        raise EgrisError(f"{where}: no cell group, so nothing names the header")
+    for cell in cells:
+        place = f"cell {kit_value(cell.args[0], where)}"
+        if not any(True for _ in _named(cell, place, where)):
+            raise EgrisError(f"{where}: {place} names nothing in the header")
+
+    defined = _defined(library, where)
+    counts, missing = {}, []
+    for kind, named, place in _named(library, "library", where):
+        if (kind, named) not in defined:
+            missing.append(f"{place} names {kind} {named!r}")
+        counts[kind] = counts.get(kind, 0) + 1
+    if missing:
+        raise EgrisError(f"{where}: {len(missing)} of {sum(counts.values())} names do not resolve: "
+                         + "; ".join(missing[:5]) + (" and more" if len(missing) > 5 else ""))
+    return counts
 
 
 def _text(value):

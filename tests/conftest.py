@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from egris import config, kit, netlist, paths
@@ -34,3 +36,26 @@ def pair_build(typical_build):
 def in_build(typical_build, monkeypatch):
     monkeypatch.setattr(paths, "BUILD", typical_build)
     return typical_build
+
+
+def borrowed_tables(facts, cell, corner):
+    """Made-up tables of the test cases fitted to a cell's kit arcs, inputs and leakage states, for
+    tests of what the writer takes from the kit."""
+    cases = paths.ROOT / "tests" / "cases"
+    if cell == "sky130_fd_sc_hd__mux2_4":
+        return dict(json.loads((cases / "tables_tt_mux2_4.json").read_text()), corner=corner)
+    source = json.loads((cases / "tables_tt_isobufsrc_1.json").read_text())
+    arc = dict(source["arcs"][0], when=None)
+    inputs = [pin for pin, info in facts["pins"] if info["direction"] == "input"]
+    return {
+        "cell": cell,
+        "corner": corner,
+        "run": source["run"],
+        "index_1": source["index_1"],
+        "index_2": source["index_2"],
+        "arcs": [dict(arc, pin=pin, related_pin=related) for pin, related_pins in facts["axes"].items()
+                 for related in related_pins],
+        "input_power": [],
+        "capacitance": {pin: source["capacitance"]["A"] for pin in inputs},
+        "leakage": [{"when": when, "value": source["leakage"][0]["value"]} for when in facts["leakage_when"]],
+    }

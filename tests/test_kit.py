@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -287,6 +288,49 @@ def test_lef_size_missing(tmp_path):
 def test_lef_macro_missing(tmp_path):
     lef = copy_with(tmp_path, LEF, f"MACRO {INVERTER}\n", "MACRO sky130_fd_sc_hd__nokit_1\n")
     fails(tmp_path, f"no MACRO {INVERTER}", lef_path=lef)
+
+
+# voltage levels
+
+HEADER_FF = FIXTURES / "headers" / "sky130_fd_sc_hd__ff_n40C_1v95.lib"
+
+
+def level_text(text, kind):
+    body = re.search(rf'{kind} \("GENERAL"\) {{(.*?)}}', text, re.S).group(1)
+    return [[key, float(number)] for key, number in re.findall(r"(\w+) : (\S+);", body)]
+
+
+def test_voltage_levels_of_the_header(facts):
+    text = HEADER_FF.read_text()
+    levels = kit.read_levels(parse_liberty(text), str(HEADER_FF))
+    assert levels == [["input_voltage", "GENERAL", level_text(text, "input_voltage")],
+                      ["output_voltage", "GENERAL", level_text(text, "output_voltage")]]
+    assert [len(attributes) for _, _, attributes in levels] == [4, 4]
+    assert facts["header"]["voltage_levels"] == []
+
+
+def with_levels(tmp_path, old, new):
+    text = HEADER_FF.read_text()
+    start = text.index('    input_voltage ("GENERAL")')
+    end = text.index("    library_features")
+    levels = text[start:end]
+    assert old in levels
+    return copy_with(tmp_path, LIBERTY, "    voltage_map(", levels.replace(old, new, 1) + "    voltage_map(")
+
+
+def test_voltage_levels_read_by_the_kit_stage(tmp_path):
+    data = json.loads(build(tmp_path, liberty_path=with_levels(tmp_path, "", "")).read_text())
+    text = HEADER_FF.read_text()
+    assert data["header"]["voltage_levels"][0] == ["input_voltage", "GENERAL", level_text(text, "input_voltage")]
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("vih : 1.5600000000;", 'vih : "high";', "needs numeric levels"),
+    ('output_voltage ("GENERAL")', 'input_voltage ("GENERAL")', "input_voltage 'GENERAL' is unnamed or given twice"),
+    ('output_voltage ("GENERAL")', "output_voltage ()", "output_voltage needs one name, found 0"),
+])
+def test_voltage_levels_unreadable(tmp_path, old, new, match):
+    fails(tmp_path, match, liberty_path=with_levels(tmp_path, old, new))
 
 
 # cells left out of the parse

@@ -497,6 +497,70 @@ def test_bad_waveform_facts_fail(tmp_path, name):
     assert nothing_written(tmp_path)
 
 
+# voltage levels
+
+HEADER_FF = ROOT / "tests" / "fixtures" / "kit" / "headers" / "sky130_fd_sc_hd__ff_n40C_1v95.lib"
+
+
+def with_levels(cell, names):
+    """The case kit with the voltage levels of the ff_n40C_1v95 header fixture, named by the pins of cell
+    in names as the kit's pins at that corner name them."""
+    kit = load(KIT_FILES[cell])
+    kit["header"]["voltage_levels"] = kit_stage.read_levels(parse_liberty(HEADER_FF.read_text()), str(HEADER_FF))
+    for name, info in kit["cells"][cell]["pins"]:
+        if name in names:
+            info["attributes"].insert(0, [f"{info['direction']}_voltage", names[name]])
+    return kit
+
+
+def level_groups(path):
+    library = parse_liberty(path.read_text())
+    return {(group.group_name, text(group.args[0])): {attribute.name: float(attribute.value)
+                                                      for attribute in group.attributes}
+            for kind in kit_stage.LEVEL_KINDS for group in library.get_groups(kind)}
+
+
+def test_levels_named_by_the_pins_are_written(tmp_path):
+    kit = with_levels(ISO, {"A": "GENERAL", "X": "GENERAL"})
+    levels = {(kind, name): dict(attributes) for kind, name, attributes in kit["header"]["voltage_levels"]}
+    iso = write(ISO, tmp_path, kit=kit)
+    inv = write(INV, tmp_path, kit=kit)
+    assert level_groups(iso) == levels
+    assert level_groups(inv) == {}
+    for order in ([INV, ISO], [ISO, INV]):
+        merged = liberty.merge(CORNER, order, lib_dir=tmp_path, out=tmp_path / "merged.lib")
+        assert level_groups(merged) == levels
+        assert merged.read_text().count('input_voltage ("GENERAL")') == 1
+        counts = liberty.check_header(merged, CORNER)
+        assert (counts["input_voltage"], counts["output_voltage"]) == (1, 1)
+        opensta_reads(merged)
+        yosys_reads(merged)
+
+    output_only = write(ISO, tmp_path / "output", kit=with_levels(ISO, {"X": "GENERAL"}))
+    assert list(level_groups(output_only)) == [("output_voltage", "GENERAL")]
+
+
+def test_pin_naming_a_level_the_kit_lacks_fails(tmp_path):
+    with pytest.raises(EgrisError, match='pin attribute input_voltage names "GENERAL2", but the kit\'s header '
+                                         "has no input_voltage group of that name"):
+        write(ISO, tmp_path, kit=with_levels(ISO, {"A": "GENERAL", "SLEEP": "GENERAL2"}))
+    kit = with_levels(ISO, {"A": "GENERAL"})
+    del kit["header"]["voltage_levels"]
+    with pytest.raises(EgrisError, match="malformed define, driver waveform or voltage level"):
+        write(ISO, tmp_path, kit=kit)
+    assert nothing_written(tmp_path)
+
+
+def test_merge_rejects_levels_that_disagree(tmp_path):
+    write(ISO, tmp_path, kit=with_levels(ISO, {"A": "GENERAL"}))
+    kit = with_levels(INV, {"A": "GENERAL"})
+    kit["header"]["voltage_levels"][0][2][0][1] += 0.01
+    write(INV, tmp_path, kit=kit)
+    with pytest.raises(EgrisError, match='library group input_voltage \\("GENERAL"\\) of .* differs'):
+        liberty.merge(CORNER, [ISO, INV], lib_dir=tmp_path, out=tmp_path / "merged" / "out.lib")
+    assert not (tmp_path / "merged").exists()
+
+
 def test_kit_stage_facts_give_a_file_that_the_tools_read(tmp_path):
     fixtures = ROOT / "tests" / "fixtures" / "kit"
     facts = kit_stage.build_kit(CORNER, [ISO], liberty_path=fixtures / f"sky130_fd_sc_hd__{CORNER}.lib",

@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Netgen,
     make setup all      # Python environment, then the default library: every cell at tt_025C_1v80
     make test           # the unit and integration tests
 
-`make all` leaves build/lib/egris__tt_025C_1v80.lib. Other corners and cells are chosen with `make lib CORNERS="ss_100C_1v60" CELLS="..."`. `make verify` compares the written files with direct runs and writes reports/verify.md, `make pairs` does that for the supply pairs into reports/verify_pairs.md, and `make ci` does both at the three CI corners and the pair. `make check-netlist` runs the Netgen match of every cell. Each stage is also a command, `python -m egris.cli STAGE`:
+`make all` leaves build/lib/egris__tt_025C_1v80.lib. Other corners and cells are chosen with `make lib CORNERS="ss_100C_1v60" CELLS="..."`. `make verify` compares the written files with direct runs and writes reports/verify.md, `make pairs` does that for the supply pairs into reports/verify_pairs.md, and `make ci` does both at the three CI corners and the pair. `make check-netlist` runs the Netgen match of every cell. `make check-header`, run after `make ci`, checks that every group that a merged library names is in its header. Each stage is also a command, `python -m egris.cli STAGE`:
 
 | Stage | Writes |
 | --- | --- |
@@ -21,6 +21,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Netgen,
 | grid-init, refine | grids/X/C.toml, from the kit's axes, with points added where bilinear interpolation misses |
 | characterise | build/tables/C/X.json, through cached ngspice sessions |
 | liberty, merge | build/lib/C/X.lib and build/lib/egris__C.lib |
+| check-header --corners C... | nothing, and exit 2 when build/lib/egris__C.lib names a library group or voltage that its header lacks |
 | verify | reports/verify.md, and exit 1 on any table over its bound, or 2 when it compares other tables or points than the kit's function and the grid call for |
 
 Sessions run in a local pool of one worker per core (EGRIS_JOBS sets the count), each in its own folder under build/runs, and results are cached under build/cache by the SHA-256 of the deck, the netlist, the model library and the ngspice version.
