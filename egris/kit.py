@@ -446,6 +446,34 @@ def pair_voltages(voltage_map, cells, pair, where):
     return mapped
 
 
+def pair_conditions(header, voltage_map, cells, pair, corner, where):
+    """The base corner's operating_conditions named after the pair, at the pair's voltage of the
+    rail that powers the outputs and at the pair's temperature."""
+    rails = set()
+    for facts in cells.values():
+        supplies = dict(facts["pg_pins"])
+        for _, info in facts["pins"]:
+            if info["direction"] == "output":
+                rails.add(supplies.get(info["related_power_pin"], {}).get("voltage_name"))
+    if len(rails) != 1 or None in rails or not rails <= {name for name, _ in voltage_map}:
+        raise EgrisError(f"{where}: the outputs take {sorted(rails, key=str)}, not one rail of the voltage_map "
+                         "for the operating_conditions")
+    rail = rails.pop()
+
+    # the base corner's conditions must stand for that rail, or the rule does not hold
+    base = header["operating_conditions"]
+    base_volts = dict(voltage_map)[rail]
+    if abs(base_volts - base["voltage"]) > 1e-9 or abs(pair["temp"] - base["temperature"]) > 1e-9:
+        raise EgrisError(f"{where}: the operating_conditions {base['name']} give {base['voltage']:g} V and "
+                         f"{base['temperature']:g} C, but {rail} is {base_volts:g} V and the pair is at "
+                         f"{pair['temp']:g} C")
+    volts = pair["supplies"].get(rail, base_volts)
+    conditions = dict(base, name=corner, voltage=volts, temperature=pair["temp"])
+    nominal = {"default_operating_conditions": corner, "nom_voltage": volts, "nom_temperature": pair["temp"]}
+    attributes = [[key, nominal.get(key, item)] for key, item in header["attributes"]]
+    return dict(header, operating_conditions=conditions, attributes=attributes)
+
+
 def build_kit(corner, cell_names, liberty_path=None, cdl_path=None, lef_path=None, out_dir=None, pair=None):
     """Kit facts of a corner; for a supply pair, those of its base corner with the pair's supplies."""
     base = pair["base"] if pair else corner
@@ -469,6 +497,7 @@ def build_kit(corner, cell_names, liberty_path=None, cdl_path=None, lef_path=Non
 
     data = {"corner": corner}
     if pair:
+        header = pair_conditions(header, voltage_map, cells, pair, corner, f"kit {corner}")
         voltage_map = pair_voltages(voltage_map, cells, pair, f"kit {corner}")
         data["pair"] = {"base": base, "supplies": dict(pair["supplies"])}
     data.update({

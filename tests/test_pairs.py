@@ -1,5 +1,6 @@
 import copy
 import re
+import subprocess
 
 import pytest
 from liberty.parser import parse_liberty
@@ -7,7 +8,8 @@ from liberty.parser import parse_liberty
 from egris import characterise, config, grids, kit, liberty, paths
 from egris.errors import EgrisError
 
-from conftest import FIXTURES
+from conftest import FIXTURES, borrowed_tables
+from test_liberty import opensta_reads
 
 SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
 PAIR = "tt_025C_1v80_lowlv1v20"
@@ -27,8 +29,8 @@ def pairs(tmp_path, text):
     return config.pairs(config.kit_corners(), path)
 
 
-def build_pair_kit(out_dir, pair):
-    return kit.build_kit(pair["name"], [SHIFTER], liberty_path=FIXTURES / "sky130_fd_sc_hd__tt_025C_1v80.lib",
+def build_pair_kit(out_dir, pair, liberty_path=FIXTURES / "sky130_fd_sc_hd__tt_025C_1v80.lib"):
+    return kit.build_kit(pair["name"], [SHIFTER], liberty_path=liberty_path,
                          cdl_path=FIXTURES / "sky130_fd_sc_hd.cdl", lef_path=FIXTURES / "sky130_fd_sc_hd.lef",
                          out_dir=out_dir, pair=pair)
 
@@ -103,6 +105,105 @@ def test_pair_supply_missing_from_the_voltage_map(tmp_path):
         build_pair_kit(tmp_path, pair)
 
 
+# operating conditions
+
+def written_library(folder, corner, facts_path):
+    facts = kit.load_kit(corner, facts_path.parent)
+    tables = borrowed_tables(facts["cells"][SHIFTER], SHIFTER, corner)
+    liberty.write_cell(corner, SHIFTER, kit=facts, tables=tables, out_dir=folder / corner)
+    return facts, liberty.merge(corner, [SHIFTER], lib_dir=folder / corner, out=folder / f"egris__{corner}.lib")
+
+
+def output_rail(facts):
+    supplies = dict(facts["cells"][SHIFTER]["pg_pins"])
+    return supplies[dict(facts["cells"][SHIFTER]["pins"])["X"]["related_power_pin"]]["voltage_name"]
+
+
+def conditions_of(path):
+    library = parse_liberty(path.read_text())
+    groups = library.get_groups("operating_conditions")
+    assert len(groups) == 1
+    return {"name": kit.value(groups[0].args[0], "name"),
+            "default": kit.value(library["default_operating_conditions"], "default"),
+            "voltage": float(groups[0]["voltage"]),
+            "temperature": float(groups[0]["temperature"])}
+
+
+def assert_conditions_of_the_pair(path, pair, facts):
+    assert conditions_of(path) == {"name": pair["name"], "default": pair["name"],
+                                   "voltage": dict(facts["voltage_map"])[output_rail(facts)],
+                                   "temperature": pair["temp"]}
+
+
+def test_pair_library_names_its_own_conditions(tmp_path):
+    pair = config.corner(PAIR)
+    facts, path = written_library(tmp_path, PAIR, build_pair_kit(tmp_path / "kit", pair))
+    assert_conditions_of_the_pair(path, pair, facts)
+    assert output_rail(facts) == "VPWR" and dict(facts["voltage_map"])["LOWLVPWR"] == pair["supplies"]["LOWLVPWR"]
+    liberty.check_header(path, PAIR)
+
+    _, base = written_library(tmp_path, pair["base"], kit.build_kit(
+        pair["base"], [SHIFTER], liberty_path=FIXTURES / "sky130_fd_sc_hd__tt_025C_1v80.lib",
+        cdl_path=FIXTURES / "sky130_fd_sc_hd.cdl", lef_path=FIXTURES / "sky130_fd_sc_hd.lef",
+        out_dir=tmp_path / "kit"))
+    assert conditions_of(base)["name"] == pair["base"] != conditions_of(path)["name"]
+    assert {key: value for key, value in conditions_of(base).items() if key not in ("name", "default")} == \
+           {key: value for key, value in conditions_of(path).items() if key not in ("name", "default")}
+    opensta_reads(path)
+    script = tmp_path / "both.tcl"
+    script.write_text(f"read_liberty {base}\nread_liberty {path}\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    assert run.returncode == 0 and "Warning" not in run.stdout + run.stderr, run.stdout + run.stderr
+
+
+def test_pair_conditions_named_after_the_base_fail(tmp_path):
+    pair = config.corner(PAIR)
+    facts, path = written_library(tmp_path, PAIR, build_pair_kit(tmp_path / "kit", pair))
+    text = path.read_text()
+    assert text.count(f'"{PAIR}"') == 2
+    path.write_text(text.replace(f'"{PAIR}"', f'"{pair["base"]}"'))
+    with pytest.raises(AssertionError):
+        assert_conditions_of_the_pair(path, pair, facts)
+    with pytest.raises(EgrisError, match=f"default_operating_conditions is \\['{pair['base']}'\\], not the corner"):
+        liberty.check_header(path, PAIR)
+
+
+def test_pair_conditions_follow_the_rail_of_the_output(tmp_path):
+    pair = copy.deepcopy(config.corner(PAIR))
+    pair["supplies"] = {"LOWLVPWR": 1.2, "VPWR": 1.95}
+    facts = kit.load_kit(PAIR, build_pair_kit(tmp_path, pair).parent)
+    assert facts["header"]["operating_conditions"]["voltage"] == pair["supplies"]["VPWR"]
+    attributes = dict(facts["header"]["attributes"])
+    assert (attributes["nom_voltage"], attributes["nom_temperature"]) == (pair["supplies"]["VPWR"], pair["temp"])
+    assert attributes["default_operating_conditions"] == PAIR
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("voltage : 1.8000000000;", "voltage : 1.8100000000;", "give 1.81 V and 25 C, but VPWR is 1.8 V"),
+    ("temperature : 25.000000000;", "temperature : 25.500000000;", "give 1.8 V and 25.5 C, but VPWR is 1.8 V and "
+                                                                   "the pair is at 25 C"),
+])
+def test_pair_whose_base_conditions_differ_fails(tmp_path, old, new, words):
+    text = (FIXTURES / "sky130_fd_sc_hd__tt_025C_1v80.lib").read_text()
+    start = text.index("operating_conditions (")
+    assert old in text[start:start + 200]
+    changed = tmp_path / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    changed.write_text(text[:start] + text[start:].replace(old, new, 1))
+    with pytest.raises(EgrisError, match=words):
+        build_pair_kit(tmp_path / "kit", config.corner(PAIR), liberty_path=changed)
+
+
+def test_pair_whose_output_rail_is_unknown_fails(tmp_path):
+    text = (FIXTURES / "sky130_fd_sc_hd__tt_025C_1v80.lib").read_text()
+    start = text.index(f'cell ("{SHIFTER}")')
+    old = 'voltage_name : "VPWR";\n        }\n        pin ("A")'
+    assert old in text[start:]
+    changed = tmp_path / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    changed.write_text(text[:start] + text[start:].replace(old, old.replace('"VPWR"', '"VPWR2"'), 1))
+    with pytest.raises(EgrisError, match=r"the outputs take \['VPWR2'\], not one rail of the voltage_map"):
+        build_pair_kit(tmp_path / "kit", config.corner(PAIR), liberty_path=changed)
+
+
 # the written library against the deck that made it
 
 def test_written_voltage_is_the_one_that_drove_the_deck(typical_build, monkeypatch):
@@ -120,8 +221,14 @@ def test_written_voltage_is_the_one_that_drove_the_deck(typical_build, monkeypat
     assert set(re.findall(r"when v\(A\)=(\S+) ", deck)) == {"0.6"}
     assert set(re.findall(r"when v\(X\)=(\S+) ", deck)) >= {"0.9", "0.36", "1.44"}
 
+    temperatures = set(re.findall(r"^\.temp (\S+)$", deck, re.M))
+    assert len(temperatures) == 1
+
     characterise.characterise([SHIFTER], [PAIR])
-    written = parse_liberty(liberty.write_cell(PAIR, SHIFTER).read_text())
+    path = liberty.write_cell(PAIR, SHIFTER)
+    written = parse_liberty(path.read_text())
+    assert conditions_of(path) == {"name": PAIR, "default": PAIR, "voltage": float(sources["VPWR"]),
+                                   "temperature": float(temperatures.pop())}
     voltages = dict(kit.value(entry, "voltage_map") for entry in written.get_attributes("voltage_map"))
     assert voltages["LOWLVPWR"] == float(sources["LOWLVPWR"])
     assert voltages["VPWR"] == float(sources["VPWR"])
