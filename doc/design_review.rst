@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, and G6 onwards while the level shifter was.
+Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, G6 to G9 while the level shifter was, and G10 to G12 in the headers of the written libraries.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,18 @@ Each finding against the design is kept here with its failing case, its severity
      - Driving every cell into each leakage state from the other level put the A&SLEEP leakage of isobufsrc_1 645 times the bound away from its operating point, because a stacked node that only leakage reaches is still far from its level 100 ns on.
      - Only a cell that holds its state (``leakage = "driven"``, the level shifter) is driven into each state. The other cells hold the state from the operating point on, and their decks are unchanged.
      - tests/test_cli.py (the isobufsrc_1 verification through the CLI, which failed with every cell driven). tests/test_leakage_states.py (the shifter's two states at tt_025C_1v80 and at the pair differ by more than four times the bound, and each is within the bound of an operating point with the latch set by a nodeset).
+   * - G10
+     - low
+     - The written ff_n40C_1v95 library gave ``input_voltage : "GENERAL"`` on 18 pins and ``output_voltage : "GENERAL"`` on 10 but defined neither library group, which the kit's header for that corner holds, and ss_n40C_1v60 was written the same way. OpenSTA and Yosys read the file without a message, so only a strict reader saw it.
+     - The kit stage reads the corner's input_voltage and output_voltage groups, and the writer carries each group that the file's pins name, once in the merged file. ``make check-header`` reads each merged library of ``make ci`` back with liberty-parser and fails unless every template, driver waveform, voltage level, operating_conditions and voltage_map entry that an attribute or table names is defined in the header.
+     - tests/test_header.py (every cell written at each of the sixteen kit corners from the kit stage's facts, every name resolved and each file read by OpenSTA with no warning, 18 and 10 pins naming the groups at ff_n40C_1v95; the check fails on one pin naming a group that the header lacks, on a missing level, template, waveform or voltage, a group defined twice, a table of unknown kind, a missing, garbled or empty file, and a library with no cell or with a cell that names nothing). tests/test_liberty.py (groups written for the pins that name them, a name that the kit lacks stops the writer, the merge rejects two groups under one name) and tests/test_kit.py (the groups read from the ff_n40C_1v95 header fixture, unreadable groups fail).
+   * - G11
+     - low
+     - The supply-pair library egris__tt_025C_1v80_lowlv1v20.lib named its operating_conditions and default_operating_conditions tt_025C_1v80, as the base corner's library does, so OpenSTA's reports of the two files could not be told apart.
+     - The kit stage names the pair's conditions after the pair, at the pair's voltage of the rail that powers the outputs (VPWR) and at the pair's temperature, with nom_voltage and nom_temperature to match, and fails when the base corner's conditions do not give that rail's voltage and the pair's temperature. ``make check-header`` requires the default operating_conditions of each library to carry its corner's name.
+     - tests/test_pairs.py (the written pair library's conditions name, default, voltage and temperature equal the pair's definition and kit facts, and in the ngspice run the deck's VPWR source and .temp; the same file with the base corner's name fails; a pair that sets VPWR moves the voltage; base conditions at 1.81 V or 25.5 C and an output rail missing from the voltage_map fail; OpenSTA reads the pair library alone and beside the base corner's with no warning). tests/test_header.py (conditions named after another corner fail the check).
+   * - G12
+     - low
+     - Two points of the kit's driver waveform index at ss_n40C_1v60 differ only in the eighth significant digit, so the writer's seven digits wrote them equal and OpenSTA warned of a non-increasing table index in the written file. No CI corner or committed grid has such points.
+     - An index is written with as many digits beyond seven as keep its points strictly increasing.
+     - tests/test_liberty.py (such an index is written with eight digits, read back equal and read by OpenSTA with no warning) and tests/test_header.py (OpenSTA reads the library written at each kit corner with no warning).

@@ -17,8 +17,11 @@ refine         grid, kit facts, netlist                                grids/CEL
 characterise   grid, kit facts, netlist, templates/session.sp.j2       build/tables/CORNER/CELL.json
 liberty        tables, kit facts                                       build/lib/CORNER/CELL.lib
 merge          the per-cell files of a corner                          build/lib/egris__CORNER.lib
+check-header   build/lib/egris__CORNER.lib of each corner given        nothing, and exit 2 on a name that is missing
 verify         the written per-cell file, a verification session       build/verify, reports/verify.md
 =============  =====================================================  ===========================================
+
+The kit stage hands liberty-parser the kit's Liberty with every cell group left out except those of the cells named. On this machine the stage took 5.0 to 6.2 s a corner with the whole file and 0.5 to 0.7 s with the cut, and the facts of the sixteen corners and the pair built both ways were equal. Braces and cell names inside strings and comments are not counted, and unbalanced braces stop the stage.
 
 A cell whose CDL ports and Liberty pins disagree stops the kit stage with both lists. The netlist stage copies the kit's subcircuit unchanged and matches it against the CDL with Netgen, device by device (type, W, L, multiplier, connections). Parallel devices of equal W and L are merged, so three W = 1 um devices equal one m=3 device. Any property error stops the stage, and ``make check-netlist`` runs the match for every cell.
 
@@ -44,7 +47,7 @@ The kit's SPICE subcircuit of lpflow_lsbuf_lh_isowell_4 ties the sources of its 
 
 The cross-coupled stage holds its state, so cells.toml marks the cell ``leakage = "driven"``: in each leakage state every input holds the other level for 10 ns and is then driven into the state, and the supply power is averaged from 100 to 200 ns. The other cells hold the state from the operating point on, because driven into it, a stacked node that only leakage reaches is still far from its level in the window, which put the A&SLEEP leakage of isobufsrc_1 645 times the bound away from its operating-point value. The internal energy of an edge sums the charge of every supply with a positive voltage (LOWLVPWR, VPWR and VPB), each times its own voltage. The cell also sets ``steps_per_window = 1600``: at a four-hundredth of the window its energy at large loads jumped by up to 6.3 fJ from one load to the next (fall_power at ss_100C_1v60, 0.21 ns, 0.92 to 1.18 pF), where 1600 and 6400 steps agree within 0.33 fJ. Verification keeps four times the cell's count.
 
-A supply pair is a corner of its own, defined in corners/pairs.toml by a kit corner, the supplies that it sets apart from the kit's voltage_map and the cells that it holds. Its name is the kit corner's with the kit's suffix for a low input rail, and the kit stage fails when the suffix does not give the value. The pair's kit facts are those of its base corner with the pair's values in the voltage_map, so the deck drives A to LOWLVPWR, takes A's thresholds from that rail, and the written library declares LOWLVPWR at the voltage that drove the deck (tests/test_pairs.py). The kit stage fails when a pair puts an input rail outside the cell's input_voltage_range or an output rail outside its output_voltage_range. The library is named egris__CORNER and keeps the base corner's operating_conditions. ``make pairs`` characterises and verifies the pairs (tt_025C_1v80_lowlv1v20 here) into reports/verify_pairs.md, and signoff/egris_lsbuf.toml signs them off with ``unlike_kit``, LOWLVPWR from a corner parameter through ``bias`` and A's level through ``levels``.
+A supply pair is a corner of its own, defined in corners/pairs.toml by a kit corner, the supplies that it sets apart from the kit's voltage_map and the cells that it holds. Its name is the kit corner's with the kit's suffix for a low input rail, and the kit stage fails when the suffix does not give the value. The pair's kit facts are those of its base corner with the pair's values in the voltage_map, so the deck drives A to LOWLVPWR, takes A's thresholds from that rail, and the written library declares LOWLVPWR at the voltage that drove the deck (tests/test_pairs.py). The kit stage fails when a pair puts an input rail outside the cell's input_voltage_range or an output rail outside its output_voltage_range. The library is named egris__CORNER, and its operating_conditions and default_operating_conditions carry the pair's name, so OpenSTA's reports tell it from the base corner's library. Their voltage and nom_voltage are the pair's voltage of the rail that powers the outputs of the pair's cells (VPWR), and their temperature is the pair's, so the conditions are those of the deck. The kit stage fails when the base corner's operating_conditions do not give that rail's voltage and the pair's temperature (tests/test_pairs.py). ``make pairs`` characterises and verifies the pairs (tt_025C_1v80_lowlv1v20 here) into reports/verify_pairs.md, and signoff/egris_lsbuf.toml signs them off with ``unlike_kit``, LOWLVPWR from a corner parameter through ``bias`` and A's level through ``levels``.
 
 Measurements
 ------------
@@ -74,6 +77,25 @@ Liberty
 -------
 
 Each per-cell file carries the kit's library header for its corner. The kit's define() statements are written for the attributes that the file carries (at library, cell or pin level) and for no others, and the merged file holds the union of those of its cells. The driver waveform that the cells name in driver_waveform_rise and driver_waveform_fall is written as a normalized_driver_waveform on the kit's waveform axes, holding the ramp that the decks drive, so the time at normalized voltage v is v times the full-swing time of the slew. Kit thresholds that give different rise and fall ramps stop the liberty stage, because one named waveform cannot describe both. The kit's wire_load groups, default_wire_load and default_wire_load_mode are not carried.
+
+Every library group that an attribute of a written pin or cell names is carried in the header. The kit stage reads the input_voltage and output_voltage groups of the corner's header, and the writer copies those that the file's pins name (every signal pin names GENERAL at ff_n40C_1v95 and ss_n40C_1v60, and none does at the other kit corners). A pin that names a group the kit's header lacks stops the liberty stage, and the merge holds each group once and stops when two cells carry different groups under one name. Numbers are written with seven significant digits, and an index with as many more as keep its points strictly increasing, because two points of the kit's waveform index at ss_n40C_1v60 differ only in the eighth digit and OpenSTA warns of a non-increasing index.
+
+``make check-header`` runs ``python -m egris.cli check-header`` on the merged libraries of ``make ci`` (the three CI corners and the pair) and builds nothing. It reads each file back with liberty-parser and requires every name that an attribute or table gives to be defined at library level:
+
+==============================================================  ==========================================
+Named by                                                        Defined by
+==============================================================  ==========================================
+input_voltage, output_voltage                                   the library group of that kind and name
+driver_waveform, driver_waveform_rise, driver_waveform_fall     a normalized_driver_waveform's driver_waveform_name
+cell_rise, cell_fall, rise_transition, fall_transition         lu_table_template
+the table of a normalized_driver_waveform                       lu_table_template
+rise_power, fall_power                                          power_lut_template
+default_operating_conditions                                    operating_conditions
+default_wire_load                                               wire_load
+voltage_name, input_signal_level, output_signal_level           voltage_map
+==============================================================  ==========================================
+
+The library must be egris__CORNER and its default_operating_conditions must be CORNER. The check fails on a missing or unreadable file, a name that is not defined, a group defined twice, a table of any other kind, and a library with no cell or with a cell that names nothing, so it never passes on a file in which it found nothing to check (tests/test_header.py). tests/test_header.py also writes every cell at each of the sixteen kit corners from the kit stage's facts and made-up tables, and holds each merged file to the check and to OpenSTA's reading with no warning.
 
 Grids and verification
 ----------------------
