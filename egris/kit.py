@@ -38,6 +38,12 @@ IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 DEFINE_TYPES = ("boolean", "string", "integer", "float")
 WAVEFORM_VARIABLES = ("input_net_transition", "normalized_voltage")
 
+# library groups that pins name by their input_voltage and output_voltage attributes
+LEVEL_KINDS = ("input_voltage", "output_voltage")
+
+# strings and comments are matched whole, so a brace or a cell inside them is not counted
+LIBERTY_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|[{}]|\bcell\s*\(\s*("?)([^"\s()]+)\1\s*\)', re.S)
+
 
 def kit_path(corner, out_dir=None):
     return Path(out_dir or paths.BUILD / "kit") / f"{corner}.json"
@@ -91,8 +97,36 @@ def numbers(item, where):
         raise EgrisError(f"{where}: cannot read index {text!r}") from None
 
 
-def parse_library(path):
+def without_cells(text, keep, where):
+    """The library text less every cell group not named in keep."""
+    parts, last, depth, cell = [], 0, 0, None
+    for match in LIBERTY_TOKEN.finditer(text):
+        token = match.group(0)
+        if token == "{":
+            depth += 1
+        elif token == "}":
+            depth -= 1
+            if depth < 0 or (cell and depth < 1):
+                raise EgrisError(f"{where}: cannot parse Liberty (unbalanced braces)")
+            if cell and depth == 1:
+                if cell[0] not in keep:
+                    parts.append(text[last:cell[1]])
+                    last = match.end()
+                cell = None
+        elif match.group(2) is not None and depth == 1:
+            cell = (match.group(2), match.start())
+    if depth or cell:
+        raise EgrisError(f"{where}: cannot parse Liberty (unbalanced braces)")
+    parts.append(text[last:])
+    return "".join(parts)
+
+
+def parse_library(path, cells=None):
+    """The kit's Liberty with only the cells named, which parses in about a tenth of the time
+    that the whole file takes."""
     text = read_text(path)
+    if cells is not None:
+        text = without_cells(text, set(cells), path)
     try:
         return parse_liberty(text)
     except Exception as error:
@@ -155,6 +189,22 @@ def read_waveform(library, where):
     return {"name": name, "template": template, "index_1": index_1, "index_2": index_2}
 
 
+def read_levels(library, where):
+    levels = []
+    for kind in LEVEL_KINDS:
+        for group in library.get_groups(kind):
+            if len(group.args) != 1:
+                raise EgrisError(f"{where}: {kind} needs one name, found {len(group.args)}")
+            name = value(group.args[0], f"{where}: {kind}")
+            if not isinstance(name, str) or any(entry[:2] == [kind, name] for entry in levels):
+                raise EgrisError(f"{where}: {kind} {name!r} is unnamed or given twice")
+            attributes = read_attributes(group, (), f"{where}: {kind} {name}")
+            if not attributes or any(not isinstance(number, float) for _, number in attributes):
+                raise EgrisError(f"{where}: {kind} {name} needs numeric levels, found {attributes}")
+            levels.append([kind, name, attributes])
+    return levels
+
+
 def read_header(library, corner, where):
     name = library.args[0] if library.args else None
     name = value(name, where) if name is not None else None
@@ -212,6 +262,7 @@ def read_header(library, corner, where):
         "thresholds": thresholds,
         "defines": read_defines(library, where),
         "driver_waveform": read_waveform(library, where),
+        "voltage_levels": read_levels(library, where),
     }
     return name, header, voltage_map
 
@@ -395,6 +446,34 @@ def pair_voltages(voltage_map, cells, pair, where):
     return mapped
 
 
+def pair_conditions(header, voltage_map, cells, pair, corner, where):
+    """The base corner's operating_conditions named after the pair, at the pair's voltage of the
+    rail that powers the outputs and at the pair's temperature."""
+    rails = set()
+    for facts in cells.values():
+        supplies = dict(facts["pg_pins"])
+        for _, info in facts["pins"]:
+            if info["direction"] == "output":
+                rails.add(supplies.get(info["related_power_pin"], {}).get("voltage_name"))
+    if len(rails) != 1 or None in rails or not rails <= {name for name, _ in voltage_map}:
+        raise EgrisError(f"{where}: the outputs take {sorted(rails, key=str)}, not one rail of the voltage_map "
+                         "for the operating_conditions")
+    rail = rails.pop()
+
+    # the base corner's conditions must stand for that rail, or the rule does not hold
+    base = header["operating_conditions"]
+    base_volts = dict(voltage_map)[rail]
+    if abs(base_volts - base["voltage"]) > 1e-9 or abs(pair["temp"] - base["temperature"]) > 1e-9:
+        raise EgrisError(f"{where}: the operating_conditions {base['name']} give {base['voltage']:g} V and "
+                         f"{base['temperature']:g} C, but {rail} is {base_volts:g} V and the pair is at "
+                         f"{pair['temp']:g} C")
+    volts = pair["supplies"].get(rail, base_volts)
+    conditions = dict(base, name=corner, voltage=volts, temperature=pair["temp"])
+    nominal = {"default_operating_conditions": corner, "nom_voltage": volts, "nom_temperature": pair["temp"]}
+    attributes = [[key, nominal.get(key, item)] for key, item in header["attributes"]]
+    return dict(header, operating_conditions=conditions, attributes=attributes)
+
+
 def build_kit(corner, cell_names, liberty_path=None, cdl_path=None, lef_path=None, out_dir=None, pair=None):
     """Kit facts of a corner; for a supply pair, those of its base corner with the pair's supplies."""
     base = pair["base"] if pair else corner
@@ -409,7 +488,7 @@ def build_kit(corner, cell_names, liberty_path=None, cdl_path=None, lef_path=Non
 
     cdl_text = read_text(cdl_path)
     lef_text = read_text(lef_path)
-    library = parse_library(liberty_path)
+    library = parse_library(liberty_path, cell_names)
 
     name, header, voltage_map = read_header(library, base, str(liberty_path))
     subckts = cdl_subckts(cdl_text, cdl_path)
@@ -418,6 +497,7 @@ def build_kit(corner, cell_names, liberty_path=None, cdl_path=None, lef_path=Non
 
     data = {"corner": corner}
     if pair:
+        header = pair_conditions(header, voltage_map, cells, pair, corner, f"kit {corner}")
         voltage_map = pair_voltages(voltage_map, cells, pair, f"kit {corner}")
         data["pair"] = {"base": base, "supplies": dict(pair["supplies"])}
     data.update({
