@@ -24,8 +24,14 @@ setup: .venv/stamp
 	.venv/bin/pip install --no-cache-dir --quiet 'liberty-parser==0.0.29' 'Jinja2==3.1.6' 'numpy==2.4.6' 'tomli_w==1.2.0' 'matplotlib==3.10.8' 'pytest==9.2.0'
 	touch $@
 
-test: setup lib
+# the tests read the typical library; .ci/run and make all build it first, so it is made here only when missing
+TYPICAL_LIB ?= build/lib/egris__tt_025C_1v80.lib
+
+test: setup $(TYPICAL_LIB)
 	PYTHONPATH=$(CURDIR) .venv/bin/python -m pytest -q
+
+build/lib/egris__tt_025C_1v80.lib:
+	$(MAKE) lib CORNERS=tt_025C_1v80
 
 # kit facts and netlists
 kit: $(foreach corner,$(CORNERS),build/kit/$(corner).json)

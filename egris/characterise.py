@@ -258,12 +258,18 @@ def run_groups(groups):
     return merged
 
 
+def grid_tasks(cell, corner_name):
+    """The characterisation sessions of one cell and corner on its committed grid."""
+    grid = grids.load(cell, corner_name)
+    group, extra = session_tasks(cell, corner_name, [("grid", grid["slew"], grid["load"])], grid=grid)
+    return group, (grid, extra)
+
+
 def characterise(cells, corners):
     tasks, context = [], []
     for corner_name in corners:
         for cell in cells:
-            grid = grids.load(cell, corner_name)
-            group, extra = session_tasks(cell, corner_name, [("grid", grid["slew"], grid["load"])], grid=grid)
+            group, (grid, extra) = grid_tasks(cell, corner_name)
             tasks.append(group)
             context.append((cell, corner_name, grid, extra))
     results = run_groups(tasks)

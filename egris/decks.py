@@ -15,6 +15,13 @@ SETTLE_CURRENT_SHARE = 1e-3
 SETTLE_CURRENT_FLOOR = 1e-9
 MAX_EXTENSIONS = 4
 
+# verification finds each window and runs its settling tail at half the characterisation's step count,
+# then runs the input edge and the output edge again at its own step, to half an output edge past the
+# edge's far threshold, where the internal stages of isobufsrc_8 and mux2_4 have settled enough that
+# the first run's tail moves no energy by a tenth of the bound
+WINDOW_RUN_DIVISOR = 2
+FINE_TAIL = 0.5
+
 # verification steps four times finer than characterisation, so a step error is not shared
 STEPS_PER_WINDOW = {"characterise": 400, "verify": 1600}
 # least steps across the output's own edge (between the slew thresholds); twice as many in verification,
@@ -172,7 +179,11 @@ def render(kit, corner, cell, netlist, timing, leakage, kind="characterise", lea
         "t0": number(T0),
         "window_margin": number(WINDOW_MARGIN),
         "intrinsic_cap": number(INTRINSIC_CAP),
+        "split": kind == "verify",
         "steps_per_window": window_steps(cell, kind),
+        "window_steps": window_steps(cell, "characterise"),
+        "window_run_steps": window_steps(cell, "characterise") // WINDOW_RUN_DIVISOR,
+        "fine_tail": number(FINE_TAIL),
         "steps_per_edge": STEPS_PER_EDGE[kind],
         "settle_current_share": number(SETTLE_CURRENT_SHARE),
         "settle_current_floor": number(SETTLE_CURRENT_FLOOR),

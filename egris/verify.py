@@ -10,6 +10,9 @@ BOUNDS = {
     "energy": (0.05, 0.0005),      # pJ; a floor of 0.5 fJ, below the smallest resolved table
     "leakage": (0.05, 1e-4),       # nW; a floor of 0.1 pW, below the smallest state's leakage
 }
+# one session a cell and corner, since each part pays the model load again and the cells of the
+# three corners already fill the cores
+SESSION_POINTS = None
 KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition",
         "fall_transition": "transition", "rise_power": "energy", "fall_power": "energy"}
 
@@ -131,15 +134,21 @@ def judge(library, simulated_arcs, simulated_power, leakage, slews, loads, where
     return records
 
 
+def session_tasks(cell, corner):
+    """The verification sessions of one cell and corner, with their points and plan."""
+    grid = grids.load(cell, corner)
+    slews = grids.verification_points(grid["slew"])
+    loads = grids.verification_points(grid["load"])
+    group, extra = characterise.session_tasks(cell, corner, [("verify", slews, loads)], kind="verify",
+                                              leakage_method="op", grid=grid, limit=SESSION_POINTS)
+    return group, (slews, loads, extra)
+
+
 def verify(cells, corners, report=None):
     tasks, context = [], []
     for corner in corners:
         for cell in cells:
-            grid = grids.load(cell, corner)
-            slews = grids.verification_points(grid["slew"])
-            loads = grids.verification_points(grid["load"])
-            group, extra = characterise.session_tasks(cell, corner, [("verify", slews, loads)], kind="verify",
-                                                      leakage_method="op", grid=grid)
+            group, (slews, loads, extra) = session_tasks(cell, corner)
             tasks.append(group)
             context.append((cell, corner, slews, loads, extra))
     results = characterise.run_groups(tasks)
@@ -181,11 +190,12 @@ def _result(record):
 
 def markdown(summary):
     lines = ["# Verification against direct ngspice runs", "",
-             "Each table of the written Liberty file, read back and interpolated as OpenSTA does, against a direct "
-             "run at one point inside every rectangle of its grid (0.3 of each interval in log space) with a time "
-             "step four times finer than characterisation over the window, and twice as fine across an output edge "
-             "short enough to set the step. Leakage is compared with an operating-point deck of its "
-             "own. The ratio is the worst error over the bound, which is 5% or 2 ps for delay and slew, "
+             "Each table of the written Liberty file, read back and interpolated as OpenSTA does, against direct "
+             "runs at one point inside every rectangle of its grid (0.3 of each interval in log space). A first run "
+             "finds the point's window at half the characterisation's step count, and a second covers the input "
+             "edge and the output edge with a time step four times finer than characterisation, and twice as fine "
+             "across an output edge short enough to set the step. Leakage is compared with an operating-point deck "
+             "of its own. The ratio is the worst error over the bound, which is 5% or 2 ps for delay and slew, "
              f"5% or {BOUNDS['energy'][1] * 1000:g} fJ for energy and 5% or {BOUNDS['leakage'][1] * 1000:g} pW "
              "for leakage. A table whose simulated values all lie within the floor would pass a table of zeros, "
              "so it is marked as below the floor.", ""]

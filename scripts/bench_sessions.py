@@ -1,4 +1,8 @@
-"""CPU of a characterisation session per table point, against one ngspice process for each point. Not a test."""
+"""CPU of ngspice sessions. Not a test.
+
+    scripts/bench_sessions.py single   a characterisation session per table point, against one process a point
+    scripts/bench_sessions.py kinds    characterisation against verification of every cell and corner, interleaved
+"""
 import os
 import resource
 import subprocess
@@ -7,7 +11,7 @@ import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from egris import characterise, config, decks, grids, kit as kit_stage, paths
+from egris import characterise, config, decks, grids, kit as kit_stage, paths, verify
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
@@ -38,11 +42,68 @@ def measure(job):
     return cell, corner, points, cpu_seconds(whole[0]), cpu_seconds(one_point_deck(cell, corner, grid))
 
 
-def main():
+def replace_section(report, heading, lines):
+    """Write one section of the report, keeping the others."""
+    text = report.read_text() if report.is_file() else "# Session cost\n"
+    sections = text.split("\n## ")
+    kept = [section for section in sections[1:] if not section.startswith(heading[3:])]
+    body = [sections[0].rstrip() + "\n"] + ["## " + section.rstrip() + "\n" for section in kept]
+    paths.write_atomic(report, "\n".join(body + ["\n".join(lines) + "\n"]))
+
+
+def _kind_cpu(job):
+    cell, corner, kind, deck = job
+    return cell, corner, kind, cpu_seconds(deck)
+
+
+def kinds():
+    """Every session of both stages, uncached, in one pool with the two kinds of a cell and corner side by
+    side, so both kinds run on the machine as it is at that time."""
+    corners = list(CORNERS) + [name for name, entry in config.corners().items() if "base" in entry]
+    jobs = []
+    for corner in corners:
+        names = config.corner(corner).get("cells") or config.cells()
+        for cell in names:
+            grid_sessions, _ = characterise.grid_tasks(cell, corner)
+            verify_sessions, _ = verify.session_tasks(cell, corner)
+            pairs = [(cell, corner, "characterise", task[0]) for task in grid_sessions]
+            pairs += [(cell, corner, "verify", task[0]) for task in verify_sessions]
+            jobs.append(pairs)
+    jobs.sort(key=lambda pairs: -sum(len(job[3]) for job in pairs))
+    flat = [job for pairs in jobs for job in pairs]
+    workers = int(os.environ.get("EGRIS_JOBS", os.cpu_count() or 1))
+    found = {}
+    with ProcessPoolExecutor(workers) as pool:
+        for cell, corner, kind, seconds in pool.map(_kind_cpu, flat):
+            entry = found.setdefault((cell, corner), {"characterise": 0.0, "verify": 0.0, "sessions": [0, 0]})
+            entry[kind] += seconds
+            entry["sessions"][kind == "verify"] += 1
+    lines = ["## Characterisation against verification", "",
+             f"Run: {characterise.run_name('bench-sessions kinds', 'all')}, scripts/bench_sessions.py kinds, "
+             f"{workers} ngspice processes at a time on one thread each. Every session of both stages ran uncached in "
+             "one pool, the sessions of one cell and corner side by side, so both kinds met the same load on the "
+             "machine. CPU time is the operating system's count of each process.", "",
+             "| cell | corner | sessions | CPU s, characterisation | CPU s, verification | ratio |",
+             "| --- | --- | --- | --- | --- | --- |"]
+    totals = {"characterise": 0.0, "verify": 0.0}
+    for (cell, corner), entry in sorted(found.items(), key=lambda item: (item[0][1], item[0][0])):
+        for kind in totals:
+            totals[kind] += entry[kind]
+        lines.append(f"| {cell} | {corner} | {entry['sessions'][0]} and {entry['sessions'][1]} | "
+                     f"{entry['characterise']:.1f} | {entry['verify']:.1f} | "
+                     f"{entry['verify'] / entry['characterise']:.2f} |")
+    lines.append(f"| all | | | {totals['characterise']:.1f} | {totals['verify']:.1f} | "
+                 f"{totals['verify'] / totals['characterise']:.2f} |")
+    print("\n".join(lines))
+    replace_section(paths.ROOT / "reports" / "session_cost.md", lines[0], lines)
+    return 0
+
+
+def single():
     jobs = [(cell, corner) for corner in CORNERS for cell in config.cells()]
     workers = int(os.environ.get("EGRIS_JOBS", os.cpu_count() or 1))
-    lines = ["# Session cost", "",
-             f"Run: {characterise.run_name('bench-sessions', 'all')}, scripts/bench_sessions.py, {workers} ngspice "
+    lines = ["## A session against a process a point", "",
+             f"Run: {characterise.run_name('bench-sessions', 'all')}, scripts/bench_sessions.py single, {workers} ngspice "
              "processes at a time on one thread each, CPU time from the operating system's count of each process.",
              "", "A grid session is the characterisation session of one cell at one corner. A process of its own is "
              "the same deck cut to one transient point (the first arc at the middle slew and load), which pays the "
@@ -63,10 +124,12 @@ def main():
     lines += ["", f"Over all {total_points} points the sessions took {total_session / 60:.1f} CPU minutes. One process "
               f"a point would take about {total_single / 60:.0f} CPU minutes, "
               f"{total_single / total_session:.0f} times as much."]
-    report = paths.ROOT / "reports" / "session_cost.md"
-    paths.write_atomic(report, "\n".join(lines) + "\n")
+    replace_section(paths.ROOT / "reports" / "session_cost.md", lines[0], lines)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    commands = {"single": single, "kinds": kinds}
+    if len(sys.argv) != 2 or sys.argv[1] not in commands:
+        sys.exit(f"usage: bench_sessions.py {'|'.join(commands)}")
+    sys.exit(commands[sys.argv[1]]())

@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from egris import characterise, config, paths  # noqa: E402
+from egris import characterise, config, paths, verify  # noqa: E402
 
 CI_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 PAIRS = ("tt_025C_1v80_lowlv1v20",)
@@ -135,13 +135,87 @@ def markdown(before, after):
     return "\n".join(lines)
 
 
+def ratios(stages_path):
+    """Worst ratio of every verified table, from the verify results of the build that holds the run."""
+    folder = Path(stages_path).resolve().parent.parent / "verify"
+    found = {}
+    for path in sorted(folder.glob("*/*.json")):
+        result = json.loads(path.read_text())
+        for record in result["records"]:
+            found[f"{result['cell']} {result['corner']} {record['table']}"] = record["ratio"]
+    if not found:
+        raise SystemExit(f"bench_stages: no verification results in {folder}")
+    return found
+
+
+def ratio_lines(before, after, limit=0.05):
+    if set(before) != set(after):
+        raise SystemExit(f"bench_stages: the runs verified different tables "
+                         f"({len(set(before) ^ set(after))} differ)")
+    moves = sorted(((abs(after[name] - before[name]), name) for name in before), reverse=True)
+    over = [(move, name) for move, name in moves if move >= limit]
+    lines = ["", f"Of the {len(moves)} verified tables, {len(over)} moved their ratio to the bound by {limit} or more "
+             f"between the two runs, and the largest move of the others is {max([m for m, _ in moves if m < limit] or [0]):.3f}.",
+             ""]
+    if over:
+        lines += ["| table | ratio before | ratio after |", "| --- | --- | --- |"]
+        lines += [f"| {name} | {before[name]:.3f} | {after[name]:.3f} |" for _, name in over]
+        lines.append("")
+    return lines
+
+
+def verify_points(stages_path):
+    """Points of every verification session that the build holding the run cached, by cell and corner."""
+    found = {}
+    for path in (Path(stages_path).resolve().parent.parent / "cache").glob("*.json"):
+        stored = json.loads(path.read_text())
+        cell, corner, kind = stored["where"].split()[:3]
+        if kind == "verify":
+            found.setdefault((cell, corner), {}).update({tuple(key): value for key, value in stored["points"]})
+    return found
+
+
+def point_lines(before_path, after_path, limit=0.1):
+    """The largest move of each verification figure between the runs, as a share of its bound."""
+    before, after = verify_points(before_path), verify_points(after_path)
+    if set(before) != set(after) or not before:
+        raise SystemExit("bench_stages: the runs cached verification points of different cells and corners")
+    worst, over, count = {}, {}, 0
+    for (cell, corner), points in sorted(after.items()):
+        _, (_, _, (kit, meta, _)) = verify.session_tasks(cell, corner)
+        old = characterise.assemble(kit, cell, meta, before[(cell, corner)], "verify")
+        new = characterise.assemble(kit, cell, meta, points, "verify")
+        pairs = [(f"{arc['related_pin']}->{arc['pin']} {name}", kind, old_row, new_row)
+                 for old_arc, arc in zip(old[0], new[0]) for name, kind in verify.KIND.items()
+                 for old_row, new_row in zip(old_arc[name], arc[name])]
+        pairs += [(f"{power['pin']} when {power['when']} {edge}", "still edge energy", old_power[edge], power[edge])
+                  for old_power, power in zip(old[1], new[1]) for edge in ("rise_power", "fall_power")]
+        for table, kind, old_row, new_row in pairs:
+            for reference, value in zip(old_row, new_row):
+                share = abs(value - reference) / verify.allowed("energy" if kind == "still edge energy" else kind,
+                                                                 reference)
+                count += 1
+                if share > limit:
+                    over.setdefault(kind, []).append(f"{cell} {corner} {table} ({share:.2f})")
+                if share > worst.get(kind, (-1.0,))[0]:
+                    worst[kind] = (share, f"{cell} {corner} {table}")
+    lines = ["", f"Point by point over the {count} figures of both runs' verification sessions, as a share of each "
+             "figure's bound:", "", "| figure | largest move | where | moves over a tenth of the bound |",
+             "| --- | --- | --- | --- |"]
+    for kind, (share, place) in worst.items():
+        lines.append(f"| {kind} | {share:.3f} | {place} | {'; '.join(over.get(kind, [])) or 'none'} |")
+    return lines + [""]
+
+
 def report(before_path, after_path, target):
     before = json.loads(Path(before_path).read_text())
     after = json.loads(Path(after_path).read_text())
     text = Path(target).read_text() if Path(target).is_file() else "# Session cost\n"
     if SECTION in text:
         text = text[:text.index(SECTION)].rstrip() + "\n"
-    paths.write_atomic(target, text.rstrip() + "\n\n" + markdown(before, after))
+    body = markdown(before, after) + "\n".join(ratio_lines(ratios(before_path), ratios(after_path))
+                                                + point_lines(before_path, after_path)) + "\n"
+    paths.write_atomic(target, text.rstrip() + "\n\n" + body)
 
 
 def main(argv=None):

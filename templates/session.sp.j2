@@ -75,8 +75,20 @@ while i < nslew
     let done = 0
     let tedge = 1
     let edged = 0
+{% if split %}
+    let tsplit = 0
+    let keep_vbegin = 0
+    let keep_vend = 0
+    let keep_vdev = 0
+    let keep_q_in = 0
+    let keep_vsplit = 0
+    let tfit = 0
+{% for supply in block.drawing %}
+    let q_tail_{{ supply.name }} = 0
+{% endfor %}
+{% endif %}
     while done = 0
-      let tmax = tstop / {{ steps_per_window }}
+      let tmax = tstop / {{ window_run_steps if split else steps_per_window }}
       if tmax > tedge
         let tmax = tedge
       end
@@ -102,7 +114,7 @@ while i < nslew
       end
       if settled = 1
         let done = 1
-{% if not block.still %}
+{% if not block.still and not split %}
 * a slow input can give a fast output edge that a step of the window's share crosses in a few steps,
 * so a point whose output edge holds fewer steps than its share is run again with the step cut to fit
         if edged = 0
@@ -130,6 +142,72 @@ while i < nslew
     if done = 2
       echo "EGRIS fail {{ block.label }} $&i $&j unsettled vend=$&vend iend=$&iend tstop=$&tstop"
     else
+{% if split %}
+* the run above found the window at a coarse step; a second run at the verification's step covers
+* the input edge and the output edge, and the settling tail after them comes from the first
+{% if block.still %}
+      let tsplit = t1 + {{ window_margin }}
+{% else %}
+      meas tran t_split_a when v({{ output }})={{ block.v_slew_first }} {{ block.out_edge }}=1
+      meas tran t_split_b when v({{ output }})={{ block.v_slew_second }} {{ block.out_edge }}=1
+      meas tran t_split_in when v({{ block.pin }})={{ block.v_mid_in }} {{ block.in_edge }}=1
+      let tsplit = t_split_b
+      if t_split_in > tsplit
+        let tsplit = t_split_in
+      end
+      let tsplit = tsplit + {{ fine_tail }} * (t_split_b - t_split_a)
+      let tfit = abs(t_split_b - t_split_a) / {{ steps_per_edge }}
+* the rest of a slow input ramp needs the characterisation's step at least; where the ramp outlasts
+* the output edge by more than a quarter of the window, the window is run again at that step,
+* which costs fewer steps than carrying the finer run on to the end of the ramp
+      if t1 - tsplit > tstop / 4
+        destroy all
+        let tmax = tstop / {{ window_steps }}
+        tran $&tmax $&tstop 0 $&tmax
+        let vout = v({{ output }})
+        let vend = vout[length(vout) - 1]
+        let vbegin = vout[0]
+        let vdev = vecmax(abs(vout - vbegin))
+      else
+        if t1 > tsplit
+          let tsplit = t1
+        end
+      end
+      if tsplit > tstop
+        let tsplit = tstop
+      end
+{% endif %}
+      let keep_vsplit = vend
+      if tsplit < tstop
+        meas tran v_split find v({{ output }}) at=$&tsplit
+        let keep_vsplit = v_split
+{% for supply in block.drawing %}
+        meas tran q_split_{{ supply.name }} find v(q_{{ supply.name }}) at=$&tsplit
+        let q_tail_{{ supply.name }} = (v(q_{{ supply.name }})[length(vout) - 1] - q_split_{{ supply.name }}) * 1e-12
+{% endfor %}
+      end
+      meas tran q_in_begin find v(q_{{ block.pin }}) at=$&t0
+      meas tran q_in_end find v(q_{{ block.pin }}) at=$&t1
+      let keep_q_in = (q_in_end - q_in_begin) * -1e-12
+      let keep_vbegin = vbegin
+      let keep_vend = vend
+      let keep_vdev = vdev
+      let tmax = tstop / {{ steps_per_window }}
+{% if not block.still %}
+* the step is cut to fit the output edge that the window's run found
+      if tfit < tmax
+        let tmax = tfit
+      end
+{% endif %}
+      destroy all
+      tran $&tmax $&tsplit 0 $&tmax
+      let vout = v({{ output }})
+      let vbegin = keep_vbegin
+* the load's charge is taken over each run's own part of the swing, so the two runs' small
+* difference in the output at the split does not enter the internal energy
+      let vend = keep_vend + vout[length(vout) - 1] - keep_vsplit
+      let vdev = keep_vdev
+{% endif %}
       meas tran t_in when v({{ block.pin }})={{ block.v_mid_in }} {{ block.in_edge }}=1
 {% if block.still %}
       let t_out = 0
@@ -141,12 +219,17 @@ while i < nslew
       meas tran t_slew_b when v({{ output }})={{ block.v_slew_second }} {{ block.out_edge }}=1
 {% endif %}
 {% for supply in block.drawing %}
-      let q_{{ supply.name }} = (v(q_{{ supply.name }})[length(vout) - 1] - v(q_{{ supply.name }})[0]) * 1e-12
+      let q_{{ supply.name }} = (v(q_{{ supply.name }})[length(vout) - 1] - v(q_{{ supply.name }})[0]) * 1e-12{% if split %} + q_tail_{{ supply.name }}{% endif %}
+
 {% endfor %}
+{% if split %}
+      let q_in = keep_q_in
+{% else %}
 * input charge over the input's own edge only, so the Miller charge that returns later is not counted
       meas tran q_in_begin find v(q_{{ block.pin }}) at=$&t0
       meas tran q_in_end find v(q_{{ block.pin }}) at=$&t1
       let q_in = (q_in_end - q_in_begin) * -1e-12
+{% endif %}
       let p_begin = {% for supply in block.drawing %}{% if not loop.first %} + {% endif %}{{ supply.volts }} * i(v_{{ supply.name }})[0]{% endfor %}
 
       let e_supply = 0 {% for supply in block.drawing %} + {{ supply.volts }} * q_{{ supply.name }}{% endfor %}

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from egris import characterise, decks, kit, measure, paths
@@ -32,9 +34,23 @@ def test_step_rule_and_options(typical):
     assert ".option gmin=1e-15 method=gear" in deck
     assert "option abstol=1e-16" in deck
     assert "set num_threads=1" in deck
+    assert "tsplit" not in deck
     verify_deck, _, _ = render("verify", [("verify", [0.05], [0.01])], method="op")
-    assert "let tmax = tstop / 1600" in verify_deck
+    # the window's run at half the characterisation's count, a slow ramp's rest at the count itself,
+    # and the edges again at four times it, once in every block
+    blocks = len(re.findall(r"^\* t\d+$", verify_deck, re.M))
+    assert "let tmax = tstop / 200" in verify_deck and "let tmax = tstop / 400" in verify_deck
+    assert "let tmax = tstop / 1600" in verify_deck and "/ 40" in verify_deck
+    assert verify_deck.count("      tran $&tmax $&tsplit 0 $&tmax") == blocks > 0
     assert "\nop\n" in verify_deck
+
+
+def test_a_cell_with_its_own_step_count_keeps_the_ratios(in_build):
+    shifter = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
+    assert decks.window_steps(shifter, "characterise") == 1600
+    task, _ = characterise.session_task(shifter, "tt_025C_1v80", [("verify", [0.05], [0.01])], kind="verify",
+                                        leakage_method="op", grid={"slew": [0.01, 1.5], "load": [0.0005, 0.5]})
+    assert all(f"let tmax = tstop / {count}" in task[0] for count in (800, 1600, 6400))
 
 
 def test_one_value_lists_are_two_element_vectors(typical):
