@@ -217,8 +217,13 @@ Each finding against the design is kept here with its failing case, its severity
      - The supply-pair library egris__tt_025C_1v80_lowlv1v20.lib named its operating_conditions and default_operating_conditions tt_025C_1v80, as the base corner's library does, so OpenSTA's reports of the two files could not be told apart.
      - The kit stage names the pair's conditions after the pair, at the pair's voltage of the rail that powers the outputs (VPWR) and at the pair's temperature, with nom_voltage and nom_temperature to match, and fails when the base corner's conditions do not give that rail's voltage and the pair's temperature. ``make check-header`` requires the default operating_conditions of each library to carry its corner's name.
      - tests/test_pairs.py (the written pair library's conditions name, default, voltage and temperature equal the pair's definition and kit facts, and in the ngspice run the deck's VPWR source and .temp; the same file with the base corner's name fails; a pair that sets VPWR moves the voltage; base conditions at 1.81 V or 25.5 C and an output rail missing from the voltage_map fail; OpenSTA reads the pair library alone and beside the base corner's with no warning). tests/test_header.py (conditions named after another corner fail the check).
+   * - M5
+     - medium
+     - Verification of the three CI corners and the pair took 2,305 CPU seconds of sessions against 1,258 for their characterisation in the run of scripts/bench_stages.py at 8b45584, because every verification point ran its whole window at a sixteen-hundredth and a point with a short output edge ran the whole window again at a fortieth of that edge. ``make test`` also wrote the typical library again beside ``make ci``.
+     - Each verification point finds its window at half the characterisation's step count, then runs the input and output edges again at a sixteen-hundredth of the window, cut to a fortieth of a short output edge, and takes the settling tail from the first run, with the load's charge taken over each run's own part of the swing. A ramp that outlasts the output edge by more than a quarter of the window is run again at the characterisation's step rather than carried on at the finer one. A cell and corner is verified in one session. ``make test`` builds the typical library only when it is missing.
+     - tests/test_verify_split.py (both runs against one run of the whole window at the finer step, within a tenth of the bound on clkinvkapwr_2 and isobufsrc_1; without the load's charge taken over each run's part, 0.38 and 0.16 fJ off). tests/test_decks.py (the step counts of both runs, the level shifter's included). tests/test_makefile.py. reports/session_cost.md (the CPU of each stage before and after, the ratio of every verified table, and every verification figure point by point against the runs at 8b45584; the costs side by side in one pool). The cost is not yet below characterisation's and stands in signoff/pending as budget:verification-cpu.
    * - M6
      - low
      - Three mutants survived: the kit stage's error for an empty cell list replaced by ``pass`` (a kit file with no cells was written), the netlist stage's check of Netgen's JSON report made to pass a bad net (no test reached that check alone, because every seeded netlist fault failed first on the log's final result), and the line count of the reference CSV's rows in the coverage report started at 4 instead of 2.
      - None in the code, which was right on all three paths. Each path now has a test.
-     - tests/test_kit.py (an empty cell list fails and writes no kit file), tests/test_netlist.py (the log of a matching Netgen run with one bad net in its report fails, and passes with the net taken out), tests/test_coverage.py (a garbled own_ps on line 2 or line 3 names that line). Each mutant, applied to the code, fails these tests. The Netgen mutant was applied both as the report's error replaced by ``pass`` and as the bad nets dropped from the check.
+     - tests/test_kit.py (an empty cell list fails and writes no kit file), tests/test_netlist.py (the log of a matching Netgen run with one bad net in its report fails, and passes with the net taken out; the same report with one bad element or one property error in place of the net fails, which also kills the check with either of those dropped, two mutants that survived the whole suite when the first three tests were written), tests/test_coverage.py (a garbled own_ps on line 2 or line 3 names that line). Each mutant, applied to the code, fails these tests. The Netgen mutant was applied both as the report's error replaced by ``pass`` and as the bad nets dropped from the check.

@@ -34,7 +34,7 @@ An ngspice session loads the models once and loops with ``alter`` over the timin
 
 The input is a straight ramp of full-swing time S times slew_derate_from_library divided by the share of the swing between the slew thresholds (S / 0.6 for 20 to 80%), all read from the kit header. The first window of a point is the ramp plus 100 ps plus 6.9 times a drive resistance from cells.toml times the load and 5 fF. It is doubled, at most four times, until the output is within 0.1% of its rail and the supply current has come back to its value before the edge, within 0.1% of its largest departure from it plus 1 nA. A point that has not settled after the last extension stops the stage.
 
-The maximum time step is a four-hundredth of the window at every point, and a sixteen-hundredth in verification. A point whose output edge, between the slew thresholds, is shorter than 20 such steps (40 in verification) is run once more with the step cut to a twentieth (a fortieth) of that edge. A slow input can drive a fast output edge through a buffered stage, so the window's share alone crossed the 32 ps rising edge of mux2_4 (S falling with A0 high and A1 low, 3.48 ns, 0.74 fF, ss_100C_1v60) in a few steps and gave 36.66 ps, where the verification run of ``make ci`` at 7e354ef simulated 32.45 ps and failed the table at 1.86 of the bound. With the rule the same point gives 32.30 ps, and 32.23 ps at the verification step, and on isobufsrc_1 at 1.5 ns and 0.5 fF the rule is within 0.5% of a run at a hundred-and-sixtieth of the edge, where the window's share alone is 2% off (tests/test_deck_runs.py). Integration uses Gear's method, because trapezoidal steps ring in the supply currents of a settled cell: at 0.3955 pF the kit-power current of clkinvkapwr_2 alternated by 2.2 uA from step to step 8 ns after its edge, with the output already at 1e-6 V.
+The maximum time step is a four-hundredth of the window at every point. A point whose output edge, between the slew thresholds, is shorter than 20 such steps is run once more with the step cut to a twentieth of that edge. A slow input can drive a fast output edge through a buffered stage, so the window's share alone crossed the 32 ps rising edge of mux2_4 (S falling with A0 high and A1 low, 3.48 ns, 0.74 fF, ss_100C_1v60) in a few steps and gave 36.66 ps, where the verification run of ``make ci`` at 7e354ef simulated 32.45 ps and failed the table at 1.86 of the bound. With the rule the same point gives 32.30 ps, and 32.23 ps at the verification step, and on isobufsrc_1 at 1.5 ns and 0.5 fF the rule is within 0.5% of a run at a hundred-and-sixtieth of the edge, where the window's share alone is 2% off (tests/test_deck_runs.py). Integration uses Gear's method, because trapezoidal steps ring in the supply currents of a settled cell: at 0.3955 pF the kit-power current of clkinvkapwr_2 alternated by 2.2 uA from step to step 8 ns after its edge, with the output already at 1e-6 V.
 
 Each supply and input source drives a charge meter, a B-source that copies its current into 1 pF with a 1e12 ohm bleed. The meter is integrated by the simulator in the same steps as the circuit, so the charge balances to the step. At the operating point the bleed carries the source's whole current, and its time constant of 1 s holds that current through a window of nanoseconds, so the meter reads the charge drawn above the draw before the edge. Leakage is taken out there and nowhere else: a stand-in cell drawing a steady 1 uA beside a 9 fC pulse gives the pulse's 16.2 fJ within 1% (tests/test_deck_runs.py), where subtracting the leakage again would have cost about 1.8 fJ a nanosecond. Summing the sampled currents after the run does not: at 0.4 pF the internal energy of clkinvkapwr_2 came out 11.08 fJ against 13.02 fJ from a 1 ps hand-run deck (tests/test_energy_hand.py).
 
@@ -104,6 +104,10 @@ A grid starts from the kit's delay axes of the cell at that corner. ``egris refi
 
 Verification runs a session of its own at one point inside every rectangle of the grid, at 0.3 of each interval in log space in both axes, and compares the written per-cell file, read back and interpolated as OpenSTA does (egris/interp.py, compared with OpenSTA's own look-up in tests/test_interp.py). Leakage is compared with an operating-point deck.
 
+Each verification point is run twice in one session. The first run finds the window by the rule of the characterisation, with its step at a two-hundredth of the window, half the characterisation's count (800 for the level shifter). The second runs from the start at a sixteen-hundredth of that window, four times the characterisation's count, with its step cut to a fortieth of the output edge that the first run found where that is shorter. It ends half an output edge past the edge's far threshold or past the input's 50% crossing, whichever is later, or at the end of the input ramp where the ramp ends later still. A ramp that outlasts that point by more than a quarter of the window is not carried on in the finer run, because the first run's step left its short-circuit energy off by more than a tenth of the bound. The window is run once more at the characterisation's own step instead, which costs fewer steps. An input edge that leaves the output still is run the same way, with the finer run ending 100 ps after the ramp.
+
+Delay and transition come from the finer run. The energy adds each supply's charge in the finer run to the charge of the window's run from the end of the finer run to the end of the window. The load's charge is taken over each run's own part of the output swing, because the two runs end the finer part at slightly different output levels, and at 0.35 pF a difference of 0.1 mV is 0.06 fJ. Taken over the whole swing from the window's run, as a copy of the deck without that correction did, the rising-edge energy of clkinvkapwr_2 and isobufsrc_1 at 0.35 pF missed a run of the whole window at the finer step by 0.38 fJ and 0.16 fJ, where tests/test_verify_split.py allows a tenth of the bound (0.065 and 0.05 fJ there). That test holds every delay, transition and energy of both cells, at 0.1 and 1.2 ns and at 0.5 fF and 0.35 pF, to within a tenth of the bound of such a run. The input charge, which verification does not compare, comes from the window's run.
+
 ===================  ==================================================
 Figure               Bound at every verification point
 ===================  ==================================================
@@ -117,7 +121,9 @@ The leakage floor is 0.1 pW because the states of these cells leak 0.15 to 8 pW 
 Cost
 ----
 
-In the run of reports/session_cost.md (scripts/bench_sessions.py at 9b6ef43), a characterisation session of one cell and corner spent 46 to 438 ms of CPU on each transient point, model load included, and a deck of one point in a process of its own 7.4 to 10.4 s, nearly all of it the model load. The nine cells at the three CI corners hold 14,966 points, which took 40.6 CPU minutes in sessions and would take about 2,300 CPU minutes one process a point. isobufsrc_8 and mux2_4 cost the most a point. Note that the edge rule cuts the step over the whole window, not over the edge alone. The level shifter and its supply pair were added after that run and are not in it.
+In the run of reports/session_cost.md (scripts/bench_sessions.py at 9b6ef43), a characterisation session of one cell and corner spent 46 to 438 ms of CPU on each transient point, model load included, and a deck of one point in a process of its own 7.4 to 10.4 s, nearly all of it the model load. The nine cells at the three CI corners hold 14,966 points, which took 40.6 CPU minutes in sessions and would take about 2,300 CPU minutes one process a point. isobufsrc_8 and mux2_4 cost the most a point. Note that the characterisation's edge rule cuts the step over the whole window, not over the edge alone. The level shifter and its supply pair were added after that run and are not in it.
+
+scripts/bench_stages.py runs the stages of .ci/run one after another from an empty build folder and counts the CPU of each, and each session stores its own CPU with its cached result. In its run at 8b45584, before verification was split into two runs, the verification sessions of the three CI corners and the pair took 2,305 CPU seconds against 1,258 for characterisation. In its run at 6dbe905 they took 1,295 against 1,180, and the CI stages together took 48.2 CPU minutes against 67.1. The CPU of the same deck varied by up to a third from one run to the next on this machine, so ``scripts/bench_sessions.py kinds`` runs every session of both stages uncached in one pool, the two kinds of a cell and corner side by side. In its run at 6dbe905 (reports/session_cost.md) verification took 0.95 times the CPU of characterisation, and in a run of the same decks at 6dbe905 with the library samples changed beside it, 1.02 times. The cells whose characterisation needs neither extensions nor the edge rule, inv_2 and clkinvkapwr_2 among them, cost the most in verification against characterisation, because the finer run still covers their edges from the start of the window. The margin lies within the spread between runs, so verification of no more CPU than characterisation is not shown yet, and signoff/pending holds it as budget:verification-cpu.
 
 Power check
 -----------

@@ -1,5 +1,5 @@
 /* egris liberty merge at tt_025C_1v80_lowlv1v20 of 1 cells */
-/* sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4: run egris characterise tt_025C_1v80_lowlv1v20 at e5ef7cc, 2026-12-20 06:20 UTC */
+/* sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4: run egris characterise tt_025C_1v80_lowlv1v20 at 6dbe905, 2026-12-20 13:01 UTC */
 library ("egris__tt_025C_1v80_lowlv1v20") {
   define (default_arc_mode, library, string);
   define (default_constraint_arc_mode, library, string);
@@ -23,7 +23,7 @@ library ("egris__tt_025C_1v80_lowlv1v20") {
   default_arc_mode : "worst_edges";
   default_constraint_arc_mode : "worst";
   default_leakage_power_density : 0;
-  default_operating_conditions : "tt_025C_1v80";
+  default_operating_conditions : "tt_025C_1v80_lowlv1v20";
   driver_model : "ramp";
   in_place_swap_mode : "match_footprint";
   input_threshold_pct_fall : 50;
@@ -41,7 +41,7 @@ library ("egris__tt_025C_1v80_lowlv1v20") {
   slew_upper_threshold_pct_rise : 80;
   switching_power_split_model : "true";
   capacitive_load_unit (1, "pf");
-  operating_conditions ("tt_025C_1v80") {
+  operating_conditions ("tt_025C_1v80_lowlv1v20") {
     voltage : 1.8;
     process : 1;
     temperature : 25;

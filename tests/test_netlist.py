@@ -101,6 +101,22 @@ def test_report_with_a_bad_net_under_a_passing_log(tmp_path):
     netlist.check_match(tmp_path, ISOLATION, finished, log, clean)
 
 
+@pytest.mark.parametrize("field, entry", [
+    ("badelements", [[["XMI4", "sky130_fd_pr__nfet_01v8"]], []]),
+    ("properties", [[["XMI4", "l", 0.15]], [["XMI4", "l", 0.3]]]),
+])
+def test_report_with_a_bad_element_or_property_under_a_passing_log(tmp_path, field, entry):
+    # the clean report of the case above, given one entry of another kind of mismatch
+    log = CASES / "netgen_log_isobufsrc_1_match.txt"
+    data = json.loads((CASES / "netgen_report_isobufsrc_1_one_bad_net.json").read_text())
+    data[-1]["badnets"] = []
+    data[-1][field] = entry
+    report = write(tmp_path, "lvs.json", json.dumps(data))
+    finished = subprocess.CompletedProcess(["netgen"], 0)
+    with pytest.raises(EgrisError, match="does not match the kit CDL"):
+        netlist.check_match(tmp_path, ISOLATION, finished, log, report)
+
+
 def test_port_order(tmp_path):
     header = f".subckt {ISOLATION} A SLEEP VGND VNB VPB VPWR X"
     spice = write(tmp_path, "cell.spice", changed(kit_spice(ISOLATION), header, header.replace("A SLEEP", "SLEEP A")))

@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Netgen,
     make setup all      # Python environment, then the default library: every cell at tt_025C_1v80
     make test           # the unit and integration tests
 
-`make all` leaves build/lib/egris__tt_025C_1v80.lib. Other corners and cells are chosen with `make lib CORNERS="ss_100C_1v60" CELLS="..."`. `make verify` compares the written files with direct runs and writes reports/verify.md, `make pairs` does that for the supply pairs into reports/verify_pairs.md, and `make ci` does both at the three CI corners and the pair. `make check-netlist` runs the Netgen match of every cell. `make check-header`, run after `make ci`, checks that every group that a merged library names is in its header. Each stage is also a command, `python -m egris.cli STAGE`:
+`make all` leaves build/lib/egris__tt_025C_1v80.lib, which the tests read; `make test` builds it only when it is missing, so after a change of the characterisation run `make all` first. Other corners and cells are chosen with `make lib CORNERS="ss_100C_1v60" CELLS="..."`. `make verify` compares the written files with direct runs and writes reports/verify.md, `make pairs` does that for the supply pairs into reports/verify_pairs.md, and `make ci` does both at the three CI corners and the pair. `make check-netlist` runs the Netgen match of every cell. `make check-header`, run after `make ci`, checks that every group that a merged library names is in its header. Each stage is also a command, `python -m egris.cli STAGE`:
 
 | Stage | Writes |
 | --- | --- |
