@@ -11,18 +11,20 @@ import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from egris import characterise, config, decks, grids, kit as kit_stage, paths, verify
+from egris import characterise, config, decks, grids, kit as kit_stage, paths, sessions, verify
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
 
 def cpu_seconds(deck):
+    """CPU of one session, which must print every point and its end, as the stages require."""
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / "session.sp").write_text(deck)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        subprocess.run(["ngspice", "-b", "session.sp"], cwd=folder, check=True, capture_output=True,
-                       env={"OMP_NUM_THREADS": "1", "PATH": os.environ["PATH"]})
+        result = subprocess.run(["ngspice", "-b", "session.sp"], cwd=folder, check=True, capture_output=True,
+                                text=True, env={"OMP_NUM_THREADS": "1", "PATH": os.environ["PATH"]})
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        sessions.parse_log(result.stdout + result.stderr, "bench session", Path(folder) / "session.sp")
     return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 

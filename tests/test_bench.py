@@ -1,0 +1,69 @@
+"""The cost scripts' own bookkeeping, on made-up results."""
+import importlib.util
+import json
+
+import pytest
+
+from egris import paths
+
+
+def script(name):
+    spec = importlib.util.spec_from_file_location(name, paths.ROOT / "scripts" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_folder(tmp_path, name, ratios):
+    """A build folder holding a stage run and the verification results that it names."""
+    build = tmp_path / name
+    (build / "bench").mkdir(parents=True)
+    (build / "bench" / "stages.json").write_text("{}")
+    for (cell, corner), records in ratios.items():
+        folder = build / "verify" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        result = {"cell": cell, "corner": corner, "records": [{"table": table, "ratio": ratio}
+                                                              for table, ratio in records.items()]}
+        (folder / f"{cell}.json").write_text(json.dumps(result))
+    return build / "bench" / "stages.json"
+
+
+def test_ratio_moves_just_past_the_limit_are_listed(tmp_path):
+    stages = script("bench_stages")
+    before = run_folder(tmp_path, "before", {("cell", "tt"): {"a": 0.10, "b": 0.50, "c": 0.30}})
+    after = run_folder(tmp_path, "after", {("cell", "tt"): {"a": 0.1501, "b": 0.4501, "c": 0.31}})
+    lines = "\n".join(stages.ratio_lines(stages.ratios(before), stages.ratios(after)))
+    # a up by just past 0.05 and b down by just under it, so the sense of a move does not matter
+    assert "1 moved" in lines and "| cell tt a | 0.100 | 0.150 |" in lines
+    assert "largest move of the others is 0.050" in lines and "cell tt b" not in lines
+
+
+def test_runs_of_other_tables_or_none_fail(tmp_path):
+    stages = script("bench_stages")
+    before = run_folder(tmp_path, "before", {("cell", "tt"): {"a": 0.1}})
+    other = run_folder(tmp_path, "other", {("cell", "tt"): {"b": 0.1}})
+    with pytest.raises(SystemExit, match="different tables"):
+        stages.ratio_lines(stages.ratios(before), stages.ratios(other))
+    empty = tmp_path / "empty" / "bench" / "stages.json"
+    empty.parent.mkdir(parents=True)
+    with pytest.raises(SystemExit, match="no verification results"):
+        stages.ratios(empty)
+
+
+def test_a_section_is_replaced_and_the_others_kept(tmp_path, monkeypatch):
+    bench = script("bench_sessions")
+    report = tmp_path / "cost.md"
+    report.write_text("# Session cost\n\nfirst run\n\n## Kinds\n\nold figures\n\n## Stages\n\nstage figures\n")
+    bench.replace_section(report, "## Kinds", ["## Kinds", "", "new figures"])
+    text = report.read_text()
+    assert "old figures" not in text and "new figures" in text
+    assert "first run" in text and "stage figures" in text
+
+
+def test_a_session_that_does_not_finish_is_not_timed():
+    bench = script("bench_sessions")
+    from egris.errors import EgrisError
+    deck = "* bench\nv1 a 0 dc 1\nr1 a 0 1k\n.control\nop\necho \"EGRIS leakage s0 1e-12\"\n.endc\n.end\n"
+    with pytest.raises(EgrisError, match="stopped before its end"):
+        bench.cpu_seconds(deck)
+    assert bench.cpu_seconds(deck.replace(".endc", "echo \"EGRIS end\"\n.endc")) > 0
