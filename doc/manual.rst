@@ -123,7 +123,7 @@ Cost
 
 In the run of reports/session_cost.md (scripts/bench_sessions.py at 9b6ef43), a characterisation session of one cell and corner spent 46 to 438 ms of CPU on each transient point, model load included, and a deck of one point in a process of its own 7.4 to 10.4 s, nearly all of it the model load. The nine cells at the three CI corners hold 14,966 points, which took 40.6 CPU minutes in sessions and would take about 2,300 CPU minutes one process a point. isobufsrc_8 and mux2_4 cost the most a point. Note that the characterisation's edge rule cuts the step over the whole window, not over the edge alone. The level shifter and its supply pair were added after that run and are not in it.
 
-scripts/bench_stages.py runs the stages of .ci/run one after another from an empty build folder and counts the CPU of each, and each session stores its own CPU with its cached result. In its run at 8b45584, before verification was split into two runs, the verification sessions of the three CI corners and the pair took 2,305 CPU seconds against 1,258 for characterisation. In its run at 6dbe905 they took 1,295 against 1,180, and the CI stages together took 48.2 CPU minutes against 67.1. The CPU of the same deck varied by up to a third from one run to the next on this machine, so ``scripts/bench_sessions.py kinds`` runs every session of both stages uncached in one pool, the two kinds of a cell and corner side by side. In its run at 6dbe905 (reports/session_cost.md) verification took 0.95 times the CPU of characterisation, and in a run of the same decks at 6dbe905 with the library samples changed beside it, 1.02 times. The cells whose characterisation needs neither extensions nor the edge rule, inv_2 and clkinvkapwr_2 among them, cost the most in verification against characterisation, because the finer run still covers their edges from the start of the window. The margin lies within the spread between runs, so verification of no more CPU than characterisation is not shown yet, and signoff/pending holds it as budget:verification-cpu.
+scripts/bench_stages.py runs the stages of .ci/run one after another from an empty build folder and counts the CPU of each, and each session stores its own CPU with its cached result. In its run at 8b45584, before verification was split into two runs, the verification sessions of the three CI corners and the pair took 2,305 CPU seconds against 1,258 for characterisation. In its run at 6dbe905 they took 1,295 against 1,180, and the CI stages together took 48.2 CPU minutes against 67.1. The CPU of the same deck varied by up to a third from one run to the next on this machine, so ``scripts/bench_sessions.py kinds`` runs every session of both stages uncached in one pool, the two kinds of a cell and corner side by side. In its run at 6dbe905 (reports/session_cost.md) verification took 0.95 times the CPU of characterisation, and in a run of the same decks at 6dbe905 with the library samples changed beside it, 1.02 times. The cells whose characterisation needs neither extensions nor the edge rule, inv_2 and clkinvkapwr_2 among them, cost the most in verification against characterisation, because the finer run still covers their edges from the start of the window. The margin lies within the spread between runs, so verification of no more CPU than characterisation is not shown yet, and signoff/pending holds it as budget:verification-cpu. .ci/run on a clean clone of bc6c70f, held to two cores with taskset and EGRIS_JOBS=2 and with an empty HOME, passed in 26 min 57 s of wall time and 51 CPU-minutes, within the plan's 50 minutes on two cores.
 
 Power check
 -----------
