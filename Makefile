@@ -25,9 +25,7 @@ setup: .venv/stamp
 	touch $@
 
 # the tests read the typical library; .ci/run and make all build it first, so it is made here only when missing
-TYPICAL_LIB ?= build/lib/egris__tt_025C_1v80.lib
-
-test: setup $(TYPICAL_LIB)
+test: setup build/lib/egris__tt_025C_1v80.lib
 	PYTHONPATH=$(CURDIR) .venv/bin/python -m pytest -q
 
 build/lib/egris__tt_025C_1v80.lib:

@@ -181,7 +181,7 @@ def render(kit, corner, cell, netlist, timing, leakage, kind="characterise", lea
         "intrinsic_cap": number(INTRINSIC_CAP),
         "split": kind == "verify",
         "steps_per_window": window_steps(cell, kind),
-        "window_steps": window_steps(cell, "characterise"),
+        "characterise_steps": window_steps(cell, "characterise"),
         "window_run_steps": window_steps(cell, "characterise") // WINDOW_RUN_DIVISOR,
         "fine_tail": number(FINE_TAIL),
         "steps_per_edge": STEPS_PER_EDGE[kind],

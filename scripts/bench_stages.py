@@ -13,8 +13,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
 
+from bench_sessions import replace_section  # noqa: E402
 from egris import characterise, config, paths, verify  # noqa: E402
 
 CI_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
@@ -122,13 +123,12 @@ def markdown(before, after):
               "| --- | --- | --- | --- | --- | --- |"]
     characterised = _by_cell(after, "characterise")
     old_verify, new_verify = _by_cell(before, "verify"), _by_cell(after, "verify")
+    if set(characterised) != set(new_verify) or set(old_verify) != set(new_verify):
+        raise SystemExit("bench_stages: the runs characterised or verified different cells and corners")
     for key in sorted(new_verify, key=lambda key: (key[1], key[0])):
         cell, corner = key
-        own = characterised.get(key)
-        old = old_verify.get(key)
-        lines.append(f"| {cell} | {corner} | {own['cpu_s']:.1f} | {old['cpu_s'] if old else float('nan'):.1f} | "
-                     f"{new_verify[key]['cpu_s']:.1f} | {new_verify[key]['points']} |" if own else
-                     f"| {cell} | {corner} | | | {new_verify[key]['cpu_s']:.1f} | {new_verify[key]['points']} |")
+        lines.append(f"| {cell} | {corner} | {characterised[key]['cpu_s']:.1f} | {old_verify[key]['cpu_s']:.1f} | "
+                     f"{new_verify[key]['cpu_s']:.1f} | {new_verify[key]['points']} |")
     total = {name: sum(entry["cpu_s"] for entry in table.values())
              for name, table in (("characterise", characterised), ("before", old_verify), ("after", new_verify))}
     lines += [f"| all | | {total['characterise']:.1f} | {total['before']:.1f} | {total['after']:.1f} | |", ""]
@@ -210,12 +210,9 @@ def point_lines(before_path, after_path, limit=0.1):
 def report(before_path, after_path, target):
     before = json.loads(Path(before_path).read_text())
     after = json.loads(Path(after_path).read_text())
-    text = Path(target).read_text() if Path(target).is_file() else "# Session cost\n"
-    if SECTION in text:
-        text = text[:text.index(SECTION)].rstrip() + "\n"
-    body = markdown(before, after) + "\n".join(ratio_lines(ratios(before_path), ratios(after_path))
-                                                + point_lines(before_path, after_path)) + "\n"
-    paths.write_atomic(target, text.rstrip() + "\n\n" + body)
+    body = markdown(before, after).rstrip("\n").split("\n") + ratio_lines(ratios(before_path), ratios(after_path)) \
+        + point_lines(before_path, after_path)
+    replace_section(Path(target), SECTION, body)
 
 
 def main(argv=None):

@@ -162,7 +162,7 @@ while i < nslew
 * which costs fewer steps than carrying the finer run on to the end of the ramp
       if t1 - tsplit > tstop / 4
         destroy all
-        let tmax = tstop / {{ window_steps }}
+        let tmax = tstop / {{ characterise_steps }}
         tran $&tmax $&tstop 0 $&tmax
         let vout = v({{ output }})
         let vend = vout[length(vout) - 1]

@@ -67,3 +67,19 @@ def test_a_session_that_does_not_finish_is_not_timed():
     with pytest.raises(EgrisError, match="stopped before its end"):
         bench.cpu_seconds(deck)
     assert bench.cpu_seconds(deck.replace(".endc", "echo \"EGRIS end\"\n.endc")) > 0
+
+
+def test_a_cell_missing_from_either_run_fails():
+    stages = script("bench_stages")
+
+    def run(*kinds):
+        sessions = [{"cell": "cell", "corner": "tt", "kind": kind, "cpu_s": 1.0, "points": 4} for kind in kinds]
+        return {"run": "a run", "jobs": "8", "stages": [{"stage": "all", "cpu_s": 2.0, "wall_s": 1.0,
+                                                          "sessions": sessions}]}
+
+    assert "| cell | tt | 1.0 | 1.0 | 1.0 | 4 |" in stages.markdown(run("characterise", "verify"),
+                                                                   run("characterise", "verify"))
+    with pytest.raises(SystemExit, match="different cells"):
+        stages.markdown(run("characterise"), run("characterise", "verify"))
+    with pytest.raises(SystemExit, match="different cells"):
+        stages.markdown(run("characterise", "verify"), run("verify"))
