@@ -32,7 +32,7 @@ Sessions
 
 An ngspice session loads the models once and loops with ``alter`` over the timing points of each arc, state and edge, then the input-pin edges that leave the output still, then the leakage states. The plan of one cell and corner is cut between blocks (one arc, state, edge and point set each) into sessions of at most 400 transient points, and the first holds the leakage states. The pool starts the sessions with the most work first, counted as points times the devices of the netlist. A block is never cut, and the points of the parts are merged before any table is assembled, so a point that two parts return stops the stage. Every input is a PWL source changed through ``alter @v_PIN[pwl]`` with a vector, because ``alterparam`` and ``reset`` keep the parsed breakpoints. A list of one value is written as a two-element vector, because a one-element vector is a scalar that cannot be indexed.
 
-The input is a straight ramp of full-swing time S times slew_derate_from_library divided by the share of the swing between the slew thresholds (S / 0.6 for 20 to 80%), all read from the kit header. The first window of a point is the ramp plus 100 ps plus 6.9 times a drive resistance from cells.toml times the load and 5 fF. It is doubled, at most four times, until the output is within 0.1% of its rail and the supply current has come back to its value before the edge, within 0.1% of its largest departure from it plus 1 nA. A point that has not settled after the last extension stops the stage.
+The input is a straight ramp of full-swing time S times slew_derate_from_library divided by the share of the swing between the slew thresholds (S / 0.6 for 20 to 80%), all read from the kit header. The first window of a point is the ramp plus 100 ps plus 6.9 times a drive resistance from cells.toml times the load and 5 fF. It is doubled, at most four times, until the output is within 0.1% of its rail and the supply current has come back to its value before the edge, within 0.1% of its largest departure from it plus 1 nA. A point that has not settled after the last extension stops the stage. The energy of a point ends at its settling time, the last time that the drawn current falls through that threshold, and not at the end of the window. A window that is doubled holds more of the slow tail that follows the threshold, and summed to the window's end that tail made the energy grow with the window: the still edge of isobufsrc_8 at ss_100C_1v60 (SLEEP falling at 0.01 ns with A low) took 12.24, 12.52 and 12.76 fJ in windows of 0.78, 1.55 and 3.1 ns, against 12.12, 12.14 and 12.14 fJ to its settling time, and that edge still draws 2.3 nA 60 ns after the edge against 8.7 pA before it (a probe copy of the template at dc559dd that printed both sums from the same runs, on the characterisation grid at ss_100C_1v60, and a 60 ns run of that point). Where two runs of a point settled in different windows, a table's ratio moved with the window: SLEEP when !A fall_power of that cell went from 0.085 to 0.330 of the bound between the verification runs of the stage runs at 8b45584 and 6dbe905. tests/test_deck_runs.py runs two points of nand2_1 whose window grows by more than 1 ns when the margin does, and holds their energies within 0.025 fJ; summed to the window's end, as at dc559dd, they differ by 0.046 and 0.093 fJ.
 
 The maximum time step is a four-hundredth of the window at every point. A point whose output edge, between the slew thresholds, is shorter than 20 such steps is run once more with the step cut to a twentieth of that edge. A slow input can drive a fast output edge through a buffered stage, so the window's share alone crossed the 32 ps rising edge of mux2_4 (S falling with A0 high and A1 low, 3.48 ns, 0.74 fF, ss_100C_1v60) in a few steps and gave 36.66 ps, where the verification run of ``make ci`` at 7e354ef simulated 32.45 ps and failed the table at 1.86 of the bound. With the rule the same point gives 32.30 ps, and 32.23 ps at the verification step, and on isobufsrc_1 at 1.5 ns and 0.5 fF the rule is within 0.5% of a run at a hundred-and-sixtieth of the edge, where the window's share alone is 2% off (tests/test_deck_runs.py). Integration uses Gear's method, because trapezoidal steps ring in the supply currents of a settled cell: at 0.3955 pF the kit-power current of clkinvkapwr_2 alternated by 2.2 uA from step to step 8 ns after its edge, with the output already at 1e-6 V.
 
@@ -57,8 +57,9 @@ Figure                                 Definition
 =====================================  ============================================================================
 cell_rise, cell_fall                   input crossing at input_threshold_pct to output crossing at output_threshold_pct
 rise_transition, fall_transition       time between the slew thresholds of the output, divided by the slew derate
-rise_power, fall_power (output)        supply energy in the window above the draw before the edge, less C_load times
-                                       V_supply times the output's measured rise (rising output only)
+rise_power, fall_power (output)        supply energy above the draw before the edge up to the settling time, less
+                                       C_load times V_supply times the output's measured rise up to then (rising
+                                       output only)
 internal_power of an input pin         the same energy for an input edge in each state that leaves the output still,
                                        one group for each state with that state as its ``when``; a point fails when
                                        the output ends more than a tenth of its swing from where it began
@@ -106,7 +107,7 @@ Verification runs a session of its own at one point inside every rectangle of th
 
 Each verification point is run twice in one session. The first run finds the window by the rule of the characterisation, with its step at a two-hundredth of the window, half the characterisation's count (800 for the level shifter). The second runs from the start at a sixteen-hundredth of that window, four times the characterisation's count, with its step cut to a fortieth of the output edge that the first run found where that is shorter. It ends half an output edge past the edge's far threshold or past the input's 50% crossing, whichever is later, or at the end of the input ramp where the ramp ends later still. A ramp that outlasts that point by more than a quarter of the window is not carried on in the finer run, because the first run's step left its short-circuit energy off by more than a tenth of the bound. The window is run once more at the characterisation's own step instead, which costs fewer steps. An input edge that leaves the output still is run the same way, with the finer run ending 100 ps after the ramp.
 
-Delay and transition come from the finer run. The energy adds each supply's charge in the finer run to the charge of the window's run from the end of the finer run to the end of the window. The load's charge is taken over each run's own part of the output swing, because the two runs end the finer part at slightly different output levels, and at 0.35 pF a difference of 0.1 mV is 0.06 fJ. Taken over the whole swing from the window's run, as a copy of the deck without that correction did, the rising-edge energy of clkinvkapwr_2 and isobufsrc_1 at 0.35 pF missed a run of the whole window at the finer step by 0.38 fJ and 0.16 fJ, where tests/test_verify_split.py allows a tenth of the bound (0.065 and 0.05 fJ there). That test holds every delay, transition and energy of both cells, at 0.1 and 1.2 ns and at 0.5 fF and 0.35 pF, to within a tenth of the bound of such a run. The input charge, which verification does not compare, comes from the window's run.
+Delay and transition come from the finer run. The window's run also finds the settling time. The energy adds each supply's charge in the finer run to the charge of the window's run from the end of the finer run to the settling time, or takes the finer run's charge alone where the settling time falls inside it. The load's charge is taken over each run's own part of the output swing, because the two runs end the finer part at slightly different output levels, and at 0.35 pF a difference of 0.1 mV is 0.06 fJ. Taken over the whole swing from the window's run, as a copy of the deck without that correction did, the rising-edge energy of clkinvkapwr_2 and isobufsrc_1 at 0.35 pF missed a run of the whole window at the finer step by 0.38 fJ and 0.16 fJ, where tests/test_verify_split.py allows a tenth of the bound (0.065 and 0.05 fJ there). That test holds every delay, transition and energy of both cells, at 0.1 and 1.2 ns and at 0.5 fF and 0.35 pF, to within a tenth of the bound of such a run. The input charge, which verification does not compare, comes from the window's run.
 
 ===================  ==================================================
 Figure               Bound at every verification point

@@ -1,8 +1,11 @@
 from .errors import EgrisError
 
 # fields of an "EGRIS timing" line
-T_IN, T_OUT, T_SLEW_A, T_SLEW_B, E_SUPPLY, P_BEGIN, Q_IN, V_BEGIN, V_END, T_STOP, TRIES, V_DEVIATION = range(12)
-FIELDS = 12
+# E_SUPPLY is the supply energy up to T_SETTLE, where the drawn current last fell through the settling
+# threshold, and V_SETTLE is the output there; V_END is the output at the end of the window, T_STOP
+T_IN, T_OUT, T_SLEW_A, T_SLEW_B, E_SUPPLY, P_BEGIN, Q_IN, V_BEGIN, V_END, T_STOP, TRIES, V_DEVIATION, \
+    T_SETTLE, V_SETTLE = range(14)
+FIELDS = 14
 
 # an input edge that should leave the output still fails when the output ends more than this share of its
 # swing away from where it began; a bump that returns (coupling, or a static hazard in a mux) is real and kept
@@ -23,15 +26,16 @@ def leakage_watts(raw):
 
 
 def energy_pj(raw, load_pf, out_volts, out_edge):
-    """Supply energy in the window less the charge put on the load.
+    """Supply energy up to the settling time less the charge put on the load.
 
     The charge meters already leave out the pre-edge supply current, so leakage is not
     subtracted again here. The load's share is C times V_supply times the output's measured
-    rise, not C V^2, so an output short of its rail does not move the internal energy.
+    rise up to the same time, not C V^2, so an output short of its rail does not move the
+    internal energy.
     """
     energy = raw[E_SUPPLY]
     if out_edge == "rise":
-        energy -= load_pf * 1e-12 * out_volts * (raw[V_END] - raw[V_BEGIN])
+        energy -= load_pf * 1e-12 * out_volts * (raw[V_SETTLE] - raw[V_BEGIN])
     return energy * 1e12
 
 

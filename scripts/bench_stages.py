@@ -135,9 +135,19 @@ def markdown(before, after):
     return "\n".join(lines)
 
 
+def build_of(stages_path):
+    """The build folder that holds a stage run."""
+    return Path(stages_path).resolve().parent.parent
+
+
 def ratios(stages_path):
     """Worst ratio of every verified table, from the verify results of the build that holds the run."""
-    folder = Path(stages_path).resolve().parent.parent / "verify"
+    return ratios_in(build_of(stages_path))
+
+
+def ratios_in(build):
+    """Worst ratio of every verified table in a build folder's verify results."""
+    folder = Path(build) / "verify"
     found = {}
     for path in sorted(folder.glob("*/*.json")):
         result = json.loads(path.read_text())
@@ -148,14 +158,14 @@ def ratios(stages_path):
     return found
 
 
-def ratio_lines(before, after, limit=0.05):
+def ratio_lines(before, after, limit=0.05, between="the two runs"):
     if set(before) != set(after):
         raise SystemExit(f"bench_stages: the runs verified different tables "
                          f"({len(set(before) ^ set(after))} differ)")
     moves = sorted(((abs(after[name] - before[name]), name) for name in before), reverse=True)
     over = [(move, name) for move, name in moves if move >= limit]
     lines = ["", f"Of the {len(moves)} verified tables, {len(over)} moved their ratio to the bound by {limit} or more "
-             f"between the two runs, and the largest move of the others is {max([m for m, _ in moves if m < limit] or [0]):.3f}.",
+             f"between {between}, and the largest move of the others is {max([m for m, _ in moves if m < limit] or [0]):.3f}.",
              ""]
     if over:
         lines += ["| table | ratio before | ratio after |", "| --- | --- | --- |"]
@@ -164,10 +174,10 @@ def ratio_lines(before, after, limit=0.05):
     return lines
 
 
-def verify_points(stages_path):
-    """Points of every verification session that the build holding the run cached, by cell and corner."""
+def verify_points(build):
+    """Points of every verification session that a build folder cached, by cell and corner."""
     found = {}
-    for path in (Path(stages_path).resolve().parent.parent / "cache").glob("*.json"):
+    for path in (Path(build) / "cache").glob("*.json"):
         stored = json.loads(path.read_text())
         cell, corner, kind = stored["where"].split()[:3]
         if kind == "verify":
@@ -175,9 +185,9 @@ def verify_points(stages_path):
     return found
 
 
-def point_lines(before_path, after_path, limit=0.1):
+def point_lines(before_build, after_build, limit=0.1, between="both runs'"):
     """The largest move of each verification figure between the runs, as a share of its bound."""
-    before, after = verify_points(before_path), verify_points(after_path)
+    before, after = verify_points(before_build), verify_points(after_build)
     if set(before) != set(after) or not before:
         raise SystemExit("bench_stages: the runs cached verification points of different cells and corners")
     worst, over, count = {}, {}, 0
@@ -199,7 +209,7 @@ def point_lines(before_path, after_path, limit=0.1):
                     over.setdefault(kind, []).append(f"{cell} {corner} {table} ({share:.2f})")
                 if share > worst.get(kind, (-1.0,))[0]:
                     worst[kind] = (share, f"{cell} {corner} {table}")
-    lines = ["", f"Point by point over the {count} figures of both runs' verification sessions, as a share of each "
+    lines = ["", f"Point by point over the {count} figures of {between} verification sessions, as a share of each "
              "figure's bound:", "", "| figure | largest move | where | moves over a tenth of the bound |",
              "| --- | --- | --- | --- |"]
     for kind, (share, place) in worst.items():
@@ -207,11 +217,19 @@ def point_lines(before_path, after_path, limit=0.1):
     return lines + [""]
 
 
-def report(before_path, after_path, target):
+def report(before_path, after_path, target, reference=None, reference_name=None):
+    """The stage CPU of both runs; the ratios and figures of the after run's verification against the before run's,
+    or against a reference build's verification of the same libraries (scripts/verify_whole.py)."""
     before = json.loads(Path(before_path).read_text())
     after = json.loads(Path(after_path).read_text())
-    body = markdown(before, after).rstrip("\n").split("\n") + ratio_lines(ratios(before_path), ratios(after_path)) \
-        + point_lines(before_path, after_path)
+    if reference:
+        against, tables, points = Path(reference), f"{reference_name} and the after run", \
+            f"{reference_name} and the after run's"
+    else:
+        against, tables, points = build_of(before_path), "the two runs", "both runs'"
+    body = markdown(before, after).rstrip("\n").split("\n") \
+        + ratio_lines(ratios_in(against), ratios(after_path), between=tables) \
+        + point_lines(against, build_of(after_path), between=points)
     replace_section(Path(target), SECTION, body)
 
 
@@ -224,11 +242,16 @@ def main(argv=None):
     command.add_argument("before")
     command.add_argument("after")
     command.add_argument("--report", default=str(paths.ROOT / "reports" / "session_cost.md"))
+    command.add_argument("--reference", default=None, help="a build folder whose verification the after run's "
+                         "ratios and figures are held against, in place of the before run's")
+    command.add_argument("--reference-name", default=None, help="how the report names that verification")
     arguments = parser.parse_args(argv)
     if arguments.command == "run":
         run(Path(arguments.out))
     else:
-        report(arguments.before, arguments.after, arguments.report)
+        if bool(arguments.reference) != bool(arguments.reference_name):
+            raise SystemExit("bench_stages: --reference and --reference-name go together")
+        report(arguments.before, arguments.after, arguments.report, arguments.reference, arguments.reference_name)
     return 0
 
 

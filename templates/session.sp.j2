@@ -28,6 +28,22 @@ c_q_{{ meter }} q_{{ meter }} 0 1p
 r_q_{{ meter }} q_{{ meter }} 0 1e12
 {% endfor %}
 
+{% macro settle_time(block) %}
+* the energy ends where the drawn current last falls through the settling threshold, not at the
+* window's end, so that a slow tail past the threshold adds nothing whether or not the window was doubled
+* meas prints and keeps seven digits, so each meter is read as its rise from the start of the run: read
+* whole, a meter carrying 1 uA before the edge stands at 1e6 V and a 9 mV (9 fC) rise on it is lost
+{% for supply in block.drawing %}
+      let dq_{{ supply.name }} = v(q_{{ supply.name }}) - v(q_{{ supply.name }})[0]
+{% endfor %}
+      let ith = {{ settle_current_share }} * ipeak + {{ settle_current_floor }}
+      let t_settle = t1
+      if ipeak > ith
+        let iabs = abs(idrawn)
+        meas tran t_fall_settle when iabs=$&ith fall=last
+        let t_settle = t_fall_settle
+      end
+{% endmacro %}
 .control
 set num_threads=1
 set noaskquit
@@ -75,7 +91,10 @@ while i < nslew
     let done = 0
     let tedge = 1
     let edged = 0
+* kept outside the runs' plots, which each run's destroy removes
+    let t_settle = 0
 {% if split %}
+    let keep_vsettle = 0
     let tsplit = 0
     let keep_vbegin = 0
     let keep_vend = 0
@@ -143,8 +162,9 @@ while i < nslew
       echo "EGRIS fail {{ block.label }} $&i $&j unsettled vend=$&vend iend=$&iend tstop=$&tstop"
     else
 {% if split %}
-* the run above found the window at a coarse step; a second run at the verification's step covers
-* the input edge and the output edge, and the settling tail after them comes from the first
+* the run above found the window and the settling time at a coarse step; a second run at the
+* verification's step covers the input edge and the output edge, and the charge from there to the
+* settling time comes from the first
 {% if block.still %}
       let tsplit = t1 + {{ window_margin }}
 {% else %}
@@ -177,17 +197,24 @@ while i < nslew
         let tsplit = tstop
       end
 {% endif %}
-      let keep_vsplit = vend
-      if tsplit < tstop
+      let isupply = {% for supply in block.drawing %}{% if not loop.first %} + {% endif %}i(v_{{ supply.name }}){% endfor %}
+
+      let idrawn = isupply - isupply[0]
+      let ipeak = vecmax(abs(idrawn))
+{{ settle_time(block) }}* past the split, the first run's charge and output carry on from where the second run stops
+      if t_settle > tsplit
         meas tran v_split find v({{ output }}) at=$&tsplit
-        let keep_vsplit = v_split
+        meas tran v_at_settle find v({{ output }}) at=$&t_settle
+        let keep_vsettle = v_at_settle - v_split
 {% for supply in block.drawing %}
-        meas tran q_split_{{ supply.name }} find v(q_{{ supply.name }}) at=$&tsplit
-        let q_tail_{{ supply.name }} = (v(q_{{ supply.name }})[length(vout) - 1] - q_split_{{ supply.name }}) * 1e-12
+        meas tran q_split_{{ supply.name }} find dq_{{ supply.name }} at=$&tsplit
+        meas tran q_at_settle_{{ supply.name }} find dq_{{ supply.name }} at=$&t_settle
+        let q_tail_{{ supply.name }} = (q_at_settle_{{ supply.name }} - q_split_{{ supply.name }}) * 1e-12
 {% endfor %}
       end
-      meas tran q_in_begin find v(q_{{ block.pin }}) at=$&t0
-      meas tran q_in_end find v(q_{{ block.pin }}) at=$&t1
+      let dq_in = v(q_{{ block.pin }}) - v(q_{{ block.pin }})[0]
+      meas tran q_in_begin find dq_in at=$&t0
+      meas tran q_in_end find dq_in at=$&t1
       let keep_q_in = (q_in_end - q_in_begin) * -1e-12
       let keep_vbegin = vbegin
       let keep_vend = vend
@@ -203,10 +230,33 @@ while i < nslew
       tran $&tmax $&tsplit 0 $&tmax
       let vout = v({{ output }})
       let vbegin = keep_vbegin
+      let vend = keep_vend
+      let vdev = keep_vdev
 * the load's charge is taken over each run's own part of the swing, so the two runs' small
 * difference in the output at the split does not enter the internal energy
-      let vend = keep_vend + vout[length(vout) - 1] - keep_vsplit
-      let vdev = keep_vdev
+{% for supply in block.drawing %}
+      let dq_{{ supply.name }} = v(q_{{ supply.name }}) - v(q_{{ supply.name }})[0]
+{% endfor %}
+      if t_settle < tsplit
+        meas tran v_head find v({{ output }}) at=$&t_settle
+{% for supply in block.drawing %}
+        meas tran q_head_{{ supply.name }} find dq_{{ supply.name }} at=$&t_settle
+{% endfor %}
+      else
+        let v_head = vout[length(vout) - 1]
+{% for supply in block.drawing %}
+        let q_head_{{ supply.name }} = dq_{{ supply.name }}[length(vout) - 1]
+{% endfor %}
+      end
+      let v_settle = v_head + keep_vsettle
+{% for supply in block.drawing %}
+      let q_settle_{{ supply.name }} = q_head_{{ supply.name }} + q_tail_{{ supply.name }} * 1e12
+{% endfor %}
+{% else %}
+{{ settle_time(block) }}{% for supply in block.drawing %}
+      meas tran q_settle_{{ supply.name }} find dq_{{ supply.name }} at=$&t_settle
+{% endfor %}
+      meas tran v_settle find v({{ output }}) at=$&t_settle
 {% endif %}
       meas tran t_in when v({{ block.pin }})={{ block.v_mid_in }} {{ block.in_edge }}=1
 {% if block.still %}
@@ -219,22 +269,22 @@ while i < nslew
       meas tran t_slew_b when v({{ output }})={{ block.v_slew_second }} {{ block.out_edge }}=1
 {% endif %}
 {% for supply in block.drawing %}
-      let q_{{ supply.name }} = (v(q_{{ supply.name }})[length(vout) - 1] - v(q_{{ supply.name }})[0]) * 1e-12{% if split %} + q_tail_{{ supply.name }}{% endif %}
-
+      let q_{{ supply.name }} = q_settle_{{ supply.name }} * 1e-12
 {% endfor %}
 {% if split %}
       let q_in = keep_q_in
 {% else %}
 * input charge over the input's own edge only, so the Miller charge that returns later is not counted
-      meas tran q_in_begin find v(q_{{ block.pin }}) at=$&t0
-      meas tran q_in_end find v(q_{{ block.pin }}) at=$&t1
+      let dq_in = v(q_{{ block.pin }}) - v(q_{{ block.pin }})[0]
+      meas tran q_in_begin find dq_in at=$&t0
+      meas tran q_in_end find dq_in at=$&t1
       let q_in = (q_in_end - q_in_begin) * -1e-12
 {% endif %}
       let p_begin = {% for supply in block.drawing %}{% if not loop.first %} + {% endif %}{{ supply.volts }} * i(v_{{ supply.name }})[0]{% endfor %}
 
       let e_supply = 0 {% for supply in block.drawing %} + {{ supply.volts }} * q_{{ supply.name }}{% endfor %}
 
-      echo "EGRIS timing {{ block.label }} $&i $&j $&t_in $&t_out $&t_slew_a $&t_slew_b $&e_supply $&p_begin $&q_in $&vbegin $&vend $&tstop $&tries $&vdev"
+      echo "EGRIS timing {{ block.label }} $&i $&j $&t_in $&t_out $&t_slew_a $&t_slew_b $&e_supply $&p_begin $&q_in $&vbegin $&vend $&tstop $&tries $&vdev $&t_settle $&v_settle"
     end
     destroy all
     let j = j + 1

@@ -83,3 +83,17 @@ def test_a_cell_missing_from_either_run_fails():
         stages.markdown(run("characterise"), run("characterise", "verify"))
     with pytest.raises(SystemExit, match="different cells"):
         stages.markdown(run("characterise", "verify"), run("verify"))
+
+
+def test_a_reference_build_stands_in_for_the_before_run(tmp_path):
+    # the ratios come from the reference build, whose tables the after run shares, and not from the before run
+    stages = script("bench_stages")
+    before = run_folder(tmp_path, "before", {("cell", "tt"): {"a": 0.90}})
+    reference = run_folder(tmp_path, "reference", {("cell", "tt"): {"a": 0.12}})
+    after = run_folder(tmp_path, "after", {("cell", "tt"): {"a": 0.10}})
+    lines = "\n".join(stages.ratio_lines(stages.ratios_in(stages.build_of(reference)), stages.ratios(after),
+                                         between="the reference and the after run"))
+    assert "0 moved" in lines and "between the reference and the after run" in lines
+    assert "1 moved" in "\n".join(stages.ratio_lines(stages.ratios(before), stages.ratios(after)))
+    with pytest.raises(SystemExit, match="go together"):
+        stages.main(["report", str(before), str(after), "--reference", str(reference.parent.parent)])

@@ -19,7 +19,7 @@ def raw(delay, edge, transition=30e-12, energy=1e-14):
     point[measure.E_SUPPLY] = energy
     point[measure.P_BEGIN] = -1e-12
     point[measure.Q_IN] = -2e-15 if edge == "rise" else 2.2e-15
-    point[measure.V_END] = 1.8
+    point[measure.V_END] = point[measure.V_SETTLE] = 1.8
     point[measure.T_STOP] = 1e-9
     return point
 

@@ -19,20 +19,23 @@ e_out X VGND VPWR A 1
 """
 
 
-def run_block(folder, facts, netlist, block, cell=CELL):
+def run_block(folder, facts, netlist, block, cell=CELL, kind="characterise"):
     corner = config.corner(CORNER)
-    deck = decks.render(facts, corner, cell, netlist, [block], [])
+    deck = decks.render(facts, corner, cell, netlist, [block], [], kind=kind)
     expected = {("timing", block["label"], 0, 0)}
     points, _ = sessions.run(deck, netlist.read_text(), f"{cell} {CORNER} test", folder, expected)
     return points[("timing", block["label"], 0, 0)]
 
 
-def test_static_draw_beside_a_known_charge_is_taken_out_once(in_build, tmp_path):
+# the meters stand at 1e6 V before the edge here, and meas keeps seven digits, so a meter read whole at the settling
+# time loses the pulse (0 fJ, in a first version of that read)
+@pytest.mark.parametrize("kind", ["characterise", "verify"])
+def test_static_draw_beside_a_known_charge_is_taken_out_once(in_build, tmp_path, kind):
     facts = kit.load_kit(CORNER)
     netlist = tmp_path / "stand_in.spice"
     netlist.write_text(STAND_IN)
     block = decks.block(facts, CELL, "t0", "X", "A", {"SLEEP": 0}, "rise", "fall", [0.01], [0.001], 10)
-    raw = run_block(tmp_path / "run", facts, netlist, block)
+    raw = run_block(tmp_path / "run", facts, netlist, block, kind=kind)
     pulse = 1.8 * 9e-15 * 1e12
     assert measure.energy_pj(raw, 0.001, 1.8, "fall") == pytest.approx(pulse, rel=0.01)
     # leakage taken out a second time would cost 1.8 uW over the window, far more than 1%
@@ -129,3 +132,31 @@ def test_the_kit_spice_level_shifter_never_pulls_x_down(in_build, tmp_path):
     assert raw[measure.V_BEGIN] > 0.99 * rail
     assert raw[measure.V_END] < 0.01 * rail
     assert measure.delay_ns(raw) > 0
+
+
+NAND = "sky130_fd_sc_hd__nand2_1"
+
+
+@pytest.mark.parametrize("label, pin, side, in_edge, out_edge, load", [
+    ("B fall to Y rise with A high", "B", {"A": 1}, "fall", "rise", 0.05),
+    ("A rise with B low, Y still", "A", {"B": 0}, "rise", None, 0.0005)])
+def test_energy_does_not_grow_with_the_window(in_build, tmp_path, monkeypatch, label, pin, side, in_edge, out_edge,
+                                              load):
+    # the energy ends where the drawn current last falls through the settling threshold; summed to the window's end
+    # instead, as at dc559dd, it grows with the window, since the current past the threshold still draws
+    facts = kit.load_kit(CORNER)
+    netlist = characterise.netlist_path(NAND)
+    slews = [0.01, 0.1, 1.0]
+    found = {}
+    for margin in (100e-12, 5e-9):
+        monkeypatch.setattr(decks, "WINDOW_MARGIN", margin)
+        block = decks.block(facts, NAND, "t0", "Y", pin, side, in_edge, out_edge, slews, [load], 10)
+        deck = decks.render(facts, config.corner(CORNER), NAND, netlist, [block], [])
+        expected = {("timing", "t0", i, 0) for i in range(len(slews))}
+        points, _ = sessions.run(deck, netlist.read_text(), f"{NAND} {CORNER} test", tmp_path / "run", expected)
+        found[margin] = [points[("timing", "t0", i, 0)] for i in range(len(slews))]
+    for short, long in zip(found[100e-12], found[5e-9]):
+        assert abs(long[measure.T_STOP] - short[measure.T_STOP]) > 1e-9
+        assert short[measure.T_SETTLE] < short[measure.T_STOP]
+        energies = [measure.energy_pj(raw, load, 1.8, out_edge) for raw in (short, long)]
+        assert energies[0] == pytest.approx(energies[1], rel=0, abs=0.025e-3), label

@@ -99,7 +99,7 @@ def odd_deck(typical):
 
 
 def section(text, label):
-    return text.split(f"* {label}\n", 1)[1].split("\n* t", 1)[0]
+    return re.split(r"\n\* t\d+\n", text.split(f"* {label}\n", 1)[1], maxsplit=1)[0]
 
 
 @pytest.mark.parametrize("pin, in_edge, ramp, v_in, v_out, first, second", [

@@ -78,17 +78,40 @@ def hand_run(folder, cell, name, rising_input, load, stop_ns):
     v_out = data[:, 1]
     # wrdata writes a time column before every vector
     currents = data[:, 3::2]
+    supplies = currents[:, :len(bench["supplies"])]
+    settle = settle_time(time, (supplies - supplies[0]).sum(axis=1), 50e-12 + ramp)
 
-    # each supply's charge above its pre-edge draw, at its own voltage
+    # each supply's charge above its pre-edge draw up to the settling time, at its own voltage
     energies = {}
     for column, (pin, volts) in enumerate(bench["supplies"].items()):
-        current = currents[:, column]
-        energies[pin] = -volts * (numpy.trapezoid(current, time) - current[0] * time[-1])
+        times, current = up_to(time, supplies[:, column], settle)
+        energies[pin] = -volts * (numpy.trapezoid(current, times) - current[0] * settle)
 
     # the input's charge over its own edge; the ramp's corners are breakpoints, so both are time points
     edge = (time >= 50e-12 - 1e-15) & (time <= 50e-12 + ramp + 1e-15)
     input_charge = -numpy.trapezoid(currents[edge, -1], time[edge])
-    return sum(energies.values()), v_out[-1] - v_out[0], input_charge, energies
+    return sum(energies.values()), numpy.interp(settle, time, v_out) - v_out[0], input_charge, energies
+
+
+def settle_time(time, drawn, ramp_end):
+    """Where the drawn current last falls through the settling threshold, found on the hand run's own samples;
+    the end of the input ramp where the current never rose above it."""
+    size = numpy.abs(drawn)
+    threshold = decks.SETTLE_CURRENT_SHARE * size.max() + decks.SETTLE_CURRENT_FLOOR
+    above = numpy.nonzero(size >= threshold)[0]
+    if not len(above):
+        return ramp_end
+    last = above[-1]
+    if last == len(time) - 1:
+        raise ValueError(f"the drawn current is {size[-1]:.3g} A at the end, over the threshold of {threshold:.3g} A")
+    share = (size[last] - threshold) / (size[last] - size[last + 1])
+    return time[last] + share * (time[last + 1] - time[last])
+
+
+def up_to(time, values, stop):
+    """Samples up to stop, with the value at stop interpolated."""
+    keep = time < stop
+    return numpy.append(time[keep], stop), numpy.append(values[keep], numpy.interp(stop, time, values))
 
 
 @contextlib.contextmanager
@@ -189,8 +212,7 @@ def shifter_point(pair_build, tmp_path_factory):
             patch.setattr(decks, "window_steps", lambda cell, kind: FINE_STEPS)
             (fine_arcs, _, _), fine_windows = egris_tables(SHIFTER, SHIFTER_LARGE, PAIR)
         assert fine_windows == windows
-        # each hand run ends where the project's window ends, since the draw after the edge differs from the
-        # draw before it (7 against 15 pW) and the hand sum takes out the draw before it
+        # each hand run is as long as the project's window and sums up to its own settling time
         runs = {edge: hand_run(folder, SHIFTER, edge, edge == "rise", SHIFTER_LARGE, windows[edge] * 1e9)
                 for edge in ("rise", "fall")}
     return arcs[0], fine_arcs[0], runs

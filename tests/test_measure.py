@@ -20,7 +20,7 @@ def test_delay_and_transition():
 
 def test_energy_takes_the_load_charge_on_a_rising_output_only():
     # 50 fJ from the meters, 10 fF charged by 1.8 V at 1.8 V
-    point = raw(e_supply=50e-15, p_begin=-1e-6, t_stop=10e-9, v_begin=0.0, v_end=1.8)
+    point = raw(e_supply=50e-15, p_begin=-1e-6, t_stop=10e-9, v_begin=0.0, v_settle=1.8, v_end=1.8)
     assert measure.energy_pj(point, 0.010, 1.8, "rise") == pytest.approx((50e-15 - 0.010e-12 * 1.8 * 1.8) * 1e12)
     assert measure.energy_pj(point, 0.010, 1.8, "fall") == pytest.approx(50e-15 * 1e12)
     assert measure.energy_pj(point, 0.010, 1.8, None) == pytest.approx(50e-15 * 1e12)
@@ -57,10 +57,17 @@ def test_still_check_needs_a_swing():
 
 def test_energy_uses_the_measured_rise():
     # an output 1% short of its rail is charged 1% less
-    short = raw(e_supply=50e-15, v_begin=0.0, v_end=1.782)
-    full = raw(e_supply=50e-15, v_begin=0.0, v_end=1.8)
+    short = raw(e_supply=50e-15, v_begin=0.0, v_settle=1.782, v_end=1.8)
+    full = raw(e_supply=50e-15, v_begin=0.0, v_settle=1.8, v_end=1.8)
     difference = measure.energy_pj(short, 0.010, 1.8, "rise") - measure.energy_pj(full, 0.010, 1.8, "rise")
     assert difference == pytest.approx(0.010 * 1.8 * 0.018)
+
+
+@pytest.mark.parametrize("settle, end", [(1.782, 1.8), (1.8, 1.782)])
+def test_energy_takes_the_output_where_the_supply_energy_ends(settle, end):
+    # the supply energy runs to the settling time, so the load's charge is taken there and not at the window's end
+    point = raw(e_supply=50e-15, v_begin=0.0, v_settle=settle, v_end=end)
+    assert measure.energy_pj(point, 0.010, 1.8, "rise") == pytest.approx((50e-15 - 0.010e-12 * 1.8 * settle) * 1e12)
 
 
 def test_capacitance_signs():

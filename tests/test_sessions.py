@@ -7,7 +7,7 @@ from egris import jobs, paths, sessions
 from egris.errors import EgrisError
 
 GOOD = """ngspice banner
-EGRIS timing t0 0 0 1e-11 2e-11 1.5e-11 2.5e-11 1e-15 -1e-13 -8e-15 1.8 0 1e-9 0 0.001
+EGRIS timing t0 0 0 1e-11 2e-11 1.5e-11 2.5e-11 1e-15 -1e-13 -8e-15 1.8 0 1e-9 0 0.001 8e-10 0.0002
 EGRIS leakage s0 1.5e-13
 EGRIS end
 """
@@ -23,7 +23,7 @@ def test_parse_good_log():
     (GOOD.replace("EGRIS end\n", ""), "before its end"),
     (GOOD.replace("ngspice banner", "Error: measure  t_out  when(WHEN) : out of interval"), "point t0 0 0"),
     (GOOD.replace("EGRIS leakage", " meas tran t failed!\nEGRIS leakage"), "point s0"),
-    (GOOD.replace(" 1e-9 0 0.001\n", " 1e-9 0\n"), "printed 11 values"),
+    (GOOD.replace(" 0.001 8e-10 0.0002\n", " 0.001 8e-10\n"), "printed 13 values"),
     (GOOD.replace("2e-11 1.5e-11", "$&t_out 1.5e-11"), "printed"),
     (GOOD.replace("1.5e-13", "nan"), "printed"),
     (GOOD.replace("EGRIS leakage s0 1.5e-13", "EGRIS fail t0 1 2 unsettled vend=1"), "did not settle"),
