@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, G6 to G9 while the level shifter was, and G10 while the headers of the written libraries were checked. M1 to M6 came from the review of the ten-cell library at ce42edc, which ran .ci/run on a clean clone, tried the written files in a strict Liberty reader and drew single-site mutants with the seed 5220.
+Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, G6 to G9 while the level shifter was, and G10 while the headers of the written libraries were checked. M1 to M6 came from the review of the ten-cell library at ce42edc, which ran .ci/run on a clean clone, tried the written files in a strict Liberty reader and drew single-site mutants with the seed 5220. M7 and M8 were found while the cost of verification was cut.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,13 @@ Each finding against the design is kept here with its failing case, its severity
      - Three mutants survived: the kit stage's error for an empty cell list replaced by ``pass`` (a kit file with no cells was written), the netlist stage's check of Netgen's JSON report made to pass a bad net (no test reached that check alone, because every seeded netlist fault failed first on the log's final result), and the line count of the reference CSV's rows in the coverage report started at 4 instead of 2.
      - None in the code, which was right on all three paths. Each path now has a test.
      - tests/test_kit.py (an empty cell list fails and writes no kit file), tests/test_netlist.py (the log of a matching Netgen run with one bad net in its report fails, and passes with the net taken out; the same report with one bad element or one property error in place of the net fails, which also kills the check with either of those dropped, two mutants that survived the whole suite when the first three tests were written), tests/test_coverage.py (a garbled own_ps on line 2 or line 3 names that line). Each mutant, applied to the code, fails these tests. The Netgen mutant was applied both as the report's error replaced by ``pass`` and as the bad nets dropped from the check.
+   * - M7
+     - medium
+     - A point's energy was summed to the end of its window, and a window that is doubled holds more of the slow tail after the settling threshold, so the energy grew with the window and a point that two runs settled in different windows moved. The still edge of isobufsrc_8 at ss_100C_1v60 (SLEEP falling at 0.01 ns with A low) took 12.24, 12.52 and 12.76 fJ in windows of 0.78, 1.55 and 3.1 ns, and still drew 2.3 nA 60 ns after its edge against 8.7 pA before it. Its table's ratio went from 0.085 to 0.330 of the bound between the verification runs of the stage runs at 8b45584 and 6dbe905.
+     - The energy ends at the settling time, the last time that the drawn current falls through the settling threshold (0.1% of its largest departure plus 1 nA), and the load's charge is taken up to the same time. The same still edge takes 12.12, 12.14 and 12.14 fJ in the three windows (a probe copy of the template that printed both sums from the same runs). The window is still extended until the output and the current have settled, and the current is still not back to leakage at that point, which signoff/pending keeps as method:settle-window.
+     - tests/test_deck_runs.py (two points of nand2_1 whose window grows by more than 1 ns hold their energies within 0.025 fJ; with the template of dc559dd they differ by 0.046 and 0.093 fJ). tests/test_energy_hand.py (each hand sum runs to its own settling time, found on its own samples). tests/test_measure.py (the load's charge is taken at the settling time, with the output there and at the window's end unequal in both orders). reports/session_cost.md (the verification of the stage run at 8ed4cc1 against a run of the whole window at the verification's step, on the same libraries).
+   * - M8
+     - low
+     - ngspice's ``meas`` keeps seven significant digits, and a charge meter stands at its pre-edge current times 1e12 ohm before the edge, so a meter read whole by ``meas`` loses a charge that is small against that offset. A stand-in cell drawing 1 uA beside a 9 fC pulse (a meter at 1e6 V) gave 0 fJ in a first version of the read at the settling time. At dc559dd the verification's split read the meters whole; the largest pre-edge draw of the CI cells, isobufsrc_8 at ff_n40C_1v95 with 99 pW (a meter near 50 V), leaves at most 0.01 fJ there.
+     - Each meter and the input's charge are read by ``meas`` as their rise from the start of the run.
+     - tests/test_deck_runs.py (the stand-in's 16.2 fJ within 1%, in a characterisation deck and in a verification deck).

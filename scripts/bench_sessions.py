@@ -16,16 +16,48 @@ from egris import characterise, config, decks, grids, kit as kit_stage, paths, s
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
 
-def cpu_seconds(deck):
-    """CPU of one session, which must print every point and its end, as the stages require."""
+COUNTS = {"Transient iterations": "iterations", "Transient timepoints": "timepoints"}
+END = 'echo "EGRIS end"'
+
+
+def counted(deck):
+    """The deck with ngspice's own count of transient iterations and time points, summed over the session's runs,
+    printed before its end."""
+    if deck.count(END) != 1:
+        raise ValueError("the deck has no single end line to count before")
+    return deck.replace(END, "rusage traniter tranpoints\n" + END)
+
+
+def counts(text):
+    """Transient iterations and time points from a session log; both must be there, once each."""
+    found = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        if name.strip() in COUNTS:
+            key = COUNTS[name.strip()]
+            if key in found:
+                raise ValueError(f"the log counts {key} twice")
+            try:
+                found[key] = int(value)
+            except ValueError:
+                raise ValueError(f"an unreadable count: {line!r}") from None
+    if set(found) != set(COUNTS.values()):
+        raise ValueError(f"the log lacks {sorted(set(COUNTS.values()) - set(found))}")
+    return found
+
+
+def cpu_seconds(deck, with_counts=False):
+    """CPU of one session, which must print every point and its end, as the stages require; with its counts
+    of transient iterations and time points where asked, which do not vary from run to run as CPU does."""
     with tempfile.TemporaryDirectory() as folder:
-        (Path(folder) / "session.sp").write_text(deck)
+        (Path(folder) / "session.sp").write_text(counted(deck) if with_counts else deck)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = subprocess.run(["ngspice", "-b", "session.sp"], cwd=folder, check=True, capture_output=True,
                                 text=True, env={"OMP_NUM_THREADS": "1", "PATH": os.environ["PATH"]})
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         sessions.parse_log(result.stdout + result.stderr, "bench session", Path(folder) / "session.sp")
-    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return (seconds, counts(result.stdout)) if with_counts else seconds
 
 
 def one_point_deck(cell, corner_name, grid):
@@ -55,7 +87,7 @@ def replace_section(report, heading, lines):
 
 def _kind_cpu(job):
     cell, corner, kind, deck = job
-    return cell, corner, kind, cpu_seconds(deck)
+    return (cell, corner, kind, *cpu_seconds(deck, with_counts=True))
 
 
 def kinds():
@@ -76,26 +108,37 @@ def kinds():
     workers = int(os.environ.get("EGRIS_JOBS", os.cpu_count() or 1))
     found = {}
     with ProcessPoolExecutor(workers) as pool:
-        for cell, corner, kind, seconds in pool.map(_kind_cpu, flat):
-            entry = found.setdefault((cell, corner), {"characterise": 0.0, "verify": 0.0, "sessions": [0, 0]})
-            entry[kind] += seconds
+        for cell, corner, kind, seconds, count in pool.map(_kind_cpu, flat):
+            entry = found.setdefault((cell, corner), {"sessions": [0, 0], **{
+                f"{kind_}_{measure}": 0.0 for kind_ in ("characterise", "verify")
+                for measure in ("cpu", "iterations", "timepoints")}})
+            entry[f"{kind}_cpu"] += seconds
+            entry[f"{kind}_iterations"] += count["iterations"]
+            entry[f"{kind}_timepoints"] += count["timepoints"]
             entry["sessions"][kind == "verify"] += 1
     lines = ["## Characterisation against verification", "",
              f"Run: {characterise.run_name('bench-sessions kinds', 'all')}, scripts/bench_sessions.py kinds, "
              f"{workers} ngspice processes at a time on one thread each. Every session of both stages ran uncached in "
              "one pool, the sessions of one cell and corner side by side, so both kinds met the same load on the "
-             "machine. CPU time is the operating system's count of each process.", "",
-             "| cell | corner | sessions | CPU s, characterisation | CPU s, verification | ratio |",
-             "| --- | --- | --- | --- | --- | --- |"]
-    totals = {"characterise": 0.0, "verify": 0.0}
+             "machine. CPU time is the operating system's count of each process. Iterations are ngspice's own count "
+             "of transient Newton iterations over all runs of the sessions (``rusage traniter``), which is the same "
+             "in every run of the same decks.", "",
+             "| cell | corner | sessions | CPU s, characterisation | CPU s, verification | CPU ratio "
+             "| iterations, characterisation | iterations, verification | iteration ratio |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    totals = {key: 0.0 for key in ("characterise_cpu", "verify_cpu", "characterise_iterations", "verify_iterations")}
     for (cell, corner), entry in sorted(found.items(), key=lambda item: (item[0][1], item[0][0])):
-        for kind in totals:
-            totals[kind] += entry[kind]
+        for key in totals:
+            totals[key] += entry[key]
         lines.append(f"| {cell} | {corner} | {entry['sessions'][0]} and {entry['sessions'][1]} | "
-                     f"{entry['characterise']:.1f} | {entry['verify']:.1f} | "
-                     f"{entry['verify'] / entry['characterise']:.2f} |")
-    lines.append(f"| all | | | {totals['characterise']:.1f} | {totals['verify']:.1f} | "
-                 f"{totals['verify'] / totals['characterise']:.2f} |")
+                     f"{entry['characterise_cpu']:.1f} | {entry['verify_cpu']:.1f} | "
+                     f"{entry['verify_cpu'] / entry['characterise_cpu']:.2f} | "
+                     f"{entry['characterise_iterations']:.0f} | {entry['verify_iterations']:.0f} | "
+                     f"{entry['verify_iterations'] / entry['characterise_iterations']:.2f} |")
+    lines.append(f"| all | | | {totals['characterise_cpu']:.1f} | {totals['verify_cpu']:.1f} | "
+                 f"{totals['verify_cpu'] / totals['characterise_cpu']:.2f} | "
+                 f"{totals['characterise_iterations']:.0f} | {totals['verify_iterations']:.0f} | "
+                 f"{totals['verify_iterations'] / totals['characterise_iterations']:.2f} |")
     print("\n".join(lines))
     replace_section(paths.ROOT / "reports" / "session_cost.md", lines[0], lines)
     return 0

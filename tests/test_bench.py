@@ -97,3 +97,20 @@ def test_a_reference_build_stands_in_for_the_before_run(tmp_path):
     assert "1 moved" in "\n".join(stages.ratio_lines(stages.ratios(before), stages.ratios(after)))
     with pytest.raises(SystemExit, match="go together"):
         stages.main(["report", str(before), str(after), "--reference", str(reference.parent.parent)])
+
+
+def test_a_session_is_counted_once_and_a_missing_or_garbled_count_fails():
+    bench = script("bench_sessions")
+    deck = ("* bench\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 10p 5n\ndestroy all\ntran 10p 5n\n"
+            "echo \"EGRIS leakage s0 1e-12\"\necho \"EGRIS end\"\n.endc\n.end\n")
+    seconds, counts = bench.cpu_seconds(deck, with_counts=True)
+    # the two runs' counts add up: an RC step of 5 ns at a 10 ps step takes at least 500 points a run
+    assert seconds > 0 and counts["timepoints"] >= 1000 and counts["iterations"] >= counts["timepoints"]
+    with pytest.raises(ValueError, match="lacks"):
+        bench.counts("Transient iterations = 12\n")
+    with pytest.raises(ValueError, match="unreadable"):
+        bench.counts("Transient iterations = many\nTransient timepoints = 3\n")
+    with pytest.raises(ValueError, match="twice"):
+        bench.counts("Transient iterations = 1\nTransient iterations = 2\nTransient timepoints = 3\n")
+    with pytest.raises(ValueError, match="single end"):
+        bench.counted(deck.replace("echo \"EGRIS end\"\n", ""))
