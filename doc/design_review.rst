@@ -221,7 +221,7 @@ Each finding against the design is kept here with its failing case, its severity
      - medium
      - Verification of the three CI corners and the pair took 2,305 CPU seconds of sessions against 1,258 for their characterisation in the run of scripts/bench_stages.py at 8b45584, because every verification point ran its whole window at a sixteen-hundredth and a point with a short output edge ran the whole window again at a fortieth of that edge. ``make test`` also wrote the typical library again beside ``make ci``.
      - Each verification point finds its window at half the characterisation's step count, then runs the input and output edges again at a sixteen-hundredth of the window, cut to a fortieth of a short output edge, and takes the settling tail from the first run, with the load's charge taken over each run's own part of the swing. A ramp that outlasts the output edge by more than a quarter of the window is run again at the characterisation's step rather than carried on at the finer one. A cell and corner is verified in one session. ``make test`` builds the typical library only when it is missing.
-     - tests/test_verify_split.py (both runs against one run of the whole window at the finer step, within a tenth of the bound on clkinvkapwr_2 and isobufsrc_1; without the load's charge taken over each run's part, 0.38 and 0.16 fJ off). tests/test_decks.py (the step counts of both runs, the level shifter's included). tests/test_makefile.py. reports/session_cost.md (the CPU of each stage before and after, the ratio of every verified table, and every verification figure point by point against the runs at 8b45584; the costs side by side in one pool). The cost is not yet below characterisation's and stands in signoff/pending as budget:verification-cpu.
+     - tests/test_verify_split.py (both runs against one run of the whole window at the finer step, within a tenth of the bound on clkinvkapwr_2 and isobufsrc_1; without the load's charge taken over each run's part, 0.38 and 0.16 fJ off). tests/test_decks.py (the step counts of both runs, the level shifter's included). tests/test_makefile.py. reports/session_cost.md (the CPU of each stage in the stage runs at 8b45584 and b269a45; the ratio of every verified table and every verification figure of the run at b269a45 against scripts/verify_whole.py, one run of each whole window at the finer step, on the same libraries; the CPU and the ngspice iterations of both stages side by side in one pool). The cost is not below characterisation's (1.10 times its iterations at b269a45) and stands in signoff/pending as budget:verification-cpu.
    * - M6
      - low
      - Three mutants survived: the kit stage's error for an empty cell list replaced by ``pass`` (a kit file with no cells was written), the netlist stage's check of Netgen's JSON report made to pass a bad net (no test reached that check alone, because every seeded netlist fault failed first on the log's final result), and the line count of the reference CSV's rows in the coverage report started at 4 instead of 2.

@@ -1,5 +1,5 @@
 /* egris liberty merge at tt_025C_1v80_lowlv1v20 of 1 cells */
-/* sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4: run egris characterise tt_025C_1v80_lowlv1v20 at 6dbe905, 2026-12-20 13:01 UTC */
+/* sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4: run egris characterise tt_025C_1v80_lowlv1v20 at b269a45, 2026-12-20 16:26 UTC */
 library ("egris__tt_025C_1v80_lowlv1v20") {
   define (default_arc_mode, library, string);
   define (default_constraint_arc_mode, library, string);
@@ -202,24 +202,24 @@ library ("egris__tt_025C_1v80_lowlv1v20") {
         rise_power ("power_outputs_7_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00160613, 0.00515929, 0.016573, 0.0532366, 0.17101, 0.549326");
-          values ("0.0435806, 0.04370754, 0.04407489, 0.04491818, 0.04613742, 0.0470066, 0.04710376", \
-            "0.0435271, 0.04365404, 0.04402189, 0.04486458, 0.04608242, 0.0469356, 0.04708376", \
-            "0.0438504, 0.04397734, 0.04434589, 0.04518838, 0.04640442, 0.0472516, 0.04751376", \
-            "0.045788, 0.04590743, 0.046284, 0.04712748, 0.04834642, 0.0492266, 0.04979376", \
-            "0.05094432, 0.05107247, 0.0514421, 0.05228348, 0.05350242, 0.0543686, 0.05469376", \
-            "0.0639494, 0.06407714, 0.0644491, 0.06529748, 0.06651542, 0.0673506, 0.06753376", \
-            "0.103513, 0.1036441, 0.1040209, 0.1048705, 0.1060864, 0.1068916, 0.1069538");
+          values ("0.04357298, 0.04369871, 0.04406624, 0.044912, 0.04613312, 0.04700314, 0.04709715", \
+            "0.04351948, 0.04364511, 0.04401304, 0.0448584, 0.04607712, 0.04693214, 0.04708715", \
+            "0.04384278, 0.04396841, 0.04433664, 0.0451822, 0.04640012, 0.04724814, 0.04751715", \
+            "0.04578028, 0.04590551, 0.04627444, 0.0471212, 0.04834212, 0.04922314, 0.04978715", \
+            "0.05093858, 0.05106421, 0.05143234, 0.0522772, 0.05349812, 0.05436514, 0.05468715", \
+            "0.06394168, 0.06406819, 0.06443924, 0.0652912, 0.06651112, 0.06734714, 0.06752715", \
+            "0.1035392, 0.1036688, 0.1040414, 0.1048751, 0.1060821, 0.1068881, 0.1069471");
         }
         fall_power ("power_outputs_7_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00160613, 0.00515929, 0.016573, 0.0532366, 0.17101, 0.549326");
-          values ("0.0667615, 0.0667846, 0.0670608, 0.0679998, 0.0693498, 0.0702265, 0.0700973", \
-            "0.065453, 0.0654752, 0.0657572, 0.0666938, 0.0680437, 0.0688759, 0.0688375", \
-            "0.0642227, 0.0642419, 0.0645278, 0.065468, 0.0668207, 0.0676619, 0.0677249", \
-            "0.0631974, 0.0632207, 0.0635013, 0.064434, 0.0657989, 0.066646, 0.0667772", \
-            "0.0623287, 0.0623517, 0.0626323, 0.0635763, 0.0649337, 0.065778, 0.0658965", \
-            "0.0634564, 0.0634791, 0.063759, 0.0647071, 0.0660586, 0.0669053, 0.0671238", \
-            "0.0712695, 0.0712922, 0.0715693, 0.0724936, 0.0738213, 0.0746674, 0.0748045");
+          values ("0.0667473, 0.0667704, 0.0670476, 0.0679851, 0.0693345, 0.0701993, 0.0700117", \
+            "0.065439, 0.0654612, 0.0657436, 0.0666793, 0.0680286, 0.0688491, 0.068753", \
+            "0.0642088, 0.0642341, 0.0645139, 0.0654537, 0.0668057, 0.0676353, 0.0676414", \
+            "0.0631843, 0.0632071, 0.0634874, 0.0644325, 0.0657842, 0.0666198, 0.0666945", \
+            "0.0623152, 0.0623381, 0.0626186, 0.0635666, 0.064919, 0.065752, 0.0658148", \
+            "0.063443, 0.0634657, 0.0637454, 0.0646936, 0.0660441, 0.0668795, 0.0670427", \
+            "0.0712598, 0.0712815, 0.0715576, 0.0724814, 0.0738084, 0.0746444, 0.0747318");
         }
       }
     }

@@ -4,7 +4,7 @@ Each table of the written Liberty file, read back and interpolated as OpenSTA do
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -12,14 +12,14 @@ Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->Y cell_fall | 99 | -1.133 ps | 46.718 ps | 0.49 | pass |
 | A->Y rise_transition | 99 | +1.086 ps | 40.717 ps | 0.53 | pass |
 | A->Y fall_transition | 99 | +1.066 ps | 39.529 ps | 0.53 | pass |
-| A->Y rise_power | 99 | +0.055 fJ | 12.919 fJ | 0.09 | pass |
-| A->Y fall_power | 99 | +0.062 fJ | -5.980 fJ | 0.12 | pass |
+| A->Y rise_power | 99 | +0.056 fJ | 12.917 fJ | 0.09 | pass |
+| A->Y fall_power | 99 | +0.062 fJ | -5.981 fJ | 0.12 | pass |
 | leakage when !A | 1 | -0.000 pW | 0.151 pW | 0.00 | pass |
 | leakage when A | 1 | -0.000 pW | 8.184 pW | 0.00 | pass |
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -27,18 +27,18 @@ Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->X cell_fall | 121 | -0.961 ps | 203.952 ps | 0.09 | pass |
 | A->X rise_transition | 121 | +0.202 ps | 39.537 ps | 0.10 | pass |
 | A->X fall_transition | 121 | +0.233 ps | 16.338 ps | 0.12 | pass |
-| A->X rise_power | 121 | +0.055 fJ | 5.457 fJ | 0.11 | pass |
-| A->X fall_power | 121 | +0.038 fJ | 8.064 fJ | 0.08 | pass |
+| A->X rise_power | 121 | +0.056 fJ | 5.455 fJ | 0.11 | pass |
+| A->X fall_power | 121 | +0.039 fJ | 8.054 fJ | 0.08 | pass |
 | SLEEP->X cell_rise | 121 | -1.090 ps | 176.624 ps | 0.12 | pass |
 | SLEEP->X cell_fall | 121 | -0.908 ps | 46.932 ps | 0.39 | pass |
 | SLEEP->X rise_transition | 121 | +0.243 ps | 36.259 ps | 0.12 | pass |
 | SLEEP->X fall_transition | 121 | +0.552 ps | 27.458 ps | 0.28 | pass |
-| SLEEP->X rise_power | 121 | +0.020 fJ | 7.961 fJ | 0.04 | pass |
-| SLEEP->X fall_power | 121 | +0.031 fJ | -0.675 fJ | 0.06 | pass |
-| A when SLEEP rise_power | 11 | +0.014 fJ | 1.062 fJ | 0.03 | pass |
-| A when SLEEP fall_power | 11 | +0.017 fJ | 5.357 fJ | 0.03 | pass |
-| SLEEP when !A rise_power | 11 | +0.008 fJ | -3.139 fJ | 0.02 | pass |
-| SLEEP when !A fall_power | 11 | -0.000 fJ | 3.251 fJ | 0.00 | pass |
+| SLEEP->X rise_power | 121 | +0.019 fJ | 7.957 fJ | 0.04 | pass |
+| SLEEP->X fall_power | 121 | -0.022 fJ | -0.320 fJ | 0.04 | pass |
+| A when SLEEP rise_power | 11 | +0.008 fJ | 1.062 fJ | 0.02 | pass |
+| A when SLEEP fall_power | 11 | +0.016 fJ | 5.354 fJ | 0.03 | pass |
+| SLEEP when !A rise_power | 11 | +0.004 fJ | -3.157 fJ | 0.01 | pass |
+| SLEEP when !A fall_power | 11 | +0.002 fJ | 3.256 fJ | 0.00 | pass |
 | leakage when !A&!SLEEP | 1 | +0.000 pW | 2.804 pW | 0.00 | pass |
 | leakage when !A&SLEEP | 1 | +0.000 pW | 2.802 pW | 0.00 | pass |
 | leakage when A&!SLEEP | 1 | -0.000 pW | 4.523 pW | 0.00 | pass |
@@ -46,7 +46,7 @@ Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -54,18 +54,18 @@ Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->X cell_fall | 156 | -2.120 ps | 424.186 ps | 0.10 | pass |
 | A->X rise_transition | 156 | +0.557 ps | 164.200 ps | 0.07 | pass |
 | A->X fall_transition | 156 | +0.323 ps | 19.505 ps | 0.16 | pass |
-| A->X rise_power | 156 | -0.220 fJ | 63.768 fJ | 0.07 | pass |
-| A->X fall_power | 156 | +0.230 fJ | 57.546 fJ | 0.08 | pass |
+| A->X rise_power | 156 | -0.224 fJ | 63.759 fJ | 0.07 | pass |
+| A->X fall_power | 156 | +0.157 fJ | 57.452 fJ | 0.05 | pass |
 | SLEEP->X cell_rise | 156 | -5.308 ps | 503.156 ps | 0.21 | pass |
 | SLEEP->X cell_fall | 156 | -0.971 ps | 25.525 ps | 0.49 | pass |
 | SLEEP->X rise_transition | 156 | -0.510 ps | 33.753 ps | 0.26 | pass |
 | SLEEP->X fall_transition | 156 | +2.449 ps | 181.431 ps | 0.27 | pass |
-| SLEEP->X rise_power | 156 | +0.167 fJ | 43.969 fJ | 0.08 | pass |
-| SLEEP->X fall_power | 156 | +0.168 fJ | -10.092 fJ | 0.33 | pass |
-| A when SLEEP rise_power | 13 | +0.018 fJ | 22.568 fJ | 0.02 | pass |
-| A when SLEEP fall_power | 13 | +0.042 fJ | 32.310 fJ | 0.03 | pass |
-| SLEEP when !A rise_power | 13 | -0.000 fJ | -10.265 fJ | 0.00 | pass |
-| SLEEP when !A fall_power | 13 | -0.169 fJ | 15.635 fJ | 0.22 | pass |
+| SLEEP->X rise_power | 156 | +0.165 fJ | 44.368 fJ | 0.07 | pass |
+| SLEEP->X fall_power | 156 | +0.167 fJ | -10.091 fJ | 0.33 | pass |
+| A when SLEEP rise_power | 13 | +0.023 fJ | 22.561 fJ | 0.02 | pass |
+| A when SLEEP fall_power | 13 | +0.033 fJ | 32.304 fJ | 0.02 | pass |
+| SLEEP when !A rise_power | 13 | +0.002 fJ | -10.247 fJ | 0.00 | pass |
+| SLEEP when !A fall_power | 13 | +0.049 fJ | 15.811 fJ | 0.06 | pass |
 | leakage when !A&!SLEEP | 1 | -0.000 pW | 1.882 pW | 0.00 | pass |
 | leakage when !A&SLEEP | 1 | +0.000 pW | 22.261 pW | 0.00 | pass |
 | leakage when A&!SLEEP | 1 | -0.000 pW | 9.058 pW | 0.00 | pass |
@@ -73,7 +73,7 @@ Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -81,18 +81,18 @@ Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->X cell_fall | 48 | -2.909 ps | 396.246 ps | 0.15 | pass |
 | A->X rise_transition | 48 | +1.217 ps | 67.460 ps | 0.36 | pass |
 | A->X fall_transition | 48 | -0.705 ps | 55.100 ps | 0.26 | pass |
-| A->X rise_power | 48 | -0.038 fJ | 4.708 fJ | 0.08 | pass |
-| A->X fall_power | 48 | -0.024 fJ | 7.932 fJ | 0.05 | pass |
+| A->X rise_power | 48 | -0.038 fJ | 4.707 fJ | 0.08 | pass |
+| A->X fall_power | 48 | -0.024 fJ | 7.931 fJ | 0.05 | pass |
 | SLEEP->X cell_rise | 48 | -1.689 ps | 85.892 ps | 0.39 | pass |
 | SLEEP->X cell_fall | 48 | -1.502 ps | 218.651 ps | 0.14 | pass |
 | SLEEP->X rise_transition | 48 | +1.153 ps | 65.400 ps | 0.35 | pass |
 | SLEEP->X fall_transition | 48 | -0.436 ps | 47.700 ps | 0.18 | pass |
-| SLEEP->X rise_power | 48 | -0.027 fJ | 5.146 fJ | 0.05 | pass |
-| SLEEP->X fall_power | 48 | -0.028 fJ | 8.742 fJ | 0.06 | pass |
+| SLEEP->X rise_power | 48 | -0.028 fJ | 5.132 fJ | 0.06 | pass |
+| SLEEP->X fall_power | 48 | -0.028 fJ | 8.741 fJ | 0.06 | pass |
 | A when SLEEP rise_power | 8 | +0.000 fJ | -0.517 fJ | 0.00 | pass |
-| A when SLEEP fall_power | 8 | +0.003 fJ | 0.761 fJ | 0.01 | pass |
-| SLEEP when A rise_power | 8 | +0.001 fJ | -1.276 fJ | 0.00 | pass |
-| SLEEP when A fall_power | 8 | +0.000 fJ | 1.387 fJ | 0.00 | pass |
+| A when SLEEP fall_power | 8 | -0.001 fJ | 0.741 fJ | 0.00 | pass |
+| SLEEP when A rise_power | 8 | +0.003 fJ | -1.316 fJ | 0.01 | pass |
+| SLEEP when A fall_power | 8 | +0.001 fJ | 1.387 fJ | 0.00 | pass |
 | leakage when !A&!SLEEP | 1 | +0.000 pW | 2.879 pW | 0.00 | pass |
 | leakage when !A&SLEEP | 1 | +0.000 pW | 0.427 pW | 0.00 | pass |
 | leakage when A&!SLEEP | 1 | +0.000 pW | 4.298 pW | 0.00 | pass |
@@ -100,7 +100,7 @@ Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -108,18 +108,18 @@ Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->X cell_fall | 48 | -1.913 ps | 142.166 ps | 0.27 | pass |
 | A->X rise_transition | 48 | +0.974 ps | 64.542 ps | 0.30 | pass |
 | A->X fall_transition | 48 | +2.024 ps | 149.030 ps | 0.27 | pass |
-| A->X rise_power | 48 | -0.025 fJ | 4.839 fJ | 0.05 | pass |
-| A->X fall_power | 48 | +0.034 fJ | 7.996 fJ | 0.07 | pass |
+| A->X rise_power | 48 | -0.026 fJ | 4.839 fJ | 0.05 | pass |
+| A->X fall_power | 48 | +0.034 fJ | 7.985 fJ | 0.07 | pass |
 | SLEEP_B->X cell_rise | 48 | -1.503 ps | 95.744 ps | 0.31 | pass |
 | SLEEP_B->X cell_fall | 48 | -1.110 ps | 156.608 ps | 0.14 | pass |
 | SLEEP_B->X rise_transition | 48 | +0.829 ps | 69.550 ps | 0.24 | pass |
 | SLEEP_B->X fall_transition | 48 | +0.520 ps | 16.168 ps | 0.26 | pass |
-| SLEEP_B->X rise_power | 48 | -0.029 fJ | 4.901 fJ | 0.06 | pass |
-| SLEEP_B->X fall_power | 48 | -0.026 fJ | 9.197 fJ | 0.05 | pass |
-| A when !SLEEP_B rise_power | 8 | -0.012 fJ | -1.367 fJ | 0.02 | pass |
+| SLEEP_B->X rise_power | 48 | -0.030 fJ | 4.901 fJ | 0.06 | pass |
+| SLEEP_B->X fall_power | 48 | -0.029 fJ | 9.522 fJ | 0.06 | pass |
+| A when !SLEEP_B rise_power | 8 | +0.002 fJ | -1.382 fJ | 0.00 | pass |
 | A when !SLEEP_B fall_power | 8 | +0.000 fJ | 1.722 fJ | 0.00 | pass |
-| SLEEP_B when !A rise_power | 8 | -0.001 fJ | -1.386 fJ | 0.00 | pass |
-| SLEEP_B when !A fall_power | 8 | +0.005 fJ | 1.395 fJ | 0.01 | pass |
+| SLEEP_B when !A rise_power | 8 | +0.000 fJ | -1.385 fJ | 0.00 | pass |
+| SLEEP_B when !A fall_power | 8 | +0.002 fJ | 1.382 fJ | 0.00 | pass |
 | leakage when !A&!SLEEP_B | 1 | +0.000 pW | 2.771 pW | 0.00 | pass |
 | leakage when !A&SLEEP_B | 1 | +0.000 pW | 2.803 pW | 0.00 | pass |
 | leakage when A&!SLEEP_B | 1 | +0.000 pW | 2.830 pW | 0.00 | pass |
@@ -127,7 +127,7 @@ Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -135,14 +135,14 @@ Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->X cell_fall | 36 | -5.657 ps | 388.191 ps | 0.29 | pass |
 | A->X rise_transition | 36 | +0.381 ps | 62.741 ps | 0.12 | pass |
 | A->X fall_transition | 36 | -0.317 ps | 29.763 ps | 0.16 | pass |
-| A->X rise_power | 36 | -0.788 fJ | 66.475 fJ | 0.24 | pass |
-| A->X fall_power | 36 | +0.201 fJ | 58.349 fJ | 0.07 | pass |
+| A->X rise_power | 36 | -0.788 fJ | 66.471 fJ | 0.24 | pass |
+| A->X fall_power | 36 | +0.201 fJ | 58.320 fJ | 0.07 | pass |
 | leakage when !A | 1 | +0.000 pW | 14.577 pW | 0.00 | pass |
 | leakage when A | 1 | -0.000 pW | 9.122 pW | 0.00 | pass |
 
 ## sky130_fd_sc_hd__mux2_4 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -150,38 +150,38 @@ Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
 | A0->X cell_fall | 56 | -3.193 ps | 317.657 ps | 0.20 | pass |
 | A0->X rise_transition | 56 | +3.255 ps | 214.570 ps | 0.30 | pass |
 | A0->X fall_transition | 56 | +4.233 ps | 295.180 ps | 0.29 | pass |
-| A0->X rise_power | 56 | -0.184 fJ | 21.586 fJ | 0.17 | pass |
-| A0->X fall_power | 56 | -0.164 fJ | 29.183 fJ | 0.11 | pass |
+| A0->X rise_power | 56 | -0.185 fJ | 21.570 fJ | 0.17 | pass |
+| A0->X fall_power | 56 | -0.155 fJ | 29.156 fJ | 0.11 | pass |
 | A1->X cell_rise | 56 | -2.345 ps | 167.938 ps | 0.28 | pass |
 | A1->X cell_fall | 56 | -3.203 ps | 317.652 ps | 0.20 | pass |
 | A1->X rise_transition | 56 | +3.258 ps | 214.570 ps | 0.30 | pass |
 | A1->X fall_transition | 56 | +4.225 ps | 295.190 ps | 0.29 | pass |
-| A1->X rise_power | 56 | -0.182 fJ | 21.454 fJ | 0.17 | pass |
-| A1->X fall_power | 56 | -0.165 fJ | 29.181 fJ | 0.11 | pass |
+| A1->X rise_power | 56 | -0.181 fJ | 21.399 fJ | 0.17 | pass |
+| A1->X fall_power | 56 | -0.155 fJ | 29.153 fJ | 0.11 | pass |
 | S->X when !A0&A1 cell_rise | 56 | -3.349 ps | 295.817 ps | 0.23 | pass |
 | S->X when !A0&A1 cell_fall | 56 | -3.291 ps | 324.975 ps | 0.20 | pass |
 | S->X when !A0&A1 rise_transition | 56 | +2.108 ps | 211.370 ps | 0.20 | pass |
 | S->X when !A0&A1 fall_transition | 56 | +3.332 ps | 282.460 ps | 0.24 | pass |
-| S->X when !A0&A1 rise_power | 56 | -0.144 fJ | 21.935 fJ | 0.13 | pass |
-| S->X when !A0&A1 fall_power | 56 | -0.163 fJ | 37.829 fJ | 0.09 | pass |
+| S->X when !A0&A1 rise_power | 56 | -0.146 fJ | 21.921 fJ | 0.13 | pass |
+| S->X when !A0&A1 fall_power | 56 | -0.155 fJ | 37.801 fJ | 0.08 | pass |
 | S->X when A0&!A1 cell_rise | 56 | -2.308 ps | 216.665 ps | 0.21 | pass |
 | S->X when A0&!A1 cell_fall | 56 | -4.088 ps | 370.958 ps | 0.22 | pass |
 | S->X when A0&!A1 rise_transition | 56 | +0.732 ps | 206.450 ps | 0.07 | pass |
 | S->X when A0&!A1 fall_transition | 56 | -0.521 ps | 46.222 ps | 0.23 | pass |
-| S->X when A0&!A1 rise_power | 56 | -0.168 fJ | 35.227 fJ | 0.10 | pass |
-| S->X when A0&!A1 fall_power | 56 | -0.179 fJ | 25.592 fJ | 0.14 | pass |
-| A0 when !A1&S rise_power | 8 | +0.005 fJ | -3.069 fJ | 0.01 | pass |
-| A0 when !A1&S fall_power | 8 | +0.002 fJ | 3.767 fJ | 0.00 | pass |
-| A0 when A1&S rise_power | 8 | -0.005 fJ | -1.244 fJ | 0.01 | pass |
-| A0 when A1&S fall_power | 8 | -0.020 fJ | 1.826 fJ | 0.04 | pass |
-| A1 when !A0&!S rise_power | 8 | +0.007 fJ | -3.162 fJ | 0.01 | pass |
-| A1 when !A0&!S fall_power | 8 | +0.003 fJ | 3.766 fJ | 0.01 | pass |
-| A1 when A0&!S rise_power | 8 | -0.005 fJ | -1.283 fJ | 0.01 | pass |
-| A1 when A0&!S fall_power | 8 | +0.009 fJ | 1.886 fJ | 0.02 | pass |
-| S when !A0&!A1 rise_power | 8 | +0.030 fJ | -2.088 fJ | 0.06 | pass |
-| S when !A0&!A1 fall_power | 8 | +0.030 fJ | 10.877 fJ | 0.05 | pass |
-| S when A0&A1 rise_power | 8 | +0.032 fJ | -1.920 fJ | 0.06 | pass |
-| S when A0&A1 fall_power | 8 | +0.021 fJ | 10.956 fJ | 0.04 | pass |
+| S->X when A0&!A1 rise_power | 56 | -0.170 fJ | 35.207 fJ | 0.10 | pass |
+| S->X when A0&!A1 fall_power | 56 | -0.174 fJ | 25.561 fJ | 0.14 | pass |
+| A0 when !A1&S rise_power | 8 | +0.003 fJ | -3.064 fJ | 0.01 | pass |
+| A0 when !A1&S fall_power | 8 | +0.002 fJ | 3.756 fJ | 0.00 | pass |
+| A0 when A1&S rise_power | 8 | +0.001 fJ | -1.245 fJ | 0.00 | pass |
+| A0 when A1&S fall_power | 8 | -0.002 fJ | 1.749 fJ | 0.00 | pass |
+| A1 when !A0&!S rise_power | 8 | +0.008 fJ | -3.182 fJ | 0.02 | pass |
+| A1 when !A0&!S fall_power | 8 | +0.002 fJ | 3.762 fJ | 0.00 | pass |
+| A1 when A0&!S rise_power | 8 | +0.001 fJ | -1.284 fJ | 0.00 | pass |
+| A1 when A0&!S fall_power | 8 | -0.002 fJ | 1.884 fJ | 0.00 | pass |
+| S when !A0&!A1 rise_power | 8 | +0.028 fJ | -2.093 fJ | 0.06 | pass |
+| S when !A0&!A1 fall_power | 8 | +0.031 fJ | 10.905 fJ | 0.06 | pass |
+| S when A0&A1 rise_power | 8 | +0.031 fJ | -1.917 fJ | 0.06 | pass |
+| S when A0&A1 fall_power | 8 | +0.020 fJ | 10.942 fJ | 0.04 | pass |
 | leakage when !A0&!A1&!S | 1 | -0.000 pW | 11.423 pW | 0.00 | pass |
 | leakage when !A0&!A1&S | 1 | -0.000 pW | 13.925 pW | 0.00 | pass |
 | leakage when !A0&A1&!S | 1 | +0.000 pW | 11.577 pW | 0.00 | pass |
@@ -193,7 +193,7 @@ Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__inv_2 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -201,14 +201,14 @@ Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->Y cell_fall | 120 | -1.271 ps | 6.817 ps | 0.64 | pass |
 | A->Y rise_transition | 120 | +0.703 ps | 21.741 ps | 0.35 | pass |
 | A->Y fall_transition | 120 | +0.590 ps | 21.540 ps | 0.30 | pass |
-| A->Y rise_power | 120 | +0.053 fJ | 10.328 fJ | 0.10 | pass |
-| A->Y fall_power | 120 | +0.060 fJ | -2.972 fJ | 0.12 | pass |
+| A->Y rise_power | 120 | +0.052 fJ | 10.328 fJ | 0.10 | pass |
+| A->Y fall_power | 120 | +0.059 fJ | -2.972 fJ | 0.12 | pass |
 | leakage when !A | 1 | +0.000 pW | 0.450 pW | 0.00 | pass |
 | leakage when A | 1 | +0.000 pW | 5.456 pW | 0.00 | pass |
 
 ## sky130_fd_sc_hd__nand2_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -216,18 +216,18 @@ Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->Y cell_fall | 120 | -1.204 ps | 40.222 ps | 0.60 | pass |
 | A->Y rise_transition | 120 | +0.672 ps | 18.751 ps | 0.34 | pass |
 | A->Y fall_transition | 120 | +0.622 ps | 24.704 ps | 0.31 | pass |
-| A->Y rise_power | 120 | +0.029 fJ | 5.137 fJ | 0.06 | pass |
+| A->Y rise_power | 120 | +0.028 fJ | 5.136 fJ | 0.06 | pass |
 | A->Y fall_power | 120 | +0.025 fJ | -0.938 fJ | 0.05 | pass |
 | B->Y cell_rise | 120 | -6.648 ps | 722.757 ps | 0.18 | pass |
 | B->Y cell_fall | 120 | -1.249 ps | 53.567 ps | 0.47 | pass |
 | B->Y rise_transition | 120 | +0.453 ps | 21.403 ps | 0.23 | pass |
 | B->Y fall_transition | 120 | +0.359 ps | 24.562 ps | 0.18 | pass |
-| B->Y rise_power | 120 | +0.048 fJ | 7.940 fJ | 0.10 | pass |
-| B->Y fall_power | 120 | +0.023 fJ | -1.070 fJ | 0.05 | pass |
-| A when !B rise_power | 10 | -0.018 fJ | -3.224 fJ | 0.04 | pass |
-| A when !B fall_power | 10 | +0.000 fJ | 3.769 fJ | 0.00 | pass |
-| B when !A rise_power | 10 | -0.000 fJ | -3.250 fJ | 0.00 | pass |
-| B when !A fall_power | 10 | +0.009 fJ | 3.264 fJ | 0.02 | pass |
+| B->Y rise_power | 120 | -0.029 fJ | 7.956 fJ | 0.06 | pass |
+| B->Y fall_power | 120 | +0.023 fJ | -1.071 fJ | 0.05 | pass |
+| A when !B rise_power | 10 | +0.004 fJ | -3.253 fJ | 0.01 | pass |
+| A when !B fall_power | 10 | +0.001 fJ | 3.767 fJ | 0.00 | pass |
+| B when !A rise_power | 10 | -0.000 fJ | -3.249 fJ | 0.00 | pass |
+| B when !A fall_power | 10 | +0.001 fJ | 3.238 fJ | 0.00 | pass |
 | leakage when !A&!B | 1 | +0.000 pW | 0.062 pW | 0.00 | pass, below the floor |
 | leakage when !A&B | 1 | +0.000 pW | 0.225 pW | 0.00 | pass |
 | leakage when A&!B | 1 | +0.000 pW | 0.217 pW | 0.00 | pass |
@@ -235,7 +235,7 @@ Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__and2_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -243,18 +243,18 @@ Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->X cell_fall | 48 | -1.913 ps | 142.166 ps | 0.27 | pass |
 | A->X rise_transition | 48 | +0.974 ps | 64.542 ps | 0.30 | pass |
 | A->X fall_transition | 48 | +2.024 ps | 149.030 ps | 0.27 | pass |
-| A->X rise_power | 48 | -0.025 fJ | 4.839 fJ | 0.05 | pass |
-| A->X fall_power | 48 | +0.034 fJ | 7.996 fJ | 0.07 | pass |
+| A->X rise_power | 48 | -0.026 fJ | 4.839 fJ | 0.05 | pass |
+| A->X fall_power | 48 | +0.034 fJ | 7.985 fJ | 0.07 | pass |
 | B->X cell_rise | 48 | -1.503 ps | 95.744 ps | 0.31 | pass |
 | B->X cell_fall | 48 | -1.110 ps | 156.608 ps | 0.14 | pass |
 | B->X rise_transition | 48 | +0.829 ps | 69.550 ps | 0.24 | pass |
 | B->X fall_transition | 48 | +0.520 ps | 16.168 ps | 0.26 | pass |
-| B->X rise_power | 48 | -0.029 fJ | 4.901 fJ | 0.06 | pass |
-| B->X fall_power | 48 | -0.026 fJ | 9.197 fJ | 0.05 | pass |
-| A when !B rise_power | 8 | -0.012 fJ | -1.367 fJ | 0.02 | pass |
+| B->X rise_power | 48 | -0.030 fJ | 4.901 fJ | 0.06 | pass |
+| B->X fall_power | 48 | -0.029 fJ | 9.522 fJ | 0.06 | pass |
+| A when !B rise_power | 8 | +0.002 fJ | -1.382 fJ | 0.00 | pass |
 | A when !B fall_power | 8 | +0.000 fJ | 1.722 fJ | 0.00 | pass |
-| B when !A rise_power | 8 | -0.001 fJ | -1.386 fJ | 0.00 | pass |
-| B when !A fall_power | 8 | +0.005 fJ | 1.395 fJ | 0.01 | pass |
+| B when !A rise_power | 8 | +0.000 fJ | -1.385 fJ | 0.00 | pass |
+| B when !A fall_power | 8 | +0.002 fJ | 1.382 fJ | 0.00 | pass |
 | leakage when !A&!B | 1 | +0.000 pW | 2.771 pW | 0.00 | pass |
 | leakage when !A&B | 1 | +0.000 pW | 2.803 pW | 0.00 | pass |
 | leakage when A&!B | 1 | +0.000 pW | 2.830 pW | 0.00 | pass |
@@ -262,7 +262,7 @@ Run: egris verify tt_025C_1v80 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -270,14 +270,14 @@ Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->Y cell_fall | 121 | -3.650 ps | 173.850 ps | 0.42 | pass |
 | A->Y rise_transition | 121 | +0.799 ps | 43.521 ps | 0.37 | pass |
 | A->Y fall_transition | 121 | +0.874 ps | 48.769 ps | 0.36 | pass |
-| A->Y rise_power | 121 | +0.064 fJ | 10.244 fJ | 0.12 | pass |
-| A->Y fall_power | 121 | +0.072 fJ | -3.770 fJ | 0.14 | pass |
+| A->Y rise_power | 121 | +0.064 fJ | 10.243 fJ | 0.12 | pass |
+| A->Y fall_power | 121 | -0.199 fJ | -3.193 fJ | 0.40 | pass |
 | leakage when !A | 1 | -0.000 pW | 0.341 pW | 0.00 | pass |
 | leakage when A | 1 | -0.000 pW | 3.406 pW | 0.00 | pass |
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -285,18 +285,18 @@ Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->X cell_fall | 132 | -6.504 ps | 886.440 ps | 0.15 | pass |
 | A->X rise_transition | 132 | +1.279 ps | 161.530 ps | 0.16 | pass |
 | A->X fall_transition | 132 | +0.523 ps | 25.253 ps | 0.26 | pass |
-| A->X rise_power | 132 | +0.021 fJ | 4.431 fJ | 0.04 | pass |
-| A->X fall_power | 132 | +0.016 fJ | 6.269 fJ | 0.03 | pass |
+| A->X rise_power | 132 | +0.020 fJ | 4.431 fJ | 0.04 | pass |
+| A->X fall_power | 132 | +0.016 fJ | 6.255 fJ | 0.03 | pass |
 | SLEEP->X cell_rise | 132 | -2.909 ps | 285.735 ps | 0.20 | pass |
 | SLEEP->X cell_fall | 132 | -3.461 ps | 153.090 ps | 0.45 | pass |
 | SLEEP->X rise_transition | 132 | -2.449 ps | 252.760 ps | 0.19 | pass |
 | SLEEP->X fall_transition | 132 | +1.984 ps | 140.158 ps | 0.28 | pass |
 | SLEEP->X rise_power | 132 | +0.030 fJ | 6.206 fJ | 0.06 | pass |
-| SLEEP->X fall_power | 132 | +0.034 fJ | 0.102 fJ | 0.07 | pass |
-| A when SLEEP rise_power | 12 | +0.010 fJ | 0.922 fJ | 0.02 | pass |
-| A when SLEEP fall_power | 12 | +0.014 fJ | 4.190 fJ | 0.03 | pass |
-| SLEEP when !A rise_power | 12 | +0.014 fJ | -2.336 fJ | 0.03 | pass |
-| SLEEP when !A fall_power | 12 | +0.000 fJ | 2.539 fJ | 0.00 | pass |
+| SLEEP->X fall_power | 132 | -0.028 fJ | -0.118 fJ | 0.06 | pass |
+| A when SLEEP rise_power | 12 | +0.005 fJ | 0.918 fJ | 0.01 | pass |
+| A when SLEEP fall_power | 12 | +0.014 fJ | 4.187 fJ | 0.03 | pass |
+| SLEEP when !A rise_power | 12 | +0.009 fJ | -2.350 fJ | 0.02 | pass |
+| SLEEP when !A fall_power | 12 | +0.002 fJ | 2.544 fJ | 0.00 | pass |
 | leakage when !A&!SLEEP | 1 | -0.000 pW | 1.306 pW | 0.00 | pass |
 | leakage when !A&SLEEP | 1 | +0.000 pW | 0.787 pW | 0.00 | pass |
 | leakage when A&!SLEEP | 1 | +0.000 pW | 10.128 pW | 0.00 | pass |
@@ -304,7 +304,7 @@ Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -312,18 +312,18 @@ Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->X cell_fall | 169 | -2.656 ps | 378.503 ps | 0.14 | pass |
 | A->X rise_transition | 169 | +1.161 ps | 239.790 ps | 0.10 | pass |
 | A->X fall_transition | 169 | +0.370 ps | 26.431 ps | 0.18 | pass |
-| A->X rise_power | 169 | -0.108 fJ | 50.420 fJ | 0.04 | pass |
-| A->X fall_power | 169 | +0.254 fJ | 43.403 fJ | 0.12 | pass |
+| A->X rise_power | 169 | -0.409 fJ | 49.887 fJ | 0.16 | pass |
+| A->X fall_power | 169 | +0.114 fJ | 45.241 fJ | 0.05 | pass |
 | SLEEP->X cell_rise | 169 | +0.486 ps | 40.314 ps | 0.24 | pass |
 | SLEEP->X cell_fall | 169 | -1.267 ps | 20.400 ps | 0.63 | pass |
 | SLEEP->X rise_transition | 169 | -1.066 ps | 64.292 ps | 0.33 | pass |
 | SLEEP->X fall_transition | 169 | +0.843 ps | 47.654 ps | 0.35 | pass |
-| SLEEP->X rise_power | 169 | +0.245 fJ | 36.364 fJ | 0.13 | pass |
-| SLEEP->X fall_power | 169 | +0.182 fJ | -2.159 fJ | 0.36 | pass |
-| A when SLEEP rise_power | 13 | +0.022 fJ | 17.342 fJ | 0.03 | pass |
-| A when SLEEP fall_power | 13 | +0.072 fJ | 24.963 fJ | 0.06 | pass |
-| SLEEP when !A rise_power | 13 | +0.001 fJ | -8.271 fJ | 0.00 | pass |
-| SLEEP when !A fall_power | 13 | -0.207 fJ | 12.514 fJ | 0.33 | pass |
+| SLEEP->X rise_power | 169 | +0.243 fJ | 36.337 fJ | 0.13 | pass |
+| SLEEP->X fall_power | 169 | +0.179 fJ | -3.891 fJ | 0.36 | pass |
+| A when SLEEP rise_power | 13 | +0.022 fJ | 17.339 fJ | 0.02 | pass |
+| A when SLEEP fall_power | 13 | +0.068 fJ | 24.926 fJ | 0.05 | pass |
+| SLEEP when !A rise_power | 13 | +0.002 fJ | -8.259 fJ | 0.00 | pass |
+| SLEEP when !A fall_power | 13 | -0.054 fJ | 12.251 fJ | 0.09 | pass |
 | leakage when !A&!SLEEP | 1 | +0.000 pW | 14.464 pW | 0.00 | pass |
 | leakage when !A&SLEEP | 1 | -0.001 pW | 13.985 pW | 0.00 | pass |
 | leakage when A&!SLEEP | 1 | -0.000 pW | 74.678 pW | 0.00 | pass |
@@ -331,7 +331,7 @@ Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -339,18 +339,18 @@ Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->X cell_fall | 77 | -10.925 ps | 1054.820 ps | 0.21 | pass |
 | A->X rise_transition | 77 | +2.974 ps | 121.480 ps | 0.49 | pass |
 | A->X fall_transition | 77 | +7.184 ps | 410.110 ps | 0.35 | pass |
-| A->X rise_power | 77 | -0.033 fJ | 3.802 fJ | 0.07 | pass |
-| A->X fall_power | 77 | -0.021 fJ | 6.178 fJ | 0.04 | pass |
+| A->X rise_power | 77 | -0.077 fJ | 3.637 fJ | 0.15 | pass |
+| A->X fall_power | 77 | -0.022 fJ | 5.990 fJ | 0.04 | pass |
 | SLEEP->X cell_rise | 77 | -9.185 ps | 467.400 ps | 0.39 | pass |
 | SLEEP->X cell_fall | 77 | -12.396 ps | 1343.470 ps | 0.18 | pass |
 | SLEEP->X rise_transition | 77 | +2.791 ps | 117.580 ps | 0.47 | pass |
 | SLEEP->X fall_transition | 77 | +5.666 ps | 412.120 ps | 0.27 | pass |
-| SLEEP->X rise_power | 77 | -0.028 fJ | 4.017 fJ | 0.06 | pass |
-| SLEEP->X fall_power | 77 | -0.024 fJ | 6.620 fJ | 0.05 | pass |
+| SLEEP->X rise_power | 77 | +0.061 fJ | 3.798 fJ | 0.12 | pass |
+| SLEEP->X fall_power | 77 | -0.024 fJ | 6.659 fJ | 0.05 | pass |
 | A when SLEEP rise_power | 11 | +0.000 fJ | -0.416 fJ | 0.00 | pass, below the floor |
-| A when SLEEP fall_power | 11 | -0.010 fJ | 0.592 fJ | 0.02 | pass |
-| SLEEP when A rise_power | 11 | +0.006 fJ | -0.964 fJ | 0.01 | pass |
-| SLEEP when A fall_power | 11 | -0.000 fJ | 1.052 fJ | 0.00 | pass |
+| A when SLEEP fall_power | 11 | -0.003 fJ | 0.580 fJ | 0.01 | pass |
+| SLEEP when A rise_power | 11 | +0.006 fJ | -0.921 fJ | 0.01 | pass |
+| SLEEP when A fall_power | 11 | +0.000 fJ | 1.052 fJ | 0.00 | pass |
 | leakage when !A&!SLEEP | 1 | +0.000 pW | 1.476 pW | 0.00 | pass |
 | leakage when !A&SLEEP | 1 | +0.000 pW | 4.717 pW | 0.00 | pass |
 | leakage when A&!SLEEP | 1 | -0.000 pW | 5.603 pW | 0.00 | pass |
@@ -358,7 +358,7 @@ Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -366,18 +366,18 @@ Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->X cell_fall | 63 | -9.363 ps | 893.290 ps | 0.21 | pass |
 | A->X rise_transition | 63 | +2.623 ps | 126.760 ps | 0.41 | pass |
 | A->X fall_transition | 63 | +6.483 ps | 378.420 ps | 0.34 | pass |
-| A->X rise_power | 63 | -0.028 fJ | 3.765 fJ | 0.06 | pass |
-| A->X fall_power | 63 | +0.032 fJ | 6.104 fJ | 0.06 | pass |
+| A->X rise_power | 63 | -0.074 fJ | 3.840 fJ | 0.15 | pass |
+| A->X fall_power | 63 | +0.030 fJ | 6.093 fJ | 0.06 | pass |
 | SLEEP_B->X cell_rise | 63 | -11.068 ps | 595.270 ps | 0.37 | pass |
 | SLEEP_B->X cell_fall | 63 | -9.500 ps | 967.530 ps | 0.20 | pass |
 | SLEEP_B->X rise_transition | 63 | +2.050 ps | 123.810 ps | 0.33 | pass |
 | SLEEP_B->X fall_transition | 63 | -1.379 ps | 94.410 ps | 0.29 | pass |
-| SLEEP_B->X rise_power | 63 | -0.030 fJ | 3.801 fJ | 0.06 | pass |
-| SLEEP_B->X fall_power | 63 | -0.028 fJ | 6.801 fJ | 0.06 | pass |
-| A when !SLEEP_B rise_power | 9 | -0.013 fJ | -1.041 fJ | 0.03 | pass |
+| SLEEP_B->X rise_power | 63 | -0.068 fJ | 3.645 fJ | 0.14 | pass |
+| SLEEP_B->X fall_power | 63 | -0.026 fJ | 7.001 fJ | 0.05 | pass |
+| A when !SLEEP_B rise_power | 9 | -0.001 fJ | -1.076 fJ | 0.00 | pass |
 | A when !SLEEP_B fall_power | 9 | +0.000 fJ | 1.304 fJ | 0.00 | pass |
-| SLEEP_B when !A rise_power | 9 | -0.000 fJ | -1.049 fJ | 0.00 | pass |
-| SLEEP_B when !A fall_power | 9 | +0.007 fJ | 1.057 fJ | 0.01 | pass |
+| SLEEP_B when !A rise_power | 9 | +0.000 fJ | -1.047 fJ | 0.00 | pass |
+| SLEEP_B when !A fall_power | 9 | +0.006 fJ | 1.046 fJ | 0.01 | pass |
 | leakage when !A&!SLEEP_B | 1 | +0.000 pW | 1.190 pW | 0.00 | pass |
 | leakage when !A&SLEEP_B | 1 | -0.000 pW | 1.306 pW | 0.00 | pass |
 | leakage when A&!SLEEP_B | 1 | -0.000 pW | 1.308 pW | 0.00 | pass |
@@ -385,7 +385,7 @@ Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -393,14 +393,14 @@ Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->X cell_fall | 48 | -6.928 ps | 380.449 ps | 0.36 | pass |
 | A->X rise_transition | 48 | +0.751 ps | 123.380 ps | 0.12 | pass |
 | A->X fall_transition | 48 | -0.504 ps | 46.837 ps | 0.22 | pass |
-| A->X rise_power | 48 | -0.772 fJ | 48.294 fJ | 0.32 | pass |
-| A->X fall_power | 48 | +0.240 fJ | 46.564 fJ | 0.10 | pass |
+| A->X rise_power | 48 | -0.766 fJ | 48.284 fJ | 0.32 | pass |
+| A->X fall_power | 48 | +0.233 fJ | 46.374 fJ | 0.10 | pass |
 | leakage when !A | 1 | +0.000 pW | 38.278 pW | 0.00 | pass |
 | leakage when A | 1 | +0.000 pW | 32.591 pW | 0.00 | pass |
 
 ## sky130_fd_sc_hd__mux2_4 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -408,38 +408,38 @@ Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
 | A0->X cell_fall | 81 | -19.356 ps | 1735.750 ps | 0.22 | pass |
 | A0->X rise_transition | 81 | +9.677 ps | 495.810 ps | 0.39 | pass |
 | A0->X fall_transition | 81 | +5.698 ps | 335.410 ps | 0.34 | pass |
-| A0->X rise_power | 81 | -0.139 fJ | 17.392 fJ | 0.16 | pass |
-| A0->X fall_power | 81 | -0.143 fJ | 22.119 fJ | 0.13 | pass |
+| A0->X rise_power | 81 | -0.134 fJ | 16.510 fJ | 0.16 | pass |
+| A0->X fall_power | 81 | -0.141 fJ | 22.529 fJ | 0.12 | pass |
 | A1->X cell_rise | 81 | -9.696 ps | 798.580 ps | 0.24 | pass |
 | A1->X cell_fall | 81 | -19.355 ps | 1735.780 ps | 0.22 | pass |
 | A1->X rise_transition | 81 | +9.671 ps | 495.810 ps | 0.39 | pass |
 | A1->X fall_transition | 81 | +5.706 ps | 335.410 ps | 0.34 | pass |
-| A1->X rise_power | 81 | -0.138 fJ | 17.278 fJ | 0.16 | pass |
-| A1->X fall_power | 81 | -0.145 fJ | 23.140 fJ | 0.13 | pass |
+| A1->X rise_power | 81 | -0.139 fJ | 16.409 fJ | 0.17 | pass |
+| A1->X fall_power | 81 | -0.141 fJ | 22.529 fJ | 0.12 | pass |
 | S->X when !A0&A1 cell_rise | 81 | -9.027 ps | 776.810 ps | 0.23 | pass |
 | S->X when !A0&A1 cell_fall | 81 | -17.570 ps | 1664.800 ps | 0.21 | pass |
 | S->X when !A0&A1 rise_transition | 81 | +5.866 ps | 489.730 ps | 0.24 | pass |
 | S->X when !A0&A1 fall_transition | 81 | +8.740 ps | 800.390 ps | 0.22 | pass |
-| S->X when !A0&A1 rise_power | 81 | -0.125 fJ | 17.555 fJ | 0.14 | pass |
-| S->X when !A0&A1 fall_power | 81 | -0.148 fJ | 29.788 fJ | 0.10 | pass |
+| S->X when !A0&A1 rise_power | 81 | +0.208 fJ | 18.689 fJ | 0.22 | pass |
+| S->X when !A0&A1 fall_power | 81 | -0.147 fJ | 29.858 fJ | 0.10 | pass |
 | S->X when A0&!A1 cell_rise | 81 | -1.552 ps | 291.684 ps | 0.11 | pass |
 | S->X when A0&!A1 cell_fall | 81 | -7.987 ps | 760.640 ps | 0.21 | pass |
 | S->X when A0&!A1 rise_transition | 81 | +0.381 ps | 130.640 ps | 0.06 | pass |
 | S->X when A0&!A1 fall_transition | 81 | +2.211 ps | 255.110 ps | 0.17 | pass |
-| S->X when A0&!A1 rise_power | 81 | -0.135 fJ | 28.199 fJ | 0.10 | pass |
-| S->X when A0&!A1 fall_power | 81 | -0.159 fJ | 20.221 fJ | 0.16 | pass |
-| A0 when !A1&S rise_power | 9 | +0.015 fJ | -2.355 fJ | 0.03 | pass |
-| A0 when !A1&S fall_power | 9 | +0.002 fJ | 2.925 fJ | 0.00 | pass |
-| A0 when A1&S rise_power | 9 | +0.008 fJ | -1.014 fJ | 0.02 | pass |
-| A0 when A1&S fall_power | 9 | -0.017 fJ | 1.466 fJ | 0.03 | pass |
-| A1 when !A0&!S rise_power | 9 | -0.008 fJ | -2.384 fJ | 0.02 | pass |
-| A1 when !A0&!S fall_power | 9 | +0.002 fJ | 2.925 fJ | 0.00 | pass |
-| A1 when A0&!S rise_power | 9 | +0.007 fJ | -1.041 fJ | 0.01 | pass |
-| A1 when A0&!S fall_power | 9 | -0.011 fJ | 1.673 fJ | 0.02 | pass |
-| S when !A0&!A1 rise_power | 9 | +0.025 fJ | -1.392 fJ | 0.05 | pass |
-| S when !A0&!A1 fall_power | 9 | +0.028 fJ | 8.589 fJ | 0.06 | pass |
-| S when A0&A1 rise_power | 9 | +0.030 fJ | -1.459 fJ | 0.06 | pass |
-| S when A0&A1 fall_power | 9 | +0.021 fJ | 8.639 fJ | 0.04 | pass |
+| S->X when A0&!A1 rise_power | 81 | -0.136 fJ | 28.194 fJ | 0.10 | pass |
+| S->X when A0&!A1 fall_power | 81 | -0.143 fJ | 20.172 fJ | 0.14 | pass |
+| A0 when !A1&S rise_power | 9 | +0.013 fJ | -2.355 fJ | 0.03 | pass |
+| A0 when !A1&S fall_power | 9 | +0.000 fJ | 2.925 fJ | 0.00 | pass |
+| A0 when A1&S rise_power | 9 | -0.001 fJ | -1.012 fJ | 0.00 | pass |
+| A0 when A1&S fall_power | 9 | -0.004 fJ | 1.480 fJ | 0.01 | pass |
+| A1 when !A0&!S rise_power | 9 | -0.007 fJ | -2.448 fJ | 0.01 | pass |
+| A1 when !A0&!S fall_power | 9 | +0.001 fJ | 2.925 fJ | 0.00 | pass |
+| A1 when A0&!S rise_power | 9 | -0.001 fJ | -1.041 fJ | 0.00 | pass |
+| A1 when A0&!S fall_power | 9 | -0.004 fJ | 1.590 fJ | 0.01 | pass |
+| S when !A0&!A1 rise_power | 9 | +0.027 fJ | -1.618 fJ | 0.05 | pass |
+| S when !A0&!A1 fall_power | 9 | +0.031 fJ | 8.610 fJ | 0.06 | pass |
+| S when A0&A1 rise_power | 9 | +0.036 fJ | -1.465 fJ | 0.07 | pass |
+| S when A0&A1 fall_power | 9 | +0.022 fJ | 8.452 fJ | 0.04 | pass |
 | leakage when !A0&!A1&!S | 1 | -0.000 pW | 14.224 pW | 0.00 | pass |
 | leakage when !A0&!A1&S | 1 | -0.000 pW | 10.834 pW | 0.00 | pass |
 | leakage when !A0&A1&!S | 1 | -0.000 pW | 17.061 pW | 0.00 | pass |
@@ -451,7 +451,7 @@ Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__inv_2 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -459,14 +459,14 @@ Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->Y cell_fall | 169 | -1.183 ps | 23.840 ps | 0.59 | pass |
 | A->Y rise_transition | 169 | +2.050 ps | 122.849 ps | 0.33 | pass |
 | A->Y fall_transition | 169 | +1.105 ps | 59.486 ps | 0.37 | pass |
-| A->Y rise_power | 169 | +0.070 fJ | 9.207 fJ | 0.14 | pass |
-| A->Y fall_power | 169 | +0.073 fJ | -1.386 fJ | 0.15 | pass |
+| A->Y rise_power | 169 | +0.070 fJ | 9.206 fJ | 0.14 | pass |
+| A->Y fall_power | 169 | +0.074 fJ | -1.386 fJ | 0.15 | pass |
 | leakage when !A | 1 | -0.000 pW | 9.051 pW | 0.00 | pass |
 | leakage when A | 1 | -0.000 pW | 2.270 pW | 0.00 | pass |
 
 ## sky130_fd_sc_hd__nand2_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -474,18 +474,18 @@ Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->Y cell_fall | 169 | -1.162 ps | 13.360 ps | 0.58 | pass |
 | A->Y rise_transition | 169 | +0.653 ps | 41.394 ps | 0.32 | pass |
 | A->Y fall_transition | 169 | +0.709 ps | 51.168 ps | 0.28 | pass |
-| A->Y rise_power | 169 | +0.029 fJ | 4.707 fJ | 0.06 | pass |
+| A->Y rise_power | 169 | +0.029 fJ | 4.706 fJ | 0.06 | pass |
 | A->Y fall_power | 169 | +0.026 fJ | -0.026 fJ | 0.05 | pass |
 | B->Y cell_rise | 169 | -9.236 ps | 741.360 ps | 0.25 | pass |
 | B->Y cell_fall | 169 | -3.967 ps | 232.250 ps | 0.34 | pass |
 | B->Y rise_transition | 169 | +10.289 ps | 701.540 ps | 0.29 | pass |
 | B->Y fall_transition | 169 | +0.430 ps | 48.998 ps | 0.18 | pass |
-| B->Y rise_power | 169 | +0.069 fJ | 7.411 fJ | 0.14 | pass |
-| B->Y fall_power | 169 | +0.020 fJ | -0.283 fJ | 0.04 | pass |
-| A when !B rise_power | 13 | -0.021 fJ | -2.511 fJ | 0.04 | pass |
-| A when !B fall_power | 13 | +0.001 fJ | 2.929 fJ | 0.00 | pass |
-| B when !A rise_power | 13 | +0.000 fJ | -2.534 fJ | 0.00 | pass |
-| B when !A fall_power | 13 | +0.011 fJ | 2.551 fJ | 0.02 | pass |
+| B->Y rise_power | 169 | -0.030 fJ | 6.267 fJ | 0.06 | pass |
+| B->Y fall_power | 169 | -0.021 fJ | -0.550 fJ | 0.04 | pass |
+| A when !B rise_power | 13 | +0.004 fJ | -2.543 fJ | 0.01 | pass |
+| A when !B fall_power | 13 | +0.000 fJ | 2.930 fJ | 0.00 | pass |
+| B when !A rise_power | 13 | -0.000 fJ | -2.533 fJ | 0.00 | pass |
+| B when !A fall_power | 13 | +0.004 fJ | 2.520 fJ | 0.01 | pass |
 | leakage when !A&!B | 1 | -0.000 pW | 0.632 pW | 0.00 | pass |
 | leakage when !A&B | 1 | +0.000 pW | 4.526 pW | 0.00 | pass |
 | leakage when A&!B | 1 | +0.000 pW | 3.469 pW | 0.00 | pass |
@@ -493,7 +493,7 @@ Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__and2_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -501,18 +501,18 @@ Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->X cell_fall | 63 | -9.363 ps | 893.290 ps | 0.21 | pass |
 | A->X rise_transition | 63 | +2.623 ps | 126.760 ps | 0.41 | pass |
 | A->X fall_transition | 63 | +6.483 ps | 378.420 ps | 0.34 | pass |
-| A->X rise_power | 63 | -0.028 fJ | 3.765 fJ | 0.06 | pass |
-| A->X fall_power | 63 | +0.032 fJ | 6.104 fJ | 0.06 | pass |
+| A->X rise_power | 63 | -0.074 fJ | 3.840 fJ | 0.15 | pass |
+| A->X fall_power | 63 | +0.030 fJ | 6.093 fJ | 0.06 | pass |
 | B->X cell_rise | 63 | -11.068 ps | 595.270 ps | 0.37 | pass |
 | B->X cell_fall | 63 | -9.500 ps | 967.530 ps | 0.20 | pass |
 | B->X rise_transition | 63 | +2.050 ps | 123.810 ps | 0.33 | pass |
 | B->X fall_transition | 63 | -1.379 ps | 94.410 ps | 0.29 | pass |
-| B->X rise_power | 63 | -0.030 fJ | 3.801 fJ | 0.06 | pass |
-| B->X fall_power | 63 | -0.028 fJ | 6.801 fJ | 0.06 | pass |
-| A when !B rise_power | 9 | -0.013 fJ | -1.041 fJ | 0.03 | pass |
+| B->X rise_power | 63 | -0.068 fJ | 3.645 fJ | 0.14 | pass |
+| B->X fall_power | 63 | -0.026 fJ | 7.001 fJ | 0.05 | pass |
+| A when !B rise_power | 9 | -0.001 fJ | -1.076 fJ | 0.00 | pass |
 | A when !B fall_power | 9 | +0.000 fJ | 1.304 fJ | 0.00 | pass |
-| B when !A rise_power | 9 | -0.000 fJ | -1.049 fJ | 0.00 | pass |
-| B when !A fall_power | 9 | +0.007 fJ | 1.057 fJ | 0.01 | pass |
+| B when !A rise_power | 9 | +0.000 fJ | -1.047 fJ | 0.00 | pass |
+| B when !A fall_power | 9 | +0.006 fJ | 1.046 fJ | 0.01 | pass |
 | leakage when !A&!B | 1 | +0.000 pW | 1.190 pW | 0.00 | pass |
 | leakage when !A&B | 1 | -0.000 pW | 1.306 pW | 0.00 | pass |
 | leakage when A&!B | 1 | -0.000 pW | 1.308 pW | 0.00 | pass |
@@ -520,7 +520,7 @@ Run: egris verify ss_100C_1v60 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -528,14 +528,14 @@ Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->Y cell_fall | 130 | -2.973 ps | 121.417 ps | 0.49 | pass |
 | A->Y rise_transition | 130 | +0.554 ps | 28.819 ps | 0.28 | pass |
 | A->Y fall_transition | 130 | +0.603 ps | 34.497 ps | 0.30 | pass |
-| A->Y rise_power | 130 | +0.178 fJ | 16.535 fJ | 0.21 | pass |
-| A->Y fall_power | 130 | +0.237 fJ | -2.556 fJ | 0.47 | pass |
+| A->Y rise_power | 130 | +0.191 fJ | 17.479 fJ | 0.22 | pass |
+| A->Y fall_power | 130 | +0.237 fJ | -2.557 fJ | 0.47 | pass |
 | leakage when !A | 1 | +0.000 pW | 0.052 pW | 0.00 | pass, below the floor |
 | leakage when A | 1 | +0.000 pW | 29.699 pW | 0.00 | pass |
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -543,18 +543,18 @@ Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->X cell_fall | 110 | -0.786 ps | 135.274 ps | 0.12 | pass |
 | A->X rise_transition | 110 | +0.499 ps | 52.566 ps | 0.19 | pass |
 | A->X fall_transition | 110 | -0.318 ps | 31.572 ps | 0.16 | pass |
-| A->X rise_power | 110 | +0.064 fJ | 6.510 fJ | 0.13 | pass |
-| A->X fall_power | 110 | +0.057 fJ | 9.633 fJ | 0.11 | pass |
+| A->X rise_power | 110 | +0.064 fJ | 6.509 fJ | 0.13 | pass |
+| A->X fall_power | 110 | +0.057 fJ | 9.627 fJ | 0.11 | pass |
 | SLEEP->X cell_rise | 110 | -1.280 ps | 138.649 ps | 0.18 | pass |
 | SLEEP->X cell_fall | 110 | -1.102 ps | -0.825 ps | 0.55 | pass |
 | SLEEP->X rise_transition | 110 | -0.741 ps | 99.114 ps | 0.15 | pass |
 | SLEEP->X fall_transition | 110 | +0.571 ps | 31.344 ps | 0.29 | pass |
-| SLEEP->X rise_power | 110 | +0.043 fJ | 9.733 fJ | 0.09 | pass |
-| SLEEP->X fall_power | 110 | +0.050 fJ | 0.254 fJ | 0.10 | pass |
-| A when SLEEP rise_power | 11 | +0.013 fJ | 1.000 fJ | 0.03 | pass |
-| A when SLEEP fall_power | 11 | +0.020 fJ | 6.335 fJ | 0.04 | pass |
-| SLEEP when !A rise_power | 11 | +0.001 fJ | -3.777 fJ | 0.00 | pass |
-| SLEEP when !A fall_power | 11 | +0.001 fJ | 3.830 fJ | 0.00 | pass |
+| SLEEP->X rise_power | 110 | +0.042 fJ | 9.733 fJ | 0.08 | pass |
+| SLEEP->X fall_power | 110 | +0.041 fJ | 0.581 fJ | 0.08 | pass |
+| A when SLEEP rise_power | 11 | +0.011 fJ | 1.721 fJ | 0.02 | pass |
+| A when SLEEP fall_power | 11 | +0.020 fJ | 6.331 fJ | 0.04 | pass |
+| SLEEP when !A rise_power | 11 | -0.000 fJ | -3.765 fJ | 0.00 | pass |
+| SLEEP when !A fall_power | 11 | +0.002 fJ | 3.835 fJ | 0.00 | pass |
 | leakage when !A&!SLEEP | 1 | -0.000 pW | 9.926 pW | 0.00 | pass |
 | leakage when !A&SLEEP | 1 | -0.000 pW | 9.926 pW | 0.00 | pass |
 | leakage when A&!SLEEP | 1 | +0.000 pW | 9.366 pW | 0.00 | pass |
@@ -562,7 +562,7 @@ Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -570,18 +570,18 @@ Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->X cell_fall | 169 | -1.011 ps | 193.893 ps | 0.10 | pass |
 | A->X rise_transition | 169 | +0.174 ps | 40.468 ps | 0.09 | pass |
 | A->X fall_transition | 169 | +0.417 ps | 36.150 ps | 0.21 | pass |
-| A->X rise_power | 169 | -0.183 fJ | 75.018 fJ | 0.05 | pass |
-| A->X fall_power | 169 | +0.297 fJ | 67.616 fJ | 0.09 | pass |
+| A->X rise_power | 169 | -0.187 fJ | 75.009 fJ | 0.05 | pass |
+| A->X fall_power | 169 | +0.160 fJ | 66.242 fJ | 0.05 | pass |
 | SLEEP->X cell_rise | 169 | -0.449 ps | 36.246 ps | 0.22 | pass |
 | SLEEP->X cell_fall | 169 | -0.779 ps | -15.180 ps | 0.39 | pass |
 | SLEEP->X rise_transition | 169 | -0.910 ps | 49.427 ps | 0.37 | pass |
 | SLEEP->X fall_transition | 169 | +2.061 ps | 182.215 ps | 0.23 | pass |
-| SLEEP->X rise_power | 169 | +0.270 fJ | 66.177 fJ | 0.08 | pass |
-| SLEEP->X fall_power | 169 | +0.238 fJ | 2.073 fJ | 0.48 | pass |
-| A when SLEEP rise_power | 13 | +0.039 fJ | 26.113 fJ | 0.03 | pass |
-| A when SLEEP fall_power | 13 | +0.043 fJ | 37.980 fJ | 0.02 | pass |
-| SLEEP when !A rise_power | 13 | -0.001 fJ | -11.804 fJ | 0.00 | pass |
-| SLEEP when !A fall_power | 13 | +0.065 fJ | 17.260 fJ | 0.08 | pass |
+| SLEEP->X rise_power | 169 | +0.254 fJ | 61.854 fJ | 0.08 | pass |
+| SLEEP->X fall_power | 169 | +0.234 fJ | -0.911 fJ | 0.47 | pass |
+| A when SLEEP rise_power | 13 | +0.036 fJ | 26.111 fJ | 0.03 | pass |
+| A when SLEEP fall_power | 13 | +0.034 fJ | 38.005 fJ | 0.02 | pass |
+| SLEEP when !A rise_power | 13 | +0.002 fJ | -11.784 fJ | 0.00 | pass |
+| SLEEP when !A fall_power | 13 | +0.032 fJ | 17.914 fJ | 0.04 | pass |
 | leakage when !A&!SLEEP | 1 | +0.000 pW | 2.451 pW | 0.00 | pass |
 | leakage when !A&SLEEP | 1 | +0.000 pW | 79.258 pW | 0.00 | pass |
 | leakage when A&!SLEEP | 1 | -0.000 pW | 20.273 pW | 0.00 | pass |
@@ -589,7 +589,7 @@ Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -597,18 +597,18 @@ Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->X cell_fall | 80 | -2.118 ps | 264.701 ps | 0.16 | pass |
 | A->X rise_transition | 80 | +1.864 ps | 146.440 ps | 0.25 | pass |
 | A->X fall_transition | 80 | +2.042 ps | 144.600 ps | 0.28 | pass |
-| A->X rise_power | 80 | +0.060 fJ | 5.677 fJ | 0.12 | pass |
-| A->X fall_power | 80 | -0.033 fJ | 9.258 fJ | 0.07 | pass |
+| A->X rise_power | 80 | +0.060 fJ | 5.810 fJ | 0.12 | pass |
+| A->X fall_power | 80 | -0.033 fJ | 9.256 fJ | 0.07 | pass |
 | SLEEP->X cell_rise | 80 | -0.978 ps | 45.460 ps | 0.43 | pass |
 | SLEEP->X cell_fall | 80 | -1.232 ps | 162.277 ps | 0.15 | pass |
 | SLEEP->X rise_transition | 80 | +1.547 ps | 145.500 ps | 0.21 | pass |
 | SLEEP->X fall_transition | 80 | +1.402 ps | 144.750 ps | 0.19 | pass |
-| SLEEP->X rise_power | 80 | -0.039 fJ | 6.036 fJ | 0.08 | pass |
-| SLEEP->X fall_power | 80 | -0.038 fJ | 10.419 fJ | 0.07 | pass |
-| A when SLEEP rise_power | 10 | -0.000 fJ | -0.598 fJ | 0.00 | pass |
-| A when SLEEP fall_power | 10 | -0.008 fJ | 0.852 fJ | 0.02 | pass |
-| SLEEP when A rise_power | 10 | -0.001 fJ | -1.646 fJ | 0.00 | pass |
-| SLEEP when A fall_power | 10 | +0.000 fJ | 1.685 fJ | 0.00 | pass |
+| SLEEP->X rise_power | 80 | -0.041 fJ | 6.024 fJ | 0.08 | pass |
+| SLEEP->X fall_power | 80 | -0.038 fJ | 10.417 fJ | 0.07 | pass |
+| A when SLEEP rise_power | 10 | +0.000 fJ | -0.598 fJ | 0.00 | pass |
+| A when SLEEP fall_power | 10 | -0.001 fJ | 0.842 fJ | 0.00 | pass |
+| SLEEP when A rise_power | 10 | +0.000 fJ | -1.629 fJ | 0.00 | pass |
+| SLEEP when A fall_power | 10 | +0.001 fJ | 1.684 fJ | 0.00 | pass |
 | leakage when !A&!SLEEP | 1 | -0.000 pW | 9.952 pW | 0.00 | pass |
 | leakage when !A&SLEEP | 1 | -0.000 pW | 0.364 pW | 0.00 | pass |
 | leakage when A&!SLEEP | 1 | +0.000 pW | 9.336 pW | 0.00 | pass |
@@ -616,7 +616,7 @@ Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -624,18 +624,18 @@ Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->X cell_fall | 80 | -2.179 ps | 308.125 ps | 0.14 | pass |
 | A->X rise_transition | 80 | +1.973 ps | 145.110 ps | 0.27 | pass |
 | A->X fall_transition | 80 | +2.236 ps | 130.560 ps | 0.34 | pass |
-| A->X rise_power | 80 | +0.049 fJ | 5.687 fJ | 0.10 | pass |
-| A->X fall_power | 80 | +0.044 fJ | 9.581 fJ | 0.09 | pass |
+| A->X rise_power | 80 | +0.048 fJ | 5.687 fJ | 0.10 | pass |
+| A->X fall_power | 80 | +0.043 fJ | 9.574 fJ | 0.09 | pass |
 | SLEEP_B->X cell_rise | 80 | -0.975 ps | 58.552 ps | 0.33 | pass |
 | SLEEP_B->X cell_fall | 80 | -2.276 ps | 335.898 ps | 0.14 | pass |
 | SLEEP_B->X rise_transition | 80 | +1.807 ps | 145.190 ps | 0.25 | pass |
 | SLEEP_B->X fall_transition | 80 | +2.100 ps | 129.360 ps | 0.32 | pass |
-| SLEEP_B->X rise_power | 80 | -0.044 fJ | 5.617 fJ | 0.09 | pass |
-| SLEEP_B->X fall_power | 80 | +0.058 fJ | 11.053 fJ | 0.11 | pass |
-| A when !SLEEP_B rise_power | 10 | -0.013 fJ | -1.695 fJ | 0.03 | pass |
+| SLEEP_B->X rise_power | 80 | -0.043 fJ | 5.616 fJ | 0.09 | pass |
+| SLEEP_B->X fall_power | 80 | -0.031 fJ | 10.714 fJ | 0.06 | pass |
+| A when !SLEEP_B rise_power | 10 | +0.002 fJ | -1.688 fJ | 0.00 | pass |
 | A when !SLEEP_B fall_power | 10 | +0.000 fJ | 2.093 fJ | 0.00 | pass |
-| SLEEP_B when !A rise_power | 10 | +0.000 fJ | -1.686 fJ | 0.00 | pass |
-| SLEEP_B when !A fall_power | 10 | +0.002 fJ | 1.688 fJ | 0.00 | pass |
+| SLEEP_B when !A rise_power | 10 | +0.000 fJ | -1.684 fJ | 0.00 | pass |
+| SLEEP_B when !A fall_power | 10 | +0.001 fJ | 1.681 fJ | 0.00 | pass |
 | leakage when !A&!SLEEP_B | 1 | +0.000 pW | 9.925 pW | 0.00 | pass |
 | leakage when !A&SLEEP_B | 1 | +0.000 pW | 9.926 pW | 0.00 | pass |
 | leakage when A&!SLEEP_B | 1 | +0.000 pW | 9.970 pW | 0.00 | pass |
@@ -643,7 +643,7 @@ Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -651,14 +651,14 @@ Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->X cell_fall | 36 | -2.692 ps | 203.715 ps | 0.26 | pass |
 | A->X rise_transition | 36 | +0.233 ps | 25.243 ps | 0.12 | pass |
 | A->X fall_transition | 36 | -0.400 ps | 24.920 ps | 0.20 | pass |
-| A->X rise_power | 36 | -0.665 fJ | 70.080 fJ | 0.19 | pass |
-| A->X fall_power | 36 | +0.615 fJ | 75.523 fJ | 0.16 | pass |
+| A->X rise_power | 36 | -0.770 fJ | 81.246 fJ | 0.19 | pass |
+| A->X fall_power | 36 | +0.616 fJ | 75.512 fJ | 0.16 | pass |
 | leakage when !A | 1 | +0.000 pW | 48.186 pW | 0.00 | pass |
 | leakage when A | 1 | -0.000 pW | 26.961 pW | 0.00 | pass |
 
 ## sky130_fd_sc_hd__mux2_4 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -666,38 +666,38 @@ Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
 | A0->X cell_fall | 56 | -2.855 ps | 257.842 ps | 0.22 | pass |
 | A0->X rise_transition | 56 | -1.191 ps | 61.140 ps | 0.39 | pass |
 | A0->X fall_transition | 56 | +5.184 ps | 267.810 ps | 0.39 | pass |
-| A0->X rise_power | 56 | -0.243 fJ | 25.168 fJ | 0.19 | pass |
-| A0->X fall_power | 56 | +0.513 fJ | 38.724 fJ | 0.27 | pass |
+| A0->X rise_power | 56 | -0.238 fJ | 25.143 fJ | 0.19 | pass |
+| A0->X fall_power | 56 | +0.471 fJ | 38.728 fJ | 0.24 | pass |
 | A1->X cell_rise | 56 | -2.344 ps | 111.647 ps | 0.42 | pass |
 | A1->X cell_fall | 56 | -2.861 ps | 257.836 ps | 0.22 | pass |
 | A1->X rise_transition | 56 | -1.190 ps | 61.140 ps | 0.39 | pass |
 | A1->X fall_transition | 56 | +5.185 ps | 267.810 ps | 0.39 | pass |
-| A1->X rise_power | 56 | -0.236 fJ | 24.991 fJ | 0.19 | pass |
-| A1->X fall_power | 56 | +0.503 fJ | 38.736 fJ | 0.26 | pass |
+| A1->X rise_power | 56 | -0.237 fJ | 24.975 fJ | 0.19 | pass |
+| A1->X fall_power | 56 | +0.471 fJ | 38.728 fJ | 0.24 | pass |
 | S->X when !A0&A1 cell_rise | 56 | -2.057 ps | 120.329 ps | 0.34 | pass |
 | S->X when !A0&A1 cell_fall | 56 | -2.907 ps | 264.165 ps | 0.22 | pass |
 | S->X when !A0&A1 rise_transition | 56 | -0.732 ps | 51.690 ps | 0.28 | pass |
 | S->X when !A0&A1 fall_transition | 56 | +3.796 ps | 254.070 ps | 0.30 | pass |
-| S->X when !A0&A1 rise_power | 56 | -0.181 fJ | 25.874 fJ | 0.14 | pass |
-| S->X when !A0&A1 fall_power | 56 | +0.499 fJ | 52.239 fJ | 0.19 | pass |
+| S->X when !A0&A1 rise_power | 56 | -0.174 fJ | 25.850 fJ | 0.13 | pass |
+| S->X when !A0&A1 fall_power | 56 | +0.463 fJ | 52.235 fJ | 0.18 | pass |
 | S->X when A0&!A1 cell_rise | 56 | -1.708 ps | 167.086 ps | 0.20 | pass |
 | S->X when A0&!A1 cell_fall | 56 | -3.117 ps | 238.227 ps | 0.26 | pass |
 | S->X when A0&!A1 rise_transition | 56 | +0.207 ps | 65.020 ps | 0.06 | pass |
 | S->X when A0&!A1 fall_transition | 56 | -0.577 ps | 39.386 ps | 0.29 | pass |
-| S->X when A0&!A1 rise_power | 56 | -0.211 fJ | 41.366 fJ | 0.10 | pass |
-| S->X when A0&!A1 fall_power | 56 | +0.266 fJ | 28.946 fJ | 0.18 | pass |
-| A0 when !A1&S rise_power | 8 | +0.010 fJ | -3.758 fJ | 0.02 | pass |
-| A0 when !A1&S fall_power | 8 | -0.010 fJ | 4.471 fJ | 0.02 | pass |
-| A0 when A1&S rise_power | 8 | -0.003 fJ | -1.422 fJ | 0.01 | pass |
-| A0 when A1&S fall_power | 8 | -0.024 fJ | 2.030 fJ | 0.05 | pass |
-| A1 when !A0&!S rise_power | 8 | -0.009 fJ | -3.729 fJ | 0.02 | pass |
-| A1 when !A0&!S fall_power | 8 | +0.006 fJ | 4.456 fJ | 0.01 | pass |
-| A1 when A0&!S rise_power | 8 | +0.001 fJ | -1.477 fJ | 0.00 | pass |
-| A1 when A0&!S fall_power | 8 | -0.017 fJ | 2.188 fJ | 0.03 | pass |
-| S when !A0&!A1 rise_power | 8 | +0.034 fJ | -2.468 fJ | 0.07 | pass |
-| S when !A0&!A1 fall_power | 8 | +0.060 fJ | 12.679 fJ | 0.09 | pass |
-| S when A0&A1 rise_power | 8 | +0.051 fJ | -2.350 fJ | 0.10 | pass |
-| S when A0&A1 fall_power | 8 | +0.035 fJ | 12.732 fJ | 0.06 | pass |
+| S->X when A0&!A1 rise_power | 56 | -0.207 fJ | 41.344 fJ | 0.10 | pass |
+| S->X when A0&!A1 fall_power | 56 | +0.254 fJ | 29.206 fJ | 0.17 | pass |
+| A0 when !A1&S rise_power | 8 | +0.005 fJ | -3.752 fJ | 0.01 | pass |
+| A0 when !A1&S fall_power | 8 | +0.002 fJ | 4.448 fJ | 0.00 | pass |
+| A0 when A1&S rise_power | 8 | -0.000 fJ | -1.428 fJ | 0.00 | pass |
+| A0 when A1&S fall_power | 8 | -0.002 fJ | 1.977 fJ | 0.00 | pass |
+| A1 when !A0&!S rise_power | 8 | +0.007 fJ | -3.817 fJ | 0.01 | pass |
+| A1 when !A0&!S fall_power | 8 | +0.002 fJ | 4.448 fJ | 0.00 | pass |
+| A1 when A0&!S rise_power | 8 | -0.000 fJ | -1.480 fJ | 0.00 | pass |
+| A1 when A0&!S fall_power | 8 | -0.002 fJ | 2.142 fJ | 0.00 | pass |
+| S when !A0&!A1 rise_power | 8 | +0.043 fJ | -2.479 fJ | 0.09 | pass |
+| S when !A0&!A1 fall_power | 8 | +0.035 fJ | 12.714 fJ | 0.06 | pass |
+| S when A0&A1 rise_power | 8 | +0.043 fJ | -2.341 fJ | 0.09 | pass |
+| S when A0&A1 fall_power | 8 | +0.027 fJ | 12.732 fJ | 0.04 | pass |
 | leakage when !A0&!A1&!S | 1 | +0.000 pW | 39.686 pW | 0.00 | pass |
 | leakage when !A0&!A1&S | 1 | +0.000 pW | 49.556 pW | 0.00 | pass |
 | leakage when !A0&A1&!S | 1 | +0.000 pW | 39.730 pW | 0.00 | pass |
@@ -709,7 +709,7 @@ Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__inv_2 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -717,14 +717,14 @@ Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->Y cell_fall | 143 | -0.914 ps | 24.223 ps | 0.46 | pass |
 | A->Y rise_transition | 143 | +0.581 ps | 26.083 ps | 0.29 | pass |
 | A->Y fall_transition | 143 | +6.969 ps | 496.942 ps | 0.28 | pass |
-| A->Y rise_power | 143 | +0.135 fJ | 13.650 fJ | 0.20 | pass |
+| A->Y rise_power | 143 | +0.138 fJ | 13.646 fJ | 0.20 | pass |
 | A->Y fall_power | 143 | +0.108 fJ | -0.653 fJ | 0.22 | pass |
 | leakage when !A | 1 | +0.000 pW | 0.059 pW | 0.00 | pass, below the floor |
 | leakage when A | 1 | +0.000 pW | 19.800 pW | 0.00 | pass |
 
 ## sky130_fd_sc_hd__nand2_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -732,18 +732,18 @@ Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->Y cell_fall | 143 | -0.972 ps | 15.378 ps | 0.49 | pass |
 | A->Y rise_transition | 143 | +0.596 ps | 33.428 ps | 0.30 | pass |
 | A->Y fall_transition | 143 | +0.596 ps | 36.672 ps | 0.30 | pass |
-| A->Y rise_power | 143 | +0.060 fJ | 7.861 fJ | 0.12 | pass |
+| A->Y rise_power | 143 | +0.056 fJ | 7.864 fJ | 0.11 | pass |
 | A->Y fall_power | 143 | +0.067 fJ | 0.436 fJ | 0.13 | pass |
 | B->Y cell_rise | 143 | -3.959 ps | 435.976 ps | 0.18 | pass |
 | B->Y cell_fall | 143 | -1.005 ps | 21.714 ps | 0.50 | pass |
 | B->Y rise_transition | 143 | +0.576 ps | 20.943 ps | 0.29 | pass |
 | B->Y fall_transition | 143 | +0.355 ps | 36.633 ps | 0.18 | pass |
-| B->Y rise_power | 143 | +0.060 fJ | 9.896 fJ | 0.12 | pass |
+| B->Y rise_power | 143 | +0.055 fJ | 10.224 fJ | 0.11 | pass |
 | B->Y fall_power | 143 | +0.059 fJ | -0.240 fJ | 0.12 | pass |
-| A when !B rise_power | 11 | +0.007 fJ | -3.833 fJ | 0.01 | pass |
-| A when !B fall_power | 11 | -0.000 fJ | 4.462 fJ | 0.00 | pass |
-| B when !A rise_power | 11 | -0.000 fJ | -3.831 fJ | 0.00 | pass |
-| B when !A fall_power | 11 | +0.003 fJ | 3.836 fJ | 0.01 | pass |
+| A when !B rise_power | 11 | +0.002 fJ | -3.825 fJ | 0.00 | pass |
+| A when !B fall_power | 11 | +0.001 fJ | 4.459 fJ | 0.00 | pass |
+| B when !A rise_power | 11 | -0.001 fJ | -3.829 fJ | 0.00 | pass |
+| B when !A fall_power | 11 | +0.002 fJ | 3.820 fJ | 0.00 | pass |
 | leakage when !A&!B | 1 | +0.000 pW | 0.029 pW | 0.00 | pass, below the floor |
 | leakage when !A&B | 1 | +0.000 pW | 0.029 pW | 0.00 | pass, below the floor |
 | leakage when A&!B | 1 | +0.000 pW | 0.073 pW | 0.00 | pass, below the floor |
@@ -751,7 +751,7 @@ Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
 
 ## sky130_fd_sc_hd__and2_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
+Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -759,18 +759,18 @@ Run: egris verify ff_n40C_1v95 at 6dbe905, 2026-12-20 13:01 UTC.
 | A->X cell_fall | 80 | -2.179 ps | 308.125 ps | 0.14 | pass |
 | A->X rise_transition | 80 | +1.973 ps | 145.110 ps | 0.27 | pass |
 | A->X fall_transition | 80 | +2.236 ps | 130.560 ps | 0.34 | pass |
-| A->X rise_power | 80 | +0.049 fJ | 5.687 fJ | 0.10 | pass |
-| A->X fall_power | 80 | +0.044 fJ | 9.581 fJ | 0.09 | pass |
+| A->X rise_power | 80 | +0.048 fJ | 5.687 fJ | 0.10 | pass |
+| A->X fall_power | 80 | +0.043 fJ | 9.574 fJ | 0.09 | pass |
 | B->X cell_rise | 80 | -0.975 ps | 58.552 ps | 0.33 | pass |
 | B->X cell_fall | 80 | -2.276 ps | 335.898 ps | 0.14 | pass |
 | B->X rise_transition | 80 | +1.807 ps | 145.190 ps | 0.25 | pass |
 | B->X fall_transition | 80 | +2.100 ps | 129.360 ps | 0.32 | pass |
-| B->X rise_power | 80 | -0.044 fJ | 5.617 fJ | 0.09 | pass |
-| B->X fall_power | 80 | +0.058 fJ | 11.053 fJ | 0.11 | pass |
-| A when !B rise_power | 10 | -0.013 fJ | -1.695 fJ | 0.03 | pass |
+| B->X rise_power | 80 | -0.043 fJ | 5.616 fJ | 0.09 | pass |
+| B->X fall_power | 80 | -0.031 fJ | 10.714 fJ | 0.06 | pass |
+| A when !B rise_power | 10 | +0.002 fJ | -1.688 fJ | 0.00 | pass |
 | A when !B fall_power | 10 | +0.000 fJ | 2.093 fJ | 0.00 | pass |
-| B when !A rise_power | 10 | +0.000 fJ | -1.686 fJ | 0.00 | pass |
-| B when !A fall_power | 10 | +0.002 fJ | 1.688 fJ | 0.00 | pass |
+| B when !A rise_power | 10 | +0.000 fJ | -1.684 fJ | 0.00 | pass |
+| B when !A fall_power | 10 | +0.001 fJ | 1.681 fJ | 0.00 | pass |
 | leakage when !A&!B | 1 | +0.000 pW | 9.925 pW | 0.00 | pass |
 | leakage when !A&B | 1 | +0.000 pW | 9.926 pW | 0.00 | pass |
 | leakage when A&!B | 1 | +0.000 pW | 9.970 pW | 0.00 | pass |

@@ -4,7 +4,7 @@ Each table of the written Liberty file, read back and interpolated as OpenSTA do
 
 ## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at tt_025C_1v80_lowlv1v20
 
-Run: egris verify tt_025C_1v80_lowlv1v20 at 6dbe905, 2026-12-20 13:02 UTC.
+Run: egris verify tt_025C_1v80_lowlv1v20 at b269a45, 2026-12-20 16:26 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -12,7 +12,7 @@ Run: egris verify tt_025C_1v80_lowlv1v20 at 6dbe905, 2026-12-20 13:02 UTC.
 | A->X cell_fall | 36 | -10.306 ps | 835.741 ps | 0.25 | pass |
 | A->X rise_transition | 36 | +0.396 ps | 62.760 ps | 0.13 | pass |
 | A->X fall_transition | 36 | -0.316 ps | 29.819 ps | 0.16 | pass |
-| A->X rise_power | 36 | +0.713 fJ | 71.892 fJ | 0.20 | pass |
-| A->X fall_power | 36 | +0.464 fJ | 62.187 fJ | 0.15 | pass |
+| A->X rise_power | 36 | +0.721 fJ | 71.884 fJ | 0.20 | pass |
+| A->X fall_power | 36 | +0.464 fJ | 62.173 fJ | 0.15 | pass |
 | leakage when !A | 1 | +0.000 pW | 14.553 pW | 0.00 | pass |
 | leakage when A | 1 | -0.000 pW | 6.359 pW | 0.00 | pass |
