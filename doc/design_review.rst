@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, G6 to G9 while the level shifter was, and G10 while the headers of the written libraries were checked. M1 to M6 came from the review of the ten-cell library at ce42edc, which ran .ci/run on a clean clone, tried the written files in a strict Liberty reader and drew single-site mutants with the seed 5220. M7 and M8 were found while the cost of verification was cut.
+Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, G6 to G9 while the level shifter was, and G10 while the headers of the written libraries were checked. M1 to M6 came from the review of the ten-cell library at ce42edc, which ran .ci/run on a clean clone, tried the written files in a strict Liberty reader and drew single-site mutants with the seed 5220. M7 to M9 were found while the cost of verification was cut.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +237,8 @@ Each finding against the design is kept here with its failing case, its severity
      - ngspice's ``meas`` keeps seven significant digits, and a charge meter stands at its pre-edge current times 1e12 ohm before the edge, so a meter read whole by ``meas`` loses a charge that is small against that offset. A stand-in cell drawing 1 uA beside a 9 fC pulse (a meter at 1e6 V) gave 0 fJ in a first version of the read at the settling time. At dc559dd the verification's split read the meters whole; the largest pre-edge draw of the CI cells, isobufsrc_8 at ff_n40C_1v95 with 99 pW (a meter near 50 V), leaves at most 0.01 fJ there.
      - Each meter and the input's charge are read by ``meas`` as their rise from the start of the run.
      - tests/test_deck_runs.py (the stand-in's 16.2 fJ within 1%, in a characterisation deck and in a verification deck).
+   * - M9
+     - medium
+     - Verification's finer run cut its step to a fortieth of the output edge that the coarser first run measured, and that run draws a fast edge a few per cent longer, so the step rule did not hold on the finer run's own edge. At b269a45 all 1,591 points of the CI corners whose step the cut set held fewer than 40 steps on that edge (38.6 at the median, 28.8 at the fewest, on mux2_4 at ss_100C_1v60), and so did 75 points whose step the window's share set. No verification figure moved by a tenth of its bound against a run of the whole window at the finer step, so the shortfall was in the rule, not yet in a figure.
+     - The finer run cuts its step to a forty-fourth of the first run's edge, checks the count on its own edge, and runs again with the step cut to a forty-fourth of that edge where it falls short, at most twice; a point that still falls short fails the stage with the edge and step it had.
+     - tests/test_deck_runs.py (a point of isobufsrc_1 at tt_025C_1v80 that held 37.2 steps fails the check with the cut at a fortieth and no repeat, and passes with the repeat and with the spare). tests/test_decks.py (every block with an output edge carries the cut, the check and the repeat). tests/test_sessions.py (such a failure is reported as an edge with too few steps).

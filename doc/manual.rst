@@ -34,7 +34,7 @@ An ngspice session loads the models once and loops with ``alter`` over the timin
 
 The input is a straight ramp of full-swing time S times slew_derate_from_library divided by the share of the swing between the slew thresholds (S / 0.6 for 20 to 80%), all read from the kit header. The first window of a point is the ramp plus 100 ps plus 6.9 times a drive resistance from cells.toml times the load and 5 fF. It is doubled, at most four times, until the output is within 0.1% of its rail and the supply current has come back to its value before the edge, within 0.1% of its largest departure from it plus 1 nA. A point that has not settled after the last extension stops the stage. The energy of a point ends at its settling time, the last time that the drawn current falls through that threshold, and not at the end of the window. A window that is doubled holds more of the slow tail that follows the threshold, and summed to the window's end that tail made the energy grow with the window: the still edge of isobufsrc_8 at ss_100C_1v60 (SLEEP falling at 0.01 ns with A low) took 12.24, 12.52 and 12.76 fJ in windows of 0.78, 1.55 and 3.1 ns, against 12.12, 12.14 and 12.14 fJ to its settling time, and that edge still draws 2.3 nA 60 ns after the edge against 8.7 pA before it (a probe copy of the template at dc559dd that printed both sums from the same runs, on the characterisation grid at ss_100C_1v60, and a 60 ns run of that point). Where two runs of a point settled in different windows, a table's ratio moved with the window: SLEEP when !A fall_power of that cell went from 0.085 to 0.330 of the bound between the verification runs of the stage runs at 8b45584 and 6dbe905. tests/test_deck_runs.py runs two points of nand2_1 whose window grows by more than 1 ns when the margin does, and holds their energies within 0.025 fJ; summed to the window's end, as at dc559dd, they differ by 0.046 and 0.093 fJ.
 
-The maximum time step is a four-hundredth of the window at every point. A point whose output edge, between the slew thresholds, is shorter than 20 such steps is run once more with the step cut to a twentieth of that edge. A slow input can drive a fast output edge through a buffered stage, so the window's share alone crossed the 32 ps rising edge of mux2_4 (S falling with A0 high and A1 low, 3.48 ns, 0.74 fF, ss_100C_1v60) in a few steps and gave 36.66 ps, where the verification run of ``make ci`` at 7e354ef simulated 32.45 ps and failed the table at 1.86 of the bound. With the rule the same point gives 32.30 ps, and 32.23 ps at the verification step, and on isobufsrc_1 at 1.5 ns and 0.5 fF the rule is within 0.5% of a run at a hundred-and-sixtieth of the edge, where the window's share alone is 2% off (tests/test_deck_runs.py). Integration uses Gear's method, because trapezoidal steps ring in the supply currents of a settled cell: at 0.3955 pF the kit-power current of clkinvkapwr_2 alternated by 2.2 uA from step to step 8 ns after its edge, with the output already at 1e-6 V.
+The maximum time step is a four-hundredth of the window at every point. A point whose output edge, between the slew thresholds, is shorter than 20 such steps is run once more with the step cut to a twentieth of that edge. The edge of that second run is not measured again, and it is a little shorter than the first run's: of the 5,903 points of the CI corners that the rule ran again, 5,521 held fewer than 20 steps on their own edge, 19.95 at the median and 16.2 at the fewest, on mux2_4 at ss_100C_1v60 (a probe of the decks of b269a45). A slow input can drive a fast output edge through a buffered stage, so the window's share alone crossed the 32 ps rising edge of mux2_4 (S falling with A0 high and A1 low, 3.48 ns, 0.74 fF, ss_100C_1v60) in a few steps and gave 36.66 ps, where the verification run of ``make ci`` at 7e354ef simulated 32.45 ps and failed the table at 1.86 of the bound. With the rule the same point gives 32.30 ps, and 32.23 ps at the verification step, and on isobufsrc_1 at 1.5 ns and 0.5 fF the rule is within 0.5% of a run at a hundred-and-sixtieth of the edge, where the window's share alone is 2% off (tests/test_deck_runs.py). Integration uses Gear's method, because trapezoidal steps ring in the supply currents of a settled cell: at 0.3955 pF the kit-power current of clkinvkapwr_2 alternated by 2.2 uA from step to step 8 ns after its edge, with the output already at 1e-6 V.
 
 Each supply and input source drives a charge meter, a B-source that copies its current into 1 pF with a 1e12 ohm bleed. The meter is integrated by the simulator in the same steps as the circuit, so the charge balances to the step. At the operating point the bleed carries the source's whole current, and its time constant of 1 s holds that current through a window of nanoseconds, so the meter reads the charge drawn above the draw before the edge. Leakage is taken out there and nowhere else: a stand-in cell drawing a steady 1 uA beside a 9 fC pulse gives the pulse's 16.2 fJ within 1% (tests/test_deck_runs.py), where subtracting the leakage again would have cost about 1.8 fJ a nanosecond. Summing the sampled currents after the run does not: at 0.4 pF the internal energy of clkinvkapwr_2 came out 11.08 fJ against 13.02 fJ from a 1 ps hand-run deck (tests/test_energy_hand.py).
 
@@ -105,7 +105,7 @@ A grid starts from the kit's delay axes of the cell at that corner. ``egris refi
 
 Verification runs a session of its own at one point inside every rectangle of the grid, at 0.3 of each interval in log space in both axes, and compares the written per-cell file, read back and interpolated as OpenSTA does (egris/interp.py, compared with OpenSTA's own look-up in tests/test_interp.py). Leakage is compared with an operating-point deck.
 
-Each verification point is run twice in one session. The first run finds the window by the rule of the characterisation, with its step at a two-hundredth of the window, half the characterisation's count (800 for the level shifter). The second runs from the start at a sixteen-hundredth of that window, four times the characterisation's count, with its step cut to a fortieth of the output edge that the first run found where that is shorter. It ends half an output edge past the edge's far threshold or past the input's 50% crossing, whichever is later, or at the end of the input ramp where the ramp ends later still. A ramp that outlasts that point by more than a quarter of the window is not carried on in the finer run, because the first run's step left its short-circuit energy off by more than a tenth of the bound. The window is run once more at the characterisation's own step instead, which costs fewer steps. An input edge that leaves the output still is run the same way, with the finer run ending 100 ps after the ramp.
+Each verification point is run twice in one session. The first run finds the window by the rule of the characterisation, with its step at a two-hundredth of the window, half the characterisation's count (800 for the level shifter). The second runs from the start at a sixteen-hundredth of that window, four times the characterisation's count, with its step cut to a forty-fourth of the output edge that the first run found where that is shorter. The first run, at its coarser step, draws a fast edge a few per cent longer than the finer run does, so the finer run checks that its own edge holds 40 steps, and where it does not, runs again with the step cut to a forty-fourth of that edge, at most twice; a point whose edge still holds fewer fails the stage. With the cut at a fortieth of the first run's edge and no check, as at b269a45, all 1,591 points of the CI corners whose step the cut set, and 75 whose step the window's share set, held fewer than 40 steps on the finer run's own edge: 38.6 at the median of the cut points and 28.8 at the fewest, on an edge of mux2_4 at ss_100C_1v60 (a probe of the decks of b269a45). tests/test_deck_runs.py runs a point of isobufsrc_1 that held 37.2, which fails the check without the repeat and passes with it. It ends half an output edge past the edge's far threshold or past the input's 50% crossing, whichever is later, or at the end of the input ramp where the ramp ends later still. A ramp that outlasts that point by more than a quarter of the window is not carried on in the finer run, because the first run's step left its short-circuit energy off by more than a tenth of the bound. The window is run once more at the characterisation's own step instead, which costs fewer steps. An input edge that leaves the output still is run the same way, with the finer run ending 100 ps after the ramp.
 
 Delay and transition come from the finer run. The window's run also finds the settling time. The energy adds each supply's charge in the finer run to the charge of the window's run from the end of the finer run to the settling time, or takes the finer run's charge alone where the settling time falls inside it. The load's charge is taken over each run's own part of the output swing, because the two runs end the finer part at slightly different output levels, and at 0.35 pF a difference of 0.1 mV is 0.06 fJ. Taken over the whole swing from the window's run, as a copy of the deck without that correction did, the rising-edge energy of clkinvkapwr_2 and isobufsrc_1 at 0.35 pF missed a run of the whole window at the finer step by 0.38 fJ and 0.16 fJ, where tests/test_verify_split.py allows a tenth of the bound (0.065 and 0.05 fJ there). That test holds every delay, transition and energy of both cells, at 0.1 and 1.2 ns and at 0.5 fF and 0.35 pF, to within a tenth of the bound of such a run. The input charge, which verification does not compare, comes from the window's run.
 

@@ -22,6 +22,12 @@ MAX_EXTENSIONS = 4
 WINDOW_RUN_DIVISOR = 2
 FINE_TAIL = 0.5
 
+# the first run, at its coarser step, draws an output edge a few per cent longer than the finer run does (4% at
+# the median of the edge-cut points of the CI corners, 39% at most, in a probe of the decks of b269a45), so the
+# finer run cuts its step with a tenth to spare, checks the count on its own edge and runs again where it falls short
+EDGE_SPARE = 1.1
+EDGE_RUNS = 2
+
 # verification steps four times finer than characterisation, so a step error is not shared
 STEPS_PER_WINDOW = {"characterise": 400, "verify": 1600}
 # least steps across the output's own edge (between the slew thresholds); twice as many in verification,
@@ -185,6 +191,8 @@ def render(kit, corner, cell, netlist, timing, leakage, kind="characterise", lea
         "window_run_steps": window_steps(cell, "characterise") // WINDOW_RUN_DIVISOR,
         "fine_tail": number(FINE_TAIL),
         "steps_per_edge": STEPS_PER_EDGE[kind],
+        "edge_spare": number(EDGE_SPARE),
+        "edge_runs": EDGE_RUNS,
         "settle_current_share": number(SETTLE_CURRENT_SHARE),
         "settle_current_floor": number(SETTLE_CURRENT_FLOOR),
         "max_extensions": MAX_EXTENSIONS,

@@ -64,7 +64,9 @@ def parse_log(text, where, log_path):
             ended = True
             continue
         if kind == "fail":
-            raise EgrisError(f"{where}: point {' '.join(fields[2:5])} did not settle ({' '.join(fields[5:])}); log {log_path}")
+            # a point that did not settle, or whose output edge held too few steps after the last run allowed
+            what = "did not settle" if fields[5:6] == ["unsettled"] else "held too few steps across its output edge"
+            raise EgrisError(f"{where}: point {' '.join(fields[2:5])} {what} ({' '.join(fields[5:])}); log {log_path}")
         if kind not in _FIELDS:
             raise EgrisError(f"{where}: unparsed line {line!r}; log {log_path}")
         key_length = 4 if kind == "timing" else 2

@@ -95,6 +95,8 @@ while i < nslew
     let t_settle = 0
 {% if split %}
     let keep_vsettle = 0
+    let edge_ok = 0
+    let edge_runs = 0
     let tsplit = 0
     let keep_vbegin = 0
     let keep_vend = 0
@@ -221,13 +223,36 @@ while i < nslew
       let keep_vdev = vdev
       let tmax = tstop / {{ steps_per_window }}
 {% if not block.still %}
-* the step is cut to fit the output edge that the window's run found
-      if tfit < tmax
-        let tmax = tfit
+* the step is cut to fit the output edge that the window's run found, with a tenth to spare, since that
+* coarser run draws the edge a few per cent longer than the finer run does
+      if tfit / {{ edge_spare }} < tmax
+        let tmax = tfit / {{ edge_spare }}
       end
 {% endif %}
       destroy all
       tran $&tmax $&tsplit 0 $&tmax
+{% if not block.still %}
+* the finer run's own output edge must hold the count; where it does not, the finer run is repeated with
+* the step cut to fit that edge, and a point whose edge still falls short after the last repeat fails
+      while edge_ok = 0
+        meas tran t_fine_a when v({{ output }})={{ block.v_slew_first }} {{ block.out_edge }}=1
+        meas tran t_fine_b when v({{ output }})={{ block.v_slew_second }} {{ block.out_edge }}=1
+        let fine_edge = abs(t_fine_b - t_fine_a)
+        if fine_edge >= {{ steps_per_edge }} * tmax
+          let edge_ok = 1
+        else
+          if edge_runs >= {{ edge_runs }}
+            let edge_ok = 2
+            echo "EGRIS fail {{ block.label }} $&i $&j edge=$&fine_edge tmax=$&tmax runs=$&edge_runs"
+          else
+            let tmax = fine_edge / ({{ steps_per_edge }} * {{ edge_spare }})
+            let edge_runs = edge_runs + 1
+            destroy all
+            tran $&tmax $&tsplit 0 $&tmax
+          end
+        end
+      end
+{% endif %}
       let vout = v({{ output }})
       let vbegin = keep_vbegin
       let vend = keep_vend

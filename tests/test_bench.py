@@ -114,3 +114,26 @@ def test_a_session_is_counted_once_and_a_missing_or_garbled_count_fails():
         bench.counts("Transient iterations = 1\nTransient iterations = 2\nTransient timepoints = 3\n")
     with pytest.raises(ValueError, match="single end"):
         bench.counted(deck.replace("echo \"EGRIS end\"\n", ""))
+
+
+def test_the_whole_window_reference_refuses_build_and_a_folder_without_libraries(tmp_path):
+    whole = script("verify_whole")
+    with pytest.raises(SystemExit, match="a build folder of its own"):
+        whole.main([str(paths.BUILD), "--corners", "tt_025C_1v80"])
+    with pytest.raises(SystemExit, match="holds no written libraries"):
+        whole.main([str(tmp_path), "--corners", "tt_025C_1v80"])
+
+
+def test_the_whole_window_reference_runs_each_window_once_at_the_finer_step(in_build, monkeypatch):
+    from egris import config, decks, kit
+    whole = script("verify_whole")
+    for name in ("window_steps", "render", "STEPS_PER_EDGE"):
+        monkeypatch.setattr(decks, name, getattr(decks, name))
+    whole.whole_window()
+    cell = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
+    facts = kit.load_kit("tt_025C_1v80")
+    block = decks.block(facts, cell, "t0", "X", "A", {"SLEEP": 0}, "rise", "rise", [0.1], [0.01], 10)
+    deck = decks.render(facts, config.corner("tt_025C_1v80"), cell, in_build / "netlists" / f"{cell}.spice", [block],
+                        [], kind="verify")
+    assert "let tmax = tstop / 1600" in deck and "/ 40\n" in deck
+    assert "tsplit" not in deck and "/ 200" not in deck

@@ -160,3 +160,21 @@ def test_energy_does_not_grow_with_the_window(in_build, tmp_path, monkeypatch, l
         assert short[measure.T_SETTLE] < short[measure.T_STOP]
         energies = [measure.energy_pj(raw, load, 1.8, out_edge) for raw in (short, long)]
         assert energies[0] == pytest.approx(energies[1], rel=0, abs=0.025e-3), label
+
+
+@pytest.mark.parametrize("spare, runs, fails", [(1.0, 0, True), (1.0, 2, False), (decks.EDGE_SPARE, decks.EDGE_RUNS, False)])
+def test_the_finer_run_holds_its_count_on_its_own_output_edge(in_build, tmp_path, monkeypatch, spare, runs, fails):
+    # SLEEP rising at 0.060 ns with A high and 1.33 fF: the window's run drew the falling edge long enough that a step
+    # cut to a fortieth of it left 37.2 steps on the finer run's own edge (a probe of the decks of b269a45)
+    monkeypatch.setattr(decks, "EDGE_SPARE", spare)
+    monkeypatch.setattr(decks, "EDGE_RUNS", runs)
+    facts = kit.load_kit(CORNER)
+    block = decks.block(facts, CELL, "t0", "X", "SLEEP", {"A": 1}, "rise", "fall", [0.0602234426], [0.00133012687],
+                        config.cell(CELL)["drive_kohm"])
+    netlist = characterise.netlist_path(CELL)
+    if fails:
+        with pytest.raises(EgrisError, match="held too few steps across its output edge"):
+            run_block(tmp_path / "run", facts, netlist, block, kind="verify")
+    else:
+        raw = run_block(tmp_path / "run", facts, netlist, block, kind="verify")
+        assert raw[measure.T_SLEW_B] > raw[measure.T_SLEW_A]

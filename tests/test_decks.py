@@ -41,7 +41,12 @@ def test_step_rule_and_options(typical):
     blocks = len(re.findall(r"^\* t\d+$", verify_deck, re.M))
     assert "let tmax = tstop / 200" in verify_deck and "let tmax = tstop / 400" in verify_deck
     assert "let tmax = tstop / 1600" in verify_deck and "/ 40" in verify_deck
-    assert verify_deck.count("      tran $&tmax $&tsplit 0 $&tmax") == blocks > 0
+    assert len(re.findall(r"^      tran \$&tmax \$&tsplit 0 \$&tmax$", verify_deck, re.M)) == blocks > 0
+    # the finer run's own output edge is checked in every block that has one, and run again with the step cut to it
+    edges = len(re.findall(r"^\* t\d+$", verify_deck, re.M)) - verify_deck.count("let tsplit = t1 + ")
+    assert verify_deck.count("if tfit / 1.1 < tmax") == edges > 0
+    assert verify_deck.count("if fine_edge >= 40 * tmax") == edges
+    assert len(re.findall(r"^            tran \$&tmax \$&tsplit 0 \$&tmax$", verify_deck, re.M)) == edges
     assert "\nop\n" in verify_deck
 
 
