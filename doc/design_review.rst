@@ -221,7 +221,7 @@ Each finding against the design is kept here with its failing case, its severity
      - medium
      - Verification of the three CI corners and the pair took 2,305 CPU seconds of sessions against 1,258 for their characterisation in the run of scripts/bench_stages.py at 8b45584, because every verification point ran its whole window at a sixteen-hundredth and a point with a short output edge ran the whole window again at a fortieth of that edge. ``make test`` also wrote the typical library again beside ``make ci``.
      - Each verification point finds its window at half the characterisation's step count, then runs the input and output edges again at a sixteen-hundredth of the window, cut to a fortieth of a short output edge, and takes the settling tail from the first run, with the load's charge taken over each run's own part of the swing. A ramp that outlasts the output edge by more than a quarter of the window is run again at the characterisation's step rather than carried on at the finer one. A cell and corner is verified in one session. ``make test`` builds the typical library only when it is missing.
-     - tests/test_verify_split.py (both runs against one run of the whole window at the finer step, within a tenth of the bound on clkinvkapwr_2 and isobufsrc_1; without the load's charge taken over each run's part, 0.38 and 0.16 fJ off). tests/test_decks.py (the step counts of both runs, the level shifter's included). tests/test_makefile.py. reports/session_cost.md (the CPU of each stage in the stage runs at 8b45584 and b269a45; the ratio of every verified table and every verification figure of the run at b269a45 against scripts/verify_whole.py, one run of each whole window at the finer step, on the same libraries; the CPU and the ngspice iterations of both stages side by side in one pool). The cost is not below characterisation's (1.10 times its iterations at b269a45) and stands in signoff/pending as budget:verification-cpu.
+     - tests/test_verify_split.py (both runs against one run of the whole window at the finer step, within a tenth of the bound on clkinvkapwr_2 and isobufsrc_1; without the load's charge taken over each run's part, 0.38 and 0.16 fJ off). tests/test_decks.py (the step counts of both runs, the level shifter's included). tests/test_makefile.py. reports/session_cost.md (the CPU of each stage in the stage runs at 8b45584 and 7b2960c; the ratio of every verified table and every verification figure of the run at 7b2960c against scripts/verify_whole.py, one run of each whole window at the finer step, on the same libraries; the CPU and the ngspice iterations of both stages side by side in one pool). The cost is not below characterisation's (1.13 times its ngspice iterations at 7b2960c) and stands in signoff/pending as budget:verification-cpu.
    * - M6
      - low
      - Three mutants survived: the kit stage's error for an empty cell list replaced by ``pass`` (a kit file with no cells was written), the netlist stage's check of Netgen's JSON report made to pass a bad net (no test reached that check alone, because every seeded netlist fault failed first on the log's final result), and the line count of the reference CSV's rows in the coverage report started at 4 instead of 2.
@@ -231,7 +231,7 @@ Each finding against the design is kept here with its failing case, its severity
      - medium
      - A point's energy was summed to the end of its window, and a window that is doubled holds more of the slow tail after the settling threshold, so the energy grew with the window and a point that two runs settled in different windows moved. The still edge of isobufsrc_8 at ss_100C_1v60 (SLEEP falling at 0.01 ns with A low) took 12.24, 12.52 and 12.76 fJ in windows of 0.78, 1.55 and 3.1 ns, and still drew 2.3 nA 60 ns after its edge against 8.7 pA before it. Its table's ratio went from 0.085 to 0.330 of the bound between the verification runs of the stage runs at 8b45584 and 6dbe905.
      - The energy ends at the settling time, the last time that the drawn current falls through the settling threshold (0.1% of its largest departure plus 1 nA), and the load's charge is taken up to the same time. The same still edge takes 12.12, 12.14 and 12.14 fJ in the three windows (a probe copy of the template that printed both sums from the same runs). The window is still extended until the output and the current have settled, and the current is still not back to leakage at that point, which signoff/pending keeps as method:settle-window.
-     - tests/test_deck_runs.py (two points of nand2_1 whose window grows by more than 1 ns hold their energies within 0.025 fJ; with the template of dc559dd they differ by 0.046 and 0.093 fJ). tests/test_energy_hand.py (each hand sum runs to its own settling time, found on its own samples). tests/test_measure.py (the load's charge is taken at the settling time, with the output there and at the window's end unequal in both orders). reports/session_cost.md (the verification of the stage run at 8ed4cc1 against a run of the whole window at the verification's step, on the same libraries).
+     - tests/test_deck_runs.py (two points of nand2_1 whose window grows by more than 1 ns hold their energies within 0.025 fJ; with the template of dc559dd they differ by 0.046 and 0.093 fJ). tests/test_energy_hand.py (each hand sum runs to its own settling time, found on its own samples). tests/test_measure.py (the load's charge is taken at the settling time, with the output there and at the window's end unequal in both orders). reports/session_cost.md (the verification of the stage run at 7b2960c against a run of the whole window at the verification's step, on the same tables: no table's ratio moved by 0.05 and no figure by a tenth of its bound).
    * - M8
      - low
      - ngspice's ``meas`` keeps seven significant digits, and a charge meter stands at its pre-edge current times 1e12 ohm before the edge, so a meter read whole by ``meas`` loses a charge that is small against that offset. A stand-in cell drawing 1 uA beside a 9 fC pulse (a meter at 1e6 V) gave 0 fJ in a first version of the read at the settling time. At dc559dd the verification's split read the meters whole; the largest pre-edge draw of the CI cells, isobufsrc_8 at ff_n40C_1v95 with 99 pW (a meter near 50 V), leaves at most 0.01 fJ there.

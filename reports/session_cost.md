@@ -36,109 +36,108 @@ A grid session is the characterisation session of one cell at one corner. A proc
 
 Over all 14966 points the sessions took 40.6 CPU minutes. One process a point would take about 2322 CPU minutes, 57 times as much.
 
-## Characterisation against verification
-
-Run: egris bench-sessions kinds all at b269a45, 2026-12-20 15:56 UTC, scripts/bench_sessions.py kinds, 8 ngspice processes at a time on one thread each. Every session of both stages ran uncached in one pool, the sessions of one cell and corner side by side, so both kinds met the same load on the machine. CPU time is the operating system's count of each process. Iterations are ngspice's own count of transient Newton iterations over all runs of the sessions (``rusage traniter``), which is the same in every run of the same decks.
-
-| cell | corner | sessions | CPU s, characterisation | CPU s, verification | CPU ratio | iterations, characterisation | iterations, verification | iteration ratio |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__and2_1 | ff_n40C_1v95 | 2 and 1 | 29.6 | 24.0 | 0.81 | 1078406 | 907837 | 0.84 |
-| sky130_fd_sc_hd__inv_2 | ff_n40C_1v95 | 1 and 1 | 8.9 | 10.9 | 1.22 | 489881 | 628891 | 1.28 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_n40C_1v95 | 1 and 1 | 13.4 | 13.6 | 1.02 | 425999 | 508250 | 1.19 |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ff_n40C_1v95 | 2 and 1 | 28.8 | 24.1 | 0.84 | 1078406 | 907837 | 0.84 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ff_n40C_1v95 | 2 and 1 | 30.7 | 21.7 | 0.71 | 1039666 | 902609 | 0.87 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ff_n40C_1v95 | 2 and 1 | 27.9 | 23.5 | 0.84 | 1197910 | 1160136 | 0.97 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ff_n40C_1v95 | 3 and 1 | 172.6 | 177.8 | 1.03 | 1731725 | 2037145 | 1.18 |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | 1 and 1 | 12.7 | 17.7 | 1.39 | 504117 | 695662 | 1.38 |
-| sky130_fd_sc_hd__mux2_4 | ff_n40C_1v95 | 3 and 1 | 109.4 | 118.5 | 1.08 | 2436333 | 2363337 | 0.97 |
-| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v95 | 2 and 1 | 23.5 | 23.0 | 0.98 | 935815 | 1318712 | 1.41 |
-| sky130_fd_sc_hd__and2_1 | ss_100C_1v60 | 1 and 1 | 17.8 | 21.4 | 1.21 | 777688 | 845935 | 1.09 |
-| sky130_fd_sc_hd__inv_2 | ss_100C_1v60 | 1 and 1 | 8.6 | 14.3 | 1.65 | 497358 | 1027543 | 2.07 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_100C_1v60 | 1 and 1 | 10.0 | 14.0 | 1.40 | 331915 | 600693 | 1.81 |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ss_100C_1v60 | 1 and 1 | 20.0 | 21.8 | 1.09 | 777688 | 845935 | 1.09 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ss_100C_1v60 | 2 and 1 | 24.2 | 23.0 | 0.95 | 864250 | 1019723 | 1.18 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ss_100C_1v60 | 2 and 1 | 40.8 | 33.6 | 0.82 | 1561908 | 1657408 | 1.06 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ss_100C_1v60 | 3 and 1 | 195.8 | 190.0 | 0.97 | 2294831 | 2534504 | 1.10 |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | 1 and 1 | 23.2 | 29.4 | 1.26 | 869977 | 1201163 | 1.38 |
-| sky130_fd_sc_hd__mux2_4 | ss_100C_1v60 | 4 and 1 | 181.0 | 172.6 | 0.95 | 4356430 | 3917767 | 0.90 |
-| sky130_fd_sc_hd__nand2_1 | ss_100C_1v60 | 3 and 1 | 25.2 | 31.1 | 1.23 | 1142889 | 2045721 | 1.79 |
-| sky130_fd_sc_hd__and2_1 | tt_025C_1v80 | 1 and 1 | 14.5 | 14.6 | 1.01 | 607270 | 542882 | 0.89 |
-| sky130_fd_sc_hd__inv_2 | tt_025C_1v80 | 1 and 1 | 7.6 | 9.5 | 1.26 | 375141 | 539799 | 1.44 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_025C_1v80 | 1 and 1 | 9.5 | 12.0 | 1.26 | 305021 | 414918 | 1.36 |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | tt_025C_1v80 | 1 and 1 | 16.6 | 14.9 | 0.90 | 607270 | 542882 | 0.89 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | tt_025C_1v80 | 1 and 1 | 12.0 | 12.4 | 1.03 | 568885 | 552261 | 0.97 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | tt_025C_1v80 | 2 and 1 | 28.7 | 26.2 | 0.91 | 1334427 | 1315634 | 0.99 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | tt_025C_1v80 | 3 and 1 | 157.5 | 163.0 | 1.04 | 1907412 | 2057907 | 1.08 |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | 1 and 1 | 14.8 | 18.6 | 1.25 | 538466 | 752903 | 1.40 |
-| sky130_fd_sc_hd__mux2_4 | tt_025C_1v80 | 3 and 1 | 141.6 | 111.2 | 0.79 | 2580395 | 2438198 | 0.94 |
-| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 2 and 1 | 17.7 | 17.7 | 1.00 | 810377 | 1117035 | 1.38 |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80_lowlv1v20 | 1 and 1 | 16.6 | 18.5 | 1.11 | 623634 | 818207 | 1.31 |
-| all | | | 1441.3 | 1424.4 | 0.99 | 34651490 | 38219434 | 1.10 |
-
 ## CPU of each stage of the CI run
 
-Before: egris bench-stages ci at 8b45584, 2026-12-20 10:47 UTC. After: egris bench-stages ci at b269a45, 2026-12-20 16:33 UTC. Each run started from an empty build folder with scripts/bench_stages.py, which runs the stages of .ci/run one after another on 8 workers and counts the CPU of every process that each stage started.
+Before: egris bench-stages ci at 8b45584, 2026-12-20 10:47 UTC. After: egris bench-stages ci at 7b2960c, 2026-12-20 17:10 UTC. Each run started from an empty build folder with scripts/bench_stages.py, which runs the stages of .ci/run one after another on 8 workers and counts the CPU of every process that each stage started.
 
 | stage | CPU min before | CPU min after | wall min before | wall min after |
 | --- | --- | --- | --- | --- |
-| typical library | 6.7 | 8.4 | 1.8 | 2.2 |
-| characterisation, CI corners | 14.7 | 17.7 | 2.2 | 2.4 |
+| typical library | 6.7 | 5.9 | 1.8 | 1.5 |
+| characterisation, CI corners | 14.7 | 15.7 | 2.2 | 2.2 |
 | liberty, CI corners | 0.1 | 0.1 | 0.1 | 0.1 |
-| verification, CI corners | 37.9 | 18.5 | 6.5 | 2.7 |
-| characterisation, supply pair | 0.5 | 0.3 | 0.5 | 0.3 |
-| liberty, supply pair | 0.1 | 0.1 | 0.0 | 0.0 |
+| verification, CI corners | 37.9 | 17.1 | 6.5 | 2.7 |
+| characterisation, supply pair | 0.5 | 0.3 | 0.5 | 0.2 |
+| liberty, supply pair | 0.1 | 0.0 | 0.0 | 0.0 |
 | verification, supply pair | 0.7 | 0.3 | 0.7 | 0.3 |
-| tests | 4.2 | 4.9 | 4.0 | 5.2 |
-| signoff | 2.2 | 2.1 | 0.9 | 1.1 |
+| tests | 4.2 | 4.3 | 4.0 | 4.2 |
+| signoff | 2.2 | 1.8 | 0.9 | 0.7 |
 | signoff, supply pair | 0.1 | 0.0 | 0.0 | 0.0 |
-| all | 67.1 | 52.5 | 16.7 | 14.3 |
+| all | 67.1 | 45.7 | 16.7 | 11.9 |
 
 CPU seconds of the ngspice sessions of each cell and corner, from the count that each session stores with its cached result.
 
 | cell | corner | characterisation | verification before | verification after | points, verification |
 | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__and2_1 | ff_n40C_1v95 | 24.0 | 26.6 | 16.8 | 360 |
-| sky130_fd_sc_hd__inv_2 | ff_n40C_1v95 | 9.4 | 15.9 | 10.3 | 286 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_n40C_1v95 | 12.3 | 17.9 | 9.6 | 260 |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ff_n40C_1v95 | 26.6 | 27.9 | 16.6 | 360 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ff_n40C_1v95 | 25.3 | 26.6 | 21.9 | 360 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ff_n40C_1v95 | 28.1 | 38.3 | 22.1 | 484 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ff_n40C_1v95 | 180.9 | 248.2 | 134.1 | 728 |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | 12.4 | 26.2 | 17.6 | 72 |
-| sky130_fd_sc_hd__mux2_4 | ff_n40C_1v95 | 125.7 | 175.8 | 88.4 | 768 |
-| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v95 | 18.6 | 36.2 | 20.6 | 616 |
-| sky130_fd_sc_hd__and2_1 | ss_100C_1v60 | 13.7 | 22.9 | 13.6 | 288 |
-| sky130_fd_sc_hd__inv_2 | ss_100C_1v60 | 10.8 | 18.4 | 12.5 | 338 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_100C_1v60 | 8.0 | 16.2 | 10.5 | 242 |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ss_100C_1v60 | 15.3 | 22.7 | 13.7 | 288 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ss_100C_1v60 | 25.8 | 25.2 | 15.6 | 352 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ss_100C_1v60 | 30.8 | 60.9 | 25.4 | 576 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ss_100C_1v60 | 206.3 | 373.8 | 155.8 | 728 |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | 19.1 | 41.4 | 28.9 | 96 |
-| sky130_fd_sc_hd__mux2_4 | ss_100C_1v60 | 229.4 | 328.9 | 127.5 | 1080 |
-| sky130_fd_sc_hd__nand2_1 | ss_100C_1v60 | 27.1 | 36.7 | 23.9 | 728 |
-| sky130_fd_sc_hd__and2_1 | tt_025C_1v80 | 17.6 | 18.3 | 10.0 | 224 |
-| sky130_fd_sc_hd__inv_2 | tt_025C_1v80 | 11.2 | 15.0 | 10.3 | 240 |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_025C_1v80 | 9.6 | 14.7 | 9.5 | 198 |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | tt_025C_1v80 | 19.0 | 20.0 | 10.2 | 224 |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | tt_025C_1v80 | 13.7 | 16.5 | 9.7 | 224 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | tt_025C_1v80 | 38.3 | 45.5 | 20.4 | 528 |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | tt_025C_1v80 | 187.9 | 298.9 | 129.6 | 676 |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | 16.9 | 30.9 | 19.8 | 72 |
-| sky130_fd_sc_hd__mux2_4 | tt_025C_1v80 | 141.3 | 193.5 | 82.1 | 768 |
-| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 24.8 | 26.4 | 13.7 | 520 |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80_lowlv1v20 | 16.2 | 38.4 | 18.2 | 72 |
-| all | | 1546.2 | 2304.8 | 1119.0 | |
+| sky130_fd_sc_hd__and2_1 | ff_n40C_1v95 | 26.0 | 26.6 | 13.9 | 360 |
+| sky130_fd_sc_hd__inv_2 | ff_n40C_1v95 | 9.7 | 15.9 | 8.6 | 286 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_n40C_1v95 | 10.4 | 17.9 | 8.9 | 260 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ff_n40C_1v95 | 25.2 | 27.9 | 14.1 | 360 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ff_n40C_1v95 | 25.2 | 26.6 | 13.4 | 360 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ff_n40C_1v95 | 29.7 | 38.3 | 16.5 | 484 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ff_n40C_1v95 | 153.9 | 248.2 | 124.1 | 728 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | 13.3 | 26.2 | 14.3 | 72 |
+| sky130_fd_sc_hd__mux2_4 | ff_n40C_1v95 | 116.1 | 175.8 | 78.3 | 768 |
+| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v95 | 18.4 | 36.2 | 14.9 | 616 |
+| sky130_fd_sc_hd__and2_1 | ss_100C_1v60 | 18.4 | 22.9 | 14.0 | 288 |
+| sky130_fd_sc_hd__inv_2 | ss_100C_1v60 | 9.7 | 18.4 | 11.8 | 338 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_100C_1v60 | 8.5 | 16.2 | 9.4 | 242 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ss_100C_1v60 | 14.8 | 22.7 | 13.7 | 288 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ss_100C_1v60 | 24.4 | 25.2 | 14.9 | 352 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ss_100C_1v60 | 36.4 | 60.9 | 26.3 | 576 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ss_100C_1v60 | 172.4 | 373.8 | 155.9 | 728 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | 22.0 | 41.4 | 22.6 | 96 |
+| sky130_fd_sc_hd__mux2_4 | ss_100C_1v60 | 173.4 | 328.9 | 123.3 | 1080 |
+| sky130_fd_sc_hd__nand2_1 | ss_100C_1v60 | 25.0 | 36.7 | 21.4 | 728 |
+| sky130_fd_sc_hd__and2_1 | tt_025C_1v80 | 11.2 | 18.3 | 10.0 | 224 |
+| sky130_fd_sc_hd__inv_2 | tt_025C_1v80 | 7.2 | 15.0 | 7.4 | 240 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_025C_1v80 | 8.0 | 14.7 | 7.3 | 198 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | tt_025C_1v80 | 12.7 | 20.0 | 10.0 | 224 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | tt_025C_1v80 | 10.8 | 16.5 | 10.4 | 224 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | tt_025C_1v80 | 25.6 | 45.5 | 21.3 | 528 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | tt_025C_1v80 | 129.6 | 298.9 | 126.9 | 676 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | 14.4 | 30.9 | 14.9 | 72 |
+| sky130_fd_sc_hd__mux2_4 | tt_025C_1v80 | 97.2 | 193.5 | 77.1 | 768 |
+| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 16.3 | 26.4 | 12.9 | 520 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80_lowlv1v20 | 13.1 | 38.4 | 17.3 | 72 |
+| all | | 1279.5 | 2304.8 | 1035.9 | |
 
-Of the 572 verified tables, 0 moved their ratio to the bound by 0.05 or more between the verification of scripts/verify_whole.py at b269a45, one run of each whole window at the finer step on the same libraries, and the after run, and the largest move of the others is 0.041.
+Of the 572 verified tables, 0 moved their ratio to the bound by 0.05 or more between the verification of scripts/verify_whole.py at b269a45 (one run of each whole window at the finer step, on the same tables) and the after run, and the largest move of the others is 0.041.
 
 
-Point by point over the 33832 figures of the verification of scripts/verify_whole.py at b269a45, one run of each whole window at the finer step on the same libraries, and the after run's verification sessions, as a share of each figure's bound:
+Point by point over the 33832 figures of the verification of scripts/verify_whole.py at b269a45 (one run of each whole window at the finer step, on the same tables) and the after run's verification sessions, as a share of each figure's bound:
 
 | figure | largest move | where | moves over a tenth of the bound |
 | --- | --- | --- | --- |
-| delay | 0.005 | sky130_fd_sc_hd__lpflow_isobufsrc_1 ss_100C_1v60 SLEEP->X cell_fall | none |
-| transition | 0.010 | sky130_fd_sc_hd__mux2_4 ss_100C_1v60 S->X rise_transition | none |
+| delay | 0.006 | sky130_fd_sc_hd__lpflow_isobufsrc_1 tt_025C_1v80 SLEEP->X cell_fall | none |
+| transition | 0.010 | sky130_fd_sc_hd__lpflow_inputiso1p_1 ff_n40C_1v95 SLEEP->X rise_transition | none |
 | energy | 0.072 | sky130_fd_sc_hd__mux2_4 tt_025C_1v80 S->X fall_power | none |
 | still edge energy | 0.064 | sky130_fd_sc_hd__lpflow_isobufsrc_8 tt_025C_1v80 SLEEP when !A fall_power | none |
 
+## Characterisation against verification
+
+Run: egris bench-sessions kinds all at 7b2960c, 2026-12-20 17:17 UTC, scripts/bench_sessions.py kinds, 8 ngspice processes at a time on one thread each. Every session of both stages ran uncached in one pool, the sessions of one cell and corner side by side, so both kinds met the same load on the machine. CPU time is the operating system's count of each process. Iterations are ngspice's own count of transient Newton iterations over all runs of the sessions (``rusage traniter``), which is the same in every run of the same decks.
+
+| cell | corner | sessions | CPU s, characterisation | CPU s, verification | CPU ratio | iterations, characterisation | iterations, verification | iteration ratio |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__and2_1 | ff_n40C_1v95 | 2 and 1 | 23.3 | 16.3 | 0.70 | 1078406 | 942194 | 0.87 |
+| sky130_fd_sc_hd__inv_2 | ff_n40C_1v95 | 1 and 1 | 8.8 | 10.7 | 1.22 | 489881 | 629667 | 1.29 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_n40C_1v95 | 1 and 1 | 11.7 | 11.6 | 0.99 | 425999 | 508855 | 1.19 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ff_n40C_1v95 | 2 and 1 | 22.6 | 17.2 | 0.76 | 1078406 | 942194 | 0.87 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ff_n40C_1v95 | 2 and 1 | 24.7 | 17.9 | 0.73 | 1039666 | 926883 | 0.89 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ff_n40C_1v95 | 2 and 1 | 27.2 | 22.3 | 0.82 | 1197910 | 1177035 | 0.98 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ff_n40C_1v95 | 3 and 1 | 145.7 | 169.5 | 1.16 | 1731725 | 2062184 | 1.19 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | 1 and 1 | 12.7 | 17.8 | 1.41 | 504117 | 695662 | 1.38 |
+| sky130_fd_sc_hd__mux2_4 | ff_n40C_1v95 | 3 and 1 | 109.7 | 101.6 | 0.93 | 2436333 | 2423412 | 0.99 |
+| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v95 | 2 and 1 | 22.2 | 20.6 | 0.93 | 935815 | 1319610 | 1.41 |
+| sky130_fd_sc_hd__and2_1 | ss_100C_1v60 | 1 and 1 | 15.0 | 15.4 | 1.03 | 777688 | 908597 | 1.17 |
+| sky130_fd_sc_hd__inv_2 | ss_100C_1v60 | 1 and 1 | 11.6 | 13.6 | 1.18 | 497358 | 1027809 | 2.07 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_100C_1v60 | 1 and 1 | 10.9 | 11.4 | 1.05 | 331915 | 600725 | 1.81 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ss_100C_1v60 | 1 and 1 | 13.6 | 15.5 | 1.14 | 777688 | 908597 | 1.17 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ss_100C_1v60 | 2 and 1 | 22.3 | 21.4 | 0.96 | 864250 | 1038687 | 1.20 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ss_100C_1v60 | 2 and 1 | 32.4 | 31.2 | 0.96 | 1561908 | 1677435 | 1.07 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ss_100C_1v60 | 3 and 1 | 173.7 | 198.0 | 1.14 | 2294831 | 2731950 | 1.19 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | 1 and 1 | 19.4 | 26.5 | 1.37 | 869977 | 1226600 | 1.41 |
+| sky130_fd_sc_hd__mux2_4 | ss_100C_1v60 | 4 and 1 | 184.7 | 157.8 | 0.85 | 4356430 | 4125425 | 0.95 |
+| sky130_fd_sc_hd__nand2_1 | ss_100C_1v60 | 3 and 1 | 28.0 | 23.9 | 0.85 | 1142889 | 2046000 | 1.79 |
+| sky130_fd_sc_hd__and2_1 | tt_025C_1v80 | 1 and 1 | 13.8 | 12.3 | 0.89 | 607270 | 570572 | 0.94 |
+| sky130_fd_sc_hd__inv_2 | tt_025C_1v80 | 1 and 1 | 7.3 | 9.6 | 1.31 | 375141 | 540297 | 1.44 |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_025C_1v80 | 1 and 1 | 7.6 | 9.3 | 1.21 | 305021 | 415357 | 1.36 |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | tt_025C_1v80 | 1 and 1 | 12.8 | 11.8 | 0.92 | 607270 | 570572 | 0.94 |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | tt_025C_1v80 | 1 and 1 | 11.1 | 13.3 | 1.20 | 568885 | 561447 | 0.99 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | tt_025C_1v80 | 2 and 1 | 33.3 | 26.0 | 0.78 | 1334427 | 1329913 | 1.00 |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | tt_025C_1v80 | 3 and 1 | 143.8 | 147.6 | 1.03 | 1907412 | 2095228 | 1.10 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | 1 and 1 | 13.4 | 18.2 | 1.36 | 538466 | 752903 | 1.40 |
+| sky130_fd_sc_hd__mux2_4 | tt_025C_1v80 | 3 and 1 | 105.1 | 90.3 | 0.86 | 2580395 | 2491388 | 0.97 |
+| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 2 and 1 | 17.9 | 16.5 | 0.92 | 810377 | 1117560 | 1.38 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80_lowlv1v20 | 1 and 1 | 14.7 | 19.5 | 1.33 | 623634 | 819181 | 1.31 |
+| all | | | 1300.9 | 1294.8 | 1.00 | 34651490 | 39183939 | 1.13 |

@@ -4,7 +4,7 @@ Each table of the written Liberty file, read back and interpolated as OpenSTA do
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -19,18 +19,18 @@ Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
-| A->X cell_rise | 121 | -1.024 ps | 119.607 ps | 0.17 | pass |
+| A->X cell_rise | 121 | -1.023 ps | 119.606 ps | 0.17 | pass |
 | A->X cell_fall | 121 | -0.961 ps | 203.952 ps | 0.09 | pass |
 | A->X rise_transition | 121 | +0.202 ps | 39.537 ps | 0.10 | pass |
-| A->X fall_transition | 121 | +0.233 ps | 16.338 ps | 0.12 | pass |
+| A->X fall_transition | 121 | +0.234 ps | 16.337 ps | 0.12 | pass |
 | A->X rise_power | 121 | +0.056 fJ | 5.455 fJ | 0.11 | pass |
 | A->X fall_power | 121 | +0.039 fJ | 8.054 fJ | 0.08 | pass |
 | SLEEP->X cell_rise | 121 | -1.090 ps | 176.624 ps | 0.12 | pass |
-| SLEEP->X cell_fall | 121 | -0.908 ps | 46.932 ps | 0.39 | pass |
+| SLEEP->X cell_fall | 121 | -0.913 ps | 46.937 ps | 0.39 | pass |
 | SLEEP->X rise_transition | 121 | +0.243 ps | 36.259 ps | 0.12 | pass |
 | SLEEP->X fall_transition | 121 | +0.552 ps | 27.458 ps | 0.28 | pass |
 | SLEEP->X rise_power | 121 | +0.019 fJ | 7.957 fJ | 0.04 | pass |
@@ -46,16 +46,16 @@ Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
 | A->X cell_rise | 156 | -1.316 ps | 210.243 ps | 0.13 | pass |
 | A->X cell_fall | 156 | -2.120 ps | 424.186 ps | 0.10 | pass |
 | A->X rise_transition | 156 | +0.557 ps | 164.200 ps | 0.07 | pass |
-| A->X fall_transition | 156 | +0.323 ps | 19.505 ps | 0.16 | pass |
+| A->X fall_transition | 156 | +0.326 ps | 19.502 ps | 0.16 | pass |
 | A->X rise_power | 156 | -0.224 fJ | 63.759 fJ | 0.07 | pass |
-| A->X fall_power | 156 | +0.157 fJ | 57.452 fJ | 0.05 | pass |
+| A->X fall_power | 156 | +0.158 fJ | 57.451 fJ | 0.06 | pass |
 | SLEEP->X cell_rise | 156 | -5.308 ps | 503.156 ps | 0.21 | pass |
 | SLEEP->X cell_fall | 156 | -0.971 ps | 25.525 ps | 0.49 | pass |
 | SLEEP->X rise_transition | 156 | -0.510 ps | 33.753 ps | 0.26 | pass |
@@ -73,7 +73,7 @@ Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -83,9 +83,9 @@ Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 | A->X fall_transition | 48 | -0.705 ps | 55.100 ps | 0.26 | pass |
 | A->X rise_power | 48 | -0.038 fJ | 4.707 fJ | 0.08 | pass |
 | A->X fall_power | 48 | -0.024 fJ | 7.931 fJ | 0.05 | pass |
-| SLEEP->X cell_rise | 48 | -1.689 ps | 85.892 ps | 0.39 | pass |
+| SLEEP->X cell_rise | 48 | -1.688 ps | 85.891 ps | 0.39 | pass |
 | SLEEP->X cell_fall | 48 | -1.502 ps | 218.651 ps | 0.14 | pass |
-| SLEEP->X rise_transition | 48 | +1.153 ps | 65.400 ps | 0.35 | pass |
+| SLEEP->X rise_transition | 48 | +1.163 ps | 65.390 ps | 0.36 | pass |
 | SLEEP->X fall_transition | 48 | -0.436 ps | 47.700 ps | 0.18 | pass |
 | SLEEP->X rise_power | 48 | -0.028 fJ | 5.132 fJ | 0.06 | pass |
 | SLEEP->X fall_power | 48 | -0.028 fJ | 8.741 fJ | 0.06 | pass |
@@ -100,20 +100,20 @@ Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
-| A->X cell_rise | 48 | -1.703 ps | 96.284 ps | 0.35 | pass |
+| A->X cell_rise | 48 | -1.702 ps | 96.283 ps | 0.35 | pass |
 | A->X cell_fall | 48 | -1.913 ps | 142.166 ps | 0.27 | pass |
 | A->X rise_transition | 48 | +0.974 ps | 64.542 ps | 0.30 | pass |
 | A->X fall_transition | 48 | +2.024 ps | 149.030 ps | 0.27 | pass |
 | A->X rise_power | 48 | -0.026 fJ | 4.839 fJ | 0.05 | pass |
 | A->X fall_power | 48 | +0.034 fJ | 7.985 fJ | 0.07 | pass |
 | SLEEP_B->X cell_rise | 48 | -1.503 ps | 95.744 ps | 0.31 | pass |
-| SLEEP_B->X cell_fall | 48 | -1.110 ps | 156.608 ps | 0.14 | pass |
-| SLEEP_B->X rise_transition | 48 | +0.829 ps | 69.550 ps | 0.24 | pass |
-| SLEEP_B->X fall_transition | 48 | +0.520 ps | 16.168 ps | 0.26 | pass |
+| SLEEP_B->X cell_fall | 48 | -1.111 ps | 156.609 ps | 0.14 | pass |
+| SLEEP_B->X rise_transition | 48 | +0.839 ps | 69.540 ps | 0.24 | pass |
+| SLEEP_B->X fall_transition | 48 | +0.522 ps | 16.166 ps | 0.26 | pass |
 | SLEEP_B->X rise_power | 48 | -0.030 fJ | 4.901 fJ | 0.06 | pass |
 | SLEEP_B->X fall_power | 48 | -0.029 fJ | 9.522 fJ | 0.06 | pass |
 | A when !SLEEP_B rise_power | 8 | +0.002 fJ | -1.382 fJ | 0.00 | pass |
@@ -127,7 +127,7 @@ Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -142,7 +142,7 @@ Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__mux2_4 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -158,7 +158,7 @@ Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 | A1->X fall_transition | 56 | +4.225 ps | 295.190 ps | 0.29 | pass |
 | A1->X rise_power | 56 | -0.181 fJ | 21.399 fJ | 0.17 | pass |
 | A1->X fall_power | 56 | -0.155 fJ | 29.153 fJ | 0.11 | pass |
-| S->X when !A0&A1 cell_rise | 56 | -3.349 ps | 295.817 ps | 0.23 | pass |
+| S->X when !A0&A1 cell_rise | 56 | -3.359 ps | 295.827 ps | 0.23 | pass |
 | S->X when !A0&A1 cell_fall | 56 | -3.291 ps | 324.975 ps | 0.20 | pass |
 | S->X when !A0&A1 rise_transition | 56 | +2.108 ps | 211.370 ps | 0.20 | pass |
 | S->X when !A0&A1 fall_transition | 56 | +3.332 ps | 282.460 ps | 0.24 | pass |
@@ -193,7 +193,7 @@ Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__inv_2 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -208,7 +208,7 @@ Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__nand2_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -235,20 +235,20 @@ Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__and2_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
-| A->X cell_rise | 48 | -1.703 ps | 96.284 ps | 0.35 | pass |
+| A->X cell_rise | 48 | -1.702 ps | 96.283 ps | 0.35 | pass |
 | A->X cell_fall | 48 | -1.913 ps | 142.166 ps | 0.27 | pass |
 | A->X rise_transition | 48 | +0.974 ps | 64.542 ps | 0.30 | pass |
 | A->X fall_transition | 48 | +2.024 ps | 149.030 ps | 0.27 | pass |
 | A->X rise_power | 48 | -0.026 fJ | 4.839 fJ | 0.05 | pass |
 | A->X fall_power | 48 | +0.034 fJ | 7.985 fJ | 0.07 | pass |
 | B->X cell_rise | 48 | -1.503 ps | 95.744 ps | 0.31 | pass |
-| B->X cell_fall | 48 | -1.110 ps | 156.608 ps | 0.14 | pass |
-| B->X rise_transition | 48 | +0.829 ps | 69.550 ps | 0.24 | pass |
-| B->X fall_transition | 48 | +0.520 ps | 16.168 ps | 0.26 | pass |
+| B->X cell_fall | 48 | -1.111 ps | 156.609 ps | 0.14 | pass |
+| B->X rise_transition | 48 | +0.839 ps | 69.540 ps | 0.24 | pass |
+| B->X fall_transition | 48 | +0.522 ps | 16.166 ps | 0.26 | pass |
 | B->X rise_power | 48 | -0.030 fJ | 4.901 fJ | 0.06 | pass |
 | B->X fall_power | 48 | -0.029 fJ | 9.522 fJ | 0.06 | pass |
 | A when !B rise_power | 8 | +0.002 fJ | -1.382 fJ | 0.00 | pass |
@@ -262,7 +262,7 @@ Run: egris verify tt_025C_1v80 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -277,20 +277,20 @@ Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
 | A->X cell_rise | 132 | -4.682 ps | 348.030 ps | 0.27 | pass |
-| A->X cell_fall | 132 | -6.504 ps | 886.440 ps | 0.15 | pass |
+| A->X cell_fall | 132 | -6.494 ps | 886.430 ps | 0.15 | pass |
 | A->X rise_transition | 132 | +1.279 ps | 161.530 ps | 0.16 | pass |
-| A->X fall_transition | 132 | +0.523 ps | 25.253 ps | 0.26 | pass |
+| A->X fall_transition | 132 | +0.522 ps | 25.254 ps | 0.26 | pass |
 | A->X rise_power | 132 | +0.020 fJ | 4.431 fJ | 0.04 | pass |
 | A->X fall_power | 132 | +0.016 fJ | 6.255 fJ | 0.03 | pass |
 | SLEEP->X cell_rise | 132 | -2.909 ps | 285.735 ps | 0.20 | pass |
 | SLEEP->X cell_fall | 132 | -3.461 ps | 153.090 ps | 0.45 | pass |
 | SLEEP->X rise_transition | 132 | -2.449 ps | 252.760 ps | 0.19 | pass |
-| SLEEP->X fall_transition | 132 | +1.984 ps | 140.158 ps | 0.28 | pass |
+| SLEEP->X fall_transition | 132 | +2.004 ps | 140.138 ps | 0.29 | pass |
 | SLEEP->X rise_power | 132 | +0.030 fJ | 6.206 fJ | 0.06 | pass |
 | SLEEP->X fall_power | 132 | -0.028 fJ | -0.118 fJ | 0.06 | pass |
 | A when SLEEP rise_power | 12 | +0.005 fJ | 0.918 fJ | 0.01 | pass |
@@ -304,16 +304,16 @@ Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
 | A->X cell_rise | 169 | -2.017 ps | 281.948 ps | 0.14 | pass |
-| A->X cell_fall | 169 | -2.656 ps | 378.503 ps | 0.14 | pass |
+| A->X cell_fall | 169 | -2.655 ps | 378.502 ps | 0.14 | pass |
 | A->X rise_transition | 169 | +1.161 ps | 239.790 ps | 0.10 | pass |
-| A->X fall_transition | 169 | +0.370 ps | 26.431 ps | 0.18 | pass |
+| A->X fall_transition | 169 | +0.376 ps | 26.425 ps | 0.19 | pass |
 | A->X rise_power | 169 | -0.409 fJ | 49.887 fJ | 0.16 | pass |
-| A->X fall_power | 169 | +0.114 fJ | 45.241 fJ | 0.05 | pass |
+| A->X fall_power | 169 | +0.115 fJ | 45.240 fJ | 0.05 | pass |
 | SLEEP->X cell_rise | 169 | +0.486 ps | 40.314 ps | 0.24 | pass |
 | SLEEP->X cell_fall | 169 | -1.267 ps | 20.400 ps | 0.63 | pass |
 | SLEEP->X rise_transition | 169 | -1.066 ps | 64.292 ps | 0.33 | pass |
@@ -331,11 +331,11 @@ Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
-| A->X cell_rise | 77 | -9.094 ps | 412.010 ps | 0.44 | pass |
+| A->X cell_rise | 77 | -9.104 ps | 412.020 ps | 0.44 | pass |
 | A->X cell_fall | 77 | -10.925 ps | 1054.820 ps | 0.21 | pass |
 | A->X rise_transition | 77 | +2.974 ps | 121.480 ps | 0.49 | pass |
 | A->X fall_transition | 77 | +7.184 ps | 410.110 ps | 0.35 | pass |
@@ -358,7 +358,7 @@ Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -369,9 +369,9 @@ Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 | A->X rise_power | 63 | -0.074 fJ | 3.840 fJ | 0.15 | pass |
 | A->X fall_power | 63 | +0.030 fJ | 6.093 fJ | 0.06 | pass |
 | SLEEP_B->X cell_rise | 63 | -11.068 ps | 595.270 ps | 0.37 | pass |
-| SLEEP_B->X cell_fall | 63 | -9.500 ps | 967.530 ps | 0.20 | pass |
+| SLEEP_B->X cell_fall | 63 | -12.860 ps | 1309.390 ps | 0.20 | pass |
 | SLEEP_B->X rise_transition | 63 | +2.050 ps | 123.810 ps | 0.33 | pass |
-| SLEEP_B->X fall_transition | 63 | -1.379 ps | 94.410 ps | 0.29 | pass |
+| SLEEP_B->X fall_transition | 63 | +5.420 ps | 374.910 ps | 0.29 | pass |
 | SLEEP_B->X rise_power | 63 | -0.068 fJ | 3.645 fJ | 0.14 | pass |
 | SLEEP_B->X fall_power | 63 | -0.026 fJ | 7.001 fJ | 0.05 | pass |
 | A when !SLEEP_B rise_power | 9 | -0.001 fJ | -1.076 fJ | 0.00 | pass |
@@ -385,7 +385,7 @@ Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -400,17 +400,17 @@ Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__mux2_4 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
-| A0->X cell_rise | 81 | -9.696 ps | 798.600 ps | 0.24 | pass |
+| A0->X cell_rise | 81 | -9.706 ps | 798.610 ps | 0.24 | pass |
 | A0->X cell_fall | 81 | -19.356 ps | 1735.750 ps | 0.22 | pass |
 | A0->X rise_transition | 81 | +9.677 ps | 495.810 ps | 0.39 | pass |
 | A0->X fall_transition | 81 | +5.698 ps | 335.410 ps | 0.34 | pass |
 | A0->X rise_power | 81 | -0.134 fJ | 16.510 fJ | 0.16 | pass |
 | A0->X fall_power | 81 | -0.141 fJ | 22.529 fJ | 0.12 | pass |
-| A1->X cell_rise | 81 | -9.696 ps | 798.580 ps | 0.24 | pass |
+| A1->X cell_rise | 81 | -9.706 ps | 798.590 ps | 0.24 | pass |
 | A1->X cell_fall | 81 | -19.355 ps | 1735.780 ps | 0.22 | pass |
 | A1->X rise_transition | 81 | +9.671 ps | 495.810 ps | 0.39 | pass |
 | A1->X fall_transition | 81 | +5.706 ps | 335.410 ps | 0.34 | pass |
@@ -451,7 +451,7 @@ Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__inv_2 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -466,7 +466,7 @@ Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__nand2_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -493,7 +493,7 @@ Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__and2_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -504,9 +504,9 @@ Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 | A->X rise_power | 63 | -0.074 fJ | 3.840 fJ | 0.15 | pass |
 | A->X fall_power | 63 | +0.030 fJ | 6.093 fJ | 0.06 | pass |
 | B->X cell_rise | 63 | -11.068 ps | 595.270 ps | 0.37 | pass |
-| B->X cell_fall | 63 | -9.500 ps | 967.530 ps | 0.20 | pass |
+| B->X cell_fall | 63 | -12.860 ps | 1309.390 ps | 0.20 | pass |
 | B->X rise_transition | 63 | +2.050 ps | 123.810 ps | 0.33 | pass |
-| B->X fall_transition | 63 | -1.379 ps | 94.410 ps | 0.29 | pass |
+| B->X fall_transition | 63 | +5.420 ps | 374.910 ps | 0.29 | pass |
 | B->X rise_power | 63 | -0.068 fJ | 3.645 fJ | 0.14 | pass |
 | B->X fall_power | 63 | -0.026 fJ | 7.001 fJ | 0.05 | pass |
 | A when !B rise_power | 9 | -0.001 fJ | -1.076 fJ | 0.00 | pass |
@@ -520,7 +520,7 @@ Run: egris verify ss_100C_1v60 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -535,18 +535,18 @@ Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
 | A->X cell_rise | 110 | -0.806 ps | 41.790 ps | 0.39 | pass |
 | A->X cell_fall | 110 | -0.786 ps | 135.274 ps | 0.12 | pass |
 | A->X rise_transition | 110 | +0.499 ps | 52.566 ps | 0.19 | pass |
-| A->X fall_transition | 110 | -0.318 ps | 31.572 ps | 0.16 | pass |
+| A->X fall_transition | 110 | -0.319 ps | 31.573 ps | 0.16 | pass |
 | A->X rise_power | 110 | +0.064 fJ | 6.509 fJ | 0.13 | pass |
 | A->X fall_power | 110 | +0.057 fJ | 9.627 fJ | 0.11 | pass |
 | SLEEP->X cell_rise | 110 | -1.280 ps | 138.649 ps | 0.18 | pass |
-| SLEEP->X cell_fall | 110 | -1.102 ps | -0.825 ps | 0.55 | pass |
+| SLEEP->X cell_fall | 110 | -1.103 ps | -0.824 ps | 0.55 | pass |
 | SLEEP->X rise_transition | 110 | -0.741 ps | 99.114 ps | 0.15 | pass |
 | SLEEP->X fall_transition | 110 | +0.571 ps | 31.344 ps | 0.29 | pass |
 | SLEEP->X rise_power | 110 | +0.042 fJ | 9.733 fJ | 0.08 | pass |
@@ -562,16 +562,16 @@ Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
 | A->X cell_rise | 169 | -0.683 ps | 101.647 ps | 0.13 | pass |
-| A->X cell_fall | 169 | -1.011 ps | 193.893 ps | 0.10 | pass |
+| A->X cell_fall | 169 | -1.012 ps | 193.894 ps | 0.10 | pass |
 | A->X rise_transition | 169 | +0.174 ps | 40.468 ps | 0.09 | pass |
 | A->X fall_transition | 169 | +0.417 ps | 36.150 ps | 0.21 | pass |
 | A->X rise_power | 169 | -0.187 fJ | 75.009 fJ | 0.05 | pass |
-| A->X fall_power | 169 | +0.160 fJ | 66.242 fJ | 0.05 | pass |
+| A->X fall_power | 169 | +0.161 fJ | 66.241 fJ | 0.05 | pass |
 | SLEEP->X cell_rise | 169 | -0.449 ps | 36.246 ps | 0.22 | pass |
 | SLEEP->X cell_fall | 169 | -0.779 ps | -15.180 ps | 0.39 | pass |
 | SLEEP->X rise_transition | 169 | -0.910 ps | 49.427 ps | 0.37 | pass |
@@ -589,11 +589,11 @@ Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
-| A->X cell_rise | 80 | -0.963 ps | 31.388 ps | 0.48 | pass |
+| A->X cell_rise | 80 | -0.962 ps | 31.387 ps | 0.48 | pass |
 | A->X cell_fall | 80 | -2.118 ps | 264.701 ps | 0.16 | pass |
 | A->X rise_transition | 80 | +1.864 ps | 146.440 ps | 0.25 | pass |
 | A->X fall_transition | 80 | +2.042 ps | 144.600 ps | 0.28 | pass |
@@ -616,20 +616,20 @@ Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
-| A->X cell_rise | 80 | -0.964 ps | 57.323 ps | 0.34 | pass |
+| A->X cell_rise | 80 | -0.963 ps | 57.322 ps | 0.34 | pass |
 | A->X cell_fall | 80 | -2.179 ps | 308.125 ps | 0.14 | pass |
 | A->X rise_transition | 80 | +1.973 ps | 145.110 ps | 0.27 | pass |
-| A->X fall_transition | 80 | +2.236 ps | 130.560 ps | 0.34 | pass |
+| A->X fall_transition | 80 | +2.246 ps | 130.550 ps | 0.34 | pass |
 | A->X rise_power | 80 | +0.048 fJ | 5.687 fJ | 0.10 | pass |
 | A->X fall_power | 80 | +0.043 fJ | 9.574 fJ | 0.09 | pass |
-| SLEEP_B->X cell_rise | 80 | -0.975 ps | 58.552 ps | 0.33 | pass |
-| SLEEP_B->X cell_fall | 80 | -2.276 ps | 335.898 ps | 0.14 | pass |
+| SLEEP_B->X cell_rise | 80 | -0.974 ps | 58.551 ps | 0.33 | pass |
+| SLEEP_B->X cell_fall | 80 | -2.275 ps | 335.897 ps | 0.14 | pass |
 | SLEEP_B->X rise_transition | 80 | +1.807 ps | 145.190 ps | 0.25 | pass |
-| SLEEP_B->X fall_transition | 80 | +2.100 ps | 129.360 ps | 0.32 | pass |
+| SLEEP_B->X fall_transition | 80 | +2.120 ps | 129.340 ps | 0.33 | pass |
 | SLEEP_B->X rise_power | 80 | -0.043 fJ | 5.616 fJ | 0.09 | pass |
 | SLEEP_B->X fall_power | 80 | -0.031 fJ | 10.714 fJ | 0.06 | pass |
 | A when !SLEEP_B rise_power | 10 | +0.002 fJ | -1.688 fJ | 0.00 | pass |
@@ -643,7 +643,7 @@ Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -658,7 +658,7 @@ Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__mux2_4 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -709,7 +709,7 @@ Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__inv_2 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -724,7 +724,7 @@ Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__nand2_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -751,20 +751,20 @@ Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
 
 ## sky130_fd_sc_hd__and2_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at b269a45, 2026-12-20 16:26 UTC.
+Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
-| A->X cell_rise | 80 | -0.964 ps | 57.323 ps | 0.34 | pass |
+| A->X cell_rise | 80 | -0.963 ps | 57.322 ps | 0.34 | pass |
 | A->X cell_fall | 80 | -2.179 ps | 308.125 ps | 0.14 | pass |
 | A->X rise_transition | 80 | +1.973 ps | 145.110 ps | 0.27 | pass |
-| A->X fall_transition | 80 | +2.236 ps | 130.560 ps | 0.34 | pass |
+| A->X fall_transition | 80 | +2.246 ps | 130.550 ps | 0.34 | pass |
 | A->X rise_power | 80 | +0.048 fJ | 5.687 fJ | 0.10 | pass |
 | A->X fall_power | 80 | +0.043 fJ | 9.574 fJ | 0.09 | pass |
-| B->X cell_rise | 80 | -0.975 ps | 58.552 ps | 0.33 | pass |
-| B->X cell_fall | 80 | -2.276 ps | 335.898 ps | 0.14 | pass |
+| B->X cell_rise | 80 | -0.974 ps | 58.551 ps | 0.33 | pass |
+| B->X cell_fall | 80 | -2.275 ps | 335.897 ps | 0.14 | pass |
 | B->X rise_transition | 80 | +1.807 ps | 145.190 ps | 0.25 | pass |
-| B->X fall_transition | 80 | +2.100 ps | 129.360 ps | 0.32 | pass |
+| B->X fall_transition | 80 | +2.120 ps | 129.340 ps | 0.33 | pass |
 | B->X rise_power | 80 | -0.043 fJ | 5.616 fJ | 0.09 | pass |
 | B->X fall_power | 80 | -0.031 fJ | 10.714 fJ | 0.06 | pass |
 | A when !B rise_power | 10 | +0.002 fJ | -1.688 fJ | 0.00 | pass |
