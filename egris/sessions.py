@@ -65,7 +65,13 @@ def parse_log(text, where, log_path):
             continue
         if kind == "fail":
             # a point that did not settle, or whose output edge held too few steps after the last run allowed
-            what = "did not settle" if fields[5:6] == ["unsettled"] else "held too few steps across its output edge"
+            reason = fields[5] if len(fields) > 5 else ""
+            if reason == "unsettled":
+                what = "did not settle"
+            elif reason.startswith("edge="):
+                what = "held too few steps across its output edge"
+            else:
+                what = "failed for a reason the log does not give"
             raise EgrisError(f"{where}: point {' '.join(fields[2:5])} {what} ({' '.join(fields[5:])}); log {log_path}")
         if kind not in _FIELDS:
             raise EgrisError(f"{where}: unparsed line {line!r}; log {log_path}")

@@ -29,6 +29,7 @@ def test_parse_good_log():
     (GOOD.replace("EGRIS leakage s0 1.5e-13", "EGRIS fail t0 1 2 unsettled vend=1"), "did not settle"),
     (GOOD.replace("EGRIS leakage s0 1.5e-13", "EGRIS fail t0 1 2 edge=1e-12 tmax=3e-14 runs=2"),
      "point t0 1 2 held too few steps across its output edge"),
+    (GOOD.replace("EGRIS leakage s0 1.5e-13", "EGRIS fail t0 1 2"), "point t0 1 2 failed for a reason the log does not"),
     (GOOD.replace("EGRIS leakage", "EGRIS other"), "unparsed"),
     (GOOD.replace("EGRIS leakage s0 1.5e-13", "EGRIS leakage"), "unparsed"),
     (GOOD.replace("EGRIS leakage s0 1.5e-13", "EGRIS "), "unparsed"),
