@@ -110,11 +110,9 @@ def kinds():
     with ProcessPoolExecutor(workers) as pool:
         for cell, corner, kind, seconds, count in pool.map(_kind_cpu, flat):
             entry = found.setdefault((cell, corner), {"sessions": [0, 0], **{
-                f"{kind_}_{measure}": 0.0 for kind_ in ("characterise", "verify")
-                for measure in ("cpu", "iterations", "timepoints")}})
+                f"{kind_}_{measure}": 0.0 for kind_ in ("characterise", "verify") for measure in ("cpu", "iterations")}})
             entry[f"{kind}_cpu"] += seconds
             entry[f"{kind}_iterations"] += count["iterations"]
-            entry[f"{kind}_timepoints"] += count["timepoints"]
             entry["sessions"][kind == "verify"] += 1
     lines = ["## Characterisation against verification", "",
              f"Run: {characterise.run_name('bench-sessions kinds', 'all')}, scripts/bench_sessions.py kinds, "
