@@ -12,7 +12,8 @@ PAIRS = tt_025C_1v80_lowlv1v20
 PAIR_CELLS = sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4
 VERIFY_REPORT ?= reports/verify.md
 
-.PHONY: all setup test kit netlists check-netlist tables liberty lib verify refine ci pairs check-header sample signoff coverage clean
+.PHONY: all setup test kit netlists check-netlist tables liberty lib verify refine ci pairs check-header sample signoff coverage \
+  ring check-ring ring-full clean
 
 all: lib
 
@@ -77,9 +78,30 @@ refine: kit netlists
 ci:
 	$(MAKE) verify CORNERS="$(CI_CORNERS)"
 	$(MAKE) pairs
+	$(MAKE) ring
+	$(MAKE) check-ring
 
 pairs:
 	$(MAKE) verify CORNERS="$(PAIRS)" CELLS="$(PAIR_CELLS)" VERIFY_REPORT=reports/verify_pairs.md
+
+# ring bench: the CI sample at tt, every stored run checked, and the full run at the CI corners
+RING_CELLS = sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_isobufsrc_1 \
+  sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputiso0n_1 \
+  sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4
+RING_PARTS = sky130_fd_sc_hd__mux2_4 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__and2_1
+
+ring:
+	$(MAKE) kit netlists CORNERS=tt_025C_1v80 CELLS="$(RING_CELLS) $(RING_PARTS)"
+	$(EGRIS) ring run --plan sample --corners tt_025C_1v80
+
+# reads the stored runs alone, so a change of the solver needs no ngspice
+check-ring:
+	$(EGRIS) ring check
+
+ring-full:
+	$(MAKE) kit netlists CORNERS="$(CI_CORNERS)" CELLS="$(RING_CELLS) $(RING_PARTS)"
+	$(EGRIS) ring run --plan full --corners $(CI_CORNERS)
+	$(EGRIS) ring check --corners $(CI_CORNERS) --report reports/ring.md
 
 # names in the merged libraries of make ci against their headers; builds nothing
 check-header:

@@ -53,6 +53,13 @@ def main(argv=None):
     command.add_argument("--corners", nargs="+", required=True)
     command.add_argument("--report")
 
+    command = commands.add_parser("ring", help="run the ring bench, or solve and check its stored runs")
+    command.add_argument("action", choices=("run", "solve", "check"))
+    command.add_argument("--cells", nargs="*")
+    command.add_argument("--corners", nargs="*")
+    command.add_argument("--plan", choices=("sample", "full"), default="sample")
+    command.add_argument("--report")
+
     arguments = parser.parse_args(argv)
     try:
         return _run(arguments)
@@ -124,7 +131,47 @@ def _run(arguments):
                   f"at {record['at']}", file=sys.stderr)
         print(f"egris verify: {sum(len(r['records']) for r in summary)} tables, {len(missed)} over the bound")
         return 1 if missed else 0
+    elif arguments.command == "ring":
+        return _ring(arguments)
     return 0
+
+
+def _ring(arguments):
+    from . import paths, ring, ring_solve
+    if arguments.action == "run":
+        if not arguments.corners:
+            raise EgrisError("egris ring run needs --corners")
+        if arguments.plan == "sample":
+            cells = arguments.cells or list(ring.SAMPLE)
+            rings = [(cell, corner, ring.SAMPLE.get(cell, "")) for corner in arguments.corners for cell in cells]
+            for cell, _, plan in rings:
+                if not plan:
+                    raise EgrisError(f"{cell} has no configurations in the CI sample")
+        else:
+            cells = arguments.cells or list(ring.CELLS_UNDER_TEST)
+            rings = [(cell, corner, "full") for corner in arguments.corners for cell in cells]
+        for path in ring.run(rings):
+            print(paths.relative(path))
+        return 0
+
+    # solve and check read the stored runs alone
+    found = ring.stored(arguments.cells, arguments.corners)
+    runs = [ring_solve.load(path) for path in found]
+    if arguments.report:
+        records = ring_solve.report(runs, arguments.report)
+    else:
+        records = [record for run in runs for record in ring_solve.check(run)]
+    for record in records:
+        print(f"egris ring: {record['cell']} {record['corner']} stage {record['stage']}: solved {record['solved']:.2f} ps, "
+              f"residual {record['residual']:+.2f}, corrected {record['corrected']:.2f}, direct {record['direct']:.2f}, "
+              f"error {record['error_ps']:+.2f} against {record['bound_ps']:.2f} ps ({record['ratio']:.2f}), "
+              f"spread {record['spread']:.2f} ps")
+    missed = ring_solve.misses(records)
+    for record in missed:
+        print(f"egris ring: MISS {record['cell']} {record['corner']} stage {record['stage']}: "
+              f"{record['ratio']:.2f} of the bound", file=sys.stderr)
+    print(f"egris ring: {len(records)} gates in {len(runs)} runs, {len(missed)} over the bound")
+    return 1 if arguments.action == "check" and missed else 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,304 @@
+import itertools
+import json
+import math
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+
+from . import characterise, config, decks, jobs, kit as kit_stage, logic, paths
+from .errors import EgrisError
+
+CELLS_UNDER_TEST = (
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
+    "sky130_fd_sc_hd__lpflow_isobufsrc_1",
+    "sky130_fd_sc_hd__lpflow_isobufsrc_8",
+    "sky130_fd_sc_hd__lpflow_inputiso1p_1",
+    "sky130_fd_sc_hd__lpflow_inputiso0n_1",
+    "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4",
+)
+MUX = "sky130_fd_sc_hd__mux2_4"
+INVERTER = "sky130_fd_sc_hd__inv_2"
+NAND = "sky130_fd_sc_hd__nand2_1"
+AND = "sky130_fd_sc_hd__and2_1"
+DATA_PIN = "A"
+
+STAGES = 5
+MAX_STEP = 10e-12
+DISCARDED = 2
+MEASURED = 3
+T_ENABLE = 100e-12
+ENABLE_RAMP = 20e-12
+# the first configuration's period is a guess; each later one starts from the period before it
+FIRST_GUESS = 3e-9
+# a run that has not reached its last measured crossing starts again half as long again, at most this often
+MAX_EXTENSIONS = 4
+# cycles a run is given, on top of the discarded and measured ones, for the start and the guess's error
+SPARE_CYCLES = 0.75
+
+# the CI sample: clkinvkapwr_2 with its odd sub-rings, isobufsrc_1 with every single and adjacent pair bypassed
+SAMPLE = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2": "odd", "sky130_fd_sc_hd__lpflow_isobufsrc_1": "pairs"}
+
+
+def inverting(kit, cell):
+    """Whether the cell under test inverts from A to its output, read from its Liberty function."""
+    output = decks.outputs(kit, cell)[0]
+    states = logic.sensitising_states(_function(kit, cell, output), DATA_PIN, decks.inputs(kit, cell))
+    if not states:
+        raise EgrisError(f"{cell}: {DATA_PIN} never moves {output}")
+    senses = {sense for _, sense in states}
+    if len(senses) != 1:
+        raise EgrisError(f"{cell}: {DATA_PIN} to {output} is not unate")
+    return senses == {-1}
+
+
+def _function(kit, cell, output):
+    pins = dict(kit["cells"][cell]["pins"])
+    function = pins[output].get("function")
+    if not function:
+        raise EgrisError(f"{cell}: output {output} has no function")
+    return function
+
+
+def configurations(plan, is_inverting):
+    """Bypassed stages of each configuration, all selected first and then by fewer cells selected."""
+    every = [frozenset(chosen) for size in range(STAGES + 1)
+             for chosen in itertools.combinations(range(1, STAGES + 1), size)]
+    if is_inverting:
+        # an even count of inverting cells leaves the ring without an odd inversion, so it does not run
+        found = [bypassed for bypassed in every if (STAGES - len(bypassed)) % 2 == 1]
+        if plan not in ("odd", "full"):
+            raise EgrisError(f"an inverting ring runs its odd sub-rings, not the plan {plan!r}")
+    elif plan == "pairs":
+        singles = [frozenset([stage]) for stage in range(1, STAGES + 1)]
+        adjacent = [frozenset([stage, stage % STAGES + 1]) for stage in range(1, STAGES + 1)]
+        found = [frozenset()] + singles + adjacent
+    elif plan == "full":
+        found = every
+    else:
+        raise EgrisError(f"no ring plan {plan!r} for a non-inverting cell")
+    return sorted(found, key=lambda bypassed: (len(bypassed), sorted(bypassed)))
+
+
+def _instance(name, cell, kit, nets, vdd_net="vpwr"):
+    """A subcircuit call with its ports from the kit's CDL order; supplies and side pins by name."""
+    ports = []
+    for port, _ in kit["cells"][cell]["ports"]:
+        if port in nets:
+            ports.append(nets[port])
+        elif port in ("VPWR", "VPB", "KAPWR", "LOWLVPWR"):
+            ports.append(vdd_net)
+        elif port in ("VGND", "VNB"):
+            ports.append("0")
+        else:
+            raise EgrisError(f"{cell}: port {port} of {name} is not connected")
+    return f"x{name} {' '.join(ports)} {cell}"
+
+
+def side_levels(kit, cell):
+    """Nets of the side inputs of the cell under test, at their non-controlling levels."""
+    output = decks.outputs(kit, cell)[0]
+    states = logic.sensitising_states(_function(kit, cell, output), DATA_PIN, decks.inputs(kit, cell))
+    side, _ = states[0]
+    return {pin: ("vpwr" if level else "0") for pin, level in side.items()}
+
+
+def netlist_text(kit, cell):
+    """The ring's circuit: the enable gate and five stages of the gate delay measurement cell."""
+    output = decks.outputs(kit, cell)[0]
+    is_inverting = inverting(kit, cell)
+    sides = side_levels(kit, cell)
+    closing = AND if is_inverting else NAND
+    stage_out = {number: f"in{number + 1}" for number in range(1, STAGES)}
+    stage_out[STAGES] = "loop"
+    gate = _instance("gate", closing, kit, {"A": "en", "B": "loop", decks.outputs(kit, closing)[0]: "in1"})
+    stages = []
+    for number in range(1, STAGES + 1):
+        stage_in, cut = f"in{number}", f"cut{number}"
+        stages.append({
+            "number": number,
+            "cut": _instance(f"cut{number}", cell, kit, {DATA_PIN: stage_in, output: cut, **sides}),
+            "mux1": _instance(f"mux1_{number}", MUX, kit, {"A0": cut, "A1": stage_in, "S": f"sel{number}",
+                                                           "X": f"mux{number}"}),
+            "inv2": _instance(f"inv2_{number}", INVERTER, kit, {"A": f"mux{number}", "Y": f"buf{number}"}),
+            "inv3": _instance(f"inv3_{number}", INVERTER, kit, {"A": f"buf{number}", "Y": stage_out[number]}),
+            "mux2": _instance(f"mux2_{number}", MUX, kit, {"A0": cut, "A1": stage_in, "S": f"selb{number}",
+                                                           "X": f"dummy{number}"}),
+            "inv4": _instance(f"inv4_{number}", INVERTER, kit, {"A": f"dummy{number}", "Y": f"dummybuf{number}"}),
+            "inv5": _instance(f"inv5_{number}", INVERTER, kit, {"A": f"dummybuf{number}", "Y": f"open{number}"}),
+        })
+    return gate, stages, closing
+
+
+def nodes():
+    return [f"{kind}{number}" for number in range(1, STAGES + 1) for kind in ("in", "cut", "mux")]
+
+
+def render(cell, corner_name, plan):
+    kit = kit_stage.load_kit(corner_name)
+    corner = config.corner(corner_name)
+    vdd = decks.voltages(kit)["VPWR"]
+    gate, stages, closing = netlist_text(kit, cell)
+    found = configurations(plan, inverting(kit, cell))
+    cells = [cell, MUX, INVERTER, closing]
+    context = {
+        "cell": cell,
+        "corner": corner_name,
+        "model_library": str(paths.model_library()),
+        "process": corner["process"],
+        "temp": decks.number(corner["temp"]),
+        "netlists": [str(characterise.netlist_path(name)) for name in cells],
+        "gmin": decks.number(decks.GMIN),
+        "vdd": decks.number(vdd),
+        "vmid": decks.number(vdd / 2),
+        "t_enable": decks.number(T_ENABLE),
+        "t_enable_end": decks.number(T_ENABLE + ENABLE_RAMP),
+        "stages": stages,
+        "gate": gate,
+        "configurations": [{"bypassed": sorted(bypassed)} for bypassed in found],
+        "first_guess": decks.number(FIRST_GUESS),
+        "cycles_run": decks.number(DISCARDED + MEASURED + SPARE_CYCLES),
+        "max_step": decks.number(MAX_STEP),
+        "max_extensions": MAX_EXTENSIONS,
+        "first_rise": DISCARDED + 1,
+        "last_rise": DISCARDED + MEASURED + 1,
+        "measured_rises": list(range(DISCARDED + 1, DISCARDED + MEASURED + 1)),
+        "measured": MEASURED,
+        "nodes": nodes(),
+    }
+    deck = decks.TEMPLATES.get_template("ring.sp.j2").render(**context)
+    return deck, found, inverting(kit, cell)
+
+
+def parse(text, found, where, log_path):
+    """Periods and crossings of a ring session's log, in ps."""
+    ring, crossings = {}, {}
+    ended = False
+    for line in text.splitlines():
+        if not line.startswith("EGRIS "):
+            if any(word in line.lower() for word in ("error", "failed!", "singular matrix", "timestep too small")):
+                raise EgrisError(f"{where}: {line.strip()}; log {log_path}")
+            continue
+        fields = line.split()
+        kind = fields[1] if len(fields) > 1 else ""
+        if kind == "end":
+            ended = True
+            continue
+        if kind == "fail":
+            raise EgrisError(f"{where}: configuration {fields[2]} did not reach its last measured crossing "
+                             f"({' '.join(fields[3:])}); log {log_path}")
+        try:
+            number = int(fields[2])
+            if kind == "ring":
+                values = [float(value) for value in fields[3:]]
+                if len(values) != 5:
+                    raise ValueError
+                ring[number] = values
+            elif kind == "cross":
+                node, edge = fields[3], fields[4]
+                times = [float(value) * 1e12 for value in fields[5:]]
+                if edge not in ("rise", "fall") or len(times) != MEASURED:
+                    raise ValueError
+                crossings.setdefault(number, {}).setdefault(node, {})[edge] = times
+            else:
+                raise ValueError
+        except (IndexError, ValueError):
+            raise EgrisError(f"{where}: unparsed line {line!r}; log {log_path}") from None
+        if not all(math.isfinite(value) for value in (ring.get(number, []) + sum(
+                (times for edges in crossings.get(number, {}).values() for times in edges.values()), []))):
+            raise EgrisError(f"{where}: a value that is not a number in {line!r}; log {log_path}")
+    if not ended:
+        raise EgrisError(f"{where}: the session stopped before its end; log {log_path}")
+    configurations_out = []
+    for number, bypassed in enumerate(found):
+        if number not in ring:
+            raise EgrisError(f"{where}: configuration {number} printed no period; log {log_path}")
+        period, first, last, simulated, tries = ring[number]
+        seen = crossings.get(number, {})
+        for node in nodes():
+            if set(seen.get(node, {})) != {"rise", "fall"}:
+                raise EgrisError(f"{where}: configuration {number} printed no {node} crossings; log {log_path}")
+        for node, edges in seen.items():
+            for times in edges.values():
+                if times != sorted(times) or times[0] < first * 1e12 - 1e-6 or times[-1] > last * 1e12 + 1e-6:
+                    raise EgrisError(f"{where}: configuration {number} {node} crossings lie outside the measured "
+                                     f"cycles; log {log_path}")
+        configurations_out.append({
+            "bypassed": sorted(bypassed),
+            "period_ps": period * 1e12,
+            "window_ps": [first * 1e12, last * 1e12],
+            "simulated_ns": simulated * 1e9,
+            "extensions": int(tries),
+            "crossings": seen,
+        })
+    return configurations_out
+
+
+def result_path(cell, corner):
+    return paths.BUILD / "ring" / cell / f"{corner}.json"
+
+
+def run_ring(task):
+    """One ring at one corner in a session of its own; writes build/ring/CELL/CORNER.json only on success."""
+    cell, corner, plan = task
+    where = f"{cell} {corner} ring"
+    deck, found, is_inverting = render(cell, corner, plan)
+    folder = paths.BUILD / "runs" / f"ring-{cell}-{corner}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "session.sp").write_text(deck)
+    log_path = folder / "session.log"
+    if shutil.which("ngspice") is None:
+        raise EgrisError("ngspice is not on PATH")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", "session.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if result.returncode != 0:
+        raise EgrisError(f"{where}: ngspice exited with {result.returncode}; log {log_path}")
+    found_runs = parse(log_path.read_text(errors="replace"), found, where, log_path)
+    stored = {
+        "cell": cell,
+        "corner": corner,
+        "run": characterise.run_name("ring", corner),
+        "plan": plan,
+        "inverting": is_inverting,
+        "stages": STAGES,
+        "max_step_ps": MAX_STEP * 1e12,
+        "discarded": DISCARDED,
+        "measured": MEASURED,
+        "cpu_s": round(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, 3),
+        "configurations": found_runs,
+    }
+    path = result_path(cell, corner)
+    paths.write_atomic(path, json.dumps(stored, indent=1) + "\n")
+    return path
+
+
+def run(rings):
+    """Run (cell, corner, plan) rings, one session each, in a pool of one worker a core."""
+    for cell, corner, plan in rings:
+        if cell not in CELLS_UNDER_TEST:
+            raise EgrisError(f"{cell} is not a cell under test of the ring")
+        config.corner(corner)
+    written = []
+    with ProcessPoolExecutor(max(1, min(jobs.workers(), len(rings)))) as pool:
+        for path in pool.map(run_ring, rings):
+            print(f"egris: ring {paths.relative(path)}", file=sys.stderr, flush=True)
+            written.append(path)
+    return written
+
+
+def stored(cells=None, corners=None):
+    """Stored ring runs, every one unless cells or corners narrow them; none at all fails."""
+    found = sorted((paths.BUILD / "ring").glob("*/*.json"))
+    found = [path for path in found if (not cells or path.parent.name in cells)
+             and (not corners or path.stem in corners)]
+    if not found:
+        raise EgrisError(f"{paths.relative(paths.BUILD / 'ring')}: no stored ring run"
+                         + (" of the cells and corners named" if cells or corners else ""))
+    return found
