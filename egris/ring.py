@@ -42,15 +42,27 @@ SPARE_CYCLES = 0.75
 SAMPLE = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2": "odd", "sky130_fd_sc_hd__lpflow_isobufsrc_1": "pairs"}
 
 
-def inverting(kit, cell):
-    """Whether the cell under test inverts from A to its output, read from its Liberty function."""
-    output = decks.outputs(kit, cell)[0]
+def _output(kit, cell):
+    found = decks.outputs(kit, cell)
+    if len(found) != 1:
+        raise EgrisError(f"{cell}: one output expected, found {found}")
+    return found[0]
+
+
+def _states(kit, cell):
+    output = _output(kit, cell)
     states = logic.sensitising_states(_function(kit, cell, output), DATA_PIN, decks.inputs(kit, cell))
     if not states:
         raise EgrisError(f"{cell}: {DATA_PIN} never moves {output}")
+    return states
+
+
+def inverting(kit, cell):
+    """Whether the cell under test inverts from A to its output, read from its Liberty function."""
+    states = _states(kit, cell)
     senses = {sense for _, sense in states}
     if len(senses) != 1:
-        raise EgrisError(f"{cell}: {DATA_PIN} to {output} is not unate")
+        raise EgrisError(f"{cell}: {DATA_PIN} to {_output(kit, cell)} is not unate")
     return senses == {-1}
 
 
@@ -99,21 +111,19 @@ def _instance(name, cell, kit, nets, vdd_net="vpwr"):
 
 def side_levels(kit, cell):
     """Nets of the side inputs of the cell under test, at their non-controlling levels."""
-    output = decks.outputs(kit, cell)[0]
-    states = logic.sensitising_states(_function(kit, cell, output), DATA_PIN, decks.inputs(kit, cell))
-    side, _ = states[0]
+    side, _ = _states(kit, cell)[0]
     return {pin: ("vpwr" if level else "0") for pin, level in side.items()}
 
 
 def netlist_text(kit, cell):
     """The ring's circuit: the enable gate and five stages of the gate delay measurement cell."""
-    output = decks.outputs(kit, cell)[0]
+    output = _output(kit, cell)
     is_inverting = inverting(kit, cell)
     sides = side_levels(kit, cell)
     closing = AND if is_inverting else NAND
     stage_out = {number: f"in{number + 1}" for number in range(1, STAGES)}
     stage_out[STAGES] = "loop"
-    gate = _instance("gate", closing, kit, {"A": "en", "B": "loop", decks.outputs(kit, closing)[0]: "in1"})
+    gate = _instance("gate", closing, kit, {"A": "en", "B": "loop", _output(kit, closing): "in1"})
     stages = []
     for number in range(1, STAGES + 1):
         stage_in, cut = f"in{number}", f"cut{number}"
@@ -186,22 +196,25 @@ def parse(text, found, where, log_path):
         if kind == "end":
             ended = True
             continue
-        if kind == "fail":
-            raise EgrisError(f"{where}: configuration {fields[2]} did not reach its last measured crossing "
-                             f"({' '.join(fields[3:])}); log {log_path}")
         try:
             number = int(fields[2])
+            if not 0 <= number < len(found):
+                raise ValueError
+            if kind == "fail":
+                raise EgrisError(f"{where}: configuration {number} did not reach its last measured crossing "
+                                 f"({' '.join(fields[3:])}); log {log_path}")
             if kind == "ring":
                 values = [float(value) for value in fields[3:]]
-                if len(values) != 5:
+                if len(values) != 5 or number in ring:
                     raise ValueError
                 ring[number] = values
             elif kind == "cross":
                 node, edge = fields[3], fields[4]
                 times = [float(value) * 1e12 for value in fields[5:]]
-                if edge not in ("rise", "fall") or len(times) != MEASURED:
+                edges = crossings.setdefault(number, {}).setdefault(node, {})
+                if node not in nodes() or edge not in ("rise", "fall") or len(times) != MEASURED or edge in edges:
                     raise ValueError
-                crossings.setdefault(number, {}).setdefault(node, {})[edge] = times
+                edges[edge] = times
             else:
                 raise ValueError
         except (IndexError, ValueError):
@@ -216,13 +229,19 @@ def parse(text, found, where, log_path):
         if number not in ring:
             raise EgrisError(f"{where}: configuration {number} printed no period; log {log_path}")
         period, first, last, simulated, tries = ring[number]
+        if not 0 < first < last or period <= 0:
+            raise EgrisError(f"{where}: configuration {number} printed a period of {period} s over {first} to "
+                             f"{last} s; log {log_path}")
         seen = crossings.get(number, {})
         for node in nodes():
             if set(seen.get(node, {})) != {"rise", "fall"}:
                 raise EgrisError(f"{where}: configuration {number} printed no {node} crossings; log {log_path}")
         for node, edges in seen.items():
             for times in edges.values():
-                if times != sorted(times) or times[0] < first * 1e12 - 1e-6 or times[-1] > last * 1e12 + 1e-6:
+                if any(later <= earlier for earlier, later in zip(times, times[1:])):
+                    raise EgrisError(f"{where}: configuration {number} {node} crossings are not ascending; "
+                                     f"log {log_path}")
+                if times[0] < first * 1e12 - 1e-6 or times[-1] > last * 1e12 + 1e-6:
                     raise EgrisError(f"{where}: configuration {number} {node} crossings lie outside the measured "
                                      f"cycles; log {log_path}")
         configurations_out.append({
@@ -245,6 +264,9 @@ def run_ring(task):
     cell, corner, plan = task
     where = f"{cell} {corner} ring"
     deck, found, is_inverting = render(cell, corner, plan)
+    # a run that fails must not leave an earlier one for check-ring to read
+    path = result_path(cell, corner)
+    path.unlink(missing_ok=True)
     folder = paths.BUILD / "runs" / f"ring-{cell}-{corner}"
     if folder.exists():
         shutil.rmtree(folder)
@@ -274,7 +296,6 @@ def run_ring(task):
         "cpu_s": round(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, 3),
         "configurations": found_runs,
     }
-    path = result_path(cell, corner)
     paths.write_atomic(path, json.dumps(stored, indent=1) + "\n")
     return path
 

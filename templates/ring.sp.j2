@@ -45,7 +45,9 @@ let vmid = {{ vmid }}
 alter v_sel{{ stage.number }} dc = {{ vdd if stage.number in config.bypassed else 0 }}
 alter v_selb{{ stage.number }} dc = {{ 0 if stage.number in config.bypassed else vdd }}
 {% endfor %}
-let tstop = {{ t_enable }} + {{ cycles_run }} * guess
+* a whole count of maximum steps: at ff_n40C_1v95 a run of isobufsrc_1 ending at 14.245 ns stopped with
+* 'timestep too small' on its last point, and the same run ending at 14.25 ns did not
+let tstop = ceil(({{ t_enable }} + {{ cycles_run }} * guess) / {{ max_step }}) * {{ max_step }}
 let tries = 0
 let done = 0
 let simulated = 0
@@ -63,7 +65,7 @@ while done = 0
       let done = 2
     else
 * too few cycles, so the run starts again half as long again
-      let tstop = tstop * 1.5
+      let tstop = ceil(tstop * 1.5 / {{ max_step }}) * {{ max_step }}
       let tries = tries + 1
       destroy all
     end

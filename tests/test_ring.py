@@ -127,9 +127,6 @@ def test_a_cell_whose_a_does_not_move_the_output_fails():
         ring.inverting(hand_kit("(B)"), "hand")
 
 
-@pytest.mark.xfail(strict=True, raises=IndexError,
-                   reason="side_levels takes the first sensitising state without checking that there is one, "
-                          "so a cell whose A never moves its output raises IndexError, not EgrisError")
 def test_side_levels_of_a_cell_whose_a_does_not_move_the_output_fails():
     with pytest.raises(EgrisError, match="A never moves Y"):
         ring.side_levels(hand_kit("(B)"), "hand")
@@ -301,6 +298,18 @@ def dropped(prefix):
     (replaced("5000e-12 12500e-12 1.7e-08 1", "5000e-12 12500e-12 1.7e-08"), "unparsed line 'EGRIS ring 1"),
     (replaced("EGRIS end", "EGRIS other 0\nEGRIS end"), "unparsed line 'EGRIS other 0'"),
     (replaced("EGRIS end", "EGRIS \nEGRIS end"), "unparsed line 'EGRIS '"),
+    (replaced("EGRIS end", "EGRIS ring 2 2500e-12 5000e-12 12500e-12 1.7e-08 0\nEGRIS end"),
+     "unparsed line 'EGRIS ring 2 "),
+    (replaced("EGRIS end", "EGRIS ring 0 2500e-12 5000e-12 12500e-12 1.7e-08 0\nEGRIS end"),
+     "unparsed line 'EGRIS ring 0 "),
+    (replaced("EGRIS end", "EGRIS cross 0 in2 rise 5150e-12 7650e-12 10150e-12\nEGRIS end"),
+     "unparsed line 'EGRIS cross 0 in2 rise"),
+    (replaced("EGRIS end", "EGRIS cross 0 out9 rise 5150e-12 7650e-12 10150e-12\nEGRIS end"),
+     "unparsed line 'EGRIS cross 0 out9 rise"),
+    (replaced("EGRIS ring 0 2500e-12 5000e-12 12500e-12", "EGRIS ring 0 -2500e-12 5000e-12 12500e-12"),
+     "configuration 0 printed a period of -2.5e-09 s"),
+    (replaced("EGRIS ring 0 2500e-12 5000e-12 12500e-12", "EGRIS ring 0 2500e-12 12500e-12 5000e-12"),
+     "configuration 0 printed a period of"),
     (dropped("EGRIS ring 1 "), "ring here: configuration 1 printed no period; log log"),
     (dropped("EGRIS cross 1 mux4 fall"), "ring here: configuration 1 printed no mux4 crossings; log log"),
     (replaced("EGRIS cross 1 cut2 rise 5200e-12", "EGRIS cross 1 cut2 rise 4999e-12"),
@@ -308,7 +317,7 @@ def dropped(prefix):
     (replaced("6250e-12 8750e-12 11250e-12", "6250e-12 8750e-12 12501e-12"),
      "configuration 0 mux2 crossings lie outside the measured cycles"),
     (replaced("5200e-12 7700e-12 10200e-12", "7700e-12 5200e-12 10200e-12"),
-     "configuration 0 cut2 crossings lie outside the measured cycles"),
+     "configuration 0 cut2 crossings are not ascending"),
     (replaced("5200e-12 7700e-12 10200e-12", "5200e-12 nan 10200e-12"), "a value that is not a number"),
     (replaced("5000e-12 12500e-12 1.7e-08 0", "5000e-12 inf 1.7e-08 0"), "a value that is not a number"),
     (replaced("Note: No compatibility", "Error: measure  t_mux3_fall_2  when(WHEN) : out of interval\nNote: No"),
@@ -319,15 +328,13 @@ def dropped(prefix):
 ], ids=["no end", "fail line", "two crossings", "edge word", "configuration word", "unexpanded vector",
         "four ring values", "unknown kind", "bare prefix", "no period", "no crossings", "before the window",
         "after the window", "descending", "nan crossing", "inf window", "measure error", "meas failed",
-        "timestep too small", "singular matrix"])
+        "timestep too small", "singular matrix", "configuration past the plan", "period twice", "crossings twice",
+            "unknown node", "negative period", "window backwards"])
 def test_a_bad_log_fails(text, message):
     with pytest.raises(EgrisError, match=message):
         ring.parse(text, FOUND, "ring here", "log")
 
 
-@pytest.mark.xfail(strict=True, raises=IndexError,
-                   reason="parse reads the configuration of an EGRIS fail line outside its try block, so a fail "
-                          "line without a number raises IndexError, not EgrisError")
 def test_a_fail_line_without_its_configuration_fails():
     with pytest.raises(EgrisError, match="ring here"):
         ring.parse(replaced("EGRIS end", "EGRIS fail\nEGRIS end"), FOUND, "ring here", "log")
