@@ -16,12 +16,12 @@ Each finding against the design is kept here with its failing case, its severity
      - high
      - The first ring plan (176 configurations of 15.5 cycles at three CI corners, 2 to 10 ps steps) needs 9 to 14 CPU-hours against a 60 minute CI limit, and one 32-configuration ss deck runs past 30 minutes.
      - CI runs a fixed ring sample at tt only, 2 discarded and 3 measured cycles at a 10 ps step, one session a ring, each stopping at its last measured crossing. The full sweep runs outside CI.
-     - Not built yet: the ring bench stands in signoff/pending as plan:ring-bench.
+     - ``make ring`` in ``make ci`` runs the sample and ``make check-ring`` holds it to the bound. A run stops less than a period past its last measured crossing, since its length comes from the period of the configuration before. tests/test_ring.py covers the configurations, the stage netlist, the log parser and a failing session, which writes nothing. The full run at 0f671f8 took 78 CPU-minutes (reports/ring.md).
    * - 2
      - high
      - clkinvkapwr_2 ring at ss_100C_1v60: the four-vector solution gives 44.27 ps against a direct 46.94 ps, 2.68 ps off against a 2.35 ps bound. The error is Mux1's A0/A1 residual.
      - The figure held to the bound is the solved delay less the residual measured from Mux1's own crossings in the same runs.
-     - Not built yet (plan:ring-bench).
+     - ``egris ring check``, run on the CI sample by ``make check-ring``. tests/test_ring_solve.py recovers known delays with their residuals from synthetic rings, and a copy with the T3 sign fault misses. tests/test_ring.py compares stage 3's direct delay and residual in the stored clkinvkapwr_2 sample at tt with a hand reading of its crossings. In the full run at 0f671f8, clkinvkapwr_2 at ss_100C_1v60 gave solved delays of 44.61 to 44.94 ps against direct ones of 47.21 to 47.24 ps, and residuals of -2.41 to -2.48 ps, which leave at most 0.15 ps.
    * - 3
      - high
      - OpenSTA's write_sdf leaves the typical field empty, so Icarus keeps the specify fallbacks without a word and the ring period comes out 65% slow.

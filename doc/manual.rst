@@ -119,6 +119,38 @@ leakage per state    5% or 0.1 pW, whichever is larger
 
 The leakage floor is 0.1 pW because the states of these cells leak 0.15 to 8 pW at tt_025C_1v80, so a floor of 0.1 nW would pass a table of zeros. The energy floor is 0.5 fJ where the specification allows 2 fJ, because the input-pin tables of isobufsrc_1 lie at 0.9 to 1.9 fJ and would pass as zeros under 2 fJ. It is not smaller because refinement holds each midpoint to half the bound, and the bilinear error of an energy table at a midpoint of a full 14-point axis reached 0.24 fJ on clkinvkapwr_2 (fall_power at ff_n40C_1v95, 1.5 ns, 0.0226 pF, where the table crosses zero) and 0.40 fJ on isobufsrc_8 before its axes were spread (SLEEP to X fall_power at ff_n40C_1v95, 1.22 ns, 40 fF). Under 0.5 fJ a table of zeros fails wherever its values pass 0.5 fJ and a halved table wherever they pass 1 fJ. reports/verify.md marks a table whose values all lie within the floor. A miss fails ``egris verify`` and CI, and so does a run that compares fewer or more tables or points than the kit's function and the grid call for.
 
+Ring bench
+----------
+
+Each cell under test is also measured in the five-stage reconfigurable ring oscillator of Within-Die Gate Delay Variability Measurement using Re-configurable Ring Oscillator (sections II and III), built from the netlist stage's own cells. A stage is the paper's gate delay measurement cell. The stage input drives the cell under test and Mux1's A1 (mux2_4), the cell drives Mux1's A0, and Mux1 drives two inv_2 in series to the stage output. Mux2 and its two inverters repeat Mux1 with the opposite select and an open output, so the loads on the stage input and on the cell's output do not depend on the select. S = 0 selects the cell and S = 1 bypasses it. The cell's side inputs sit at their non-controlling level, found from its Liberty function, and KAPWR and LOWLVPWR at VPWR. The ring closes from stage 5 through nand2_1 for a non-inverting cell and through and2_1 for clkinvkapwr_2, whose ring oscillates only with an odd number of cells selected.
+
+One ngspice session runs one ring at one corner (templates/ring.sp.j2). For each configuration it sets the selects with ``alter`` and runs a transient with a 10 ps maximum step, in which the enable rises at 100 ps. The first two cycles of the enable gate's output are discarded, and the period is the mean of the next three, from its rising 50% crossings. A run lasts 5.75 times the period of the configuration before it (3 ns for the first), rounded up to a whole count of maximum steps, so it stops less than a period past its last measured crossing. A run that holds fewer than six rising crossings is run again half as long again, at most four times, and then the session fails. The 50% crossings of every stage input, cell output and Mux1 output within the three measured cycles are stored with the periods in build/ring/CELL/CORNER.json. A failed session writes nothing and removes the file of an earlier run.
+
+=============================  ================================================================================
+Ring                           Configurations
+=============================  ================================================================================
+clkinvkapwr_2                  the 16 with an odd number of cells selected, in the CI sample and the full run
+isobufsrc_1, CI sample         all selected, each stage bypassed alone and each adjacent pair bypassed (11)
+other cells, full run          all 32
+=============================  ================================================================================
+
+``egris ring solve`` and ``egris ring check`` work from the stored files alone, so a change of the solver needs no ngspice (egris/ring_solve.py).
+
+=======================  =====================================================================================
+Figure                   Definition
+=======================  =====================================================================================
+solved delay             clkinvkapwr_2: (T1 - T2 + T3 - T4) / 4, the paper's equation 7, with T1 all selected and T2, T3 and T4 bypassing the gate and helper j, j and k, and the gate and k, where j and k are the two stages before the gate around the ring; other cells: (T1 - T2) / 2, T2 bypassing the gate alone
+least-squares delay      the fit of T / 2 = K + the sum of the selected delays over every configuration run; fewer configurations than determine every gate fail
+spread                   greatest less least solution of a gate over the six helper pairs of the other four stages, or over every configuration run that selects the gate and whose partner with the gate bypassed was run
+residual                 Mux1's A0-to-X delay, in the configurations of the solution that select the gate, less its A1-to-X delay, in those that bypass it, each the mean of its rise and fall delays
+direct delay             mean of the cell's own input-to-output rise and fall delays with every stage selected
+corrected delay          solved delay less residual, held to the direct delay within 5% or 2 ps, whichever is larger
+=======================  =====================================================================================
+
+``make ring`` runs the CI sample at tt_025C_1v80 and ``make check-ring`` holds every stored run to the bound. ``make ci`` runs both, so a miss fails CI. ``make ring-full`` runs the six cells at the three CI corners and writes reports/ring.md.
+
+In the full run at 0f671f8 (reports/ring.md, 18 sessions, 4,674 CPU seconds and 11.5 minutes on 8 cores), all 90 gates lie within their bound. The largest error is 0.62 of the bound, on stage 1 of clkinvkapwr_2 at ff_n40C_1v95 (1.25 ps). At ss_100C_1v60 the raw solution of clkinvkapwr_2's stages 2 to 5 lies 2.30 to 2.63 ps below the direct delay, beyond the 2.36 ps bound on stages 3 and 5, and their measured residuals of -2.41 to -2.48 ps account for it. Stage 1's input comes from the enable gate and not from an inv_2 pair, so its residual and its direct delay differ from the other stages' (at tt_025C_1v80, -12.56 ps and 37.61 ps on clkinvkapwr_2, against -1.42 to -1.50 ps and 29.4 ps on stages 2 to 5). The spreads lie between 0.12 and 4.57 ps, and 43 of the 90 are within the 0.64 ps of the paper's gates. The sessions cost 0.34 to 0.82 CPU seconds a simulated ns and 4.7 to 18.5 s a configuration, isobufsrc_8 the most.
+
 Cost
 ----
 

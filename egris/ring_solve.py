@@ -103,11 +103,28 @@ def load(path):
         period = entry["period_ps"]
         if not _number(period) or period <= 0:
             raise EgrisError(f"{at}: period_ps is {period!r}, not a finite positive time")
-        configurations[bypassed] = {"period_ps": float(period),
+        simulated = entry.get("simulated_ns")
+        if simulated is not None and (not _number(simulated) or simulated <= 0):
+            raise EgrisError(f"{at}: simulated_ns is {simulated!r}, not a finite positive time")
+        configurations[bypassed] = {"period_ps": float(period), "simulated_ns": simulated,
                                     "crossings": _crossings(entry["crossings"], stages, at)}
 
+    cpu = data.get("cpu_s")
+    if cpu is not None and (not _number(cpu) or cpu < 0):
+        raise EgrisError(f"{where}: cpu_s is {cpu!r}, not a finite CPU time")
     return {"path": where, "cell": data["cell"], "corner": data["corner"], "run": data["run"],
-            "inverting": data["inverting"], "stages": stages, "configurations": configurations}
+            "inverting": data["inverting"], "stages": stages, "configurations": configurations, "cpu_s": cpu}
+
+
+def cost(run):
+    """CPU of a run's session, the time it simulated and the CPU a simulated ns and a configuration,
+    or None where the run did not record them."""
+    simulated = [configuration["simulated_ns"] for configuration in run["configurations"].values()]
+    if run["cpu_s"] is None or None in simulated:
+        return None
+    total = sum(simulated)
+    return {"cpu_s": run["cpu_s"], "simulated_ns": total, "per_ns": run["cpu_s"] / total,
+            "per_configuration": run["cpu_s"] / len(simulated)}
 
 
 def periods_of(run):
@@ -262,6 +279,14 @@ def misses(records):
     return [record for record in records if not record["pass"]]
 
 
+def _cost_sentence(run):
+    spent = cost(run)
+    if spent is None:
+        return "The run recorded no CPU time."
+    return (f"Its session simulated {spent['simulated_ns']:.0f} ns in {spent['cpu_s']:.0f} CPU seconds, "
+            f"{spent['per_ns']:.2f} s a simulated ns and {spent['per_configuration']:.1f} s a configuration.")
+
+
 def report(runs, path):
     """Write the ring report of every run, and return the records of every gate."""
     if not runs:
@@ -284,7 +309,8 @@ def report(runs, path):
         checked = check(run)
         records += checked
         lines += [f"## {run['cell']} at {run['corner']}", "",
-                  f"Run: {run['run']}, {len(run['configurations'])} configurations, read from {run['path']}.", "",
+                  f"Run: {run['run']}, {len(run['configurations'])} configurations, read from {run['path']}. "
+                  + _cost_sentence(run), "",
                   "| stage | solved (ps) | residual (ps) | corrected (ps) | direct (ps) | error (ps) | bound (ps) "
                   "| ratio | spread (ps) | least squares (ps) | result |",
                   "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]

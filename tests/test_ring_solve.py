@@ -325,3 +325,30 @@ def test_check_fails_the_inverting_ring_with_t3_flipped(tmp_path):
         assert Path(result["module"]).resolve() == (project / "egris" / "ring_solve.py").resolve()
         outcome[name] = result["misses"]
     assert outcome == {"clean": [], "faulty": [1, 2, 3, 4, 5]}
+
+
+def test_cost_by_hand(tmp_path):
+    contents = ring(True, ODD)
+    contents["cpu_s"] = 96.0
+    for number, configuration in enumerate(contents["configurations"]):
+        configuration["simulated_ns"] = 10.0 + number
+    spent = ring_solve.cost(ring_solve.load(written(tmp_path, contents)))
+    # 16 runs of 10 to 25 ns simulate 280 ns
+    assert spent == pytest.approx({"cpu_s": 96.0, "simulated_ns": 280.0, "per_ns": 96.0 / 280.0,
+                                   "per_configuration": 6.0})
+
+
+def test_cost_is_not_given_for_a_run_that_did_not_record_it(tmp_path):
+    contents = ring(True, ODD)
+    contents["cpu_s"] = 96.0
+    assert ring_solve.cost(ring_solve.load(written(tmp_path, contents))) is None
+
+
+@pytest.mark.parametrize("where, key, value", [("run", "cpu_s", -1.0), ("run", "cpu_s", "fast"),
+                                               ("configuration", "simulated_ns", 0.0)])
+def test_load_fails_on_a_bad_cost(tmp_path, where, key, value):
+    contents = ring(True, ODD)
+    target = contents if where == "run" else contents["configurations"][3]
+    target[key] = value
+    with pytest.raises(EgrisError, match=key):
+        ring_solve.load(written(tmp_path, contents))
