@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, G6 to G9 while the level shifter was, and G10 while the headers of the written libraries were checked. M1 to M6 came from the review of the ten-cell library at ce42edc, which ran .ci/run on a clean clone, tried the written files in a strict Liberty reader and drew single-site mutants with the seed 5220. M7 to M9 were found while the cost of verification was cut.
+Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, G6 to G9 while the level shifter was, and G10 while the headers of the written libraries were checked. M1 to M6 came from the review of the ten-cell library at ce42edc, which ran .ci/run on a clean clone, tried the written files in a strict Liberty reader and drew single-site mutants with the seed 5220. M7 to M9 were found while the cost of verification was cut. B1 and B2 were found while the ring bench was built.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,13 @@ Each finding against the design is kept here with its failing case, its severity
      - Verification's finer run cut its step to a fortieth of the output edge that the coarser first run measured, and that run draws a fast edge a few per cent longer, so the step rule did not hold on the finer run's own edge. At b269a45 all 1,591 points of the CI corners whose step the cut set held fewer than 40 steps on that edge (38.6 at the median, 28.8 at the fewest, on mux2_4 at ss_100C_1v60), and so did 75 points whose step the window's share set. No verification figure moved by a tenth of its bound against a run of the whole window at the finer step, so the shortfall was in the rule, not yet in a figure.
      - The finer run cuts its step to a forty-fourth of the first run's edge, checks the count on its own edge, and runs again with the step cut to a forty-fourth of that edge where it falls short, at most twice; a point that still falls short fails the stage with the edge and step it had.
      - tests/test_deck_runs.py (a point of isobufsrc_1 at tt_025C_1v80 that held 37.2 steps fails the check with the cut at a fortieth and no repeat, and passes with the repeat and with the spare). tests/test_decks.py (every block with an output edge carries the cut, the check and the repeat). tests/test_sessions.py (such a failure is reported as an edge with too few steps).
+   * - B1
+     - medium
+     - At the plan's 10 ps maximum step, the period of the isobufsrc_1 ring with every stage selected lay 0.79%, 0.37% and 1.19% above its 2 ps figure at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, against the plan's 0.3%. At ff_n40C_1v95 the periods lock to whole counts of the step, so stage 1's two-vector solution is 80.00 ps at 10 ps and 77.80 ps at 2 ps, and the spreads of the non-inverting rings there reach 4.57 ps.
+     - None yet. The step is the specification's, and the ring check passes because its direct delay comes from the same runs. signoff/pending holds it as method:ring-step, and the manual gives the figures.
+     - Probe runs with the ring template of 2fca3c3, at 10 and 2 ps at the three corners and at 5 and 1 ps at ff_n40C_1v95 (the manual's Ring bench section). No test.
+   * - B2
+     - low
+     - A run of the isobufsrc_1 ring at ff_n40C_1v95 that ended at 14.245 ns stopped with "timestep too small" on its last point, so the full run failed. The same run ending at 14.25 ns did not.
+     - Each run's length is rounded up to a whole count of maximum steps. A session that still stops that way fails, as before.
+     - The full run at 0f671f8 (18 sessions at the three CI corners, none stopped) and the probe runs of that configuration, one of four plain lengths failing and none of four rounded ones. No test.

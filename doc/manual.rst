@@ -151,6 +151,8 @@ corrected delay          solved delay less residual, held to the direct delay wi
 
 In the full run at 0f671f8 (reports/ring.md, 18 sessions, 4,674 CPU seconds and 11.5 minutes on 8 cores), all 90 gates lie within their bound. The largest error is 0.62 of the bound, on stage 1 of clkinvkapwr_2 at ff_n40C_1v95 (1.25 ps). At ss_100C_1v60 the raw solution of clkinvkapwr_2's stages 2 to 5 lies 2.30 to 2.63 ps below the direct delay, beyond the 2.36 ps bound on stages 3 and 5, and their measured residuals of -2.41 to -2.48 ps account for it. Stage 1's input comes from the enable gate and not from an inv_2 pair, so its residual and its direct delay differ from the other stages' (at tt_025C_1v80, -12.56 ps and 37.61 ps on clkinvkapwr_2, against -1.42 to -1.50 ps and 29.4 ps on stages 2 to 5). The spreads lie between 0.12 and 4.57 ps, and 43 of the 90 are within the 0.64 ps of the paper's gates. The sessions cost 0.34 to 0.82 CPU seconds a simulated ns and 4.7 to 18.5 s a configuration, isobufsrc_8 the most. The CI sample (``make ring`` at 2fca3c3) took 102 CPU seconds for clkinvkapwr_2 and 86 for isobufsrc_1, 3.1 CPU-minutes against the plan's 12.
 
+The 10 ps maximum step is the plan's, which found that it moved the period by 0.3% against a 2 ps step. In probe runs of the isobufsrc_1 ring with every stage selected, made with the ring template of 2fca3c3 and the step changed, the 10 ps period lay 0.79%, 0.37% and 1.19% above the 2 ps one at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (3479.9 against 3452.7 ps at tt). At ff_n40C_1v95 the periods lock to whole counts of the step (2619.99, 2460.00 and 2299.99 ps with none, stage 1 and stages 1 and 2 bypassed), so a two-vector solution there moves in steps of 5 ps. Stage 1's solution is 80.00 ps at 10 ps, and 77.92, 77.80 and 77.78 ps at 5, 2 and 1 ps. This is why the non-inverting rings at ff_n40C_1v95 have the largest spreads, up to 4.57 ps. The check still passes, because the direct delay comes from the same runs. signoff/pending holds this as method:ring-step.
+
 Cost
 ----
 
