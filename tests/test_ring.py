@@ -439,7 +439,7 @@ def test_stored_runs_are_narrowed_by_cell_and_corner(tmp_path, monkeypatch):
         ring.stored([CLKINV], ["ff_n40C_1v95"])
 
 
-# the stored CI sample, read by hand
+# the stored CI sample, with stage 3's crossings copied from the file as literals
 
 def test_stored_sample_is_the_odd_plan():
     run = ring_solve.load(STORED)
