@@ -4,7 +4,8 @@ PYTHON ?= .venv/bin/python
 EGRIS = PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.cli
 CELLS ?= sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_isobufsrc_1 \
   sky130_fd_sc_hd__lpflow_isobufsrc_8 sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputiso0n_1 \
-  sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 sky130_fd_sc_hd__mux2_4 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__and2_1
+  sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 sky130_fd_sc_hd__mux2_4 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__and2_1 \
+  sky130_fd_sc_hd__buf_2
 CORNERS ?= tt_025C_1v80
 CI_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 # supply pairs of the level shifter (corners/pairs.toml), each with its own cells

@@ -14,7 +14,7 @@ CORNER = "tt_025C_1v80"
 WRITTEN = ROOT / "lib" / f"egris__{CORNER}.lib"
 SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
 # cells of one input, whose every edge moves the output, so they have no input power
-ONE_INPUT = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__inv_2", SHIFTER}
+ONE_INPUT = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_2", SHIFTER}
 MUX = "sky130_fd_sc_hd__mux2_4"
 ISO = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
 RANGES = ("input_voltage_range", "output_voltage_range")
