@@ -80,6 +80,7 @@ ci:
 	$(MAKE) pairs
 	$(MAKE) ring
 	$(MAKE) check-ring
+	$(MAKE) check-upf
 
 pairs:
 	$(MAKE) verify CORNERS="$(PAIRS)" CELLS="$(PAIR_CELLS)" VERIFY_REPORT=reports/verify_pairs.md
@@ -102,6 +103,11 @@ ring-full:
 	$(MAKE) kit netlists CORNERS="$(CI_CORNERS)" CELLS="$(RING_CELLS) $(RING_PARTS)"
 	$(EGRIS) ring run --plan full --corners $(CI_CORNERS)
 	$(EGRIS) ring check --corners $(CI_CORNERS) --report reports/ring.md
+
+# OpenROAD's insertion of tcl/upf_check.upf in the libraries of make ci and make pairs; builds nothing
+.PHONY: check-upf
+check-upf:
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.upfcheck --corners $(CI_CORNERS) --pair $(PAIRS)
 
 # names in the merged libraries of make ci against their headers; builds nothing
 check-header:

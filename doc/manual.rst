@@ -174,6 +174,57 @@ Power check
 
 ``python -m egris.powercheck`` compares OpenSTA's total power of one switching isobufsrc_1 (A toggling, SLEEP held at 0) from the written library with the mean supply power of an ngspice run, against a 5% bound. OpenSTA's power analysis ignores set_case_analysis, so the held pin also gets an activity of zero.
 
+Power-intent check
+------------------
+
+``make check-upf`` (``python -m egris.upfcheck``) has OpenROAD insert isolation cells and a level shifter into a small design from the written libraries, at each CI corner, and fails unless it inserts the expected cells with no warning or error. ``make ci`` runs it last. The design is tcl/upf_check.v and its power intent tcl/upf_check.upf, both inputs of the check itself.
+
+==========  ========  =======  ====================================================  ===================================
+Domain      Elements  Voltage  Strategy                                              Inserted cell
+==========  ========  =======  ====================================================  ===================================
+PD_TOP      top       1.8 V    none, holds the receivers u_sink0 and u_sink1         none
+PD_CLAMP0   u_clamp0  1.8 V    isolation of outputs, clamp 0, iso_en active high     lpflow_isobufsrc_1
+PD_CLAMP1   u_clamp1  1.8 V    isolation of outputs, clamp 1, iso_en active high     lpflow_inputiso1p_1
+PD_LOW      u_low     1.2 V    level shifter of outputs, low_to_high, fanout         lpflow_lsbuf_lh_isowell_4, placed in PD_CLAMP1
+==========  ========  =======  ====================================================  ===================================
+
+tcl/upf_check.tcl reads the tech LEF and the merged cell LEF of the OpenROAD flow's sky130hd platform under $FLOW_HOME, the supply pair's library and then the corner's library, and the design. It then reads the UPF, gives each domain an area on whole sites and rows, and ``initialize_floorplan`` inserts the cells. The kit's cell LEF cannot be read beside that tech LEF, because both are named sky130_fd_sc_hd and OpenROAD refuses a second library of the same name (ODB-0229). OpenROAD binds a master to the first library that holds the cell, so the pair's library is read first and the shifter is the one characterised with LOWLVPWR at 1.2 V, while the isolation cells come from the corner's library. There is one pair, tt_025C_1v80_lowlv1v20, and it is read at all three corners.
+
+Both isolation strategies are offered the four isolation cells through use_interface_cell. OpenROAD keeps a cell whose pins carry isolation_cell_enable_pin and isolation_cell_data_pin and whose output function is an AND or an OR of enable and data, adds an inverter's area for each inversion that the clamp value and sense call for, and takes the smallest. It does not read is_isolation_cell. In probe runs on copies of the typical library, isobufsrc_1 without is_isolation_cell was still inserted, and without isolation_cell_enable_pin OpenROAD took isobufsrc_8 and printed nothing (tests/cases/upf_check_no_enable_pin.txt). The level shifter is taken by name from set_level_shifter_cell.
+
+The design has a domain for each clamp value because OpenROAD applies only the first isolation strategy of a domain. With both strategies in PD_CLAMP0 it warned (UPF-0030) and inserted no clamp-1 cell. A connection into the top domain is isolated whatever the voltages, and a 1.2 V output driving a cell of the top domain got neither a shifter nor a message, so the shifted signal enters PD_CLAMP1. set_level_shifter needs -rule and -applies_to, because without either no shifter was inserted and nothing was printed, and it needs -location, because without it OpenROAD warns (UPF-0035) and places the shifter in the source domain.
+
+The script prints each domain with its voltage, and each instance that ``initialize_floorplan`` added with its master, library and domain and the driver of each input, on lines that begin with EGRIS, followed by an end line with the count. The check finds each inserted cell by the design output that drives it. It fails on a wrong master, domain or library, an input driven by anything other than that output and iso_en (an inverter on the enable, for example), a missing or extra instance, PD_LOW away from the pair's LOWLVPWR by more than 1 mV, any warning or error, any line that is neither an OpenROAD INFO line nor an EGRIS line, a missing end line, a non-zero exit and a run longer than 60 s. The log and the netlist after insertion are written to build/upf/CORNER.
+
+=================  ==============================================  ==========================================
+Role               Instance                                        Master
+=================  ==============================================  ==========================================
+clamp-0 isolation  u_clamp0/u_inv_n0_n0_o_isolation                sky130_fd_sc_hd__lpflow_isobufsrc_1
+clamp-1 isolation  u_clamp1/u_nand_n1_n1_o_isolation               sky130_fd_sc_hd__lpflow_inputiso1p_1
+level shifter      u_low/u_inv_Y_u_clamp1/u_nand_B_level_shifter   sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4
+=================  ==============================================  ==========================================
+
+OpenROAD 26Q2 inserted these three at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 with no warning, in 0.2 to 0.4 s a corner, both on the libraries built at 8b45584 and on the committed samples.
+
+======================  ==========================================================
+UPF command             OpenROAD 26Q2 on this machine
+======================  ==========================================================
+create_power_domain     accepted, in tcl/upf_check.upf
+set_domain_voltage      accepted, in tcl/upf_check.upf
+set_isolation           accepted, in tcl/upf_check.upf
+use_interface_cell      accepted, in tcl/upf_check.upf
+set_level_shifter       accepted, in tcl/upf_check.upf
+set_level_shifter_cell  accepted, in tcl/upf_check.upf
+set_domain_area         accepted, in tcl/upf_check.tcl
+create_supply_net       rejected
+create_supply_port      rejected
+connect_supply_net      rejected
+map_isolation_cell      rejected
+upf_version             rejected
+======================  ==========================================================
+
+Each rejected command, added at the end of the UPF, stops the run with ``Error: upf_check.tcl, 13 invalid command name "create_supply_net"`` (or the command's own name) and exit status 1. The line named is that of read_upf in the script, not that of the UPF. tests/test_upfcheck.py runs all five. The UPF therefore names no supply net, supply port or UPF version, and the supply pins of the inserted cells are left unconnected.
+
 Sign-off
 --------
 
