@@ -225,6 +225,13 @@ upf_version             rejected
 
 Each rejected command, added at the end of the UPF, stops the run with ``Error: upf_check.tcl, 13 invalid command name "create_supply_net"`` (or the command's own name) and exit status 1. The line named is that of read_upf in the script, not that of the UPF. tests/test_upfcheck.py runs all five. The UPF therefore names no supply net, supply port or UPF version, and the supply pins of the inserted cells are left unconnected.
 
+Yosys mapping
+-------------
+
+``make check-yosys`` (``python -m egris.yosyscheck``) maps tests/cases/small_design.v, a 4-bit adder with a 4-bit two-way select, onto each merged library of the CI corners. Yosys reads the library with ``read_liberty -lib``, runs ``synth -flatten -noabc`` and maps with one ``abc -liberty`` run whose script is ``strash; dch; map``. The library's lpflow cells are kept out with ``-dont_use``, as the flow's sky130hd platform keeps them out by its DONT_USE_CELLS list, since the written Liberty marks nothing dont_use. The mapped netlist, read with the written Verilog models of the cells it uses, is then proved equal to the RTL with ``equiv_make``, ``equiv_simple``, ``equiv_induct`` and ``equiv_status -assert``. With the supply pair's library, tests/cases/shifter_design.v, which names the level shifter, is read, elaborated and written out. A run fails on any warning or error in Yosys's log, on a cell that is left unmapped, on a cell that the library lacks or that must not be used, and on an equivalence that is not proved.
+
+ABC needs a buffer in the library, so sky130_fd_sc_hd__buf_2 is characterised like the other cells. With buf_2 kept out as well, the run above prints "genlib library reader cannot detect the buffer gate", which fails the check (tests/test_yosyscheck.py), and the review of the ten-cell library found that ABC's default script then stops with a segmentation fault. Yosys's ``synth`` ends with a generic ABC run whose ``scorr`` step prints "The network is combinational" for a combinational design, which the check would count as a warning, so mapping is left to the one ABC run above.
+
 Sign-off
 --------
 
