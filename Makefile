@@ -13,7 +13,7 @@ PAIR_CELLS = sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4
 VERIFY_REPORT ?= reports/verify.md
 
 .PHONY: all setup test kit netlists check-netlist tables liberty lib verify refine ci pairs check-header sample signoff coverage \
-  ring check-ring ring-full clean
+  ring check-ring ring-full verilog clean
 
 all: lib
 
@@ -78,11 +78,17 @@ refine: kit netlists
 ci:
 	$(MAKE) verify CORNERS="$(CI_CORNERS)"
 	$(MAKE) pairs
+	$(MAKE) verilog
 	$(MAKE) ring
 	$(MAKE) check-ring
 
 pairs:
 	$(MAKE) verify CORNERS="$(PAIRS)" CELLS="$(PAIR_CELLS)" VERIFY_REPORT=reports/verify_pairs.md
+
+# Verilog models from the stored tables alone; the level shifter is judged at its supply pairs too,
+# because signoff/egris_lsbuf.toml reads the same file
+verilog:
+	$(EGRIS) verilog --corners $(CI_CORNERS) $(PAIRS) --cells $(CELLS)
 
 # ring bench: the CI sample at tt, every stored run checked, and the full run at the CI corners
 RING_CELLS = sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_isobufsrc_1 \
@@ -111,6 +117,8 @@ check-header:
 sample:
 	cp build/lib/egris__tt_025C_1v80.lib lib/egris__tt_025C_1v80.lib
 	cp build/lib/egris__tt_025C_1v80_lowlv1v20.lib lib/egris__tt_025C_1v80_lowlv1v20.lib
+	mkdir -p verilog
+	for cell in $(CELLS); do cp build/verilog/$$cell.v verilog/$$cell.v || exit 1; done
 
 signoff:
 	signoff run signoff/egris.toml

@@ -45,6 +45,10 @@ def main(argv=None):
     command.add_argument("--corner", required=True)
     command.add_argument("--cells", nargs="*")
 
+    command = commands.add_parser("verilog", help="write build/verilog/CELL.v from the tables of the corners")
+    command.add_argument("--corners", nargs="+", required=True)
+    command.add_argument("--cells", nargs="*")
+
     command = commands.add_parser("check-header", help="check that each merged library defines what it names")
     command.add_argument("--corners", nargs="+", required=True)
 
@@ -111,6 +115,14 @@ def _run(arguments):
         from . import liberty
         config.corner(arguments.corner)
         print(liberty.merge(arguments.corner, _cells(arguments.cells)))
+    elif arguments.command == "verilog":
+        from . import paths, verilog
+        written, failed = verilog.write(_cells(arguments.cells), arguments.corners)
+        for path in written:
+            print(paths.relative(path))
+        if failed:
+            raise EgrisError(f"{len(failed)} of {len(failed) + len(written)} cells have no Verilog model\n"
+                             + "\n".join(f"  {reason}" for _, reason in failed))
     elif arguments.command == "check-header":
         from . import liberty, paths
         for corner in arguments.corners:

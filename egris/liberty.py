@@ -525,26 +525,47 @@ def _cell_group(cell, kit_cell, tables, source):
 
 # writer, merge and reader
 
-def write_cell(corner, cell, kit=None, tables=None, out_dir=None):
+MALFORMED = (KeyError, TypeError, ValueError, AttributeError)
+
+
+def tables_path(corner, cell):
+    return paths.BUILD / "tables" / corner / f"{cell}.json"
+
+
+def cell_tables(corner, cell, kit=None, tables=None):
+    """A cell's kit facts and its checked tables at a corner, read as the writer reads them, with
+    the kit facts and their source."""
     if kit is None:
         kit, kit_source = load_kit(corner), str(kit_path(corner))
     else:
         kit, kit_source = _load(kit, f"kit facts of {corner}")
     if tables is None:
-        tables = paths.BUILD / "tables" / corner / f"{cell}.json"
+        tables = tables_path(corner, cell)
     tables, tables_source = _load(tables, f"tables of {cell} at {corner}")
-    malformed = (KeyError, TypeError, ValueError, AttributeError)
     try:
         kit_cell = _kit_cell(kit, corner, cell, kit_source)
-        header = _header(kit, corner, kit_source)
-        waveform = _waveform(kit, kit_source)
-    except malformed as error:
+    except MALFORMED as error:
         raise EgrisError(f"{kit_source}: missing or malformed entry for {cell} "
                          f"({type(error).__name__}: {error})") from None
     try:
         checked = _tables(tables, corner, cell, kit_cell, tables_source)
+    except MALFORMED as error:
+        raise EgrisError(f"{tables_source}: missing or malformed entry "
+                         f"({type(error).__name__}: {error})") from None
+    return kit, kit_source, kit_cell, checked, tables_source
+
+
+def write_cell(corner, cell, kit=None, tables=None, out_dir=None):
+    kit, kit_source, kit_cell, checked, tables_source = cell_tables(corner, cell, kit, tables)
+    try:
+        header = _header(kit, corner, kit_source)
+        waveform = _waveform(kit, kit_source)
+    except MALFORMED as error:
+        raise EgrisError(f"{kit_source}: missing or malformed entry for {cell} "
+                         f"({type(error).__name__}: {error})") from None
+    try:
         body = _cell_group(cell, kit_cell, checked, tables_source)
-    except malformed as error:
+    except MALFORMED as error:
         raise EgrisError(f"{tables_source}: missing or malformed entry "
                          f"({type(error).__name__}: {error})") from None
 
@@ -555,7 +576,7 @@ def write_cell(corner, cell, kit=None, tables=None, out_dir=None):
     try:
         shared += _levels(kit, header + shared + body, kit_source)
         defines = _defines(kit, header + shared + body, kit_source)
-    except malformed as error:
+    except MALFORMED as error:
         raise EgrisError(f"{kit_source}: missing or malformed define, driver waveform or voltage level "
                          f"({type(error).__name__}: {error})") from None
 
