@@ -7,8 +7,9 @@ from .interp import interpolate_2d
 from .liberty import cell_tables
 from .logic import minterms, parse_checked, sdf_condition, timing_sense
 
-TIMESCALE = "`timescale 1ns/1ps"
-# delays are written in whole steps of the timescale's precision, so Icarus runs what is written
+# delays are written in whole picoseconds, the timescale's unit, because Yosys reads a specify path only
+# with -specify and then warns that each fractional delay is turned into a string
+TIMESCALE = "`timescale 1ps/1ps"
 STEPS_PER_NS = 1000
 EDGES = (("rise", "cell_rise"), ("fall", "cell_fall"))
 PATH_ARROWS = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
@@ -188,16 +189,12 @@ def module_lines(cell, held, kit_cell, arcs, delays):
             function = directions[output]["function"]
             sense = timing_sense(function, arc["related_pin"], inputs, arc["when"], name)
             rise, fall = delays[_key(arc)]
-            path = f"({arc['related_pin']} {PATH_ARROWS[sense]} {output}) = ({_ns(rise)}, {_ns(fall)});"
+            path = f"({arc['related_pin']} {PATH_ARROWS[sense]} {output}) = ({rise}, {fall});"
             if arc["when"] is not None:
                 path = f"if ({sdf_condition(arc['when'], inputs, name)}) {path}"
             lines.append(f"    {path}")
     lines += ["  endspecify", "endmodule", "`endcelldefine"]
     return lines
-
-
-def _ns(steps):
-    return f"{steps / STEPS_PER_NS:.3f}"
 
 
 def write_cell(cell, corners, kits=None, tables=None, out_dir=None, known=None):

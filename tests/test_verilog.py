@@ -25,7 +25,7 @@ SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
 MUX = "sky130_fd_sc_hd__mux2_4"
 SENSES = {"+=>": "positive_unate", "-=>": "negative_unate", "=>": "non_unate"}
 PATH = re.compile(r"^    (?:if \((?P<condition>[^()]*)\) )?\((?P<related>\w+) (?P<arrow>[+-]?=>) (?P<pin>\w+)\) = "
-                  r"\((?P<rise>\d+\.\d{3}), (?P<fall>\d+\.\d{3})\);$", re.M)
+                  r"\((?P<rise>\d+), (?P<fall>\d+)\);$", re.M)
 
 
 def paths_of(path):
@@ -34,7 +34,9 @@ def paths_of(path):
     for match in PATH.finditer(path.read_text()):
         key = (match["related"], match["pin"], match["condition"])
         assert key not in found, f"{path.name}: {key} is written twice"
-        found[key] = (match["arrow"], float(match["rise"]), float(match["fall"]))
+        # written in whole ps, read back in ns
+        found[key] = (match["arrow"], int(match["rise"]) / verilog.STEPS_PER_NS,
+                      int(match["fall"]) / verilog.STEPS_PER_NS)
     return found
 
 
