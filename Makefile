@@ -80,6 +80,7 @@ ci:
 	$(MAKE) verify CORNERS="$(CI_CORNERS)"
 	$(MAKE) pairs
 	$(MAKE) verilog
+	$(MAKE) check-yosys
 	$(MAKE) ring
 	$(MAKE) check-ring
 	$(MAKE) check-upf
@@ -91,6 +92,11 @@ pairs:
 # because signoff/egris_lsbuf.toml reads the same file
 verilog:
 	$(EGRIS) verilog --corners $(CI_CORNERS) $(PAIRS) --cells $(CELLS)
+
+# maps a small design onto each merged library and proves it with the Verilog models; reads the pair's library too
+.PHONY: check-yosys
+check-yosys:
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.yosyscheck --corners $(CI_CORNERS) --pair $(PAIRS)
 
 # ring bench: the CI sample at tt, every stored run checked, and the full run at the CI corners
 RING_CELLS = sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_isobufsrc_1 \

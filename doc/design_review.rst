@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, G6 to G9 while the level shifter was, and G10 while the headers of the written libraries were checked. M1 to M6 came from the review of the ten-cell library at ce42edc, which ran .ci/run on a clean clone, tried the written files in a strict Liberty reader and drew single-site mutants with the seed 5220. M7 to M9 were found while the cost of verification was cut. B1 and B2 were found while the ring bench was built.
+Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, G6 to G9 while the level shifter was, and G10 while the headers of the written libraries were checked. M1 to M6 came from the review of the ten-cell library at ce42edc, which ran .ci/run on a clean clone, tried the written files in a strict Liberty reader and drew single-site mutants with the seed 5220. M7 to M9 were found while the cost of verification was cut. B1 and B2 were found while the ring bench was built, and V1 while the Verilog models were read into Yosys.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ Each finding against the design is kept here with its failing case, its severity
      - high
      - Specify delays from the middle of the tt table fall below the smallest ss_100C_1v60 entry for 19 of 38 tables.
      - Each specify delay is chosen inside the intersection of the table ranges over the configuration's corners.
-     - Not built yet (plan:verilog).
+     - egris/verilog.py reads each delay at the first corner's kit middle slew and load and clips it into the intersection of the ranges over the corners that hold the cell, in whole picoseconds, and fails with the arc and both bounds named where the corners share no range. tests/test_verilog.py (ranges that overlap, touch and miss by one step in both orders, three corners in every order, the fastest corner first and last, a hand check of isobufsrc_1's A to X rise at its point). signoff's liberty check, which holds each specify delay within its tables' range at every corner, reads build/verilog in CI.
    * - 5
      - high
      - The full-library budget was about 24 times short once the ring ran at sixteen corners.
@@ -56,7 +56,7 @@ Each finding against the design is kept here with its failing case, its severity
      - medium
      - A supply-pair library holds only the dont_use level shifter, so Yosys finds no cell class, and a bias of vdd would put 1.8 V on a 1.2 V pin.
      - The pairs get their own configuration listing only the shifter, with LOWLVPWR from a corner parameter through bias and A's level through levels.
-     - signoff/egris_lsbuf.toml lists only the level shifter at tt_025C_1v80_lowlv1v20, with ``unlike_kit``, LOWLVPWR from the corner parameter lowlv through ``bias`` and A driven to it through ``levels``, and CI runs it. The Yosys mapping of a design that instantiates the shifter by name is not built yet (plan:yosys-map).
+     - signoff/egris_lsbuf.toml lists only the level shifter at tt_025C_1v80_lowlv1v20, with ``unlike_kit``, LOWLVPWR from the corner parameter lowlv through ``bias`` and A driven to it through ``levels``, and CI runs it. ``make check-yosys`` reads, elaborates and writes out tests/cases/shifter_design.v, which names the shifter, with the pair's library (tests/test_yosyscheck.py).
    * - 10
      - medium
      - The doubled input-pair length of the level shifter moves its delays by 2 to 4% at its largest load, so a large-load sample passes the fault.
@@ -205,8 +205,8 @@ Each finding against the design is kept here with its failing case, its severity
    * - M2
      - medium
      - With no cell marked dont_use, ABC maps OR functions onto lpflow_inputiso1p_1, and with the low-power cells excluded the ten cells hold no buffer, so ABC stops with "genlib library reader cannot detect the buffer gate" and a segmentation fault.
-     - sky130_fd_sc_hd__buf_2 is to be characterised, the Yosys check excludes the low-power cells with ``abc -dont_use`` as the flow's sky130hd platform does, and the mapped netlist is proved equal to the RTL.
-     - Not built yet (plan:yosys-map).
+     - sky130_fd_sc_hd__buf_2 is characterised, the Yosys check excludes the low-power cells with ``abc -dont_use`` as the flow's sky130hd platform does, and the mapped netlist is proved equal to the RTL.
+     - ``make check-yosys`` in ``make ci`` maps tests/cases/small_design.v onto each merged library of the CI corners with the lpflow cells kept out, and proves the result equal to its RTL with the written Verilog models. tests/test_yosyscheck.py (a wrong model fails the proof, a kept-out, missing or unknown cell fails, a Yosys warning fails, and the check fails with buf_2 kept out, on ABC's "cannot detect the buffer gate").
    * - M3
      - low
      - signoff/egris_lsbuf.toml repeated the specification's limits and the pair corner's voltages in its own text, with no locked copy, so a change in the lock would not have reached the pair's sign-off.
@@ -252,3 +252,8 @@ Each finding against the design is kept here with its failing case, its severity
      - A run of the isobufsrc_1 ring at ff_n40C_1v95 that ended at 14.245 ns stopped with "timestep too small" on its last point, so the full run failed. The same run ending at 14.25 ns did not.
      - Each run's length is rounded up to a whole count of maximum steps. A session that still stops that way fails, as before.
      - The full run at 0f671f8 (18 sessions at the three CI corners, none stopped) and the probe runs of that configuration, one of four plain lengths failing and none of four rounded ones. No test.
+   * - V1
+     - low
+     - The Verilog models first gave their specify delays in ns with three decimals. Yosys reads a path with a polarity (``+=>``) only with ``read_verilog -specify``, and then warns that each fractional delay is replaced with a string, so the Yosys check, which fails on any warning, could not read them.
+     - The delays are written in whole picoseconds under a timescale of 1 ps, still clipped into the intersection of the corners' ranges.
+     - ``make check-yosys`` reads every model that a mapped netlist uses with ``-specify`` and fails on any warning (tests/test_yosyscheck.py). tests/test_verilog.py reads the written delays back in whole picoseconds.

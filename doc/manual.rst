@@ -125,13 +125,13 @@ Verilog models
 
 ``egris verilog --corners C...`` writes build/verilog/CELL.v for each cell from its kit facts and its tables at the corners given, and ``make verilog`` does so for the three CI corners and the supply pair. The module keeps the kit's CDL port order. The supply ports are the cell's pg_pins, declared only under ``USE_POWER_PINS`` with a port list of their own, so a netlist without supplies connects the signal ports alone. Each output is one continuous assignment of its Liberty function with every operation bracketed, so neither Verilog's precedence nor OpenSTA's decides, and the writer reads the expression back as a Liberty function and compares the two on every input state before it writes the file. The specify block holds one path per Liberty arc, written ``+=>`` or ``-=>`` for a positive or negative unate arc and ``=>`` for a non-unate one. An arc with a ``when`` becomes an ``if`` path whose condition is the arc's sdf_cond, as in ``if (A0 == 1'b1 && A1 == 1'b0) (S -=> X)`` on mux2_4.
 
-The rise and fall delays of a path come from the arc's cell_rise and cell_fall tables. A specify delay must lie within its table's range at every corner of a configuration, and one file serves every configuration that names it, so each delay is chosen inside the intersection of that table's ranges over the corners given, from the largest least value to the smallest greatest value. The stated point is the middle entry of the kit's slew axis and of its load axis for the arc at the first corner given (the lower of the two centre entries for an even count), which is 0.122474 ns and 6.42 fF for isobufsrc_1 at tt_025C_1v80. The table of that corner is interpolated there bilinearly as OpenSTA does (egris/interp.py), and the value is clipped into the intersection. Delays are written in ns under a ``timescale 1ns/1ps`` directive, in whole picoseconds so that Icarus runs what is written. A value that rounding would take out of the intersection is rounded inward, and no delay is less than 1 ps, because Verilog takes no negative path delay and signoff reads a zero delay as none.
+The rise and fall delays of a path come from the arc's cell_rise and cell_fall tables. A specify delay must lie within its table's range at every corner of a configuration, and one file serves every configuration that names it, so each delay is chosen inside the intersection of that table's ranges over the corners given, from the largest least value to the smallest greatest value. The stated point is the middle entry of the kit's slew axis and of its load axis for the arc at the first corner given (the lower of the two centre entries for an even count), which is 0.122474 ns and 6.42 fF for isobufsrc_1 at tt_025C_1v80. The table of that corner is interpolated there bilinearly as OpenSTA does (egris/interp.py), and the value is clipped into the intersection. Delays are written in whole picoseconds under a ``timescale 1ps/1ps`` directive, so that Icarus runs what is written, and because Yosys reads a path with a polarity only with ``read_verilog -specify`` and then warns that each fractional delay is replaced with a string (review row V1). A value that rounding would take out of the intersection is rounded inward, and no delay is less than 1 ps, because Verilog takes no negative path delay and signoff reads a zero delay as none.
 
 A kit corner holds every cell, and a supply pair holds the cells that corners/pairs.toml lists for it. A cell is judged over the corners given that hold it, and the first of them states the point. ``make verilog`` therefore judges the level shifter over the three CI corners and tt_025C_1v80_lowlv1v20, because signoff/egris_lsbuf.toml reads the same file, and the other cells over the three CI corners. The first line of each file names those corners.
 
 The writer fails for a cell when the table file of a corner that holds it is missing or garbled, when its arcs, ports or functions differ between corners, when the corners share no range for some arc, or when the intersection holds no whole picosecond. The message names the cell, the arc, the edge and the two bounds with their corners. No file is written for that cell and the file of an earlier run is removed, so signoff never reads a stale model. The other cells are still written, and the command exits with status 2.
 
-In the CI sample of the run at b269a45 (verilog/, copied by ``make sample``), 7 of the 38 delays lie above the typical value at the stated point. Six are raised to the least ss_100C_1v60 value, by 1.6 to 37.7 ps, and the level shifter's fall to the least value at the supply pair, 0.317 ns against 0.234 ns. signoff pools the rise and fall tables of an input and output over every corner of a configuration, so its check alone would pass that fall at 0.234 ns (the pooled range of the shifter at the CI corners is 0.109 to 3.598 ns). tests/test_verilog.py holds the committed files to a build at tt_025C_1v80 from build/, and signoff's rebuilt check holds them equal to build/verilog once ``make ci`` has written every corner.
+In the CI sample written from the tables of the run at 99a96ff (verilog/, copied by ``make sample``), 7 of the 40 delays lie above the typical value at the stated point. Six are raised by 2.0 to 37.9 ps to the least value of another corner, and the level shifter's fall to the least value at the supply pair, 317 ps against 234 ps. signoff pools the rise and fall tables of an input and output over every corner of a configuration, so its check alone would pass that fall at 0.234 ns (the pooled range of the shifter at the CI corners is 0.109 to 3.598 ns). tests/test_verilog.py holds the committed files to a build at tt_025C_1v80 from build/, and signoff's rebuilt check holds them equal to build/verilog once ``make ci`` has written every corner.
 
 Ring bench
 ----------

@@ -46,7 +46,7 @@ ROLES = {
     },
 }
 
-_MESSAGE = re.compile(r"\b(error|warning)\b", re.I)
+_MESSAGE = re.compile(r"\b(errors?|warnings?)\b", re.I)
 _INFO = re.compile(r"^\[INFO [A-Z]+-\d+\] ")
 _NAME = re.compile(r"^[^\s,]+$")
 
@@ -59,7 +59,7 @@ def parse(text, where):
     for line in lines:
         message = _MESSAGE.search(line)
         if message:
-            kind = "an error" if message.group(1).lower() == "error" else "a warning"
+            kind = "an error" if message.group(1).lower().startswith("error") else "a warning"
             if "UPF-" in line:
                 kind = f"a UPF {kind.split()[-1]}"
             raise EgrisError(f"{where}: OpenROAD printed {kind}: {line.strip()!r}")

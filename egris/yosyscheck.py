@@ -58,7 +58,7 @@ hierarchy -check -top {top}
 write_verilog -noattr {written}
 """
 
-_WARNING = re.compile(r"\b(warning|error)\b", re.I)
+_WARNING = re.compile(r"\b(warnings?|errors?)\b", re.I)
 _CELL = re.compile(r"^\s*(" + PREFIX + r"\w+)\s+\S+\s*\(", re.M)
 
 

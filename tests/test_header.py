@@ -63,7 +63,7 @@ def test_some_kit_corners_name_voltage_levels(written):
     naming = sorted(corner for corner, (facts, _) in written.items() if named_levels(facts))
     assert naming == ["ff_n40C_1v95", "ss_n40C_1v60"]
     counts = liberty.check_header(written[FF][1], FF)
-    assert (counts["input_voltage"], counts["output_voltage"]) == (18, 10)
+    assert (counts["input_voltage"], counts["output_voltage"]) == (19, 11)
 
 
 # the check on a written library
@@ -91,7 +91,7 @@ BREAKS = {
     "pin names one level the header lacks": ('input_voltage : "GENERAL";', 'input_voltage : "GENERAL2";',
                                              "1 of .* names do not resolve: .* pin A names input_voltage 'GENERAL2'"),
     "header lacks a named level": ('output_voltage ("GENERAL")', 'output_voltage ("GENERAL2")',
-                                   "10 of .* names do not resolve"),
+                                   "11 of .* names do not resolve"),
     "table names a missing template": ('cell_rise ("del_1_3_4")', 'cell_rise ("del_1_3_5")',
                                        "1 of .* cell_rise del_1_3_5 names lu_table_template 'del_1_3_5'"),
     "power table names a missing template": ('rise_power ("power_outputs_3_4")', 'rise_power ("power_outputs_3_5")',

@@ -64,6 +64,7 @@ def test_warning_or_error_fails(case, words):
 @pytest.mark.parametrize("line, words", [
     ("[WARNING IFP-0027] right core row: ROW_12_2_2 has less than 10 sites", "printed a warning: .*IFP-0027"),
     ("[ERROR UPF-0029] No TOP DOMAIN found, aborting", "printed a UPF error: .*UPF-0029"),
+    ("Warnings: 1 in the floorplan", "printed a warning: .*Warnings: 1"),
 ])
 def test_any_other_warning_or_error_fails(line, words):
     with pytest.raises(EgrisError, match=words):

@@ -21,6 +21,8 @@ def test_warnings_and_errors_are_found_in_a_log():
     assert yosyscheck.warnings("Warning: Identifier `\\y' is implicitly declared.\n") == [
         "Warning: Identifier `\\y' is implicitly declared."]
     assert yosyscheck.warnings("ERROR: Module `x' not found!\n") == ["ERROR: Module `x' not found!"]
+    assert yosyscheck.warnings("ABC: Warnings: genlib library reader cannot detect the buffer gate.\n") == [
+        "ABC: Warnings: genlib library reader cannot detect the buffer gate."]
 
 
 def test_mapped_cells_are_counted():

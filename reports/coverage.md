@@ -2,7 +2,7 @@
 
 The written Liberty files are compared with the kit's Liberty in two ways, both taken from signoff's output in build/signoff/egris, and with direct ngspice runs as `egris verify` records them in build/verify. The figures are quoted from those files and not computed again, except for the error histogram, which signoff does not give.
 
-Run: `python -m egris.coverage --corners tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 --report reports/coverage.md` (`make coverage`, after `make ci` and `make signoff`) at 7b2960c, 2026-12-20 17:12 UTC.
+Run: `python -m egris.coverage --corners tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 --report reports/coverage.md` (`make coverage`, after `make ci` and `make signoff`) at c206033 plus local changes, 2026-12-20 20:05 UTC.
 
 ## Median error against the kit
 
@@ -10,9 +10,9 @@ Signoff 1.6c gave the verdict PASS. Its median error against the kit at each cor
 
 | corner | median error (%) | signoff | Liberty file | characterise run |
 | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | 11.65 | signoff 1.6c | build/lib/egris__tt_025C_1v80.lib (10 cells) | egris characterise tt_025C_1v80 at 7b2960c, 2026-12-20 17:02 UTC |
-| ss_100C_1v60 | 22.30 | signoff 1.6c | build/lib/egris__ss_100C_1v60.lib (10 cells) | egris characterise ss_100C_1v60 at 7b2960c, 2026-12-20 17:02 UTC |
-| ff_n40C_1v95 | 12.39 | signoff 1.6c | build/lib/egris__ff_n40C_1v95.lib (10 cells) | egris characterise ff_n40C_1v95 at 7b2960c, 2026-12-20 17:02 UTC |
+| tt_025C_1v80 | 11.51 | signoff 1.6c | build/lib/egris__tt_025C_1v80.lib (11 cells) | egris characterise tt_025C_1v80 at 99a96ff, 2026-12-20 19:54 UTC |
+| ss_100C_1v60 | 22.08 | signoff 1.6c | build/lib/egris__ss_100C_1v60.lib (11 cells) | egris characterise ss_100C_1v60 at 99a96ff, 2026-12-20 19:54 UTC |
+| ff_n40C_1v95 | 12.08 | signoff 1.6c | build/lib/egris__ff_n40C_1v95.lib (11 cells) | egris characterise ff_n40C_1v95 at 99a96ff, 2026-12-20 19:54 UTC |
 
 ## Worst verification ratio
 
@@ -20,36 +20,39 @@ Each row gives the largest ratio over the tables of one cell at one corner, with
 
 | cell | corner | worst ratio | table | verify run |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_025C_1v80 | 0.53 | A->Y rise_transition | egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | tt_025C_1v80 | 0.39 | SLEEP->X cell_fall | egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | tt_025C_1v80 | 0.49 | SLEEP->X cell_fall | egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | tt_025C_1v80 | 0.40 | A->X cell_rise | egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | tt_025C_1v80 | 0.35 | A->X cell_rise | egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | 0.29 | A->X cell_fall | egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__mux2_4 | tt_025C_1v80 | 0.30 | A1->X rise_transition | egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__inv_2 | tt_025C_1v80 | 0.64 | A->Y cell_fall | egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 0.60 | A->Y cell_fall | egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__and2_1 | tt_025C_1v80 | 0.35 | A->X cell_rise | egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_100C_1v60 | 0.42 | A->Y cell_fall | egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ss_100C_1v60 | 0.45 | SLEEP->X cell_fall | egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ss_100C_1v60 | 0.63 | SLEEP->X cell_fall | egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ss_100C_1v60 | 0.49 | A->X rise_transition | egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ss_100C_1v60 | 0.41 | A->X rise_transition | egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | 0.36 | A->X cell_fall | egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__mux2_4 | ss_100C_1v60 | 0.39 | A0->X rise_transition | egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__inv_2 | ss_100C_1v60 | 0.59 | A->Y cell_fall | egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__nand2_1 | ss_100C_1v60 | 0.58 | A->Y cell_fall | egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__and2_1 | ss_100C_1v60 | 0.41 | A->X rise_transition | egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_n40C_1v95 | 0.49 | A->Y cell_fall | egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ff_n40C_1v95 | 0.55 | SLEEP->X cell_fall | egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ff_n40C_1v95 | 0.47 | SLEEP->X fall_power | egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ff_n40C_1v95 | 0.48 | A->X cell_rise | egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ff_n40C_1v95 | 0.34 | A->X fall_transition | egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | 0.26 | A->X cell_fall | egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__mux2_4 | ff_n40C_1v95 | 0.42 | A0->X cell_rise | egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__inv_2 | ff_n40C_1v95 | 0.46 | A->Y cell_fall | egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v95 | 0.50 | B->Y cell_fall | egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC |
-| sky130_fd_sc_hd__and2_1 | ff_n40C_1v95 | 0.34 | A->X fall_transition | egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_025C_1v80 | 0.53 | A->Y rise_transition | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | tt_025C_1v80 | 0.39 | SLEEP->X cell_fall | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | tt_025C_1v80 | 0.49 | SLEEP->X cell_fall | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | tt_025C_1v80 | 0.40 | A->X cell_rise | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | tt_025C_1v80 | 0.35 | A->X cell_rise | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | 0.29 | A->X cell_fall | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__mux2_4 | tt_025C_1v80 | 0.30 | A1->X rise_transition | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__inv_2 | tt_025C_1v80 | 0.64 | A->Y cell_fall | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 0.60 | A->Y cell_fall | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__and2_1 | tt_025C_1v80 | 0.35 | A->X cell_rise | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__buf_2 | tt_025C_1v80 | 0.41 | A->X rise_transition | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_100C_1v60 | 0.42 | A->Y cell_fall | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ss_100C_1v60 | 0.45 | SLEEP->X cell_fall | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ss_100C_1v60 | 0.63 | SLEEP->X cell_fall | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ss_100C_1v60 | 0.49 | A->X rise_transition | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ss_100C_1v60 | 0.41 | A->X rise_transition | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | 0.36 | A->X cell_fall | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__mux2_4 | ss_100C_1v60 | 0.39 | A0->X rise_transition | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__inv_2 | ss_100C_1v60 | 0.59 | A->Y cell_fall | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__nand2_1 | ss_100C_1v60 | 0.58 | A->Y cell_fall | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__and2_1 | ss_100C_1v60 | 0.41 | A->X rise_transition | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__buf_2 | ss_100C_1v60 | 0.37 | A->X cell_rise | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_n40C_1v95 | 0.49 | A->Y cell_fall | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ff_n40C_1v95 | 0.55 | SLEEP->X cell_fall | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ff_n40C_1v95 | 0.47 | SLEEP->X fall_power | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ff_n40C_1v95 | 0.48 | A->X cell_rise | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ff_n40C_1v95 | 0.34 | A->X fall_transition | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | 0.26 | A->X cell_fall | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__mux2_4 | ff_n40C_1v95 | 0.42 | A0->X cell_rise | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__inv_2 | ff_n40C_1v95 | 0.46 | A->Y cell_fall | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v95 | 0.50 | B->Y cell_fall | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__and2_1 | ff_n40C_1v95 | 0.34 | A->X fall_transition | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__buf_2 | ff_n40C_1v95 | 0.47 | A->X cell_rise | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
 
 ## Error against the kit per table point
 
@@ -59,26 +62,26 @@ Each row of signoff's reference table (build/signoff/egris/models/reference.CORN
 | --- | --- | --- | --- |
 | below -50 | 34 | 233 | 94 |
 | -50 to -45 | 33 | 169 | 8 |
-| -45 to -40 | 53 | 335 | 66 |
-| -40 to -35 | 142 | 657 | 66 |
-| -35 to -30 | 298 | 1119 | 105 |
-| -30 to -25 | 550 | 1264 | 205 |
-| -25 to -20 | 663 | 1588 | 400 |
-| -20 to -15 | 844 | 1222 | 700 |
-| -15 to -10 | 1042 | 816 | 860 |
-| -10 to -5 | 1334 | 816 | 1006 |
-| -5 to 0 | 834 | 616 | 1271 |
-| 0 to 5 | 710 | 547 | 959 |
-| 5 to 10 | 393 | 79 | 584 |
-| 10 to 15 | 395 | 52 | 588 |
-| 15 to 20 | 326 | 40 | 467 |
-| 20 to 25 | 7 | 27 | 348 |
-| 25 to 30 | 0 | 23 | 201 |
-| 30 to 35 | 0 | 11 | 313 |
-| 35 to 40 | 0 | 8 | 326 |
+| -45 to -40 | 53 | 337 | 67 |
+| -40 to -35 | 142 | 661 | 66 |
+| -35 to -30 | 299 | 1150 | 106 |
+| -30 to -25 | 552 | 1301 | 205 |
+| -25 to -20 | 677 | 1671 | 400 |
+| -20 to -15 | 870 | 1295 | 706 |
+| -15 to -10 | 1074 | 873 | 878 |
+| -10 to -5 | 1395 | 865 | 1062 |
+| -5 to 0 | 896 | 640 | 1340 |
+| 0 to 5 | 725 | 547 | 1019 |
+| 5 to 10 | 417 | 79 | 633 |
+| 10 to 15 | 410 | 52 | 610 |
+| 15 to 20 | 326 | 40 | 473 |
+| 20 to 25 | 7 | 27 | 358 |
+| 25 to 30 | 0 | 23 | 218 |
+| 30 to 35 | 0 | 11 | 355 |
+| 35 to 40 | 0 | 8 | 329 |
 | 40 to 45 | 2 | 7 | 204 |
 | 45 to 50 | 0 | 4 | 91 |
 | 50 and above | 4 | 11 | 118 |
-| rows | 7664 | 9644 | 8980 |
+| rows | 7916 | 10004 | 9340 |
 
 The histograms are drawn to build/coverage/kit_error.CORNER.png, one file per corner. They are build outputs and are not committed.

@@ -4,7 +4,7 @@ Each table of the written Liberty file, read back and interpolated as OpenSTA do
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -19,7 +19,7 @@ Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -46,7 +46,7 @@ Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -73,7 +73,7 @@ Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -100,7 +100,7 @@ Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -127,7 +127,7 @@ Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -142,7 +142,7 @@ Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__mux2_4 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -193,7 +193,7 @@ Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__inv_2 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -208,7 +208,7 @@ Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__nand2_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -235,7 +235,7 @@ Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__and2_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -260,9 +260,24 @@ Run: egris verify tt_025C_1v80 at 7b2960c, 2026-12-20 17:05 UTC.
 | leakage when A&!B | 1 | +0.000 pW | 2.830 pW | 0.00 | pass |
 | leakage when A&B | 1 | +0.000 pW | 8.371 pW | 0.00 | pass |
 
+## sky130_fd_sc_hd__buf_2 at tt_025C_1v80
+
+Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
+
+| table | points | worst error | simulated there | ratio | result |
+| --- | --- | --- | --- | --- | --- |
+| A->X cell_rise | 48 | -1.920 ps | 98.736 ps | 0.39 | pass |
+| A->X cell_fall | 48 | -1.614 ps | 146.164 ps | 0.22 | pass |
+| A->X rise_transition | 48 | +2.242 ps | 108.160 ps | 0.41 | pass |
+| A->X fall_transition | 48 | +2.346 ps | 131.980 ps | 0.36 | pass |
+| A->X rise_power | 48 | -0.076 fJ | 9.384 fJ | 0.15 | pass |
+| A->X fall_power | 48 | -0.064 fJ | 13.237 fJ | 0.10 | pass |
+| leakage when !A | 1 | +0.000 pW | 5.531 pW | 0.00 | pass |
+| leakage when A | 1 | -0.000 pW | 3.053 pW | 0.00 | pass |
+
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -277,7 +292,7 @@ Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -304,7 +319,7 @@ Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -331,7 +346,7 @@ Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -358,7 +373,7 @@ Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -385,7 +400,7 @@ Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -400,7 +415,7 @@ Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__mux2_4 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -451,7 +466,7 @@ Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__inv_2 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -466,7 +481,7 @@ Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__nand2_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -493,7 +508,7 @@ Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__and2_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -518,9 +533,24 @@ Run: egris verify ss_100C_1v60 at 7b2960c, 2026-12-20 17:05 UTC.
 | leakage when A&!B | 1 | -0.000 pW | 1.308 pW | 0.00 | pass |
 | leakage when A&B | 1 | -0.000 pW | 6.680 pW | 0.00 | pass |
 
+## sky130_fd_sc_hd__buf_2 at ss_100C_1v60
+
+Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
+
+| table | points | worst error | simulated there | ratio | result |
+| --- | --- | --- | --- | --- | --- |
+| A->X cell_rise | 72 | -11.914 ps | 646.330 ps | 0.37 | pass |
+| A->X cell_fall | 72 | -9.608 ps | 808.850 ps | 0.24 | pass |
+| A->X rise_transition | 72 | -1.785 ps | 104.860 ps | 0.34 | pass |
+| A->X fall_transition | 72 | -2.274 ps | 125.500 ps | 0.36 | pass |
+| A->X rise_power | 72 | +0.060 fJ | 6.822 fJ | 0.12 | pass |
+| A->X fall_power | 72 | -0.067 fJ | 10.258 fJ | 0.13 | pass |
+| leakage when !A | 1 | -0.000 pW | 2.441 pW | 0.00 | pass |
+| leakage when A | 1 | +0.000 pW | 10.251 pW | 0.00 | pass |
+
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -535,7 +565,7 @@ Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -562,7 +592,7 @@ Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -589,7 +619,7 @@ Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -616,7 +646,7 @@ Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -643,7 +673,7 @@ Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -658,7 +688,7 @@ Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__mux2_4 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -709,7 +739,7 @@ Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__inv_2 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -724,7 +754,7 @@ Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__nand2_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -751,7 +781,7 @@ Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 
 ## sky130_fd_sc_hd__and2_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -775,3 +805,18 @@ Run: egris verify ff_n40C_1v95 at 7b2960c, 2026-12-20 17:05 UTC.
 | leakage when !A&B | 1 | +0.000 pW | 9.926 pW | 0.00 | pass |
 | leakage when A&!B | 1 | +0.000 pW | 9.970 pW | 0.00 | pass |
 | leakage when A&B | 1 | -0.000 pW | 18.643 pW | 0.00 | pass |
+
+## sky130_fd_sc_hd__buf_2 at ff_n40C_1v95
+
+Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
+
+| table | points | worst error | simulated there | ratio | result |
+| --- | --- | --- | --- | --- | --- |
+| A->X cell_rise | 72 | -1.559 ps | 65.677 ps | 0.47 | pass |
+| A->X cell_fall | 72 | -0.766 ps | 116.389 ps | 0.13 | pass |
+| A->X rise_transition | 72 | -0.570 ps | 41.960 ps | 0.27 | pass |
+| A->X fall_transition | 72 | +2.375 ps | 115.670 ps | 0.41 | pass |
+| A->X rise_power | 72 | -0.076 fJ | 11.580 fJ | 0.13 | pass |
+| A->X fall_power | 72 | +0.091 fJ | 16.556 fJ | 0.11 | pass |
+| leakage when !A | 1 | +0.000 pW | 19.825 pW | 0.00 | pass |
+| leakage when A | 1 | +0.000 pW | 7.427 pW | 0.00 | pass |

@@ -4,7 +4,7 @@ Each table of the written Liberty file, read back and interpolated as OpenSTA do
 
 ## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at tt_025C_1v80_lowlv1v20
 
-Run: egris verify tt_025C_1v80_lowlv1v20 at 7b2960c, 2026-12-20 17:05 UTC.
+Run: egris verify tt_025C_1v80_lowlv1v20 at 99a96ff, 2026-12-20 19:57 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
