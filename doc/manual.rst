@@ -44,7 +44,7 @@ Sessions run one a worker in a local process pool, each in its own folder build/
 Level shifter and supply pairs
 ------------------------------
 
-The kit's SPICE subcircuit of lpflow_lsbuf_lh_isowell_4 ties the sources of its output and input-pair pull-downs to the internal net a_424_82#, which no port reaches, so X never falls in ngspice. The netlist stage converts the cell from the kit's CDL instead. Each M line becomes a call of the model subcircuit with the sky130_fd_pr__ prefix, the layout-only parameters topography, area and perim are dropped, and m, w, l, mult, sa, sb and sd are kept. signoff converts the same CDL for the cell's ``schematic``, and with these rules the two netlists are the same text. While sa, sb and sd were dropped, signoff's arcs check at the supply pair found two grid points 5.9% and 11.5% away from its own runs (fall transition at 0.549 pF and rise transition at 16.6 fF) with the conversion of 86342bf. The converted netlist is read back for Netgen as M lines of the CDL's device classes and matched against the CDL's own M lines, with the layout and stress parameters deleted on both sides and zero tolerance on W, L and m, so a length changed by the conversion ends in "property errors" and stops the stage.
+The kit's SPICE subcircuit of lpflow_lsbuf_lh_isowell_4 ties the sources of its output and input-pair pull-downs to the internal net a_424_82#, which no port reaches, so X never falls in ngspice. The netlist stage converts the cell from the kit's CDL instead. Each M line becomes a call of the model subcircuit with the ``sky130_fd_pr__`` prefix, the layout-only parameters topography, area and perim are dropped, and m, w, l, mult, sa, sb and sd are kept. signoff converts the same CDL for the cell's ``schematic``, and with these rules the two netlists are the same text. While sa, sb and sd were dropped, signoff's arcs check at the supply pair found two grid points 5.9% and 11.5% away from its own runs (fall transition at 0.549 pF and rise transition at 16.6 fF) with the conversion of 86342bf. The converted netlist is read back for Netgen as M lines of the CDL's device classes and matched against the CDL's own M lines, with the layout and stress parameters deleted on both sides and zero tolerance on W, L and m, so a length changed by the conversion ends in "property errors" and stops the stage.
 
 The cross-coupled stage holds its state, so cells.toml marks the cell ``leakage = "driven"``: in each leakage state every input holds the other level for 10 ns and is then driven into the state, and the supply power is averaged from 100 to 200 ns. The other cells hold the state from the operating point on, because driven into it, a stacked node that only leakage reaches is still far from its level in the window, which put the A&SLEEP leakage of isobufsrc_1 645 times the bound away from its operating-point value. The internal energy of an edge sums the charge of every supply with a positive voltage (LOWLVPWR, VPWR and VPB), each times its own voltage. The cell also sets ``steps_per_window = 1600``: at a four-hundredth of the window its energy at large loads jumped by up to 6.3 fJ from one load to the next (fall_power at ss_100C_1v60, 0.21 ns, 0.92 to 1.18 pF), where 1600 and 6400 steps agree within 0.33 fJ. Verification keeps four times the cell's count.
 
@@ -89,7 +89,7 @@ Named by                                                        Defined by
 ==============================================================  ==========================================
 input_voltage, output_voltage                                   the library group of that kind and name
 driver_waveform, driver_waveform_rise, driver_waveform_fall     a normalized_driver_waveform's driver_waveform_name
-cell_rise, cell_fall, rise_transition, fall_transition         lu_table_template
+cell_rise, cell_fall, rise_transition, fall_transition          lu_table_template
 the table of a normalized_driver_waveform                       lu_table_template
 rise_power, fall_power                                          power_lut_template
 default_operating_conditions                                    operating_conditions
