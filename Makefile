@@ -84,6 +84,7 @@ ci:
 	$(MAKE) ring
 	$(MAKE) check-ring
 	$(MAKE) check-upf
+	$(MAKE) check-paths
 
 pairs:
 	$(MAKE) verify CORNERS="$(PAIRS)" CELLS="$(PAIR_CELLS)" VERIFY_REPORT=reports/verify_pairs.md
@@ -121,6 +122,12 @@ ring-full:
 .PHONY: check-upf
 check-upf:
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.upfcheck --corners $(CI_CORNERS) --pair $(PAIRS)
+
+# OpenSTA's path delays through tests/cases/timed_paths.toml against ngspice, at the libraries of make ci and
+# make pairs; builds nothing
+.PHONY: check-paths
+check-paths:
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.timedpath --corners $(CI_CORNERS) --pair $(PAIRS) --report reports/paths.md
 
 # names in the merged libraries of make ci against their headers; builds nothing
 check-header:

@@ -191,7 +191,7 @@ Power check
 Power-intent check
 ------------------
 
-``make check-upf`` (``python -m egris.upfcheck``) has OpenROAD insert isolation cells and a level shifter into a small design from the written libraries, at each CI corner, and fails unless it inserts the expected cells with no warning or error. ``make ci`` runs it last. The design is tcl/upf_check.v and its power intent tcl/upf_check.upf, both inputs of the check itself.
+``make check-upf`` (``python -m egris.upfcheck``) has OpenROAD insert isolation cells and a level shifter into a small design from the written libraries, at each CI corner, and fails unless it inserts the expected cells with no warning or error. ``make ci`` runs it just before the path check. The design is tcl/upf_check.v and its power intent tcl/upf_check.upf, both inputs of the check itself.
 
 ==========  ========  =======  ====================================================  ===================================
 Domain      Elements  Voltage  Strategy                                              Inserted cell

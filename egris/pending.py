@@ -6,7 +6,8 @@ from .errors import EgrisError
 
 # accuracy gates may never stand on the list: signoff's reference (kit median) and arcs,
 # and the project's verification at unseen points, timed paths and ring solve
-ACCURACY = ("reference", "arcs", "median", "verify", "unseen", "timed-path", "ring-solve", "check-ring")
+ACCURACY = ("reference", "arcs", "median", "verify", "unseen", "timed-path", "path-stage", "check-paths", "ring-solve",
+            "check-ring")
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+:[A-Za-z0-9_*.-]+(:\S+)?$")
 UNBUILT = re.compile(r"not built|not characterised|comes with", re.I)
 

@@ -12,7 +12,8 @@ def test_the_pending_list_names_no_accuracy_check():
 
 @pytest.mark.parametrize("key", [
     "egris:reference", "egris:reference:tt_025C_1v80", "egris:arcs:sky130_fd_sc_hd__inv_2/tt_025C_1v80",
-    "plan:verify", "plan:kit-median", "plan:unseen-points", "plan:timed-path", "plan:ring-solve", "plan:check-ring",
+    "plan:verify", "plan:kit-median", "plan:unseen-points", "plan:timed-path", "plan:path-stage", "plan:check-paths",
+    "plan:ring-solve", "plan:check-ring",
 ])
 def test_rows_naming_an_accuracy_check_fail(key):
     assert pending.problems([(key, "not built yet")])

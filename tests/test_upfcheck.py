@@ -226,7 +226,7 @@ def test_make_check_upf_runs_the_ci_corners_and_the_pair(tmp_path):
     assert f"-m egris.upfcheck --corners tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 --pair {PAIR}" in result.stdout
 
 
-def test_make_ci_ends_with_check_upf():
+def test_make_ci_runs_check_upf():
     lines = (paths.ROOT / "Makefile").read_text().splitlines()
     start = lines.index("ci:")
     recipe = []
@@ -234,4 +234,5 @@ def test_make_ci_ends_with_check_upf():
         if not line.startswith("\t"):
             break
         recipe.append(line.strip())
-    assert recipe[-1] == "$(MAKE) check-upf"
+    # the path check comes last (tests/test_timedpath.py)
+    assert recipe[-2:] == ["$(MAKE) check-upf", "$(MAKE) check-paths"]
