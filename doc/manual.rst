@@ -246,6 +246,60 @@ Yosys mapping
 
 ABC needs a buffer in the library, so sky130_fd_sc_hd__buf_2 is characterised like the other cells. With buf_2 kept out as well, the run above prints "genlib library reader cannot detect the buffer gate", which fails the check (tests/test_yosyscheck.py), and the review of the ten-cell library found that ABC's default script then stops with a segmentation fault. Yosys's ``synth`` ends with a generic ABC run whose ``scorr`` step prints "The network is combinational" for a combinational design, which the check would count as a warning, so mapping is left to the one ABC run above.
 
+Timed paths
+-----------
+
+``make check-paths`` (``python -m egris.timedpath``) times chains of written cells with OpenSTA and compares each path delay with an ngspice transient of the same chain, from the input's 50% crossing to the output's, for a rising and for a falling input. A path misses when the two differ by more than 10% of the ngspice delay, and ``make ci`` runs the check last, so a miss fails CI. Each chain is described once, in tests/cases/timed_paths.toml, and the check writes from it both the Verilog netlist that OpenSTA reads and the ngspice deck, so the two name the same instances and nets. Both, with the logs and the figures of every stage, are written to build/timedpath/PATH/CORNER.
+
+The chain runs at each CI corner and holds every cell of the merged library except the level shifter, with mux2_4 once on each input:
+
+=============  =====================================  =====  ================
+Instance       Cell                                   Input  Held
+=============  =====================================  =====  ================
+x_isobufsrc_1  sky130_fd_sc_hd__lpflow_isobufsrc_1    A      SLEEP = 0
+x_isobufsrc_8  sky130_fd_sc_hd__lpflow_isobufsrc_8    A      SLEEP = 0
+x_inputiso1p   sky130_fd_sc_hd__lpflow_inputiso1p_1   A      SLEEP = 0
+x_inputiso0n   sky130_fd_sc_hd__lpflow_inputiso0n_1   A      SLEEP_B = 1
+x_mux_a0       sky130_fd_sc_hd__mux2_4                A0     S = 0, A1 = 0
+x_mux_a1       sky130_fd_sc_hd__mux2_4                A1     S = 1, A0 = 0
+x_mux_s        sky130_fd_sc_hd__mux2_4                S      A0 = 1, A1 = 0
+x_clkinvkapwr  sky130_fd_sc_hd__lpflow_clkinvkapwr_2  A      none (KAPWR at VPWR)
+x_inv          sky130_fd_sc_hd__inv_2                 A      none
+x_nand2        sky130_fd_sc_hd__nand2_1               A      B = 1
+x_and2         sky130_fd_sc_hd__and2_1                A      B = 1
+x_buf          sky130_fd_sc_hd__buf_2                 A      none
+=============  =====================================  =====  ================
+
+Each net is loaded by the next stage's input alone, and the output by 0.01 pF. The input slew is the middle point of the kit's slew axis at the corner (0.122474 ns at tt_025C_1v80 and ff_n40C_1v95, 0.223607 ns at ss_100C_1v60), which lies inside every written table. In the Verilog netlist a held pin is tied to 1'b0 or 1'b1, and OpenSTA propagates the constants, so the S stage is timed by its ``A0&!A1`` group alone. tcl/timed_path.tcl reads build/lib/egris__CORNER.lib, sets the slew with ``set_input_transition`` and the load with ``set_load``, and reports each edge with ``report_checks -rise_from [get_ports in] -to [get_ports out] -unconstrained -format full -fields {slew cap input_pins} -digits 5`` (``-fall_from`` for the falling input).
+
+The deck (templates/timed_path.sp.j2) is built as the characterisation decks are: the combined model library with the corner's process section, the cells' netlists from build/netlists, the corner's temperature, gmin = 1e-15, Gear integration and a source for every supply of the kit's voltage_map. A held pin is connected to its related power or ground. The input is a PWL ramp whose full swing takes the slew times ramp_per_slew from the kit header. It rises at 0.1 ns and falls 10 ns later, and the run ends 10 ns after that, at a maximum step of 1 ps and with one thread. A maximum step of 0.25 ps moved the chain's path delays by at most 0.3 ps.
+
+The level shifter is timed at its supply pair, tt_025C_1v80_lowlv1v20, from the pair's library alone, driving 0.01 pF. OpenSTA links an instance to the first library read that holds its cell, but times it with the last one: with the pair's library read before egris__tt_025C_1v80.lib, the shifter was linked to the pair's library and timed with the base corner's tables (A falling, 211 ps against the pair's 387 ps), and ``report_dcalc`` named the first library beside the last one's values. The check therefore fails when any instance's cell is in more than one library read, and the shifter, whose pair library holds no other cell, drives a capacitance instead of a further stage. No 1.2 V library of the other cells exists, so A is driven by an ideal ramp from 0 to 1.2 V (LOWLVPWR), the waveform of the shifter's characterisation, and OpenSTA is given the same slew. A is read at 0.6 V and X at 0.9 V.
+
+The check fails on a path more than 10% off, and also when it cannot run:
+
+- OpenSTA prints a warning or an error, a report is missing or cut short, or a report's pins, edges, running times or arrival differ from the chain.
+- An instance is bound to a library other than the one expected, or its cell is in two libraries read.
+- ngspice prints an error or a failed ``meas``, a net crosses its 50% level other than once after each input edge, or a net is more than 0.1% of its rail away from its level at the start, before the falling input or at the end.
+- A tool is missing, exits with an error or runs past 60 s (OpenSTA) or 1,200 s (ngspice), a library or netlist is missing, or a line of either output is not parsed.
+
+Run at 91488e9 on the libraries of the ``make ci`` run at 99a96ff, ``make check-paths`` took 14.7 s of wall time and 46 CPU seconds, each corner in its own ngspice run of 13 to 14 s.
+
+======================  =======  =====  ============  ============  =========
+Corner                  Path     Input  OpenSTA (ps)  ngspice (ps)  Error (%)
+======================  =======  =====  ============  ============  =========
+tt_025C_1v80            chain    rise   1079.2        1088.1        -0.81
+tt_025C_1v80            chain    fall   1341.4        1308.2        +2.54
+ss_100C_1v60            chain    rise   1713.2        1733.4        -1.16
+ss_100C_1v60            chain    fall   2133.8        2091.1        +2.04
+ff_n40C_1v95            chain    rise   802.2         803.3         -0.13
+ff_n40C_1v95            chain    fall   1003.9        971.5         +3.33
+tt_025C_1v80_lowlv1v20  shifter  rise   237.7         238.2         -0.24
+tt_025C_1v80_lowlv1v20  shifter  fall   398.4         399.5         -0.28
+======================  =======  =====  ============  ============  =========
+
+The largest difference of a single stage is that of x_mux_a1 with a falling output, 217.8 ps against 197.8 ps at tt_025C_1v80. The A1 table holds the slower of its two A0 states, and the chain holds A0 at 0: with A0 at 1 (and A1 of x_mux_a0 at 1) the same run gave 216.6 ps. tests/test_timedpath.py interpolates the written tables of tt_025C_1v80 by hand along the chain and matches the load, delay and slew of every stage in OpenSTA's report, and the path delay, within 0.006 ps for both input edges.
+
 Sign-off
 --------
 
