@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from egris import config, liberty, logic, paths, timedpath
+from egris import config, kit, liberty, logic, paths, timedpath
 from egris.errors import EgrisError
 
 CASES = paths.ROOT / "tests" / "cases"
@@ -55,9 +55,16 @@ def test_kapwr_away_from_vpwr_fails(chain):
         timedpath.supplies(moved)
 
 
-def test_the_shifter_reads_the_pair_library_alone_and_a_1v2_input():
-    path = timedpath.load()["shifter"]
-    stages, roles = timedpath.resolve(path, PAIR)
+@pytest.fixture
+def shifter(pair_build):
+    """The shifter path at the pair, from the kit facts of the test fixtures, since make ci builds the
+    pair's own facts beside the tests."""
+    kits = {"pair": kit.load_kit(PAIR, out_dir=pair_build / "kit")}
+    return timedpath.resolve(timedpath.load()["shifter"], PAIR, kits=kits)
+
+
+def test_the_shifter_reads_the_pair_library_alone_and_a_1v2_input(shifter):
+    stages, roles = shifter
     assert roles == {"pair": PAIR}
     nets = timedpath.nets(stages)
     assert (nets[0]["rail"], nets[0]["mid"]) == (1.2, 0.6)
@@ -65,9 +72,9 @@ def test_the_shifter_reads_the_pair_library_alone_and_a_1v2_input():
     assert timedpath.supplies(stages)["LOWLVPWR"] == 1.2
 
 
-def test_a_1v8_stage_driving_the_shifter_fails(chain):
+def test_a_1v8_stage_driving_the_shifter_fails(chain, shifter):
     _, chain_stages, _ = chain
-    stages, _ = timedpath.resolve(timedpath.load()["shifter"], PAIR)
+    stages, _ = shifter
     driver = dict(chain_stages[-1], out_net="n1")
     with pytest.raises(EgrisError, match="input A is on a 1.2 V rail and its net n1 swings to 1.8 V"):
         timedpath.nets([driver, dict(stages[0], in_net="n1")])
