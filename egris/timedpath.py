@@ -525,7 +525,8 @@ def check(path, corner_name):
                        "error": error, "pass": passed,
                        "stages": [dict(ours, spice=theirs["delay"])
                                   for ours, theirs in zip(sta[edge]["stages"], spice[edge]["stages"])]}
-    result = {"path": path["name"], "corner": corner_name, "libraries": [paths.relative(f) for f in liberty_files(roles)],
+    result = {"path": path["name"], "corner": corner_name,
+              "libraries": [paths.relative(library) for library in liberty_files(roles)],
               "slew_ns": slew, "load_pf": path["load"], "edges": edges, "bound": BOUND,
               "seconds": time.monotonic() - start, "folder": paths.relative(folder)}
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
@@ -595,9 +596,9 @@ def main(argv=None):
             results.append(result)
             for edge in EDGES:
                 figures = result["edges"][edge]
-                print(f"egris timed path: {path['name']} at {corner}, {edge} input: OpenSTA {figures['sta_ps']:.1f} ps, "
-                      f"ngspice {figures['spice_ps']:.1f} ps, error {figures['error'] * 100:+.2f}%, "
-                      f"{'pass' if figures['pass'] else 'MISS'}")
+                print(f"egris timed path: {path['name']} at {corner}, {edge} input: "
+                      f"OpenSTA {figures['sta_ps']:.1f} ps, ngspice {figures['spice_ps']:.1f} ps, "
+                      f"error {figures['error'] * 100:+.2f}%, {'pass' if figures['pass'] else 'MISS'}")
     if failed:
         return 2
     seconds = time.monotonic() - start
