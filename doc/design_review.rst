@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, G6 to G9 while the level shifter was, and G10 while the headers of the written libraries were checked. M1 to M6 came from the review of the ten-cell library at ce42edc, which ran .ci/run on a clean clone, tried the written files in a strict Liberty reader and drew single-site mutants with the seed 5220. M7 to M9 were found while the cost of verification was cut. B1 and B2 were found while the ring bench was built, and V1 while the Verilog models were read into Yosys.
+Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, G6 to G9 while the level shifter was, and G10 while the headers of the written libraries were checked. M1 to M6 came from the review of the ten-cell library at ce42edc, which ran .ci/run on a clean clone, tried the written files in a strict Liberty reader and drew single-site mutants with the seed 5220. M7 to M9 were found while the cost of verification was cut. B1 and B2 were found while the ring bench was built, V1 while the Verilog models were read into Yosys, and P1 while the timed paths were built.
 
 .. list-table::
    :header-rows: 1
@@ -257,3 +257,8 @@ Each finding against the design is kept here with its failing case, its severity
      - The Verilog models first gave their specify delays in ns with three decimals. Yosys reads a path with a polarity (``+=>``) only with ``read_verilog -specify``, and then warns that each fractional delay is replaced with a string, so the Yosys check, which fails on any warning, could not read them.
      - The delays are written in whole picoseconds under a timescale of 1 ps, still clipped into the intersection of the corners' ranges.
      - ``make check-yosys`` reads every model that a mapped netlist uses with ``-specify`` and fails on any warning (tests/test_yosyscheck.py). tests/test_verilog.py reads the written delays back in whole picoseconds.
+   * - P1
+     - medium
+     - With the supply pair's library read before egris__tt_025C_1v80.lib, OpenSTA linked the level shifter to the pair's library but timed it with the tt library's tables, and report_dcalc named the linked library beside the other's values. The path of the shifter, inv_2 and buf_2 missed ngspice by -10.4% on the rise and -35.1% on the fall (A falling: 211 ps from the tt tables against the pair's 387 ps).
+     - The path check fails when a cell of a path is in two of the libraries that it reads, and the shifter's path at the pair reads the pair's library alone, driving a stated load. The power-intent check still reads both libraries, which decides only which cells are inserted.
+     - tests/test_timedpath.py (an OpenSTA report that finds a cell in two libraries fails). The run of ``make check-paths`` at 91488e9 (reports/paths.md).
