@@ -83,6 +83,8 @@ ci:
 	$(MAKE) check-yosys
 	$(MAKE) ring
 	$(MAKE) check-ring
+	$(MAKE) sdf
+	$(MAKE) check-icarus
 	$(MAKE) check-upf
 
 pairs:
@@ -116,6 +118,17 @@ ring-full:
 	$(MAKE) kit netlists CORNERS="$(CI_CORNERS)" CELLS="$(RING_CELLS) $(RING_PARTS)"
 	$(EGRIS) ring run --plan full --corners $(CI_CORNERS)
 	$(EGRIS) ring check --corners $(CI_CORNERS) --report reports/ring.md
+
+# SDF of every stored ring run, all stages selected, from OpenSTA and read back by it; reads the merged
+# libraries and the Verilog models, and builds neither
+.PHONY: sdf check-icarus
+sdf:
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.sdf
+
+# the Icarus period of every ring with its SDF against the ngspice period of the same run
+ICARUS_REPORT ?=
+check-icarus:
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.icarus $(if $(ICARUS_REPORT),--report $(ICARUS_REPORT))
 
 # OpenROAD's insertion of tcl/upf_check.upf in the libraries of make ci and make pairs; builds nothing
 .PHONY: check-upf

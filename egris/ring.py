@@ -24,6 +24,10 @@ INVERTER = "sky130_fd_sc_hd__inv_2"
 NAND = "sky130_fd_sc_hd__nand2_1"
 AND = "sky130_fd_sc_hd__and2_1"
 DATA_PIN = "A"
+PARTS = ("cut", "mux1", "inv2", "inv3", "mux2", "inv4", "inv5")
+ENABLE_NET, LOOP_NET = "en", "loop"
+# the cut copy's input port, which takes the enable gate's loop input in place of the last stage
+FEEDBACK_PORT = "feedback"
 
 STAGES = 5
 MAX_STEP = 10e-12
@@ -115,31 +119,43 @@ def side_levels(kit, cell):
     return {pin: ("vpwr" if level else "0") for pin, level in side.items()}
 
 
-def netlist_text(kit, cell):
-    """The ring's circuit: the enable gate and five stages of the gate delay measurement cell."""
+def structure(kit, cell):
+    """The ring as instances in the deck's order, the enable gate first and then the seven parts of each
+    stage: {"name", "cell", "stage", "part", "nets"}, where nets maps each signal pin to its net. The
+    deck and the Verilog netlists are both rendered from it, so their instance and net names agree."""
     output = _output(kit, cell)
-    is_inverting = inverting(kit, cell)
     sides = side_levels(kit, cell)
-    closing = AND if is_inverting else NAND
+    closing = AND if inverting(kit, cell) else NAND
     stage_out = {number: f"in{number + 1}" for number in range(1, STAGES)}
-    stage_out[STAGES] = "loop"
-    gate = _instance("gate", closing, kit, {"A": "en", "B": "loop", _output(kit, closing): "in1"})
-    stages = []
+    stage_out[STAGES] = LOOP_NET
+    found = [{"name": "gate", "cell": closing, "stage": 0, "part": "gate",
+              "nets": {"A": ENABLE_NET, "B": LOOP_NET, _output(kit, closing): "in1"}}]
     for number in range(1, STAGES + 1):
         stage_in, cut = f"in{number}", f"cut{number}"
-        stages.append({
-            "number": number,
-            "cut": _instance(f"cut{number}", cell, kit, {DATA_PIN: stage_in, output: cut, **sides}),
-            "mux1": _instance(f"mux1_{number}", MUX, kit, {"A0": cut, "A1": stage_in, "S": f"sel{number}",
-                                                           "X": f"mux{number}"}),
-            "inv2": _instance(f"inv2_{number}", INVERTER, kit, {"A": f"mux{number}", "Y": f"buf{number}"}),
-            "inv3": _instance(f"inv3_{number}", INVERTER, kit, {"A": f"buf{number}", "Y": stage_out[number]}),
-            "mux2": _instance(f"mux2_{number}", MUX, kit, {"A0": cut, "A1": stage_in, "S": f"selb{number}",
-                                                           "X": f"dummy{number}"}),
-            "inv4": _instance(f"inv4_{number}", INVERTER, kit, {"A": f"dummy{number}", "Y": f"dummybuf{number}"}),
-            "inv5": _instance(f"inv5_{number}", INVERTER, kit, {"A": f"dummybuf{number}", "Y": f"open{number}"}),
-        })
-    return gate, stages, closing
+        nets = {
+            "cut": (cell, {DATA_PIN: stage_in, output: cut, **sides}),
+            "mux1": (MUX, {"A0": cut, "A1": stage_in, "S": f"sel{number}", "X": f"mux{number}"}),
+            "inv2": (INVERTER, {"A": f"mux{number}", "Y": f"buf{number}"}),
+            "inv3": (INVERTER, {"A": f"buf{number}", "Y": stage_out[number]}),
+            "mux2": (MUX, {"A0": cut, "A1": stage_in, "S": f"selb{number}", "X": f"dummy{number}"}),
+            "inv4": (INVERTER, {"A": f"dummy{number}", "Y": f"dummybuf{number}"}),
+            "inv5": (INVERTER, {"A": f"dummybuf{number}", "Y": f"open{number}"}),
+        }
+        for part in PARTS:
+            part_cell, part_nets = nets[part]
+            found.append({"name": cut if part == "cut" else f"{part}_{number}", "cell": part_cell, "stage": number,
+                          "part": part, "nets": part_nets})
+    return found
+
+
+def netlist_text(kit, cell):
+    """The ring's circuit as SPICE lines: the enable gate and five stages of the gate delay measurement cell."""
+    instances = structure(kit, cell)
+    lines = {(item["stage"], item["part"]): _instance(item["name"], item["cell"], kit, item["nets"])
+             for item in instances}
+    stages = [{"number": number, **{part: lines[number, part] for part in PARTS}}
+              for number in range(1, STAGES + 1)]
+    return lines[0, "gate"], stages, instances[0]["cell"]
 
 
 def nodes():
@@ -322,4 +338,98 @@ def stored(cells=None, corners=None):
     if not found:
         raise EgrisError(f"{paths.relative(paths.BUILD / 'ring')}: no stored ring run"
                          + (" of the cells and corners named" if cells or corners else ""))
+    return found
+
+
+# verilog netlists
+
+def module_name(cell):
+    return "ring_" + cell.removeprefix("sky130_fd_sc_hd__")
+
+
+def instance_name(item):
+    """The deck's element name, which the Verilog netlists and the SDF use as well."""
+    return f"x{item['name']}"
+
+
+def _constant(net, bypassed):
+    """The level of a net that the deck ties to a rail or drives from a select source, or None."""
+    if net in ("0", "vpwr"):
+        return net == "vpwr"
+    for kind, bypassing in (("selb", False), ("sel", True)):
+        if net.startswith(kind) and net[len(kind):].isdigit():
+            return (int(net[len(kind):]) in bypassed) == bypassing
+    return None
+
+
+def verilog_nets(item, bypassed=frozenset()):
+    """An instance's pins with the Verilog net or constant on each."""
+    found = {}
+    for pin, net in item["nets"].items():
+        level = _constant(net, bypassed)
+        found[pin] = net if level is None else ("1'b1" if level else "1'b0")
+    return found
+
+
+def loop_ends(kit, cell):
+    """The last stage's output pin and the enable gate's loop pin, as instance/pin."""
+    instances = structure(kit, cell)
+    driver = [f"{instance_name(item)}/{pin}" for item in instances for pin, net in item["nets"].items()
+              if net == LOOP_NET and pin in decks.outputs(kit, item["cell"])]
+    load = [f"{instance_name(item)}/{pin}" for item in instances for pin, net in item["nets"].items()
+            if net == LOOP_NET and pin in decks.inputs(kit, item["cell"])]
+    if len(driver) != 1 or len(load) != 1:
+        raise EgrisError(f"{cell}: the loop net has {len(driver)} drivers and {len(load)} loads, not one of each")
+    return driver[0], load[0]
+
+
+def verilog_text(kit, cell, bypassed=frozenset(), cut=False):
+    """A gate-level netlist of the ring in one configuration, the selects held as constants. The cut copy
+    takes the enable gate's loop input from the port feedback and drives the port loop from the last stage,
+    so that OpenSTA sees no loop."""
+    instances = structure(kit, cell)
+    if cut:
+        gate = instances[0]
+        pins = [pin for pin, net in gate["nets"].items() if net == LOOP_NET]
+        instances[0] = dict(gate, nets=dict(gate["nets"], **{pin: FEEDBACK_PORT for pin in pins}))
+    ports = [ENABLE_NET, FEEDBACK_PORT, LOOP_NET] if cut else [ENABLE_NET]
+    wires = []
+    for item in instances:
+        for net in verilog_nets(item, bypassed).values():
+            if not net.startswith("1'b") and net not in ports and net not in wires:
+                wires.append(net)
+
+    configuration = ", ".join(str(stage) for stage in sorted(bypassed)) or "none"
+    lines = [f"// ring of {cell}, {'cut at the enable gate, ' if cut else ''}stages bypassed: {configuration}",
+             "`timescale 1ps/1ps",
+             f"module {module_name(cell)} ({', '.join(ports)});",
+             f"  input {ENABLE_NET};"]
+    if cut:
+        lines += [f"  input {FEEDBACK_PORT};", f"  output {LOOP_NET};"]
+    lines += [f"  wire {net};" for net in wires] + [""]
+    for item in instances:
+        pins = ", ".join(f".{pin}({net})" for pin, net in verilog_nets(item, bypassed).items())
+        lines.append(f"  {item['cell']} {instance_name(item)} ({pins});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def held_arcs(kit, cell, bypassed=frozenset()):
+    """Arcs that cannot move their output while the ring runs, as (instance, from pin, to pin): the enable
+    gate's arc from the enable, which stays high, and each arc whose pin is blocked by a select or side
+    input held constant, such as the unselected data input of each mux."""
+    found = []
+    for item in structure(kit, cell):
+        nets = item["nets"]
+        held = {pin: level for pin, net in nets.items() if (level := _constant(net, bypassed)) is not None}
+        inputs = decks.inputs(kit, item["cell"])
+        for output in decks.outputs(kit, item["cell"]):
+            function = _function(kit, item["cell"], output)
+            for pin in inputs:
+                if pin in held:
+                    continue
+                states = logic.sensitising_states(function, pin, inputs)
+                moves = any(all(state[name] == level for name, level in held.items()) for state, _ in states)
+                if nets[pin] == ENABLE_NET or not moves:
+                    found.append((instance_name(item), pin, output))
     return found
