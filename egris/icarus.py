@@ -12,7 +12,12 @@ from .errors import EgrisError
 
 BOUND = 0.10
 GOAL = 0.03
-TIMEOUT = 300
+# a run takes a fraction of a second; a loop of zero delays never advances time and holds vvp until then
+TIMEOUT = 60
+
+# without -gspecify iverilog drops the specify paths and $sdf_annotate, and without -ginterconnect vvp cannot
+# place the SDF's interconnect lines
+FLAGS = ("-Wall", "-gspecify", "-ginterconnect")
 
 # the testbench stops after this many ngspice periods from the enable, whatever it has counted
 LIMIT_PERIODS = 50
@@ -205,7 +210,8 @@ def judge_probe(measured, annotated, specified, where):
                          f"{annotated[1]} ps (specify {specified[0]}/{specified[1]} ps)")
 
 
-def run_icarus(folder, sources, where, timeout=TIMEOUT):
+def run_icarus(folder, sources, outputs, where, timeout=TIMEOUT):
+    """vvp's output of the compiled sources, which must hold a module path for each of the ring's outputs."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise EgrisError(f"{tool} is not on PATH")
@@ -214,11 +220,17 @@ def run_icarus(folder, sources, where, timeout=TIMEOUT):
             raise EgrisError(f"{where}: {source} not found")
     simulation = folder / "ring.vvp"
     try:
-        compiled = subprocess.run(["iverilog", "-Wall", "-gspecify", "-ginterconnect", "-o", str(simulation),
-                                   *map(str, sources)], capture_output=True, text=True, timeout=timeout)
+        compiled = subprocess.run(["iverilog", *FLAGS, "-o", str(simulation), *map(str, sources)],
+                                  capture_output=True, text=True, timeout=timeout)
         if compiled.returncode != 0 or compiled.stdout.strip() or compiled.stderr.strip():
             raise EgrisError(f"{where}: iverilog exited with {compiled.returncode}: "
                              f"{(compiled.stdout + compiled.stderr).strip()[-400:]}")
+        if not simulation.is_file():
+            raise EgrisError(f"{where}: iverilog wrote no {simulation.name}")
+        paths_compiled = simulation.read_text(errors="replace").count(" .modpath ")
+        if paths_compiled != outputs:
+            raise EgrisError(f"{where}: iverilog compiled {paths_compiled} module paths for the ring's {outputs} "
+                             "outputs, so the specify blocks are not simulated")
         ran = subprocess.run(["vvp", "-n", str(simulation), "-sdf-warn"], capture_output=True, text=True,
                              timeout=timeout, cwd=folder)
     except subprocess.TimeoutExpired:
@@ -250,7 +262,8 @@ def check(cell, corner, models=None, timeout=TIMEOUT):
     folder.mkdir(parents=True)
     bench = folder / "testbench.v"
     bench.write_text(testbench(kit, cell, sdf_file, reference))
-    text = run_icarus(folder, [bench, netlist, *(models[part] for part in parts)], where, timeout)
+    outputs = sum(len(decks.outputs(kit, item["cell"])) for item in instances)
+    text = run_icarus(folder, [bench, netlist, *(models[part] for part in parts)], outputs, where, timeout)
 
     sdf_text = sdf_file.read_text()
     constants = {(ring.instance_name(item), pin) for item in instances

@@ -80,6 +80,16 @@ def test_an_sdf_without_typical_values_fails_on_the_probe(icarus_build):
         icarus.check(CLKINV, CORNER)
 
 
+@pytest.mark.parametrize("flag, words", [
+    ("-gspecify", "iverilog compiled 0 module paths for the ring's 36 outputs"),
+    ("-ginterconnect", "Icarus printed 'SDF ERROR: .*Could not find intermodpath"),
+])
+def test_icarus_without_its_flags_fails(icarus_build, monkeypatch, flag, words):
+    monkeypatch.setattr(icarus, "FLAGS", tuple(kept for kept in icarus.FLAGS if kept != flag))
+    with pytest.raises(EgrisError, match=words):
+        icarus.check(CLKINV, CORNER)
+
+
 def test_an_sdf_that_gives_the_probe_its_specify_delays_fails(icarus_build):
     sdf_changed(icarus_build, "    (IOPATH A Y (38:38:38) (43:43:43))", "    (IOPATH A Y (99:99:99) (90:90:90))")
     with pytest.raises(EgrisError, match="gives xcut1 the specify delays"):
@@ -202,7 +212,9 @@ def test_no_icarus_on_path_fails(icarus_build, tmp_path, monkeypatch):
 def test_an_icarus_run_past_its_time_limit_fails(icarus_build, tmp_path, monkeypatch):
     folder = tmp_path / "bin"
     folder.mkdir()
-    (folder / "iverilog").write_text("#!/bin/sh\nexit 0\n")
+    # a compiled file with the ring's 36 module paths, written where -o names it
+    (folder / "iverilog").write_text('#!/bin/sh\nfor word; do [ "$last" = -o ] && out=$word; last=$word; done\n'
+                                     + "echo ' .modpath ' >> \"$out\"\n" * 36)
     (folder / "vvp").write_text("#!/bin/sh\nsleep 3\n")
     for tool in ("iverilog", "vvp"):
         (folder / tool).chmod(0o755)
