@@ -26,7 +26,7 @@ Each finding against the design is kept here with its failing case, its severity
      - high
      - OpenSTA's write_sdf leaves the typical field empty, so Icarus keeps the specify fallbacks without a word and the ring period comes out 65% slow.
      - SDF is written with -include_typ, Icarus runs with -gspecify -ginterconnect, sdf_cond is a Verilog expression, and the Icarus stage fails unless a probe instance shows an annotated delay.
-     - Not built yet (plan:ring-sdf, plan:icarus-period). The Liberty writer already gives each conditional arc its sdf_cond as a Verilog expression (tests/test_liberty.py, the mux2 case).
+     - ``make sdf`` and ``make check-icarus`` in ``make ci``. tests/test_icarus.py: test_an_sdf_without_typical_values_fails_on_the_probe (with the typical fields empty, Icarus ran xcut1 on its specify 99/90 ps and printed nothing, and the probe fails it), test_the_probe_must_show_the_annotated_delays, test_icarus_without_its_flags_fails (-gspecify, -ginterconnect), test_an_sdf_that_icarus_does_not_take_whole_fails, test_the_icarus_period_is_the_hand_sum_of_the_annotated_delays and test_the_held_conditions_are_the_select_paths_of_the_muxes; tests/test_sdf.py: test_the_open_sdf_becomes_the_closed_ring_sdf and test_a_garbled_open_sdf_fails (-include_typ, every value in whole ps because Icarus ignores the TIMESCALE). The Liberty writer gives each conditional arc its sdf_cond as a Verilog expression (tests/test_liberty.py, the mux2 case), and Icarus 13 still does not annotate COND, which the check accepts only on the select arcs held by constants. In the run at e9b74f2 all 18 rings came within 2.28 to 7.13% of ngspice.
    * - 4
      - high
      - Specify delays from the middle of the tt table fall below the smallest ss_100C_1v60 entry for 19 of 38 tables.

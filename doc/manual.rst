@@ -20,6 +20,8 @@ merge          the per-cell files of a corner                          build/lib
 check-header   build/lib/egris__CORNER.lib of each corner given        nothing, and exit 2 on a name that is missing
 verify         the written per-cell file, a verification session       build/verify, reports/verify.md
 verilog        tables and kit facts of the corners given               build/verilog/CELL.v
+sdf            stored ring runs, merged libraries, Verilog models      build/ring/CELL/CORNER.sdf, .v and .open.v
+icarus         the above and the SDF                                   build/runs/icarus-CELL-CORNER, a report
 =============  =====================================================  ===========================================
 
 The kit stage hands liberty-parser the kit's Liberty with every cell group left out except those of the cells named. On this machine the stage took 5.0 to 6.2 s a corner with the whole file and 0.5 to 0.7 s with the cut, and the facts of the sixteen corners and the pair built both ways were equal. Braces and cell names inside strings and comments are not counted, and unbalanced braces stop the stage.
@@ -166,6 +168,61 @@ corrected delay          solved delay less residual, held to the direct delay wi
 In the full run at 0f671f8 (reports/ring.md, 18 sessions, 4,674 CPU seconds and 11.5 minutes on 8 cores), all 90 gates lie within their bound. The largest error is 0.62 of the bound, on stage 1 of clkinvkapwr_2 at ff_n40C_1v95 (1.25 ps). At ss_100C_1v60 the raw solution of clkinvkapwr_2's stages 2 to 5 lies 2.30 to 2.63 ps below the direct delay, beyond the 2.36 ps bound on stages 3 and 5, and their measured residuals of -2.41 to -2.48 ps account for it. Stage 1's input comes from the enable gate and not from an inv_2 pair, so its residual and its direct delay differ from the other stages' (at tt_025C_1v80, -12.56 ps and 37.61 ps on clkinvkapwr_2, against -1.42 to -1.50 ps and 29.4 ps on stages 2 to 5). The spreads lie between 0.12 and 4.57 ps, and 43 of the 90 are within the 0.64 ps of the paper's gates. The sessions cost 0.34 to 0.82 CPU seconds a simulated ns and 4.7 to 18.5 s a configuration, isobufsrc_8 the most. The CI sample (``make ring`` at 2fca3c3) took 102 CPU seconds for clkinvkapwr_2 and 86 for isobufsrc_1, 3.1 CPU-minutes against the plan's 12.
 
 The 10 ps maximum step is the plan's, which found that it moved the period by 0.3% against a 2 ps step. In probe runs of the isobufsrc_1 ring with every stage selected, made with the ring template of 2fca3c3 and the step changed, the 10 ps period lay 0.79%, 0.37% and 1.19% above the 2 ps one at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (3479.9 against 3452.7 ps at tt). At ff_n40C_1v95 the periods lock to whole counts of the step (2619.99, 2460.00 and 2299.99 ps with none, stage 1 and stages 1 and 2 bypassed), so a two-vector solution there moves in steps of 5 ps. Stage 1's solution is 80.00 ps at 10 ps, and 77.92, 77.80 and 77.78 ps at 5, 2 and 1 ps. This is why the non-inverting rings at ff_n40C_1v95 have the largest spreads, up to 4.57 ps. The check still passes, because the direct delay comes from the same runs. signoff/pending holds this as method:ring-step.
+
+Ring SDF
+--------
+
+``make sdf`` (``python -m egris.sdf``) writes build/ring/CELL/CORNER.sdf for every stored ring run in build/ring, with every stage selected, which is the configuration of the Icarus run. egris/ring.py holds the ring as one list of instances, each with its cell and the net on each signal pin, and renders from it both the subcircuit calls of the deck and the Verilog netlists, so the SDF names the deck's own elements (xgate, xcut1, xmux1_1 to xinv5_5). The rendered decks are the same bytes as before the list was introduced (tests/test_sdf.py holds the SHA-256 of the clkinvkapwr_2 and isobufsrc_1 decks rendered at 5642c2a). The selects and the side inputs of the cell under test are constants in the netlists.
+
+=======================  ==========================================================================================
+File                     Contents
+=======================  ==========================================================================================
+CORNER.v                 the closed ring, with the one port en (module ring_lpflow_clkinvkapwr_2 for clkinvkapwr_2)
+CORNER.open.v            the cut copy, in which the enable gate's loop input is the input port feedback and the last stage drives the output port loop
+CORNER.sdf               the closed ring's SDF, in ps
+=======================  ==========================================================================================
+
+OpenSTA reads the merged library of the corner and the cut copy (tcl/ring_sdf.tcl). The arcs that cannot move their output while the ring runs are disabled with set_disable_timing, so that only the arcs that switch set the slews after them. They are the enable gate's arc from en, which stays high, and each mux's data arc that its select blocks (A1 of Mux1 and A0 of Mux2). OpenSTA writes those arcs, and the select arcs, whose pins are constants, with zero delay. The loop port carries the rise and fall capacitance of the enable gate's loop pin from the same library. The feedback port's set_input_transition, rise and fall apart, starts at 0 and is set to the slew at the last stage's output, run after run, until neither moves by 0.1 ps or more. After ten runs the stage fails. The SDF is written with ``write_sdf -include_typ -no_timestamp -digits 6``.
+
+The project then changes three things in the file. Icarus ignores the TIMESCALE of an SDF file and takes every value in the time unit of the annotated module (iverilog issue 947), and the models' unit is 1 ps, so every delay is converted from OpenSTA's ns to whole ps under a TIMESCALE of 1ps. Read as ns, the values came out below a picosecond and the ring looped at zero delay. The cut's two interconnect lines, feedback to xgate/B and xinv3_5/Y to loop, are joined into the closed ring's line from xinv3_5/Y to xgate/B with their delays added. OpenSTA leaves the typical field of VOLTAGE and TEMPERATURE empty even with -include_typ, which Icarus reports as "Chosen value not defined", so it is filled with the one value of the corner. The conversion fails on any delay whose min, typical and max fields differ, an empty typical field of a delay, a TIMESCALE other than 1ns, a missing cut line and any other line that holds a delay triple.
+
+OpenSTA then reads the file back onto the closed ring with read_sdf and report_annotated_delay (tcl/ring_sdf_read.tcl). The netlist's count of arcs is one cell arc for each specify path of each instance's model in build/verilog and one net arc for each driver and load on a net, the port en included. The read fails on any warning or error (an instance that is not in the netlist, a syntax error), any line outside the report, a report whose rows do not add up, OpenSTA counting other than the netlist's cell and net arcs, and fewer arcs annotated than the netlist holds. A run that fails leaves no SDF.
+
+In the run of ``make sdf`` at e9b74f2 on the 18 stored runs (the full run at 0f671f8 and the CI sample at 99a96ff), every file read back with every arc annotated, in 6.5 s for all 18. The second OpenSTA run moved the loop's slew by less than 0.0001 ps in every ring, so every ring took two runs. A change of the slew at the feedback port dies out within the 21 cells of the loop.
+
+========================================================  ===========================  ==========================================
+Rings                                                     Arcs annotated (cell, net)   Loop slew rise/fall (ps), tt, ss, ff
+========================================================  ===========================  ==========================================
+clkinvkapwr_2                                             114 (67, 47)                 11.77/7.70, 15.94/10.41, 10.66/6.78
+lsbuf_lh_isowell_4                                        114 (67, 47)                 16.70/9.53, 22.73/12.95, 15.26/8.37
+isobufsrc_1, isobufsrc_8, inputiso1p_1 and inputiso0n_1   119 (72, 47)                 16.70/9.53, 22.73/12.95, 15.26/8.37
+========================================================  ===========================  ==========================================
+
+Icarus ring period
+------------------
+
+``make check-icarus`` (``python -m egris.icarus``) runs every ring that has an SDF in Icarus and holds its period within 10% of the ngspice period of the all-selected configuration of the same stored run. ``ICARUS_REPORT=path`` writes the table of every run. The project's goal is 3%, which is reported and not gated. ``make ci`` runs ``make sdf`` and ``make check-icarus`` after ``make check-ring``, on the CI sample.
+
+The testbench (build/runs/icarus-CELL-CORNER/testbench.v) instantiates the closed ring from build/ring/CELL/CORNER.v with the models of build/verilog, annotates it with $sdf_annotate, and is compiled with ``iverilog -Wall -gspecify -ginterconnect`` and run with ``vvp -n ring.vvp -sdf-warn``. The enable is held low until every net of the ring is known, which takes one pass through the stages (1,332 ps for clkinvkapwr_2 at tt), because a ring enabled while its loop is unknown stays unknown. The deck needs no such wait, since ngspice starts from the operating point. The period is the mean of three cycles after two, from the rising edges of in1, as in the deck. The run stops after 50 ngspice periods, and a ring that has not counted its cycles by then fails.
+
+A probe guards against an SDF that Icarus reads and then ignores. The delays of xcut1 in the run, from in1 to cut1, must be the SDF's, and the SDF's must differ from the model's specify delays, or the probe cannot tell the two apart. With OpenSTA's own form of the file, whose typical fields are empty, Icarus printed nothing and ran xcut1 on its specify 99/90 ps instead of 38/43 ps (tests/test_icarus.py).
+
+Icarus 13 does not annotate COND and warns "COND not supported". The select arcs of mux2_4 carry the Liberty's sdf_cond, a Verilog expression, and their selects are constants, so those paths never fire. The check accepts the warning at the COND lines of arcs from a pin held constant, 20 in each ring, and fails on every other SDF warning or error, a VPI error, any other line, a missing period or probe line, a compiled file without a module path for each of the ring's 36 outputs (as without -gspecify, where the ring loops at zero delay), a non-zero exit and a run longer than 60 s. tests/test_icarus.py holds the clkinvkapwr_2 ring at tt to a hand sum of the rise and fall delays of the 21 instances of its loop, 2,859 ps.
+
+In the run of ``make check-icarus ICARUS_REPORT=reports/icarus.md`` at e9b74f2, every ring lies within the bound, and 6 of the 18 runs within the goal. Icarus is slower than ngspice in every run (2,859 against 2,684.92 ps for clkinvkapwr_2 at tt).
+
+==================  =============  =============  =============
+Ring                tt_025C_1v80   ss_100C_1v60   ff_n40C_1v95
+==================  =============  =============  =============
+clkinvkapwr_2       +6.48%         +6.32%         +7.13%
+inputiso0n_1        +3.41%         +3.33%         +4.16%
+inputiso1p_1        +3.18%         +3.07%         +4.11%
+isobufsrc_1         +2.39%         +2.28%         +3.21%
+isobufsrc_8         +2.72%         +2.69%         +3.34%
+lsbuf_lh_isowell_4  +2.67%         +2.84%         +3.23%
+==================  =============  =============  =============
+
+Most of the difference is Mux1's A0-to-X delay. Summed over the five stages and both edges, the SDF's is 101 to 202 ps a period longer than the delay between the cut and mux crossings of the same ngspice run on clkinvkapwr_2 (132 of the 174 ps at tt), and 86 to 156 ps longer on isobufsrc_1. signoff/pending holds the goal as goal:icarus-period.
 
 Cost
 ----
