@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from egris import icarus, paths, ring, sdf
+from egris import icarus, kit, paths, ring, sdf
 from egris.errors import EgrisError
 from test_ring import CASES, CLKINV, CORNER, ring_build, whole  # noqa: F401
 from test_sdf import CLOSED_SDF
@@ -25,7 +25,7 @@ def icarus_build(ring_build, tmp_path, monkeypatch):
     shutil.copy(RUN, folder / f"{CORNER}.json")
     shutil.copy(CLOSED_SDF, folder / f"{CORNER}.sdf")
     monkeypatch.setattr(paths, "BUILD", build)
-    (folder / f"{CORNER}.v").write_text(ring.verilog_text(ring.kit_stage.load_kit(CORNER), CLKINV))
+    (folder / f"{CORNER}.v").write_text(ring.verilog_text(kit.load_kit(CORNER), CLKINV))
     return build
 
 

@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from egris import paths, ring, sdf
+from egris import kit, paths, ring, sdf
 from egris.errors import EgrisError
 from test_ring import CASES, CLKINV, CORNER, ISOBUF, ring_build, whole  # noqa: F401
 
@@ -305,16 +305,16 @@ def test_the_sdf_of_the_stored_ring_is_written_and_read_back(sdf_build):
     assert result["runs"] == 2 and result["given"][0] == (0.0, 0.0)
     assert result["found"] == pytest.approx((11.765486, 7.702075), abs=1e-6)
     assert result["given"][1] == result["found"]
-    assert result["netlist"].read_text() == ring.verilog_text(ring.kit_stage.load_kit(CORNER), CLKINV)
+    assert result["netlist"].read_text() == ring.verilog_text(kit.load_kit(CORNER), CLKINV)
 
 
 def read_back(sdf_build, text, tmp_path):
     candidate = tmp_path / "candidate.sdf"
     candidate.write_text(text)
     netlist = tmp_path / "ring.v"
-    kit = ring.kit_stage.load_kit(CORNER)
-    netlist.write_text(ring.verilog_text(kit, CLKINV))
-    expected = sdf.expected_arcs(kit, CLKINV, sdf.model_paths(committed_models(CLKINV), "here"))
+    facts = kit.load_kit(CORNER)
+    netlist.write_text(ring.verilog_text(facts, CLKINV))
+    expected = sdf.expected_arcs(facts, CLKINV, sdf.model_paths(committed_models(CLKINV), "here"))
     return sdf.read_back(sdf_build / "lib" / f"egris__{CORNER}.lib", netlist, ring.module_name(CLKINV),
                          candidate, expected, "here", tmp_path / "read.log")
 
