@@ -186,6 +186,8 @@ OpenSTA reads the merged library of the corner and the cut copy (tcl/ring_sdf.tc
 
 The project then changes three things in the file. Icarus ignores the TIMESCALE of an SDF file and takes every value in the time unit of the annotated module (iverilog issue 947), and the models' unit is 1 ps, so every delay is converted from OpenSTA's ns to whole ps under a TIMESCALE of 1ps. Read as ns, the values came out below a picosecond and the ring looped at zero delay. The cut's two interconnect lines, feedback to xgate/B and xinv3_5/Y to loop, are joined into the closed ring's line from xinv3_5/Y to xgate/B with their delays added. OpenSTA leaves the typical field of VOLTAGE and TEMPERATURE empty even with -include_typ, which Icarus reports as "Chosen value not defined", so it is filled with the one value of the corner. The conversion fails on any delay whose min, typical and max fields differ, an empty typical field of a delay, a TIMESCALE other than 1ns, a missing cut line and any other line that holds a delay triple.
 
+A corner outside -40 to 125 C, whose Liberty file carries ``egris_extrapolated : true``, gives its SDF files a first line that says so (``// egris_extrapolated: CORNER at T C lies outside ...``). No kit corner of these cells lies outside that range, so tests/test_sdf.py holds the line on made-up temperatures just past each limit. OpenSTA's read-back and Icarus both took the clkinvkapwr_2 ring's SDF at tt_025C_1v80 with that line put in front of it in a probe run, with no warning and the same 114 arcs and 2,859 ps period.
+
 OpenSTA then reads the file back onto the closed ring with read_sdf and report_annotated_delay (tcl/ring_sdf_read.tcl). The netlist's count of arcs is one cell arc for each specify path of each instance's model in build/verilog and one net arc for each driver and load on a net, the port en included. The read fails on any warning or error (an instance that is not in the netlist, a syntax error), any line outside the report, a report whose rows do not add up, OpenSTA counting other than the netlist's cell and net arcs, and fewer arcs annotated than the netlist holds. A run that fails leaves no SDF.
 
 In the run of ``make sdf`` at e9b74f2 on the 18 stored runs (the full run at 0f671f8 and the CI sample at 99a96ff), every file read back with every arc annotated, in 6.5 s for all 18. The second OpenSTA run moved the loop's slew by less than 0.0001 ps in every ring, so every ring took two runs. A change of the slew at the feedback port dies out within the 21 cells of the loop.

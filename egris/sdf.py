@@ -266,6 +266,16 @@ def expected_arcs(kit, cell, paths_of):
     return cells, nets
 
 
+def extrapolated_note(corner, temperature):
+    """The header comment of an SDF file written at a corner outside the characterised temperatures, which
+    the Liberty file of that corner marks egris_extrapolated, or None inside them."""
+    low, high = liberty.TEMPERATURE_RANGE
+    if low <= temperature <= high:
+        return None
+    return (f"// egris_extrapolated: {corner} at {temperature:g} C lies outside the {low:g} to {high:g} C "
+            "of the characterisation")
+
+
 # one ring
 
 def write_ring(cell, corner, library=None, models=None, timeout=TIMEOUT):
@@ -321,6 +331,9 @@ def write_ring(cell, corner, library=None, models=None, timeout=TIMEOUT):
     given, found = settle_slew(measure, where=where)
 
     closed = closed_sdf(written.read_text(), ring.FEEDBACK_PORT, ring.LOOP_NET, driver, load, where)
+    note = extrapolated_note(corner, kit["header"]["operating_conditions"]["temperature"])
+    if note:
+        closed = f"{note}\n{closed}"
     candidate = folder / "closed.sdf"
     candidate.write_text(closed)
     counts = read_back(library, closed_netlist, ring.module_name(cell), candidate, expected_arcs(kit, cell, paths_of),

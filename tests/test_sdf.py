@@ -394,3 +394,14 @@ def test_the_command_writes_every_stored_run_and_fails_on_none(sdf_build, capsys
     shutil.rmtree(sdf_build / "ring")
     assert sdf.main([]) == 2
     assert "no stored ring run" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("temperature, marked", [(-40.0, False), (125.0, False), (25.0, False),
+                                                 (-40.1, True), (125.1, True), (150.0, True)])
+def test_a_corner_outside_the_characterised_temperatures_is_said_so_in_the_header(temperature, marked):
+    note = sdf.extrapolated_note("nokit_corner", temperature)
+    if marked:
+        assert note.startswith("// egris_extrapolated: nokit_corner at ")
+        assert "outside the -40 to 125 C" in note
+    else:
+        assert note is None
