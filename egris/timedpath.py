@@ -10,6 +10,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 from . import characterise, config, decks, jobs, kit as kit_stage, logic, paths, sessions
+from .verilog import middle as middle_entry
 from .errors import EgrisError
 
 BOUND = 0.10
@@ -182,8 +183,7 @@ def middle_slew(stages):
                              f"{stage['pin']} to {stage['output']}") from None
     if len(axes) != 1:
         raise EgrisError(f"the stages' kit tables have {len(axes)} slew axes, not one")
-    axis = axes.pop()
-    return axis[len(axis) // 2]
+    return middle_entry(axes.pop())
 
 
 def supplies(stages):
