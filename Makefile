@@ -9,7 +9,10 @@ CELLS ?= sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_isobufsrc
 CORNERS ?= tt_025C_1v80
 CI_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 # supply pairs of the level shifter (corners/pairs.toml), each with its own cells
-PAIRS = tt_025C_1v80_lowlv1v20
+PAIRS = tt_025C_1v80_lowlv1v20 tt_025C_1v80_lowlv1v40 tt_025C_1v80_lowlv1v60 ss_100C_1v60_lowlv1v20 \
+  ff_n40C_1v95_lowlv1v20
+# the pair of each CI corner at the 1.2 V of the power-intent check's low domain
+UPF_PAIRS = tt_025C_1v80_lowlv1v20 ss_100C_1v60_lowlv1v20 ff_n40C_1v95_lowlv1v20
 PAIR_CELLS = sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4
 VERIFY_REPORT ?= reports/verify.md
 
@@ -96,10 +99,10 @@ pairs:
 verilog:
 	$(EGRIS) verilog --corners $(CI_CORNERS) $(PAIRS) --cells $(CELLS)
 
-# maps a small design onto each merged library and proves it with the Verilog models; reads the pair's library too
+# maps a small design onto each merged library and proves it with the Verilog models; reads the pairs' libraries too
 .PHONY: check-yosys
 check-yosys:
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.yosyscheck --corners $(CI_CORNERS) --pair $(PAIRS)
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.yosyscheck --corners $(CI_CORNERS) --pairs $(PAIRS)
 
 # ring bench: the CI sample at tt, every stored run checked, and the full run at the CI corners
 RING_CELLS = sky130_fd_sc_hd__lpflow_clkinvkapwr_2 sky130_fd_sc_hd__lpflow_isobufsrc_1 \
@@ -131,16 +134,17 @@ ICARUS_REPORT ?=
 check-icarus:
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.icarus $(if $(ICARUS_REPORT),--report $(ICARUS_REPORT))
 
-# OpenROAD's insertion of tcl/upf_check.upf in the libraries of make ci and make pairs; builds nothing
+# OpenROAD's insertion of tcl/upf_check.upf in the libraries of make ci and make pairs, each CI corner's
+# beside its own pair's; builds nothing
 .PHONY: check-upf
 check-upf:
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.upfcheck --corners $(CI_CORNERS) --pair $(PAIRS)
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.upfcheck --corners $(CI_CORNERS) --pairs $(UPF_PAIRS)
 
 # OpenSTA's path delays through tests/cases/timed_paths.toml against ngspice, at the libraries of make ci and
 # make pairs; builds nothing
 .PHONY: check-paths
 check-paths:
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.timedpath --corners $(CI_CORNERS) --pair $(PAIRS) --report reports/paths.md
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m egris.timedpath --corners $(CI_CORNERS) --pairs $(PAIRS) --report reports/paths.md
 
 # names in the merged libraries of make ci against their headers; builds nothing
 check-header:

@@ -569,14 +569,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m egris.timedpath",
                                      description="compare OpenSTA's path delays with ngspice runs of the same chains")
     parser.add_argument("--corners", nargs="+", required=True, help="kit corners of the paths at a corner")
-    parser.add_argument("--pair", nargs="+", required=True, help="supply pairs of the paths at a pair")
+    parser.add_argument("--pairs", nargs="+", required=True, help="supply pairs of the paths at a pair")
     parser.add_argument("--report")
     arguments = parser.parse_args(argv)
     start = time.monotonic()
     try:
         source_paths = load()
         tasks = [(path, corner) for path in source_paths.values()
-                 for corner in (arguments.corners if path["at"] == "corner" else arguments.pair)]
+                 for corner in (arguments.corners if path["at"] == "corner" else arguments.pairs)]
         for path, corner in tasks:
             libraries(path, corner)
     except EgrisError as error:
@@ -603,7 +603,7 @@ def main(argv=None):
         return 2
     seconds = time.monotonic() - start
     if arguments.report:
-        run = characterise.run_name("check-paths", " ".join(arguments.corners + arguments.pair))
+        run = characterise.run_name("check-paths", " ".join(arguments.corners + arguments.pairs))
         paths.write_atomic(arguments.report, markdown(results, source_paths, run, seconds))
     missed = [result for result in results if not all(figures["pass"] for figures in result["edges"].values())]
     return 1 if missed else 0

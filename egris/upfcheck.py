@@ -179,6 +179,8 @@ def run(corner, pair_name, timeout=TIMEOUT):
     pair = config.corner(pair_name)
     if "LOWLVPWR" not in pair.get("supplies", {}) or SHIFTER not in pair["cells"]:
         raise EgrisError(f"{pair_name} is not a supply pair of {SHIFTER} that sets LOWLVPWR")
+    if pair["base"] != corner:
+        raise EgrisError(f"{pair_name} is a supply pair of {pair['base']}, not of {corner}")
     if shutil.which("openroad") is None:
         raise EgrisError("openroad is not on PATH")
 
@@ -204,16 +206,25 @@ def run(corner, pair_name, timeout=TIMEOUT):
     return {"corner": corner, "found": found, "seconds": seconds, "log": str(log_path)}
 
 
+def pair_of(corner, names):
+    """The one supply pair among names whose base is the corner."""
+    found = [name for name in names if config.corner(name).get("base") == corner]
+    if len(found) != 1:
+        raise EgrisError(f"{corner}: {len(found)} of the pairs {', '.join(names)} are pairs of it, not 1")
+    return found[0]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m egris.upfcheck",
                                      description="insert the UPF's isolation cells and level shifter with OpenROAD")
     parser.add_argument("--corners", nargs="+", required=True)
-    parser.add_argument("--pair", required=True, help="supply pair whose library holds the shifter")
+    parser.add_argument("--pairs", nargs="+", required=True,
+                        help="supply pairs whose libraries hold the shifter, one a corner")
     arguments = parser.parse_args(argv)
     failed = False
     for corner in arguments.corners:
         try:
-            result = run(corner, arguments.pair)
+            result = run(corner, pair_of(corner, arguments.pairs))
         except EgrisError as error:
             print(f"egris upf check: error: {error}", file=sys.stderr)
             failed = True

@@ -174,7 +174,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m egris.yosyscheck",
                                      description="map a small design onto each merged library with Yosys")
     parser.add_argument("--corners", nargs="+", required=True)
-    parser.add_argument("--pair", required=True, help="supply pair whose library holds the level shifter")
+    parser.add_argument("--pairs", nargs="+", required=True, help="supply pairs whose libraries hold the level shifter")
     arguments = parser.parse_args(argv)
     failed = False
     for corner in arguments.corners:
@@ -188,14 +188,15 @@ def main(argv=None):
             continue
         used = ", ".join(f"{count} {cell[len(PREFIX):]}" for cell, count in sorted(counts.items()))
         print(f"egris check-yosys: {corner}: {TOP} mapped to {used}, and proved equal to its RTL")
-    try:
-        if "base" not in config.corner(arguments.pair):
-            raise EgrisError(f"{arguments.pair} is not a supply pair")
-        check_shifter(liberty.merged_path(arguments.pair), paths.BUILD / "yosys" / arguments.pair)
-        print(f"egris check-yosys: {arguments.pair}: {SHIFTER_TOP} names the level shifter and writes out")
-    except EgrisError as error:
-        print(f"egris check-yosys: error: {error}", file=sys.stderr)
-        failed = True
+    for pair in arguments.pairs:
+        try:
+            if "base" not in config.corner(pair):
+                raise EgrisError(f"{pair} is not a supply pair")
+            check_shifter(liberty.merged_path(pair), paths.BUILD / "yosys" / pair)
+            print(f"egris check-yosys: {pair}: {SHIFTER_TOP} names the level shifter and writes out")
+        except EgrisError as error:
+            print(f"egris check-yosys: error: {error}", file=sys.stderr)
+            failed = True
     return 1 if failed else 0
 
 

@@ -19,9 +19,12 @@ from bench_sessions import replace_section  # noqa: E402
 from egris import characterise, config, paths, verify  # noqa: E402
 
 CI_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
-PAIRS = ("tt_025C_1v80_lowlv1v20",)
+PAIRS = ("tt_025C_1v80_lowlv1v20", "tt_025C_1v80_lowlv1v40", "tt_025C_1v80_lowlv1v60", "ss_100C_1v60_lowlv1v20",
+         "ff_n40C_1v95_lowlv1v20")
 PAIR_CELLS = ("sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4",)
 SECTION = "## CPU of each stage of the CI run"
+# the targets of make ci after verification, in its order
+CI_CHECKS = ("verilog", "check-yosys", "ring", "check-ring", "sdf", "check-icarus", "check-upf", "check-paths")
 
 
 def stages():
@@ -35,14 +38,17 @@ def stages():
         ("liberty, CI corners", ["make", "liberty", f"CORNERS={corners}"]),
         ("verification, CI corners", egris + ["verify", "--cells", *cells, "--corners", *CI_CORNERS,
                                               "--report", str(paths.BUILD / "bench" / "verify.md")]),
-        ("characterisation, supply pair", ["make", "tables", f"CORNERS={' '.join(PAIRS)}",
-                                           f"CELLS={' '.join(PAIR_CELLS)}"]),
-        ("liberty, supply pair", ["make", "liberty", f"CORNERS={' '.join(PAIRS)}", f"CELLS={' '.join(PAIR_CELLS)}"]),
-        ("verification, supply pair", egris + ["verify", "--cells", *PAIR_CELLS, "--corners", *PAIRS,
-                                               "--report", str(paths.BUILD / "bench" / "verify_pairs.md")]),
+        ("characterisation, supply pairs", ["make", "tables", f"CORNERS={' '.join(PAIRS)}",
+                                            f"CELLS={' '.join(PAIR_CELLS)}"]),
+        ("liberty, supply pairs", ["make", "liberty", f"CORNERS={' '.join(PAIRS)}", f"CELLS={' '.join(PAIR_CELLS)}"]),
+        ("verification, supply pairs", egris + ["verify", "--cells", *PAIR_CELLS, "--corners", *PAIRS,
+                                                "--report", str(paths.BUILD / "bench" / "verify_pairs.md")]),
+        *[(target, ["make", target]) for target in CI_CHECKS],
         ("tests", ["make", "test"]),
+        ("check-header", ["make", "check-header"]),
         ("signoff", ["signoff", "run", "signoff/egris.toml"]),
-        ("signoff, supply pair", ["signoff", "run", "signoff/egris_lsbuf.toml"]),
+        ("signoff, supply pairs", ["signoff", "run", "signoff/egris_lsbuf.toml"]),
+        ("coverage", ["make", "coverage", f"COVERAGE_REPORT={paths.BUILD / 'bench' / 'coverage.md'}"]),
     ]
 
 

@@ -1,6 +1,7 @@
 import copy
 import re
 import subprocess
+import tomllib
 
 import pytest
 from liberty.parser import parse_liberty
@@ -10,6 +11,7 @@ from egris.errors import EgrisError
 
 from conftest import FIXTURES, borrowed_tables
 from test_liberty import opensta_reads
+from test_makefile import dry_run
 
 SHIFTER = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
 PAIR = "tt_025C_1v80_lowlv1v20"
@@ -233,3 +235,66 @@ def test_written_voltage_is_the_one_that_drove_the_deck(typical_build, monkeypat
     assert voltages["LOWLVPWR"] == float(sources["LOWLVPWR"])
     assert voltages["VPWR"] == float(sources["VPWR"])
     assert kit.value(written.args[0], "library") == f"egris__{PAIR}"
+
+
+# the pairs of the lock, as CI builds them
+
+def made_pairs(tmp_path):
+    """PAIRS of the Makefile, from the recursive make that make -n pairs prints."""
+    for line in dry_run(tmp_path, "pairs").stdout.splitlines():
+        found = re.search(r'verify CORNERS="([^"]*)"', line)
+        if found:
+            return found.group(1).split()
+    raise AssertionError("make -n pairs printed no verify line")
+
+
+def pair_mismatches(locked, defined, configured, made):
+    """Each way in which the locked pairs differ from corners/pairs.toml, the pair configuration and make pairs."""
+    found = []
+    names = [corner["name"] for corner in locked]
+    for where, others in (("corners/pairs.toml", list(defined)), ("signoff/egris_lsbuf.toml", list(configured)),
+                          ("make pairs", list(made))):
+        if sorted(others) != sorted(names) or len(set(others)) != len(others):
+            found.append(f"{where} holds {sorted(others)}, the lock {sorted(names)}")
+    for corner in locked:
+        name = corner["name"]
+        if name in defined:
+            pair = defined[name]
+            given = (pair["process"], pair["vdd"], pair["temp"], pair["supplies"].get("LOWLVPWR"))
+            wanted = (corner["process"], corner["vdd"], corner["temp"], corner["params"]["lowlv"])
+            if given != wanted:
+                found.append(f"{name}: corners/pairs.toml gives {given}, the lock {wanted}")
+        if name in configured and configured[name] != [f"build/lib/egris__{name}.lib"]:
+            found.append(f"{name}: signoff/egris_lsbuf.toml reads {configured[name]}")
+    return found
+
+
+def real_pairs(tmp_path):
+    locked = tomllib.loads((paths.ROOT / "signoff" / "egris_lsbuf.limits.toml").read_text())["corner"]
+    defined = {name: corner for name, corner in config.corners().items() if "base" in corner}
+    configuration = tomllib.loads((paths.ROOT / "signoff" / "egris_lsbuf.toml").read_text())
+    configured = {corner["name"]: corner.get("lib") for corner in configuration["corner"]}
+    return locked, defined, configured, made_pairs(tmp_path)
+
+
+def test_every_locked_pair_is_defined_configured_and_made(tmp_path):
+    locked, defined, configured, made = real_pairs(tmp_path)
+    assert len(locked) == 5
+    assert pair_mismatches(locked, defined, configured, made) == []
+
+
+def test_a_pair_missing_or_unlike_the_lock_is_found(tmp_path):
+    locked, defined, configured, made = real_pairs(tmp_path)
+    last = locked[-1]["name"]
+    assert pair_mismatches(locked, {k: v for k, v in defined.items() if k != last}, configured, made)[0].startswith(
+        "corners/pairs.toml holds")
+    assert pair_mismatches(locked, defined, {k: v for k, v in configured.items() if k != last}, made)
+    assert pair_mismatches(locked, defined, configured, made[:-1] + made[:1])
+    moved = copy.deepcopy(defined)
+    moved[last]["supplies"]["LOWLVPWR"] += 0.01
+    assert pair_mismatches(locked, moved, configured, made) == [
+        f"{last}: corners/pairs.toml gives {(moved[last]['process'], moved[last]['vdd'], moved[last]['temp'], 1.21)}, "
+        f"the lock {(locked[-1]['process'], locked[-1]['vdd'], locked[-1]['temp'], 1.2)}"]
+    renamed = dict(configured, **{last: ["build/lib/egris__tt_025C_1v80.lib"]})
+    assert pair_mismatches(locked, defined, renamed, made) == [
+        f"{last}: signoff/egris_lsbuf.toml reads ['build/lib/egris__tt_025C_1v80.lib']"]

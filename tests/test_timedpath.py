@@ -282,7 +282,7 @@ def fake_check(ratio):
     return check
 
 
-ARGUMENTS = ["--corners", CORNER, "--pair", PAIR]
+ARGUMENTS = ["--corners", CORNER, "--pairs", PAIR]
 
 
 @pytest.mark.parametrize("ratio, status, result", [(1.101, 1, "MISS"), (0.899, 1, "MISS"), (1.05, 0, "pass")])
@@ -359,4 +359,4 @@ def test_make_ci_ends_with_the_path_check():
     recipe = recipe[:next(number for number, line in enumerate(recipe) if not line.startswith("\t"))]
     assert recipe[-1] == "\t$(MAKE) check-paths"
     target = lines[lines.index("check-paths:") + 1]
-    assert "-m egris.timedpath --corners $(CI_CORNERS) --pair $(PAIRS) --report reports/paths.md" in target
+    assert "-m egris.timedpath --corners $(CI_CORNERS) --pairs $(PAIRS) --report reports/paths.md" in target

@@ -199,8 +199,35 @@ def test_wrong_corner_or_pair_fails(upf_build, corner, pair, words):
         upfcheck.run(corner, pair)
 
 
+def test_each_corner_reads_its_own_pair(upf_build):
+    with pytest.raises(EgrisError, match=f"{PAIR} is a supply pair of {CORNER}, not of ss_100C_1v60"):
+        upfcheck.run("ss_100C_1v60", PAIR)
+
+
+UPF_PAIRS = [PAIR, "ss_100C_1v60_lowlv1v20", "ff_n40C_1v95_lowlv1v20"]
+
+
+@pytest.mark.parametrize("names", [UPF_PAIRS, UPF_PAIRS[::-1]])
+def test_the_pair_of_a_corner_is_found_in_any_order(names):
+    assert upfcheck.pair_of("ss_100C_1v60", names) == "ss_100C_1v60_lowlv1v20"
+    assert upfcheck.pair_of(CORNER, names) == PAIR
+
+
+@pytest.mark.parametrize("names, count", [
+    (["ss_100C_1v60_lowlv1v20", "ff_n40C_1v95_lowlv1v20"], 0),
+    ([PAIR, "tt_025C_1v80_lowlv1v40"], 2),
+    (["tt_025C_1v80_lowlv1v40", PAIR], 2),
+])
+def test_a_corner_with_no_pair_or_two_fails(names, count):
+    with pytest.raises(EgrisError, match=f"{CORNER}: {count} of the pairs .* are pairs of it, not 1"):
+        upfcheck.pair_of(CORNER, names)
+
+
 def test_a_failing_corner_fails_the_command(monkeypatch, capsys):
+    given = {}
+
     def run(corner, pair):
+        given[corner] = pair
         if corner == "ss_100C_1v60":
             raise EgrisError("power intent at ss_100C_1v60: 0 clamp-1 isolation cells inserted")
         domains, inserted = upfcheck.parse(GOOD, "captured")
@@ -208,22 +235,41 @@ def test_a_failing_corner_fails_the_command(monkeypatch, capsys):
         return {"corner": corner, "found": found, "seconds": 0.3, "log": "openroad.log"}
 
     monkeypatch.setattr(upfcheck, "run", run)
-    assert upfcheck.main(["--corners", CORNER, "ss_100C_1v60", "ff_n40C_1v95", "--pair", PAIR]) == 1
+    assert upfcheck.main(["--corners", CORNER, "ss_100C_1v60", "ff_n40C_1v95", "--pairs", *UPF_PAIRS]) == 1
     output = capsys.readouterr()
     assert "ff_n40C_1v95: pass" in output.out
     assert "ss_100C_1v60: 0 clamp-1 isolation" in output.err
+    assert given == dict(zip([CORNER, "ss_100C_1v60", "ff_n40C_1v95"], UPF_PAIRS))
+
+
+def test_every_corner_passing_passes_the_command(monkeypatch, capsys):
+    def run(corner, pair):
+        domains, inserted = upfcheck.parse(GOOD, "captured")
+        found = upfcheck.judge(domains, inserted, CORNER, config.corner(PAIR), "captured")
+        return {"corner": corner, "found": found, "seconds": 0.3, "log": "openroad.log"}
+
+    monkeypatch.setattr(upfcheck, "run", run)
+    assert upfcheck.main(["--corners", CORNER, "ss_100C_1v60", "ff_n40C_1v95", "--pairs", *UPF_PAIRS]) == 0
+    assert capsys.readouterr().out.count(": pass in") == 3
+
+
+def test_a_corner_without_its_pair_fails_the_command(monkeypatch, capsys):
+    monkeypatch.setattr(upfcheck, "run", lambda corner, pair: pytest.fail("ran without its pair"))
+    assert upfcheck.main(["--corners", "ss_100C_1v60", "--pairs", PAIR]) == 1
+    assert "ss_100C_1v60: 0 of the pairs" in capsys.readouterr().err
 
 
 # make
 
-def test_make_check_upf_runs_the_ci_corners_and_the_pair(tmp_path):
+def test_make_check_upf_runs_the_ci_corners_and_their_pairs(tmp_path):
     (tmp_path / ".venv").mkdir()
     (tmp_path / "pyproject.toml").write_text("")
     (tmp_path / ".venv" / "stamp").write_text("")
     result = subprocess.run(["make", "-n", "-f", str(paths.ROOT / "Makefile"), "-C", str(tmp_path), "check-upf"],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert f"-m egris.upfcheck --corners tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 --pair {PAIR}" in result.stdout
+    assert (f"-m egris.upfcheck --corners tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 --pairs {' '.join(UPF_PAIRS)}"
+            in result.stdout)
 
 
 def test_make_ci_runs_check_upf():

@@ -77,7 +77,7 @@ name = "buf"
 cell = "sky130_fd_sc_hd__buf_2"
 pin = "A"
 
-# the level shifter at its supply pair, driven by a 1.2 V ramp; the pair's library holds no other cell,
+# the level shifter at each supply pair, driven by a ramp to the pair's LOWLVPWR; the pair's library holds no other cell,
 # and the base corner's library cannot be read beside it (egris/timedpath.py), so it drives `load` alone
 [[path]]
 name = "shifter"
