@@ -2,7 +2,7 @@ import copy
 
 import pytest
 
-from egris import cli, config, grids, paths, verify
+from egris import cli, config, grids, paths, ring, verify
 from egris.errors import EgrisError
 
 
@@ -105,3 +105,40 @@ def test_verify_that_compares_nothing_fails(narrow, tmp_path, capsys, monkeypatc
     code = cli.main(["verify", "--cells", ISO, "--corners", "tt_025C_1v80", "--report", str(report)])
     assert code == 2 and "compared 0 tables, expected 20" in capsys.readouterr().err
     assert not report.exists()
+
+
+# ring run
+
+CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+
+
+@pytest.fixture
+def sessions(monkeypatch):
+    asked = []
+    monkeypatch.setattr(ring, "run", lambda rings: asked.append(rings) or [])
+    return asked
+
+
+def test_ring_run_of_the_sample_returns_0(sessions):
+    assert cli.main(["ring", "run", "--corners", "tt_025C_1v80"]) == 0
+    assert sessions == [[(CLKINV, "tt_025C_1v80", "odd"), (ISO, "tt_025C_1v80", "pairs")]]
+
+
+def test_a_failed_ring_run_returns_2(capsys, monkeypatch):
+    def failed(rings):
+        raise EgrisError(f"{CLKINV} tt_025C_1v80 ring: ngspice exited with 1")
+
+    monkeypatch.setattr(ring, "run", failed)
+    code, err = run(["ring", "run", "--corners", "tt_025C_1v80"], capsys)
+    assert code == 2 and "ring: ngspice exited with 1" in err
+
+
+@pytest.mark.parametrize("argv, words", [
+    (["ring", "run"], "egris ring run needs --corners"),
+    (["ring", "run", "--cells", "sky130_fd_sc_hd__inv_2", "--corners", "tt_025C_1v80"],
+     "sky130_fd_sc_hd__inv_2 has no configurations in the CI sample"),
+], ids=["no corners", "cell outside the sample"])
+def test_a_ring_run_that_cannot_start_returns_2(sessions, capsys, argv, words):
+    code, err = run(argv, capsys)
+    assert code == 2 and words in err
+    assert sessions == []
