@@ -1,10 +1,12 @@
 import pytest
 
-from egris import cli, paths
+from egris import cli, coverage, icarus, paths, powercheck, sdf, timedpath, upfcheck, yosyscheck
 from egris.errors import EgrisError
 
 TT = "tt_025C_1v80"
+PAIR = "tt_025C_1v80_lowlv1v20"
 ISO = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
+CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 
 
 @pytest.fixture(autouse=True)
@@ -22,6 +24,10 @@ def fails(*arguments, **keywords):
     raise EgrisError("the stage failed")
 
 
+def unreachable(*arguments, **keywords):
+    raise AssertionError("the stage ran after its input was refused")
+
+
 def stub(monkeypatch, stages):
     for name, function in stages.items():
         monkeypatch.setattr(f"egris.{name}", function)
@@ -35,8 +41,7 @@ WRITTEN = returns(paths.ROOT / "build" / "written")
 SUBCOMMANDS = [
     pytest.param(["kit", "--corner", TT, "--cells", ISO], {"kit.build_kit": WRITTEN}, {"kit.build_kit": fails},
                  id="kit"),
-    pytest.param(["kit", "--corner", "tt_025C_1v80_lowlv1v20"], {"kit.build_kit": WRITTEN}, {"kit.build_kit": fails},
-                 id="kit at a pair"),
+    pytest.param(["kit", "--corner", PAIR], {"kit.build_kit": WRITTEN}, {"kit.build_kit": fails}, id="kit at a pair"),
     pytest.param(["kit-corners"], {"kit.kit_corners": WRITTEN}, {"kit.kit_corners": fails}, id="kit-corners"),
     pytest.param(["netlist", "--cell", ISO], {"netlist.build_netlist": WRITTEN}, {"netlist.build_netlist": fails},
                  id="netlist"),
@@ -46,7 +51,8 @@ SUBCOMMANDS = [
     pytest.param(["refine", "--cell", ISO, "--corner", TT], {"refine.refine": returns(None)}, {"refine.refine": fails},
                  id="refine"),
     pytest.param(["merge", "--corner", TT], {"liberty.merge": WRITTEN}, {"liberty.merge": fails}, id="merge"),
-    pytest.param(["verilog", "--corners", TT, "--cells", ISO], {"verilog.write": returns(([paths.ROOT / "written"], []))},
+    pytest.param(["verilog", "--corners", TT, "--cells", ISO],
+                 {"verilog.write": returns(([paths.ROOT / "build" / "written"], []))},
                  {"verilog.write": returns(([], [(ISO, "no tables")]))}, id="verilog"),
 ]
 
@@ -62,3 +68,45 @@ def test_a_subcommand_returns_2_when_its_stage_fails(monkeypatch, capsys, argv, 
     stub(monkeypatch, {**success, **failure})
     assert cli.main(argv) == 2
     assert capsys.readouterr().err.startswith("egris: error: ")
+
+
+# module entry points
+# the statuses not given here are tested beside each module's own stage.
+
+STORED = returns([paths.ROOT / "build" / "ring" / CLKINV / f"{TT}.json"])
+POWER = {"opensta": {"total": 5.0e-6}, "ngspice": 5.0e-6, "error": 0.0, "pass": True}
+
+MAINS = [
+    pytest.param(coverage, ["--corners", TT], {"coverage.write": WRITTEN}, 0, "", id="coverage"),
+    pytest.param(icarus, [], {"icarus.check": unreachable}, 2, "build/ring: no stored ring run",
+                 id="icarus without a stored ring"),
+    pytest.param(icarus, [], {"ring.stored": STORED, "icarus.check": fails}, 1, "the stage failed",
+                 id="icarus with a ring that fails"),
+    pytest.param(powercheck, ["--corner", TT, "--cell", ISO, "--lib", "egris.lib"],
+                 {"powercheck.check": returns(POWER)}, 0, "", id="powercheck"),
+    pytest.param(sdf, [], {"ring.stored": STORED, "sdf.write_ring": fails}, 1, "the stage failed",
+                 id="sdf with a ring that fails"),
+    pytest.param(timedpath, ["--corners", PAIR, "--pair", TT], {"timedpath.check": unreachable}, 2,
+                 f"runs at kit corners, and {PAIR} is a supply pair", id="timedpath with corners and pairs swapped"),
+    pytest.param(upfcheck, ["--corners", TT, "--pair", PAIR], {"upfcheck.run": returns({"found": {}, "seconds": 0.1})},
+                 0, "", id="upfcheck"),
+    pytest.param(yosyscheck, ["--corners", TT, "--pair", PAIR],
+                 {"yosyscheck.check_library": returns({ISO: 1}), "yosyscheck.check_shifter": returns(None)}, 0, "",
+                 id="yosyscheck"),
+    pytest.param(yosyscheck, ["--corners", TT, "--pair", PAIR],
+                 {"yosyscheck.check_library": fails, "yosyscheck.check_shifter": returns(None)}, 1, "the stage failed",
+                 id="yosyscheck with a library that fails"),
+    pytest.param(yosyscheck, ["--corners", TT, "--pair", PAIR],
+                 {"yosyscheck.check_library": returns({ISO: 1}), "yosyscheck.check_shifter": fails}, 1,
+                 "the stage failed", id="yosyscheck with a shifter that fails"),
+]
+
+
+@pytest.mark.parametrize("module, argv, stages, status, words", MAINS)
+def test_a_module_entry_point_returns_its_status(monkeypatch, capsys, module, argv, stages, status, words):
+    stub(monkeypatch, stages)
+    code = module.main(argv)
+    err = capsys.readouterr().err
+    assert code == status, err
+    assert words in err if words else err == ""
+
