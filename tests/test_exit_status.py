@@ -1,6 +1,6 @@
 import pytest
 
-from egris import cli, coverage, icarus, paths, powercheck, sdf, timedpath, upfcheck, yosyscheck
+from egris import cli, coverage, icarus, paths, pending, powercheck, sdf, timedpath, upfcheck, yosyscheck
 from egris.errors import EgrisError
 
 TT = "tt_025C_1v80"
@@ -110,3 +110,19 @@ def test_a_module_entry_point_returns_its_status(monkeypatch, capsys, module, ar
     assert code == status, err
     assert words in err if words else err == ""
 
+
+@pytest.mark.parametrize("text, status, words", [
+    ("plan:datasheet  the datasheet per cell is not built yet\n", 0, ""),
+    (None, 1, "signoff/pending is missing"),
+    ("plan:datasheet\n", 1, "a row needs a key NAME:CHECK[:ITEM] and a reason"),
+    (f"egris:reference:{TT}  not built yet\n", 1, "names an accuracy check"),
+], ids=["good", "missing", "garbled", "accuracy check"])
+def test_the_pending_list_check_returns_its_status(tmp_path, monkeypatch, capsys, text, status, words):
+    monkeypatch.setattr(paths, "ROOT", tmp_path)
+    if text is not None:
+        (tmp_path / "signoff").mkdir()
+        (tmp_path / "signoff" / "pending").write_text(text)
+    code = pending.main()
+    err = capsys.readouterr().err
+    assert code == status, err
+    assert words in err if words else err == ""
