@@ -5,6 +5,7 @@ from egris.errors import EgrisError
 
 TT = "tt_025C_1v80"
 PAIR = "tt_025C_1v80_lowlv1v20"
+SS_PAIR = "ss_100C_1v60_lowlv1v20"
 ISO = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 
@@ -22,6 +23,13 @@ def returns(value):
 
 def fails(*arguments, **keywords):
     raise EgrisError("the stage failed")
+
+
+def fails_at(pair):
+    def check(library, folder):
+        if folder.name == pair:
+            raise EgrisError(f"{pair} failed")
+    return check
 
 
 def unreachable(*arguments, **keywords):
@@ -86,19 +94,25 @@ MAINS = [
                  {"powercheck.check": returns(POWER)}, 0, "", id="powercheck"),
     pytest.param(sdf, [], {"ring.stored": STORED, "sdf.write_ring": fails}, 1, "the stage failed",
                  id="sdf with a ring that fails"),
-    pytest.param(timedpath, ["--corners", PAIR, "--pair", TT], {"timedpath.check": unreachable}, 2,
+    pytest.param(timedpath, ["--corners", PAIR, "--pairs", TT], {"timedpath.check": unreachable}, 2,
                  f"runs at kit corners, and {PAIR} is a supply pair", id="timedpath with corners and pairs swapped"),
-    pytest.param(upfcheck, ["--corners", TT, "--pair", PAIR], {"upfcheck.run": returns({"found": {}, "seconds": 0.1})},
+    pytest.param(upfcheck, ["--corners", TT, "--pairs", PAIR], {"upfcheck.run": returns({"found": {}, "seconds": 0.1})},
                  0, "", id="upfcheck"),
-    pytest.param(yosyscheck, ["--corners", TT, "--pair", PAIR],
+    pytest.param(yosyscheck, ["--corners", TT, "--pairs", PAIR],
                  {"yosyscheck.check_library": returns({ISO: 1}), "yosyscheck.check_shifter": returns(None)}, 0, "",
                  id="yosyscheck"),
-    pytest.param(yosyscheck, ["--corners", TT, "--pair", PAIR],
+    pytest.param(yosyscheck, ["--corners", TT, "--pairs", PAIR],
                  {"yosyscheck.check_library": fails, "yosyscheck.check_shifter": returns(None)}, 1, "the stage failed",
                  id="yosyscheck with a library that fails"),
-    pytest.param(yosyscheck, ["--corners", TT, "--pair", PAIR],
+    pytest.param(yosyscheck, ["--corners", TT, "--pairs", PAIR],
                  {"yosyscheck.check_library": returns({ISO: 1}), "yosyscheck.check_shifter": fails}, 1,
                  "the stage failed", id="yosyscheck with a shifter that fails"),
+    pytest.param(yosyscheck, ["--corners", TT, "--pairs", PAIR, SS_PAIR],
+                 {"yosyscheck.check_library": returns({ISO: 1}), "yosyscheck.check_shifter": fails_at(SS_PAIR)}, 1,
+                 f"{SS_PAIR} failed", id="yosyscheck with the second of two pairs failing"),
+    pytest.param(yosyscheck, ["--corners", TT, "--pairs", SS_PAIR, PAIR],
+                 {"yosyscheck.check_library": returns({ISO: 1}), "yosyscheck.check_shifter": fails_at(SS_PAIR)}, 1,
+                 f"{SS_PAIR} failed", id="yosyscheck with the first of two pairs failing"),
 ]
 
 
