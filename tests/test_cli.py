@@ -142,3 +142,10 @@ def test_a_ring_run_that_cannot_start_returns_2(sessions, capsys, argv, words):
     code, err = run(argv, capsys)
     assert code == 2 and words in err
     assert sessions == []
+
+
+def test_a_full_ring_run_takes_every_cell_under_test_at_every_corner(sessions):
+    corners = ["tt_025C_1v80", "ss_100C_1v60"]
+    assert cli.main(["ring", "run", "--plan", "full", "--corners", *corners]) == 0
+    assert sessions == [[(cell, corner, "full") for corner in corners for cell in ring.CELLS_UNDER_TEST]]
+    assert len(ring.CELLS_UNDER_TEST) == 6
