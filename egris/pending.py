@@ -8,6 +8,8 @@ from .errors import EgrisError
 # and the project's verification at unseen points, timed paths and ring solve
 ACCURACY = ("reference", "arcs", "median", "verify", "unseen", "timed-path", "path-stage", "check-paths", "ring-solve",
             "check-ring")
+# figures that signoff's arcs check compares only roughly, and whose miss it lets stand on the list
+ROUGH = ("capacitance", "leakage", "energy")
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+:[A-Za-z0-9_*.-]+(:\S+)?$")
 UNBUILT = re.compile(r"not built|not characterised|comes with", re.I)
 
@@ -24,11 +26,21 @@ def rows(text, where="signoff/pending"):
     return found
 
 
+def rough(words):
+    """An item of signoff's arcs check that names one of its rough figures: CELL/CORNER/FIGURE/WHAT."""
+    if len(words) != 2 or words[0] != "arcs":
+        return False
+    parts = words[1].split("/")
+    return len(parts) == 4 and parts[2] in ROUGH and all(parts) and "*" not in words[1]
+
+
 def problems(entries):
     """Rows that name an accuracy gate, or project rows that do not say what is missing."""
     found = []
     for key, reason in entries:
         words = key.lower().split(":")[1:]
+        if rough(words):
+            continue
         if any(gate in word for word in words for gate in ACCURACY):
             found.append(f"{key}: names an accuracy check, which may not be pending")
         elif key.startswith("plan:") and not UNBUILT.search(reason):

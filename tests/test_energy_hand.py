@@ -5,7 +5,9 @@ import subprocess
 import numpy
 import pytest
 
-from egris import characterise, decks, jobs, measure, paths
+from egris import characterise, config, decks, jobs, kit, measure, paths
+
+from conftest import FIXTURES
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 ISOLATION = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
@@ -29,9 +31,9 @@ BENCH = {
 }
 
 HAND = """* hand deck: {name}
-.lib "{models}" tt
+.lib "{models}" {process}
 .include "{netlist}"
-.temp 25
+.temp {temp}
 .option gmin=1e-15 method=gear
 {sources}
 vin A 0 pwl(0 {start} 50p {start} {end_time} {end})
@@ -58,9 +60,9 @@ def read_columns(path, vectors, stop):
     return data
 
 
-def hand_run(folder, cell, name, rising_input, load, stop_ns):
+def hand_run(folder, cell, name, rising_input, load, stop_ns, bench=None, process="tt", temp=25):
     """Energy above the pre-edge draw, output swing and input charge of one hand run, and each supply's energy."""
-    bench = BENCH[cell]
+    bench = bench or BENCH[cell]
     ramp = SLEW / 0.6e9
     rail = bench["rail"]
     start, end = (0, rail) if rising_input else (rail, 0)
@@ -68,7 +70,8 @@ def hand_run(folder, cell, name, rising_input, load, stop_ns):
     sources += [f"v{pin} {pin} 0 0" for pin in bench["grounds"]]
     sources += [f"v{pin} {pin} 0 {rail * level}" for pin, level in bench["side"].items()]
     deck = HAND.format(name=name, models=paths.model_library(), netlist=paths.BUILD / "netlists" / f"{cell}.spice",
-                       sources="\n".join(sources), start=start, end=end, end_time=50e-12 + ramp,
+                       process=process, temp=temp, sources="\n".join(sources), start=start, end=end,
+                       end_time=50e-12 + ramp,
                        ports=bench["ports"], cell=cell, output=bench["output"], load=load, stop=stop_ns,
                        currents=" ".join(f"i(v{pin})" for pin in bench["supplies"]))
     (folder / f"{name}.sp").write_text(deck)
@@ -267,3 +270,44 @@ def test_a_missing_garbled_or_short_hand_output_fails(tmp_path):
         read_columns(short, 2, 1e-9)
     with pytest.raises(ValueError, match="not 6"):
         read_columns(short, 3, 5e-10)
+
+
+# the level shifter's fall capacitance at ff_n40C_1v95_lowlv1v20, which signoff holds against the charge until A
+# settles; the charge that X's fall draws through A after A's own edge has ended is not the design's capacitance
+
+FF_PAIR = "ff_n40C_1v95_lowlv1v20"
+FF_BENCH = dict(BENCH[SHIFTER], supplies={"LOWLVPWR": 1.2, "VPWR": 1.95, "VPB": 1.95})
+
+
+@pytest.fixture(scope="module")
+def ff_shifter_point(typical_build, tmp_path_factory):
+    kit.build_kit(FF_PAIR, [SHIFTER], liberty_path=FIXTURES / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+                  cdl_path=FIXTURES / "sky130_fd_sc_hd.cdl", lef_path=FIXTURES / "sky130_fd_sc_hd.lef",
+                  out_dir=typical_build / "kit", pair=config.corner(FF_PAIR))
+    folder = tmp_path_factory.mktemp("hand_ff_shifter")
+    with built(typical_build):
+        (_, _, capacitance), _ = egris_tables(SHIFTER, SHIFTER_LARGE, FF_PAIR)
+        runs = {edge: hand_run(folder, SHIFTER, f"ff_{edge}", edge == "rise", SMALL, 2, bench=FF_BENCH,
+                               process="ff", temp=-40) for edge in ("rise", "fall")}
+    settled = {}
+    for edge in runs:
+        data = read_columns(folder / f"ff_{edge}.txt", len(FF_BENCH["supplies"]) + 2, 2e-9)
+        settled[edge] = -numpy.trapezoid(data[:, -1], data[:, 0])
+    return capacitance["A"], runs, settled
+
+
+def test_level_shifter_capacitance_at_the_ff_pair_against_a_hand_sum(ff_shifter_point):
+    capacitance, runs, _ = ff_shifter_point
+    hand_rise = runs["rise"][2] / 1.2 * 1e12
+    hand_fall = -runs["fall"][2] / 1.2 * 1e12
+    assert capacitance["rise"] == pytest.approx(hand_rise, rel=0.02)
+    assert capacitance["fall"] == pytest.approx(hand_fall, rel=0.02)
+    # the edges differ by more than twice the tolerance, so a swap fails
+    assert abs(hand_rise - hand_fall) > 0.04 * hand_fall
+
+
+def test_level_shifter_fall_at_the_ff_pair_draws_a_third_more_charge_after_its_edge(ff_shifter_point):
+    capacitance, runs, settled = ff_shifter_point
+    own = -runs["fall"][2]
+    assert -settled["fall"] > 1.3 * own
+    assert settled["rise"] == pytest.approx(runs["rise"][2], rel=0.15)
