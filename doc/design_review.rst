@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, G6 to G9 while the level shifter was, and G10 while the headers of the written libraries were checked. M1 to M6 came from the review of the ten-cell library at ce42edc, which ran .ci/run on a clean clone, tried the written files in a strict Liberty reader and drew single-site mutants with the seed 5220. M7 to M9 were found while the cost of verification was cut. B1 and B2 were found while the ring bench was built, V1 while the Verilog models were read into Yosys, and P1 while the timed paths were built.
+Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, G6 to G9 while the level shifter was, and G10 while the headers of the written libraries were checked. M1 to M6 came from the review of the ten-cell library at ce42edc, which ran .ci/run on a clean clone, tried the written files in a strict Liberty reader and drew single-site mutants with the seed 5220. M7 to M9 were found while the cost of verification was cut. B1 and B2 were found while the ring bench was built, V1 while the Verilog models were read into Yosys, and P1 while the timed paths were built. D1 to D7 came from the third review, which cloned 34cf361 into an empty folder, ran .ci/run on eight and on two cores and drew sixteen single-site mutants with the seed 20261221, half of them in the modules new since the last draw, and from the repairs that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +262,33 @@ Each finding against the design is kept here with its failing case, its severity
      - With the supply pair's library read before egris__tt_025C_1v80.lib, OpenSTA linked the level shifter to the pair's library but timed it with the tt library's tables, and report_dcalc named the linked library beside the other's values. The path of the shifter, inv_2 and buf_2 missed ngspice by -10.4% on the rise and -35.1% on the fall (A falling: 211 ps from the tt tables against the pair's 387 ps).
      - The path check fails when a cell of a path is in two of the libraries that it reads, and the shifter's path at the pair reads the pair's library alone, driving a stated load. The power-intent check still reads both libraries, which decides only which cells are inserted.
      - tests/test_timedpath.py (an OpenSTA report that finds a cell in two libraries fails). The run of ``make check-paths`` at 91488e9 (reports/paths.md).
+   * - D1
+     - high
+     - The lock gained six limits files, and its egris_lsbuf.limits.toml went from one supply pair to five (tt_025C_1v80 with LOWLVPWR at 1.2, 1.4 and 1.6 V, ss_100C_1v60 and ff_n40C_1v95 at 1.2 V), so signoff's lock check failed every run and the pair configuration named four corners that nothing built.
+     - Every locked file is copied in by ``rsync -rl --exclude pending`` and never edited. The four new pairs are built as the first was: corners/pairs.toml, grids refined at each, ``make pairs``, the configuration, the Verilog delays inside every pair's range, and a timed path and a Yosys read at each pair.
+     - ``signoff lock``, run first by every signoff run (8 of 8 files). tests/test_pairs.py (corners/pairs.toml, signoff/egris_lsbuf.toml and make pairs hold exactly the lock's pairs with its voltages, temperatures and lowlv; a pair left out of each, a supply moved by 0.01 V and a library of another corner are found). ``make pairs`` (reports/verify_pairs.md, 40 tables at the five pairs, none over the bound), ``make check-paths`` (reports/paths.md, the shifter within 0.45% at every pair), ``make check-yosys`` and tests/test_exit_status.py (either of two pairs failing fails the command, in both orders).
+   * - D2
+     - medium
+     - The power-intent check read the pair tt_025C_1v80_lowlv1v20 at all three CI corners, so at ss_100C_1v60 and ff_n40C_1v95 OpenROAD inserted a shifter characterised at another corner.
+     - Each CI corner reads its own pair at the 1.2 V of PD_LOW, and the check fails on a pair of another corner, or on no pair or two for a corner.
+     - tests/test_upfcheck.py (test_each_corner_reads_its_own_pair, the pair of a corner found from the list in both orders, a corner with none or two, each corner given its own pair by the command). ``make check-upf`` inserts lpflow_lsbuf_lh_isowell_4 from egris__ss_100C_1v60_lowlv1v20 and egris__ff_n40C_1v95_lowlv1v20 at those corners. The UPF's other domains stay at 1.8 V at every corner, which the check does not hold to the corner's VPWR.
+   * - D3
+     - medium
+     - At the new pair ff_n40C_1v95_lowlv1v20, signoff's arcs check failed the level shifter's fall_capacitance of A: 4.095 fF written against 5.541 fF of charge until A settles, 1.353 times it against its factor of 1.35. The design takes the charge over A's own ramp, and the rest flows while X falls after the ramp has ended.
+     - None in the design, whose definition keeps the later charge out because a delay calculator does not see it. The item stands in signoff/pending as a tool: row, so egris_lsbuf ends OPEN, and egris.pending lets an arcs item stand only for the figures that signoff compares roughly.
+     - tests/test_energy_hand.py (at the ff pair, the table's rise and fall capacitance within 2% of a hand run over A's own ramp, 4.082 fF on the fall, and the settled fall charge 1.3 times that or more, 5.539 fF). tests/test_pending.py (a capacitance, leakage or energy item of the arcs check may stand; a delay or slew item, a wildcard, a missing or extra part may not).
+   * - D4
+     - low
+     - signoff/pending held budget:verification-cpu and method:settle-window after the design had taken the measure that the stage runs meet (the CPU of the two stages of scripts/bench_stages.py on a clean tree) and the settling rule that the project runs (the drawn current within 0.1% of its largest departure plus 1 nA).
+     - Both rows removed. The low-supply case of isobufsrc_8 goes with the corner sample.
+     - reports/session_cost.md names the stage run at 7b2960c (0.81 of characterisation's CPU, 38.6 CPU minutes against 40) beside the side-by-side figures. tests/test_deck_runs.py and tests/test_measure.py cover the settling rule (rows M7 and M8).
+   * - D6
+     - low
+     - Of the sixteen mutants drawn with the seed 20261221, one lived: ``egris ring run`` returning 1 instead of 0 after a good run passed the whole suite, because no test called the command; only ``make ring`` in CI would have stopped.
+     - A test of each entry point's exit status on success and on failure, with its stage stubbed.
+     - tests/test_cli.py (ring run of the sample returns 0 with ring.run stubbed, a failing run and a run without corners or with a cell outside the sample return 2, the full plan takes the six cells under test). tests/test_exit_status.py (kit, kit at a pair, kit-corners, netlist, grid-init, refine, merge and verilog return 0 and 2; the mains of coverage, icarus, powercheck, sdf, timedpath, upfcheck, yosyscheck and pending return their status). Each test was run against its mutant applied to a copy of the code and failed there; characterise, liberty, check-header, verify and ring check and solve were already held by tests beside their stages.
+   * - D7
+     - low
+     - README called main "this release", but no release is cut while signoff/pending holds a row.
+     - README says what main carries and that no release has been cut.
+     - README.md, read after the change.

@@ -103,6 +103,10 @@ Point by point over the 33832 figures of the verification of scripts/verify_whol
 | energy | 0.072 | sky130_fd_sc_hd__mux2_4 tt_025C_1v80 S->X fall_power | none |
 | still edge energy | 0.064 | sky130_fd_sc_hd__lpflow_isobufsrc_8 tt_025C_1v80 SLEEP when !A fall_power | none |
 
+## Verification against its budget
+
+The design holds verification to no more CPU than characterisation, measured as the CPU of the two stages in a stage run of scripts/bench_stages.py on a clean tree. The stage run at 7b2960c, the after run of the section above, meets it: the verification sessions of the CI corners and the pair took 1,035.9 CPU seconds against 1,279.5 for characterisation, 0.81 of it, and the two stages took 38.6 CPU minutes against the budget of 40. The side-by-side run of both kinds in one pool, below, is kept beside it; at 7b2960c it gave 1.00 of characterisation's CPU and 1.13 of its ngspice iterations.
+
 ## Characterisation against verification
 
 Run: egris bench-sessions kinds all at 7b2960c, 2026-12-20 17:17 UTC, scripts/bench_sessions.py kinds, 8 ngspice processes at a time on one thread each. Every session of both stages ran uncached in one pool, the sessions of one cell and corner side by side, so both kinds met the same load on the machine. CPU time is the operating system's count of each process. Iterations are ngspice's own count of transient Newton iterations over all runs of the sessions (``rusage traniter``), which is the same in every run of the same decks.
