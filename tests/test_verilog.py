@@ -17,7 +17,9 @@ CASES = paths.ROOT / "tests" / "cases"
 SAMPLE = paths.ROOT / "verilog"
 TT, SS, FF = "tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"
 PAIR = "tt_025C_1v80_lowlv1v20"
-CI_CORNERS = [TT, SS, FF, PAIR]
+# the corners of make verilog: the three CI corners and the supply pairs of corners/pairs.toml
+PAIRS = [name for name, corner in config.corners().items() if "base" in corner]
+CI_CORNERS = [TT, SS, FF, *PAIRS]
 CELLS = list(config.cells())
 INV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 ISO = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
@@ -190,7 +192,7 @@ def test_corners_sharing_no_range_fail_with_the_cell_arc_and_bounds(three_corner
 
 def test_a_supply_pair_holds_only_the_cells_it_lists():
     assert verilog.held_corners(ISO, CI_CORNERS) == [TT, SS, FF]
-    assert verilog.held_corners(SHIFTER, CI_CORNERS) == CI_CORNERS
+    assert verilog.held_corners(SHIFTER, CI_CORNERS) == CI_CORNERS and len(PAIRS) == 5
     assert verilog.held_corners(SHIFTER, [PAIR, TT]) == [PAIR, TT]
 
 
