@@ -52,9 +52,9 @@ def test_verification_catches_the_swap(tmp_path, typical_build):
         assert run.returncode == 0, run.stderr
     assert "0 over the bound" in run.stdout, run.stdout
 
-    # the patch acts on the writer alone, so the faulty copy reuses the clean copy's runs
-    faulty = tmp_path / "faulty"
-    shutil.copytree(clean, faulty)
+    # the patch acts on the writer alone, so it is applied to the clean copy in place, where the decks keep their
+    # absolute paths and the verification session comes from the clean run's cache
+    faulty = clean
     applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(PATCH)],
                              cwd=faulty, capture_output=True, text=True)
     report = applied.stdout + applied.stderr
@@ -65,5 +65,6 @@ def test_verification_catches_the_swap(tmp_path, typical_build):
     assert run.returncode == 0, run.stderr
     run = egris(faulty, "verify", "--cells", SHIFTER, "--corners", CORNER, "--report", "verify.md")
     assert run.returncode == 1, run.stdout + run.stderr
+    assert f"{SHIFTER} {CORNER} verify (cached)" in run.stderr, run.stderr
     missed = set(re.findall(rf"MISS {SHIFTER} {CORNER} A->X (\w+):", run.stderr))
     assert missed == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}, run.stderr
