@@ -29,7 +29,8 @@ setup: .venv/stamp
 	.venv/bin/pip install --no-cache-dir --quiet 'liberty-parser==0.0.29' 'Jinja2==3.1.6' 'numpy==2.4.6' 'tomli_w==1.2.0' 'matplotlib==3.10.8' 'pytest==9.2.0'
 	touch $@
 
-# the tests read the typical library; .ci/run and make all build it first, so it is made here only when missing
+# the tests read the typical library and its tables; .ci/run and make all build them first, so they are made here
+# only when the library is missing
 test: setup build/lib/egris__tt_025C_1v80.lib
 	PYTHONPATH=$(CURDIR) .venv/bin/python -m pytest -q
 

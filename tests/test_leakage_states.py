@@ -1,12 +1,17 @@
 """Leakage of the level shifter's two latch states from the project's session against operating points."""
+import copy
+import json
 import re
 import subprocess
 
 import pytest
 
-from egris import characterise, config, decks, jobs, kit, paths, verify
+from egris import characterise, grids, kit, paths, verify
+
+from test_pairs import NARROW
 
 CELL = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"
+BUILT_TABLES = paths.BUILD / "tables"
 PAIR = "tt_025C_1v80_lowlv1v20"
 
 # LOWLVPWR of each corner; A's level in state A is LOWLVPWR
@@ -82,14 +87,18 @@ def hand_leakage(folder, name, low, level, latch):
 
 
 def project_leakage(corner):
-    """The states that characterise plans and their leakage in pW, from a session of leakage alone."""
-    facts = kit.load_kit(corner)
-    states = characterise.leakage_states(facts, CELL)
-    netlist = characterise.netlist_path(CELL)
-    deck = decks.render(facts, config.corner(corner), CELL, netlist, [], states)
-    task = (deck, netlist.read_text(), f"{CELL} {corner} leakage", characterise.expected_points([], states))
-    points = jobs.run_sessions([task], jobs=1)[0]
-    values = characterise.leakage_values(states, points, f"{CELL} {corner}")
+    """The states that characterise plans and their leakage in pW from the project's tables, those of make lib at tt
+    and at the pair those of a characterisation on the narrow grid of test_pairs, which finds that session in the
+    cache."""
+    states = characterise.leakage_states(kit.load_kit(corner), CELL)
+    if corner == "tt_025C_1v80":
+        path = BUILT_TABLES / corner / f"{CELL}.json"
+        assert path.is_file(), f"{path} is not built (make lib)"
+    else:
+        with pytest.MonkeyPatch.context() as patch:
+            patch.setattr(grids, "load", lambda cell, corner, path=None: copy.deepcopy(NARROW))
+            [path] = characterise.characterise([CELL], [corner])
+    values = json.loads(path.read_text())["leakage"]
     return states, {value["when"]: value["value"] * 1e3 for value in values}
 
 

@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, Netgen,
     make setup all      # Python environment, then the default library: every cell at tt_025C_1v80
     make test           # the unit and integration tests
 
-`make all` leaves build/lib/egris__tt_025C_1v80.lib, which the tests read; `make test` builds it only when it is missing, so after a change of the characterisation run `make all` first. Other corners and cells are chosen with `make lib CORNERS="ss_100C_1v60" CELLS="..."`. `make verify` compares the written files with direct runs and writes reports/verify.md, `make pairs` does that for the supply pairs into reports/verify_pairs.md, and `make ci` does both at the three CI corners and the five pairs. `make check-netlist` runs the Netgen match of every cell. `make ring` runs the CI sample of the ring bench at tt_025C_1v80 and `make check-ring` holds every stored ring run to its bound, and `make ci` runs both. `make ring-full` runs the six cells under test at the three CI corners and writes reports/ring.md. `make check-header`, run after `make ci`, checks that every group that a merged library names is in its header. `make verilog` writes the Verilog models of every cell into build/verilog from the tables of the three CI corners and the pairs, each delay inside the range of its tables at all of them, and `make check-yosys` maps tests/cases/small_design.v onto each merged library with the lpflow cells kept out and proves the result equal to its RTL with those models, and reads a design that names the level shifter with each pair's library; `make ci` runs both. `make check-upf` has OpenROAD insert the isolation cells and the level shifter of tcl/upf_check.upf from the library of each CI corner and that corner's pair with LOWLVPWR at 1.2 V. `make check-paths` times the chains of tests/cases/timed_paths.toml with OpenSTA at the three CI corners and the five pairs, compares each path with an ngspice run of the same chain and writes reports/paths.md, and `make ci` runs it last. Each stage is also a command, `python -m egris.cli STAGE`:
+`make all` leaves build/lib/egris__tt_025C_1v80.lib and the tables in build/tables/tt_025C_1v80, which the tests read; `make test` builds them only when the library is missing, so after a change of the characterisation run `make all` first. Other corners and cells are chosen with `make lib CORNERS="ss_100C_1v60" CELLS="..."`. `make verify` compares the written files with direct runs and writes reports/verify.md, `make pairs` does that for the supply pairs into reports/verify_pairs.md, and `make ci` does both at the three CI corners and the five pairs. `make check-netlist` runs the Netgen match of every cell. `make ring` runs the CI sample of the ring bench at tt_025C_1v80 and `make check-ring` holds every stored ring run to its bound, and `make ci` runs both. `make ring-full` runs the six cells under test at the three CI corners and writes reports/ring.md. `make check-header`, run after `make ci`, checks that every group that a merged library names is in its header. `make verilog` writes the Verilog models of every cell into build/verilog from the tables of the three CI corners and the pairs, each delay inside the range of its tables at all of them, and `make check-yosys` maps tests/cases/small_design.v onto each merged library with the lpflow cells kept out and proves the result equal to its RTL with those models, and reads a design that names the level shifter with each pair's library; `make ci` runs both. `make check-upf` has OpenROAD insert the isolation cells and the level shifter of tcl/upf_check.upf from the library of each CI corner and that corner's pair with LOWLVPWR at 1.2 V. `make check-paths` times the chains of tests/cases/timed_paths.toml with OpenSTA at the three CI corners and the five pairs, compares each path with an ngspice run of the same chain and writes reports/paths.md, and `make ci` runs it last. Each stage is also a command, `python -m egris.cli STAGE`:
 
 | Stage | Writes |
 | --- | --- |
