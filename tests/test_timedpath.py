@@ -1,5 +1,6 @@
 import bisect
 import copy
+import functools
 import re
 
 import pytest
@@ -315,6 +316,12 @@ def bilinear(index_1, index_2, values, slew, load):
             + (1 - x) * y * values[row][column + 1] + x * y * values[row + 1][column + 1])
 
 
+@functools.cache
+def written_tables(library, cell):
+    # the mux stands on three stages and both edges read the same cells, so each cell's tables are read once
+    return liberty.read_tables(library, cell)
+
+
 def arc_of(tables, stage):
     found = [arc for arc in tables["arcs"] if arc["related_pin"] == stage["pin"]
              and (arc["when"] is None or logic.evaluate(logic.parse(arc["when"]),
@@ -330,7 +337,7 @@ def test_opensta_stage_delays_are_the_written_tables_by_hand(chain, tmp_path, ed
     slew = timedpath.middle_slew(stages)
     found = timedpath.opensta(path, stages, roles, slew, tmp_path, "hand sum")[edge]
 
-    tables = {stage["cell"]: liberty.read_tables(library, stage["cell"]) for stage in stages}
+    tables = {stage["cell"]: written_tables(library, stage["cell"]) for stage in stages}
     rising = edge == "rise"
     total = 0.0
     for number, stage in enumerate(stages):
