@@ -1,3 +1,4 @@
+import functools
 import json
 
 import pytest
@@ -30,6 +31,18 @@ def pair_build(typical_build):
                   cdl_path=FIXTURES / "sky130_fd_sc_hd.cdl", lef_path=FIXTURES / "sky130_fd_sc_hd.lef",
                   out_dir=typical_build / "kit", pair=config.corner(PAIR))
     return typical_build
+
+
+@pytest.fixture(scope="session")
+def kit_facts(tmp_path_factory):
+    """The kit stage's facts of every configured cell at a kit corner, each corner read from the kit once."""
+    folder = tmp_path_factory.mktemp("kit")
+
+    @functools.cache
+    def built(corner):
+        return kit.build_kit(corner, list(config.cells()), out_dir=folder)
+
+    return lambda corner: kit.load_kit(corner, built(corner).parent)
 
 
 @pytest.fixture

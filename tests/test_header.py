@@ -15,13 +15,13 @@ FF = "ff_n40C_1v95"
 
 
 @pytest.fixture(scope="module")
-def written(tmp_path_factory):
+def written(tmp_path_factory, kit_facts):
     """The merged library of every cell at every kit corner, from the kit stage's facts of that corner
     and the made-up tables of the test cases."""
     folder = tmp_path_factory.mktemp("header")
     libraries = {}
     for corner in CORNERS:
-        facts = kit.load_kit(corner, kit.build_kit(corner, CELLS, out_dir=folder / "kit").parent)
+        facts = kit_facts(corner)
         for cell in CELLS:
             liberty.write_cell(corner, cell, kit=facts, tables=borrowed_tables(facts["cells"][cell], cell, corner),
                                out_dir=folder / corner)

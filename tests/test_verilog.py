@@ -292,11 +292,11 @@ def test_a_missing_or_garbled_table_file_fails_and_leaves_no_model(stored_build,
 # every cell of the configuration
 
 @pytest.fixture(scope="module")
-def every_cell(tmp_path_factory):
+def every_cell(tmp_path_factory, kit_facts):
     """Each configured cell's model and Liberty at tt, from the kit stage's facts and the made-up tables
     of the test cases."""
     folder = tmp_path_factory.mktemp("verilog")
-    facts = kit.load_kit(TT, kit.build_kit(TT, CELLS, out_dir=folder / "kit").parent)
+    facts = kit_facts(TT)
     written = {}
     for cell in CELLS:
         tables = borrowed_tables(facts["cells"][cell], cell, TT)
