@@ -33,7 +33,7 @@ The level shifter (``netlist = "cdl"`` in cells.toml) is the exception described
 Sessions
 --------
 
-An ngspice session loads the models once and loops with ``alter`` over the timing points of each arc, state and edge, then the input-pin edges that leave the output still, then the leakage states. The plan of one cell and corner is cut between blocks (one arc, state, edge and point set each) into sessions of at most 400 transient points, and the first holds the leakage states. The pool starts the sessions with the most work first, counted as points times the devices of the netlist. A block is never cut, and the points of the parts are merged before any table is assembled, so a point that two parts return stops the stage. Every input is a PWL source changed through ``alter @v_PIN[pwl]`` with a vector, because ``alterparam`` and ``reset`` keep the parsed breakpoints. A list of one value is written as a two-element vector, because a one-element vector is a scalar that cannot be indexed.
+An ngspice session loads the models once and loops with ``alter`` over the timing points of each arc, state and edge, then the input-pin edges that leave the output still, then the leakage states. The plan of one cell and corner runs in one session unless its work, counted as points times the devices of the netlist, exceeds one worker's share of the work of its corner (the corner's total over EGRIS_JOBS). Such a plan is cut between blocks (one arc, state, edge and point set each) into sessions of at most 400 transient points, and the first holds the leakage states. Each part loads the models again, about 9 s of CPU, so on two workers every plan of the CI corners runs whole (33 sessions, where the cut of every plan over 400 points made 57), and on eight workers only isobufsrc_8 and mux2_4 are cut. The share is taken over the corner and not over the run, so that ``make lib`` at tt_025C_1v80 and ``make ci`` at the three CI corners cut the typical corner alike and ``make ci`` finds its sessions in the cache. The pool starts the sessions with the most work first, counted as points times the devices of the netlist. A block is never cut, and the points of the parts are merged before any table is assembled, so a point that two parts return stops the stage. Every input is a PWL source changed through ``alter @v_PIN[pwl]`` with a vector, because ``alterparam`` and ``reset`` keep the parsed breakpoints. A list of one value is written as a two-element vector, because a one-element vector is a scalar that cannot be indexed.
 
 The input is a straight ramp of full-swing time S times slew_derate_from_library divided by the share of the swing between the slew thresholds (S / 0.6 for 20 to 80%), all read from the kit header. The first window of a point is the ramp plus 100 ps plus 6.9 times a drive resistance from cells.toml times the load and 5 fF. It is doubled, at most four times, until the output is within 0.1% of its rail and the supply current has come back to its value before the edge, within 0.1% of its largest departure from it plus 1 nA. A point that has not settled after the last extension stops the stage. The energy of a point ends at its settling time, the last time that the drawn current falls through that threshold, and not at the end of the window. A window that is doubled holds more of the slow tail that follows the threshold, and summed to the window's end that tail made the energy grow with the window: the still edge of isobufsrc_8 at ss_100C_1v60 (SLEEP falling at 0.01 ns with A low) took 12.24, 12.52 and 12.76 fJ in windows of 0.78, 1.55 and 3.1 ns, against 12.12, 12.14 and 12.14 fJ to its settling time, and that edge still draws 2.3 nA 60 ns after the edge against 8.7 pA before it (a probe copy of the template at dc559dd that printed both sums from the same runs, on the characterisation grid at ss_100C_1v60, and a 60 ns run of that point). Where two runs of a point settled in different windows, a table's ratio moved with the window: SLEEP when !A fall_power of that cell went from 0.085 to 0.330 of the bound between the verification runs of the stage runs at 8b45584 and 6dbe905. tests/test_deck_runs.py runs two points of nand2_1 whose window grows by more than 1 ns when the margin does, and holds their energies within 0.025 fJ; summed to the window's end, as at dc559dd, they differ by 0.046 and 0.093 fJ.
 

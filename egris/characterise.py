@@ -258,20 +258,33 @@ def run_groups(groups):
     return merged
 
 
-def grid_tasks(cell, corner_name):
+def grid_tasks(cell, corner_name, limit=SESSION_POINTS):
     """The characterisation sessions of one cell and corner on its committed grid."""
     grid = grids.load(cell, corner_name)
-    group, extra = session_tasks(cell, corner_name, [("grid", grid["slew"], grid["load"])], grid=grid)
+    group, extra = session_tasks(cell, corner_name, [("grid", grid["slew"], grid["load"])], grid=grid, limit=limit)
     return group, (grid, extra)
+
+
+def cut(wholes, workers):
+    """Which whole sessions of one corner to cut into parts: those that hold more than one worker's share of the
+    corner's work. Each part loads the models again, so a small pool gains nothing from parts. The share is the
+    corner's and not the run's, so a corner built alone and beside others cuts alike and its cache holds."""
+    share = sum(work(task) for task in wholes) / max(workers, 1)
+    return [work(task) > share for task in wholes]
 
 
 def characterise(cells, corners):
     tasks, context = [], []
     for corner_name in corners:
         for cell in cells:
-            group, (grid, extra) = grid_tasks(cell, corner_name)
+            group, (grid, extra) = grid_tasks(cell, corner_name, limit=None)
             tasks.append(group)
             context.append((cell, corner_name, grid, extra))
+    for corner_name in corners:
+        numbers = [number for number, entry in enumerate(context) if entry[1] == corner_name]
+        for number, split in zip(numbers, cut([tasks[number][0] for number in numbers], jobs.workers())):
+            if split:
+                tasks[number], _ = grid_tasks(cell=context[number][0], corner_name=corner_name)
     results = run_groups(tasks)
     written = []
     for (cell, corner_name, grid, (kit, meta, states)), points in zip(context, results):

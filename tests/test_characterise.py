@@ -1,4 +1,5 @@
 import json
+import re
 
 import pytest
 
@@ -160,6 +161,50 @@ def blocks_of(*sizes):
                                           (None, [[0, 1, 2]])])
 def test_blocks_are_grouped_by_point_count(limit, found):
     assert characterise.parts(blocks_of((10, 10), (10, 10), (10, 10)), limit) == found
+
+
+def task_of(points, devices):
+    return ("deck", "\n".join(["* cell"] + ["M1 a b c d nfet"] * devices), "where", set(range(points)))
+
+
+@pytest.mark.parametrize("sizes, workers, found", [
+    ([(100, 1), (300, 1)], 2, [False, True]),
+    ([(300, 1), (100, 1)], 2, [True, False]),
+    ([(200, 1), (200, 1)], 2, [False, False]),
+    ([(201, 1), (199, 1)], 2, [True, False]),
+    ([(199, 1), (201, 1)], 2, [False, True]),
+    ([(100, 4), (300, 1)], 2, [True, False]),
+    ([(300, 1), (100, 1)], 1, [False, False]),
+    ([(300, 1)], 2, [True]),
+])
+def test_a_session_is_cut_only_past_one_workers_share_of_its_corner(sizes, workers, found):
+    assert characterise.cut([task_of(*size) for size in sizes], workers) == found
+
+
+def test_a_two_worker_pool_runs_each_cell_of_a_corner_whole(monkeypatch):
+    asked = []
+    cells = ["big", "a", "b", "c"]
+    corners = ["tt_025C_1v80", "ss_100C_1v60"]
+
+    def grid_tasks(cell, corner_name, limit=characterise.SESSION_POINTS):
+        asked.append((cell, corner_name, limit))
+        size = 290 if cell == "big" else 100
+        tasks = [task_of(size, 1)] if limit is None else [task_of(size // 2, 1), task_of(size - size // 2, 1)]
+        return tasks, ({"slew": [], "load": []}, (None, [], []))
+
+    def run_groups(groups):
+        raise EgrisError(f"sessions {[len(group) for group in groups]}")
+
+    monkeypatch.setattr(characterise, "grid_tasks", grid_tasks)
+    monkeypatch.setattr(characterise, "run_groups", run_groups)
+    # two workers share 295 of the 590 work units of a corner, four 147.5
+    for workers, sessions in ((2, [1, 1, 1, 1, 1, 1, 1, 1]), (4, [2, 1, 1, 1, 2, 1, 1, 1])):
+        asked.clear()
+        monkeypatch.setenv("EGRIS_JOBS", str(workers))
+        with pytest.raises(EgrisError, match=re.escape(f"sessions {sessions}")):
+            characterise.characterise(cells, corners)
+        assert [(cell, corner) for cell, corner, limit in asked if limit is None] == [
+            (cell, corner) for corner in corners for cell in cells]
 
 
 def test_a_split_session_holds_every_point_once_and_the_leakage_first(in_build):
