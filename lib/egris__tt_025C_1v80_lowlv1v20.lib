@@ -1,5 +1,5 @@
 /* egris liberty merge at tt_025C_1v80_lowlv1v20 of 1 cells */
-/* sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4: run egris characterise tt_025C_1v80_lowlv1v20 at 99a96ff, 2026-12-20 19:57 UTC */
+/* sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4: run egris characterise tt_025C_1v80_lowlv1v20 at 28dd234, 2026-12-21 02:30 UTC */
 library ("egris__tt_025C_1v80_lowlv1v20") {
   define (default_arc_mode, library, string);
   define (default_constraint_arc_mode, library, string);
