@@ -2,7 +2,7 @@
 
 The written Liberty files are compared with the kit's Liberty in two ways, both taken from signoff's output in build/signoff/egris, and with direct ngspice runs as `egris verify` records them in build/verify. The figures are quoted from those files and not computed again, except for the error histogram, which signoff does not give.
 
-Run: `python -m egris.coverage --corners tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 --report reports/coverage.md` (`make coverage`, after `make ci` and `make signoff`) at c206033 plus local changes, 2026-12-20 20:05 UTC.
+Run: `python -m egris.coverage --corners tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 --report reports/coverage.md` (`make coverage`, after `make ci` and `make signoff`) at 7675517, 2026-12-21 02:40 UTC.
 
 ## Median error against the kit
 
@@ -10,9 +10,9 @@ Signoff 1.6c gave the verdict PASS. Its median error against the kit at each cor
 
 | corner | median error (%) | signoff | Liberty file | characterise run |
 | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | 11.51 | signoff 1.6c | build/lib/egris__tt_025C_1v80.lib (11 cells) | egris characterise tt_025C_1v80 at 99a96ff, 2026-12-20 19:54 UTC |
-| ss_100C_1v60 | 22.08 | signoff 1.6c | build/lib/egris__ss_100C_1v60.lib (11 cells) | egris characterise ss_100C_1v60 at 99a96ff, 2026-12-20 19:54 UTC |
-| ff_n40C_1v95 | 12.08 | signoff 1.6c | build/lib/egris__ff_n40C_1v95.lib (11 cells) | egris characterise ff_n40C_1v95 at 99a96ff, 2026-12-20 19:54 UTC |
+| tt_025C_1v80 | 11.51 | signoff 1.6c | build/lib/egris__tt_025C_1v80.lib (11 cells) | egris characterise tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC |
+| ss_100C_1v60 | 22.08 | signoff 1.6c | build/lib/egris__ss_100C_1v60.lib (11 cells) | egris characterise ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC |
+| ff_n40C_1v95 | 12.08 | signoff 1.6c | build/lib/egris__ff_n40C_1v95.lib (11 cells) | egris characterise ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC |
 
 ## Worst verification ratio
 
@@ -20,39 +20,39 @@ Each row gives the largest ratio over the tables of one cell at one corner, with
 
 | cell | corner | worst ratio | table | verify run |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_025C_1v80 | 0.53 | A->Y rise_transition | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | tt_025C_1v80 | 0.39 | SLEEP->X cell_fall | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | tt_025C_1v80 | 0.49 | SLEEP->X cell_fall | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | tt_025C_1v80 | 0.40 | A->X cell_rise | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | tt_025C_1v80 | 0.35 | A->X cell_rise | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | 0.29 | A->X cell_fall | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__mux2_4 | tt_025C_1v80 | 0.30 | A1->X rise_transition | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__inv_2 | tt_025C_1v80 | 0.64 | A->Y cell_fall | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 0.60 | A->Y cell_fall | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__and2_1 | tt_025C_1v80 | 0.35 | A->X cell_rise | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__buf_2 | tt_025C_1v80 | 0.41 | A->X rise_transition | egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_100C_1v60 | 0.42 | A->Y cell_fall | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ss_100C_1v60 | 0.45 | SLEEP->X cell_fall | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ss_100C_1v60 | 0.63 | SLEEP->X cell_fall | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ss_100C_1v60 | 0.49 | A->X rise_transition | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ss_100C_1v60 | 0.41 | A->X rise_transition | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | 0.36 | A->X cell_fall | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__mux2_4 | ss_100C_1v60 | 0.39 | A0->X rise_transition | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__inv_2 | ss_100C_1v60 | 0.59 | A->Y cell_fall | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__nand2_1 | ss_100C_1v60 | 0.58 | A->Y cell_fall | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__and2_1 | ss_100C_1v60 | 0.41 | A->X rise_transition | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__buf_2 | ss_100C_1v60 | 0.37 | A->X cell_rise | egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_n40C_1v95 | 0.49 | A->Y cell_fall | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ff_n40C_1v95 | 0.55 | SLEEP->X cell_fall | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ff_n40C_1v95 | 0.47 | SLEEP->X fall_power | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ff_n40C_1v95 | 0.48 | A->X cell_rise | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ff_n40C_1v95 | 0.34 | A->X fall_transition | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | 0.26 | A->X cell_fall | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__mux2_4 | ff_n40C_1v95 | 0.42 | A0->X cell_rise | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__inv_2 | ff_n40C_1v95 | 0.46 | A->Y cell_fall | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v95 | 0.50 | B->Y cell_fall | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__and2_1 | ff_n40C_1v95 | 0.34 | A->X fall_transition | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
-| sky130_fd_sc_hd__buf_2 | ff_n40C_1v95 | 0.47 | A->X cell_rise | egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | tt_025C_1v80 | 0.53 | A->Y rise_transition | egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | tt_025C_1v80 | 0.39 | SLEEP->X cell_fall | egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | tt_025C_1v80 | 0.49 | SLEEP->X cell_fall | egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | tt_025C_1v80 | 0.40 | A->X cell_rise | egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | tt_025C_1v80 | 0.35 | A->X cell_rise | egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | 0.29 | A->X cell_fall | egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__mux2_4 | tt_025C_1v80 | 0.30 | A1->X rise_transition | egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__inv_2 | tt_025C_1v80 | 0.64 | A->Y cell_fall | egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 0.60 | A->Y cell_fall | egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__and2_1 | tt_025C_1v80 | 0.35 | A->X cell_rise | egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__buf_2 | tt_025C_1v80 | 0.41 | A->X rise_transition | egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ss_100C_1v60 | 0.42 | A->Y cell_fall | egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ss_100C_1v60 | 0.45 | SLEEP->X cell_fall | egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ss_100C_1v60 | 0.63 | SLEEP->X cell_fall | egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ss_100C_1v60 | 0.49 | A->X rise_transition | egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ss_100C_1v60 | 0.41 | A->X rise_transition | egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | 0.36 | A->X cell_fall | egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__mux2_4 | ss_100C_1v60 | 0.39 | A0->X rise_transition | egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__inv_2 | ss_100C_1v60 | 0.59 | A->Y cell_fall | egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__nand2_1 | ss_100C_1v60 | 0.58 | A->Y cell_fall | egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__and2_1 | ss_100C_1v60 | 0.41 | A->X rise_transition | egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__buf_2 | ss_100C_1v60 | 0.37 | A->X cell_rise | egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_2 | ff_n40C_1v95 | 0.49 | A->Y cell_fall | egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | ff_n40C_1v95 | 0.55 | SLEEP->X cell_fall | egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | ff_n40C_1v95 | 0.47 | SLEEP->X fall_power | egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__lpflow_inputiso1p_1 | ff_n40C_1v95 | 0.48 | A->X cell_rise | egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | ff_n40C_1v95 | 0.34 | A->X fall_transition | egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | 0.26 | A->X cell_fall | egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__mux2_4 | ff_n40C_1v95 | 0.42 | A0->X cell_rise | egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__inv_2 | ff_n40C_1v95 | 0.46 | A->Y cell_fall | egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__nand2_1 | ff_n40C_1v95 | 0.50 | B->Y cell_fall | egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__and2_1 | ff_n40C_1v95 | 0.34 | A->X fall_transition | egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC |
+| sky130_fd_sc_hd__buf_2 | ff_n40C_1v95 | 0.47 | A->X cell_rise | egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC |
 
 ## Error against the kit per table point
 

@@ -4,7 +4,7 @@ Each table of the written Liberty file, read back and interpolated as OpenSTA do
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -19,7 +19,7 @@ Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -46,7 +46,7 @@ Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -73,7 +73,7 @@ Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -100,7 +100,7 @@ Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -127,7 +127,7 @@ Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -142,7 +142,7 @@ Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__mux2_4 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -193,7 +193,7 @@ Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__inv_2 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -208,7 +208,7 @@ Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__nand2_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -235,7 +235,7 @@ Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__and2_1 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -262,7 +262,7 @@ Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__buf_2 at tt_025C_1v80
 
-Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify tt_025C_1v80 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -277,7 +277,7 @@ Run: egris verify tt_025C_1v80 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -292,7 +292,7 @@ Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -319,7 +319,7 @@ Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -346,7 +346,7 @@ Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -373,7 +373,7 @@ Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -400,7 +400,7 @@ Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -415,7 +415,7 @@ Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__mux2_4 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -466,7 +466,7 @@ Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__inv_2 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -481,7 +481,7 @@ Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__nand2_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -508,7 +508,7 @@ Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__and2_1 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -535,7 +535,7 @@ Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__buf_2 at ss_100C_1v60
 
-Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ss_100C_1v60 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -550,7 +550,7 @@ Run: egris verify ss_100C_1v60 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -565,7 +565,7 @@ Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -592,7 +592,7 @@ Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -619,7 +619,7 @@ Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -646,7 +646,7 @@ Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -673,7 +673,7 @@ Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -688,7 +688,7 @@ Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__mux2_4 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -739,7 +739,7 @@ Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__inv_2 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -754,7 +754,7 @@ Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__nand2_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -781,7 +781,7 @@ Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__and2_1 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -808,7 +808,7 @@ Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
 
 ## sky130_fd_sc_hd__buf_2 at ff_n40C_1v95
 
-Run: egris verify ff_n40C_1v95 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify ff_n40C_1v95 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |

@@ -4,7 +4,7 @@ Each table of the written Liberty file, read back and interpolated as OpenSTA do
 
 ## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at tt_025C_1v80_lowlv1v20
 
-Run: egris verify tt_025C_1v80_lowlv1v20 at 99a96ff, 2026-12-20 19:57 UTC.
+Run: egris verify tt_025C_1v80_lowlv1v20 at 28dd234, 2026-12-21 02:30 UTC.
 
 | table | points | worst error | simulated there | ratio | result |
 | --- | --- | --- | --- | --- | --- |
@@ -16,3 +16,63 @@ Run: egris verify tt_025C_1v80_lowlv1v20 at 99a96ff, 2026-12-20 19:57 UTC.
 | A->X fall_power | 36 | +0.464 fJ | 62.173 fJ | 0.15 | pass |
 | leakage when !A | 1 | +0.000 pW | 14.553 pW | 0.00 | pass |
 | leakage when A | 1 | -0.000 pW | 6.359 pW | 0.00 | pass |
+
+## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at tt_025C_1v80_lowlv1v40
+
+Run: egris verify tt_025C_1v80_lowlv1v40 at 28dd234, 2026-12-21 02:30 UTC.
+
+| table | points | worst error | simulated there | ratio | result |
+| --- | --- | --- | --- | --- | --- |
+| A->X cell_rise | 42 | -1.908 ps | 232.894 ps | 0.16 | pass |
+| A->X cell_fall | 42 | -5.643 ps | 434.740 ps | 0.26 | pass |
+| A->X rise_transition | 42 | +0.407 ps | 62.770 ps | 0.13 | pass |
+| A->X fall_transition | 42 | -0.317 ps | 29.785 ps | 0.16 | pass |
+| A->X rise_power | 42 | -0.515 fJ | 53.035 fJ | 0.19 | pass |
+| A->X fall_power | 42 | +0.292 fJ | 55.582 fJ | 0.11 | pass |
+| leakage when !A | 1 | +0.000 pW | 14.560 pW | 0.00 | pass |
+| leakage when A | 1 | +0.000 pW | 6.449 pW | 0.00 | pass |
+
+## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at tt_025C_1v80_lowlv1v60
+
+Run: egris verify tt_025C_1v80_lowlv1v60 at 28dd234, 2026-12-21 02:30 UTC.
+
+| table | points | worst error | simulated there | ratio | result |
+| --- | --- | --- | --- | --- | --- |
+| A->X cell_rise | 36 | -2.502 ps | 267.464 ps | 0.19 | pass |
+| A->X cell_fall | 36 | -8.001 ps | 486.601 ps | 0.33 | pass |
+| A->X rise_transition | 36 | +0.383 ps | 62.752 ps | 0.12 | pass |
+| A->X fall_transition | 36 | -0.316 ps | 29.769 ps | 0.16 | pass |
+| A->X rise_power | 36 | +0.802 fJ | 67.559 fJ | 0.24 | pass |
+| A->X fall_power | 36 | -0.294 fJ | 63.802 fJ | 0.09 | pass |
+| leakage when !A | 1 | +0.000 pW | 14.568 pW | 0.00 | pass |
+| leakage when A | 1 | +0.000 pW | 6.948 pW | 0.00 | pass |
+
+## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at ss_100C_1v60_lowlv1v20
+
+Run: egris verify ss_100C_1v60_lowlv1v20 at 28dd234, 2026-12-21 02:30 UTC.
+
+| table | points | worst error | simulated there | ratio | result |
+| --- | --- | --- | --- | --- | --- |
+| A->X cell_rise | 42 | -3.863 ps | 425.394 ps | 0.18 | pass |
+| A->X cell_fall | 42 | -16.928 ps | 846.693 ps | 0.40 | pass |
+| A->X rise_transition | 42 | +0.727 ps | 123.240 ps | 0.12 | pass |
+| A->X fall_transition | 42 | -0.506 ps | 46.902 ps | 0.22 | pass |
+| A->X rise_power | 42 | +0.854 fJ | 50.128 fJ | 0.34 | pass |
+| A->X fall_power | 42 | +0.432 fJ | 47.929 fJ | 0.18 | pass |
+| leakage when !A | 1 | +0.000 pW | 38.236 pW | 0.00 | pass |
+| leakage when A | 1 | -0.000 pW | 30.075 pW | 0.00 | pass |
+
+## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at ff_n40C_1v95_lowlv1v20
+
+Run: egris verify ff_n40C_1v95_lowlv1v20 at 28dd234, 2026-12-21 02:30 UTC.
+
+| table | points | worst error | simulated there | ratio | result |
+| --- | --- | --- | --- | --- | --- |
+| A->X cell_rise | 36 | -0.878 ps | 210.219 ps | 0.08 | pass |
+| A->X cell_fall | 36 | -8.668 ps | 810.961 ps | 0.21 | pass |
+| A->X rise_transition | 36 | +0.262 ps | 25.260 ps | 0.13 | pass |
+| A->X fall_transition | 36 | -0.400 ps | 24.967 ps | 0.20 | pass |
+| A->X rise_power | 36 | -0.323 fJ | 58.879 fJ | 0.11 | pass |
+| A->X fall_power | 36 | +0.573 fJ | 71.350 fJ | 0.16 | pass |
+| leakage when !A | 1 | +0.000 pW | 48.175 pW | 0.00 | pass |
+| leakage when A | 1 | +0.000 pW | 17.081 pW | 0.00 | pass |
