@@ -75,6 +75,9 @@ def run(out):
     if cache_entries() or (paths.BUILD / "lib").exists():
         raise SystemExit(f"bench_stages: {paths.BUILD} already holds sessions or libraries; start from an empty build")
     environment = dict(os.environ, TMPDIR="/tmp")
+    # as .ci/run, for the power-intent check
+    if not environment.get("FLOW_HOME") and Path("/opt/orfs/flow/platforms/sky130hd").is_dir():
+        environment["FLOW_HOME"] = "/opt/orfs/flow"
     results = []
     for name, command in stages():
         known = cache_entries()
