@@ -280,8 +280,13 @@ Each finding against the design is kept here with its failing case, its severity
    * - D4
      - low
      - signoff/pending held budget:verification-cpu and method:settle-window after the design had taken the measure that the stage runs meet (the CPU of the two stages of scripts/bench_stages.py on a clean tree) and the settling rule that the project runs (the drawn current within 0.1% of its largest departure plus 1 nA).
-     - Both rows removed. The low-supply case of isobufsrc_8 goes with the corner sample.
-     - reports/session_cost.md names the stage run at 7b2960c (0.81 of characterisation's CPU, 38.6 CPU minutes against 40) beside the side-by-side figures. tests/test_deck_runs.py and tests/test_measure.py cover the settling rule (rows M7 and M8).
+     - method:settle-window removed; the low-supply case of isobufsrc_8 goes with the corner sample. budget:verification-cpu was removed on the stage run at 7b2960c and stands again on the stage run at ef96442, after the cut of D5 took characterisation's extra model loads away.
+     - reports/session_cost.md gives the stage run at 7b2960c (0.81 of characterisation's CPU, 38.6 CPU-minutes against 40) and the one at ef96442 on 8 workers (1.13, 86.8 CPU-minutes, on a day when the typical library took 12.8 CPU-minutes against 5.9) beside the side-by-side figures. tests/test_deck_runs.py and tests/test_measure.py cover the settling rule (rows M7 and M8).
+   * - D5
+     - high
+     - The review ran .ci/run at 34cf361 on a clean clone pinned to two cores in 45.0 minutes and 85 CPU-minutes, with about 26 CPU-minutes of planned work still to come against the 60 minute limit (the design review's T3). Characterisation cut every plan over 400 points into sessions that each load the models again, 57 sessions for 33 cells and corners, which buys nothing on two workers, and five tests ran a session or a read that a stage or another test had already made.
+     - A plan is cut only where it holds more than one worker's share of its corner's work (33 sessions on two workers), and the five tests read what make lib, test_pairs or the clean copy had already built. No check or point was cut. The two-core runs are recorded in reports/session_cost.md.
+     - tests/test_characterise.py (a plan is cut just past one worker's share and not at it, unequal plans in both orders, one worker cuts nothing, and the share is each corner's: two workers run every plan whole, four cut only the largest). The tables of every cell at tt_025C_1v80 from whole sessions equal those of the cut sessions in all 12,532 values. .ci/run at 257cea6 on two cores took 75.0 minutes and 129.7 CPU-minutes, and at 34cf361 beside it 74.5 minutes and 127.7 CPU-minutes, so the machine was 1.5 times slower that day than in the review's run and the limit is missed on both; signoff/pending holds budget:ci-two-cores.
    * - D6
      - low
      - Of the sixteen mutants drawn with the seed 20261221, one lived: ``egris ring run`` returning 1 instead of 0 after a good run passed the whole suite, because no test called the command; only ``make ring`` in CI would have stopped.

@@ -243,7 +243,7 @@ Cost
 
 In the run of reports/session_cost.md (scripts/bench_sessions.py at 9b6ef43), a characterisation session of one cell and corner spent 46 to 438 ms of CPU on each transient point, model load included, and a deck of one point in a process of its own 7.4 to 10.4 s, nearly all of it the model load. The nine cells at the three CI corners hold 14,966 points, which took 40.6 CPU minutes in sessions and would take about 2,300 CPU minutes one process a point. isobufsrc_8 and mux2_4 cost the most a point. Note that the characterisation's edge rule cuts the step over the whole window, not over the edge alone. The level shifter and its supply pair were added after that run and are not in it.
 
-scripts/bench_stages.py runs the stages of .ci/run one after another from an empty build folder and counts the CPU of each, and each session stores its own CPU with its cached result. In its run at 8b45584, before verification was split into two runs, the verification sessions of the three CI corners and the pair took 2,305 CPU seconds against 1,258 for characterisation. In its run at 7b2960c (reports/session_cost.md) they took 1,036 against 1,280, and characterisation and verification together 38.6 CPU minutes. Its runs at 8ed4cc1 and b269a45, with the same characterisation decks and verification decks without the check of the finer run's own edge, gave 1,078 against 1,220 (38.3 CPU minutes) and 1,119 against 1,546 (44.4), and the typical library, the same sessions in all three, took 5.9, 8.4 and 5.9 CPU minutes: the CPU of a deck varies by up to a third from one run to the next on this machine. ``scripts/bench_sessions.py kinds`` therefore runs every session of both stages uncached in one pool, the two kinds of a cell and corner side by side, and sums ngspice's own count of each session's transient Newton iterations (``rusage traniter``), which is the same in every run of the same decks. In its run at 7b2960c verification took 1.00 times the CPU of characterisation and 1.13 times its iterations (1.127 at the three CI corners alone); at b269a45, before the finer run checked its own edge, 0.99 and 1.10 (1.099). About two thirds of a verification point's steps are in its finer run: a probe that counted the steps of each run at ss_100C_1v60, with the decks of dc559dd, whose runs are the same, found 636 to 843 of 923 to 1,302 steps a point there, cell by cell. The finer run covers the input and output edges from the start of the window at a sixteen-hundredth of it, so it takes about 1,600 times the share of the window up to the split, which is 0.41 at the median there. The cells whose characterisation needs neither extensions nor the edge rule cost the most against it: inv_2 at ss_100C_1v60 took 2.07 times the iterations of its characterisation, nand2_1 1.79 and clkinvkapwr_2 1.81, while mux2_4 took 0.90 to 0.97. Three variants, each run over the three CI corners against the verification of a whole window at the finer step on the same libraries, did not lower the count without a cost in accuracy: the window's run at a hundredth of the window, tried on the uncommitted decks that first ended the energy at the settling time and still read the meters whole, moved energies by up to 0.17 of the bound and one table's ratio by 0.056; on the decks of b269a45, a ramp longer than half the first window run at the characterisation's step from the start gave 1.105 times characterisation's iterations against 1.099; and ngspice's truncation-error tolerance trtol at 30 instead of 7 in the window's run gave 1.099, since that run's steps are held by the window's share and not by the tolerance. The design measures verification's cost by the CPU of the two stages in a stage run of scripts/bench_stages.py on a clean tree, and the stage run at 7b2960c meets it: 1,036 CPU seconds of verification sessions against 1,280 of characterisation (0.81), and 38.6 CPU minutes for the two stages against the budget of 40. The side-by-side runs of ``scripts/bench_sessions.py kinds`` stay in reports/session_cost.md as a record of the transient work, which is 1.13 times characterisation's. .ci/run on a clean clone of bc6c70f, held to two cores with taskset and EGRIS_JOBS=2 and with an empty HOME, passed in 26 min 57 s of wall time and 51 CPU-minutes, within the plan's 50 minutes on two cores.
+scripts/bench_stages.py runs the stages of .ci/run one after another from an empty build folder and counts the CPU of each, and each session stores its own CPU with its cached result. In its run at 8b45584, before verification was split into two runs, the verification sessions of the three CI corners and the pair took 2,305 CPU seconds against 1,258 for characterisation. In its run at 7b2960c (reports/session_cost.md) they took 1,036 against 1,280, and characterisation and verification together 38.6 CPU minutes. Its runs at 8ed4cc1 and b269a45, with the same characterisation decks and verification decks without the check of the finer run's own edge, gave 1,078 against 1,220 (38.3 CPU minutes) and 1,119 against 1,546 (44.4), and the typical library, the same sessions in all three, took 5.9, 8.4 and 5.9 CPU minutes: the CPU of a deck varies by up to a third from one run to the next on this machine. ``scripts/bench_sessions.py kinds`` therefore runs every session of both stages uncached in one pool, the two kinds of a cell and corner side by side, and sums ngspice's own count of each session's transient Newton iterations (``rusage traniter``), which is the same in every run of the same decks. In its run at 7b2960c verification took 1.00 times the CPU of characterisation and 1.13 times its iterations (1.127 at the three CI corners alone); at b269a45, before the finer run checked its own edge, 0.99 and 1.10 (1.099). About two thirds of a verification point's steps are in its finer run: a probe that counted the steps of each run at ss_100C_1v60, with the decks of dc559dd, whose runs are the same, found 636 to 843 of 923 to 1,302 steps a point there, cell by cell. The finer run covers the input and output edges from the start of the window at a sixteen-hundredth of it, so it takes about 1,600 times the share of the window up to the split, which is 0.41 at the median there. The cells whose characterisation needs neither extensions nor the edge rule cost the most against it: inv_2 at ss_100C_1v60 took 2.07 times the iterations of its characterisation, nand2_1 1.79 and clkinvkapwr_2 1.81, while mux2_4 took 0.90 to 0.97. Three variants, each run over the three CI corners against the verification of a whole window at the finer step on the same libraries, did not lower the count without a cost in accuracy: the window's run at a hundredth of the window, tried on the uncommitted decks that first ended the energy at the settling time and still read the meters whole, moved energies by up to 0.17 of the bound and one table's ratio by 0.056; on the decks of b269a45, a ramp longer than half the first window run at the characterisation's step from the start gave 1.105 times characterisation's iterations against 1.099; and ngspice's truncation-error tolerance trtol at 30 instead of 7 in the window's run gave 1.099, since that run's steps are held by the window's share and not by the tolerance. The design measures verification's cost by the CPU of the two stages in a stage run of scripts/bench_stages.py on a clean tree. The stage run at 7b2960c met it, with 1,036 CPU seconds of verification sessions against 1,280 of characterisation (0.81) and 38.6 CPU minutes for the two stages against the budget of 40. The stage run at ef96442 on 8 workers misses it, with 1.13 of characterisation's CPU and 86.8 CPU-minutes, on a day when the typical library took 12.8 CPU-minutes against 5.9. Characterisation there no longer cuts small plans into parts that each load the models again, and those 24 loads had put it above verification at 7b2960c, so signoff/pending holds budget:verification-cpu again. The side-by-side runs of ``scripts/bench_sessions.py kinds`` stay in reports/session_cost.md as a record of the transient work, which is 1.13 times characterisation's. .ci/run on a clean clone of bc6c70f, held to two cores with taskset and EGRIS_JOBS=2 and with an empty HOME, passed in 26 min 57 s of wall time and 51 CPU-minutes, within the plan's 50 minutes on two cores. On 2026-12-21 the same run took 75.0 minutes and 129.7 CPU-minutes at 257cea6 and, beside it on the same machine, 74.5 minutes and 127.7 CPU-minutes at 34cf361, which the third review had run in 45.0 minutes and 85 CPU-minutes. The machine was 1.5 times slower that day, both runs miss the 60 minutes of the specification, and signoff/pending holds it as budget:ci-two-cores. reports/session_cost.md gives the stages of both runs.
 
 A second run of ``scripts/bench_sessions.py kinds``, at 3938c1c (2026-12-20 18:24 UTC, the same decks as 7b2960c, its table not committed), gave 0.91 of characterisation's CPU (1,285 against 1,415 CPU seconds) and the same 1.13 of its iterations. Characterisation ran in 55 sessions and verification in 31, and each session pays the model load, 7.4 to 10.4 s in the run of the first table above. The 24 extra loads, about 200 CPU seconds, are what puts verification's CPU below characterisation's while its transient work is larger. A probe of the decks of 3938c1c, which counted ngspice's time points on the finer run of every verification point of the CI corners and the pair, found where they go. On points whose step is set by the window's share, 58% lie between the start of the input ramp and the output's first slew threshold, 20% on the output edge and 17% past it. On points whose step is cut to the output edge, 77% lie before the edge. On still edges, 94% lie on the ramp and the margin after it. Two ways of running that lead at a coarser step were tried and dropped:
 

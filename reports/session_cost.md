@@ -103,9 +103,82 @@ Point by point over the 33832 figures of the verification of scripts/verify_whol
 | energy | 0.072 | sky130_fd_sc_hd__mux2_4 tt_025C_1v80 S->X fall_power | none |
 | still edge energy | 0.064 | sky130_fd_sc_hd__lpflow_isobufsrc_8 tt_025C_1v80 SLEEP when !A fall_power | none |
 
+## CI on two cores
+
+Runs: .ci/run on clean clones, started with env -i (PATH, PDK_ROOT and PDK only), an empty HOME and EGRIS_JOBS=2, each pinned with taskset to two cores of this 8-core machine, with /usr/bin/time -v around the whole run, on 2026-12-21. The runs of 257cea6 and 34cf361 shared the machine for most of their length with each other and with other runs of two workers.
+
+| commit | cores | wall | CPU | tests (beside make ci) | end |
+| --- | --- | --- | --- | --- | --- |
+| 257cea6 | 6, 7 | 75.0 min | 129.7 CPU-min | 1207 passed, 2 xfailed, in 18.4 min | exit 0; egris SIGNOFF PASS, egris_lsbuf SIGNOFF OPEN on its capacitance row |
+| 34cf361 | 4, 5 | 74.5 min | 127.7 CPU-min | 1138 passed, 2 xfailed, in 18.0 min | exit 1, since signoff's lock check fails on the files that the lock gained after 34cf361 |
+
+The third review ran 34cf361 the same way in 45.0 minutes and 85 CPU-minutes, so this machine took 1.5 times that CPU on the same commit on this day. Both runs miss the 60 minutes of the specification here, and signoff/pending holds it as budget:ci-two-cores.
+
+Each stage's wall time comes from the section times that .ci/run prints and the times of the files that each stage of make ci writes last.
+
+| stage | 257cea6 | 34cf361 |
+| --- | --- | --- |
+| apt packages and the Python environment | 1.0 | 1.1 |
+| typical library (make lib) | 7.1 | 8.1 |
+| characterisation and liberty at ss_100C_1v60 and ff_n40C_1v95, with make test beside | 27.1 | 25.3 |
+| verification at the CI corners | 28.6 | 29.3 |
+| supply pairs: characterisation, liberty and verification (five pairs at 257cea6, one at 34cf361) | 4.6 | 1.8 |
+| verilog and check-yosys | 0.1 | 0.1 |
+| ring and check-ring | 3.0 | 4.0 |
+| sdf, check-icarus and check-upf | 0.1 | 0.1 |
+| check-paths | 1.2 | 1.4 |
+| check-header, signoff of egris, signoff of egris_lsbuf and coverage | 2.4 | 3.5 |
+| all | 75.0 | 74.5 |
+
+The cuts of this change against repeated work: a cell's plan is cut into sessions of 400 points only where it holds more than one worker's share of its corner's work, so on two workers the CI corners run in 33 characterisation sessions instead of 57 and the typical corner in 11 instead of 17, each part having loaded the models again. By the CPU that each build's cache holds, the characterisation sessions at ss_100C_1v60 and ff_n40C_1v95 took 33.1 CPU-minutes in 22 sessions in the run of 257cea6 above, against 34.7 in 40 in the run of 34cf361, and at tt_025C_1v80 13.0 in 11 against 14.3 in 17. The tests read the level shifter's leakage at tt_025C_1v80 from make lib's tables, share one session at the supply pair with tests/test_pairs.py, apply the planted swap to the clean copy so that its verification comes from the cache, read each cell's written tables once in the timed-path hand sum and build the kit facts of the typical corner once, together about 0.6 CPU-minutes. No other ngspice deck runs twice in CI: a log of every run by the hash of its deck found none that a test and a stage, or two stages, share.
+
+CPU of each stage, from a stage run of scripts/bench_stages.py at 257cea6 with EGRIS_JOBS=2 pinned to two cores, beside the runs above. It stopped at check-upf, which found no FLOW_HOME in the stage run's environment (set since ef96442, as .ci/run sets it), so the later stages are not in it.
+
+| stage | CPU min | wall min |
+| --- | --- | --- |
+| typical library | 13.5 | 7.1 |
+| characterisation, CI corners | 32.2 | 21.5 |
+| liberty, CI corners | 0.2 | 0.1 |
+| verification, CI corners | 50.3 | 30.4 |
+| characterisation, supply pairs | 3.5 | 2.3 |
+| liberty, supply pairs | 0.2 | 0.2 |
+| verification, supply pairs | 4.1 | 2.4 |
+| verilog, check-yosys, check-ring, sdf, check-icarus | 0.1 | 0.1 |
+| ring | 6.1 | 3.3 |
+
 ## Verification against its budget
 
-The design holds verification to no more CPU than characterisation, measured as the CPU of the two stages in a stage run of scripts/bench_stages.py on a clean tree. The stage run at 7b2960c, the after run of the section above, meets it: the verification sessions of the CI corners and the pair took 1,035.9 CPU seconds against 1,279.5 for characterisation, 0.81 of it, and the two stages took 38.6 CPU minutes against the budget of 40. The side-by-side run of both kinds in one pool, below, is kept beside it; at 7b2960c it gave 1.00 of characterisation's CPU and 1.13 of its ngspice iterations.
+The design holds verification to no more CPU than characterisation, and the two stages at the three CI corners to 40 CPU-minutes, both measured by the CPU of the stages in a stage run of scripts/bench_stages.py on a clean tree. The stage run at 7b2960c, the after run of the section above, met both: the verification sessions of the CI corners and the pair took 1,035.9 CPU seconds against 1,279.5 for characterisation, 0.81 of it, and the two stages took 38.6 CPU minutes.
+
+The stage run at ef96442 (scripts/bench_stages.py run on 8 workers, 2026-12-21, with no other run on the machine) misses both. Characterisation took 12.8 CPU-minutes at the typical corner, 27.8 at the other two CI corners and 3.5 at the five pairs, 44.1 in all, and verification 46.2 and 3.7, 49.9 in all, 1.13 of it. The two stages at the CI corners took 86.8 CPU-minutes. The typical library alone took 12.8 CPU-minutes against 5.9 at 7b2960c with fewer sessions, so the machine ran about twice as slowly that day. The ratio rose from 0.81 because characterisation no longer cuts every plan over 400 points into sessions that each load the models again (9 s of CPU a load): at 7b2960c its 24 extra loads had kept its CPU above verification's, whose transient work is 1.13 times characterisation's by ngspice's iteration count in the side-by-side run below. signoff/pending holds the miss as budget:verification-cpu.
+
+The stages of the stage run at ef96442, each started after the one before on 8 workers (egris bench-stages ci at ef96442, 2026-12-21 04:30 UTC):
+
+| stage | CPU min | wall min |
+| --- | --- | --- |
+| typical library | 12.8 | 3.1 |
+| characterisation, CI corners | 27.8 | 3.8 |
+| liberty, CI corners | 0.2 | 0.1 |
+| verification, CI corners | 46.2 | 6.8 |
+| characterisation, supply pairs | 3.5 | 1.0 |
+| liberty, supply pairs | 0.4 | 0.2 |
+| verification, supply pairs | 3.7 | 0.9 |
+| verilog | 0.0 | 0.0 |
+| check-yosys | 0.1 | 0.1 |
+| ring | 5.9 | 3.2 |
+| check-ring | 0.0 | 0.0 |
+| sdf | 0.1 | 0.0 |
+| check-icarus | 0.0 | 0.0 |
+| check-upf | 0.0 | 0.0 |
+| check-paths | 2.4 | 0.6 |
+| tests | 9.4 | 9.2 |
+| check-header | 0.1 | 0.0 |
+| signoff | 3.9 | 1.3 |
+| signoff, supply pairs | 0.2 | 0.1 |
+| coverage | 0.1 | 0.0 |
+| all | 116.7 | 30.7 |
+
+Run one after another, the stages take 116.7 CPU-minutes, which two cores would take 58 minutes to give with no stage left waiting; the runs of .ci/run above took 129.7 and 127.7 CPU-minutes on two cores shared with other runs.
 
 ## Characterisation against verification
 
