@@ -36,6 +36,11 @@ def model_library():
     return PDK_ROOT / PDK / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
+def kit_spinit():
+    """The kit's ngspice start-up file, which every ngspice run of the project reads as its .spiceinit."""
+    return PDK_ROOT / PDK / "libs.tech" / "ngspice" / "spinit"
+
+
 def write_atomic(path, text):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

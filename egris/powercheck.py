@@ -212,17 +212,13 @@ def spice_power(corner_name, cell, load_pf, slew_ns, period_ns):
     kit = kit_stage.load_kit(corner_name)
     deck, _ = render(kit, corner, cell, load_pf, slew_ns, period_ns)
     where = f"{cell} at {corner_name}, power check"
-    if shutil.which("ngspice") is None:
-        raise EgrisError("ngspice is not on PATH")
     workdir = paths.BUILD / "runs" / f"powercheck-{os.getpid()}"
     workdir.mkdir(parents=True, exist_ok=True)
     deck_path = workdir / "power.sp"
     log_path = workdir / "power.log"
     deck_path.write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log_path, "w") as log:
-        run = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
-                             stderr=subprocess.STDOUT, env=environment)
+        run = sessions.batch(workdir, deck_path.name, log)
     if run.returncode != 0:
         raise EgrisError(f"{where}: ngspice exited with {run.returncode}; log {log_path}")
     rail = decks.rail(kit, cell, output_of(kit, cell))

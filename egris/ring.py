@@ -1,14 +1,12 @@
 import itertools
 import json
 import math
-import os
 import resource
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
-from . import characterise, config, decks, jobs, kit as kit_stage, logic, paths
+from . import characterise, config, decks, jobs, kit as kit_stage, logic, paths, sessions
 from .errors import EgrisError
 
 CELLS_UNDER_TEST = (
@@ -289,12 +287,9 @@ def run_ring(task):
     folder.mkdir(parents=True)
     (folder / "session.sp").write_text(deck)
     log_path = folder / "session.log"
-    if shutil.which("ngspice") is None:
-        raise EgrisError("ngspice is not on PATH")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", "session.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+        result = sessions.batch(folder, "session.sp", log)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if result.returncode != 0:
         raise EgrisError(f"{where}: ngspice exited with {result.returncode}; log {log_path}")

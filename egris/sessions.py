@@ -7,6 +7,7 @@ import re
 import resource
 import shutil
 import subprocess
+from pathlib import Path
 
 from . import measure, paths
 from .errors import EgrisError
@@ -39,9 +40,34 @@ def model_hash():
     return digest.hexdigest()
 
 
+def spinit_text():
+    """The kit's ngspice start-up file as it stands; a run in any other mode is not the kit's."""
+    path = paths.kit_spinit()
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise EgrisError(f"{path}: the kit's ngspice start-up file could not be read ({error.strerror})") from None
+    if not text.strip():
+        raise EgrisError(f"{path}: the kit's ngspice start-up file is empty")
+    return text
+
+
+def batch(folder, deck_name, log=None, timeout=None):
+    """Run ngspice -b on folder/deck_name in the kit's mode: the kit's spinit is copied to folder/.spiceinit,
+    which ngspice reads from its working folder before the deck, and the run has one thread. The output goes
+    to the open file log, or, where log is None, to the result's stdout as text."""
+    if shutil.which("ngspice") is None:
+        raise EgrisError("ngspice is not on PATH")
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(spinit_text())
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    return subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=subprocess.PIPE if log is None else log,
+                          stderr=subprocess.STDOUT, env=environment, timeout=timeout, text=log is None)
+
+
 def cache_key(deck, netlist_text):
     digest = hashlib.sha256()
-    for part in (deck, netlist_text, model_hash(), ngspice_version()):
+    for part in (deck, netlist_text, model_hash(), ngspice_version(), spinit_text()):
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()
@@ -125,14 +151,10 @@ def run(deck, netlist_text, where, workdir, expected=None):
     deck_path = workdir / "session.sp"
     log_path = workdir / "session.log"
     deck_path.write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    if shutil.which("ngspice") is None:
-        raise EgrisError("ngspice is not on PATH")
     # a worker runs one ngspice at a time, so the children's count grows by this session's CPU alone
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment)
+        result = batch(workdir, deck_path.name, log)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     text = log_path.read_text(errors="replace")

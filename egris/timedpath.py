@@ -482,17 +482,13 @@ def parse_spice(text, path_nets, where, log_path):
 
 
 def ngspice(path, corner_name, stages, slew_ns, folder, where, timeout=SPICE_TIMEOUT):
-    if shutil.which("ngspice") is None:
-        raise EgrisError("ngspice is not on PATH")
     text, path_nets = deck(path, corner_name, stages, slew_ns)
     deck_path = folder / f"{path['name']}.sp"
     log_path = folder / "ngspice.log"
     deck_path.write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log_path, "w") as log:
         try:
-            run = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
-                                 stderr=subprocess.STDOUT, env=environment, timeout=timeout)
+            run = sessions.batch(folder, deck_path.name, log, timeout=timeout)
         except subprocess.TimeoutExpired:
             raise EgrisError(f"{where}: ngspice ran past {timeout} s; log {log_path}") from None
     if run.returncode != 0:

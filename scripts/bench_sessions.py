@@ -5,7 +5,6 @@
 """
 import os
 import resource
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ProcessPoolExecutor
@@ -52,10 +51,11 @@ def cpu_seconds(deck, with_counts=False):
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / "session.sp").write_text(counted(deck) if with_counts else deck)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", "session.sp"], cwd=folder, check=True, capture_output=True,
-                                text=True, env={"OMP_NUM_THREADS": "1", "PATH": os.environ["PATH"]})
+        result = sessions.batch(folder, "session.sp")
+        if result.returncode != 0:
+            raise RuntimeError(f"bench session: ngspice exited with {result.returncode}")
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        sessions.parse_log(result.stdout + result.stderr, "bench session", Path(folder) / "session.sp")
+        sessions.parse_log(result.stdout, "bench session", Path(folder) / "session.sp")
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     return (seconds, counts(result.stdout)) if with_counts else seconds
 

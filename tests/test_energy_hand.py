@@ -1,11 +1,10 @@
 """Internal energy and pin capacitance at one point against a hand-written deck and a numpy sum."""
 import contextlib
-import subprocess
 
 import numpy
 import pytest
 
-from egris import characterise, config, decks, jobs, kit, measure, paths
+from egris import characterise, config, decks, jobs, kit, measure, paths, sessions
 
 from conftest import FIXTURES
 
@@ -75,7 +74,7 @@ def hand_run(folder, cell, name, rising_input, load, stop_ns, bench=None, proces
                        ports=bench["ports"], cell=cell, output=bench["output"], load=load, stop=stop_ns,
                        currents=" ".join(f"i(v{pin})" for pin in bench["supplies"]))
     (folder / f"{name}.sp").write_text(deck)
-    subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, check=True, capture_output=True)
+    assert sessions.batch(folder, f"{name}.sp").returncode == 0
     data = read_columns(folder / f"{name}.txt", len(bench["supplies"]) + 2, stop_ns * 1e-9)
     time = data[:, 0]
     v_out = data[:, 1]

@@ -2,11 +2,10 @@
 import copy
 import json
 import re
-import subprocess
 
 import pytest
 
-from egris import characterise, grids, kit, paths, verify
+from egris import characterise, grids, kit, paths, sessions, verify
 
 from test_pairs import NARROW
 
@@ -81,8 +80,9 @@ def hand_leakage(folder, name, low, level, latch):
                        currents="\n".join(f'let current_{pin} = i(v{pin})\necho "HAND current {pin} $&current_{pin}"'
                                           for pin in volts))
     (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, check=True, capture_output=True, text=True)
-    currents, nodes = read_log(result.stdout + result.stderr, volts)
+    result = sessions.batch(folder, f"{name}.sp")
+    assert result.returncode == 0, result.stdout
+    currents, nodes = read_log(result.stdout, volts)
     return -sum(volts[pin] * currents[pin] for pin in volts) * 1e12, nodes
 
 
