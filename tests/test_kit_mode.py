@@ -48,7 +48,7 @@ def test_the_cache_key_follows_the_start_up_file(tmp_path, monkeypatch):
     assert sessions.cache_key(PROBE, "") != kit_key
 
 
-# measured at 52e8f8c on this point: ngspice's default mode gives a rise_transition 2.2% and the leakage with
+# on this point, in this test's own runs at 5bd260a, ngspice's default mode gives a rise_transition 2.2% and the leakage with
 # A high 4.57% above the kit's mode, as the held-out probe of the CI library found at this corner
 def test_the_kits_mode_and_the_default_mode_differ_as_measured(kit_facts, typical_build, tmp_path):
     facts = kit_facts(CORNER)
