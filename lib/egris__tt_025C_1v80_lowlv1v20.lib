@@ -1,5 +1,5 @@
 /* egris liberty merge at tt_025C_1v80_lowlv1v20 of 1 cells */
-/* sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4: run egris characterise tt_025C_1v80_lowlv1v20 at 28dd234, 2026-12-21 02:30 UTC */
+/* sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4: run egris characterise tt_025C_1v80_lowlv1v20 at 1da0b3e, 2026-12-21 06:38 UTC */
 library ("egris__tt_025C_1v80_lowlv1v20") {
   define (default_arc_mode, library, string);
   define (default_constraint_arc_mode, library, string);
@@ -95,14 +95,14 @@ library ("egris__tt_025C_1v80_lowlv1v20") {
     driver_waveform_rise : "ramp";
     is_level_shifter : "true";
     level_shifter_type : "LH";
-    cell_leakage_power : 0.01045646;
+    cell_leakage_power : 0.01045647;
     leakage_power () {
       when : "!A";
       value : 0.0145535;
     }
     leakage_power () {
       when : "A";
-      value : 0.00635943;
+      value : 0.00635944;
     }
     pg_pin ("LOWLVPWR") {
       pg_type : "primary_power";

@@ -19,7 +19,7 @@ module sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 (A, X);
   assign X = A;
 
   specify
-    (A +=> X) = (231, 371);
+    (A +=> X) = (231, 372);
   endspecify
 endmodule
 `endcelldefine

@@ -20,10 +20,10 @@ module sky130_fd_sc_hd__mux2_4 (A0, A1, S, X);
   assign X = (A0 & ~S) | (A1 & S);
 
   specify
-    (A0 +=> X) = (177, 294);
-    (A1 +=> X) = (177, 294);
-    if (A0 == 1'b0 && A1 == 1'b1) (S +=> X) = (174, 305);
-    if (A0 == 1'b1 && A1 == 1'b0) (S -=> X) = (225, 329);
+    (A0 +=> X) = (177, 295);
+    (A1 +=> X) = (177, 295);
+    if (A0 == 1'b0 && A1 == 1'b1) (S +=> X) = (174, 306);
+    if (A0 == 1'b1 && A1 == 1'b0) (S -=> X) = (225, 331);
   endspecify
 endmodule
 `endcelldefine
