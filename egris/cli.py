@@ -56,6 +56,8 @@ def main(argv=None):
     command.add_argument("--cells", nargs="*")
     command.add_argument("--corners", nargs="+", required=True)
     command.add_argument("--report")
+    command.add_argument("--before", help="an earlier build folder, whose ratios the report sets beside these")
+    command.add_argument("--before-label", help="the run that made the earlier build, as the report names it")
 
     command = commands.add_parser("ring", help="run the ring bench, or solve and check its stored runs")
     command.add_argument("action", choices=("run", "solve", "check"))
@@ -136,7 +138,10 @@ def _run(arguments):
         from . import verify
         for corner in arguments.corners:
             config.corner(corner)
-        summary = verify.verify(_cells(arguments.cells), arguments.corners, arguments.report)
+        if arguments.before and not arguments.report:
+            raise EgrisError("--before sets an earlier build beside the report, so it needs --report")
+        summary = verify.verify(_cells(arguments.cells), arguments.corners, arguments.report, arguments.before,
+                                arguments.before_label)
         missed = verify.misses(summary)
         for cell, corner, record in missed:
             print(f"egris verify: MISS {cell} {corner} {record['table']}: {record['ratio']:.2f} of the bound "

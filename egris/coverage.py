@@ -57,6 +57,7 @@ def read_signoff(build, corners):
         raise EgrisError(f"{where}: no inputs")
 
     medians = {}
+    arcs = read_arcs(report, corners, where)
     for corner in corners:
         key = f"kit_median_error_{corner}_plain_pct"
         if key not in figures:
@@ -64,8 +65,41 @@ def read_signoff(build, corners):
         if not _number(figures[key]):
             raise EgrisError(f"{where}: figure {key} is {figures[key]!r}, not a finite number")
         medians[corner] = float(figures[key])
-    return {"version": report["version"], "verdict": report["verdict"], "medians": medians, "inputs": inputs,
-            "path": where}
+    return {"version": report["version"], "verdict": report["verdict"], "medians": medians, "arcs": arcs,
+            "inputs": inputs, "path": where}
+
+
+def read_arcs(report, corners, where):
+    """The largest difference of each corner between a delay or slew table and signoff's ngspice run of
+    it, against the slowest side state that signoff simulated."""
+    checks = report.get("checks")
+    arcs = checks.get("arcs") if isinstance(checks, dict) else None
+    items = arcs.get("items") if isinstance(arcs, dict) else None
+    if not isinstance(items, list):
+        raise EgrisError(f"{where}: no items of the arcs check")
+    worst = {}
+    for item in items:
+        name = item.get("name") if isinstance(item, dict) else None
+        if not isinstance(name, str):
+            raise EgrisError(f"{where}: an arcs item without a name")
+        fields = name.split("/")
+        if len(fields) < 3 or fields[1] not in corners or fields[2] not in ("delay", "slew"):
+            continue
+        table, simulated = item.get("table_ps"), item.get("ngspice_ps")
+        if not _number(table):
+            raise EgrisError(f"{where}: arcs item {name} has table_ps {table!r}, not a finite number")
+        if not isinstance(simulated, list) or not simulated or not all(_number(value) and value > 0
+                                                                      for value in simulated):
+            raise EgrisError(f"{where}: arcs item {name} has ngspice_ps {simulated!r}, not a list of positive times")
+        slowest = max(simulated)
+        error = relative_error(table, slowest)
+        if fields[1] not in worst or abs(error) > abs(worst[fields[1]]["error_pct"]):
+            worst[fields[1]] = {"name": name, "table_ps": float(table), "ngspice_ps": float(slowest),
+                                "error_pct": error}
+    missing = [corner for corner in corners if corner not in worst]
+    if missing:
+        raise EgrisError(f"{where}: no delay or slew item of the arcs check at {', '.join(missing)}")
+    return worst
 
 
 # merged liberty
@@ -226,7 +260,11 @@ def _runs(merge):
     return "<br>".join(f"{run}, for {', '.join(cells)}" for run, cells in merge["runs"].items())
 
 
-def markdown(signoff, merges, verifications, histograms, build, command):
+def _signed(value, digits=2):
+    return f"{value:+.{digits}f}"
+
+
+def markdown(signoff, merges, verifications, histograms, build, command, before=None):
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     signoff_folder = paths.relative(Path(build) / SIGNOFF)
     corners = list(histograms)
@@ -249,6 +287,20 @@ def markdown(signoff, merges, verifications, histograms, build, command):
         merge = merges[corner]
         lines.append(f"| {corner} | {signoff['medians'][corner]:.2f} | signoff {signoff['version']} "
                      f"| {merge['path']} ({merge['cells']} cells) | {_runs(merge)} |")
+
+    lines += [
+        "", "## Largest difference in signoff's arcs check", "",
+        "signoff runs ngspice at one grid point and one point between grid points of every delay and slew table, "
+        "at each side state that the arc's condition allows. Each row gives the item of that corner whose table "
+        "value lies furthest from the slowest of those runs, as (table_ps - ngspice_ps) / ngspice_ps, from the "
+        f"table_ps and ngspice_ps of the items in {signoff['path']}.", "",
+        "| corner | item | table (ps) | ngspice, slowest state (ps) | difference (%) |",
+        "| --- | --- | --- | --- | --- |",
+    ]
+    for corner in corners:
+        worst = signoff["arcs"][corner]
+        lines.append(f"| {corner} | {worst['name']} | {worst['table_ps']:.2f} | {worst['ngspice_ps']:.2f} "
+                     f"| {_signed(worst['error_pct'])} |")
 
     lines += [
         "", "## Worst verification ratio", "",
@@ -280,18 +332,70 @@ def markdown(signoff, merges, verifications, histograms, build, command):
         f"The histograms are drawn to {paths.relative(plot_path(build, 'CORNER'))}, one file per corner. They are "
         "build outputs and are not committed.", "",
     ]
+    if before is not None:
+        lines += change_section(signoff, merges, verifications, before, corners)
     return "\n".join(lines)
 
 
-def write(corners=CORNERS, cells=None, build=None, report=None, command="python -m egris.coverage"):
+def change_section(signoff, merges, verifications, before, corners):
+    """The figures above beside those of an earlier build, read from that build's files in the same way."""
+    earlier = before["signoff"]
+    lines = [
+        "## Change from an earlier build", "",
+        f"The earlier build is {before['label']}, read from {before['folder']}: signoff {earlier['version']} "
+        f"({earlier['verdict']}) in {earlier['path']}, and the verification records beside it. Its merged "
+        "libraries must have the SHA-256 that its signoff run recorded.", "",
+        "| corner | median error before (%) | after (%) | change (points) | characterise run before |",
+        "| --- | --- | --- | --- | --- |",
+    ]
+    for corner in corners:
+        then, now = earlier["medians"][corner], signoff["medians"][corner]
+        lines.append(f"| {corner} | {then:.2f} | {now:.2f} | {_signed(now - then)} "
+                     f"| {_runs(before['merges'][corner])} |")
+    lines += [
+        "", "| corner | arcs item before | difference before (%) | arcs item after | difference after (%) |",
+        "| --- | --- | --- | --- | --- |",
+    ]
+    for corner in corners:
+        then, now = earlier["arcs"][corner], signoff["arcs"][corner]
+        lines.append(f"| {corner} | {then['name']} | {_signed(then['error_pct'])} | {now['name']} "
+                     f"| {_signed(now['error_pct'])} |")
+    lines += [
+        "", "| cell | corner | worst ratio before | table before | worst ratio after | table after | change |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    earlier_verify = {(item["cell"], item["corner"]): item for item in before["verifications"]}
+    for item in verifications:
+        then = earlier_verify[(item["cell"], item["corner"])]
+        lines.append(f"| {item['cell']} | {item['corner']} | {then['ratio']:.2f} | {then['table']} "
+                     f"| {item['ratio']:.2f} | {item['table']} | {_signed(item['ratio'] - then['ratio'])} |")
+    runs = sorted({item["run"] for item in before["verifications"]})
+    lines += ["", f"Verify runs before: {'; '.join(runs)}.", ""]
+    return lines
+
+
+def read_build(build, corners, cells):
+    signoff = read_signoff(build, corners)
+    merges = {corner: read_merge(build, corner, signoff) for corner in corners}
+    verifications = [read_verify(build, corner, cell) for corner in corners for cell in cells]
+    return signoff, merges, verifications
+
+
+def write(corners=CORNERS, cells=None, build=None, report=None, command="python -m egris.coverage", before=None,
+          before_label=None):
     build = Path(build or paths.BUILD)
     report = Path(report or paths.ROOT / "reports" / "coverage.md")
     cells = list(cells or config.cells())
 
     # every input is read before anything is written
-    signoff = read_signoff(build, corners)
-    merges = {corner: read_merge(build, corner, signoff) for corner in corners}
-    verifications = [read_verify(build, corner, cell) for corner in corners for cell in cells]
+    signoff, merges, verifications = read_build(build, corners, cells)
+    earlier = None
+    if before is not None:
+        if not before_label:
+            raise EgrisError("an earlier build needs a label that names its run")
+        then = read_build(before, corners, cells)
+        earlier = {"signoff": then[0], "merges": then[1], "verifications": then[2], "label": before_label,
+                   "folder": str(before)}
     histograms = {}
     for corner in corners:
         reference = read_reference(build, corner)
@@ -299,7 +403,7 @@ def write(corners=CORNERS, cells=None, build=None, report=None, command="python 
 
     for corner, histogram in histograms.items():
         draw(corner, histogram["counts"], histogram["rows"], plot_path(build, corner))
-    paths.write_atomic(report, markdown(signoff, merges, verifications, histograms, build, command))
+    paths.write_atomic(report, markdown(signoff, merges, verifications, histograms, build, command, earlier))
     return report
 
 
@@ -309,12 +413,15 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=CORNERS)
     parser.add_argument("--build", help="the build folder (default build)")
     parser.add_argument("--report", help="the report to write (default reports/coverage.md)")
+    parser.add_argument("--before", help="an earlier build folder, whose figures are set beside these")
+    parser.add_argument("--before-label", help="the run that made the earlier build, as the report names it")
     arguments = parser.parse_args(argv)
     command = " ".join(["python -m egris.coverage", *(argv if argv is not None else sys.argv[1:])])
     try:
         for corner in arguments.corners:
             config.corner(corner)
-        path = write(arguments.corners, build=arguments.build, report=arguments.report, command=command)
+        path = write(arguments.corners, build=arguments.build, report=arguments.report, command=command,
+                     before=arguments.before and Path(arguments.before), before_label=arguments.before_label)
     except EgrisError as error:
         print(f"egris coverage: error: {error}", file=sys.stderr)
         return 2

@@ -1,4 +1,6 @@
 import json
+import math
+from pathlib import Path
 
 from . import characterise, decks, grids, interp, liberty, logic, paths
 from .errors import EgrisError
@@ -144,7 +146,15 @@ def session_tasks(cell, corner):
     return group, (slews, loads, extra)
 
 
-def verify(cells, corners, report=None):
+def verify(cells, corners, report=None, before=None, before_label=None):
+    # the earlier build is read first, so that a missing file fails before any simulation
+    earlier = None
+    if before is not None:
+        if not before_label:
+            raise EgrisError("an earlier build needs a label that names its run")
+        earlier = {"label": before_label, "folder": str(before),
+                   "results": {(cell, corner): earlier_result(before, cell, corner)
+                               for corner in corners for cell in cells}}
     tasks, context = [], []
     for corner in corners:
         for cell in cells:
@@ -171,8 +181,32 @@ def verify(cells, corners, report=None):
         raise EgrisError(f"verification compared {len(summary)} cell and corner pairs, "
                          f"not {len(cells) * len(corners)}")
     if report:
-        paths.write_atomic(report, markdown(summary))
+        paths.write_atomic(report, markdown(summary, earlier))
     return summary
+
+
+def earlier_result(build, cell, corner):
+    """The run and the ratio of each table of an earlier verification of the cell and corner."""
+    path = Path(build) / "verify" / corner / f"{cell}.json"
+    where = paths.relative(path)
+    try:
+        result = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise EgrisError(f"{where}: file not found") from None
+    except (OSError, ValueError) as error:
+        raise EgrisError(f"{where}: not readable JSON ({error})") from None
+    if not isinstance(result, dict) or result.get("cell") != cell or result.get("corner") != corner:
+        raise EgrisError(f"{where}: not the verification of {cell} at {corner}")
+    if not isinstance(result.get("run"), str) or not isinstance(result.get("records"), list) or not result["records"]:
+        raise EgrisError(f"{where}: no run or no records")
+    ratios = {}
+    for record in result["records"]:
+        ratio = record.get("ratio") if isinstance(record, dict) else None
+        if not isinstance(record, dict) or not isinstance(record.get("table"), str) or isinstance(ratio, bool) \
+                or not isinstance(ratio, (int, float)) or not math.isfinite(ratio):
+            raise EgrisError(f"{where}: a record without a table name or a finite ratio")
+        ratios[record["table"]] = float(ratio)
+    return {"run": result["run"], "ratios": ratios}
 
 
 def _unit(kind):
@@ -188,7 +222,7 @@ def _result(record):
     return f"{verdict}, below the floor" if record["below_floor"] else verdict
 
 
-def markdown(summary):
+def markdown(summary, earlier=None):
     lines = ["# Verification against direct ngspice runs", "",
              "Each table of the written Liberty file, read back and interpolated as OpenSTA does, against direct "
              "runs at one point inside every rectangle of its grid (0.3 of each interval in log space). A first run "
@@ -199,15 +233,27 @@ def markdown(summary):
              f"5% or {BOUNDS['energy'][1] * 1000:g} fJ for energy and 5% or {BOUNDS['leakage'][1] * 1000:g} pW "
              "for leakage. A table whose simulated values all lie within the floor would pass a table of zeros, "
              "so it is marked as below the floor.", ""]
+    if earlier:
+        lines += [f"Each table's ratio is set beside the ratio of the same table in {earlier['label']}, read "
+                  f"from {earlier['folder']}. A table that the earlier run did not compare reads none.", ""]
     for result in summary:
-        lines += [f"## {result['cell']} at {result['corner']}", "", f"Run: {result['run']}.", "",
-                  "| table | points | worst error | simulated there | ratio | result |",
-                  "| --- | --- | --- | --- | --- | --- |"]
+        lines += [f"## {result['cell']} at {result['corner']}", "", f"Run: {result['run']}."]
+        header = "| table | points | worst error | simulated there | ratio | result |"
+        if earlier:
+            before = earlier["results"][(result["cell"], result["corner"])]
+            lines.append(f"Before: {before['run']}.")
+            header += " ratio before | change |"
+        lines += ["", header, "|" + " --- |" * (header.count("|") - 1)]
         for record in result["records"]:
             unit = _unit(record["kind"])
-            lines.append(f"| {record['table']} | {record['points']} | {_scaled(record['kind'], record['error']):+.3f} {unit} "
-                         f"| {_scaled(record['kind'], record['simulated']):.3f} {unit} | {record['ratio']:.2f} "
-                         f"| {_result(record)} |")
+            row = (f"| {record['table']} | {record['points']} | {_scaled(record['kind'], record['error']):+.3f} {unit} "
+                   f"| {_scaled(record['kind'], record['simulated']):.3f} {unit} | {record['ratio']:.2f} "
+                   f"| {_result(record)} |")
+            if earlier:
+                then = before["ratios"].get(record["table"])
+                row += (" none | none |" if then is None
+                        else f" {then:.2f} | {record['ratio'] - then:+.2f} |")
+            lines.append(row)
         lines.append("")
     return "\n".join(lines)
 

@@ -107,6 +107,15 @@ def test_verify_that_compares_nothing_fails(narrow, tmp_path, capsys, monkeypatc
     assert not report.exists()
 
 
+def test_verify_with_an_earlier_build_needs_a_report_and_a_label(tmp_path, capsys):
+    code, err = run(["verify", "--corners", "tt_025C_1v80", "--before", str(tmp_path)], capsys)
+    assert code == 2 and "needs --report" in err
+    code, err = run(["verify", "--corners", "tt_025C_1v80", "--before", str(tmp_path), "--report",
+                     str(tmp_path / "verify.md")], capsys)
+    assert code == 2 and "needs a label" in err
+    assert not (tmp_path / "verify.md").exists()
+
+
 # ring run
 
 CLKINV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"

@@ -191,3 +191,89 @@ def test_report_holds_the_hand_figures_and_the_plots_exist(build, tmp_path):
         plot = build / "coverage" / f"kit_error.{corner}.png"
         assert plot.stat().st_size > 0
         assert plot.read_bytes().startswith(b"\x89PNG")
+
+
+# signoff's arcs items
+
+def arcs_items(build):
+    return json.loads((build / REPORT).read_text())["checks"]["arcs"]["items"]
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_largest_arcs_difference_against_the_slowest_state_matches_a_hand_sum(build, order):
+    report = json.loads((build / REPORT).read_text())
+    if order == "reversed":
+        report["checks"]["arcs"]["items"].reverse()
+    worst = coverage.read_arcs(report, CORNERS, "hand")
+    # tt: 50 against 47 (+6.38%), ahead of 100 against the slower of 98 and 104 (-3.85%), and of 100 against
+    # 101, which would be +8.70% against the faster state's 92
+    assert worst["tt_025C_1v80"]["name"] == "sky130_fd_sc_hd__inv_2/tt_025C_1v80/slew/A-Y/fall"
+    assert worst["tt_025C_1v80"]["error_pct"] == pytest.approx(100 * 3 / 47)
+    # ss: 80 against 84.5 (-5.33%) is further than 200 against 196 (+2.04%); the ff item is left out
+    assert worst["ss_100C_1v60"]["name"] == "sky130_fd_sc_hd__inv_2/ss_100C_1v60/slew/A-Y/fall/between"
+    assert worst["ss_100C_1v60"]["error_pct"] == pytest.approx(-100 * 4.5 / 84.5)
+    assert worst["ss_100C_1v60"]["ngspice_ps"] == 84.5
+    assert set(worst) == set(CORNERS)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda report: report.update(checks={}), "no items of the arcs check"),
+    (lambda report: report["checks"]["arcs"].pop("items"), "no items of the arcs check"),
+    (lambda report: report["checks"]["arcs"]["items"][1].update(table_ps="100"), "table_ps '100'"),
+    (lambda report: report["checks"]["arcs"]["items"][1].update(ngspice_ps=[]), "ngspice_ps"),
+    (lambda report: report["checks"]["arcs"]["items"][1].update(ngspice_ps=[98.0, 0.0]), "ngspice_ps"),
+    (lambda report: report["checks"]["arcs"]["items"][1].pop("name"), "without a name"),
+    (lambda report: report["checks"]["arcs"].update(items=report["checks"]["arcs"]["items"][:5]),
+     "no delay or slew item of the arcs check at ss_100C_1v60"),
+])
+def test_garbled_arcs_items_fail(build, tmp_path, change, words):
+    rewrite(change)(build / REPORT)
+    with pytest.raises(EgrisError, match=words):
+        coverage.write(CORNERS, CELLS, build, tmp_path / "coverage.md")
+    assert not (tmp_path / "coverage.md").exists()
+
+
+def test_report_holds_the_arcs_rows(build, tmp_path):
+    text = coverage.write(CORNERS, CELLS, build, tmp_path / "coverage.md").read_text()
+    assert "| tt_025C_1v80 | sky130_fd_sc_hd__inv_2/tt_025C_1v80/slew/A-Y/fall | 50.00 | 47.00 | +6.38 |" in text
+    assert "| ss_100C_1v60 | sky130_fd_sc_hd__inv_2/ss_100C_1v60/slew/A-Y/fall/between | 80.00 | 84.50 | -5.33 |" in text
+    assert "## Change from an earlier build" not in text
+
+
+# an earlier build beside this one
+
+@pytest.fixture
+def earlier(build, tmp_path):
+    folder = tmp_path / "earlier"
+    shutil.copytree(build, folder)
+    rewrite(lambda data: data["figures"].update(kit_median_error_tt_025C_1v80_plain_pct=10.0))(folder / REPORT)
+    rewrite(lambda data: data["checks"]["arcs"]["items"][3].update(table_ps=120.0))(folder / REPORT)
+    rewrite(lambda data: data["records"][0].update(ratio=0.4))(folder / INV_VERIFY)
+    rewrite(lambda data: data.update(run="egris verify tt_025C_1v80 at 0a0b0c0, 2026-12-18 10:00 UTC"))(folder / INV_VERIFY)
+    return folder
+
+
+def test_change_section_sets_each_figure_beside_the_earlier_one(build, earlier, tmp_path):
+    text = coverage.write(CORNERS, CELLS, build, tmp_path / "coverage.md", before=earlier,
+                          before_label="make ci at 0a0b0c0").read_text()
+    section = text.split("## Change from an earlier build")[1]
+    assert "The earlier build is make ci at 0a0b0c0" in section
+    # 8.91 now against 10.00 before
+    assert "| tt_025C_1v80 | 10.00 | 8.91 | -1.09 |" in section
+    assert "| ss_100C_1v60 | 15.57 | 15.57 | +0.00 |" in section
+    # before, nand2_1's slew of 120 against the slower 101 was furthest (+18.81%)
+    assert ("| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1/tt_025C_1v80/slew/A-Y/rise | +18.81 "
+            "| sky130_fd_sc_hd__inv_2/tt_025C_1v80/slew/A-Y/fall | +6.38 |") in section
+    # inv_2 at tt: cell_rise at 0.82 now; before, it read 0.4 and rise_power's 0.47 was the worst
+    assert ("| sky130_fd_sc_hd__inv_2 | tt_025C_1v80 | 0.47 | A->Y rise_power | 0.82 | A->Y cell_rise | +0.35 |"
+            in section)
+    assert "egris verify tt_025C_1v80 at 0a0b0c0, 2026-12-18 10:00 UTC" in section
+
+
+def test_a_missing_earlier_file_or_label_fails(build, earlier, tmp_path):
+    with pytest.raises(EgrisError, match="label"):
+        coverage.write(CORNERS, CELLS, build, tmp_path / "coverage.md", before=earlier)
+    (earlier / INV_VERIFY).unlink()
+    with pytest.raises(EgrisError, match="sky130_fd_sc_hd__inv_2.json: file not found"):
+        coverage.write(CORNERS, CELLS, build, tmp_path / "coverage.md", before=earlier, before_label="earlier")
+    assert not (tmp_path / "coverage.md").exists()

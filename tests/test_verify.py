@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from egris import liberty, paths, verify
@@ -130,3 +132,52 @@ def test_a_table_wholly_below_the_floor_is_named(values, below):
     assert record["pass"] and record["below_floor"] == below
     summary = [{"cell": "cell", "corner": "tt_025C_1v80", "run": "run", "records": [record]}]
     assert ("pass, below the floor" in verify.markdown(summary)) == below
+
+
+# an earlier verification beside this one
+
+def _record(table, ratio):
+    return {"table": table, "kind": "delay", "points": 4, "ratio": ratio, "error": 0.001, "simulated": 0.1,
+            "pass": ratio <= 1.0, "below_floor": False}
+
+
+def _earlier(folder, records, cell="cell", corner="tt_025C_1v80"):
+    path = folder / "verify" / corner / f"{cell}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"cell": cell, "corner": corner, "run": "egris verify tt_025C_1v80 at 0a0b0c0",
+                                "records": records}))
+
+
+def test_the_ratio_before_stands_beside_each_table(tmp_path):
+    _earlier(tmp_path, [_record("A->Y cell_rise", 0.62), _record("A->Y cell_fall", 0.30)])
+    earlier = {"label": "make ci at 0a0b0c0", "folder": str(tmp_path),
+               "results": {("cell", "tt_025C_1v80"): verify.earlier_result(tmp_path, "cell", "tt_025C_1v80")}}
+    summary = [{"cell": "cell", "corner": "tt_025C_1v80", "run": "egris verify tt_025C_1v80 at 1a1b1c1",
+                "records": [_record("A->Y cell_fall", 0.41), _record("A->Y cell_rise", 0.55),
+                            _record("A->Y rise_transition", 0.2)]}]
+    text = verify.markdown(summary, earlier)
+    assert "Before: egris verify tt_025C_1v80 at 0a0b0c0." in text
+    assert "| A->Y cell_fall | 4 | +1.000 ps | 100.000 ps | 0.41 | pass | 0.30 | +0.11 |" in text
+    assert "| A->Y cell_rise | 4 | +1.000 ps | 100.000 ps | 0.55 | pass | 0.62 | -0.07 |" in text
+    assert "| A->Y rise_transition | 4 | +1.000 ps | 100.000 ps | 0.20 | pass | none | none |" in text
+    assert "ratio before" not in verify.markdown(summary)
+
+
+@pytest.mark.parametrize("records, words", [
+    (None, "file not found"),
+    ([], "no run or no records"),
+    ([_record("A->Y cell_rise", float("nan"))], "finite ratio"),
+    ([{"ratio": 0.2}], "finite ratio"),
+])
+def test_a_missing_or_garbled_earlier_verification_fails(tmp_path, records, words):
+    if records is not None:
+        _earlier(tmp_path, records)
+    with pytest.raises(EgrisError, match=words):
+        verify.earlier_result(tmp_path, "cell", "tt_025C_1v80")
+
+
+def test_an_earlier_build_fails_before_any_simulation(tmp_path):
+    with pytest.raises(EgrisError, match="label"):
+        verify.verify(["cell"], ["tt_025C_1v80"], tmp_path / "verify.md", before=tmp_path)
+    with pytest.raises(EgrisError, match="cell.json: file not found"):
+        verify.verify(["cell"], ["tt_025C_1v80"], tmp_path / "verify.md", before=tmp_path, before_label="earlier")
