@@ -41,7 +41,9 @@ The maximum time step is a four-hundredth of the window at every point. A point 
 
 Each supply and input source drives a charge meter, a B-source that copies its current into 1 pF with a 1e12 ohm bleed. The meter is integrated by the simulator in the same steps as the circuit, so the charge balances to the step. At the operating point the bleed carries the source's whole current, and its time constant of 1 s holds that current through a window of nanoseconds, so the meter reads the charge drawn above the draw before the edge. Leakage is taken out there and nowhere else: a stand-in cell drawing a steady 1 uA beside a 9 fC pulse gives the pulse's 16.2 fJ within 1% (tests/test_deck_runs.py), where subtracting the leakage again would have cost about 1.8 fJ a nanosecond. Summing the sampled currents after the run does not: at 0.4 pF the internal energy of clkinvkapwr_2 came out 11.08 fJ against 13.02 fJ from a 1 ps hand-run deck (tests/test_energy_hand.py).
 
-Sessions run one a worker in a local process pool, each in its own folder build/runs/PID-worker-N with ``set num_threads=1`` and OMP_NUM_THREADS=1. A result is cached as build/cache/HASH.json under the SHA-256 of the rendered deck, the netlist text, the content of every file of the combined model library and the ngspice version line. An ngspice error, a failed ``meas``, a missing or unparsed value, or an unsettled point stops the stage with the cell, corner, point and log path, and caches nothing. The deck and log of a failed session are copied to build/runs/failed/KEY (the first 16 hex digits of the cache key), and that is the log named, because the next session reuses the worker folder. The first failure stops the pool from starting further sessions.
+Sessions run one a worker in a local process pool, each in its own folder build/runs/PID-worker-N with ``set num_threads=1`` and OMP_NUM_THREADS=1. A result is cached as build/cache/HASH.json under the SHA-256 of the rendered deck, the netlist text, the content of every file of the combined model library, the ngspice version line and the text of the kit's ngspice start-up file. An ngspice error, a failed ``meas``, a missing or unparsed value, or an unsettled point stops the stage with the cell, corner, point and log path, and caches nothing. The deck and log of a failed session are copied to build/runs/failed/KEY (the first 16 hex digits of the cache key), and that is the log named, because the next session reuses the worker folder. The first failure stops the pool from starting further sessions.
+
+Every ngspice run of the project reads the kit's own start-up file, libs.tech/ngspice/spinit, which sets ``ngbehavior=hsa`` (HSPICE compatibility, which the file's comment gives as the BSIM treatment of ``nf`` against ``W``) and ``ng_nomodcheck``. egris.sessions.batch copies the file unchanged from the kit into the run folder as .spiceinit, which ngspice reads from its working folder before the deck, and every stage and script runs ngspice through it: characterisation, verification, leakage, the power check, the ring, timed paths, scripts/bench_sessions.py and the hand decks of the tests. A missing or empty file stops the run. ``signoff`` runs its own simulations in the same mode. The default mode reads the same models differently. On one point of clkinvkapwr_2 at ff_n40C_1v95 (A falling in 0.15 ns into 20 fF) it gives a rise_transition 2.2% longer and the leakage with A high 4.57% higher than the kit's mode (tests/test_kit_mode.py).
 
 Level shifter and supply pairs
 ------------------------------
