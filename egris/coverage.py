@@ -18,6 +18,8 @@ from .errors import EgrisError
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
 HEADER = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 SIGNOFF = Path("signoff") / "egris"
+# the bound that signoff states for its arcs check: 5% of ngspice or 2 ps, whichever is larger
+ARCS_SHARE, ARCS_FLOOR_PS = 0.05, 2.0
 
 # bins hold their lower edge, so a value on an edge counts in the bin above it
 EDGES = [float(edge) for edge in range(-50, 51, 5)]
@@ -70,8 +72,8 @@ def read_signoff(build, corners):
 
 
 def read_arcs(report, corners, where):
-    """The largest difference of each corner between a delay or slew table and signoff's ngspice run of
-    it, against the slowest side state that signoff simulated."""
+    """The item of each corner whose delay or slew table lies furthest from signoff's ngspice run of it, as a
+    share of the bound that signoff states (5% or 2 ps), against the slowest side state that it simulated."""
     checks = report.get("checks")
     arcs = checks.get("arcs") if isinstance(checks, dict) else None
     items = arcs.get("items") if isinstance(arcs, dict) else None
@@ -88,14 +90,16 @@ def read_arcs(report, corners, where):
         table, simulated = item.get("table_ps"), item.get("ngspice_ps")
         if not _number(table):
             raise EgrisError(f"{where}: arcs item {name} has table_ps {table!r}, not a finite number")
-        if not isinstance(simulated, list) or not simulated or not all(_number(value) and value > 0
-                                                                      for value in simulated):
-            raise EgrisError(f"{where}: arcs item {name} has ngspice_ps {simulated!r}, not a list of positive times")
+        if not isinstance(simulated, list) or not simulated or not all(_number(value) for value in simulated):
+            raise EgrisError(f"{where}: arcs item {name} has ngspice_ps {simulated!r}, not a list of finite times")
+
+        # a delay can be negative where a slow input drives a fast output, so shares are taken of its size
         slowest = max(simulated)
-        error = relative_error(table, slowest)
-        if fields[1] not in worst or abs(error) > abs(worst[fields[1]]["error_pct"]):
+        difference = table - slowest
+        share = abs(difference) / max(ARCS_SHARE * abs(slowest), ARCS_FLOOR_PS)
+        if fields[1] not in worst or share > worst[fields[1]]["share"]:
             worst[fields[1]] = {"name": name, "table_ps": float(table), "ngspice_ps": float(slowest),
-                                "error_pct": error}
+                                "difference_ps": difference, "share": share}
     missing = [corner for corner in corners if corner not in worst]
     if missing:
         raise EgrisError(f"{where}: no delay or slew item of the arcs check at {', '.join(missing)}")
@@ -291,16 +295,16 @@ def markdown(signoff, merges, verifications, histograms, build, command, before=
     lines += [
         "", "## Largest difference in signoff's arcs check", "",
         "signoff runs ngspice at one grid point and one point between grid points of every delay and slew table, "
-        "at each side state that the arc's condition allows. Each row gives the item of that corner whose table "
-        "value lies furthest from the slowest of those runs, as (table_ps - ngspice_ps) / ngspice_ps, from the "
-        f"table_ps and ngspice_ps of the items in {signoff['path']}.", "",
-        "| corner | item | table (ps) | ngspice, slowest state (ps) | difference (%) |",
-        "| --- | --- | --- | --- | --- |",
+        "at each side state that the arc's condition allows, and states its bound as 5% or 2 ps. Each row gives the "
+        "item of that corner whose table value lies furthest from the slowest of those runs, as a share of that "
+        f"bound, from the table_ps and ngspice_ps of the items in {signoff['path']}.", "",
+        "| corner | item | table (ps) | ngspice, slowest state (ps) | difference (ps) | of the bound |",
+        "| --- | --- | --- | --- | --- | --- |",
     ]
     for corner in corners:
         worst = signoff["arcs"][corner]
         lines.append(f"| {corner} | {worst['name']} | {worst['table_ps']:.2f} | {worst['ngspice_ps']:.2f} "
-                     f"| {_signed(worst['error_pct'])} |")
+                     f"| {_signed(worst['difference_ps'])} | {worst['share']:.2f} |")
 
     lines += [
         "", "## Worst verification ratio", "",
@@ -353,13 +357,13 @@ def change_section(signoff, merges, verifications, before, corners):
         lines.append(f"| {corner} | {then:.2f} | {now:.2f} | {_signed(now - then)} "
                      f"| {_runs(before['merges'][corner])} |")
     lines += [
-        "", "| corner | arcs item before | difference before (%) | arcs item after | difference after (%) |",
+        "", "| corner | arcs item before | of the bound before | arcs item after | of the bound after |",
         "| --- | --- | --- | --- | --- |",
     ]
     for corner in corners:
         then, now = earlier["arcs"][corner], signoff["arcs"][corner]
-        lines.append(f"| {corner} | {then['name']} | {_signed(then['error_pct'])} | {now['name']} "
-                     f"| {_signed(now['error_pct'])} |")
+        lines.append(f"| {corner} | {then['name']} ({_signed(then['difference_ps'])} ps) | {then['share']:.2f} "
+                     f"| {now['name']} ({_signed(now['difference_ps'])} ps) | {now['share']:.2f} |")
     lines += [
         "", "| cell | corner | worst ratio before | table before | worst ratio after | table after | change |",
         "| --- | --- | --- | --- | --- | --- | --- |",

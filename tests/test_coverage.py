@@ -205,15 +205,30 @@ def test_largest_arcs_difference_against_the_slowest_state_matches_a_hand_sum(bu
     if order == "reversed":
         report["checks"]["arcs"]["items"].reverse()
     worst = coverage.read_arcs(report, CORNERS, "hand")
-    # tt: 50 against 47 (+6.38%), ahead of 100 against the slower of 98 and 104 (-3.85%), and of 100 against
-    # 101, which would be +8.70% against the faster state's 92
+    # tt: 50 against 47 is 3 ps over a bound of 2.35 ps (1.28), ahead of 100 against the slower of 98 and 104
+    # (4 ps over 5.2 ps, 0.77), of 30 against 31 (1 ps over the 2 ps floor, 0.5) and of 100 against 101
+    # (0.20), which against the faster state's 92 would be 8 ps over 4.6 ps (1.74)
     assert worst["tt_025C_1v80"]["name"] == "sky130_fd_sc_hd__inv_2/tt_025C_1v80/slew/A-Y/fall"
-    assert worst["tt_025C_1v80"]["error_pct"] == pytest.approx(100 * 3 / 47)
-    # ss: 80 against 84.5 (-5.33%) is further than 200 against 196 (+2.04%); the ff item is left out
+    assert worst["tt_025C_1v80"]["share"] == pytest.approx(3 / 2.35)
+    assert worst["tt_025C_1v80"]["difference_ps"] == pytest.approx(3.0)
+    # ss: 80 against 84.5 (4.5 ps over 4.225 ps, 1.07) is further than 200 against 196 (4 ps over 9.8 ps);
+    # the ff item is left out
     assert worst["ss_100C_1v60"]["name"] == "sky130_fd_sc_hd__inv_2/ss_100C_1v60/slew/A-Y/fall/between"
-    assert worst["ss_100C_1v60"]["error_pct"] == pytest.approx(-100 * 4.5 / 84.5)
+    assert worst["ss_100C_1v60"]["share"] == pytest.approx(4.5 / 4.225)
     assert worst["ss_100C_1v60"]["ngspice_ps"] == 84.5
     assert set(worst) == set(CORNERS)
+
+
+def test_a_negative_delay_is_compared_over_its_size():
+    report = {"checks": {"arcs": {"items": [
+        {"name": "sky130_fd_sc_hd__inv_2/tt_025C_1v80/delay/A-Y/fall/between", "table_ps": -12.0,
+         "ngspice_ps": [-13.0, -14.0]},
+        {"name": "sky130_fd_sc_hd__inv_2/tt_025C_1v80/delay/A-Y/rise", "table_ps": 41.0, "ngspice_ps": [40.0]}]}}}
+    worst = coverage.read_arcs(report, ["tt_025C_1v80"], "hand")["tt_025C_1v80"]
+    # -12 against the slower -13 is 1 ps over the 2 ps floor (0.5); 41 against 40 is 1 ps over 2 ps as well,
+    # so the first stays
+    assert worst["ngspice_ps"] == -13.0
+    assert worst["share"] == pytest.approx(0.5)
 
 
 @pytest.mark.parametrize("change, words", [
@@ -221,7 +236,7 @@ def test_largest_arcs_difference_against_the_slowest_state_matches_a_hand_sum(bu
     (lambda report: report["checks"]["arcs"].pop("items"), "no items of the arcs check"),
     (lambda report: report["checks"]["arcs"]["items"][1].update(table_ps="100"), "table_ps '100'"),
     (lambda report: report["checks"]["arcs"]["items"][1].update(ngspice_ps=[]), "ngspice_ps"),
-    (lambda report: report["checks"]["arcs"]["items"][1].update(ngspice_ps=[98.0, 0.0]), "ngspice_ps"),
+    (lambda report: report["checks"]["arcs"]["items"][1].update(ngspice_ps=[98.0, None]), "ngspice_ps"),
     (lambda report: report["checks"]["arcs"]["items"][1].pop("name"), "without a name"),
     (lambda report: report["checks"]["arcs"].update(items=report["checks"]["arcs"]["items"][:5]),
      "no delay or slew item of the arcs check at ss_100C_1v60"),
@@ -235,8 +250,10 @@ def test_garbled_arcs_items_fail(build, tmp_path, change, words):
 
 def test_report_holds_the_arcs_rows(build, tmp_path):
     text = coverage.write(CORNERS, CELLS, build, tmp_path / "coverage.md").read_text()
-    assert "| tt_025C_1v80 | sky130_fd_sc_hd__inv_2/tt_025C_1v80/slew/A-Y/fall | 50.00 | 47.00 | +6.38 |" in text
-    assert "| ss_100C_1v60 | sky130_fd_sc_hd__inv_2/ss_100C_1v60/slew/A-Y/fall/between | 80.00 | 84.50 | -5.33 |" in text
+    assert ("| tt_025C_1v80 | sky130_fd_sc_hd__inv_2/tt_025C_1v80/slew/A-Y/fall | 50.00 | 47.00 | +3.00 "
+            "| 1.28 |") in text
+    assert ("| ss_100C_1v60 | sky130_fd_sc_hd__inv_2/ss_100C_1v60/slew/A-Y/fall/between | 80.00 | 84.50 | -4.50 "
+            "| 1.07 |") in text
     assert "## Change from an earlier build" not in text
 
 
@@ -261,9 +278,9 @@ def test_change_section_sets_each_figure_beside_the_earlier_one(build, earlier, 
     # 8.91 now against 10.00 before
     assert "| tt_025C_1v80 | 10.00 | 8.91 | -1.09 |" in section
     assert "| ss_100C_1v60 | 15.57 | 15.57 | +0.00 |" in section
-    # before, nand2_1's slew of 120 against the slower 101 was furthest (+18.81%)
-    assert ("| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1/tt_025C_1v80/slew/A-Y/rise | +18.81 "
-            "| sky130_fd_sc_hd__inv_2/tt_025C_1v80/slew/A-Y/fall | +6.38 |") in section
+    # before, nand2_1's slew of 120 against the slower 101 was furthest (19 ps over 5.05 ps)
+    assert ("| tt_025C_1v80 | sky130_fd_sc_hd__nand2_1/tt_025C_1v80/slew/A-Y/rise (+19.00 ps) | 3.76 "
+            "| sky130_fd_sc_hd__inv_2/tt_025C_1v80/slew/A-Y/fall (+3.00 ps) | 1.28 |") in section
     # inv_2 at tt: cell_rise at 0.82 now; before, it read 0.4 and rise_power's 0.47 was the worst
     assert ("| sky130_fd_sc_hd__inv_2 | tt_025C_1v80 | 0.47 | A->Y rise_power | 0.82 | A->Y cell_rise | +0.35 |"
             in section)

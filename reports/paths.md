@@ -29,19 +29,19 @@ Path shifter, last load 0.01 pF:
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | chain | tt_025C_1v80 | 0.122474 | rise | 1079.2 | 1088.1 | -0.81 | pass |
 | chain | tt_025C_1v80 | 0.122474 | fall | 1341.4 | 1308.2 | +2.54 | pass |
-| chain | ss_100C_1v60 | 0.223607 | rise | 1713.2 | 1733.4 | -1.16 | pass |
-| chain | ss_100C_1v60 | 0.223607 | fall | 2133.8 | 2091.1 | +2.04 | pass |
-| chain | ff_n40C_1v95 | 0.122474 | rise | 802.2 | 803.3 | -0.13 | pass |
-| chain | ff_n40C_1v95 | 0.122474 | fall | 1003.9 | 971.5 | +3.33 | pass |
+| chain | ss_100C_1v60 | 0.223607 | rise | 1717.3 | 1737.5 | -1.17 | pass |
+| chain | ss_100C_1v60 | 0.223607 | fall | 2137.6 | 2094.7 | +2.05 | pass |
+| chain | ff_n40C_1v95 | 0.122474 | rise | 793.9 | 795.3 | -0.18 | pass |
+| chain | ff_n40C_1v95 | 0.122474 | fall | 996.9 | 965.1 | +3.30 | pass |
 | shifter | tt_025C_1v80_lowlv1v20 | 0.122474 | rise | 237.7 | 238.2 | -0.24 | pass |
 | shifter | tt_025C_1v80_lowlv1v20 | 0.122474 | fall | 398.4 | 399.5 | -0.28 | pass |
 | shifter | tt_025C_1v80_lowlv1v40 | 0.122474 | rise | 222.6 | 223.1 | -0.25 | pass |
 | shifter | tt_025C_1v80_lowlv1v40 | 0.122474 | fall | 288.8 | 290.0 | -0.39 | pass |
 | shifter | tt_025C_1v80_lowlv1v60 | 0.122474 | rise | 211.5 | 212.1 | -0.26 | pass |
 | shifter | tt_025C_1v80_lowlv1v60 | 0.122474 | fall | 246.6 | 247.7 | -0.45 | pass |
-| shifter | ss_100C_1v60_lowlv1v20 | 0.223607 | rise | 380.2 | 381.2 | -0.25 | pass |
-| shifter | ss_100C_1v60_lowlv1v20 | 0.223607 | fall | 510.6 | 512.3 | -0.33 | pass |
-| shifter | ff_n40C_1v95_lowlv1v20 | 0.122474 | rise | 194.0 | 194.3 | -0.18 | pass |
-| shifter | ff_n40C_1v95_lowlv1v20 | 0.122474 | fall | 355.8 | 356.7 | -0.27 | pass |
+| shifter | ss_100C_1v60_lowlv1v20 | 0.223607 | rise | 380.4 | 381.3 | -0.25 | pass |
+| shifter | ss_100C_1v60_lowlv1v20 | 0.223607 | fall | 511.5 | 513.2 | -0.33 | pass |
+| shifter | ff_n40C_1v95_lowlv1v20 | 0.122474 | rise | 193.5 | 193.9 | -0.18 | pass |
+| shifter | ff_n40C_1v95_lowlv1v20 | 0.122474 | fall | 355.1 | 356.1 | -0.27 | pass |
 
-Run: egris check-paths tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_025C_1v80_lowlv1v20 tt_025C_1v80_lowlv1v40 tt_025C_1v80_lowlv1v60 ss_100C_1v60_lowlv1v20 ff_n40C_1v95_lowlv1v20 at 28dd234, 2026-12-21 02:35 UTC, in 55 s of wall time.
+Run: egris check-paths tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_025C_1v80_lowlv1v20 tt_025C_1v80_lowlv1v40 tt_025C_1v80_lowlv1v60 ss_100C_1v60_lowlv1v20 ff_n40C_1v95_lowlv1v20 at 1da0b3e, 2026-12-21 06:40 UTC, in 41 s of wall time.
