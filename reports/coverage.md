@@ -2,7 +2,7 @@
 
 The written Liberty files are compared with the kit's Liberty in two ways, both taken from signoff's output in build/signoff/egris, and with direct ngspice runs as `egris verify` records them in build/verify. The figures are quoted from those files and not computed again, except for the error histogram, which signoff does not give.
 
-Run: `python -m egris.coverage --corners tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 --report reports/coverage.md --before /work/before/build --before-label .ci/run on a clean clone of 8566450 (2026-12-21), in ngspice's default mode` (`make coverage`, after `make ci` and `make signoff`) at 4d0662d plus local changes, 2026-12-21 06:49 UTC.
+Run: `python -m egris.coverage --corners tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 --report reports/coverage.md --before /work/before/build --before-label .ci/run on a clean clone of 8566450 (2026-12-21), in ngspice's default mode` (`make coverage`, after `make ci` and `make signoff`) at 1b0b48e, 2026-12-21 06:49 UTC.
 
 ## Median error against the kit
 
