@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, G6 to G9 while the level shifter was, and G10 while the headers of the written libraries were checked. M1 to M6 came from the review of the ten-cell library at ce42edc, which ran .ci/run on a clean clone, tried the written files in a strict Liberty reader and drew single-site mutants with the seed 5220. M7 to M9 were found while the cost of verification was cut. B1 and B2 were found while the ring bench was built, V1 while the Verilog models were read into Yosys, and P1 while the timed paths were built. D1 to D7 came from the third review, which cloned 34cf361 into an empty folder, ran .ci/run on eight and on two cores and drew sixteen single-site mutants with the seed 20261221, half of them in the modules new since the last draw, and from the repairs that followed it.
+Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, G6 to G9 while the level shifter was, and G10 while the headers of the written libraries were checked. M1 to M6 came from the review of the ten-cell library at ce42edc, which ran .ci/run on a clean clone, tried the written files in a strict Liberty reader and drew single-site mutants with the seed 5220. M7 to M9 were found while the cost of verification was cut. B1 and B2 were found while the ring bench was built, V1 while the Verilog models were read into Yosys, and P1 while the timed paths were built. D1 to D7 came from the third review, which cloned 34cf361 into an empty folder, ran .ci/run on eight and on two cores and drew sixteen single-site mutants with the seed 20261221, half of them in the modules new since the last draw, and from the repairs that followed it. T1 and T2 came from the same review, which ran the CI library against ngspice in the kit's mode at points off its grids and a ring deck written apart from the project at a 1 ps step.
 
 .. list-table::
    :header-rows: 1
@@ -297,3 +297,8 @@ Each finding against the design is kept here with its failing case, its severity
      - README called main "this release", but no release is cut while signoff/pending holds a row.
      - README says what main carries and that no release has been cut.
      - README.md, read after the change.
+   * - T1
+     - high
+     - The project ran ngspice in its default mode, while the kit's start-up file and signoff use ``ngbehavior=hsa`` and ``ng_nomodcheck``. Rerun in the kit's mode at ff_n40C_1v95, a probe at 160 off-grid points found the CI library 1.2% slow on average, worst 0.74 of the bound (clkinvkapwr_2 A to Y rise_transition, 3.7%), and five leakage states 4.57% high against the 5% bound.
+     - Every ngspice run reads the kit's spinit, copied unchanged into its run folder as .spiceinit by egris.sessions.batch, and the cache key holds the file's text, so no result of the default mode is reused. Every grid was refined again and the libraries, samples and reports were rebuilt in the kit's mode.
+     - tests/test_kit_mode.py (a run folder holds the kit's file and ngspice reports ``hsa``, a missing or empty file fails, the key follows the file, and one point of clkinvkapwr_2 at ff_n40C_1v95 run in both modes: the default mode's rise_transition 2.2% and its leakage with A high 4.57% above the kit's, each held within 0.4 points). The ``make ci`` stages at 1da0b3e against .ci/run at 8566450: reports/verify.md and reports/verify_pairs.md give every table's ratio before and after (no change at tt_025C_1v80, at most 0.16 of the bound at ss_100C_1v60 and 0.03 at ff_n40C_1v95), and reports/coverage.md the kit medians (ff_n40C_1v95 12.08 to 11.64%) and signoff's largest arcs difference (ff_n40C_1v95 0.60 to 0.42 of its bound).

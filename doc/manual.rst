@@ -43,7 +43,7 @@ Each supply and input source drives a charge meter, a B-source that copies its c
 
 Sessions run one a worker in a local process pool, each in its own folder build/runs/PID-worker-N with ``set num_threads=1`` and OMP_NUM_THREADS=1. A result is cached as build/cache/HASH.json under the SHA-256 of the rendered deck, the netlist text, the content of every file of the combined model library, the ngspice version line and the text of the kit's ngspice start-up file. An ngspice error, a failed ``meas``, a missing or unparsed value, or an unsettled point stops the stage with the cell, corner, point and log path, and caches nothing. The deck and log of a failed session are copied to build/runs/failed/KEY (the first 16 hex digits of the cache key), and that is the log named, because the next session reuses the worker folder. The first failure stops the pool from starting further sessions.
 
-Every ngspice run of the project reads the kit's own start-up file, libs.tech/ngspice/spinit, which sets ``ngbehavior=hsa`` (HSPICE compatibility, which the file's comment gives as the BSIM treatment of ``nf`` against ``W``) and ``ng_nomodcheck``. egris.sessions.batch copies the file unchanged from the kit into the run folder as .spiceinit, which ngspice reads from its working folder before the deck, and every stage and script runs ngspice through it: characterisation, verification, leakage, the power check, the ring, timed paths, scripts/bench_sessions.py and the hand decks of the tests. A missing or empty file stops the run. ``signoff`` runs its own simulations in the same mode. The default mode reads the same models differently. On one point of clkinvkapwr_2 at ff_n40C_1v95 (A falling in 0.15 ns into 20 fF) it gives a rise_transition 2.2% longer and the leakage with A high 4.57% higher than the kit's mode (tests/test_kit_mode.py).
+Every ngspice run of the project reads the kit's own start-up file, libs.tech/ngspice/spinit, which sets ``ngbehavior=hsa`` (HSPICE compatibility, which the file's comment gives as the BSIM treatment of ``nf`` against ``W``) and ``ng_nomodcheck``. egris.sessions.batch copies the file unchanged from the kit into the run folder as .spiceinit, which ngspice reads from its working folder before the deck, and every stage and script runs ngspice through it: characterisation, verification, leakage, the power check, the ring, timed paths, scripts/bench_sessions.py and the hand decks of the tests. A missing or empty file stops the run. ``signoff`` runs its own simulations in the same mode. The default mode reads the same models differently. On one point of clkinvkapwr_2 at ff_n40C_1v95 (A falling in 0.15 ns into 20 fF) it gives a rise_transition 2.2% longer and the leakage with A high 4.57% higher than the kit's mode (tests/test_kit_mode.py). Every grid was refined again in the kit's mode, each refine from a clean tree at 2b617e7 or abbf22e. Refinement added one slew to clkinvkapwr_2 at ss_100C_1v60, where its first round found 1.83 of half the bound, and spread the full slew axis of isobufsrc_8 at ss_100C_1v60 again (1.03 before, 0.92 after), and it left the other 36 grids as they were. Against .ci/run on a clean clone of 8566450 in the default mode, the ``make ci`` stages at 1da0b3e in the kit's mode moved no table's verification ratio at tt_025C_1v80 or at the three pairs there, and at most 0.16 of the bound at ss_100C_1v60 (clkinvkapwr_2 fall_power, on its new slew) and 0.03 at ff_n40C_1v95. The kit medians went from 11.51, 22.08 and 12.08% to 11.51, 22.02 and 11.64% at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (reports/verify.md and reports/coverage.md set every figure beside the earlier one).
 
 Level shifter and supply pairs
 ------------------------------
