@@ -13,12 +13,12 @@ OpenSTA weights each input-pin internal_power group by the probability of its `w
 
 | Figure | Power (µW) |
 | --- | --- |
-| OpenSTA internal | 3.1279 |
+| OpenSTA internal | 3.1270 |
 | OpenSTA switching | 4.0500 |
 | OpenSTA leakage | 0.000004 |
-| OpenSTA total | 7.1779 |
+| OpenSTA total | 7.1770 |
 | ngspice mean supply power | 7.1751 |
 
-The error of OpenSTA against ngspice is +0.04%, against a bound of 5%, so the check passes.
+The error of OpenSTA against ngspice is +0.03%, against a bound of 5%, so the check passes.
 
-Run: `python -m egris.powercheck --corner tt_025C_1v80 --cell sky130_fd_sc_hd__lpflow_isobufsrc_1 --lib build/lib/egris__tt_025C_1v80.lib --report reports/power_check.md` at 3faa0d1, 2026-12-19 23:21 UTC. The ngspice log was build/runs/powercheck-16623/power.log.
+Run: `python -m egris.powercheck --corner tt_025C_1v80 --cell sky130_fd_sc_hd__lpflow_isobufsrc_1 --lib build/lib/egris__tt_025C_1v80.lib --report reports/power_check.md` at 4d0d519, 2026-12-21 06:50 UTC. The ngspice log was build/runs/powercheck-11060/power.log.
