@@ -49,7 +49,7 @@ def test_the_cache_key_follows_the_start_up_file(tmp_path, monkeypatch):
 
 
 # on this point, in this test's own runs at 5bd260a, ngspice's default mode gives a rise_transition 2.2% and the leakage with
-# A high 4.57% above the kit's mode, as the held-out probe of the CI library found at this corner
+# A high 4.57% above the kit's mode, as the review's probe of the CI library found at this corner
 def test_the_kits_mode_and_the_default_mode_differ_as_measured(kit_facts, typical_build, tmp_path):
     facts = kit_facts(CORNER)
     netlist = typical_build / "netlists" / f"{CELL}.spice"
