@@ -4,7 +4,7 @@ import math
 import resource
 import shutil
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 
 from . import characterise, config, decks, jobs, kit as kit_stage, logic, paths, sessions
 from .errors import EgrisError
@@ -29,6 +29,7 @@ FEEDBACK_PORT = "feedback"
 
 STAGES = 5
 MAX_STEP = 10e-12
+OPTIONS = "method=gear"
 DISCARDED = 2
 MEASURED = 3
 T_ENABLE = 100e-12
@@ -160,12 +161,20 @@ def nodes():
     return [f"{kind}{number}" for number in range(1, STAGES + 1) for kind in ("in", "cut", "mux")]
 
 
-def render(cell, corner_name, plan):
+def render(cell, corner_name, plan, chosen=None, max_step=MAX_STEP, options=OPTIONS, guesses=None):
+    """The deck of one session, with the plan's configurations or the chosen ones among them, in plan order.
+    guesses gives a first period, in s, to a configuration that should not start from the one before it."""
     kit = kit_stage.load_kit(corner_name)
     corner = config.corner(corner_name)
     vdd = decks.voltages(kit)["VPWR"]
     gate, stages, closing = netlist_text(kit, cell)
     found = configurations(plan, inverting(kit, cell))
+    if chosen is not None:
+        unknown = [sorted(bypassed) for bypassed in chosen if bypassed not in found]
+        if unknown or not chosen:
+            raise EgrisError(f"{cell}: the plan {plan!r} has no configuration bypassing {unknown or 'nothing chosen'}")
+        found = [bypassed for bypassed in found if bypassed in set(chosen)]
+    guesses = guesses or {}
     cells = [cell, MUX, INVERTER, closing]
     context = {
         "cell": cell,
@@ -181,10 +190,13 @@ def render(cell, corner_name, plan):
         "t_enable_end": decks.number(T_ENABLE + ENABLE_RAMP),
         "stages": stages,
         "gate": gate,
-        "configurations": [{"bypassed": sorted(bypassed)} for bypassed in found],
+        "configurations": [{"bypassed": sorted(bypassed),
+                            "guess": decks.number(guesses[bypassed]) if bypassed in guesses else None}
+                           for bypassed in found],
         "first_guess": decks.number(FIRST_GUESS),
         "cycles_run": decks.number(DISCARDED + MEASURED + SPARE_CYCLES),
-        "max_step": decks.number(MAX_STEP),
+        "max_step": decks.number(max_step),
+        "options": options,
         "max_extensions": MAX_EXTENSIONS,
         "first_rise": DISCARDED + 1,
         "last_rise": DISCARDED + MEASURED + 1,
@@ -273,54 +285,108 @@ def result_path(cell, corner):
     return paths.BUILD / "ring" / cell / f"{corner}.json"
 
 
-def run_ring(task):
-    """One ring at one corner in a session of its own; writes build/ring/CELL/CORNER.json only on success."""
-    cell, corner, plan = task
-    where = f"{cell} {corner} ring"
-    deck, found, is_inverting = render(cell, corner, plan)
-    # a run that fails must not leave an earlier one for check-ring to read
-    path = result_path(cell, corner)
-    path.unlink(missing_ok=True)
-    folder = paths.BUILD / "runs" / f"ring-{cell}-{corner}"
+def parts(found, size):
+    """The plan cut into runs of at most size configurations, in plan order."""
+    if size < 1:
+        raise EgrisError(f"a ring part holds at least one configuration, not {size}")
+    return [found[start:start + size] for start in range(0, len(found), size)]
+
+
+def part_size(counts, workers):
+    """Configurations a session holds: the run's configurations shared over the workers, so that a run of
+    fewer rings than workers still keeps every worker busy."""
+    return max(1, math.ceil(sum(counts) / max(1, workers)))
+
+
+def run_part(task, max_step=MAX_STEP, options=OPTIONS, guesses=None, kind="ring"):
+    """Configurations of one ring at one corner in a session of their own; returns them with the session's CPU."""
+    cell, corner, plan, chosen, number = task
+    where = f"{cell} {corner} ring part {number + 1}"
+    deck, found, is_inverting = render(cell, corner, plan, chosen, max_step, options, guesses)
+    folder = paths.BUILD / "runs" / f"{kind}-{cell}-{corner}-{number + 1}"
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "session.sp").write_text(deck)
     log_path = folder / "session.log"
+
+    # a worker runs one ngspice at a time, so the children's count grows by this session's CPU alone
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log:
         result = sessions.batch(folder, "session.sp", log)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if result.returncode != 0:
         raise EgrisError(f"{where}: ngspice exited with {result.returncode}; log {log_path}")
-    found_runs = parse(log_path.read_text(errors="replace"), found, where, log_path)
-    stored = {
+    return {"inverting": is_inverting, "cpu_s": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime,
+            "configurations": parse(log_path.read_text(errors="replace"), found, where, log_path)}
+
+
+def merge(cell, corner, plan, done, expected, max_step=MAX_STEP, options=OPTIONS, command="ring"):
+    """One stored run from the parts of a ring, holding each expected configuration once, in plan order."""
+    senses = {part["inverting"] for part in done}
+    if len(senses) != 1:
+        raise EgrisError(f"{cell} {corner} ring: its parts disagree on whether the cell inverts")
+    is_inverting = senses.pop()
+    order = {bypassed: number for number, bypassed in enumerate(expected)}
+    found = [entry for part in done for entry in part["configurations"]]
+    seen = [order.get(frozenset(entry["bypassed"]), -1) for entry in found]
+    if sorted(seen) != list(range(len(order))):
+        raise EgrisError(f"{cell} {corner} ring: its parts do not hold each configuration of the plan "
+                         f"{plan!r} once")
+    return {
         "cell": cell,
         "corner": corner,
-        "run": characterise.run_name("ring", corner),
+        "run": characterise.run_name(command, corner),
         "plan": plan,
         "inverting": is_inverting,
         "stages": STAGES,
-        "max_step_ps": MAX_STEP * 1e12,
+        "max_step_ps": max_step * 1e12,
+        "options": options,
         "discarded": DISCARDED,
         "measured": MEASURED,
-        "cpu_s": round(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, 3),
-        "configurations": found_runs,
+        "sessions": len(done),
+        "cpu_s": round(sum(part["cpu_s"] for part in done), 3),
+        "configurations": sorted(found, key=lambda entry: order[frozenset(entry["bypassed"])]),
     }
-    paths.write_atomic(path, json.dumps(stored, indent=1) + "\n")
-    return path
 
 
-def run(rings):
-    """Run (cell, corner, plan) rings, one session each, in a pool of one worker a core."""
+def run(rings, workers=None):
+    """Run (cell, corner, plan) rings in a pool of one worker a core, each ring's configurations cut into
+    parts of one session each; a ring is written once every part of it has run."""
     for cell, corner, plan in rings:
         if cell not in CELLS_UNDER_TEST:
             raise EgrisError(f"{cell} is not a cell under test of the ring")
         config.corner(corner)
-    written = []
-    with ProcessPoolExecutor(max(1, min(jobs.workers(), len(rings)))) as pool:
-        for path in pool.map(run_ring, rings):
-            print(f"egris: ring {paths.relative(path)}", file=sys.stderr, flush=True)
+    workers = workers or jobs.workers()
+    plans = {(cell, corner): configurations(plan, inverting(kit_stage.load_kit(corner), cell))
+             for cell, corner, plan in rings}
+    size = part_size([len(found) for found in plans.values()], workers)
+    tasks = [(cell, corner, plan, chosen, number) for cell, corner, plan in rings
+             for number, chosen in enumerate(parts(plans[cell, corner], size))]
+
+    # a ring that fails must not leave an earlier run for check-ring to read
+    for cell, corner, _ in rings:
+        result_path(cell, corner).unlink(missing_ok=True)
+
+    done, written = {}, []
+    with ProcessPoolExecutor(max(1, min(workers, len(tasks)))) as pool:
+        futures = {pool.submit(run_part, task): task for task in tasks}
+        for future in as_completed(futures):
+            try:
+                part = future.result()
+            except BaseException:
+                for other in futures:
+                    other.cancel()
+                raise
+            cell, corner, plan, _, number = futures[future]
+            held = done.setdefault((cell, corner), {})
+            held[number] = part
+            if len(held) < len(parts(plans[cell, corner], size)):
+                continue
+            stored_run = merge(cell, corner, plan, [held[index] for index in sorted(held)], plans[cell, corner])
+            path = result_path(cell, corner)
+            paths.write_atomic(path, json.dumps(stored_run, indent=1) + "\n")
+            print(f"egris: ring {paths.relative(path)} ({len(held)} sessions)", file=sys.stderr, flush=True)
             written.append(path)
     return written
 

@@ -4,7 +4,7 @@
 .include "{{ path }}"
 {% endfor %}
 .temp {{ temp }}
-.option gmin={{ gmin }} method=gear
+.option gmin={{ gmin }} {{ options }}
 
 * supplies; KAPWR and LOWLVPWR sit at VPWR
 v_vpwr vpwr 0 {{ vdd }}
@@ -45,6 +45,9 @@ let vmid = {{ vmid }}
 alter v_sel{{ stage.number }} dc = {{ vdd if stage.number in config.bypassed else 0 }}
 alter v_selb{{ stage.number }} dc = {{ 0 if stage.number in config.bypassed else vdd }}
 {% endfor %}
+{% if config.guess %}
+let guess = {{ config.guess }}
+{% endif %}
 * a whole count of maximum steps: at ff_n40C_1v95 a run of isobufsrc_1 ending at 14.245 ns stopped with
 * 'timestep too small' on its last point, and the same run ending at 14.25 ns did not
 let tstop = ceil(({{ t_enable }} + {{ cycles_run }} * guess) / {{ max_step }}) * {{ max_step }}

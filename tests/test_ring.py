@@ -340,33 +340,61 @@ def test_a_fail_line_without_its_configuration_fails():
         ring.parse(replaced("EGRIS end", "EGRIS fail\nEGRIS end"), FOUND, "ring here", "log")
 
 
-# one session
+# sessions and parts
 
-DECK = "* egris ring session: stand-in\n.end\n"
 FAKE = """#!/bin/sh
 cp session.sp {seen}
-cat {log}
+case $(pwd) in *-{failing}) exit 1;; esac
+cat {logs}/fake-$(sed -n '1s/.* //p' session.sp).log
 exit {status}
 """
 
 
+def one_config_log(number=0):
+    """A log of one configuration, numbered as the first of its part."""
+    lines = log_lines([FOUND[number]])
+    return "\n".join(lines) + "\n"
+
+
 @pytest.fixture
 def fake_session(tmp_path, monkeypatch):
-    """A stand-in ngspice first on PATH that prints a given log and exits with a given status."""
+    """A stand-in ngspice first on PATH that prints the log given for the count of configurations in its deck,
+    exits with a given status, and fails outright in the folder of one part where asked."""
     monkeypatch.setattr(paths, "BUILD", tmp_path / "build")
-    monkeypatch.setattr(ring, "render", lambda cell, corner, plan: (DECK, FOUND, True))
+    monkeypatch.setattr(ring.kit_stage, "load_kit", lambda corner: {})
+    monkeypatch.setattr(ring, "inverting", lambda kit, cell: True)
+    monkeypatch.setattr(ring, "configurations", lambda plan, is_inverting: list(FOUND))
+    monkeypatch.setattr(ring, "render", lambda cell, corner, plan, chosen, *settings:
+                        (f"* configurations {len(chosen)}\n.end\n", chosen, True))
     folder = tmp_path / "bin"
     folder.mkdir()
     monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
 
-    def install(text, status=0):
-        (tmp_path / "fake.log").write_text(text)
+    def install(logs, status=0, failing="none"):
+        for count, text in logs.items():
+            (tmp_path / f"fake-{count}.log").write_text(text)
         script = folder / "ngspice"
-        script.write_text(FAKE.format(seen=tmp_path / "seen.sp", log=tmp_path / "fake.log", status=status))
+        script.write_text(FAKE.format(seen=tmp_path / "seen.sp", logs=tmp_path, status=status, failing=failing))
         script.chmod(0o755)
         return ring.result_path(CLKINV, CORNER)
 
     return install
+
+
+def test_parts_hold_every_configuration_once_in_plan_order():
+    found = ring.configurations("odd", True)
+    for size in range(1, len(found) + 2):
+        cut = ring.parts(found, size)
+        assert [bypassed for part in cut for bypassed in part] == found
+        assert all(1 <= len(part) <= size for part in cut) and len(cut) == -(-len(found) // size)
+    with pytest.raises(EgrisError, match="at least one configuration"):
+        ring.parts(found, 0)
+
+
+def test_the_ci_sample_shares_its_configurations_over_eight_workers():
+    assert ring.part_size([16, 11], 8) == 4
+    assert [len(part) for part in ring.parts(ring.configurations("pairs", False), 4)] == [4, 4, 3]
+    assert ring.part_size([16, 11], 1) == 27 and ring.part_size([32] * 5 + [16], 8) == 22
 
 
 @pytest.mark.parametrize("text, status, message", [
@@ -375,31 +403,42 @@ def fake_session(tmp_path, monkeypatch):
     (dropped("EGRIS end"), 0, "the session stopped before its end"),
 ], ids=["fail line", "exit status", "no end"])
 def test_a_failed_session_writes_no_ring_run(fake_session, tmp_path, text, status, message):
-    result = fake_session(text, status)
-    log = tmp_path / "build" / "runs" / f"ring-{CLKINV}-{CORNER}" / "session.log"
-    with pytest.raises(EgrisError, match=f"^{CLKINV} {CORNER} ring: {message}.*log {log}"):
-        ring.run_ring((CLKINV, CORNER, "odd"))
-    assert (tmp_path / "seen.sp").read_text() == DECK
-    assert not result.exists() and not (tmp_path / "build" / "ring").exists()
+    result = fake_session({2: text}, status)
+    result.parent.mkdir(parents=True)
+    result.write_text("an earlier run")
+    log = tmp_path / "build" / "runs" / f"ring-{CLKINV}-{CORNER}-1" / "session.log"
+    with pytest.raises(EgrisError, match=f"^{CLKINV} {CORNER} ring part 1: {message}.*log {log}"):
+        ring.run([(CLKINV, CORNER, "odd")], workers=1)
+    assert (tmp_path / "seen.sp").read_text() == "* configurations 2\n.end\n"
+    assert not result.exists()
+
+
+def test_a_failed_part_writes_no_ring_run(fake_session, tmp_path):
+    result = fake_session({1: one_config_log()}, failing="2")
+    result.parent.mkdir(parents=True)
+    result.write_text("an earlier run")
+    with pytest.raises(EgrisError, match=f"^{CLKINV} {CORNER} ring part 2: ngspice exited with 1"):
+        ring.run([(CLKINV, CORNER, "odd")], workers=2)
+    assert not result.exists()
 
 
 def test_no_ngspice_on_path_fails(fake_session, tmp_path, monkeypatch):
-    result = fake_session(GOOD)
+    result = fake_session({2: GOOD})
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(EgrisError, match="ngspice is not on PATH"):
-        ring.run_ring((CLKINV, CORNER, "odd"))
+        ring.run([(CLKINV, CORNER, "odd")], workers=1)
     assert not result.exists()
 
 
 def test_a_good_session_writes_a_run_that_the_solver_reads(fake_session, tmp_path):
-    result = fake_session(GOOD)
-    assert ring.run_ring((CLKINV, CORNER, "odd")) == result
+    result = fake_session({2: GOOD})
+    assert ring.run([(CLKINV, CORNER, "odd")], workers=1) == [result]
     assert result == tmp_path / "build" / "ring" / CLKINV / f"{CORNER}.json"
     stored = json.loads(result.read_text())
     assert set(ring_solve.KEYS) <= set(stored)
     assert all(set(ring_solve.CONFIGURATION_KEYS) <= set(entry) for entry in stored["configurations"])
     assert (stored["cell"], stored["corner"], stored["plan"], stored["inverting"]) == (CLKINV, CORNER, "odd", True)
-    assert stored["run"].startswith(f"egris ring {CORNER} at ")
+    assert stored["run"].startswith(f"egris ring {CORNER} at ") and stored["sessions"] == 1
 
     run = ring_solve.load(result)
     assert (run["cell"], run["corner"], run["inverting"], run["stages"]) == (CLKINV, CORNER, True, 5)
@@ -407,6 +446,33 @@ def test_a_good_session_writes_a_run_that_the_solver_reads(fake_session, tmp_pat
     assert run["configurations"][frozenset({1, 2})]["crossings"]["in1"]["fall"] == pytest.approx([6000.0, 8500.0,
                                                                                                   11000.0])
     assert ring.stored() == [result]
+
+
+def test_parts_merge_into_the_run_of_one_session(fake_session, tmp_path):
+    result = fake_session({1: one_config_log(), 2: GOOD})
+    ring.run([(CLKINV, CORNER, "odd")], workers=1)
+    whole = ring_solve.load(result)
+    assert ring.run([(CLKINV, CORNER, "odd")], workers=2) == [result]
+    stored = json.loads(result.read_text())
+    assert stored["sessions"] == 2 and [entry["bypassed"] for entry in stored["configurations"]] == [[], [1, 2]]
+    split = ring_solve.load(result)
+    assert split["configurations"] == whole["configurations"]
+    assert {key: split[key] for key in ring_solve.KEYS if key != "run"} == \
+        {key: whole[key] for key in ring_solve.KEYS if key != "run"}
+
+
+def test_merge_fails_on_a_configuration_missing_or_run_twice():
+    part = {"inverting": True, "cpu_s": 1.0, "configurations": ring.parse(GOOD, FOUND, "ring here", "log")}
+    single = dict(part, configurations=part["configurations"][:1])
+    first, second = (dict(part, configurations=[entry]) for entry in part["configurations"])
+    merged = ring.merge(CLKINV, CORNER, "odd", [second, first], FOUND)
+    assert (merged["cpu_s"], merged["sessions"]) == (2.0, 2)
+    assert merged["configurations"] == part["configurations"]
+    for done in ([single], [part, single], [single, single]):
+        with pytest.raises(EgrisError, match="do not hold each configuration of the plan 'odd' once"):
+            ring.merge(CLKINV, CORNER, "odd", done, FOUND)
+    with pytest.raises(EgrisError, match="disagree on whether the cell inverts"):
+        ring.merge(CLKINV, CORNER, "odd", [single, dict(single, inverting=False)], FOUND)
 
 
 def test_run_refuses_a_cell_that_is_not_under_test():

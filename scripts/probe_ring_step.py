@@ -1,0 +1,212 @@
+"""Ring runs at a candidate maximum step, held gate by gate against the same configurations at 1 ps."""
+import argparse
+import json
+import sys
+from concurrent.futures import ProcessPoolExecutor, as_completed
+
+from egris import config, jobs, kit as kit_stage, paths, ring, ring_solve
+from egris.errors import EgrisError
+
+REFERENCE = "1ps"
+REFERENCE_STEP = 1e-12
+# a candidate's solved, corrected and direct delay must lie this close to the reference's, whichever is larger
+LIMIT_PS, LIMIT_SHARE = 0.2, 0.002
+FIGURES = ("solved", "corrected", "direct")
+SECTION = "## Maximum time step"
+
+
+def result_path(label, cell, corner):
+    return paths.BUILD / "ring_step" / label / cell / f"{corner}.json"
+
+
+def primary(stages, is_inverting):
+    """The configurations that every gate's solved, corrected and direct delay read, in plan order."""
+    found = {frozenset()}
+    for gate in range(1, stages + 1):
+        selecting, bypassing = ring_solve.primary_configurations(gate, stages, is_inverting)
+        found.update(selecting + bypassing)
+    return [bypassed for bypassed in ring.configurations("full", is_inverting) if bypassed in found]
+
+
+def figures(run):
+    """Solved, corrected and direct delay of every gate of a run, in ps."""
+    periods = ring_solve.periods_of(run)
+    found = {}
+    for gate in range(1, run["stages"] + 1):
+        solved = ring_solve.primary(periods, gate, run["stages"], run["inverting"])
+        found[gate] = {"solved": solved, "corrected": solved - ring_solve.mux_residual(run, gate),
+                       "direct": ring_solve.direct_delay(run, gate)}
+    return found
+
+
+def limit(reference_ps):
+    return max(LIMIT_PS, LIMIT_SHARE * abs(reference_ps))
+
+
+def compare(candidate, reference):
+    """One record a gate and figure: the candidate's delay against the reference's, within the limit."""
+    where = f"{candidate['path']} against {reference['path']}"
+    for key in ("cell", "corner", "stages", "inverting"):
+        if candidate[key] != reference[key]:
+            raise EgrisError(f"{where}: {key} is {candidate[key]!r} against {reference[key]!r}")
+    if set(candidate["configurations"]) != set(reference["configurations"]):
+        raise EgrisError(f"{where}: the two runs do not hold the same configurations")
+    try:
+        found, against = figures(candidate), figures(reference)
+    except EgrisError as error:
+        raise EgrisError(f"{where}: {error}") from None
+
+    records = []
+    for gate, values in found.items():
+        for figure in FIGURES:
+            value, base = values[figure], against[gate][figure]
+            bound = limit(base)
+            records.append({"cell": candidate["cell"], "corner": candidate["corner"], "stage": gate,
+                            "figure": figure, "candidate": value, "reference": base, "error_ps": value - base,
+                            "limit_ps": bound, "pass": abs(value - base) <= bound})
+    return records
+
+
+def guesses_of(label, cell, corner):
+    """Periods of an earlier probe run, in s, as first guesses; none where it was not run."""
+    path = result_path(label, cell, corner)
+    if not label or not path.is_file():
+        return {}
+    return {bypassed: period * 1e-12 for bypassed, period in ring_solve.periods_of(ring_solve.load(path)).items()}
+
+
+def stored_matches(path, max_step, options, found):
+    if not path.is_file():
+        return False
+    data = json.loads(path.read_text())
+    return (data.get("max_step_ps") == max_step * 1e12 and data.get("options") == options
+            and sorted(sorted(entry["bypassed"]) for entry in data["configurations"])
+            == sorted(sorted(bypassed) for bypassed in found))
+
+
+def run(label, cells, corners, max_step, options, size, guess_label):
+    """Run every cell and corner not yet stored under label, each configuration part a session in the pool."""
+    rings, tasks = {}, []
+    for corner in corners:
+        config.corner(corner)
+        kit = kit_stage.load_kit(corner)
+        for cell in cells:
+            is_inverting = ring.inverting(kit, cell)
+            found = primary(ring.STAGES, is_inverting)
+            path = result_path(label, cell, corner)
+            if stored_matches(path, max_step, options, found):
+                print(f"probe: {paths.relative(path)} is stored, not run again", file=sys.stderr)
+                continue
+            path.unlink(missing_ok=True)
+            plan = "odd" if is_inverting else "full"
+            guesses = guesses_of(guess_label, cell, corner)
+            chunks = ring.parts(found, size)
+            rings[cell, corner] = (plan, found, len(chunks))
+            tasks += [((cell, corner, plan, chosen, number), guesses) for number, chosen in enumerate(chunks)]
+
+    done = {}
+    with ProcessPoolExecutor(max(1, min(jobs.workers(), len(tasks) or 1))) as pool:
+        futures = {pool.submit(ring.run_part, task, max_step, options, guesses, f"ring_step-{label}"): task
+                   for task, guesses in tasks}
+        for future in as_completed(futures):
+            try:
+                part = future.result()
+            except BaseException:
+                for other in futures:
+                    other.cancel()
+                raise
+            cell, corner, _, _, number = futures[future]
+            plan, found, count = rings[cell, corner]
+            held = done.setdefault((cell, corner), {})
+            held[number] = part
+            print(f"probe: {label} {cell} {corner} part {number + 1} of {count}, {part['cpu_s']:.0f} CPU s",
+                  file=sys.stderr, flush=True)
+            if len(held) == count:
+                stored = ring.merge(cell, corner, plan, [held[index] for index in sorted(held)], found, max_step,
+                                    options, f"probe-ring-step {label}")
+                paths.write_atomic(result_path(label, cell, corner), json.dumps(stored, indent=1) + "\n")
+
+
+def table(label, cells, corners):
+    """Records of every gate of the label's runs against the reference, and the lines of their table."""
+    records, lines, runs = [], [], []
+    for corner in corners:
+        for cell in cells:
+            candidate = ring_solve.load(result_path(label, cell, corner))
+            reference = ring_solve.load(result_path(REFERENCE, cell, corner))
+            runs.append((candidate, reference))
+            records += compare(candidate, reference)
+    lines += ["| cell | corner | stage | figure | candidate (ps) | 1 ps (ps) | error (ps) | limit (ps) | result |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for record in records:
+        lines.append(f"| {record['cell'].removeprefix('sky130_fd_sc_hd__')} | {record['corner']} | {record['stage']} "
+                     f"| {record['figure']} | {record['candidate']:.2f} | {record['reference']:.2f} "
+                     f"| {record['error_ps']:+.3f} | {record['limit_ps']:.3f} "
+                     f"| {'pass' if record['pass'] else 'MISS'} |")
+    return records, lines, runs
+
+
+def cost(runs):
+    spent = {}
+    for candidate, reference in runs:
+        for name, run in (("candidate", candidate), ("reference", reference)):
+            spent[name] = spent.get(name, 0.0) + (run["cpu_s"] or 0.0)
+    return spent
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("label", help="the name of the candidate under build/ring_step")
+    parser.add_argument("--step", type=float, required=True, help="maximum time step in ps")
+    parser.add_argument("--options", default=ring.OPTIONS, help="the deck's .option line after gmin")
+    parser.add_argument("--cells", nargs="+", default=list(ring.CELLS_UNDER_TEST))
+    parser.add_argument("--corners", nargs="+", default=["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
+    parser.add_argument("--size", type=int, default=1, help="configurations a session holds")
+    parser.add_argument("--guesses", default=None, help="a label whose periods are the first guesses")
+    parser.add_argument("--compare", action="store_true", help="hold the runs against the 1 ps reference")
+    parser.add_argument("--report", default=None, help="write the table into this report's own section")
+    arguments = parser.parse_args()
+    try:
+        if arguments.label == REFERENCE and (arguments.step * 1e-12 != REFERENCE_STEP
+                                             or arguments.options != ring.OPTIONS):
+            raise EgrisError(f"the reference {REFERENCE} runs at {REFERENCE_STEP * 1e12:g} ps with {ring.OPTIONS}")
+        run(arguments.label, arguments.cells, arguments.corners, arguments.step * 1e-12, arguments.options,
+            arguments.size, arguments.guesses)
+        if not arguments.compare:
+            return 0
+        records, lines, runs = table(arguments.label, arguments.cells, arguments.corners)
+    except EgrisError as error:
+        print(f"probe: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    missed = [record for record in records if not record["pass"]]
+    for corner in arguments.corners:
+        at = [record for record in records if record["corner"] == corner]
+        worst = max(at, key=lambda record: abs(record["error_ps"]) / record["limit_ps"])
+        print(f"probe: {corner}: worst {worst['cell']} stage {worst['stage']} {worst['figure']} "
+              f"{worst['error_ps']:+.3f} ps against {worst['limit_ps']:.3f} ps "
+              f"({abs(worst['error_ps']) / worst['limit_ps']:.2f} of the limit)")
+    spent = cost(runs)
+    print(f"probe: {len(records)} figures, {len(missed)} over the limit; CPU {spent['candidate']:.0f} s at "
+          f"{arguments.label}, {spent['reference']:.0f} s at {REFERENCE}")
+    if arguments.report:
+        write_section(arguments.report, arguments.label, runs, lines, records)
+    return 1 if missed else 0
+
+
+def write_section(report, label, runs, lines, records):
+    """Put the table into the report's own section, in place of an earlier one."""
+    candidate_runs = sorted({candidate["run"].rsplit(",", 1)[0] for candidate, _ in runs})
+    reference_runs = sorted({reference["run"].rsplit(",", 1)[0] for _, reference in runs})
+    missed = sum(not record["pass"] for record in records)
+    section = [SECTION, "",
+               f"Candidate {label}: {'; '.join(candidate_runs)}. Reference: {'; '.join(reference_runs)}. "
+               f"{len(records)} figures, {missed} over the limit.", ""] + lines + [""]
+    path = paths.ROOT / report
+    text = path.read_text() if path.is_file() else ""
+    kept = text.split(SECTION, 1)[0].rstrip("\n")
+    paths.write_atomic(path, (kept + "\n\n" if kept else "") + "\n".join(section))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
