@@ -69,9 +69,9 @@ def compare(candidate, reference):
 
 def guesses_of(label, cell, corner):
     """Periods of an earlier probe run, in s, as first guesses; none where it was not run."""
-    path = result_path(label, cell, corner)
-    if not label or not path.is_file():
+    if not label or not result_path(label, cell, corner).is_file():
         return {}
+    path = result_path(label, cell, corner)
     return {bypassed: period * 1e-12 for bypassed, period in ring_solve.periods_of(ring_solve.load(path)).items()}
 
 
