@@ -321,7 +321,7 @@ def run_part(task, max_step=MAX_STEP, options=OPTIONS, guesses=None, kind="ring"
             "configurations": parse(log_path.read_text(errors="replace"), found, where, log_path)}
 
 
-def merge(cell, corner, plan, done, expected, max_step=MAX_STEP, options=OPTIONS, command="ring"):
+def merge(cell, corner, plan, done, expected, name, max_step=MAX_STEP, options=OPTIONS):
     """One stored run from the parts of a ring, holding each expected configuration once, in plan order."""
     senses = {part["inverting"] for part in done}
     if len(senses) != 1:
@@ -336,7 +336,7 @@ def merge(cell, corner, plan, done, expected, max_step=MAX_STEP, options=OPTIONS
     return {
         "cell": cell,
         "corner": corner,
-        "run": characterise.run_name(command, corner),
+        "run": name,
         "plan": plan,
         "inverting": is_inverting,
         "stages": STAGES,
@@ -363,6 +363,8 @@ def run(rings, workers=None):
     size = part_size([len(found) for found in plans.values()], workers)
     tasks = [(cell, corner, plan, chosen, number) for cell, corner, plan in rings
              for number, chosen in enumerate(parts(plans[cell, corner], size))]
+    # named before any session starts, so a tree changed while the run goes on does not rename it
+    names = {corner: characterise.run_name("ring", corner) for _, corner, _ in rings}
 
     # a ring that fails must not leave an earlier run for check-ring to read
     for cell, corner, _ in rings:
@@ -383,7 +385,8 @@ def run(rings, workers=None):
             held[number] = part
             if len(held) < len(parts(plans[cell, corner], size)):
                 continue
-            stored_run = merge(cell, corner, plan, [held[index] for index in sorted(held)], plans[cell, corner])
+            stored_run = merge(cell, corner, plan, [held[index] for index in sorted(held)], plans[cell, corner],
+                               names[corner])
             path = result_path(cell, corner)
             paths.write_atomic(path, json.dumps(stored_run, indent=1) + "\n")
             print(f"egris: ring {paths.relative(path)} ({len(held)} sessions)", file=sys.stderr, flush=True)

@@ -21,6 +21,9 @@ SHARE, FLOOR_PS = 0.05, 2.0
 PAPER_SPREAD_PS = 0.64
 PAPER = "Within-Die Gate Delay Variability Measurement using Re-configurable Ring Oscillator"
 
+# written by scripts/probe_ring_step.py from runs that the ring stage does not make, so a new report keeps it
+STEP_SECTION = "## Maximum time step"
+
 
 def label(bypassed):
     if not bypassed:
@@ -328,5 +331,8 @@ def report(runs, path):
     lines += [f"Over the {len(spreads)} gates the spreads lie between {min(spreads):.2f} and {max(spreads):.2f} ps, "
               f"and {within} of them are within the {PAPER_SPREAD_PS} ps to which the paper's 22 gates, each solved "
               f"with 6 configurations, agreed ({PAPER}, section III).", ""]
+    earlier = Path(path).read_text() if Path(path).is_file() else ""
+    if STEP_SECTION in earlier:
+        lines += [STEP_SECTION + earlier.split(STEP_SECTION, 1)[1].rstrip("\n"), ""]
     paths.write_atomic(path, "\n".join(lines))
     return records

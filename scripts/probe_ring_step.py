@@ -4,7 +4,7 @@ import json
 import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
 
-from egris import config, jobs, kit as kit_stage, paths, ring, ring_solve
+from egris import characterise, config, jobs, kit as kit_stage, paths, ring, ring_solve
 from egris.errors import EgrisError
 
 REFERENCE = "1ps"
@@ -12,7 +12,6 @@ REFERENCE_STEP = 1e-12
 # a candidate's solved, corrected and direct delay must lie this close to the reference's, whichever is larger
 LIMIT_PS, LIMIT_SHARE = 0.2, 0.002
 FIGURES = ("solved", "corrected", "direct")
-SECTION = "## Maximum time step"
 
 
 def result_path(label, cell, corner):
@@ -87,6 +86,7 @@ def stored_matches(path, max_step, options, found):
 def run(label, cells, corners, max_step, options, size, guess_label):
     """Run every cell and corner not yet stored under label, each configuration part a session in the pool."""
     rings, tasks = {}, []
+    names = {corner: characterise.run_name(f"probe-ring-step {label}", corner) for corner in corners}
     for corner in corners:
         config.corner(corner)
         kit = kit_stage.load_kit(corner)
@@ -122,8 +122,8 @@ def run(label, cells, corners, max_step, options, size, guess_label):
             print(f"probe: {label} {cell} {corner} part {number + 1} of {count}, {part['cpu_s']:.0f} CPU s",
                   file=sys.stderr, flush=True)
             if len(held) == count:
-                stored = ring.merge(cell, corner, plan, [held[index] for index in sorted(held)], found, max_step,
-                                    options, f"probe-ring-step {label}")
+                stored = ring.merge(cell, corner, plan, [held[index] for index in sorted(held)], found,
+                                    names[corner], max_step, options)
                 paths.write_atomic(result_path(label, cell, corner), json.dumps(stored, indent=1) + "\n")
 
 
@@ -199,12 +199,12 @@ def write_section(report, label, runs, lines, records):
     candidate_runs = sorted({candidate["run"].rsplit(",", 1)[0] for candidate, _ in runs})
     reference_runs = sorted({reference["run"].rsplit(",", 1)[0] for _, reference in runs})
     missed = sum(not record["pass"] for record in records)
-    section = [SECTION, "",
+    section = [ring_solve.STEP_SECTION, "",
                f"Candidate {label}: {'; '.join(candidate_runs)}. Reference: {'; '.join(reference_runs)}. "
                f"{len(records)} figures, {missed} over the limit.", ""] + lines + [""]
     path = paths.ROOT / report
     text = path.read_text() if path.is_file() else ""
-    kept = text.split(SECTION, 1)[0].rstrip("\n")
+    kept = text.split(ring_solve.STEP_SECTION, 1)[0].rstrip("\n")
     paths.write_atomic(path, (kept + "\n\n" if kept else "") + "\n".join(section))
 
 

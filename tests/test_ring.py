@@ -465,14 +465,14 @@ def test_merge_fails_on_a_configuration_missing_or_run_twice():
     part = {"inverting": True, "cpu_s": 1.0, "configurations": ring.parse(GOOD, FOUND, "ring here", "log")}
     single = dict(part, configurations=part["configurations"][:1])
     first, second = (dict(part, configurations=[entry]) for entry in part["configurations"])
-    merged = ring.merge(CLKINV, CORNER, "odd", [second, first], FOUND)
+    merged = ring.merge(CLKINV, CORNER, "odd", [second, first], FOUND, "a run")
     assert (merged["cpu_s"], merged["sessions"]) == (2.0, 2)
     assert merged["configurations"] == part["configurations"]
     for done in ([single], [part, single], [single, single]):
         with pytest.raises(EgrisError, match="do not hold each configuration of the plan 'odd' once"):
-            ring.merge(CLKINV, CORNER, "odd", done, FOUND)
+            ring.merge(CLKINV, CORNER, "odd", done, FOUND, "a run")
     with pytest.raises(EgrisError, match="disagree on whether the cell inverts"):
-        ring.merge(CLKINV, CORNER, "odd", [single, dict(single, inverting=False)], FOUND)
+        ring.merge(CLKINV, CORNER, "odd", [single, dict(single, inverting=False)], FOUND, "a run")
 
 
 def test_run_refuses_a_cell_that_is_not_under_test():

@@ -305,6 +305,19 @@ def test_report_gives_every_gate_and_the_paper_spread(tmp_path):
     assert "10 of them are within the 0.64 ps" in text and "section III" in text
 
 
+def test_report_keeps_the_step_section_of_the_report_it_replaces(tmp_path):
+    runs = [ring_solve.load(written(tmp_path, ring(True, ODD), "inverting.json"))]
+    path = tmp_path / "ring.md"
+    path.write_text("# an earlier report\n\n## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at tt_025C_1v80\n\n"
+                    f"{ring_solve.STEP_SECTION}\n\nthe probe's table\n")
+    ring_solve.report(runs, path)
+    text = path.read_text()
+    assert text.endswith(f"\n{ring_solve.STEP_SECTION}\n\nthe probe's table\n") and "an earlier" not in text
+    assert text.count("## sky130_fd_sc_hd__lpflow_clkinvkapwr_2") == 1
+    ring_solve.report(runs, path)
+    assert path.read_text() == text
+
+
 def test_t3_patch_says_it_is_a_deliberate_test_bug():
     preamble = PATCH.read_text().split("\n--- ", 1)[0]
     assert "Deliberate test bug" in preamble
