@@ -8,7 +8,7 @@ from egris import characterise, config, jobs, kit as kit_stage, paths, ring, rin
 from egris.errors import EgrisError
 
 REFERENCE = "1ps"
-REFERENCE_STEP = 1e-12
+REFERENCE_STEP, REFERENCE_OPTIONS = 1e-12, "method=gear"
 # a candidate's solved, corrected and direct delay must lie this close to the reference's, whichever is larger
 LIMIT_PS, LIMIT_SHARE = 0.2, 0.002
 FIGURES = ("solved", "corrected", "direct")
@@ -136,76 +136,100 @@ def table(label, cells, corners):
             reference = ring_solve.load(result_path(REFERENCE, cell, corner))
             runs.append((candidate, reference))
             records += compare(candidate, reference)
-    lines += ["| cell | corner | stage | figure | candidate (ps) | 1 ps (ps) | error (ps) | limit (ps) | result |",
-              "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
-    for record in records:
-        lines.append(f"| {record['cell'].removeprefix('sky130_fd_sc_hd__')} | {record['corner']} | {record['stage']} "
-                     f"| {record['figure']} | {record['candidate']:.2f} | {record['reference']:.2f} "
-                     f"| {record['error_ps']:+.3f} | {record['limit_ps']:.3f} "
-                     f"| {'pass' if record['pass'] else 'MISS'} |")
+    lines += [f"| cell | corner | stage | {' | '.join(f'{figure} at 1 ps (ps) | error / limit (ps)' for figure in FIGURES)} "
+              "| result |", "|" + " --- |" * (4 + 2 * len(FIGURES))]
+    for start in range(0, len(records), len(FIGURES)):
+        gate = records[start:start + len(FIGURES)]
+        cells = [f"{record['reference']:.2f} | {record['error_ps']:+.3f} / {record['limit_ps']:.3f}" for record in gate]
+        lines.append(f"| {gate[0]['cell'].removeprefix('sky130_fd_sc_hd__')} | {gate[0]['corner']} | {gate[0]['stage']} "
+                     f"| {' | '.join(cells)} | {'pass' if all(record['pass'] for record in gate) else 'MISS'} |")
     return records, lines, runs
 
 
 def cost(runs):
-    spent = {}
+    spent = {"candidate": 0.0, "reference": 0.0}
     for candidate, reference in runs:
         for name, run in (("candidate", candidate), ("reference", reference)):
-            spent[name] = spent.get(name, 0.0) + (run["cpu_s"] or 0.0)
+            if run["cpu_s"] is None:
+                raise EgrisError(f"{run['path']}: the run recorded no CPU time")
+            spent[name] += run["cpu_s"]
     return spent
+
+
+def worst(records):
+    """The record of each corner furthest into its limit, with the count over it."""
+    found = {}
+    for record in records:
+        share = abs(record["error_ps"]) / record["limit_ps"]
+        held = found.setdefault(record["corner"], {"record": record, "share": share, "missed": 0})
+        if share > held["share"]:
+            held.update(record=record, share=share)
+        held["missed"] += not record["pass"]
+    return found
+
+
+def section(label, step_ps, options, runs, records, lines):
+    """The report's section on the maximum step."""
+    names = sorted({run["run"] for pair in runs for run in pair})
+    spent = cost(runs)
+    configurations = sum(len(candidate["configurations"]) for candidate, _ in runs)
+    text = [ring_solve.STEP_SECTION, "",
+            f"The candidate {label} runs at a {step_ps:g} ps maximum step with {options}, and the reference at "
+            f"{REFERENCE_STEP * 1e12:g} ps with {REFERENCE_OPTIONS}. Each gate's solved, corrected and direct delay "
+            f"at the candidate must lie within {LIMIT_PS} ps or {LIMIT_SHARE * 100:g}% of its reference figure, "
+            "whichever is larger. Both hold only the configurations that those figures read: every stage selected "
+            "and the ten two-stage bypasses for the inverting ring, every stage selected and each stage bypassed "
+            f"alone for the others, {configurations} in all. The runs are {'; '.join(names)}. Their sessions took "
+            f"{spent['candidate']:.0f} CPU seconds at the candidate and {spent['reference']:.0f} at the reference. "
+            "scripts/probe_ring_step.py wrote this section.", "",
+            "| corner | worst gate and figure | error (ps) | limit (ps) | share of the limit | figures over the limit |",
+            "| --- | --- | --- | --- | --- | --- |"]
+    for corner, held in worst(records).items():
+        record = held["record"]
+        text.append(f"| {corner} | {record['cell'].removeprefix('sky130_fd_sc_hd__')} stage {record['stage']} "
+                    f"{record['figure']} | {record['error_ps']:+.3f} | {record['limit_ps']:.3f} | {held['share']:.2f} "
+                    f"| {held['missed']} |")
+    return text + [""] + lines + [""]
+
+
+def write_section(report, text):
+    """Put the section into the report, in place of an earlier one."""
+    path = paths.ROOT / report
+    earlier = path.read_text() if path.is_file() else ""
+    kept = earlier.split(ring_solve.STEP_SECTION, 1)[0].rstrip("\n")
+    paths.write_atomic(path, (kept + "\n\n" if kept else "") + "\n".join(text))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("label", help="the name of the candidate under build/ring_step")
     parser.add_argument("--step", type=float, required=True, help="maximum time step in ps")
-    parser.add_argument("--options", default=ring.OPTIONS, help="the deck's .option line after gmin")
+    parser.add_argument("--options", default=REFERENCE_OPTIONS, help="the deck's .option line after gmin")
     parser.add_argument("--cells", nargs="+", default=list(ring.CELLS_UNDER_TEST))
     parser.add_argument("--corners", nargs="+", default=["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
     parser.add_argument("--size", type=int, default=1, help="configurations a session holds")
     parser.add_argument("--guesses", default=None, help="a label whose periods are the first guesses")
     parser.add_argument("--compare", action="store_true", help="hold the runs against the 1 ps reference")
-    parser.add_argument("--report", default=None, help="write the table into this report's own section")
+    parser.add_argument("--report", default=None, help="write the comparison into this report's own section")
     arguments = parser.parse_args()
     try:
         if arguments.label == REFERENCE and (arguments.step * 1e-12 != REFERENCE_STEP
-                                             or arguments.options != ring.OPTIONS):
-            raise EgrisError(f"the reference {REFERENCE} runs at {REFERENCE_STEP * 1e12:g} ps with {ring.OPTIONS}")
+                                             or arguments.options != REFERENCE_OPTIONS):
+            raise EgrisError(f"the reference {REFERENCE} runs at {REFERENCE_STEP * 1e12:g} ps with "
+                             f"{REFERENCE_OPTIONS}")
         run(arguments.label, arguments.cells, arguments.corners, arguments.step * 1e-12, arguments.options,
             arguments.size, arguments.guesses)
         if not arguments.compare:
             return 0
         records, lines, runs = table(arguments.label, arguments.cells, arguments.corners)
+        text = section(arguments.label, arguments.step, arguments.options, runs, records, lines)
     except EgrisError as error:
         print(f"probe: {error}", file=sys.stderr)
         return 1
-    print("\n".join(lines))
-    missed = [record for record in records if not record["pass"]]
-    for corner in arguments.corners:
-        at = [record for record in records if record["corner"] == corner]
-        worst = max(at, key=lambda record: abs(record["error_ps"]) / record["limit_ps"])
-        print(f"probe: {corner}: worst {worst['cell']} stage {worst['stage']} {worst['figure']} "
-              f"{worst['error_ps']:+.3f} ps against {worst['limit_ps']:.3f} ps "
-              f"({abs(worst['error_ps']) / worst['limit_ps']:.2f} of the limit)")
-    spent = cost(runs)
-    print(f"probe: {len(records)} figures, {len(missed)} over the limit; CPU {spent['candidate']:.0f} s at "
-          f"{arguments.label}, {spent['reference']:.0f} s at {REFERENCE}")
+    print("\n".join(text))
     if arguments.report:
-        write_section(arguments.report, arguments.label, runs, lines, records)
-    return 1 if missed else 0
-
-
-def write_section(report, label, runs, lines, records):
-    """Put the table into the report's own section, in place of an earlier one."""
-    candidate_runs = sorted({candidate["run"].rsplit(",", 1)[0] for candidate, _ in runs})
-    reference_runs = sorted({reference["run"].rsplit(",", 1)[0] for _, reference in runs})
-    missed = sum(not record["pass"] for record in records)
-    section = [ring_solve.STEP_SECTION, "",
-               f"Candidate {label}: {'; '.join(candidate_runs)}. Reference: {'; '.join(reference_runs)}. "
-               f"{len(records)} figures, {missed} over the limit.", ""] + lines + [""]
-    path = paths.ROOT / report
-    text = path.read_text() if path.is_file() else ""
-    kept = text.split(ring_solve.STEP_SECTION, 1)[0].rstrip("\n")
-    paths.write_atomic(path, (kept + "\n\n" if kept else "") + "\n".join(section))
+        write_section(arguments.report, text)
+    return 1 if any(not record["pass"] for record in records) else 0
 
 
 if __name__ == "__main__":

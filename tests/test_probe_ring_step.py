@@ -98,8 +98,18 @@ def stored(tmp_path, monkeypatch):
 
 def test_the_table_reads_the_stored_runs(stored):
     records, lines, runs = probe.table("3ps", [stored[0]], [stored[1]])
-    assert len(records) == len(lines) - 2 == 15 and len(runs) == 1
-    assert lines[2].startswith("| lpflow_clkinvkapwr_2 | tt_025C_1v80 | 1 | solved |") and lines[2].endswith("| pass |")
+    assert len(records) == 15 and len(lines) - 2 == 5 and len(runs) == 1
+    assert lines[0].count("|") == lines[1].count("|") == lines[2].count("|") == 11
+    assert lines[2].startswith("| lpflow_clkinvkapwr_2 | tt_025C_1v80 | 1 | ") and lines[2].endswith(" | pass |")
+    assert "+0.000 / 0.200" in lines[2]
+
+
+def test_a_gate_with_one_figure_over_its_limit_is_a_miss_in_the_table(stored, tmp_path):
+    path = probe.result_path("3ps", *stored)
+    cell = {**CELL, 4: CELL[4] + 0.25}
+    path.write_text(json.dumps(ring(True, PRIMARY, cell=cell)))
+    records, lines, _ = probe.table("3ps", [stored[0]], [stored[1]])
+    assert [line.endswith("| MISS |") for line in lines[2:]] == [False, False, False, True, False]
 
 
 @pytest.mark.parametrize("spoil, message", [
@@ -114,3 +124,26 @@ def test_a_missing_or_garbled_run_fails(stored, spoil, message, label):
     spoil(probe.result_path(label, *stored))
     with pytest.raises(EgrisError, match=message):
         probe.table("3ps", [stored[0]], [stored[1]])
+
+
+def test_the_section_gives_each_corner_its_worst_figure_and_replaces_an_earlier_one(stored, tmp_path, monkeypatch):
+    path = probe.result_path("3ps", *stored)
+    path.write_text(json.dumps(ring(True, PRIMARY, cell={**CELL, 4: CELL[4] + 0.25}) | {"cpu_s": 12.0}))
+    reference = probe.result_path("1ps", *stored)
+    reference.write_text(json.dumps(json.loads(reference.read_text()) | {"cpu_s": 100.0}))
+    records, lines, runs = probe.table("3ps", [stored[0]], [stored[1]])
+    text = probe.section("3ps", 3, "method=gear", runs, records, lines)
+    assert "took 12 CPU seconds at the candidate and 100 at the reference" in text[2]
+    assert text[6] == "| tt_025C_1v80 | lpflow_clkinvkapwr_2 stage 4 solved | +0.250 | 0.200 | 1.25 | 3 |"
+
+    monkeypatch.setattr(paths, "ROOT", tmp_path)
+    (tmp_path / "ring.md").write_text(f"# Ring\n\nthe solve\n\n{ring_solve.STEP_SECTION}\n\nan earlier one\n")
+    probe.write_section("ring.md", text)
+    written = (tmp_path / "ring.md").read_text()
+    assert written.startswith("# Ring\n\nthe solve\n\n## Maximum time step\n") and "an earlier one" not in written
+
+
+def test_a_run_without_its_cpu_fails_the_section(stored):
+    records, lines, runs = probe.table("3ps", [stored[0]], [stored[1]])
+    with pytest.raises(EgrisError, match="the run recorded no CPU time"):
+        probe.section("3ps", 3, "method=gear", runs, records, lines)
