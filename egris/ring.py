@@ -28,14 +28,18 @@ ENABLE_NET, LOOP_NET = "en", "loop"
 FEEDBACK_PORT = "feedback"
 
 STAGES = 5
-MAX_STEP = 10e-12
-OPTIONS = "method=gear"
+# the coarsest step and method found within 0.2 ps or 0.2% of a 1 ps run on every gate (scripts/probe_ring_step.py);
+# the trapezoidal rule, which the characterisation decks avoid for its ringing supply currents, holds the
+# crossings better than Gear's method at a given step
+MAX_STEP = 4e-12
+OPTIONS = "method=trap"
 DISCARDED = 2
 MEASURED = 3
 T_ENABLE = 100e-12
 ENABLE_RAMP = 20e-12
-# the first configuration's period is a guess; each later one starts from the period before it
-FIRST_GUESS = 3e-9
+# the first configuration of each session starts from a guess, set by the slowest ring of the CI sample at tt;
+# each later one starts from the period before it
+FIRST_GUESS = 3.5e-9
 # a run that has not reached its last measured crossing starts again half as long again, at most this often
 MAX_EXTENSIONS = 4
 # cycles a run is given, on top of the discarded and measured ones, for the start and the guess's error

@@ -26,14 +26,35 @@ def normalised(deck):
     return deck.replace(str(paths.BUILD), "BUILD").replace(str(paths.model_library()), "MODELS")
 
 
-# hashes of the decks rendered at 5642c2a, before the deck and the netlists shared one structure
+# hashes of the decks rendered at 5642c2a, before the deck and the netlists shared one structure, at the
+# 10 ps step, Gear's method and the 3 ns first guess that they had then
 @pytest.mark.parametrize("cell, plan, digest", [
     (CLKINV, "odd", "d7563d689ceb241fca33c6bf369efe60387012342fb0763f1dda6beb001d85c9"),
     (ISOBUF, "pairs", "1b50256eb36f0c141f192007fbaefb6d7580cb6cb2ec9b392c20f8d5c8814c32"),
 ])
-def test_the_ring_deck_is_unchanged_by_the_shared_structure(whole, cell, plan, digest):
+def test_the_ring_deck_is_unchanged_by_the_shared_structure(whole, cell, plan, digest, monkeypatch):
+    monkeypatch.setattr(ring, "FIRST_GUESS", 3e-9)
+    deck, _, _ = ring.render(cell, CORNER, plan, None, 10e-12, "method=gear")
+    assert hashlib.sha256(normalised(deck).encode()).hexdigest() == digest
+
+
+# the step set by convergence changed the step, the method and the first guess, and nothing else; the hashes
+# are of the decks so rendered
+@pytest.mark.parametrize("cell, plan, digest", [
+    (CLKINV, "odd", "556d57ee3fff020cb95b9dce6260b4de4d52887cc35a6c50d6f7e8449c28f124"),
+    (ISOBUF, "pairs", "b1fc76f9db783d6e50372ec5df01d7a587e123dd751e81b84e07e4ca73b4fefb"),
+])
+def test_the_ring_deck_differs_from_the_earlier_one_in_step_method_and_guess_alone(whole, cell, plan, digest,
+                                                                                    monkeypatch):
     deck, _, _ = ring.render(cell, CORNER, plan)
     assert hashlib.sha256(normalised(deck).encode()).hexdigest() == digest
+    monkeypatch.setattr(ring, "FIRST_GUESS", 3e-9)
+    earlier, _, _ = ring.render(cell, CORNER, plan, None, 10e-12, "method=gear")
+    changed = [(old, new) for old, new in zip(earlier.splitlines(), deck.splitlines()) if old != new]
+    assert len(earlier.splitlines()) == len(deck.splitlines())
+    assert {(old.replace("1e-11", "4e-12").replace("method=gear", "method=trap").replace("3e-09", "3.5e-09"))
+            == new for old, new in changed} == {True}
+    assert {new.split()[0] for _, new in changed} == {".option", "let", "tran"}
 
 
 # the netlists

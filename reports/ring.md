@@ -219,3 +219,106 @@ Run: egris ring tt_025C_1v80 at 0f671f8, 2026-12-20 18:53 UTC, 32 configurations
 | 5 | 146.05 | -25.88 | 171.93 | 171.92 | +0.01 | 8.60 | 0.00 | 0.43 (16 solutions, 146.03 to 146.46) | 146.19 | pass |
 
 Over the 90 gates the spreads lie between 0.12 and 4.57 ps, and 43 of them are within the 0.64 ps to which the paper's 22 gates, each solved with 6 configurations, agreed (Within-Die Gate Delay Variability Measurement using Re-configurable Ring Oscillator, section III).
+
+## Maximum time step
+
+The candidate trap4ps runs at a 4 ps maximum step with method=trap, and the reference at 1 ps with method=gear. Each gate's solved, corrected and direct delay at the candidate must lie within 0.2 ps or 0.2% of its reference figure, whichever is larger. Both hold only the configurations that those figures read: every stage selected and the ten two-stage bypasses for the inverting ring, every stage selected and each stage bypassed alone for the others, 123 in all. The runs are egris probe-ring-step 1ps ff_n40C_1v95 at f66f2be, 2026-12-21 06:07 UTC; egris probe-ring-step 1ps ss_100C_1v60 at f66f2be, 2026-12-21 06:07 UTC; egris probe-ring-step 1ps tt_025C_1v80 at f66f2be, 2026-12-21 06:07 UTC; egris probe-ring-step trap4ps ff_n40C_1v95 at fa93cce, 2026-12-21 07:55 UTC; egris probe-ring-step trap4ps ss_100C_1v60 at fa93cce, 2026-12-21 07:30 UTC; egris probe-ring-step trap4ps ss_100C_1v60 at fa93cce, 2026-12-21 07:55 UTC; egris probe-ring-step trap4ps tt_025C_1v80 at fa93cce, 2026-12-21 07:30 UTC. Their sessions took 5329 CPU seconds at the candidate and 18339 at the reference. scripts/probe_ring_step.py wrote this section.
+
+| corner | worst gate and figure | error (ps) | limit (ps) | share of the limit | figures over the limit |
+| --- | --- | --- | --- | --- | --- |
+| tt_025C_1v80 | lpflow_isobufsrc_1 stage 4 corrected | +0.087 | 0.215 | 0.40 | 0 |
+| ss_100C_1v60 | lpflow_inputiso0n_1 stage 5 corrected | +0.127 | 0.303 | 0.42 | 0 |
+| ff_n40C_1v95 | lpflow_clkinvkapwr_2 stage 1 solved | +0.147 | 0.200 | 0.74 | 0 |
+
+| cell | corner | stage | solved at 1 ps (ps) | error / limit (ps) | corrected at 1 ps (ps) | error / limit (ps) | direct at 1 ps (ps) | error / limit (ps) | result |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| lpflow_clkinvkapwr_2 | tt_025C_1v80 | 1 | 24.79 | +0.035 / 0.200 | 37.78 | +0.023 / 0.200 | 37.83 | -0.025 / 0.200 | pass |
+| lpflow_clkinvkapwr_2 | tt_025C_1v80 | 2 | 27.46 | +0.045 / 0.200 | 29.11 | +0.048 / 0.200 | 29.08 | +0.057 / 0.200 | pass |
+| lpflow_clkinvkapwr_2 | tt_025C_1v80 | 3 | 27.45 | +0.038 / 0.200 | 29.12 | -0.013 / 0.200 | 29.08 | +0.033 / 0.200 | pass |
+| lpflow_clkinvkapwr_2 | tt_025C_1v80 | 4 | 27.46 | +0.045 / 0.200 | 29.11 | +0.016 / 0.200 | 29.09 | +0.010 / 0.200 | pass |
+| lpflow_clkinvkapwr_2 | tt_025C_1v80 | 5 | 27.46 | +0.053 / 0.200 | 29.12 | +0.046 / 0.200 | 29.08 | +0.027 / 0.200 | pass |
+| lpflow_isobufsrc_1 | tt_025C_1v80 | 1 | 107.24 | +0.000 / 0.214 | 117.10 | +0.037 / 0.234 | 116.77 | +0.038 / 0.234 | pass |
+| lpflow_isobufsrc_1 | tt_025C_1v80 | 2 | 109.65 | +0.015 / 0.219 | 107.55 | +0.010 / 0.215 | 107.12 | +0.035 / 0.214 | pass |
+| lpflow_isobufsrc_1 | tt_025C_1v80 | 3 | 109.65 | +0.015 / 0.219 | 107.55 | +0.018 / 0.215 | 107.14 | +0.003 / 0.214 | pass |
+| lpflow_isobufsrc_1 | tt_025C_1v80 | 4 | 109.65 | +0.015 / 0.219 | 107.52 | +0.087 / 0.215 | 107.14 | +0.018 / 0.214 | pass |
+| lpflow_isobufsrc_1 | tt_025C_1v80 | 5 | 109.66 | +0.010 / 0.219 | 107.55 | +0.018 / 0.215 | 107.13 | +0.017 / 0.214 | pass |
+| lpflow_isobufsrc_8 | tt_025C_1v80 | 1 | 89.77 | +0.015 / 0.200 | 127.04 | -0.027 / 0.254 | 127.25 | -0.005 / 0.254 | pass |
+| lpflow_isobufsrc_8 | tt_025C_1v80 | 2 | 90.69 | +0.015 / 0.200 | 108.46 | -0.012 / 0.217 | 108.46 | +0.008 / 0.217 | pass |
+| lpflow_isobufsrc_8 | tt_025C_1v80 | 3 | 90.67 | +0.015 / 0.200 | 108.46 | -0.013 / 0.217 | 108.45 | -0.008 / 0.217 | pass |
+| lpflow_isobufsrc_8 | tt_025C_1v80 | 4 | 90.67 | +0.010 / 0.200 | 108.43 | -0.007 / 0.217 | 108.43 | +0.010 / 0.217 | pass |
+| lpflow_isobufsrc_8 | tt_025C_1v80 | 5 | 90.65 | +0.015 / 0.200 | 108.40 | +0.007 / 0.217 | 108.42 | +0.033 / 0.217 | pass |
+| lpflow_inputiso1p_1 | tt_025C_1v80 | 1 | 106.96 | +0.000 / 0.214 | 127.42 | +0.037 / 0.255 | 127.25 | -0.008 / 0.255 | pass |
+| lpflow_inputiso1p_1 | tt_025C_1v80 | 2 | 109.85 | +0.010 / 0.220 | 118.64 | +0.008 / 0.237 | 118.36 | +0.040 / 0.237 | pass |
+| lpflow_inputiso1p_1 | tt_025C_1v80 | 3 | 109.85 | +0.010 / 0.220 | 118.59 | +0.027 / 0.237 | 118.36 | +0.038 / 0.237 | pass |
+| lpflow_inputiso1p_1 | tt_025C_1v80 | 4 | 109.85 | +0.015 / 0.220 | 118.61 | +0.022 / 0.237 | 118.35 | -0.000 / 0.237 | pass |
+| lpflow_inputiso1p_1 | tt_025C_1v80 | 5 | 109.85 | +0.010 / 0.220 | 118.62 | +0.032 / 0.237 | 118.38 | +0.017 / 0.237 | pass |
+| lpflow_inputiso0n_1 | tt_025C_1v80 | 1 | 83.19 | +0.005 / 0.200 | 104.05 | -0.008 / 0.208 | 104.04 | +0.012 / 0.208 | pass |
+| lpflow_inputiso0n_1 | tt_025C_1v80 | 2 | 84.92 | +0.015 / 0.200 | 93.74 | +0.047 / 0.200 | 93.65 | +0.037 / 0.200 | pass |
+| lpflow_inputiso0n_1 | tt_025C_1v80 | 3 | 84.92 | +0.015 / 0.200 | 93.76 | +0.002 / 0.200 | 93.67 | +0.023 / 0.200 | pass |
+| lpflow_inputiso0n_1 | tt_025C_1v80 | 4 | 84.92 | +0.010 / 0.200 | 93.71 | +0.045 / 0.200 | 93.65 | +0.072 / 0.200 | pass |
+| lpflow_inputiso0n_1 | tt_025C_1v80 | 5 | 84.92 | +0.015 / 0.200 | 93.75 | +0.035 / 0.200 | 93.65 | +0.037 / 0.200 | pass |
+| lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | 1 | 139.23 | +0.065 / 0.278 | 189.48 | +0.083 / 0.379 | 189.47 | +0.083 / 0.379 | pass |
+| lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | 2 | 144.55 | +0.070 / 0.289 | 170.83 | +0.087 / 0.342 | 170.75 | +0.050 / 0.342 | pass |
+| lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | 3 | 144.55 | +0.065 / 0.289 | 170.85 | +0.032 / 0.342 | 170.75 | +0.050 / 0.341 | pass |
+| lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | 4 | 144.55 | +0.065 / 0.289 | 170.83 | +0.048 / 0.342 | 170.75 | +0.067 / 0.341 | pass |
+| lpflow_lsbuf_lh_isowell_4 | tt_025C_1v80 | 5 | 144.55 | +0.070 / 0.289 | 170.84 | +0.037 / 0.342 | 170.77 | +0.050 / 0.342 | pass |
+| lpflow_clkinvkapwr_2 | ss_100C_1v60 | 1 | 42.43 | +0.017 / 0.200 | 63.26 | +0.016 / 0.200 | 63.24 | +0.032 / 0.200 | pass |
+| lpflow_clkinvkapwr_2 | ss_100C_1v60 | 2 | 44.46 | +0.027 / 0.200 | 47.00 | +0.001 / 0.200 | 46.94 | +0.022 / 0.200 | pass |
+| lpflow_clkinvkapwr_2 | ss_100C_1v60 | 3 | 44.38 | +0.022 / 0.200 | 46.98 | +0.002 / 0.200 | 46.96 | +0.048 / 0.200 | pass |
+| lpflow_clkinvkapwr_2 | ss_100C_1v60 | 4 | 44.54 | +0.025 / 0.200 | 47.05 | +0.042 / 0.200 | 46.96 | +0.003 / 0.200 | pass |
+| lpflow_clkinvkapwr_2 | ss_100C_1v60 | 5 | 44.38 | +0.022 / 0.200 | 46.99 | -0.003 / 0.200 | 46.97 | +0.033 / 0.200 | pass |
+| lpflow_isobufsrc_1 | ss_100C_1v60 | 1 | 171.55 | +0.010 / 0.343 | 186.09 | -0.023 / 0.372 | 185.45 | -0.000 / 0.371 | pass |
+| lpflow_isobufsrc_1 | ss_100C_1v60 | 2 | 173.34 | +0.015 / 0.347 | 167.72 | +0.048 / 0.335 | 166.95 | -0.000 / 0.334 | pass |
+| lpflow_isobufsrc_1 | ss_100C_1v60 | 3 | 173.33 | +0.020 / 0.347 | 167.73 | +0.020 / 0.335 | 166.95 | -0.000 / 0.334 | pass |
+| lpflow_isobufsrc_1 | ss_100C_1v60 | 4 | 173.33 | +0.015 / 0.347 | 167.70 | +0.032 / 0.335 | 166.95 | -0.000 / 0.334 | pass |
+| lpflow_isobufsrc_1 | ss_100C_1v60 | 5 | 173.34 | +0.010 / 0.347 | 167.70 | -0.007 / 0.335 | 166.92 | +0.033 / 0.334 | pass |
+| lpflow_isobufsrc_8 | ss_100C_1v60 | 1 | 136.26 | +0.005 / 0.273 | 195.67 | -0.028 / 0.391 | 196.02 | -0.017 / 0.392 | pass |
+| lpflow_isobufsrc_8 | ss_100C_1v60 | 2 | 136.78 | +0.010 / 0.274 | 163.09 | -0.040 / 0.326 | 163.08 | +0.017 / 0.326 | pass |
+| lpflow_isobufsrc_8 | ss_100C_1v60 | 3 | 136.76 | +0.015 / 0.274 | 163.07 | +0.015 / 0.326 | 163.05 | -0.000 / 0.326 | pass |
+| lpflow_isobufsrc_8 | ss_100C_1v60 | 4 | 136.74 | +0.015 / 0.273 | 163.04 | +0.098 / 0.326 | 163.05 | +0.017 / 0.326 | pass |
+| lpflow_isobufsrc_8 | ss_100C_1v60 | 5 | 136.72 | +0.010 / 0.273 | 163.04 | +0.060 / 0.326 | 163.02 | +0.033 / 0.326 | pass |
+| lpflow_inputiso1p_1 | ss_100C_1v60 | 1 | 179.93 | +0.010 / 0.360 | 211.43 | -0.040 / 0.423 | 211.40 | +0.017 / 0.423 | pass |
+| lpflow_inputiso1p_1 | ss_100C_1v60 | 2 | 183.15 | -0.000 / 0.366 | 195.10 | +0.083 / 0.390 | 194.98 | +0.050 / 0.390 | pass |
+| lpflow_inputiso1p_1 | ss_100C_1v60 | 3 | 183.14 | +0.005 / 0.366 | 195.14 | -0.028 / 0.390 | 194.95 | +0.050 / 0.390 | pass |
+| lpflow_inputiso1p_1 | ss_100C_1v60 | 4 | 183.14 | +0.010 / 0.366 | 195.10 | +0.027 / 0.390 | 195.00 | -0.000 / 0.390 | pass |
+| lpflow_inputiso1p_1 | ss_100C_1v60 | 5 | 183.14 | +0.010 / 0.366 | 195.07 | -0.023 / 0.390 | 195.00 | -0.050 / 0.390 | pass |
+| lpflow_inputiso0n_1 | ss_100C_1v60 | 1 | 137.55 | +0.010 / 0.275 | 170.48 | -0.023 / 0.341 | 170.52 | -0.000 / 0.341 | pass |
+| lpflow_inputiso0n_1 | ss_100C_1v60 | 2 | 138.60 | +0.010 / 0.277 | 151.50 | -0.040 / 0.303 | 151.32 | +0.017 / 0.303 | pass |
+| lpflow_inputiso0n_1 | ss_100C_1v60 | 3 | 138.60 | +0.010 / 0.277 | 151.43 | +0.093 / 0.303 | 151.32 | +0.033 / 0.303 | pass |
+| lpflow_inputiso0n_1 | ss_100C_1v60 | 4 | 138.60 | +0.010 / 0.277 | 151.45 | +0.060 / 0.303 | 151.33 | +0.017 / 0.303 | pass |
+| lpflow_inputiso0n_1 | ss_100C_1v60 | 5 | 138.60 | +0.010 / 0.277 | 151.43 | +0.127 / 0.303 | 151.33 | +0.050 / 0.303 | pass |
+| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | 1 | 211.76 | +0.040 / 0.424 | 290.79 | +0.007 / 0.582 | 290.67 | +0.033 / 0.581 | pass |
+| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | 2 | 219.21 | +0.035 / 0.438 | 258.18 | +0.018 / 0.516 | 257.87 | +0.050 / 0.516 | pass |
+| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | 3 | 219.21 | +0.035 / 0.438 | 258.20 | +0.052 / 0.516 | 257.90 | +0.033 / 0.516 | pass |
+| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | 4 | 219.21 | +0.035 / 0.438 | 258.22 | -0.015 / 0.516 | 257.88 | +0.033 / 0.516 | pass |
+| lpflow_lsbuf_lh_isowell_4 | ss_100C_1v60 | 5 | 219.20 | +0.040 / 0.438 | 258.20 | +0.040 / 0.516 | 257.90 | +0.033 / 0.516 | pass |
+| lpflow_clkinvkapwr_2 | ff_n40C_1v95 | 1 | 17.10 | +0.147 / 0.200 | 24.95 | +0.136 / 0.200 | 25.00 | +0.022 / 0.200 | pass |
+| lpflow_clkinvkapwr_2 | ff_n40C_1v95 | 2 | 20.09 | +0.040 / 0.200 | 20.71 | +0.012 / 0.200 | 20.70 | +0.037 / 0.200 | pass |
+| lpflow_clkinvkapwr_2 | ff_n40C_1v95 | 3 | 20.09 | +0.055 / 0.200 | 20.71 | +0.028 / 0.200 | 20.70 | +0.040 / 0.200 | pass |
+| lpflow_clkinvkapwr_2 | ff_n40C_1v95 | 4 | 20.09 | +0.055 / 0.200 | 20.71 | +0.053 / 0.200 | 20.70 | +0.020 / 0.200 | pass |
+| lpflow_clkinvkapwr_2 | ff_n40C_1v95 | 5 | 20.09 | +0.048 / 0.200 | 20.71 | +0.023 / 0.200 | 20.70 | +0.030 / 0.200 | pass |
+| lpflow_isobufsrc_1 | ff_n40C_1v95 | 1 | 77.33 | -0.020 / 0.200 | 85.42 | +0.045 / 0.200 | 85.24 | +0.052 / 0.200 | pass |
+| lpflow_isobufsrc_1 | ff_n40C_1v95 | 2 | 79.85 | +0.015 / 0.200 | 80.20 | +0.043 / 0.200 | 79.99 | +0.087 / 0.200 | pass |
+| lpflow_isobufsrc_1 | ff_n40C_1v95 | 3 | 79.85 | +0.005 / 0.200 | 80.20 | +0.027 / 0.200 | 79.99 | +0.005 / 0.200 | pass |
+| lpflow_isobufsrc_1 | ff_n40C_1v95 | 4 | 79.84 | +0.025 / 0.200 | 80.19 | +0.093 / 0.200 | 79.99 | +0.050 / 0.200 | pass |
+| lpflow_isobufsrc_1 | ff_n40C_1v95 | 5 | 79.85 | +0.050 / 0.200 | 80.21 | +0.062 / 0.200 | 80.00 | +0.020 / 0.200 | pass |
+| lpflow_isobufsrc_8 | ff_n40C_1v95 | 1 | 68.47 | +0.050 / 0.200 | 94.59 | +0.053 / 0.200 | 94.73 | -0.020 / 0.200 | pass |
+| lpflow_isobufsrc_8 | ff_n40C_1v95 | 2 | 69.74 | +0.095 / 0.200 | 83.65 | +0.137 / 0.200 | 83.63 | +0.077 / 0.200 | pass |
+| lpflow_isobufsrc_8 | ff_n40C_1v95 | 3 | 69.73 | +0.070 / 0.200 | 83.65 | +0.062 / 0.200 | 83.65 | +0.012 / 0.200 | pass |
+| lpflow_isobufsrc_8 | ff_n40C_1v95 | 4 | 69.72 | +0.030 / 0.200 | 83.65 | +0.067 / 0.200 | 83.64 | +0.023 / 0.200 | pass |
+| lpflow_isobufsrc_8 | ff_n40C_1v95 | 5 | 69.72 | +0.080 / 0.200 | 83.66 | +0.028 / 0.200 | 83.61 | -0.000 / 0.200 | pass |
+| lpflow_inputiso1p_1 | ff_n40C_1v95 | 1 | 74.96 | -0.010 / 0.200 | 89.70 | +0.055 / 0.200 | 89.60 | +0.038 / 0.200 | pass |
+| lpflow_inputiso1p_1 | ff_n40C_1v95 | 2 | 77.52 | -0.050 / 0.200 | 84.63 | -0.008 / 0.200 | 84.49 | +0.022 / 0.200 | pass |
+| lpflow_inputiso1p_1 | ff_n40C_1v95 | 3 | 77.51 | +0.030 / 0.200 | 84.62 | +0.087 / 0.200 | 84.46 | +0.057 / 0.200 | pass |
+| lpflow_inputiso1p_1 | ff_n40C_1v95 | 4 | 77.51 | +0.025 / 0.200 | 84.59 | +0.060 / 0.200 | 84.46 | +0.038 / 0.200 | pass |
+| lpflow_inputiso1p_1 | ff_n40C_1v95 | 5 | 77.51 | +0.020 / 0.200 | 84.63 | +0.078 / 0.200 | 84.46 | +0.050 / 0.200 | pass |
+| lpflow_inputiso0n_1 | ff_n40C_1v95 | 1 | 59.43 | -0.045 / 0.200 | 74.36 | +0.023 / 0.200 | 74.34 | +0.065 / 0.200 | pass |
+| lpflow_inputiso0n_1 | ff_n40C_1v95 | 2 | 61.13 | -0.035 / 0.200 | 68.29 | +0.037 / 0.200 | 68.23 | +0.018 / 0.200 | pass |
+| lpflow_inputiso0n_1 | ff_n40C_1v95 | 3 | 61.13 | -0.025 / 0.200 | 68.32 | -0.012 / 0.200 | 68.24 | +0.015 / 0.200 | pass |
+| lpflow_inputiso0n_1 | ff_n40C_1v95 | 4 | 61.13 | -0.020 / 0.200 | 68.29 | +0.047 / 0.200 | 68.22 | +0.032 / 0.200 | pass |
+| lpflow_inputiso0n_1 | ff_n40C_1v95 | 5 | 61.13 | -0.020 / 0.200 | 68.31 | +0.040 / 0.200 | 68.22 | +0.058 / 0.200 | pass |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | 1 | 104.41 | +0.095 / 0.209 | 139.85 | +0.060 / 0.280 | 139.90 | +0.082 / 0.280 | pass |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | 2 | 108.41 | +0.095 / 0.217 | 128.98 | +0.127 / 0.258 | 128.96 | +0.127 / 0.258 | pass |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | 3 | 108.41 | +0.095 / 0.217 | 128.94 | +0.140 / 0.258 | 128.96 | +0.123 / 0.258 | pass |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | 4 | 108.41 | +0.095 / 0.217 | 128.98 | +0.120 / 0.258 | 128.96 | +0.117 / 0.258 | pass |
+| lpflow_lsbuf_lh_isowell_4 | ff_n40C_1v95 | 5 | 108.41 | +0.090 / 0.217 | 128.99 | +0.102 / 0.258 | 128.99 | +0.108 / 0.258 | pass |
