@@ -289,17 +289,22 @@ def result_path(cell, corner):
     return paths.BUILD / "ring" / cell / f"{corner}.json"
 
 
-def parts(found, size):
-    """The plan cut into runs of at most size configurations, in plan order."""
-    if size < 1:
-        raise EgrisError(f"a ring part holds at least one configuration, not {size}")
-    return [found[start:start + size] for start in range(0, len(found), size)]
+def parts(found, count):
+    """The plan cut into count runs of configurations, in plan order, whose sizes differ by one at most."""
+    if count < 1:
+        raise EgrisError(f"a ring runs in at least one session, not {count}")
+    count = min(count, len(found))
+    sizes = [len(found) // count + (number < len(found) % count) for number in range(count)]
+    starts = list(itertools.accumulate([0] + sizes))
+    return [found[start:end] for start, end in zip(starts, starts[1:])]
 
 
-def part_size(counts, workers):
-    """Configurations a session holds: the run's configurations shared over the workers, so that a run of
-    fewer rings than workers still keeps every worker busy."""
-    return max(1, math.ceil(sum(counts) / max(1, workers)))
+def sessions_a_ring(rings, workers):
+    """Each ring of a run takes an equal share of the workers, one session at least. The CI sample's two
+    rings take four each on 8 workers: isobufsrc_1's 11 configurations are fewer than clkinvkapwr_2's 16
+    but each runs about a quarter longer, so an equal share comes closer to an equal wall time than one
+    by count."""
+    return max(1, workers // max(1, rings))
 
 
 def run_part(task, max_step=MAX_STEP, options=OPTIONS, guesses=None, kind="ring"):
@@ -364,9 +369,9 @@ def run(rings, workers=None):
     workers = workers or jobs.workers()
     plans = {(cell, corner): configurations(plan, inverting(kit_stage.load_kit(corner), cell))
              for cell, corner, plan in rings}
-    size = part_size([len(found) for found in plans.values()], workers)
+    count = sessions_a_ring(len(plans), workers)
     tasks = [(cell, corner, plan, chosen, number) for cell, corner, plan in rings
-             for number, chosen in enumerate(parts(plans[cell, corner], size))]
+             for number, chosen in enumerate(parts(plans[cell, corner], count))]
     # named before any session starts, so a tree changed while the run goes on does not rename it
     names = {corner: characterise.run_name("ring", corner) for _, corner, _ in rings}
 
@@ -387,7 +392,7 @@ def run(rings, workers=None):
             cell, corner, plan, _, number = futures[future]
             held = done.setdefault((cell, corner), {})
             held[number] = part
-            if len(held) < len(parts(plans[cell, corner], size)):
+            if len(held) < len(parts(plans[cell, corner], count)):
                 continue
             stored_run = merge(cell, corner, plan, [held[index] for index in sorted(held)], plans[cell, corner],
                                names[corner])

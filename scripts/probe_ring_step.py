@@ -100,7 +100,7 @@ def run(label, cells, corners, max_step, options, size, guess_label):
             path.unlink(missing_ok=True)
             plan = "odd" if is_inverting else "full"
             guesses = guesses_of(guess_label, cell, corner)
-            chunks = ring.parts(found, size)
+            chunks = ring.parts(found, -(-len(found) // size))
             rings[cell, corner] = (plan, found, len(chunks))
             tasks += [((cell, corner, plan, chosen, number), guesses) for number, chosen in enumerate(chunks)]
 

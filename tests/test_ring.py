@@ -383,18 +383,19 @@ def fake_session(tmp_path, monkeypatch):
 
 def test_parts_hold_every_configuration_once_in_plan_order():
     found = ring.configurations("odd", True)
-    for size in range(1, len(found) + 2):
-        cut = ring.parts(found, size)
+    for count in range(1, len(found) + 2):
+        cut = ring.parts(found, count)
         assert [bypassed for part in cut for bypassed in part] == found
-        assert all(1 <= len(part) <= size for part in cut) and len(cut) == -(-len(found) // size)
-    with pytest.raises(EgrisError, match="at least one configuration"):
+        sizes = [len(part) for part in cut]
+        assert len(cut) == min(count, len(found)) and max(sizes) - min(sizes) <= 1 and min(sizes) >= 1
+    with pytest.raises(EgrisError, match="at least one session"):
         ring.parts(found, 0)
 
 
-def test_the_ci_sample_shares_its_configurations_over_eight_workers():
-    assert ring.part_size([16, 11], 8) == 4
-    assert [len(part) for part in ring.parts(ring.configurations("pairs", False), 4)] == [4, 4, 3]
-    assert ring.part_size([16, 11], 1) == 27 and ring.part_size([32] * 5 + [16], 8) == 22
+def test_the_ci_sample_takes_four_sessions_a_ring_on_eight_workers():
+    assert ring.sessions_a_ring(2, 8) == 4 and ring.sessions_a_ring(18, 8) == 1 and ring.sessions_a_ring(2, 1) == 1
+    assert [len(part) for part in ring.parts(ring.configurations("odd", True), 4)] == [4, 4, 4, 4]
+    assert [len(part) for part in ring.parts(ring.configurations("pairs", False), 4)] == [3, 3, 3, 2]
 
 
 @pytest.mark.parametrize("text, status, message", [
