@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, G6 to G9 while the level shifter was, and G10 while the headers of the written libraries were checked. M1 to M6 came from the review of the ten-cell library at ce42edc, which ran .ci/run on a clean clone, tried the written files in a strict Liberty reader and drew single-site mutants with the seed 5220. M7 to M9 were found while the cost of verification was cut. B1 and B2 were found while the ring bench was built, V1 while the Verilog models were read into Yosys, and P1 while the timed paths were built. D1 to D7 came from the third review, which cloned 34cf361 into an empty folder, ran .ci/run on eight and on two cores and drew sixteen single-site mutants with the seed 20261221, half of them in the modules new since the last draw, and from the repairs that followed it.
+Each finding against the design is kept here with its failing case, its severity, the fix that the design now carries, and the test or run that covers it. Findings 1 to 10 came from the first review of the plan. R1 to R4 came from a second review, which read the plan and the specification without simulating. E1 and E2 were found while the characterisation core was built. C1 to C11 came from the first review of the characterisation core, which read the code, ran small decks and drew fourteen single-site mutants with a fixed seed; C1, C2, C3, C4 and C8 are the design review's later findings L1 to L5. G1 to G5 were found while the seven further cells were added, G6 to G9 while the level shifter was, and G10 while the headers of the written libraries were checked. M1 to M6 came from the review of the ten-cell library at ce42edc, which ran .ci/run on a clean clone, tried the written files in a strict Liberty reader and drew single-site mutants with the seed 5220. M7 to M9 were found while the cost of verification was cut. B1 and B2 were found while the ring bench was built, V1 while the Verilog models were read into Yosys, and P1 while the timed paths were built. D1 to D7 came from the third review, which cloned 34cf361 into an empty folder, ran .ci/run on eight and on two cores and drew sixteen single-site mutants with the seed 20261221, half of them in the modules new since the last draw, and from the repairs that followed it. T2 is the third review's finding on the ring's step, which it found by running the ring at 1 ps.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +245,7 @@ Each finding against the design is kept here with its failing case, its severity
    * - B1
      - medium
      - At the plan's 10 ps maximum step, the period of the isobufsrc_1 ring with every stage selected lay 0.79%, 0.37% and 1.19% above its 2 ps figure at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, against the plan's 0.3%. At ff_n40C_1v95 the periods lock to whole counts of the step, so stage 1's two-vector solution is 80.00 ps at 10 ps and 77.80 ps at 2 ps, and the spreads of the non-inverting rings there reach 4.57 ps.
-     - None yet. The step is the specification's, and the ring check passes because its direct delay comes from the same runs. signoff/pending holds it as method:ring-step, and the manual gives the figures.
+     - None at first. The step was the specification's, and the ring check passed because its direct delay came from the same runs. signoff/pending held it as method:ring-step until T2 set the step by measured convergence.
      - Probe runs with the ring template of 2fca3c3, at 10 and 2 ps at the three corners and at 5 and 1 ps at ff_n40C_1v95 (the manual's Ring bench section). No test.
    * - B2
      - low
@@ -297,3 +297,8 @@ Each finding against the design is kept here with its failing case, its severity
      - README called main "this release", but no release is cut while signoff/pending holds a row.
      - README says what main carries and that no release has been cut.
      - README.md, read after the change.
+   * - T2
+     - high
+     - The ring's 10 ps maximum step made the all-selected period of isobufsrc_1 0.82%, 0.38% and 1.10% longer than at 1 ps at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and the ring check passed because the direct delays, taken from the same runs, moved with the solved ones. Against runs of the same configurations at 1 ps with Gear's method, 248 of the 270 solved, corrected and direct delays of the six rings at the three CI corners lay outside 0.2 ps or 0.2%, whichever is larger, and the corrected delays of inputiso1p_1 at ff_n40C_1v95 up to 2.94 ps (probe runs at 05f287b, named with local changes to tests and the report writer).
+     - The maximum step is 4 ps with the trapezoidal rule, the cheapest of the steps and methods tried that holds every figure within that limit of the 1 ps run (there the same period is 0.035%, 0.014% and 0.066% long). A ring's configurations are cut into one session for each of its share of the workers, and the parts are merged into one stored run with their CPU summed and their count.
+     - reports/ring.md, Maximum time step: ``scripts/probe_ring_step.py`` at fa93cce against the 1 ps run at f66f2be, all 270 figures within the limit, the worst 0.74 of it (stage 1 of clkinvkapwr_2 at ff_n40C_1v95, solved delay 0.147 ps off). tests/test_probe_ring_step.py (a figure just past 0.2 ps and just past 0.2% on both sides of the larger of the two, a moved residual, a missing, cut, garbled or incomplete run). tests/test_ring.py (every configuration in exactly one part, parts that merge into the run of one session, a failed part or session that leaves no file and removes an earlier one). tests/test_sdf.py (the deck differs from the earlier one in the step, the method and the first guess alone). The CI sample misses its 12 CPU-minutes at the new step (18.7 CPU-minutes at dd097f2), which signoff/pending holds as budget:ring-sample.

@@ -152,7 +152,7 @@ Ring bench
 
 Each cell under test is also measured in the five-stage reconfigurable ring oscillator of Within-Die Gate Delay Variability Measurement using Re-configurable Ring Oscillator (sections II and III), built from the netlist stage's own cells. A stage is the paper's gate delay measurement cell. The stage input drives the cell under test and Mux1's A1 (mux2_4), the cell drives Mux1's A0, and Mux1 drives two inv_2 in series to the stage output. Mux2 and its two inverters repeat Mux1 with the opposite select and an open output, so the loads on the stage input and on the cell's output do not depend on the select. S = 0 selects the cell and S = 1 bypasses it. The cell's side inputs sit at their non-controlling level, found from its Liberty function, and KAPWR and LOWLVPWR at VPWR. The ring closes from stage 5 through nand2_1 for a non-inverting cell and through and2_1 for clkinvkapwr_2, whose ring oscillates only with an odd number of cells selected.
 
-One ngspice session runs one ring at one corner (templates/ring.sp.j2). For each configuration it sets the selects with ``alter`` and runs a transient with a 10 ps maximum step, in which the enable rises at 100 ps. The first two cycles of the enable gate's output are discarded, and the period is the mean of the next three, from its rising 50% crossings. A run lasts 5.75 times the period of the configuration before it (3 ns for the first), rounded up to a whole count of maximum steps, so it stops less than a period past its last measured crossing. A run that holds fewer than six rising crossings is run again half as long again, at most four times, and then the session fails. The 50% crossings of every stage input, cell output and Mux1 output within the three measured cycles are stored with the periods in build/ring/CELL/CORNER.json. A failed session writes nothing and removes the file of an earlier run.
+A ring's configurations run in one or more ngspice sessions (templates/ring.sp.j2), each of which loads the models once. Each ring of a run takes an equal share of the workers (EGRIS_JOBS), one session at least, and its configurations are cut in plan order into that many parts whose sizes differ by one at most. An equal share suits the CI sample, whose isobufsrc_1 configurations are fewer than those of clkinvkapwr_2 but each about a quarter longer. On 8 workers it runs in 8 sessions, clkinvkapwr_2 in four of 4 configurations and isobufsrc_1 in 3, 3, 3 and 2, and the full run holds each ring in one session. For each configuration a session sets the selects with ``alter`` and runs a transient with a 4 ps maximum step and the trapezoidal rule, in which the enable rises at 100 ps. The first two cycles of the enable gate's output are discarded, and the period is the mean of the next three, from its rising 50% crossings. A run lasts 5.75 times the period of the configuration before it in its session (3.5 ns for the first of each session, about the all-selected period of isobufsrc_1 at tt_025C_1v80), rounded up to a whole count of maximum steps, so it stops less than a period past its last measured crossing. A run that holds fewer than six rising crossings is run again half as long again, at most four times, and then the session fails. The 50% crossings of every stage input, cell output and Mux1 output within the three measured cycles are stored with the periods. The sessions of a ring are merged into one build/ring/CELL/CORNER.json, in plan order, with their CPU summed and their count, and the solver reads it as one run. The file of an earlier run is removed before any session starts, and a ring of which one session fails is not written.
 
 =============================  ================================================================================
 Ring                           Configurations
@@ -177,9 +177,20 @@ corrected delay          solved delay less residual, held to the direct delay wi
 
 ``make ring`` runs the CI sample at tt_025C_1v80 and ``make check-ring`` holds every stored run to the bound. ``make ci`` runs both, so a miss fails CI. ``make ring-full`` runs the six cells at the three CI corners and writes reports/ring.md.
 
-In the full run at 0f671f8 (reports/ring.md, 18 sessions, 4,674 CPU seconds and 11.5 minutes on 8 cores), all 90 gates lie within their bound. The largest error is 0.62 of the bound, on stage 1 of clkinvkapwr_2 at ff_n40C_1v95 (1.25 ps). At ss_100C_1v60 the raw solution of clkinvkapwr_2's stages 2 to 5 lies 2.30 to 2.63 ps below the direct delay, beyond the 2.36 ps bound on stages 3 and 5, and their measured residuals of -2.41 to -2.48 ps account for it. Stage 1's input comes from the enable gate and not from an inv_2 pair, so its residual and its direct delay differ from the other stages' (at tt_025C_1v80, -12.56 ps and 37.61 ps on clkinvkapwr_2, against -1.42 to -1.50 ps and 29.4 ps on stages 2 to 5). The spreads lie between 0.12 and 4.57 ps, and 43 of the 90 are within the 0.64 ps of the paper's gates. The sessions cost 0.34 to 0.82 CPU seconds a simulated ns and 4.7 to 18.5 s a configuration, isobufsrc_8 the most. The CI sample (``make ring`` at 2fca3c3) took 102 CPU seconds for clkinvkapwr_2 and 86 for isobufsrc_1, 3.1 CPU-minutes against the plan's 12.
+In the full run at 0f671f8 (reports/ring.md, 18 sessions, 4,674 CPU seconds and 11.5 minutes on 8 cores), all 90 gates lie within their bound. The largest error is 0.62 of the bound, on stage 1 of clkinvkapwr_2 at ff_n40C_1v95 (1.25 ps). At ss_100C_1v60 the raw solution of clkinvkapwr_2's stages 2 to 5 lies 2.30 to 2.63 ps below the direct delay, beyond the 2.36 ps bound on stages 3 and 5, and their measured residuals of -2.41 to -2.48 ps account for it. Stage 1's input comes from the enable gate and not from an inv_2 pair, so its residual and its direct delay differ from the other stages' (at tt_025C_1v80, -12.56 ps and 37.61 ps on clkinvkapwr_2, against -1.42 to -1.50 ps and 29.4 ps on stages 2 to 5). The spreads lie between 0.12 and 4.57 ps, and 43 of the 90 are within the 0.64 ps of the paper's gates. The sessions cost 0.34 to 0.82 CPU seconds a simulated ns and 4.7 to 18.5 s a configuration, isobufsrc_8 the most. That run was made at the 10 ps step with Gear's method, in ngspice's default mode.
 
-The 10 ps maximum step is the plan's, which found that it moved the period by 0.3% against a 2 ps step. In probe runs of the isobufsrc_1 ring with every stage selected, made with the ring template of 2fca3c3 and the step changed, the 10 ps period lay 0.79%, 0.37% and 1.19% above the 2 ps one at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 (3479.9 against 3452.7 ps at tt). At ff_n40C_1v95 the periods lock to whole counts of the step (2619.99, 2460.00 and 2299.99 ps with none, stage 1 and stages 1 and 2 bypassed), so a two-vector solution there moves in steps of 5 ps. Stage 1's solution is 80.00 ps at 10 ps, and 77.92, 77.80 and 77.78 ps at 5, 2 and 1 ps. This is why the non-inverting rings at ff_n40C_1v95 have the largest spreads, up to 4.57 ps. The check still passes, because the direct delay comes from the same runs. signoff/pending holds this as method:ring-step.
+The maximum step is set by measured convergence. ``scripts/probe_ring_step.py`` runs the configurations that the solved, corrected and direct delays read (all selected and the ten two-stage bypasses for clkinvkapwr_2, 11, and all selected and each stage bypassed alone for the other cells, 6), 123 over the six rings at the three CI corners, at a candidate step and options. It stores them under build/ring_step/LABEL in the form of build/ring and holds every gate's three figures within 0.2 ps or 0.2% of the same configurations at 1 ps with Gear's method, whichever is larger. The 1 ps run (at f66f2be) took 18,339 CPU seconds in 42 sessions, 1 h 48 min on 3 workers, for 2,466 simulated ns, so it is run once and its files are kept. The 1 ps and 4 ps runs took each configuration's first guess from the 10 ps run. That changes the length of a run and not its figures: the CI sample at c8bd48f, whose runs had other lengths, gave the same periods and crossings as the 4 ps probe on the 11 configurations of clkinvkapwr_2 that both hold.
+
+=======================  ==============  ===========================================  ==================
+Step and method          Run             Share of the limit, worst at tt, ss and ff   CPU against 1 ps
+=======================  ==============  ===========================================  ==================
+10 ps, Gear              05f287b         9.30, 2.82 and 14.67 (248 of 270 over)      0.17
+4 ps, trapezoidal        fa93cce         0.40, 0.42 and 0.74 (none over)              0.29
+=======================  ==============  ===========================================  ==================
+
+The 10 ps runs were named with local changes, because tests and the report writer were edited while they ran; the probe and the deck were those of 05f287b. At 10 ps the corrected delays of isobufsrc_1 at tt_025C_1v80 lay up to 2.00 ps from the 1 ps run and those of inputiso1p_1 at ff_n40C_1v95 up to 2.94 ps, while the ring check passed, because the direct delays moved with them. At 4 ps with the trapezoidal rule the worst figure is stage 1 of clkinvkapwr_2 at ff_n40C_1v95, whose solved delay lies 0.147 ps from its 1 ps value of 17.10 ps. reports/ring.md gives every gate under Maximum time step. Two configurations of isobufsrc_1 at ff_n40C_1v95 (all selected and stage 1 bypassed), run beside a 1 ps run of the same by a scratch script on the renderer of 4805ef8, chose the candidate. Gear's method at 5 and 4 ps missed the direct delays by up to 0.35 and 0.22 ps and passed at 3 ps (0.14 ps) for 1.4 times the CPU of the trapezoidal rule at 4 ps, which passed with 0.09 ps. The trapezoidal rule at 5 ps put stage 1's solved delay 0.37 ps off. The trapezoidal rule suits the ring, whose figures are crossings of node voltages, while the characterisation decks keep Gear's method because of the ringing supply currents described under Sessions. KLU in place of ngspice's default sparse solver saved 7% of the CPU of one such session of isobufsrc_1 at tt_025C_1v80, and moved a direct delay by 0.017 ps, and was not taken.
+
+The CI sample does not meet its budget of 12 CPU-minutes at this step. Cut as on 8 workers (8 sessions) and run five at a time by a scratch script at dd097f2, beside another ring run on the same machine, it took 1,121 CPU seconds (18.7 CPU-minutes). Its sessions took 91 to 168 CPU seconds and at most 215.5 s of wall time, so the 3 minutes on 8 cores could not be measured. ``egris ring run --plan sample --corners tt_025C_1v80`` with EGRIS_JOBS=5 at c8bd48f, on an otherwise idle machine and with the earlier cut (5 sessions), took 1,239 CPU seconds in its sessions (20.7 CPU-minutes) and 297 s. The 10 ps sample in main's build, run at 28dd234, had taken 407 CPU seconds. signoff/pending holds this as budget:ring-sample.
 
 Ring SDF
 --------

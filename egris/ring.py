@@ -28,9 +28,9 @@ ENABLE_NET, LOOP_NET = "en", "loop"
 FEEDBACK_PORT = "feedback"
 
 STAGES = 5
-# the coarsest step and method found within 0.2 ps or 0.2% of a 1 ps run on every gate (scripts/probe_ring_step.py);
-# the trapezoidal rule, which the characterisation decks avoid for its ringing supply currents, holds the
-# crossings better than Gear's method at a given step
+# the cheapest step and method tried that holds every gate within 0.2 ps or 0.2% of a 1 ps run
+# (scripts/probe_ring_step.py); the trapezoidal rule, which the characterisation decks avoid for its ringing
+# supply currents, holds the crossings better than Gear's method at a given step
 MAX_STEP = 4e-12
 OPTIONS = "method=trap"
 DISCARDED = 2
