@@ -190,7 +190,7 @@ Step and method          Run             Share of the limit, worst at tt, ss and
 
 The 10 ps runs were named with local changes, because tests and the report writer were edited while they ran; the probe and the deck were those of 05f287b. At 10 ps the corrected delays of isobufsrc_1 at tt_025C_1v80 lay up to 2.00 ps from the 1 ps run and those of inputiso1p_1 at ff_n40C_1v95 up to 2.94 ps, while the ring check passed, because the direct delays moved with them. At 4 ps with the trapezoidal rule the worst figure is stage 1 of clkinvkapwr_2 at ff_n40C_1v95, whose solved delay lies 0.147 ps from its 1 ps value of 17.10 ps. reports/ring.md gives every gate under Maximum time step. Two configurations of isobufsrc_1 at ff_n40C_1v95 (all selected and stage 1 bypassed), run beside a 1 ps run of the same by a scratch script on the renderer of 4805ef8, chose the candidate. Gear's method at 5 and 4 ps missed the direct delays by up to 0.35 and 0.22 ps and passed at 3 ps (0.14 ps) for 1.4 times the CPU of the trapezoidal rule at 4 ps, which passed with 0.09 ps. The trapezoidal rule at 5 ps put stage 1's solved delay 0.37 ps off. The trapezoidal rule suits the ring, whose figures are crossings of node voltages, while the characterisation decks keep Gear's method because of the ringing supply currents described under Sessions. KLU in place of ngspice's default sparse solver saved 7% of the CPU of one such session of isobufsrc_1 at tt_025C_1v80, and moved a direct delay by 0.017 ps, and was not taken.
 
-The CI sample does not meet its budget of 12 CPU-minutes at this step. Cut as on 8 workers (8 sessions) and run five at a time by a scratch script at dd097f2, beside another ring run on the same machine, it took 1,121 CPU seconds (18.7 CPU-minutes). Its sessions took 91 to 168 CPU seconds and at most 215.5 s of wall time, so the 3 minutes on 8 cores could not be measured. ``egris ring run --plan sample --corners tt_025C_1v80`` with EGRIS_JOBS=5 at c8bd48f, on an otherwise idle machine and with the earlier cut (5 sessions), took 1,239 CPU seconds in its sessions (20.7 CPU-minutes) and 297 s. The 10 ps sample in main's build, run at 28dd234, had taken 407 CPU seconds. signoff/pending holds this as budget:ring-sample.
+The CI sample does not meet its budget of 12 CPU-minutes at this step. Cut as on 8 workers (8 sessions) and run five at a time by a scratch script at dd097f2, beside another ring run on the same machine, it took 1,121 CPU seconds (18.7 CPU-minutes). Its sessions took 91 to 168 CPU seconds and at most 215.5 s of wall time, so the 3 minutes on 8 cores could not be measured. ``egris ring run --plan sample --corners tt_025C_1v80`` with EGRIS_JOBS=5 at c8bd48f, on an otherwise idle machine and with the earlier cut (5 sessions), took 1,239 CPU seconds in its sessions (20.7 CPU-minutes) and 297 s. The 10 ps sample in main's build, run at 28dd234, had taken 407 CPU seconds. signoff/pending holds this as budget:ring-sample. In the sample at c8bd48f all 10 gates passed the ring check, the worst at 0.08 of its bound, and every spread was 0.01 ps, where the 10 ps step of the full run at 0f671f8 left spreads of up to 1.81 ps at tt_025C_1v80.
 
 Ring SDF
 --------
