@@ -245,7 +245,7 @@ Each finding against the design is kept here with its failing case, its severity
    * - B1
      - medium
      - At the plan's 10 ps maximum step, the period of the isobufsrc_1 ring with every stage selected lay 0.79%, 0.37% and 1.19% above its 2 ps figure at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, against the plan's 0.3%. At ff_n40C_1v95 the periods lock to whole counts of the step, so stage 1's two-vector solution is 80.00 ps at 10 ps and 77.80 ps at 2 ps, and the spreads of the non-inverting rings there reach 4.57 ps.
-     - None yet. The step is the specification's, and the ring check passes because its direct delay comes from the same runs. signoff/pending holds it as method:ring-step, and the manual gives the figures.
+     - None at first. The step was the specification's, and the ring check passed because its direct delay came from the same runs. signoff/pending held it as method:ring-step until T2 set the step by measured convergence.
      - Probe runs with the ring template of 2fca3c3, at 10 and 2 ps at the three corners and at 5 and 1 ps at ff_n40C_1v95 (the manual's Ring bench section). No test.
    * - B2
      - low
@@ -302,3 +302,8 @@ Each finding against the design is kept here with its failing case, its severity
      - The project ran ngspice in its default mode, while the kit's start-up file and signoff use ``ngbehavior=hsa`` and ``ng_nomodcheck``. Rerun in the kit's mode at ff_n40C_1v95, a probe at 160 off-grid points found the CI library 1.2% slow on average, worst 0.74 of the bound (clkinvkapwr_2 A to Y rise_transition, 3.7%), and five leakage states 4.57% high against the 5% bound.
      - Every ngspice run reads the kit's spinit, copied unchanged into its run folder as .spiceinit by egris.sessions.batch, and the cache key holds the file's text, so no result of the default mode is reused. Every grid was refined again and the libraries, samples and reports were rebuilt in the kit's mode.
      - tests/test_kit_mode.py (a run folder holds the kit's file and ngspice reports ``hsa``, a missing or empty file fails, the key follows the file, and one point of clkinvkapwr_2 at ff_n40C_1v95 run in both modes: the default mode's rise_transition 2.2% and its leakage with A high 4.57% above the kit's, each held within 0.4 points). The ``make ci`` stages at 1da0b3e against .ci/run at 8566450: reports/verify.md and reports/verify_pairs.md give every table's ratio before and after (no change at tt_025C_1v80, at most 0.16 of the bound at ss_100C_1v60 and 0.03 at ff_n40C_1v95), and reports/coverage.md the kit medians (ff_n40C_1v95 12.08 to 11.64%) and signoff's largest arcs difference (ff_n40C_1v95 0.60 to 0.42 of its bound).
+   * - T2
+     - high
+     - The ring's 10 ps maximum step made the all-selected period of isobufsrc_1 0.82%, 0.38% and 1.10% longer than at 1 ps at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and the ring check passed because the direct delays, taken from the same runs, moved with the solved ones. Against runs of the same configurations at 1 ps with Gear's method, 248 of the 270 solved, corrected and direct delays of the six rings at the three CI corners lay outside 0.2 ps or 0.2%, whichever is larger, and the corrected delays of inputiso1p_1 at ff_n40C_1v95 up to 2.94 ps (probe runs at 05f287b, named with local changes to tests and the report writer).
+     - The maximum step is 4 ps with the trapezoidal rule, the cheapest of the steps and methods tried that holds every figure within that limit of the 1 ps run (there the same period is 0.035%, 0.014% and 0.066% long). A ring's configurations are cut into one session for each of its share of the workers, and the parts are merged into one stored run with their CPU summed and their count.
+     - reports/ring.md, Maximum time step: ``scripts/probe_ring_step.py`` at fa93cce against the 1 ps run at f66f2be, all 270 figures within the limit, the worst 0.74 of it (stage 1 of clkinvkapwr_2 at ff_n40C_1v95, solved delay 0.147 ps off). tests/test_probe_ring_step.py (a figure just past 0.2 ps and just past 0.2% on both sides of the larger of the two, a moved residual, a missing, cut, garbled or incomplete run). tests/test_ring.py (every configuration in exactly one part, parts that merge into the run of one session, a failed part or session that leaves no file and removes an earlier one). tests/test_sdf.py (the deck differs from the earlier one in the step, the method and the first guess alone). The CI sample misses its 12 CPU-minutes at the new step (18.7 CPU-minutes at dd097f2), which signoff/pending holds as budget:ring-sample.
