@@ -179,7 +179,7 @@ corrected delay          solved delay less residual, held to the direct delay wi
 
 ``make ring`` runs the CI sample at tt_025C_1v80 and ``make check-ring`` holds every stored run to the bound. ``make ci`` runs both, so a miss fails CI. ``make ring-full`` runs the six cells at the three CI corners and writes reports/ring.md.
 
-In the full run at 0f671f8 (reports/ring.md, 18 sessions, 4,674 CPU seconds and 11.5 minutes on 8 cores), all 90 gates lie within their bound. The largest error is 0.62 of the bound, on stage 1 of clkinvkapwr_2 at ff_n40C_1v95 (1.25 ps). At ss_100C_1v60 the raw solution of clkinvkapwr_2's stages 2 to 5 lies 2.30 to 2.63 ps below the direct delay, beyond the 2.36 ps bound on stages 3 and 5, and their measured residuals of -2.41 to -2.48 ps account for it. Stage 1's input comes from the enable gate and not from an inv_2 pair, so its residual and its direct delay differ from the other stages' (at tt_025C_1v80, -12.56 ps and 37.61 ps on clkinvkapwr_2, against -1.42 to -1.50 ps and 29.4 ps on stages 2 to 5). The spreads lie between 0.12 and 4.57 ps, and 43 of the 90 are within the 0.64 ps of the paper's gates. The sessions cost 0.34 to 0.82 CPU seconds a simulated ns and 4.7 to 18.5 s a configuration, isobufsrc_8 the most. That run was made at the 10 ps step with Gear's method, in ngspice's default mode.
+In the full run at c8bd48f, at the 4 ps step with the trapezoidal rule in the kit's mode (reports/ring.md, one session a ring, 18 sessions on 8 workers, 24,900 CPU seconds of user time and 66 minutes of wall time, beside other runs on the machine for part of it), all 90 gates lie within their bound. The largest error is 0.10 of the bound, on stage 2 of isobufsrc_1 at ss_100C_1v60 (+0.82 ps), and the spreads lie between 0.01 and 0.37 ps, all within the 0.64 ps of the paper's gates. The sessions cost 1.9 to 2.4 CPU seconds a simulated ns. The rest of this paragraph gives the earlier full run at 0f671f8, at the 10 ps step with Gear's method in ngspice's default mode (18 sessions, 4,674 CPU seconds and 11.5 minutes on 8 cores), in which all 90 gates lay within their bound and the largest error was 0.62 of the bound, on stage 1 of clkinvkapwr_2 at ff_n40C_1v95 (1.25 ps). At ss_100C_1v60 the raw solution of clkinvkapwr_2's stages 2 to 5 lies 2.30 to 2.63 ps below the direct delay, beyond the 2.36 ps bound on stages 3 and 5, and their measured residuals of -2.41 to -2.48 ps account for it. Stage 1's input comes from the enable gate and not from an inv_2 pair, so its residual and its direct delay differ from the other stages' (at tt_025C_1v80, -12.56 ps and 37.61 ps on clkinvkapwr_2, against -1.42 to -1.50 ps and 29.4 ps on stages 2 to 5). Its spreads lay between 0.12 and 4.57 ps, 43 of the 90 within the 0.64 ps of the paper's gates, and its sessions cost 0.34 to 0.82 CPU seconds a simulated ns and 4.7 to 18.5 s a configuration, isobufsrc_8 the most. The full run at c8bd48f misses the design's budget of 5 CPU-hours and about 40 minutes on 8 cores, which signoff/pending holds as budget:ring-full.
 
 The maximum step is set by measured convergence. ``scripts/probe_ring_step.py`` runs the configurations that the solved, corrected and direct delays read (all selected and the ten two-stage bypasses for clkinvkapwr_2, 11, and all selected and each stage bypassed alone for the other cells, 6), 123 over the six rings at the three CI corners, at a candidate step and options. It stores them under build/ring_step/LABEL in the form of build/ring and holds every gate's three figures within 0.2 ps or 0.2% of the same configurations at 1 ps with Gear's method, whichever is larger. The 1 ps run (at f66f2be) took 18,339 CPU seconds in 42 sessions, 1 h 48 min on 3 workers, for 2,466 simulated ns, so it is run once and its files are kept. The 1 ps and 4 ps runs took each configuration's first guess from the 10 ps run. That changes the length of a run and not its figures: the CI sample at c8bd48f, whose runs had other lengths, gave the same periods and crossings as the 4 ps probe on the 11 configurations of clkinvkapwr_2 that both hold.
 
@@ -236,17 +236,17 @@ A probe guards against an SDF that Icarus reads and then ignores. The delays of 
 
 Icarus 13 does not annotate COND and warns "COND not supported". The select arcs of mux2_4 carry the Liberty's sdf_cond, a Verilog expression, and their selects are constants, so those paths never fire. The check accepts the warning at the COND lines of arcs from a pin held constant, 20 in each ring, and fails on every other SDF warning or error, a VPI error, any other line, a missing period or probe line, a compiled file without a module path for each of the ring's 36 outputs (as without -gspecify, where the ring loops at zero delay), a non-zero exit and a run longer than 60 s. tests/test_icarus.py holds the clkinvkapwr_2 ring at tt to a hand sum of the rise and fall delays of the 21 instances of its loop, 2,859 ps.
 
-In the run of ``make check-icarus ICARUS_REPORT=reports/icarus.md`` at e9b74f2, every ring lies within the bound, and 6 of the 18 runs within the goal. Icarus is slower than ngspice in every run (2,859 against 2,684.92 ps for clkinvkapwr_2 at tt).
+In the run of ``make check-icarus ICARUS_REPORT=reports/icarus.md`` at 2a10c5c, on the full run at c8bd48f and its SDF from ``make sdf`` at 2a10c5c (every file read back with every arc annotated), every ring lies within the bound, and 1 of the 18 runs within the goal (isobufsrc_1 at ss_100C_1v60, +2.78%). Icarus is slower than ngspice in every run (2,859 against 2,663.11 ps for clkinvkapwr_2 at tt). The ngspice periods at the 4 ps trapezoidal step are 0.4 to 1.1% shorter than at 10 ps. The Icarus periods did not move at tt_025C_1v80, and moved with the libraries rebuilt in the kit's mode elsewhere (0.8 to 1.3% shorter at ff_n40C_1v95, 0.2 to 0.4% longer at ss_100C_1v60), so every error grew. At e9b74f2, on the 10 ps runs, 6 of the 18 met the goal.
 
 ==================  =============  =============  =============
 Ring                tt_025C_1v80   ss_100C_1v60   ff_n40C_1v95
 ==================  =============  =============  =============
-clkinvkapwr_2       +6.48%         +6.32%         +7.13%
-inputiso0n_1        +3.41%         +3.33%         +4.16%
-inputiso1p_1        +3.18%         +3.07%         +4.11%
-isobufsrc_1         +2.39%         +2.28%         +3.21%
-isobufsrc_8         +2.72%         +2.69%         +3.34%
-lsbuf_lh_isowell_4  +2.67%         +2.84%         +3.23%
+clkinvkapwr_2       +7.36%         +6.83%         +8.52%
+inputiso0n_1        +4.24%         +3.79%         +5.36%
+inputiso1p_1        +3.91%         +3.44%         +5.21%
+isobufsrc_1         +3.19%         +2.78%         +4.39%
+isobufsrc_8         +3.40%         +3.16%         +4.27%
+lsbuf_lh_isowell_4  +3.45%         +3.36%         +4.20%
 ==================  =============  =============  =============
 
 Most of the difference is Mux1's A0-to-X delay. Summed over the five stages and both edges, the SDF's is 101 to 202 ps a period longer than the delay between the cut and mux crossings of the same ngspice run on clkinvkapwr_2 (132 of the 174 ps at tt), and 86 to 156 ps longer on isobufsrc_1. signoff/pending holds the goal as goal:icarus-period.

@@ -4,221 +4,221 @@ Each gate is solved from the ring periods of its own configurations. The inverti
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at ff_n40C_1v95
 
-Run: egris ring ff_n40C_1v95 at 0f671f8, 2026-12-20 18:53 UTC, 16 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_clkinvkapwr_2/ff_n40C_1v95.json. Its session simulated 186 ns in 103 CPU seconds, 0.56 s a simulated ns and 6.5 s a configuration.
+Run: egris ring ff_n40C_1v95 at c8bd48f, 2026-12-21 08:18 UTC, 16 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_clkinvkapwr_2/ff_n40C_1v95.json. Its session simulated 185 ns in 438 CPU seconds, 2.37 s a simulated ns and 27.4 s a configuration.
 
 | stage | solved (ps) | residual (ps) | corrected (ps) | direct (ps) | error (ps) | bound (ps) | ratio | spread (ps) | least squares (ps) | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 18.78 | -7.52 | 26.30 | 25.05 | +1.25 | 2.00 | 0.62 | 1.12 (6 solutions, 17.85 to 18.98) | 18.05 | pass |
-| 2 | 21.50 | -0.38 | 21.88 | 21.24 | +0.64 | 2.00 | 0.32 | 0.97 (6 solutions, 20.67 to 21.64) | 20.88 | pass |
-| 3 | 21.32 | -0.33 | 21.65 | 21.27 | +0.38 | 2.00 | 0.19 | 0.88 (6 solutions, 20.44 to 21.32) | 20.68 | pass |
-| 4 | 20.97 | -0.41 | 21.38 | 21.15 | +0.23 | 2.00 | 0.12 | 0.93 (6 solutions, 20.34 to 21.28) | 20.60 | pass |
-| 5 | 20.69 | -0.36 | 21.05 | 21.12 | -0.08 | 2.00 | 0.04 | 0.93 (6 solutions, 20.44 to 21.38) | 20.76 | pass |
+| 1 | 17.24 | -7.85 | 25.09 | 25.02 | +0.07 | 2.00 | 0.03 | 0.01 (6 solutions, 17.23 to 17.24) | 17.25 | pass |
+| 2 | 20.13 | -0.59 | 20.72 | 20.74 | -0.02 | 2.00 | 0.01 | 0.01 (6 solutions, 20.13 to 20.14) | 20.16 | pass |
+| 3 | 20.14 | -0.59 | 20.74 | 20.74 | -0.01 | 2.00 | 0.00 | 0.01 (6 solutions, 20.14 to 20.15) | 20.16 | pass |
+| 4 | 20.14 | -0.62 | 20.76 | 20.73 | +0.04 | 2.00 | 0.02 | 0.01 (6 solutions, 20.13 to 20.14) | 20.17 | pass |
+| 5 | 20.13 | -0.59 | 20.73 | 20.74 | -0.01 | 2.00 | 0.00 | 0.02 (6 solutions, 20.13 to 20.14) | 20.16 | pass |
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at ss_100C_1v60
 
-Run: egris ring ss_100C_1v60 at 0f671f8, 2026-12-20 18:50 UTC, 16 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_clkinvkapwr_2/ss_100C_1v60.json. Its session simulated 384 ns in 132 CPU seconds, 0.34 s a simulated ns and 8.3 s a configuration.
+Run: egris ring ss_100C_1v60 at c8bd48f, 2026-12-21 08:18 UTC, 16 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_clkinvkapwr_2/ss_100C_1v60.json. Its session simulated 391 ns in 731 CPU seconds, 1.87 s a simulated ns and 45.7 s a configuration.
 
 | stage | solved (ps) | residual (ps) | corrected (ps) | direct (ps) | error (ps) | bound (ps) | ratio | spread (ps) | least squares (ps) | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 42.46 | -20.50 | 62.96 | 63.06 | -0.11 | 3.15 | 0.03 | 0.28 (6 solutions, 42.26 to 42.54) | 42.46 | pass |
-| 2 | 44.90 | -2.41 | 47.31 | 47.21 | +0.10 | 2.36 | 0.04 | 0.21 (6 solutions, 44.73 to 44.94) | 44.83 | pass |
-| 3 | 44.61 | -2.47 | 47.09 | 47.24 | -0.15 | 2.36 | 0.06 | 0.29 (6 solutions, 44.61 to 44.90) | 44.74 | pass |
-| 4 | 44.94 | -2.42 | 47.35 | 47.24 | +0.11 | 2.36 | 0.05 | 0.21 (6 solutions, 44.85 to 45.06) | 44.92 | pass |
-| 5 | 44.71 | -2.48 | 47.18 | 47.23 | -0.05 | 2.36 | 0.02 | 0.20 (6 solutions, 44.63 to 44.84) | 44.70 | pass |
+| 1 | 42.45 | -20.82 | 63.27 | 63.27 | +0.00 | 3.16 | 0.00 | 0.09 (6 solutions, 42.37 to 42.45) | 42.46 | pass |
+| 2 | 44.49 | -2.52 | 47.00 | 46.96 | +0.05 | 2.35 | 0.02 | 0.09 (6 solutions, 44.40 to 44.49) | 44.50 | pass |
+| 3 | 44.40 | -2.58 | 46.98 | 47.01 | -0.03 | 2.35 | 0.01 | 0.17 (6 solutions, 44.40 to 44.57) | 44.49 | pass |
+| 4 | 44.57 | -2.52 | 47.09 | 46.96 | +0.13 | 2.35 | 0.06 | 0.09 (6 solutions, 44.48 to 44.57) | 44.49 | pass |
+| 5 | 44.40 | -2.58 | 46.98 | 47.00 | -0.02 | 2.35 | 0.01 | 0.09 (6 solutions, 44.40 to 44.49) | 44.41 | pass |
 
 ## sky130_fd_sc_hd__lpflow_clkinvkapwr_2 at tt_025C_1v80
 
-Run: egris ring tt_025C_1v80 at 0f671f8, 2026-12-20 18:50 UTC, 16 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_clkinvkapwr_2/tt_025C_1v80.json. Its session simulated 239 ns in 93 CPU seconds, 0.39 s a simulated ns and 5.8 s a configuration.
+Run: egris ring tt_025C_1v80 at c8bd48f, 2026-12-21 08:18 UTC, 16 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_clkinvkapwr_2/tt_025C_1v80.json. Its session simulated 240 ns in 521 CPU seconds, 2.17 s a simulated ns and 32.5 s a configuration.
 
 | stage | solved (ps) | residual (ps) | corrected (ps) | direct (ps) | error (ps) | bound (ps) | ratio | spread (ps) | least squares (ps) | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 25.02 | -12.56 | 37.59 | 37.61 | -0.02 | 2.00 | 0.01 | 0.33 (6 solutions, 24.74 to 25.07) | 24.94 | pass |
-| 2 | 27.84 | -1.49 | 29.33 | 29.39 | -0.06 | 2.00 | 0.03 | 0.29 (6 solutions, 27.84 to 28.12) | 28.01 | pass |
-| 3 | 28.01 | -1.50 | 29.52 | 29.39 | +0.13 | 2.00 | 0.06 | 0.20 (6 solutions, 27.82 to 28.01) | 27.92 | pass |
-| 4 | 28.19 | -1.42 | 29.61 | 29.41 | +0.20 | 2.00 | 0.10 | 0.29 (6 solutions, 27.91 to 28.19) | 28.07 | pass |
-| 5 | 27.74 | -1.47 | 29.21 | 29.44 | -0.23 | 2.00 | 0.12 | 0.29 (6 solutions, 27.64 to 27.93) | 27.82 | pass |
+| 1 | 24.83 | -12.97 | 37.80 | 37.80 | -0.00 | 2.00 | 0.00 | 0.01 (6 solutions, 24.82 to 24.83) | 24.83 | pass |
+| 2 | 27.51 | -1.65 | 29.16 | 29.13 | +0.03 | 2.00 | 0.01 | 0.01 (6 solutions, 27.50 to 27.51) | 27.50 | pass |
+| 3 | 27.49 | -1.61 | 29.11 | 29.12 | -0.01 | 2.00 | 0.00 | 0.01 (6 solutions, 27.49 to 27.50) | 27.48 | pass |
+| 4 | 27.51 | -1.62 | 29.12 | 29.10 | +0.02 | 2.00 | 0.01 | 0.01 (6 solutions, 27.50 to 27.51) | 27.50 | pass |
+| 5 | 27.51 | -1.66 | 29.16 | 29.11 | +0.05 | 2.00 | 0.03 | 0.01 (6 solutions, 27.50 to 27.51) | 27.51 | pass |
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at ff_n40C_1v95
 
-Run: egris ring ff_n40C_1v95 at 0f671f8, 2026-12-20 18:58 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_inputiso0n_1/ff_n40C_1v95.json. Its session simulated 400 ns in 151 CPU seconds, 0.38 s a simulated ns and 4.7 s a configuration.
+Run: egris ring ff_n40C_1v95 at c8bd48f, 2026-12-21 08:18 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_inputiso0n_1/ff_n40C_1v95.json. Its session simulated 395 ns in 909 CPU seconds, 2.30 s a simulated ns and 28.4 s a configuration.
 
 | stage | solved (ps) | residual (ps) | corrected (ps) | direct (ps) | error (ps) | bound (ps) | ratio | spread (ps) | least squares (ps) | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 61.19 | -15.32 | 76.51 | 75.89 | +0.63 | 3.79 | 0.16 | 2.48 (16 solutions, 59.50 to 61.98) | 60.51 | pass |
-| 2 | 62.95 | -7.66 | 70.61 | 70.11 | +0.49 | 3.51 | 0.14 | 3.69 (16 solutions, 60.05 to 63.73) | 62.22 | pass |
-| 3 | 62.88 | -7.64 | 70.51 | 70.26 | +0.25 | 3.51 | 0.07 | 3.68 (16 solutions, 60.00 to 63.68) | 62.19 | pass |
-| 4 | 62.89 | -7.58 | 70.48 | 70.27 | +0.21 | 3.51 | 0.06 | 3.60 (16 solutions, 59.53 to 63.13) | 62.09 | pass |
-| 5 | 63.04 | -7.56 | 70.59 | 70.23 | +0.37 | 3.51 | 0.10 | 3.69 (16 solutions, 60.05 to 63.74) | 62.26 | pass |
+| 1 | 59.38 | -14.99 | 74.38 | 74.40 | -0.02 | 3.72 | 0.01 | 0.21 (16 solutions, 59.32 to 59.53) | 59.38 | pass |
+| 2 | 61.09 | -7.23 | 68.32 | 68.25 | +0.08 | 3.41 | 0.02 | 0.30 (16 solutions, 61.04 to 61.35) | 61.17 | pass |
+| 3 | 61.10 | -7.20 | 68.30 | 68.25 | +0.05 | 3.41 | 0.02 | 0.32 (16 solutions, 61.05 to 61.36) | 61.16 | pass |
+| 4 | 61.10 | -7.24 | 68.34 | 68.25 | +0.09 | 3.41 | 0.03 | 0.31 (16 solutions, 61.03 to 61.34) | 61.18 | pass |
+| 5 | 61.10 | -7.25 | 68.35 | 68.28 | +0.08 | 3.41 | 0.02 | 0.28 (16 solutions, 61.03 to 61.31) | 61.18 | pass |
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at ss_100C_1v60
 
-Run: egris ring ss_100C_1v60 at 0f671f8, 2026-12-20 18:57 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_inputiso0n_1/ss_100C_1v60.json. Its session simulated 864 ns in 318 CPU seconds, 0.37 s a simulated ns and 9.9 s a configuration.
+Run: egris ring ss_100C_1v60 at c8bd48f, 2026-12-21 08:18 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_inputiso0n_1/ss_100C_1v60.json. Its session simulated 831 ns in 1717 CPU seconds, 2.07 s a simulated ns and 53.7 s a configuration.
 
 | stage | solved (ps) | residual (ps) | corrected (ps) | direct (ps) | error (ps) | bound (ps) | ratio | spread (ps) | least squares (ps) | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 137.56 | -33.07 | 170.63 | 170.82 | -0.19 | 8.54 | 0.02 | 0.36 (16 solutions, 137.51 to 137.86) | 137.74 | pass |
-| 2 | 138.73 | -13.10 | 151.83 | 151.72 | +0.11 | 7.59 | 0.01 | 0.42 (16 solutions, 138.58 to 139.00) | 138.79 | pass |
-| 3 | 138.76 | -13.05 | 151.81 | 151.68 | +0.13 | 7.58 | 0.02 | 0.40 (16 solutions, 138.60 to 138.99) | 138.82 | pass |
-| 4 | 138.74 | -13.10 | 151.83 | 151.73 | +0.10 | 7.59 | 0.01 | 0.38 (16 solutions, 138.57 to 138.94) | 138.79 | pass |
-| 5 | 138.71 | -13.10 | 151.81 | 151.73 | +0.08 | 7.59 | 0.01 | 0.39 (16 solutions, 138.60 to 138.99) | 138.82 | pass |
+| 1 | 137.56 | -32.90 | 170.46 | 170.52 | -0.06 | 8.53 | 0.01 | 0.02 (16 solutions, 137.54 to 137.56) | 137.55 | pass |
+| 2 | 138.61 | -12.85 | 151.46 | 151.33 | +0.13 | 7.57 | 0.02 | 0.04 (16 solutions, 138.58 to 138.61) | 138.59 | pass |
+| 3 | 138.61 | -12.92 | 151.53 | 151.35 | +0.18 | 7.57 | 0.02 | 0.04 (16 solutions, 138.58 to 138.61) | 138.59 | pass |
+| 4 | 138.61 | -12.90 | 151.51 | 151.35 | +0.16 | 7.57 | 0.02 | 0.04 (16 solutions, 138.58 to 138.61) | 138.59 | pass |
+| 5 | 138.61 | -12.95 | 151.56 | 151.38 | +0.18 | 7.57 | 0.02 | 0.04 (16 solutions, 138.58 to 138.61) | 138.59 | pass |
 
 ## sky130_fd_sc_hd__lpflow_inputiso0n_1 at tt_025C_1v80
 
-Run: egris ring tt_025C_1v80 at 0f671f8, 2026-12-20 18:51 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_inputiso0n_1/tt_025C_1v80.json. Its session simulated 550 ns in 209 CPU seconds, 0.38 s a simulated ns and 6.5 s a configuration.
+Run: egris ring tt_025C_1v80 at c8bd48f, 2026-12-21 08:18 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_inputiso0n_1/tt_025C_1v80.json. Its session simulated 522 ns in 1077 CPU seconds, 2.06 s a simulated ns and 33.6 s a configuration.
 
 | stage | solved (ps) | residual (ps) | corrected (ps) | direct (ps) | error (ps) | bound (ps) | ratio | spread (ps) | least squares (ps) | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 83.32 | -21.06 | 104.38 | 104.78 | -0.39 | 5.24 | 0.08 | 1.03 (16 solutions, 83.09 to 84.11) | 83.68 | pass |
-| 2 | 85.48 | -9.25 | 94.72 | 94.72 | +0.00 | 4.74 | 0.00 | 1.07 (16 solutions, 85.27 to 86.34) | 85.61 | pass |
-| 3 | 85.49 | -9.22 | 94.70 | 94.61 | +0.10 | 4.73 | 0.02 | 0.92 (16 solutions, 85.29 to 86.21) | 85.65 | pass |
-| 4 | 85.48 | -9.19 | 94.67 | 94.71 | -0.04 | 4.74 | 0.01 | 0.60 (16 solutions, 85.43 to 86.03) | 85.74 | pass |
-| 5 | 85.46 | -9.22 | 94.68 | 94.66 | +0.02 | 4.73 | 0.00 | 1.01 (16 solutions, 85.07 to 86.09) | 85.64 | pass |
+| 1 | 83.20 | -20.84 | 104.04 | 104.05 | -0.01 | 5.20 | 0.00 | 0.01 (16 solutions, 83.20 to 83.21) | 83.20 | pass |
+| 2 | 84.94 | -8.84 | 93.78 | 93.69 | +0.09 | 4.68 | 0.02 | 0.02 (16 solutions, 84.92 to 84.94) | 84.93 | pass |
+| 3 | 84.94 | -8.82 | 93.76 | 93.69 | +0.07 | 4.68 | 0.01 | 0.03 (16 solutions, 84.92 to 84.95) | 84.93 | pass |
+| 4 | 84.94 | -8.82 | 93.75 | 93.72 | +0.03 | 4.69 | 0.01 | 0.01 (16 solutions, 84.92 to 84.94) | 84.93 | pass |
+| 5 | 84.94 | -8.84 | 93.78 | 93.69 | +0.09 | 4.68 | 0.02 | 0.02 (16 solutions, 84.92 to 84.95) | 84.93 | pass |
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at ff_n40C_1v95
 
-Run: egris ring ff_n40C_1v95 at 0f671f8, 2026-12-20 18:56 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_inputiso1p_1/ff_n40C_1v95.json. Its session simulated 417 ns in 160 CPU seconds, 0.38 s a simulated ns and 5.0 s a configuration.
+Run: egris ring ff_n40C_1v95 at c8bd48f, 2026-12-21 08:18 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_inputiso1p_1/ff_n40C_1v95.json. Its session simulated 412 ns in 948 CPU seconds, 2.30 s a simulated ns and 29.6 s a configuration.
 
 | stage | solved (ps) | residual (ps) | corrected (ps) | direct (ps) | error (ps) | bound (ps) | ratio | spread (ps) | least squares (ps) | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 75.00 | -15.28 | 90.28 | 90.68 | -0.41 | 4.53 | 0.09 | 1.79 (16 solutions, 74.97 to 76.77) | 75.92 | pass |
-| 2 | 78.23 | -7.73 | 85.95 | 86.29 | -0.34 | 4.31 | 0.08 | 3.93 (16 solutions, 76.07 to 80.00) | 78.16 | pass |
-| 3 | 78.50 | -7.81 | 86.31 | 85.66 | +0.64 | 4.28 | 0.15 | 4.57 (16 solutions, 75.48 to 80.05) | 78.10 | pass |
-| 4 | 78.53 | -7.82 | 86.35 | 85.77 | +0.58 | 4.29 | 0.13 | 4.57 (16 solutions, 75.47 to 80.05) | 78.18 | pass |
-| 5 | 78.40 | -7.74 | 86.14 | 86.23 | -0.10 | 4.31 | 0.02 | 3.46 (16 solutions, 76.52 to 79.98) | 78.32 | pass |
+| 1 | 74.95 | -14.81 | 89.76 | 89.64 | +0.12 | 4.48 | 0.03 | 0.25 (16 solutions, 74.87 to 75.12) | 74.96 | pass |
+| 2 | 77.46 | -7.16 | 84.63 | 84.52 | +0.11 | 4.23 | 0.03 | 0.37 (16 solutions, 77.43 to 77.79) | 77.55 | pass |
+| 3 | 77.54 | -7.16 | 84.70 | 84.52 | +0.19 | 4.23 | 0.04 | 0.28 (16 solutions, 77.39 to 77.66) | 77.53 | pass |
+| 4 | 77.53 | -7.12 | 84.65 | 84.50 | +0.15 | 4.22 | 0.04 | 0.37 (16 solutions, 77.40 to 77.76) | 77.54 | pass |
+| 5 | 77.53 | -7.17 | 84.70 | 84.51 | +0.20 | 4.23 | 0.05 | 0.30 (16 solutions, 77.43 to 77.74) | 77.54 | pass |
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at ss_100C_1v60
 
-Run: egris ring ss_100C_1v60 at 0f671f8, 2026-12-20 18:56 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_100C_1v60.json. Its session simulated 910 ns in 325 CPU seconds, 0.36 s a simulated ns and 10.2 s a configuration.
+Run: egris ring ss_100C_1v60 at c8bd48f, 2026-12-21 08:18 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_inputiso1p_1/ss_100C_1v60.json. Its session simulated 922 ns in 1885 CPU seconds, 2.04 s a simulated ns and 58.9 s a configuration.
 
 | stage | solved (ps) | residual (ps) | corrected (ps) | direct (ps) | error (ps) | bound (ps) | ratio | spread (ps) | least squares (ps) | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 180.18 | -31.42 | 211.59 | 211.73 | -0.14 | 10.59 | 0.01 | 0.12 (16 solutions, 180.14 to 180.26) | 180.19 | pass |
-| 2 | 183.37 | -11.92 | 195.29 | 195.52 | -0.23 | 9.78 | 0.02 | 0.55 (16 solutions, 183.33 to 183.88) | 183.60 | pass |
-| 3 | 183.64 | -11.95 | 195.59 | 195.52 | +0.08 | 9.78 | 0.01 | 0.44 (16 solutions, 183.50 to 183.94) | 183.66 | pass |
-| 4 | 183.52 | -11.93 | 195.45 | 195.48 | -0.03 | 9.77 | 0.00 | 0.38 (16 solutions, 183.48 to 183.86) | 183.61 | pass |
-| 5 | 183.34 | -11.83 | 195.17 | 195.52 | -0.35 | 9.78 | 0.04 | 0.55 (16 solutions, 183.30 to 183.85) | 183.55 | pass |
+| 1 | 179.93 | -31.45 | 211.38 | 211.42 | -0.03 | 10.57 | 0.00 | 0.02 (16 solutions, 179.92 to 179.93) | 179.93 | pass |
+| 2 | 183.14 | -12.03 | 195.18 | 195.03 | +0.14 | 9.75 | 0.01 | 0.02 (16 solutions, 183.12 to 183.14) | 183.14 | pass |
+| 3 | 183.14 | -11.97 | 195.11 | 195.00 | +0.11 | 9.75 | 0.01 | 0.02 (16 solutions, 183.12 to 183.14) | 183.14 | pass |
+| 4 | 183.14 | -11.98 | 195.13 | 195.00 | +0.13 | 9.75 | 0.01 | 0.02 (16 solutions, 183.12 to 183.14) | 183.13 | pass |
+| 5 | 183.14 | -11.90 | 195.04 | 194.95 | +0.09 | 9.75 | 0.01 | 0.03 (16 solutions, 183.11 to 183.14) | 183.13 | pass |
 
 ## sky130_fd_sc_hd__lpflow_inputiso1p_1 at tt_025C_1v80
 
-Run: egris ring tt_025C_1v80 at 0f671f8, 2026-12-20 18:52 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_025C_1v80.json. Its session simulated 576 ns in 211 CPU seconds, 0.37 s a simulated ns and 6.6 s a configuration.
+Run: egris ring tt_025C_1v80 at c8bd48f, 2026-12-21 08:18 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_inputiso1p_1/tt_025C_1v80.json. Its session simulated 549 ns in 1137 CPU seconds, 2.07 s a simulated ns and 35.5 s a configuration.
 
 | stage | solved (ps) | residual (ps) | corrected (ps) | direct (ps) | error (ps) | bound (ps) | ratio | spread (ps) | least squares (ps) | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 107.03 | -20.70 | 127.73 | 127.82 | -0.09 | 6.39 | 0.01 | 0.71 (16 solutions, 106.94 to 107.64) | 107.34 | pass |
-| 2 | 110.02 | -9.21 | 119.23 | 119.26 | -0.03 | 5.96 | 0.00 | 1.39 (16 solutions, 109.68 to 111.07) | 110.54 | pass |
-| 3 | 110.02 | -9.10 | 119.12 | 119.63 | -0.51 | 5.98 | 0.09 | 1.22 (16 solutions, 109.62 to 110.83) | 110.38 | pass |
-| 4 | 110.09 | -9.17 | 119.26 | 119.13 | +0.12 | 5.96 | 0.02 | 1.12 (16 solutions, 109.86 to 110.97) | 110.46 | pass |
-| 5 | 110.77 | -9.26 | 120.02 | 119.63 | +0.39 | 5.98 | 0.06 | 1.03 (16 solutions, 110.03 to 111.06) | 110.55 | pass |
+| 1 | 106.96 | -20.50 | 127.46 | 127.25 | +0.21 | 6.36 | 0.03 | 0.03 (16 solutions, 106.94 to 106.97) | 106.96 | pass |
+| 2 | 109.86 | -8.79 | 118.65 | 118.40 | +0.25 | 5.92 | 0.04 | 0.03 (16 solutions, 109.84 to 109.87) | 109.85 | pass |
+| 3 | 109.86 | -8.76 | 118.62 | 118.40 | +0.22 | 5.92 | 0.04 | 0.03 (16 solutions, 109.84 to 109.87) | 109.85 | pass |
+| 4 | 109.86 | -8.77 | 118.64 | 118.35 | +0.29 | 5.92 | 0.05 | 0.03 (16 solutions, 109.84 to 109.87) | 109.85 | pass |
+| 5 | 109.86 | -8.79 | 118.65 | 118.40 | +0.25 | 5.92 | 0.04 | 0.03 (16 solutions, 109.84 to 109.87) | 109.85 | pass |
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at ff_n40C_1v95
 
-Run: egris ring ff_n40C_1v95 at 0f671f8, 2026-12-20 18:56 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_isobufsrc_1/ff_n40C_1v95.json. Its session simulated 418 ns in 157 CPU seconds, 0.38 s a simulated ns and 4.9 s a configuration.
+Run: egris ring ff_n40C_1v95 at c8bd48f, 2026-12-21 08:18 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_isobufsrc_1/ff_n40C_1v95.json. Its session simulated 412 ns in 905 CPU seconds, 2.20 s a simulated ns and 28.3 s a configuration.
 
 | stage | solved (ps) | residual (ps) | corrected (ps) | direct (ps) | error (ps) | bound (ps) | ratio | spread (ps) | least squares (ps) | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 80.00 | -8.72 | 88.72 | 86.85 | +1.86 | 4.34 | 0.43 | 3.36 (16 solutions, 76.63 to 80.00) | 77.93 | pass |
-| 2 | 82.70 | -1.17 | 83.87 | 82.32 | +1.55 | 4.12 | 0.38 | 3.58 (16 solutions, 79.66 to 83.24) | 81.08 | pass |
-| 3 | 81.80 | -1.11 | 82.91 | 81.70 | +1.21 | 4.09 | 0.30 | 2.63 (16 solutions, 80.01 to 82.64) | 81.43 | pass |
-| 4 | 82.52 | -1.06 | 83.58 | 82.10 | +1.48 | 4.10 | 0.36 | 3.20 (16 solutions, 79.95 to 83.15) | 81.46 | pass |
-| 5 | 82.93 | -0.71 | 83.63 | 82.39 | +1.24 | 4.12 | 0.30 | 2.95 (16 solutions, 79.98 to 82.93) | 81.13 | pass |
+| 1 | 77.31 | -8.15 | 85.46 | 85.29 | +0.17 | 4.26 | 0.04 | 0.07 (16 solutions, 77.30 to 77.37) | 77.33 | pass |
+| 2 | 79.87 | -0.38 | 80.25 | 80.07 | +0.17 | 4.00 | 0.04 | 0.09 (16 solutions, 79.82 to 79.90) | 79.86 | pass |
+| 3 | 79.86 | -0.37 | 80.23 | 79.99 | +0.23 | 4.00 | 0.06 | 0.08 (16 solutions, 79.83 to 79.91) | 79.86 | pass |
+| 4 | 79.87 | -0.41 | 80.28 | 80.04 | +0.25 | 4.00 | 0.06 | 0.08 (16 solutions, 79.81 to 79.89) | 79.86 | pass |
+| 5 | 79.90 | -0.37 | 80.27 | 80.01 | +0.26 | 4.00 | 0.06 | 0.07 (16 solutions, 79.83 to 79.90) | 79.86 | pass |
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at ss_100C_1v60
 
-Run: egris ring ss_100C_1v60 at 0f671f8, 2026-12-20 18:53 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_isobufsrc_1/ss_100C_1v60.json. Its session simulated 893 ns in 312 CPU seconds, 0.35 s a simulated ns and 9.7 s a configuration.
+Run: egris ring ss_100C_1v60 at c8bd48f, 2026-12-21 08:18 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_isobufsrc_1/ss_100C_1v60.json. Its session simulated 861 ns in 1677 CPU seconds, 1.95 s a simulated ns and 52.4 s a configuration.
 
 | stage | solved (ps) | residual (ps) | corrected (ps) | direct (ps) | error (ps) | bound (ps) | ratio | spread (ps) | least squares (ps) | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 171.50 | -14.67 | 186.17 | 185.52 | +0.65 | 9.28 | 0.07 | 0.15 (16 solutions, 171.35 to 171.50) | 171.44 | pass |
-| 2 | 173.39 | +5.48 | 167.91 | 167.23 | +0.68 | 8.36 | 0.08 | 0.29 (16 solutions, 173.29 to 173.58) | 173.43 | pass |
-| 3 | 173.36 | +5.35 | 168.01 | 167.28 | +0.73 | 8.36 | 0.09 | 0.31 (16 solutions, 173.29 to 173.60) | 173.42 | pass |
-| 4 | 173.43 | +5.50 | 167.92 | 167.13 | +0.79 | 8.36 | 0.09 | 0.28 (16 solutions, 173.27 to 173.55) | 173.42 | pass |
-| 5 | 173.35 | +5.38 | 167.97 | 167.30 | +0.67 | 8.37 | 0.08 | 0.35 (16 solutions, 173.24 to 173.58) | 173.40 | pass |
+| 1 | 171.57 | -14.50 | 186.06 | 185.45 | +0.62 | 9.27 | 0.07 | 0.03 (16 solutions, 171.54 to 171.57) | 171.55 | pass |
+| 2 | 173.35 | +5.58 | 167.77 | 166.95 | +0.82 | 8.35 | 0.10 | 0.04 (16 solutions, 173.31 to 173.35) | 173.33 | pass |
+| 3 | 173.35 | +5.60 | 167.75 | 166.95 | +0.80 | 8.35 | 0.10 | 0.05 (16 solutions, 173.30 to 173.35) | 173.32 | pass |
+| 4 | 173.35 | +5.62 | 167.73 | 166.95 | +0.78 | 8.35 | 0.09 | 0.05 (16 solutions, 173.30 to 173.35) | 173.32 | pass |
+| 5 | 173.35 | +5.65 | 167.69 | 166.95 | +0.74 | 8.35 | 0.09 | 0.05 (16 solutions, 173.30 to 173.35) | 173.32 | pass |
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_1 at tt_025C_1v80
 
-Run: egris ring tt_025C_1v80 at 0f671f8, 2026-12-20 18:51 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_isobufsrc_1/tt_025C_1v80.json. Its session simulated 572 ns in 210 CPU seconds, 0.37 s a simulated ns and 6.5 s a configuration.
+Run: egris ring tt_025C_1v80 at c8bd48f, 2026-12-21 08:18 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_isobufsrc_1/tt_025C_1v80.json. Its session simulated 545 ns in 1091 CPU seconds, 2.00 s a simulated ns and 34.1 s a configuration.
 
 | stage | solved (ps) | residual (ps) | corrected (ps) | direct (ps) | error (ps) | bound (ps) | ratio | spread (ps) | least squares (ps) | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 108.76 | -10.03 | 118.79 | 117.48 | +1.31 | 5.87 | 0.22 | 1.81 (16 solutions, 107.50 to 109.32) | 108.19 | pass |
-| 2 | 111.02 | +1.88 | 109.14 | 108.23 | +0.91 | 5.41 | 0.17 | 1.54 (16 solutions, 109.59 to 111.13) | 110.44 | pass |
-| 3 | 111.34 | +1.79 | 109.55 | 108.49 | +1.06 | 5.42 | 0.19 | 1.72 (16 solutions, 109.62 to 111.34) | 110.28 | pass |
-| 4 | 111.01 | +1.90 | 109.11 | 107.90 | +1.21 | 5.39 | 0.22 | 1.59 (16 solutions, 109.59 to 111.18) | 110.36 | pass |
-| 5 | 110.30 | +1.82 | 108.48 | 108.32 | +0.17 | 5.42 | 0.03 | 1.49 (16 solutions, 109.37 to 110.86) | 110.24 | pass |
+| 1 | 107.24 | -9.90 | 117.14 | 116.81 | +0.33 | 5.84 | 0.06 | 0.07 (16 solutions, 107.21 to 107.28) | 107.24 | pass |
+| 2 | 109.67 | +2.11 | 107.56 | 107.15 | +0.40 | 5.36 | 0.08 | 0.09 (16 solutions, 109.64 to 109.72) | 109.67 | pass |
+| 3 | 109.67 | +2.10 | 107.57 | 107.14 | +0.42 | 5.36 | 0.08 | 0.08 (16 solutions, 109.63 to 109.71) | 109.67 | pass |
+| 4 | 109.67 | +2.06 | 107.61 | 107.16 | +0.45 | 5.36 | 0.08 | 0.10 (16 solutions, 109.62 to 109.72) | 109.66 | pass |
+| 5 | 109.67 | +2.10 | 107.57 | 107.15 | +0.42 | 5.36 | 0.08 | 0.10 (16 solutions, 109.62 to 109.71) | 109.66 | pass |
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at ff_n40C_1v95
 
-Run: egris ring ff_n40C_1v95 at 0f671f8, 2026-12-20 18:59 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_isobufsrc_8/ff_n40C_1v95.json. Its session simulated 434 ns in 328 CPU seconds, 0.76 s a simulated ns and 10.3 s a configuration.
+Run: egris ring ff_n40C_1v95 at c8bd48f, 2026-12-21 08:18 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_isobufsrc_8/ff_n40C_1v95.json. Its session simulated 428 ns in 1650 CPU seconds, 3.85 s a simulated ns and 51.6 s a configuration.
 
 | stage | solved (ps) | residual (ps) | corrected (ps) | direct (ps) | error (ps) | bound (ps) | ratio | spread (ps) | least squares (ps) | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 70.23 | -26.29 | 96.52 | 96.44 | +0.09 | 4.82 | 0.02 | 0.64 (16 solutions, 69.75 to 70.40) | 70.09 | pass |
-| 2 | 71.56 | -14.32 | 85.88 | 85.74 | +0.14 | 4.29 | 0.03 | 0.52 (16 solutions, 71.16 to 71.67) | 71.45 | pass |
-| 3 | 71.54 | -14.35 | 85.88 | 85.74 | +0.14 | 4.29 | 0.03 | 0.50 (16 solutions, 71.23 to 71.73) | 71.47 | pass |
-| 4 | 71.56 | -14.34 | 85.90 | 85.77 | +0.13 | 4.29 | 0.03 | 0.50 (16 solutions, 71.16 to 71.66) | 71.43 | pass |
-| 5 | 71.55 | -14.31 | 85.86 | 85.74 | +0.12 | 4.29 | 0.03 | 0.47 (16 solutions, 71.32 to 71.78) | 71.52 | pass |
+| 1 | 68.52 | -26.12 | 94.64 | 94.71 | -0.07 | 4.74 | 0.01 | 0.14 (16 solutions, 68.40 to 68.55) | 68.47 | pass |
+| 2 | 69.84 | -13.95 | 83.78 | 83.71 | +0.07 | 4.19 | 0.02 | 0.19 (16 solutions, 69.64 to 69.84) | 69.75 | pass |
+| 3 | 69.81 | -13.91 | 83.71 | 83.66 | +0.06 | 4.18 | 0.01 | 0.18 (16 solutions, 69.63 to 69.81) | 69.73 | pass |
+| 4 | 69.76 | -13.96 | 83.71 | 83.66 | +0.05 | 4.18 | 0.01 | 0.19 (16 solutions, 69.62 to 69.81) | 69.73 | pass |
+| 5 | 69.80 | -13.89 | 83.69 | 83.61 | +0.08 | 4.18 | 0.02 | 0.21 (16 solutions, 69.60 to 69.81) | 69.72 | pass |
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at ss_100C_1v60
 
-Run: egris ring ss_100C_1v60 at 0f671f8, 2026-12-20 18:59 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_100C_1v60.json. Its session simulated 908 ns in 593 CPU seconds, 0.65 s a simulated ns and 18.5 s a configuration.
+Run: egris ring ss_100C_1v60 at c8bd48f, 2026-12-21 08:18 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_isobufsrc_8/ss_100C_1v60.json. Its session simulated 875 ns in 3152 CPU seconds, 3.60 s a simulated ns and 98.5 s a configuration.
 
 | stage | solved (ps) | residual (ps) | corrected (ps) | direct (ps) | error (ps) | bound (ps) | ratio | spread (ps) | least squares (ps) | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 136.08 | -59.27 | 195.35 | 195.88 | -0.54 | 9.79 | 0.05 | 0.45 (16 solutions, 135.88 to 136.34) | 136.17 | pass |
-| 2 | 136.89 | -26.32 | 163.21 | 163.10 | +0.11 | 8.15 | 0.01 | 0.54 (16 solutions, 136.53 to 137.07) | 136.81 | pass |
-| 3 | 136.86 | -26.25 | 163.12 | 163.00 | +0.11 | 8.15 | 0.01 | 0.54 (16 solutions, 136.47 to 137.01) | 136.74 | pass |
-| 4 | 136.95 | -26.28 | 163.24 | 163.07 | +0.17 | 8.15 | 0.02 | 0.60 (16 solutions, 136.44 to 137.03) | 136.73 | pass |
-| 5 | 136.87 | -26.27 | 163.14 | 163.03 | +0.10 | 8.15 | 0.01 | 0.64 (16 solutions, 136.38 to 137.02) | 136.71 | pass |
+| 1 | 136.26 | -59.38 | 195.64 | 196.00 | -0.36 | 9.80 | 0.04 | 0.14 (16 solutions, 136.12 to 136.26) | 136.20 | pass |
+| 2 | 136.78 | -26.27 | 163.05 | 163.10 | -0.05 | 8.15 | 0.01 | 0.15 (16 solutions, 136.63 to 136.78) | 136.71 | pass |
+| 3 | 136.77 | -26.32 | 163.09 | 163.05 | +0.04 | 8.15 | 0.00 | 0.16 (16 solutions, 136.61 to 136.77) | 136.70 | pass |
+| 4 | 136.75 | -26.38 | 163.14 | 163.07 | +0.07 | 8.15 | 0.01 | 0.16 (16 solutions, 136.59 to 136.75) | 136.68 | pass |
+| 5 | 136.73 | -26.37 | 163.10 | 163.05 | +0.05 | 8.15 | 0.01 | 0.17 (16 solutions, 136.56 to 136.73) | 136.66 | pass |
 
 ## sky130_fd_sc_hd__lpflow_isobufsrc_8 at tt_025C_1v80
 
-Run: egris ring tt_025C_1v80 at 0f671f8, 2026-12-20 18:56 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_isobufsrc_8/tt_025C_1v80.json. Its session simulated 587 ns in 482 CPU seconds, 0.82 s a simulated ns and 15.1 s a configuration.
+Run: egris ring tt_025C_1v80 at c8bd48f, 2026-12-21 08:18 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_isobufsrc_8/tt_025C_1v80.json. Its session simulated 560 ns in 2054 CPU seconds, 3.67 s a simulated ns and 64.2 s a configuration.
 
 | stage | solved (ps) | residual (ps) | corrected (ps) | direct (ps) | error (ps) | bound (ps) | ratio | spread (ps) | least squares (ps) | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 89.89 | -37.01 | 126.91 | 127.60 | -0.69 | 6.38 | 0.11 | 0.96 (16 solutions, 89.85 to 90.82) | 90.26 | pass |
-| 2 | 91.19 | -18.00 | 109.18 | 109.27 | -0.09 | 5.46 | 0.02 | 1.03 (16 solutions, 91.03 to 92.06) | 91.38 | pass |
-| 3 | 91.14 | -17.78 | 108.92 | 109.09 | -0.18 | 5.45 | 0.03 | 1.08 (16 solutions, 90.93 to 92.01) | 91.35 | pass |
-| 4 | 91.00 | -17.72 | 108.72 | 108.98 | -0.26 | 5.45 | 0.05 | 0.98 (16 solutions, 91.00 to 91.97) | 91.34 | pass |
-| 5 | 90.66 | -17.96 | 108.62 | 109.27 | -0.65 | 5.46 | 0.12 | 1.08 (16 solutions, 90.56 to 91.63) | 91.23 | pass |
+| 1 | 89.79 | -37.23 | 127.01 | 127.24 | -0.23 | 6.36 | 0.04 | 0.08 (16 solutions, 89.71 to 89.79) | 89.76 | pass |
+| 2 | 90.70 | -17.75 | 108.45 | 108.47 | -0.01 | 5.42 | 0.00 | 0.10 (16 solutions, 90.60 to 90.70) | 90.66 | pass |
+| 3 | 90.69 | -17.76 | 108.45 | 108.45 | -0.00 | 5.42 | 0.00 | 0.11 (16 solutions, 90.59 to 90.69) | 90.65 | pass |
+| 4 | 90.67 | -17.74 | 108.42 | 108.44 | -0.02 | 5.42 | 0.00 | 0.09 (16 solutions, 90.58 to 90.67) | 90.64 | pass |
+| 5 | 90.67 | -17.75 | 108.41 | 108.45 | -0.04 | 5.42 | 0.01 | 0.10 (16 solutions, 90.57 to 90.67) | 90.63 | pass |
 
 ## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at ff_n40C_1v95
 
-Run: egris ring ff_n40C_1v95 at 0f671f8, 2026-12-20 18:59 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4/ff_n40C_1v95.json. Its session simulated 509 ns in 223 CPU seconds, 0.44 s a simulated ns and 7.0 s a configuration.
+Run: egris ring ff_n40C_1v95 at c8bd48f, 2026-12-21 08:18 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4/ff_n40C_1v95.json. Its session simulated 477 ns in 1269 CPU seconds, 2.66 s a simulated ns and 39.7 s a configuration.
 
 | stage | solved (ps) | residual (ps) | corrected (ps) | direct (ps) | error (ps) | bound (ps) | ratio | spread (ps) | least squares (ps) | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 106.31 | -35.29 | 141.60 | 141.62 | -0.02 | 7.08 | 0.00 | 2.14 (16 solutions, 105.21 to 107.35) | 106.66 | pass |
-| 2 | 110.46 | -20.66 | 131.12 | 131.13 | -0.01 | 6.56 | 0.00 | 1.40 (16 solutions, 109.92 to 111.31) | 110.40 | pass |
-| 3 | 110.63 | -20.53 | 131.16 | 131.23 | -0.07 | 6.56 | 0.01 | 1.66 (16 solutions, 110.01 to 111.67) | 110.61 | pass |
-| 4 | 110.54 | -20.63 | 131.17 | 130.97 | +0.19 | 6.55 | 0.03 | 1.41 (16 solutions, 109.93 to 111.35) | 110.44 | pass |
-| 5 | 110.79 | -20.60 | 131.39 | 130.96 | +0.43 | 6.55 | 0.07 | 1.46 (16 solutions, 109.97 to 111.43) | 110.49 | pass |
+| 1 | 104.50 | -35.41 | 139.91 | 139.98 | -0.07 | 7.00 | 0.01 | 0.05 (16 solutions, 104.50 to 104.56) | 104.53 | pass |
+| 2 | 108.50 | -20.61 | 129.11 | 129.09 | +0.02 | 6.45 | 0.00 | 0.07 (16 solutions, 108.48 to 108.55) | 108.51 | pass |
+| 3 | 108.50 | -20.58 | 129.08 | 129.08 | +0.00 | 6.45 | 0.00 | 0.07 (16 solutions, 108.48 to 108.55) | 108.51 | pass |
+| 4 | 108.50 | -20.60 | 129.10 | 129.07 | +0.02 | 6.45 | 0.00 | 0.07 (16 solutions, 108.47 to 108.53) | 108.50 | pass |
+| 5 | 108.50 | -20.59 | 129.09 | 129.10 | -0.01 | 6.45 | 0.00 | 0.06 (16 solutions, 108.47 to 108.53) | 108.50 | pass |
 
 ## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at ss_100C_1v60
 
-Run: egris ring ss_100C_1v60 at 0f671f8, 2026-12-20 18:58 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4/ss_100C_1v60.json. Its session simulated 1005 ns in 395 CPU seconds, 0.39 s a simulated ns and 12.3 s a configuration.
+Run: egris ring ss_100C_1v60 at c8bd48f, 2026-12-21 08:18 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4/ss_100C_1v60.json. Its session simulated 1018 ns in 2332 CPU seconds, 2.29 s a simulated ns and 72.9 s a configuration.
 
 | stage | solved (ps) | residual (ps) | corrected (ps) | direct (ps) | error (ps) | bound (ps) | ratio | spread (ps) | least squares (ps) | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 212.66 | -78.57 | 291.23 | 291.18 | +0.04 | 14.56 | 0.00 | 0.48 (16 solutions, 212.60 to 213.08) | 212.80 | pass |
-| 2 | 220.14 | -38.58 | 258.73 | 258.60 | +0.13 | 12.93 | 0.01 | 0.43 (16 solutions, 220.14 to 220.58) | 220.34 | pass |
-| 3 | 220.15 | -38.62 | 258.77 | 258.60 | +0.17 | 12.93 | 0.01 | 0.42 (16 solutions, 220.15 to 220.57) | 220.33 | pass |
-| 4 | 220.14 | -38.58 | 258.73 | 258.65 | +0.08 | 12.93 | 0.01 | 0.44 (16 solutions, 220.14 to 220.58) | 220.34 | pass |
-| 5 | 220.13 | -38.60 | 258.73 | 258.62 | +0.11 | 12.93 | 0.01 | 0.43 (16 solutions, 220.13 to 220.57) | 220.32 | pass |
+| 1 | 211.80 | -79.00 | 290.80 | 290.70 | +0.10 | 14.54 | 0.01 | 0.01 (16 solutions, 211.80 to 211.81) | 211.81 | pass |
+| 2 | 219.25 | -38.95 | 258.20 | 257.92 | +0.28 | 12.90 | 0.02 | 0.01 (16 solutions, 219.25 to 219.26) | 219.26 | pass |
+| 3 | 219.25 | -39.00 | 258.25 | 257.93 | +0.32 | 12.90 | 0.02 | 0.01 (16 solutions, 219.25 to 219.26) | 219.26 | pass |
+| 4 | 219.25 | -38.95 | 258.20 | 257.92 | +0.28 | 12.90 | 0.02 | 0.01 (16 solutions, 219.25 to 219.26) | 219.26 | pass |
+| 5 | 219.25 | -39.00 | 258.25 | 257.93 | +0.31 | 12.90 | 0.02 | 0.01 (16 solutions, 219.24 to 219.25) | 219.25 | pass |
 
 ## sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 at tt_025C_1v80
 
-Run: egris ring tt_025C_1v80 at 0f671f8, 2026-12-20 18:53 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4/tt_025C_1v80.json. Its session simulated 652 ns in 293 CPU seconds, 0.45 s a simulated ns and 9.2 s a configuration.
+Run: egris ring tt_025C_1v80 at c8bd48f, 2026-12-21 08:18 UTC, 32 configurations, read from build/ring/sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4/tt_025C_1v80.json. Its session simulated 655 ns in 1517 CPU seconds, 2.32 s a simulated ns and 47.4 s a configuration.
 
 | stage | solved (ps) | residual (ps) | corrected (ps) | direct (ps) | error (ps) | bound (ps) | ratio | spread (ps) | least squares (ps) | result |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 140.29 | -49.80 | 190.09 | 190.47 | -0.38 | 9.52 | 0.04 | 0.63 (16 solutions, 140.04 to 140.67) | 140.46 | pass |
-| 2 | 146.08 | -25.97 | 172.05 | 172.00 | +0.05 | 8.60 | 0.01 | 0.50 (16 solutions, 145.91 to 146.41) | 146.18 | pass |
-| 3 | 146.06 | -25.98 | 172.05 | 172.15 | -0.10 | 8.61 | 0.01 | 0.77 (16 solutions, 145.67 to 146.45) | 146.11 | pass |
-| 4 | 146.07 | -25.97 | 172.04 | 172.03 | +0.00 | 8.60 | 0.00 | 0.54 (16 solutions, 145.90 to 146.44) | 146.16 | pass |
-| 5 | 146.05 | -25.88 | 171.93 | 171.92 | +0.01 | 8.60 | 0.00 | 0.43 (16 solutions, 146.03 to 146.46) | 146.19 | pass |
+| 1 | 139.30 | -50.27 | 189.56 | 189.55 | +0.01 | 9.48 | 0.00 | 0.03 (16 solutions, 139.29 to 139.32) | 139.30 | pass |
+| 2 | 144.61 | -26.30 | 170.92 | 170.80 | +0.12 | 8.54 | 0.01 | 0.03 (16 solutions, 144.61 to 144.63) | 144.62 | pass |
+| 3 | 144.61 | -26.27 | 170.88 | 170.80 | +0.08 | 8.54 | 0.01 | 0.03 (16 solutions, 144.61 to 144.64) | 144.62 | pass |
+| 4 | 144.61 | -26.27 | 170.88 | 170.82 | +0.06 | 8.54 | 0.01 | 0.03 (16 solutions, 144.61 to 144.63) | 144.62 | pass |
+| 5 | 144.61 | -26.27 | 170.88 | 170.82 | +0.07 | 8.54 | 0.01 | 0.03 (16 solutions, 144.61 to 144.63) | 144.62 | pass |
 
-Over the 90 gates the spreads lie between 0.12 and 4.57 ps, and 43 of them are within the 0.64 ps to which the paper's 22 gates, each solved with 6 configurations, agreed (Within-Die Gate Delay Variability Measurement using Re-configurable Ring Oscillator, section III).
+Over the 90 gates the spreads lie between 0.01 and 0.37 ps, and 90 of them are within the 0.64 ps to which the paper's 22 gates, each solved with 6 configurations, agreed (Within-Die Gate Delay Variability Measurement using Re-configurable Ring Oscillator, section III).
 
 ## Maximum time step
 
