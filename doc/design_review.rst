@@ -307,3 +307,8 @@ Each finding against the design is kept here with its failing case, its severity
      - The ring's 10 ps maximum step made the all-selected period of isobufsrc_1 0.82%, 0.38% and 1.10% longer than at 1 ps at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and the ring check passed because the direct delays, taken from the same runs, moved with the solved ones. Against runs of the same configurations at 1 ps with Gear's method, 248 of the 270 solved, corrected and direct delays of the six rings at the three CI corners lay outside 0.2 ps or 0.2%, whichever is larger, and the corrected delays of inputiso1p_1 at ff_n40C_1v95 up to 2.94 ps (probe runs at 05f287b, named with local changes to tests and the report writer).
      - The maximum step is 4 ps with the trapezoidal rule, the cheapest of the steps and methods tried that holds every figure within that limit of the 1 ps run (there the same period is 0.035%, 0.014% and 0.066% long). A ring's configurations are cut into one session for each of its share of the workers, and the parts are merged into one stored run with their CPU summed and their count.
      - reports/ring.md, Maximum time step: ``scripts/probe_ring_step.py`` at fa93cce against the 1 ps run at f66f2be, all 270 figures within the limit, the worst 0.74 of it (stage 1 of clkinvkapwr_2 at ff_n40C_1v95, solved delay 0.147 ps off). tests/test_probe_ring_step.py (a figure just past 0.2 ps and just past 0.2% on both sides of the larger of the two, a moved residual, a missing, cut, garbled or incomplete run). tests/test_ring.py (every configuration in exactly one part, parts that merge into the run of one session, a failed part or session that leaves no file and removes an earlier one). tests/test_sdf.py (the deck differs from the earlier one in the step, the method and the first guess alone). The CI sample misses its 12 CPU-minutes at the new step (18.7 CPU-minutes at dd097f2), which signoff/pending holds as budget:ring-sample. The full run at c8bd48f at the new step (reports/ring.md): all 90 gates within their bound, the worst at 0.10 of it, every spread between 0.01 and 0.37 ps; the Icarus check at 2a10c5c on it passes all 18 rings, 1 of them within the 3% goal (reports/icarus.md).
+   * - W1
+     - low
+     - The opening paragraphs did not say that the tables omit layout parasitics, which the kit's netlists lack.
+     - Both now say it.
+     - The eleven cells' kit SPICE, read: no C, R, ad, as, pd or ps.

@@ -1,7 +1,7 @@
 Egris reference manual
 ======================
 
-Egris characterises sky130_fd_sc_hd cells with ngspice and writes one Liberty file per cell and corner, merged per corner. Every table value comes from the project's own transient runs on the kit's SPICE subcircuit (for the level shifter, on its CDL, converted) and the combined sky130 model library (libs.tech/combined/sky130.lib.spice, with the corner's process section). The kit's Liberty is read for its header, its voltage_map, the cells' pg_pin groups, pin roles and attributes, its define() statements, and the axes of each cell's delay tables and of the library's driver waveform. The kit's LEF gives the area.
+Egris characterises sky130_fd_sc_hd cells with ngspice and writes one Liberty file per cell and corner, merged per corner. Every table value comes from the project's own transient runs on the kit's SPICE subcircuit (for the level shifter, on its CDL, converted) and the combined sky130 model library (libs.tech/combined/sky130.lib.spice, with the corner's process section). Neither netlist holds any of the layout's parasitics (wiring capacitance and junction areas), so the tables describe the cells before layout. Netlists re-extracted from the layout are left to a later release. The kit's Liberty is read for its header, its voltage_map, the cells' pg_pin groups, pin roles and attributes, its define() statements, and the axes of each cell's delay tables and of the library's driver waveform. The kit's LEF gives the area.
 
 Flow
 ----

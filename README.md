@@ -1,6 +1,6 @@
 # Egris
 
-Egris characterises the low-power cells of sky130_fd_sc_hd with ngspice and writes Liberty that OpenSTA and Yosys read. Each cell is simulated from the kit's own SPICE subcircuit, matched device by device against the kit's CDL with Netgen, on the combined sky130 model library, and every ngspice run reads the kit's own start-up file (libs.tech/ngspice/spinit) as signoff does. The level shifter is the exception: its kit SPICE never pulls X down, so it is converted from the kit's CDL and matched against the CDL's own transistors. An ngspice session loads the models once and loops over slews, loads, edges and side-input states, and a cell's plan that holds more than one worker's share of its corner's work is cut into sessions of at most 400 transient points, so that a large cell runs on several cores and a pool of two workers does not load the models once for every part. The tables are written per cell and corner with the kit's header, supplies and power-intent attributes, merged per corner, and then compared with direct ngspice runs at points that no table holds. The kit's Liberty is read for its header, supply names, pin roles and table axes, and never for its table values.
+Egris characterises the low-power cells of sky130_fd_sc_hd with ngspice and writes Liberty that OpenSTA and Yosys read. Each cell is simulated from the kit's own SPICE subcircuit, which holds none of the layout's parasitics (wiring capacitance and junction areas), so the tables describe the cells before layout. Netlists re-extracted from the layout are left to a later release. The subcircuit is matched device by device against the kit's CDL with Netgen and run on the combined sky130 model library, and every ngspice run reads the kit's own start-up file (libs.tech/ngspice/spinit) as signoff does. The level shifter is the exception: its kit SPICE never pulls X down, so it is converted from the kit's CDL and matched against the CDL's own transistors. An ngspice session loads the models once and loops over slews, loads, edges and side-input states, and a cell's plan that holds more than one worker's share of its corner's work is cut into sessions of at most 400 transient points, so that a large cell runs on several cores and a pool of two workers does not load the models once for every part. The tables are written per cell and corner with the kit's header, supplies and power-intent attributes, merged per corner, and then compared with direct ngspice runs at points that no table holds. The kit's Liberty is read for its header, supply names, pin roles and table axes, and never for its table values.
 
 Main carries eleven cells at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95: the isolation cells lpflow_isobufsrc_1, lpflow_isobufsrc_8, lpflow_inputiso1p_1 and lpflow_inputiso0n_1, the level shifter lpflow_lsbuf_lh_isowell_4, the keep-alive clock inverter lpflow_clkinvkapwr_2, the ring's cells mux2_4, inv_2, nand2_1 and and2_1, and buf_2, without which ABC cannot map a design onto the library (each name takes the prefix sky130_fd_sc_hd__). The level shifter is also characterised at five supply pairs, each a corner of its own in corners/pairs.toml: tt_025C_1v80 with LOWLVPWR at 1.2, 1.4 and 1.6 V (tt_025C_1v80_lowlv1v20, _lowlv1v40 and _lowlv1v60), and ss_100C_1v60 and ff_n40C_1v95 with LOWLVPWR at 1.2 V. No release has been cut, because signoff/pending still lists what the specification holds and main does not.
 
